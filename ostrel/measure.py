@@ -1,0 +1,174 @@
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("time and value must be one-dimensional and of equal length")
+    if time.size < 2:
+        raise MeasurementError("a waveform needs at least two points")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasurementError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise strictly")
+    return time, value
+
+
+def crossings(time, value, level, sense="rise"):
+    """Times at which value crosses level, linearly interpolated."""
+    if sense not in ("rise", "fall"):
+        raise MeasurementError(f"unknown edge sense {sense!r}")
+    time, value = _checked(time, value)
+    above = value > level
+    if sense == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0 = value[index]
+    v1 = value[index + 1]
+    t0 = time[index]
+    t1 = time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two edges, so no period")
+    return np.diff(edges)
+
+
+def frequency(time, value, level, skip=2):
+    """Mean frequency from rising edges, leaving out the first skip edges."""
+    edges = crossings(time, value, level, "rise")[skip:]
+    if edges.size < 3:
+        raise MeasurementError(f"only {edges.size} rising edges after the first {skip}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def _array(values, name):
+    try:
+        return np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} must be numbers") from None
+
+
+def _edges(edges, name):
+    edges = _array(edges, name)
+    if edges.ndim != 1 or edges.size == 0:
+        raise MeasurementError(f"{name} must be a non-empty one-dimensional array")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{name} hold a non-finite time")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} must rise strictly")
+    return edges
+
+
+def _whole(value, name, least):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise MeasurementError(f"{name} must be a whole number of at least {least}, got {value!r}")
+    return int(value)
+
+
+def _finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} must be a number, got {value!r}") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} must be finite, got {value}")
+    return value
+
+
+def _positive(value, name):
+    value = _finite(value, name)
+    if value <= 0:
+        raise MeasurementError(f"{name} must be positive, got {value}")
+    return value
+
+
+def reference_edges(time, v, vdd):
+    edges = crossings(time, v, _positive(vdd, "vdd") / 2, "rise")
+    if edges.size == 0:
+        raise MeasurementError("no rising edge through vdd/2")
+    return edges
+
+
+def _last_dco_edge(ref_edges, dco_rise_edges):
+    ref = _edges(ref_edges, "reference edges")
+    dco = _edges(dco_rise_edges, "DCO edges")
+    index = np.searchsorted(dco, ref, side="left") - 1
+    if index[0] < 0:
+        raise MeasurementError(f"reference edge at {ref[0]:.6g} s has no DCO edge before it")
+    return ref, dco, index
+
+
+def dco_phase_at(ref_edges, dco_rise_edges):
+    """Index of the last DCO rising edge strictly before each reference edge, and the time
+    since that edge in ps."""
+    ref, dco, index = _last_dco_edge(ref_edges, dco_rise_edges)
+    return index, (ref - dco[index]) * 1e12
+
+
+def edge_counts(ref_edges, dco_rise_edges):
+    """DCO rising edges in each reference interval, an edge at a reference edge counting
+    in the interval that it opens."""
+    ref = _edges(ref_edges, "reference edges")
+    dco = _edges(dco_rise_edges, "DCO edges")
+    if ref.size < 2:
+        raise MeasurementError("fewer than two reference edges, so no interval")
+    return np.diff(np.searchsorted(dco, ref, side="left"))
+
+
+def phase_errors(ref_edges, dco_rise_edges, setpoint_s, period_s=None):
+    """Time from the last DCO rising edge to each reference edge, minus the setpoint, in s.
+
+    Positive means the DCO edge is early. The result is wrapped into plus or minus half a
+    DCO period, taken from the two DCO edges around each reference edge (or the last two
+    when none follows) unless period_s is given.
+    """
+    ref, dco, index = _last_dco_edge(ref_edges, dco_rise_edges)
+    setpoint_s = _finite(setpoint_s, "setpoint")
+
+    if period_s is None:
+        if dco.size < 2:
+            raise MeasurementError("one DCO edge gives no period to wrap with")
+        after = np.minimum(index + 1, dco.size - 1)
+        period = dco[after] - dco[after - 1]
+    else:
+        period = np.full(ref.size, _positive(period_s, "period"))
+
+    error = ref - dco[index] - setpoint_s
+    return error - period * np.floor(error / period + 0.5)
+
+
+def count_errors(counts, fcw, start):
+    """Reference intervals from index start on whose DCO edge count differs from fcw."""
+    counts = _array(counts, "counts")
+    if counts.ndim != 1 or counts.size == 0:
+        raise MeasurementError("counts must be a non-empty one-dimensional array")
+    if not np.all(np.isfinite(counts)) or np.any(counts < 0) or np.any(counts != np.round(counts)):
+        raise MeasurementError("counts must be whole numbers, not negative")
+    fcw = _whole(fcw, "fcw", 1)
+    start = _whole(start, "start", 0)
+    if start >= counts.size:
+        raise MeasurementError(f"start {start} lies beyond the {counts.size} counts")
+    return int(np.count_nonzero(counts[start:] != fcw))
+
+
+def held_error(errors, last, step_s):
+    """Peak |error| over the last `last` reference edges, in TDC steps."""
+    errors = _array(errors, "errors")
+    if errors.ndim != 1 or errors.size == 0:
+        raise MeasurementError("errors must be a non-empty one-dimensional array")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("errors hold a non-finite value")
+    last = _whole(last, "last", 1)
+    if errors.size < last:
+        raise MeasurementError(f"{errors.size} errors, fewer than the last {last} asked for")
+    return float(np.max(np.abs(errors[-last:])) / _positive(step_s, "TDC step"))

@@ -1,0 +1,93 @@
+"""The whole analog loop on transistors around the logic, as one ngspice deck."""
+from dataclasses import dataclass
+
+from ostrel import cosim, spice
+
+FREF = 250e6
+LOGIC_DRIVE_OHM = 1000
+REF_SOURCE_OHM = 100
+EDGE = 20e-12
+CLOCK_TREE_LOAD = "100f"
+LOGIC_CLOCK_LOAD = "5f"
+
+BANKS = {"coarse": 5, "medium": 63, "fine": 32}
+
+
+@dataclass
+class Start:
+    fcw: int
+    coarse: int
+    medium: int
+    fine: int
+    gain_seed: int
+    period_seed: int
+    ratio_seed: int
+    reference_delay: float = 1e-9
+    reset_release: float = 0.5e-9
+
+
+def reference_source(name, node, delay, cycles, step_at=None, step=0.0):
+    """A 250 MHz reference through a real source impedance, optionally with a phase step
+    of `step` seconds from edge `step_at` on."""
+    points = [(0.0, 0.0)]
+    half = 0.5 / FREF
+    for k in range(cycles + 1):
+        shift = step if step_at is not None and k >= step_at else 0.0
+        rise = delay + k / FREF + shift
+        points += [(rise, 0.0), (rise + EDGE, "vdd"), (rise + half, "vdd"), (rise + half + EDGE, 0.0)]
+    text = " ".join(f"{t:.6e} {v if isinstance(v, float) else '{vdd}'}" for t, v in points)
+    return f"v{name} {node}_src vss pwl({text})\nr{name} {node}_src {node} {REF_SOURCE_OHM}"
+
+
+def logic_drive(digital, analog):
+    # the logic's outputs reach the analog pins through a driver's resistance
+    return f"a{analog}_da [{digital}] [{analog}_drv] logic_out\nr{analog}_drv {analog}_drv {analog} {LOGIC_DRIVE_OHM}"
+
+
+def closed_loop(start, tstop, library=cosim.LIBRARY, step_at=None, step=0.0, save=()):
+    bank_pins = [f"{b}{i}" for b, n in BANKS.items() for i in range(n)]
+    q = [f"q{k}" for k in range(32)]
+    count = [f"count{i}" for i in range(5)]
+    lines = ["vvdd vdd vss {vdd}", "vvss vss 0 0", cosim.TIES]
+    cycles = int(tstop * FREF) + 2
+    lines.append(reference_source("ref", "fref", start.reference_delay, cycles, step_at, step))
+
+    pins = ["fref", "ref_en", "en", "bypass", *bank_pins, "clk_out", "ckr", *count, *q]
+    lines.append("xa vdd vss " + " ".join(pins) + " ostrel_analog")
+    lines.append(f"cclock_tree clk_out vss {{{CLOCK_TREE_LOAD}*cscale}}")
+    lines.append(f"clogic_clock ckr vss {{{LOGIC_CLOCK_LOAD}*cscale}}")
+
+    # logic outputs to the analog pins
+    for pin in ["ref_en", "en", "bypass", *bank_pins]:
+        lines.append(logic_drive(f"d_{pin}", pin))
+    lines.append(f".model logic_out dac_bridge out_low=0 out_high={{vdd}} t_rise={EDGE} t_fall={EDGE}")
+
+    # analog outputs to the logic
+    for pin in ["ckr", *count, *q]:
+        lines.append(f"a{pin}_ad [{pin}] [d_{pin}] logic_in")
+    lines.append(".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p")
+    lines.append(f"vrst rst_a vss pwl(0 0 {start.reset_release} 0 {start.reset_release + EDGE} {{vdd}})")
+    lines.append("arst [rst_a] [d_rst_n] logic_in")
+
+    # sel bits from the logic are in the capacitance sense, as the dco's pins
+    inputs = {
+        "ckr": ["d_ckr"], "rst_n": ["d_rst_n"], "tdc_q": [f"d_q{k}" for k in range(32)],
+        "count": [f"d_count{i}" for i in range(5)],
+        "fcw": cosim.constant_bits("fcw", start.fcw, 5),
+        "preset_codes": cosim.constant_bits("preset", cosim.preset_word(start.coarse, start.medium, start.fine), 16),
+        "gain_seed": cosim.constant_bits("gain", start.gain_seed, 16),
+        "period_seed": cosim.constant_bits("period", start.period_seed, 16),
+        "ratio_seed": cosim.constant_bits("ratio", start.ratio_seed, 16),
+        "enable": ["done"], "preset_start": ["done"],
+    }
+    outputs = {
+        "coarse_sel": [f"d_coarse{i}" for i in range(5)],
+        "medium_sel": [f"d_medium{i}" for i in range(63)],
+        "fine_sel": [f"d_fine{i}" for i in range(32)],
+        "dco_en": ["d_en"], "bypass": ["d_bypass"], "ref_en": ["d_ref_en"],
+        "phase_error": [f"d_perr{i}" for i in range(16)], "state": [f"d_state{i}" for i in range(4)],
+        "slip": ["d_slip"], "saturated": ["d_saturated"],
+        "period_est": [f"d_period{i}" for i in range(16)], "gain_est": [f"d_gain{i}" for i in range(16)],
+    }
+    lines.append(cosim.instance("ctrl", inputs, outputs, library))
+    return "\n".join(lines) + "\n"

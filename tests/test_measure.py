@@ -1,0 +1,262 @@
+import numpy as np
+import pytest
+
+from ostrel.measure import (
+    MeasurementError,
+    count_errors,
+    dco_phase_at,
+    edge_counts,
+    held_error,
+    phase_errors,
+    reference_edges,
+)
+
+VDD = 0.7
+RISE = 20e-12
+FALL = 30e-12
+PS = 1e-12
+
+
+def sample_times(stop, seed=7):
+    count = int(stop / 1e-12) + 10
+    steps = np.random.default_rng(seed).uniform(1e-12, 2.5e-12, count)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def clock(rise_starts, high, stop, seed=7):
+    """Trapezoid clock on 1 to 2.5 ps steps, crossing vdd/2 at RISE/2 after each start."""
+    points = [(0.0, 0.0)]
+    for start in rise_starts:
+        fall = start + high
+        points += [(start, 0.0), (start + RISE, VDD), (fall, VDD), (fall + FALL, 0.0)]
+    points.append((stop, 0.0))
+    corner_time, corner_volts = np.array(points).T
+    time = sample_times(stop, seed)
+    return time, np.interp(time, corner_time, corner_volts)
+
+
+def mid_rise(rise_starts):
+    return np.asarray(rise_starts) + RISE / 2
+
+
+# reference edges from a waveform
+
+def test_reference_edges_of_clean_clock():
+    starts = 0.7e-9 + 4e-9 * np.arange(8)
+    time, volts = clock(starts, 2e-9, 33e-9)
+    assert np.allclose(reference_edges(time, volts, VDD), mid_rise(starts), rtol=0, atol=1e-16)
+
+
+def test_reference_edges_of_dco_clock():
+    starts = 37 * PS + 200 * PS * np.arange(40)
+    time, volts = clock(starts, 100 * PS, 8.1e-9, seed=3)
+    edges = reference_edges(time, volts, VDD)
+    assert edges.size == 40
+    assert np.allclose(np.diff(edges), 200 * PS, rtol=0, atol=1e-16)
+    assert edges[0] == pytest.approx(47 * PS, abs=1e-16)
+
+
+# dco phase at reference edges
+
+def test_dco_phase_at_known_phase():
+    dco = 47 * PS + 200 * PS * np.arange(100)
+    ref = np.array([4.102e-9, 8.047e-9 + 199 * PS, 12.047e-9 + 1 * PS])
+    index, since = dco_phase_at(ref, dco)
+    assert list(index) == [20, 40, 60]
+    assert np.allclose(since, [55.0, 199.0, 1.0], rtol=0, atol=1e-6)
+
+
+def test_dco_phase_at_needs_dco_edge_before():
+    dco = 47 * PS + 200 * PS * np.arange(10)
+    with pytest.raises(MeasurementError):
+        dco_phase_at([40 * PS, 1e-9], dco)
+    with pytest.raises(MeasurementError):
+        dco_phase_at([47 * PS], dco)
+
+
+# edge counts
+
+def dco_with_counts(ref, counts, offset=50 * PS):
+    edges = []
+    for start, stop, count in zip(ref[:-1], ref[1:], counts):
+        edges.append(start + offset + (stop - start - 2 * offset) / count * np.arange(count))
+    return np.concatenate(edges)
+
+
+def test_edge_counts_with_one_odd_interval():
+    ref = 1e-9 + 4e-9 * np.arange(7)
+    counts = [20, 20, 21, 20, 19, 20]
+    result = edge_counts(ref, dco_with_counts(ref, counts))
+    assert list(result) == counts
+
+
+def test_edge_counts_from_waveforms():
+    stop = 25e-9
+    ref_time, ref_volts = clock(0.5e-9 + 4e-9 * np.arange(6), 2e-9, stop, seed=1)
+    dco_time, dco_volts = clock(13 * PS + 200 * PS * np.arange(124), 100 * PS, stop, seed=2)
+    ref = reference_edges(ref_time, ref_volts, VDD)
+    dco = reference_edges(dco_time, dco_volts, VDD)
+    counts = edge_counts(ref, dco)
+    index, _ = dco_phase_at(ref, dco)
+    assert list(counts) == [20] * 5
+    assert list(np.diff(index)) == list(counts)
+
+
+# phase errors
+
+def test_phase_errors_of_reference_phase_step():
+    setpoint = 40 * PS
+    offsets = np.where(np.arange(8) < 4, setpoint + 15 * PS, setpoint - 30 * PS)
+    starts = 1e-9 + 4e-9 * np.arange(8) + offsets - RISE / 2
+    stop = 34e-9
+    ref_time, ref_volts = clock(starts, 2e-9, stop, seed=4)
+    dco_time, dco_volts = clock(-RISE / 2 + 200 * PS * np.arange(1, 170), 100 * PS, stop, seed=5)
+
+    ref = reference_edges(ref_time, ref_volts, VDD)
+    dco = reference_edges(dco_time, dco_volts, VDD)
+    errors = phase_errors(ref, dco, setpoint)
+    assert np.allclose(errors, [15 * PS] * 4 + [-30 * PS] * 4, rtol=0, atol=1e-15)
+
+
+def test_phase_errors_wrap_by_local_period():
+    dco = np.concatenate([200 * PS * np.arange(21), 4e-9 + 220 * PS * np.arange(1, 20)])
+    setpoint = 40 * PS
+    ref = np.array([1e-9, 4e-9, 4.44e-9, dco[-1]]) + 145 * PS
+    errors = phase_errors(ref, dco, setpoint)
+    assert np.allclose(errors, [-95 * PS, 105 * PS, 105 * PS, 105 * PS], rtol=0, atol=1e-15)
+
+
+def test_phase_errors_wrap_by_given_period():
+    dco = 200 * PS * np.arange(30)
+    ref = np.array([1e-9 + 180 * PS, 2e-9 + 20 * PS])
+    assert np.allclose(phase_errors(ref, dco, 40 * PS), [-60 * PS, -20 * PS], rtol=0, atol=1e-15)
+    assert np.allclose(phase_errors(ref, dco, 40 * PS, period_s=300 * PS), [140 * PS, -20 * PS],
+                       rtol=0, atol=1e-15)
+
+
+# count errors and held error
+
+def test_count_errors():
+    counts = [20, 20, 21, 20, 19, 20]
+    assert count_errors(counts, 20, 0) == 2
+    assert count_errors(counts, 20, 3) == 1
+    assert count_errors(counts, 20, 5) == 0
+    assert count_errors(counts, 21, 0) == 5
+    assert count_errors(np.array(counts)[::-1], 20, 0) == 2
+
+
+@pytest.mark.parametrize("errors, last, expected", [
+    ([-9, 1, 2, 3], 4, 0.9),
+    ([1, 2, 3, -9], 4, 0.9),
+    ([9, 1, -2, 3], 4, 0.9),
+    ([3, -2, 1, 9], 4, 0.9),
+    ([-2, 9], 2, 0.9),
+    ([50, -9, 1, 2], 3, 0.9),
+    ([-9, 50, 1, 2], 2, 0.2),
+])
+def test_held_error_in_steps(errors, last, expected):
+    assert held_error(np.array(errors) * PS, last, 10 * PS) == pytest.approx(expected, rel=1e-12)
+
+
+# missing or garbled input
+
+def wave():
+    return clock(0.5e-9 + 4e-9 * np.arange(3), 2e-9, 12e-9)
+
+
+def garbled(which, how):
+    time, volts = wave()
+    array = time if which == "time" else volts
+    if how == "nan":
+        array[len(array) // 2] = np.nan
+    elif how == "reversed":
+        array[100], array[101] = array[101], array[100]
+    return time, volts
+
+
+@pytest.mark.parametrize("arguments", [
+    ([], [], VDD),
+    (wave()[0], wave()[1][:-1], VDD),
+    (*garbled("time", "reversed"), VDD),
+    (*garbled("time", "nan"), VDD),
+    (*garbled("volts", "nan"), VDD),
+    (*wave(), 0.0),
+    (*wave(), np.nan),
+    (wave()[0], np.zeros_like(wave()[0]), VDD),
+    (wave()[0], np.full_like(wave()[0], VDD), 2 * VDD),
+])
+def test_reference_edges_rejects(arguments):
+    with pytest.raises(MeasurementError):
+        reference_edges(*arguments)
+
+
+DCO = 200 * PS * np.arange(30)
+REF = 1e-9 + 4e-9 * np.arange(2)
+
+
+@pytest.mark.parametrize("ref, dco", [
+    ([], DCO),
+    (REF, []),
+    ([1e-9, np.nan], DCO),
+    (REF, np.concatenate([DCO[:5], [np.nan], DCO[6:]])),
+    (REF[::-1], DCO),
+    (REF, DCO[::-1]),
+    (REF, np.concatenate([DCO, DCO])),
+    (np.array([REF, REF]), DCO),
+    (["a", "b"], DCO),
+])
+def test_edge_functions_reject(ref, dco):
+    with pytest.raises(MeasurementError):
+        dco_phase_at(ref, dco)
+    with pytest.raises(MeasurementError):
+        edge_counts(ref, dco)
+    with pytest.raises(MeasurementError):
+        phase_errors(ref, dco, 40 * PS)
+
+
+def test_edge_counts_needs_two_reference_edges():
+    with pytest.raises(MeasurementError):
+        edge_counts([1e-9], DCO)
+
+
+@pytest.mark.parametrize("dco, setpoint, period", [
+    ([0.5e-9], 40 * PS, None),
+    (DCO, np.nan, None),
+    (DCO, None, None),
+    (DCO, 40 * PS, 0.0),
+    (DCO, 40 * PS, -200 * PS),
+    (DCO, 40 * PS, np.inf),
+])
+def test_phase_errors_reject(dco, setpoint, period):
+    with pytest.raises(MeasurementError):
+        phase_errors([1e-9], dco, setpoint, period)
+
+
+@pytest.mark.parametrize("counts, fcw, start", [
+    ([], 20, 0),
+    ([20, np.nan, 20], 20, 0),
+    ([20, 20.5, 20], 20, 0),
+    ([20, -1, 20], 20, 0),
+    ([[20, 20], [20, 20]], 20, 0),
+    ([20, 20, 20], 20, 3),
+    ([20, 20, 20], 20, -1),
+    ([20, 20, 20], 0, 0),
+    ([20, 20, 20], 20.0, 0),
+])
+def test_count_errors_rejects(counts, fcw, start):
+    with pytest.raises(MeasurementError):
+        count_errors(counts, fcw, start)
+
+
+@pytest.mark.parametrize("errors, last, step", [
+    ([], 1, 10 * PS),
+    ([1 * PS, 2 * PS], 3, 10 * PS),
+    ([1 * PS, np.nan], 1, 10 * PS),
+    ([1 * PS, 2 * PS], 0, 10 * PS),
+    ([1 * PS, 2 * PS], 1, 0.0),
+    ([1 * PS, 2 * PS], 1, np.nan),
+])
+def test_held_error_rejects(errors, last, step):
+    with pytest.raises(MeasurementError):
+        held_error(errors, last, step)
