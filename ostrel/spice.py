@@ -142,6 +142,11 @@ def read_wrdata(path, names):
         raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
     if data.shape[0] < 3:
         raise SimulationError(f"{path}: only {data.shape[0]} points")
+    # event-driven models repeat a time point; the later value stands
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    if np.any(np.diff(data[keep, 0]) <= 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    data = data[keep]
     time = data[:, 0]
     return time, {n: data[:, 2 * i + 1] for i, n in enumerate(names)}
 

@@ -1,0 +1,9 @@
+ostrel_pkg.sv
+reciprocal.sv
+tdc_decode.sv
+phase_detect.sv
+normalise.sv
+loop_filter.sv
+sequencer.sv
+bank_encode.sv
+ostrel_ctrl.sv

@@ -1,0 +1,147 @@
+module ostrel_ctrl
+  import ostrel_pkg::*;
+(
+  input  logic        ckr,
+  input  logic        rst_n,
+  input  logic [31:0] tdc_q,
+  input  logic [4:0]  count,
+  input  logic        enable,
+  input  logic        preset_start,
+  input  logic        gear_override,
+  input  logic [4:0]  fcw,
+  input  logic [15:0] preset_codes,
+  input  logic [15:0] gain_seed,
+  input  logic [15:0] period_seed,
+  input  logic [15:0] ratio_seed,
+  input  logic [15:0] alpha,
+  input  logic [15:0] rho,
+  output logic [4:0]  coarse_sel,
+  output logic [62:0] medium_sel,
+  output logic [31:0] fine_sel,
+  output logic        dco_en,
+  output logic        bypass,
+  output logic        ref_en,
+  output logic [15:0] phase_error,
+  output logic [3:0]  state,
+  output logic [15:0] period_est,
+  output logic [15:0] gain_est,
+  output logic [15:0] ratio_est,
+  output logic        slip,
+  output logic        saturated
+);
+
+  // reset synchroniser
+  logic [1:0] reset_sync;
+  logic       rst_sync_n;
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = reset_sync[1];
+
+  // The SAFFs and the count hold register change just after the rising edge
+  // of ckr, so both are taken on the falling edge, half a cycle later.
+  logic [31:0] tdc_word;
+  logic [4:0]  count_word;
+
+  always_ff @(negedge ckr or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      tdc_word <= '0;
+      count_word <= '0;
+    end else begin
+      tdc_word <= tdc_q;
+      count_word <= count;
+    end
+  end
+
+  // sequencer
+  logic load_seeds;
+  logic hold_mid;
+  logic load_preset;
+  logic align;
+  logic track;
+
+  sequencer u_sequencer (
+    .clk(ckr), .rst_n(rst_sync_n),
+    .enable(enable), .preset_start(preset_start),
+    .state(state), .load_seeds(load_seeds), .hold_mid(hold_mid),
+    .load_preset(load_preset), .align(align), .track(track),
+    .dco_en(dco_en), .bypass(bypass), .ref_en(ref_en)
+  );
+
+  // edges in the TDC word
+  logic [2:0][4:0] position;
+  logic [2:0]      valid;
+  logic [2:0]      rising;
+
+  tdc_decode u_tdc_decode (
+    .word(tdc_word), .position(position), .valid(valid), .rising(rising)
+  );
+
+  // phase error
+  logic [23:0]               inv_period;
+  logic [15:0]               high_steps;
+  logic signed [ERROR_W-1:0] error;
+  logic signed [15:0]        phase_step;
+  logic                      phase_valid;
+  logic                      slip_now;
+
+  phase_detect u_phase_detect (
+    .clk(ckr), .rst_n(rst_sync_n),
+    .align(align), .track(track), .fcw(fcw),
+    .position(position), .valid(valid), .rising(rising), .count(count_word),
+    .inv_period(inv_period), .high_steps(high_steps),
+    .error(error), .phase_step(phase_step), .phase_valid(phase_valid), .slip(slip_now)
+  );
+
+  // normaliser
+  logic [24:0]        inv_gain;
+  logic signed [1:0]  dither;
+  logic signed [14:0] code_offset;
+
+  normalise u_normalise (
+    .clk(ckr), .rst_n(rst_sync_n),
+    .load_seeds(load_seeds), .track(track),
+    .period_seed(period_seed), .gain_seed(gain_seed), .ratio_seed(ratio_seed),
+    .position(position), .valid(valid), .rising(rising),
+    .phase_step(phase_step), .phase_valid(phase_valid),
+    .dither(dither), .code_offset(code_offset),
+    .period_est(period_est), .high_steps(high_steps), .inv_period(inv_period),
+    .gain_est(gain_est), .inv_gain(inv_gain), .ratio_est(ratio_est)
+  );
+
+  // loop filter
+  logic [4:0] coarse_code;
+  logic [5:0] medium_code;
+  logic [5:0] fine_code;
+
+  loop_filter u_loop_filter (
+    .clk(ckr), .rst_n(rst_sync_n),
+    .hold_mid(hold_mid), .load_preset(load_preset), .align(align), .track(track),
+    .wide_gear(gear_override), .alpha(alpha), .rho(rho), .preset_codes(preset_codes),
+    .error(error), .inv_gain(inv_gain), .ratio_est(ratio_est),
+    .coarse_code(coarse_code), .medium_code(medium_code), .fine_code(fine_code),
+    .dither(dither), .code_offset(code_offset), .saturated(saturated)
+  );
+
+  bank_encode u_bank_encode (
+    .coarse_code(coarse_code), .medium_code(medium_code), .fine_code(fine_code),
+    .coarse_sel(coarse_sel), .medium_sel(medium_sel), .fine_sel(fine_sel)
+  );
+
+  // debug outputs, aligned with the codes
+  always_ff @(posedge ckr or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      phase_error <= '0;
+      slip <= 1'b0;
+    end else begin
+      phase_error <= 16'(error >>> 4);
+      slip <= slip_now;
+    end
+  end
+
+endmodule

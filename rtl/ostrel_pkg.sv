@@ -1,0 +1,54 @@
+package ostrel_pkg;
+
+  localparam int TAPS = 32;
+
+  // phase in UI, 8 integer and 16 fraction bits, modulo 256 UI
+  localparam int PHASE_W = 24;
+  localparam int PHASE_FRAC = 16;
+
+  // phase error, signed, 2^-16 UI, saturates at +-8 UI
+  localparam int ERROR_W = 20;
+
+  // loop gain defaults: alpha in 2^-16, rho in 2^-20 (reference frequency per UI)
+  localparam logic [15:0] ALPHA_DEFAULT = 16'd6029;
+  localparam logic [15:0] RHO_DEFAULT = 16'd1426;
+
+  localparam int SETPOINT_STEPS = 4;
+
+  // The held count includes one more rising edge when the DCO is low at the
+  // reference edge, because the retimer waits for the next falling edge.
+  // COUNT_OFFSET takes up any fixed skew between the counter and the TDC.
+  localparam logic [4:0] COUNT_OFFSET = 5'd0;
+
+  // bank ranges in the frequency sense
+  localparam int MEDIUM_MAX = 63;
+  localparam int FINE_MAX = 32;
+  localparam logic [4:0] COARSE_MID = 5'd16;
+  localparam logic [5:0] MEDIUM_MID = 6'd32;
+  localparam logic [5:0] FINE_MID = 6'd16;
+
+  // normaliser filters, as right shifts
+  localparam int PERIOD_SHIFT = 5;
+  localparam int DUTY_SHIFT = 6;
+  localparam int GAIN_SHIFT = 11;
+
+  // estimate floors: 4 TDC steps (Q8.8) and 2^-12 UI per fine code
+  localparam logic [15:0] PERIOD_MIN = 16'd1024;
+  localparam logic [15:0] GAIN_MIN = 16'd64;
+
+  // spill margin beyond half the ratio, fine codes in Q8.16
+  localparam logic [23:0] SPILL_MARGIN = 24'h02_0000;
+
+  // sequencer states
+  localparam logic [3:0] ST_RESET = 4'd0;
+  localparam logic [3:0] ST_PRESET_WAIT = 4'd1;
+  localparam logic [3:0] ST_ALIGN = 4'd2;
+  localparam logic [3:0] ST_TRACK = 4'd3;
+  localparam logic [3:0] ST_BAND_SEARCH = 4'd4;
+  localparam logic [3:0] ST_MEDIUM_SEARCH = 4'd5;
+  localparam logic [3:0] ST_ACQUIRE = 4'd6;
+  localparam logic [3:0] ST_STANDBY = 4'd7;
+  localparam logic [3:0] ST_WAKE = 4'd8;
+  localparam logic [3:0] ST_FAILURE = 4'd9;
+
+endpackage

@@ -1,0 +1,95 @@
+module phase_detect
+  import ostrel_pkg::*;
+(
+  input  logic                      clk,
+  input  logic                      rst_n,
+  input  logic                      align,
+  input  logic                      track,
+  input  logic [4:0]                fcw,
+  input  logic [2:0][4:0]           position,
+  input  logic [2:0]                valid,
+  input  logic [2:0]                rising,
+  input  logic [4:0]                count,
+  input  logic [23:0]               inv_period,
+  input  logic [15:0]               high_steps,
+  output logic signed [ERROR_W-1:0] error,
+  output logic signed [15:0]        phase_step,
+  output logic                      phase_valid,
+  output logic                      slip
+);
+
+  localparam logic [PHASE_W-1:0] HALF_UI = PHASE_W'(1) << (PHASE_FRAC - 1);
+  localparam logic [16:0] SETPOINT_Q8 = 17'(SETPOINT_STEPS) << 8;
+  localparam logic signed [PHASE_W-1:0] ERROR_HIGH = PHASE_W'((1 << (ERROR_W - 1)) - 1);
+  localparam logic signed [PHASE_W-1:0] ERROR_LOW = -PHASE_W'(1 << (ERROR_W - 1));
+
+  logic [PHASE_W-1:0] ref_phase;
+  logic [PHASE_W-1:0] dco_phase;
+
+  logic [16:0]        steps;
+  logic [40:0]        fraction_product;
+  logic [40:0]        setpoint_product;
+  logic [PHASE_W-1:0] fraction;
+  logic [PHASE_W-1:0] setpoint;
+  logic [PHASE_W-1:0] fcw_phase;
+  logic [PHASE_W-1:0] prediction;
+  logic [PHASE_W-1:0] deviation;
+  logic [PHASE_W-1:0] phase_tracked;
+  logic               dco_low;
+  logic [4:0]         count_cycles;
+  logic [PHASE_W-1:0] phase_counted;
+  logic [PHASE_W-1:0] aligned_target;
+  logic [PHASE_W-1:0] ref_aligned;
+  logic [PHASE_W-1:0] ref_next;
+  logic [PHASE_W-1:0] dco_next;
+  logic signed [PHASE_W-1:0] error_full;
+
+  // steps since the last rising edge, Q8.8
+  assign steps = !valid[0] ? '0 :
+                 rising[0] ? {4'b0, position[0], 8'b0} :
+                 valid[1] ? {4'b0, position[1], 8'b0} :
+                 {4'b0, position[0], 8'b0} + {1'b0, high_steps};
+
+  // fraction and setpoint in UI, through the same arithmetic
+  assign fraction_product = steps * inv_period;
+  assign setpoint_product = SETPOINT_Q8 * inv_period;
+  assign fraction = fraction_product[16 +: PHASE_W];
+  assign setpoint = setpoint_product[16 +: PHASE_W];
+
+  // integer part nearest the prediction
+  assign fcw_phase = PHASE_W'(fcw) << PHASE_FRAC;
+  assign prediction = dco_phase + fcw_phase;
+  assign deviation = fraction - prediction;
+  assign phase_step = signed'(deviation[15:0]);
+  assign phase_tracked = prediction + PHASE_W'(phase_step);
+
+  // integer part from the held count
+  assign dco_low = valid[0] & ~rising[0];
+  assign count_cycles = count - 5'(dco_low) + COUNT_OFFSET;
+  assign phase_counted = (PHASE_W'(count_cycles) << PHASE_FRAC) + fraction;
+
+  // alignment: reference on the integer that puts the error within half a UI
+  assign aligned_target = phase_counted - setpoint + HALF_UI;
+  assign ref_aligned = {aligned_target[PHASE_W-1:PHASE_FRAC], PHASE_FRAC'(0)};
+
+  assign ref_next = track ? ref_phase + fcw_phase : ref_aligned;
+  assign dco_next = !track ? phase_counted : valid[0] ? phase_tracked : prediction;
+  assign error_full = signed'(ref_next - dco_next + setpoint);
+  assign error = !(align || track) ? '0 :
+                 (error_full > ERROR_HIGH) ? ERROR_W'(ERROR_HIGH) :
+                 (error_full < ERROR_LOW) ? ERROR_W'(ERROR_LOW) : ERROR_W'(error_full);
+
+  assign phase_valid = track & valid[0];
+  assign slip = phase_valid && (phase_tracked[PHASE_FRAC +: 5] != phase_counted[PHASE_FRAC +: 5]);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_phase <= '0;
+      dco_phase <= '0;
+    end else begin
+      ref_phase <= ref_next;
+      dco_phase <= dco_next;
+    end
+  end
+
+endmodule

@@ -1,0 +1,75 @@
+module sequencer
+  import ostrel_pkg::*;
+(
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       preset_start,
+  output logic [3:0] state,
+  output logic       load_seeds,
+  output logic       hold_mid,
+  output logic       load_preset,
+  output logic       align,
+  output logic       track,
+  output logic       dco_en,
+  output logic       bypass,
+  output logic       ref_en
+);
+
+  logic [3:0] state_next;
+  logic [1:0] wait_count;
+  logic [1:0] wait_next;
+  logic [1:0] stop_count;
+  logic [1:0] stop_next;
+
+  assign load_preset = state == ST_RESET && stop_count == 0 && enable && preset_start;
+  assign load_seeds = state == ST_RESET || state == ST_PRESET_WAIT;
+  assign hold_mid = state == ST_RESET;
+  assign align = state == ST_ALIGN;
+  assign track = state == ST_TRACK;
+
+  always_comb begin
+    state_next = state;
+    wait_next = '0;
+    stop_next = (stop_count != 0) ? stop_count - 2'd1 : 2'd0;
+    case (state)
+      ST_RESET:
+        if (load_preset)
+          state_next = ST_PRESET_WAIT;
+      ST_PRESET_WAIT: begin
+        wait_next = wait_count + 2'd1;
+        if (wait_count == 2'd3)
+          state_next = ST_ALIGN;
+      end
+      ST_ALIGN:
+        state_next = ST_TRACK;
+      ST_TRACK:
+        // the ring keeps running two cycles under bypass so that ckr never stops
+        if (!enable) begin
+          state_next = ST_RESET;
+          stop_next = 2'd2;
+        end
+      default:
+        state_next = ST_RESET;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= ST_RESET;
+      wait_count <= '0;
+      stop_count <= '0;
+      dco_en <= 1'b0;
+      bypass <= 1'b1;
+      ref_en <= 1'b0;
+    end else begin
+      state <= state_next;
+      wait_count <= wait_next;
+      stop_count <= stop_next;
+      dco_en <= state_next != ST_RESET || stop_next != 0;
+      bypass <= state_next == ST_RESET || (state_next == ST_PRESET_WAIT && wait_next < 2'd2);
+      ref_en <= state_next != ST_RESET;
+    end
+  end
+
+endmodule

@@ -1,0 +1,160 @@
+import math
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+REFERENCE_PS = 4000
+TAPS = 32
+
+ST_RESET = 0
+ST_PRESET_WAIT = 1
+ST_ALIGN = 2
+ST_TRACK = 3
+
+# loop gain defaults as applied to the alpha and rho ports
+ALPHA = 6029
+RHO = 1426
+ALPHA_UI = ALPHA / 2**16
+RHO_UI = RHO / 2**20
+
+
+def preset_word(coarse, medium, fine):
+    return (coarse << 11) | (medium << 5) | fine
+
+
+def tdc_word(phase, period_steps, duty=0.5):
+    """SAFF outputs for a DCO at phase (UI) at the reference edge."""
+    word = 0
+    for k in range(TAPS):
+        level = ((phase - k / period_steps) % 1.0) < duty
+        word |= (int(level) ^ (k & 1)) << k
+    return word
+
+
+def held_count(phase, duty=0.5):
+    """Count of rising edges, one more when the DCO is low at the reference edge."""
+    low = (phase % 1.0) >= duty
+    return (math.floor(phase) + int(low)) % 32
+
+
+def thermometer(value, width):
+    ones = bin(value).count("1")
+    assert value == (1 << ones) - 1 and ones <= width, f"{value:#x} is not a thermometer code"
+    return ones
+
+
+def codes(dut):
+    coarse = (~int(dut.coarse_sel.value)) & 31
+    medium = 63 - thermometer(int(dut.medium_sel.value), 63)
+    fine = 32 - thermometer(int(dut.fine_sel.value), 32)
+    return coarse, medium, fine
+
+
+def signed16(value):
+    value = int(value)
+    return value - (1 << 16) if value & 0x8000 else value
+
+
+def phase_error_ui(dut):
+    return signed16(dut.phase_error.value) / 2**12
+
+
+def drive_defaults(dut, fcw=20, preset=(16, 32, 16), gain=0.006, period=25.0, ratio=12.0):
+    dut.rst_n.value = 0
+    dut.tdc_q.value = 0
+    dut.count.value = 0
+    dut.enable.value = 0
+    dut.preset_start.value = 0
+    dut.gear_override.value = 0
+    dut.fcw.value = fcw
+    dut.preset_codes.value = preset_word(*preset)
+    dut.gain_seed.value = round(gain * 2**18)
+    dut.period_seed.value = round(period * 256)
+    dut.ratio_seed.value = round(ratio * 256)
+    dut.alpha.value = ALPHA
+    dut.rho.value = RHO
+
+
+async def start_clock(dut):
+    cocotb.start_soon(Clock(dut.ckr, REFERENCE_PS, unit="ps").start(start_high=False))
+    await Timer(1, unit="ns")
+
+
+async def release_reset(dut, cycles=3):
+    for _ in range(cycles):
+        await RisingEdge(dut.ckr)
+    await FallingEdge(dut.ckr)
+    dut.rst_n.value = 1
+
+
+class Dco:
+    """Ring oscillator with linear banks, sampled by an ideal TDC and counter."""
+
+    def __init__(self, fcw=20, step_ps=8.0, duty=0.5, fine_gain=0.006, ratio=12.0,
+                 coarse_ratio=150.0, centre=(16, 32, 16), offset_codes=0.0):
+        self.fcw = fcw
+        self.step_ps = step_ps
+        self.duty = duty
+        self.fine_gain = fine_gain
+        self.ratio = ratio
+        self.coarse_ratio = coarse_ratio
+        self.centre = centre
+        self.offset_codes = offset_codes
+        self.phase = 0.0
+        self.rate = float(fcw)
+
+    def cycles_per_reference(self, coarse, medium, fine):
+        fine_units = (fine - self.centre[2] + self.ratio * (medium - self.centre[1])
+                      + self.coarse_ratio * (coarse - self.centre[0]) + self.offset_codes)
+        return self.fcw + self.fine_gain * fine_units
+
+    def period_steps(self, cycles):
+        return REFERENCE_PS / cycles / self.step_ps
+
+    def sample(self):
+        period = self.period_steps(self.rate)
+        return tdc_word(self.phase, period, self.duty), held_count(self.phase, self.duty)
+
+    def advance(self, cycles):
+        self.rate = cycles
+        self.phase += cycles
+
+    def deviation(self):
+        """Distance of the last rising edge from the lock setpoint, UI, positive when late."""
+        period = self.period_steps(self.rate)
+        target = 3.5 / period
+        return (target - self.phase + 0.5) % 1.0 - 0.5
+
+
+async def run_loop(dut, dco, cycles, on_edge=None, count_offset=None):
+    """Close the loop: sample at each reference edge, then advance with the codes just set."""
+    history = []
+    for cycle in range(cycles):
+        await RisingEdge(dut.ckr)
+        await Timer(100, unit="ps")
+        state = int(dut.state.value)
+        bank = codes(dut)
+        if on_edge is not None:
+            on_edge(state, dco)
+        word, count = dco.sample()
+        if count_offset is not None:
+            count = (count + count_offset(cycle)) % 32
+        dut.tdc_q.value = word
+        dut.count.value = count
+        history.append((state, bank, dco.deviation(), phase_error_ui(dut), int(dut.slip.value)))
+        if int(dut.dco_en.value):
+            dco.advance(dco.cycles_per_reference(*bank))
+    return history
+
+
+def all_known(dut, names):
+    unknown = []
+    for name in names:
+        if not getattr(dut, name).value.is_resolvable:
+            unknown.append(f"{name}={getattr(dut, name).value}")
+    return unknown
+
+
+OUTPUTS = ["coarse_sel", "medium_sel", "fine_sel", "dco_en", "bypass", "ref_en", "phase_error",
+           "state", "period_est", "gain_est", "ratio_est", "slip", "saturated"]
