@@ -64,12 +64,13 @@ module ostrel_ctrl
   logic load_preset;
   logic align;
   logic track;
+  logic settle_gear;
 
   sequencer u_sequencer (
     .clk(ckr), .rst_n(rst_sync_n),
     .enable(enable), .preset_start(preset_start),
     .state(state), .load_seeds(load_seeds), .hold_mid(hold_mid),
-    .load_preset(load_preset), .align(align), .track(track),
+    .load_preset(load_preset), .align(align), .track(track), .wide_gear(settle_gear),
     .dco_en(dco_en), .bypass(bypass), .ref_en(ref_en)
   );
 
@@ -122,7 +123,7 @@ module ostrel_ctrl
   loop_filter u_loop_filter (
     .clk(ckr), .rst_n(rst_sync_n),
     .hold_mid(hold_mid), .load_preset(load_preset), .align(align), .track(track),
-    .wide_gear(gear_override), .alpha(alpha), .rho(rho), .preset_codes(preset_codes),
+    .wide_gear(gear_override || settle_gear), .alpha(alpha), .rho(rho), .preset_codes(preset_codes),
     .error(error), .inv_gain(inv_gain), .ratio_est(ratio_est),
     .coarse_code(coarse_code), .medium_code(medium_code), .fine_code(fine_code),
     .dither(dither), .code_offset(code_offset), .saturated(saturated)

@@ -15,6 +15,9 @@ package ostrel_pkg;
 
   localparam int SETPOINT_STEPS = 4;
 
+  // a preset start tracks in the wide gear this many cycles before the normal gains
+  localparam logic [4:0] PRESET_WIDE_CYCLES = 5'd16;
+
   // The held count includes one more rising edge when the DCO is low at the
   // reference edge, because the retimer waits for the next falling edge.
   // COUNT_OFFSET takes up any fixed skew between the counter and the TDC.

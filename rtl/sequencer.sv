@@ -11,6 +11,7 @@ module sequencer
   output logic       load_preset,
   output logic       align,
   output logic       track,
+  output logic       wide_gear,
   output logic       dco_en,
   output logic       bypass,
   output logic       ref_en
@@ -21,12 +22,14 @@ module sequencer
   logic [1:0] wait_next;
   logic [1:0] stop_count;
   logic [1:0] stop_next;
+  logic [4:0] wide_count;
 
   assign load_preset = state == ST_RESET && stop_count == 0 && enable && preset_start;
   assign load_seeds = state == ST_RESET || state == ST_PRESET_WAIT;
   assign hold_mid = state == ST_RESET;
   assign align = state == ST_ALIGN;
   assign track = state == ST_TRACK;
+  assign wide_gear = track && wide_count != 0;
 
   always_comb begin
     state_next = state;
@@ -59,6 +62,7 @@ module sequencer
       state <= ST_RESET;
       wait_count <= '0;
       stop_count <= '0;
+      wide_count <= '0;
       dco_en <= 1'b0;
       bypass <= 1'b1;
       ref_en <= 1'b0;
@@ -66,6 +70,10 @@ module sequencer
       state <= state_next;
       wait_count <= wait_next;
       stop_count <= stop_next;
+      if (state == ST_ALIGN)
+        wide_count <= PRESET_WIDE_CYCLES;
+      else if (wide_gear)
+        wide_count <= wide_count - 5'd1;
       dco_en <= state_next != ST_RESET || stop_next != 0;
       bypass <= state_next == ST_RESET || (state_next == ST_PRESET_WAIT && wait_next < 2'd2);
       ref_en <= state_next != ST_RESET;
