@@ -31,9 +31,11 @@ pending:
 bench: setup cosim
 	signoff sim signoff/ostrel.toml $(BENCH) --corner $(CORNER)
 
+# plots from the runs of a sign-off, for example
+# make plots DCO_CSV="build/signoff/ostrel/spec/dco/typical_temp_*/dco_tuning.csv" LOCK_CSV=... STEP_PS=8.0
 plots: setup
-	$(PY) scripts/plot_dco.py
-	$(PY) scripts/plot_lock.py
+	$(PY) scripts/plot_dco.py $(DCO_CSV)
+	$(PY) scripts/plot_lock.py $(LOCK_CSV) --step-ps $(STEP_PS)
 
 clean:
 	rm -rf build sim_build

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ostrel import cosim, measure, spice, top  # noqa: E402
+from ostrel import measure, spice, tdc_fit, top  # noqa: E402
 from ostrel.blocks import dco_codes_for, tdc_step  # noqa: E402
 
 FCW = 20
@@ -14,10 +14,15 @@ TRACK_CYCLES = 45
 HELD = 25
 SETPOINT_TAPS = 4
 LEAST_START_ERROR = 60e-12
+START_TARGET = 80e-12
+FIRST_EDGE = 7
 STATE_TRACK = 3
+MAX_STEP = 2e-12
 
-WATCH = ["xa.ckv_b", "xa.fref_tdc", "xa.xtdc.tap4", "xa.xtdc.tap32", "state_obs0", "state_obs1",
-         "state_obs2", "state_obs3"]
+WATCH = (["xa.ckv_b", "xa.fref_tdc", "xa.xtdc.tap4", "state_obs0", "state_obs1", "state_obs2",
+          "state_obs3"] + [f"q{k}" for k in range(32)])
+QUIET = 2.5e-9
+WORD_READ = 1e-9
 
 
 def observed(deck):
@@ -28,13 +33,51 @@ def observed(deck):
     return "\n".join(lines)
 
 
-def write_deck(corner, start, tstop, step_at=None, step=0.0, stop_at=None):
+def start_control(corner, start, step_s):
+    """Stop when the logic aligns, wait until the reference is low, read the start-up phase the
+    next reference edge will see, and step the reference phase so that the loop starts at least
+    LEAST_START_ERROR from the setpoint."""
+    half = corner.vdd / 2
+    period = 1 / (FCW * top.FREF)
+    rest = " ".join(f"{v:.6g}" for v in top.reference_pulse(start.reference_delay, corner.vdd)[3:])
+    return [
+        "stop when v(state_obs1) > 0.5",
+        "run",
+        f"let quiet = time[length(time)-1] + {QUIET:.4e}",
+        "delete all",
+        "stop when time > $&quiet",
+        "resume",
+        f"meas tran tprev when v(xa.fref_tdc)={half} rise=LAST",
+        f"meas tran tlast when v(xa.xtdc.tap4)={half} rise=LAST",
+        f"let natural = tprev + {1 / top.FREF:.6e} - tlast - {step_s / 2:.4e}",
+        f"let natural = natural - {period:.6e}*floor(natural/{period:.6e} + 0.5)",
+        "let shift = 0",
+        f"if abs(natural) < {LEAST_START_ERROR:.3e}",
+        "  if natural >= 0",
+        f"    let shift = {START_TARGET:.3e} - natural",
+        "  else",
+        f"    let shift = {-START_TARGET:.3e} - natural",
+        "  end",
+        "end",
+        f"let delay = {start.reference_delay:.6e} + shift",
+        f"alter @vref[pulse] = [ 0 {corner.vdd} $&delay {rest} ]",
+        "let first_edge = tprev + {:.6e} + shift".format(1 / top.FREF),
+        "print natural shift first_edge",
+        "delete all",
+        "resume",
+    ]
+
+
+def write_deck(corner, start, tstop, step_s, stepped=True):
     header = corner.header_lines() + spice.hierarchy("tdc", "ostrel_analog")
-    body = top.closed_loop(start, tstop, step_at=step_at, step=step)
+    body = top.closed_loop(start, tstop)
     probes = " ".join(f"v({n})" for n in WATCH)
-    analysis = [f".tran 1p {tstop}", ".options method=trap"]
+    analysis = [f".save {probes}", f".tran 1p {tstop} 0 {MAX_STEP} uic", ".options method=trap rshunt=1e9"]
+    steps = ["run"]
+    if stepped:
+        steps = start_control(corner, start, step_s)
     deck = "\n".join([f"* ostrel closed loop, fcw {FCW}, {corner.name}", *header, observed(body),
-                      *analysis, spice.control("run", "rusage time", "rusage tranpoints",
+                      *analysis, spice.control(*steps, "rusage time", "rusage tranpoints",
                                                f"wrdata loop.txt {probes}"), ".end", ""])
     return deck
 
@@ -57,19 +100,22 @@ def tracking_edges(time, wave, vdd):
     return ref, dco, max(first - 1, 0)
 
 
-def setpoint_delay(time, wave, vdd, dco):
-    # the setpoint is the time an edge takes from the line's input to tap 4
-    tap4 = measure.crossings(time, wave["xa.xtdc.tap4"], vdd / 2, "rise")
-    tap32 = measure.crossings(time, wave["xa.xtdc.tap32"], vdd / 2, "rise")
-    index = np.searchsorted(tap4, dco)
-    valid = index < tap4.size
-    delay4 = tap4[index[valid]] - dco[valid]
-    index = np.searchsorted(tap32, dco)
-    valid = index < tap32.size
-    delay32 = tap32[index[valid]] - dco[valid]
-    if delay4.size < 10 or delay32.size < 10:
-        raise measure.MeasurementError("too few edges through the delay line")
-    return float(np.median(delay4)), float(np.median(delay32)) / 32
+def decoded_setpoint(time, wave, vdd, ref, dco):
+    """The delay from the last DCO rising edge at which this TDC decodes the setpoint, from
+    every reference edge of the run that finds a rising edge in the line."""
+    delays, positions = [], []
+    for edge in ref:
+        before = dco[dco < edge]
+        read = edge + WORD_READ
+        if before.size == 0 or read > time[-1]:
+            continue
+        bits = np.array([int(np.interp(read, time, wave[f"q{k}"]) > vdd / 2) for k in range(32)])
+        rises = [j for j, sense in tdc_fit.transitions(tdc_fit.normalise(bits)) if sense == "rise"]
+        if rises:
+            delays.append(edge - before[-1])
+            positions.append(rises[0])
+    setpoint, step = measure.decoded_setpoint(delays, positions, SETPOINT_TAPS)
+    return setpoint, step, len(delays)
 
 
 def main():
@@ -79,35 +125,29 @@ def main():
     step_s = tdc_step(corner, folder / "tdc")
     period = 1 / (FCW * top.FREF)
     start = top.Start(
-        fcw=FCW, coarse=codes["coarse"], medium=codes["medium"], fine=codes["fine"],
+        # the dco bench counts connected units, the logic's codes rise with frequency
+        fcw=FCW, coarse=31 - codes["coarse"], medium=63 - codes["medium"], fine=32 - codes["fine"],
         gain_seed=round(codes["fine_hz"] / top.FREF * 2**18),
         period_seed=round(period / step_s * 256),
         ratio_seed=round(codes["medium_hz"] / codes["fine_hz"] * 256))
 
-    # short run to find the start-up phase, then the closed loop with a reference phase step
-    # chosen so that the loop starts at least LEAST_START_ERROR from the setpoint
-    pre_stop = 12 / top.FREF
-    spice.run(write_deck(corner, start, pre_stop), folder / "start", "loop")
-    time, wave = waves(folder / "start", pre_stop)
-    ref, dco, first = tracking_edges(time, wave, corner.vdd)
-    setpoint, _ = setpoint_delay(time, wave, corner.vdd, dco)
-    natural = measure.phase_errors(ref[first:first + 1], dco, setpoint)[0]
-    shift = 0.0
-    if abs(natural) < LEAST_START_ERROR:
-        shift = (LEAST_START_ERROR + 20e-12) * (1 if natural >= 0 else -1) - natural
-    tstop = (first + TRACK_CYCLES + 1) / top.FREF + start.reference_delay
-    # the reference edges from `first` on are moved by `shift`, a phase step of the reference
-    spice.run(write_deck(corner, start, tstop, step_at=first, step=shift), folder / "loop", "loop")
+    # the logic aligns about six reference cycles after reset
+    tstop = start.reference_delay + (FIRST_EDGE + TRACK_CYCLES + 1) / top.FREF
+    spice.run(write_deck(corner, start, tstop, step_s), folder / "loop", "loop")
     text = (folder / "loop" / "loop.log").read_text()
+    values = spice.measures(text, ["natural", "shift", "first_edge"])
     time, wave = waves(folder / "loop", tstop)
     ref, dco, first = tracking_edges(time, wave, corner.vdd)
-    setpoint, step_run = setpoint_delay(time, wave, corner.vdd, dco)
+    if abs(ref[first] - values["first_edge"]) > 0.5e-9:
+        raise measure.MeasurementError(
+            f"the loop began tracking at {ref[first]:.4g} s, not at the stepped edge {values['first_edge']:.4g} s")
+    setpoint, step_fit, samples = decoded_setpoint(time, wave, corner.vdd, ref, dco)
     errors = measure.phase_errors(ref[first:], dco, setpoint)
     counts = measure.edge_counts(ref[first:], dco)
     if errors.size < TRACK_CYCLES:
         raise measure.MeasurementError(f"only {errors.size} tracking edges")
     errors = errors[:TRACK_CYCLES]
-    held = measure.held_error(errors, HELD, step_run)
+    held = measure.held_error(errors, HELD, step_s)
     count_errors = measure.count_errors(counts[:TRACK_CYCLES - 1], FCW, TRACK_CYCLES - HELD)
     steps = spice.measures(text.replace("Transient timepoints", "tranpoints"), ["tranpoints"])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -117,9 +157,13 @@ def main():
     print(f"held_error_steps = {held:.4g}")
     print(f"initial_error_ps = {abs(errors[0]) * 1e12:.4g}")
     print(f"count_errors = {count_errors}")
-    print(f"natural_start_error_ps = {natural * 1e12:.4g}")
-    print(f"reference_step_ps = {shift * 1e12:.4g}")
-    print(f"step_ps = {step_run * 1e12:.4g}")
+    print(f"natural_start_error_ps = {values['natural'] * 1e12:.4g}")
+    print(f"reference_step_ps = {values['shift'] * 1e12:.4g}")
+    print(f"step_ps = {step_s * 1e12:.4g}")
+    print(f"decoded_step_ps = {step_fit * 1e12:.4g}")
+    print(f"setpoint_ps = {setpoint * 1e12:.4g}")
+    print(f"setpoint_samples = {samples}")
+    print(f"preset_frequency_ghz = {codes['frequency'] / 1e9:.5f}")
     print(f"preset_coarse = {codes['coarse']}")
     print(f"preset_medium = {codes['medium']}")
     print(f"preset_fine = {codes['fine']}")

@@ -16,3 +16,98 @@ part will.
      - Severity
      - Fix
      - Covered by
+   * - R1
+     - Gains set in continuous time gave 6.2 MHz at a loop delay of two cycles and 7.3 MHz at three
+     - serious
+     - Gains designed in z for two cycles (alpha 0.092, rho 1.36e-3, 5.0 MHz, 0.95 dB); these are the
+       logic's reset defaults
+     - ``tests/logic/test_latency.py`` pins the RTL to codes moving on the rising edge after the
+       capturing falling edge; ``tests/test_loop.py`` checks 4.98 MHz and 0.95 dB at d = 2 and the
+       review's 6.17 and 7.34 MHz. The model's bandwidth row is not built yet (model).
+   * - R2
+     - A fourfold wide gear had 24 degrees of margin at three cycles of delay, and acquisition ran on
+       the reset gain estimate
+     - serious
+     - Wide gear of twice alpha and four times rho (12.5 MHz, 65 degrees); band search seeds the gain
+       from two fine codes
+     - ``tests/test_loop.py`` checks the wide gear's bandwidth and margin. Band search and the model's
+       cold start at the slow corner are not built yet (band_search, model). The lock bench seeds the
+       gain from this corner's own DCO bench.
+   * - R3
+     - Medium and fine banks could not track a 0 to 100 C drift where a unit is worth least
+     - serious
+     - Medium bank sized at the fast corner and 4 GHz to 1.25 times the drift plus half a coarse step
+     - The dco bench prints the drift and the least headroom at 4 GHz (``headroom_4g_mhz``). The ramp
+       rows are not built yet (model).
+   * - R4
+     - The logic's clock could stop at power-up and on standby entry
+     - serious
+     - Reset holds en low and bypass high and clears the retimer's flop; bypass before stop, restart
+       before release
+     - The startup bench (refbuf, retimer, DCO, counter) starts from all four power-up states of the
+       retimer's flop and select latch; ``tests/logic/test_reset.py`` checks en low and bypass high in
+       reset. Standby and wake are not built yet (standby).
+   * - R5
+     - Realigning the reference to the measured DCO phase discarded the lock setpoint
+     - serious
+     - Realign the integer part only and set the fraction to the setpoint
+     - The logic's ALIGN state does so; the lock bench measures the error from the setpoint. The wake
+       row is not built yet (standby).
+   * - R6
+     - The count and the TDC could disagree by one cycle near the retimer's decision
+     - serious
+     - While tracking, the integer part comes from the prediction; TDC, counter and retimer are driven
+       from one ring node
+     - The lock bench prints ``count_errors`` at every corner. The retimer's margin in lock at FCW 16
+       and 20 is not printed yet.
+   * - R7
+     - The count was captured behind the logic's clock tree
+     - serious
+     - A hold register in the counter block clocked by ckr straight from the retimer
+     - The counter bench prints ``capture_margin_ps`` at 5.1 GHz at every corner (76 ps at slow, 88 ps
+       at fast).
+   * - R8
+     - The closed-loop run time was underestimated
+     - serious
+     - 45 reference cycles from presets; the whole loop at every corner side by side
+     - The lock bench prints its own steps and processor time; a timed slice is recorded in the
+       design notes.
+   * - R9
+     - The jitter budget understated the dither and the fine quantisation
+     - minor
+     - Dither as the first difference of a pseudo-random sequence, correlated against the sequence
+     - The logic's dither is so built. The jitter rows are not built yet (model).
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 5 40 12 43
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix or reason
+   * - 1
+     - In lock the TDC is too coarse to measure the fine-code gain or the period within budget
+     - open, listed
+     - Seen in the cocotb closed loop: with no phase noise the LMS settles 67 % above the true gain.
+       The planned fix is a pseudo-random dither of the TDC sampling clock over one TDC step. Listed
+       in signoff/pending until built.
+   * - 2
+     - Held count and TDC fraction refer to different DCO edges for half of all phases
+     - handled in tracking, band search not built
+     - The phase detector adds one to the count when the DCO is low at the reference edge, alignment
+       takes the integer nearest the predicted phase, and tracking uses the prediction. Band search,
+       which uses the count, must correct it with the TDC fraction. Listed with band search.
+   * - 3
+     - A control word changed during standby wakes in a band that can't reach it
+     - not built yet
+     - Band search must start when the control word has changed, when no search has completed, or when
+       wake or acquisition saturates a bank. Listed with standby.
+   * - 4
+     - The mismatch check never exercises the half-period measurement
+     - not built yet
+     - The duty ratio must be learned during band search, and the mismatch figures must include the
+       fast corner's TDC in the model. Listed with the mismatch bench.

@@ -172,3 +172,24 @@ def held_error(errors, last, step_s):
     if errors.size < last:
         raise MeasurementError(f"{errors.size} errors, fewer than the last {last} asked for")
     return float(np.max(np.abs(errors[-last:])) / _positive(step_s, "TDC step"))
+
+
+def decoded_setpoint(delays, positions, setpoint_taps=4):
+    """Delay from the last DCO rising edge to the reference edge at which this TDC decodes the
+    edge in the middle of bin setpoint_taps, and the mean step, by a straight-line fit of the
+    decoded positions against the delays.
+
+    A position p is read when the delay lies in bin p, so the fit is taken through the bin
+    middles (p + 0.5)."""
+    delays = np.asarray(delays, dtype=float)
+    positions = np.asarray(positions, dtype=float)
+    if delays.ndim != 1 or delays.shape != positions.shape:
+        raise MeasurementError("delays and positions must be one-dimensional and of equal length")
+    if not np.all(np.isfinite(delays)) or not np.all(np.isfinite(positions)):
+        raise MeasurementError("a delay or position is not finite")
+    if np.unique(positions).size < 3:
+        raise MeasurementError("the samples cover fewer than three TDC bins, so no fit")
+    slope, intercept = np.polyfit(delays, positions + 0.5, 1)
+    if slope <= 0:
+        raise MeasurementError("decoded position does not rise with delay")
+    return (setpoint_taps + 0.5 - intercept) / slope, 1 / slope

@@ -26,17 +26,14 @@ class Start:
     reset_release: float = 0.5e-9
 
 
-def reference_source(name, node, delay, cycles, step_at=None, step=0.0):
-    """A 250 MHz reference through a real source impedance, optionally with a phase step
-    of `step` seconds from edge `step_at` on."""
-    points = [(0.0, 0.0)]
-    half = 0.5 / FREF
-    for k in range(cycles + 1):
-        shift = step if step_at is not None and k >= step_at else 0.0
-        rise = delay + k / FREF + shift
-        points += [(rise, 0.0), (rise + EDGE, "vdd"), (rise + half, "vdd"), (rise + half + EDGE, 0.0)]
-    text = " ".join(f"{t:.6e} {v if isinstance(v, float) else '{vdd}'}" for t, v in points)
-    return f"v{name} {node}_src vss pwl({text})\nr{name} {node}_src {node} {REF_SOURCE_OHM}"
+def reference_pulse(delay, vdd):
+    return [0, vdd, delay, EDGE, EDGE, 0.5 / FREF - EDGE, 1 / FREF]
+
+
+def reference_source(name, node, delay, vdd="{vdd}"):
+    """A 250 MHz reference with real edges through a real source impedance."""
+    values = " ".join(f"{v:.6g}" if isinstance(v, float) else str(v) for v in reference_pulse(delay, vdd))
+    return f"v{name} {node}_src vss pulse({values})\nr{name} {node}_src {node} {REF_SOURCE_OHM}"
 
 
 def logic_drive(digital, analog):
@@ -44,13 +41,12 @@ def logic_drive(digital, analog):
     return f"a{analog}_da [{digital}] [{analog}_drv] logic_out\nr{analog}_drv {analog}_drv {analog} {LOGIC_DRIVE_OHM}"
 
 
-def closed_loop(start, tstop, library=cosim.LIBRARY, step_at=None, step=0.0, save=()):
+def closed_loop(start, tstop, library=cosim.LIBRARY):
     bank_pins = [f"{b}{i}" for b, n in BANKS.items() for i in range(n)]
     q = [f"q{k}" for k in range(32)]
     count = [f"count{i}" for i in range(5)]
     lines = ["vvdd vdd vss {vdd}", "vvss vss 0 0", cosim.TIES]
-    cycles = int(tstop * FREF) + 2
-    lines.append(reference_source("ref", "fref", start.reference_delay, cycles, step_at, step))
+    lines.append(reference_source("ref", "fref", start.reference_delay))
 
     pins = ["fref", "ref_en", "en", "bypass", *bank_pins, "clk_out", "ckr", *count, *q]
     lines.append("xa vdd vss " + " ".join(pins) + " ostrel_analog")

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from ostrel import measure
 from ostrel.measure import (
     MeasurementError,
     count_errors,
@@ -260,3 +261,38 @@ def test_count_errors_rejects(counts, fcw, start):
 def test_held_error_rejects(errors, last, step):
     with pytest.raises(MeasurementError):
         held_error(errors, last, step)
+
+
+class TestDecodedSetpoint:
+    STEP = 8e-12
+    OFFSET = 13e-12
+
+    def samples(self, delays):
+        # a tdc whose bin p spans OFFSET + p*STEP to OFFSET + (p+1)*STEP
+        return np.floor((np.asarray(delays) - self.OFFSET) / self.STEP)
+
+    def test_known_line(self):
+        delays = np.linspace(0, 120e-12, 97)
+        setpoint, step = measure.decoded_setpoint(delays, self.samples(delays))
+        assert setpoint == pytest.approx(self.OFFSET + 4.5 * self.STEP, abs=0.3e-12)
+        assert step == pytest.approx(self.STEP, rel=0.02)
+
+    def test_other_setpoint(self):
+        delays = np.linspace(0, 120e-12, 97)
+        setpoint, _ = measure.decoded_setpoint(delays, self.samples(delays), setpoint_taps=6)
+        assert setpoint == pytest.approx(self.OFFSET + 6.5 * self.STEP, abs=0.3e-12)
+
+    def test_reversed_sense_raises(self):
+        delays = np.linspace(0, 120e-12, 97)
+        with pytest.raises(measure.MeasurementError):
+            measure.decoded_setpoint(delays, -self.samples(delays))
+
+    @pytest.mark.parametrize("delays, positions", [
+        ([], []),
+        ([1e-12, 2e-12], [1.0]),
+        ([1e-12, 2e-12, 3e-12], [4.0, 4.0, 4.0]),
+        ([1e-12, np.nan, 3e-12], [1.0, 2.0, 3.0]),
+    ])
+    def test_bad_input_raises(self, delays, positions):
+        with pytest.raises(measure.MeasurementError):
+            measure.decoded_setpoint(delays, positions)

@@ -1,0 +1,108 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and its fix.
+
+Logic and cosimulation
+----------------------
+
+Cosimulation ports over 32 bits
+  The wrapper was planned with one 128-bit input and one 160-bit output. ngspice's d_cosim shim
+  shifts a plain integer by the bit index, so Verilator's wide port types do not compile. The
+  wrapper now has four 32-bit input words and five 32-bit output words, declared most significant
+  first. Verilator keeps declaration order within a size class, so an instance bracket still
+  runs from din[127] down to din[0].
+
+Reset at time zero under Verilator
+  Without ``--x-initial-edge`` Verilator applies no reset while ``rst_n`` is low from time zero,
+  so ``bypass`` read 0 and the codes were wrong before the first clock. In the transistor deck the
+  retimer would then never clock the logic. The library is built with ``--x-initial-edge`` and
+  every deck starts with ``rst_n`` low.
+
+``medium`` is a keyword
+  SystemVerilog reserves ``medium``, so the bank code signals are named ``*_code``.
+
+Settling after a preset start
+  In the behavioural closed loop the normal gear took 12 reference cycles to bring a 55 ps start
+  error within two TDC steps, which leaves little margin in a 45-cycle transistor run whose last
+  25 cycles are judged. A preset start now tracks in the wide gear (twice alpha, four times rho,
+  12 MHz) for 16 cycles and then shifts to the normal gains. The same start settles in 6 cycles.
+
+Gain estimate in a noiseless lock
+  With no phase noise the LMS settles about 67 % above the true fine-code gain (0.0100 against
+  0.006 UI per code at 8 ps steps). In lock the loop parks the DCO edge at a TDC boundary, where
+  the TDC's local gain is well above its mean, and a one-code dither moves the phase by only 0.15
+  of a step. With 0.01 UI of random phase a cycle the estimate stays within 3 to 5 %. This is not
+  fixed yet. The 45-cycle lock run is too short for the LMS (time constant about 4096 cycles) to
+  move the estimate. The dithered TDC clock of the second review's first case is the planned fix.
+
+DCO
+---
+
+Fine and medium steps larger than planned
+  The ring drifts about 10 % from 0 to 100 C at twice the minimum length, and that drift must be
+  tracked at the fast corner and 4 GHz. The medium range is therefore about 1.3 GHz there, so a
+  medium unit is about 50 MHz and a fine unit about 3.5 MHz at 5 GHz typical, against the planned
+  18 and 1.5 MHz. The fine range is kept at two medium units or more so the integral can spill. The
+  model's jitter budget must carry the larger fine quantisation. Minimum length would cut the drift
+  to about 7 % at a flicker cost.
+
+Slow frequency tail after a code change
+  An off unit's floating middle net is clamped near ground by its switch and settles over about
+  ten periods, which left a 0.25 % frequency error from a zero start. The dco bench starts each
+  middle net at its clamped value.
+
+Leakage on the floating nets
+  lvt switches leaked enough at fast and hot to turn an off unit partly on. The unit switches are
+  rvt.
+
+Time steps and operating point
+  A maximum step of 5 ps or more stalled on the delay line's fast edges, so the dco bench caps the
+  step at 3.5 ps (a 35th of the fastest period at the fast corner) and retries a stalled deck once
+  at half the step. Nets driven only by gates also stalled until every net between blocks carried
+  {cwire}. The operating point fails on the floating unit nets and the counter's dynamic nodes, so
+  the stopped state comes from a 0.6 ns transient with en low.
+
+Counter and retimer
+-------------------
+
+Operating point with a static clock
+  TSPC nodes float while the clock is static and the operating point failed at typical and fast.
+  A clocked keeper holds each flop's qb from q while the clock is low, and benches that include
+  the counter use ``rshunt=1e9``.
+
+Singular matrix on a rail
+  An ``.ic`` exactly at a rail leaves a device with zero drain voltage and the matrix went
+  singular at its internal node. Benches set ``.ic`` levels at 10 and 90 % of the supply.
+
+Hold boundary moved with history
+  The hold register's earlier content moved its hold boundary by 5.5 ps, because a slave that
+  switches during capture disturbs the master. Each sweep run starts from the complement of the
+  wanted count, the worst case.
+
+Closed loop on transistors
+--------------------------
+
+No operating point for the whole loop
+  The operating point of the closed-loop deck failed (timestep too small). The deck starts with
+  ``uic`` from zero node voltages with the logic held in reset, which parks the ring.
+
+Run time
+  ngspice's default maximum step for ``.tran 1p`` is 1 ps, which bound every step. With a 2 ps
+  maximum a 24 ns slice of the whole deck at typical took 12,363 steps and 321 s of processor time
+  (26 ms a step for about 1,300 devices). The whole run of 209 ns took 109,769 steps and 3,816 s.
+  The step stays at its maximum throughout, because an edge is always in flight in the delay line.
+
+First tracking edge
+  The logic began tracking one reference edge later on transistors than in the behavioural loop,
+  so a reference phase step planned for a fixed edge landed one cycle early. The lock bench now
+  stops when the logic enters its alignment state, waits until the reference is low, reads the
+  start-up phase and steps the reference phase there.
+
+Setpoint of the delay line
+  Measured against the edge's arrival at tap 4 plus half a step, the first transistor run settled
+  about 14 ps (nearly two steps) late and stayed there. The sense-amplifier flip-flops decide a
+  little after the reference edge and compare neighbouring taps, so the decoded position is not
+  the tap that the edge has reached at the reference edge. The lock bench now takes the setpoint
+  from the decoded words of the run itself, as the middle of bin 4 on a straight-line fit of
+  decoded position against delay.

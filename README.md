@@ -1,0 +1,69 @@
+# Ostrel
+
+Ostrel is an integer-N all-digital PLL IP that makes a 4.0 to 5.0 GHz core clock from a 250 MHz
+reference, for the ASAP7 predictive FinFET models at 0.7 V and 0 to 100 C. A three-stage ring DCO
+with switched capacitor banks, a TSPC counter, an inverter delay-line TDC sampled by
+sense-amplifier flip-flops, a retimer and a clock buffer are transistor circuits in ngspice. The
+loop logic is synthesisable SystemVerilog. It measures the DCO period in TDC steps and the DCO's
+gain per fine code while locked, and rescales the phase error and the loop gains with them, so the
+loop bandwidth holds as delay moves with corner, temperature and supply.
+
+## Block diagram
+
+```
+                   fref_tdc  +-------------------+ tdc_q[31:0]
+          +--------+-------->| tdc               |--------------------+
+  fref -->| refbuf |         | tdc_line + saff   |<-- ckv_b           |
+          +--------+ fref_b  +-------------------+                    v
+           ^ ref_en  |       +---------+   ckr     +----------------------------+
+           |         +------>| retimer |-----+---->| ostrel_ctrl (SystemVerilog)|
+           |                 +---------+     |     | decode, phase detector,    |
+           |                   ^ ckv_c       v     | normaliser, PI filter,     |
+           |                 +-----------------+   | sequencer                  |
+           |                 | counter + hold  |-->|                            |
+           |                 +-----------------+   +----------------------------+
+           |                   ^ ckv_c   count[4:0]   |  en, bypass   | coarse,
+           +-------------------|----------------------+  ref_en       | medium, fine
+          +--------------------+----------------------+               |
+          | dco: ring, banks, stop device, buffers    |<--------------+
+          | ckv_b, ckv_c from one ring node           |--ckv_a--> clkbuf --> clk_out (100 fF)
+          +-------------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only the sign-off tool's verdict signs a figure off. Rows that are not met yet, and parts of the
+specification that are not built yet, are listed in `signoff/pending` with their reasons, and CI
+prints that list.
+
+## Running
+
+The project needs the `signoff` command, the project's sign-off tool, on the PATH, with ngspice 45,
+Icarus Verilog, Verilator, Yosys and the ASAP7 kit in `$PDK_ROOT`. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off.
+
+On a fresh machine, these two commands set up the Python environment and the cosimulation library,
+then run the tests and the whole sign-off:
+
+```
+make test
+make signoff
+```
+
+`make bench BENCH=dco CORNER=slow` runs one bench at one corner while designing. `bash .ci/run`
+is what CI runs: it installs what it needs, builds from source, runs the tests and the whole
+sign-off, prints `signoff/pending`, and fails on `SIGNOFF FAIL`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| circuits | one SPICE subcircuit a block, and the levels above (tdc, ostrel_analog) |
+| rtl | the loop logic and its d_cosim wrapper |
+| benches | the sign-off benches (dco, tdc, counter, startup, power, lock) and the behavioural loop |
+| ostrel | the ngspice runner, measurements, block fits and the sampled-loop calculator |
+| tests | pytest and cocotb tests; inputs the project writes are in tests/cases |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design notes, design review, plots and their generators |
