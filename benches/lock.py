@@ -13,7 +13,7 @@ FCW = 20
 TRACK_CYCLES = 45
 HELD = 25
 SETPOINT_TAPS = 4
-LEAST_START_ERROR = 60e-12
+LEAST_START_ERROR = 65e-12
 START_TARGET = 80e-12
 FIRST_EDGE = 7
 STATE_TRACK = 3
@@ -36,7 +36,8 @@ def observed(deck):
 def start_control(corner, start, step_s):
     """Stop when the logic aligns, wait until the reference is low, read the start-up phase the
     next reference edge will see, and step the reference phase so that the loop starts at least
-    LEAST_START_ERROR from the setpoint."""
+    LEAST_START_ERROR from the edge's arrival at tap 4. The decoded setpoint lies within about a
+    step of that arrival, so the start error from the setpoint stays above 50 ps."""
     half = corner.vdd / 2
     period = 1 / (FCW * top.FREF)
     rest = " ".join(f"{v:.6g}" for v in top.reference_pulse(start.reference_delay, corner.vdd)[3:])
@@ -49,7 +50,7 @@ def start_control(corner, start, step_s):
         "resume",
         f"meas tran tprev when v(xa.fref_tdc)={half} rise=LAST",
         f"meas tran tlast when v(xa.xtdc.tap4)={half} rise=LAST",
-        f"let natural = tprev + {1 / top.FREF:.6e} - tlast - {step_s / 2:.4e}",
+        f"let natural = tprev + {1 / top.FREF:.6e} - tlast",
         f"let natural = natural - {period:.6e}*floor(natural/{period:.6e} + 0.5)",
         "let shift = 0",
         f"if abs(natural) < {LEAST_START_ERROR:.3e}",
@@ -100,7 +101,7 @@ def tracking_edges(time, wave, vdd):
     return ref, dco, max(first - 1, 0)
 
 
-def decoded_setpoint(time, wave, vdd, ref, dco):
+def decoded_setpoint(time, wave, vdd, ref, dco, step):
     """The delay from the last DCO rising edge at which this TDC decodes the setpoint, from
     every reference edge of the run that finds a rising edge in the line."""
     delays, positions = [], []
@@ -114,8 +115,7 @@ def decoded_setpoint(time, wave, vdd, ref, dco):
         if rises:
             delays.append(edge - before[-1])
             positions.append(rises[0])
-    setpoint, step = measure.decoded_setpoint(delays, positions, SETPOINT_TAPS)
-    return setpoint, step, len(delays)
+    return measure.decoded_setpoint(delays, positions, step, SETPOINT_TAPS)
 
 
 def main():
@@ -141,7 +141,7 @@ def main():
     if abs(ref[first] - values["first_edge"]) > 0.5e-9:
         raise measure.MeasurementError(
             f"the loop began tracking at {ref[first]:.4g} s, not at the stepped edge {values['first_edge']:.4g} s")
-    setpoint, step_fit, samples = decoded_setpoint(time, wave, corner.vdd, ref, dco)
+    setpoint, samples = decoded_setpoint(time, wave, corner.vdd, ref, dco, step_s)
     errors = measure.phase_errors(ref[first:], dco, setpoint)
     counts = measure.edge_counts(ref[first:], dco)
     if errors.size < TRACK_CYCLES:
@@ -160,7 +160,6 @@ def main():
     print(f"natural_start_error_ps = {values['natural'] * 1e12:.4g}")
     print(f"reference_step_ps = {values['shift'] * 1e12:.4g}")
     print(f"step_ps = {step_s * 1e12:.4g}")
-    print(f"decoded_step_ps = {step_fit * 1e12:.4g}")
     print(f"setpoint_ps = {setpoint * 1e12:.4g}")
     print(f"setpoint_samples = {samples}")
     print(f"preset_frequency_ghz = {codes['frequency'] / 1e9:.5f}")

@@ -153,6 +153,7 @@ def measure_sweep(corner, folder, step):
                 times = tdc_fit.tap_edge_times(time, taps, start, sense, middle, complete=False)
                 ckv_edges.append((sense, times))
 
+    # each word is read 30 ps before the next clock edge, while the sr latches hold it
     words = []
     expected = []
     for sample in samples:

@@ -174,22 +174,25 @@ def held_error(errors, last, step_s):
     return float(np.max(np.abs(errors[-last:])) / _positive(step_s, "TDC step"))
 
 
-def decoded_setpoint(delays, positions, setpoint_taps=4):
+def decoded_setpoint(delays, positions, step, setpoint_taps=4, reach=3, least=15):
     """Delay from the last DCO rising edge to the reference edge at which this TDC decodes the
-    edge in the middle of bin setpoint_taps, and the mean step, by a straight-line fit of the
-    decoded positions against the delays.
+    edge in the middle of bin setpoint_taps.
 
-    A position p is read when the delay lies in bin p, so the fit is taken through the bin
-    middles (p + 0.5)."""
+    A sample read as position p lies within half a step of the middle of bin p, so each sample
+    within reach bins of the setpoint moved by (setpoint_taps - p) steps is an estimate of the
+    setpoint's middle; their mean is taken."""
     delays = np.asarray(delays, dtype=float)
     positions = np.asarray(positions, dtype=float)
     if delays.ndim != 1 or delays.shape != positions.shape:
         raise MeasurementError("delays and positions must be one-dimensional and of equal length")
     if not np.all(np.isfinite(delays)) or not np.all(np.isfinite(positions)):
         raise MeasurementError("a delay or position is not finite")
-    if np.unique(positions).size < 3:
-        raise MeasurementError("the samples cover fewer than three TDC bins, so no fit")
-    slope, intercept = np.polyfit(delays, positions + 0.5, 1)
-    if slope <= 0:
-        raise MeasurementError("decoded position does not rise with delay")
-    return (setpoint_taps + 0.5 - intercept) / slope, 1 / slope
+    if not step > 0:
+        raise MeasurementError("the step must be positive")
+    near = np.abs(positions - setpoint_taps) <= reach
+    if near.sum() < least:
+        raise MeasurementError(f"only {near.sum()} samples within {reach} bins of the setpoint")
+    if np.unique(positions[near]).size < 2:
+        raise MeasurementError("the samples near the setpoint cover a single bin")
+    estimates = delays[near] + (setpoint_taps - positions[near]) * step
+    return float(np.mean(estimates)), int(near.sum())

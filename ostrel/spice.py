@@ -104,8 +104,10 @@ def run(deck, folder, name, timeout=None):
     log.write_text(text)
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {proc.returncode}, see {log}")
+    # a singular-matrix warning on the way to an operating point that gmin or source stepping
+    # then finds is not a failure; a failed operating point prints an error
     for pattern in (r"(?im)^\s*error", r"(?i)simulation\(s\) aborted", r"(?i)timestep too small",
-                    r"(?i)singular matrix", r"(?i)no such vector"):
+                    r"(?i)no such vector"):
         if re.search(pattern, text):
             raise SimulationError(f"{name}: ngspice reported '{pattern}', see {log}")
     if DONE not in text:

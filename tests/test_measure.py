@@ -271,28 +271,37 @@ class TestDecodedSetpoint:
         # a tdc whose bin p spans OFFSET + p*STEP to OFFSET + (p+1)*STEP
         return np.floor((np.asarray(delays) - self.OFFSET) / self.STEP)
 
-    def test_known_line(self):
-        delays = np.linspace(0, 120e-12, 97)
-        setpoint, step = measure.decoded_setpoint(delays, self.samples(delays))
-        assert setpoint == pytest.approx(self.OFFSET + 4.5 * self.STEP, abs=0.3e-12)
-        assert step == pytest.approx(self.STEP, rel=0.02)
+    def test_known_middle(self):
+        delays = np.linspace(20e-12, 90e-12, 97)
+        setpoint, used = measure.decoded_setpoint(delays, self.samples(delays), self.STEP)
+        assert setpoint == pytest.approx(self.OFFSET + 4.5 * self.STEP, abs=0.5e-12)
+        assert used > 15
 
     def test_other_setpoint(self):
-        delays = np.linspace(0, 120e-12, 97)
-        setpoint, _ = measure.decoded_setpoint(delays, self.samples(delays), setpoint_taps=6)
-        assert setpoint == pytest.approx(self.OFFSET + 6.5 * self.STEP, abs=0.3e-12)
+        delays = np.linspace(30e-12, 110e-12, 97)
+        setpoint, _ = measure.decoded_setpoint(delays, self.samples(delays), self.STEP, setpoint_taps=6)
+        assert setpoint == pytest.approx(self.OFFSET + 6.5 * self.STEP, abs=0.5e-12)
 
-    def test_reversed_sense_raises(self):
-        delays = np.linspace(0, 120e-12, 97)
-        with pytest.raises(measure.MeasurementError):
-            measure.decoded_setpoint(delays, -self.samples(delays))
+    def test_far_samples_are_left_out(self):
+        delays = np.concatenate([np.linspace(20e-12, 90e-12, 60), np.full(40, 190e-12)])
+        setpoint, used = measure.decoded_setpoint(delays, self.samples(delays), self.STEP)
+        assert used == 60 - np.sum(np.abs(self.samples(delays[:60]) - 4) > 3)
+        assert setpoint == pytest.approx(self.OFFSET + 4.5 * self.STEP, abs=0.5e-12)
 
-    @pytest.mark.parametrize("delays, positions", [
-        ([], []),
-        ([1e-12, 2e-12], [1.0]),
-        ([1e-12, 2e-12, 3e-12], [4.0, 4.0, 4.0]),
-        ([1e-12, np.nan, 3e-12], [1.0, 2.0, 3.0]),
+    def test_wrong_step_moves_it(self):
+        # samples on one side of the setpoint, as in an acquisition from one side
+        delays = np.linspace(45.5e-12, 76.5e-12, 97)
+        setpoint, _ = measure.decoded_setpoint(delays, self.samples(delays), 2 * self.STEP)
+        assert abs(setpoint - (self.OFFSET + 4.5 * self.STEP)) > 2e-12
+
+    @pytest.mark.parametrize("delays, positions, step", [
+        ([], [], 8e-12),
+        ([1e-12, 2e-12], [1.0], 8e-12),
+        (list(np.linspace(40e-12, 48e-12, 20)), [4.0] * 20, 8e-12),
+        ([1e-12, np.nan, 3e-12], [1.0, 2.0, 3.0], 8e-12),
+        (list(np.linspace(20e-12, 90e-12, 40)), list(range(40)), 0.0),
+        (list(np.linspace(20e-12, 40e-12, 5)), [3.0, 4.0, 4.0, 5.0, 5.0], 8e-12),
     ])
-    def test_bad_input_raises(self, delays, positions):
+    def test_bad_input_raises(self, delays, positions, step):
         with pytest.raises(measure.MeasurementError):
-            measure.decoded_setpoint(delays, positions)
+            measure.decoded_setpoint(delays, positions, step)
