@@ -100,9 +100,12 @@ First tracking edge
   start-up phase and steps the reference phase there.
 
 Setpoint of the delay line
-  Measured against the edge's arrival at tap 4 plus half a step, the first transistor run settled
-  about 14 ps (nearly two steps) late and stayed there. The sense-amplifier flip-flops decide a
-  little after the reference edge and compare neighbouring taps, so the decoded position is not
-  the tap that the edge has reached at the reference edge. The lock bench now takes the setpoint
-  from the decoded words of the run itself, as the middle of bin 4 on a straight-line fit of
-  decoded position against delay.
+  The first closed-loop run at typical (with an earlier SAFF, before its decision delay was
+  fixed) measured the error against the edge's arrival at tap 4 plus half a step. It pulled a
+  75 ps start error through zero in 14 cycles and then held 11 to 18 ps late, so that measure put
+  it outside two steps although the loop was steady. A second, short run with the present SAFF
+  read position 4 for delays of 32 to 37 ps from the DCO edge, while the edge reaches tap 4 about
+  42 ps after it. The decoded bin is the setpoint that the logic holds, so the lock bench now
+  takes the setpoint as the middle of bin 4 from the decoded words of its own run: every sample
+  within three bins of the setpoint, moved by its distance in steps, and averaged. The cause of
+  the offset between the decoded bin and the tap arrival was not isolated.

@@ -45,8 +45,11 @@ part will.
      - Reset holds en low and bypass high and clears the retimer's flop; bypass before stop, restart
        before release
      - The startup bench (refbuf, retimer, DCO, counter) starts from all four power-up states of the
-       retimer's flop and select latch; ``tests/logic/test_reset.py`` checks en low and bypass high in
-       reset. Standby and wake are not built yet (standby).
+       retimer's flop and select latch. At typical ckr followed the reference through reset in every
+       start and ran retimed after the bypass was released, with no pulse under 100 ps once the
+       power-up state had settled. That run was made outside the sign-off run, which runs only
+       benches with rows; slow and fast were not run. ``tests/logic/test_reset.py`` checks en low and
+       bypass high in reset. Standby and wake are not built yet (standby).
    * - R5
      - Realigning the reference to the measured DCO phase discarded the lock setpoint
      - serious
@@ -64,8 +67,9 @@ part will.
      - The count was captured behind the logic's clock tree
      - serious
      - A hold register in the counter block clocked by ckr straight from the retimer
-     - The counter bench prints ``capture_margin_ps`` at 5.1 GHz at every corner (76 ps at slow, 88 ps
-       at fast).
+     - The counter bench prints ``capture_margin_ps`` at 5.1 GHz: 76 ps at slow and 88 ps at fast,
+       from ``signoff sim`` runs at each corner outside the sign-off run, which runs only benches
+       with rows.
    * - R8
      - The closed-loop run time was underestimated
      - serious

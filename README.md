@@ -32,7 +32,35 @@ loop bandwidth holds as delay moves with corner, temperature and supply.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the whole sign-off run (`signoff run signoff/ostrel.toml` in `.ci/run`) on a
+clean clone of commit 7d46456. Every figure comes from the schematic on transistors with estimated
+wire loads; no layout of the analog blocks exists. The worst value over the corners and
+temperatures that the row asks for is given.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| DCO lowest frequency (dco_low_end) | at most 3.9 GHz | 3.662 GHz | fast, 0 C |
+| DCO highest frequency (dco_high_end) | at least 5.1 GHz | 5.564 GHz | slow, 100 C |
+| Least coarse band overlap (dco_band_overlap) | at least 0 MHz | 649 MHz | slow, 100 C |
+| TDC mean step (tdc_step) | at most 15 ps | 10.00 ps | slow, 100 C |
+| TDC range (tdc_range) | at least 140 ps | 201.6 ps | fast, 0 C |
+| TDC step, doubled wire load (stretch) | at most 15 ps | 11.59 ps | slow, 100 C |
+| TDC range, doubled wire load (stretch) | at least 140 ps | 227.0 ps | fast, 0 C |
+| Active power at 5 GHz (active_power) | at most 32 mW | 1.062 mW | typical |
+| Standby power (reported) | | 3.04 uW | typical |
+LOCK_ROWS
+
+The active power is that of the analog blocks on transistors at 5.003 GHz with the reference
+running and the 100 fF clock-tree load: DCO 0.599 mW, clock buffer 0.309 mW, TDC 0.122 mW,
+counter 0.025 mW, retimer 0.004 mW and reference buffer 0.003 mW. The logic is not included,
+because it is not simulated on transistors and its flow, which will report its power, is not
+built yet.
+
+The loop gains come from the sampled loop with a delay of two reference cycles. The calculator
+in `ostrel/loop.py` gives 4.98 MHz and 0.95 dB of peaking with exact estimates, 4.47 to 5.52 MHz
+over a 10 % gain error, and 12.5 MHz with 65 degrees of margin in the wide gear. These are
+figures of the linear loop, not of the model, which is not built yet.
+
 
 Only the sign-off tool's verdict signs a figure off. Rows that are not met yet, and parts of the
 specification that are not built yet, are listed in `signoff/pending` with their reasons, and CI
