@@ -48,7 +48,17 @@ temperatures that the row asks for is given.
 | TDC range, doubled wire load (stretch) | at least 140 ps | 227.0 ps | fast, 0 C |
 | Active power at 5 GHz (active_power) | at most 32 mW | 1.062 mW | typical |
 | Standby power (reported) | | 3.04 uW | typical |
-LOCK_ROWS
+| Start error of the closed-loop run (lock_start_typical) | at least 50 ps | 74.3 ps | typical |
+| Peak error, last 25 of 45 cycles (lock_typical) | at most 2 steps | 3.20 steps, unmet | typical |
+| Peak error, last 25 of 45 cycles (lock_corners) | at most 2 steps | 5.01 steps, unmet | slow |
+| Count errors once locked (lock_count) | 0 | 0 at typical and slow | |
+
+The closed-loop run is the whole loop on transistors (1,600 devices) with the logic acting through
+d_cosim, from preset codes within one fine step of 5 GHz and a reference phase step that puts the
+start at least 50 ps from the setpoint. At typical it pulls a 74 ps start error through zero in
+nine reference cycles and then holds 16 to 24 ps late of the decoded setpoint, so the lock rows are
+not met yet (`doc/plots/lock_typical.png`). The run took 111,896 steps and 4,622 s of processor
+time at typical.
 
 The active power is that of the analog blocks on transistors at 5.003 GHz with the reference
 running and the 100 fF clock-tree load: DCO 0.599 mW, clock buffer 0.309 mW, TDC 0.122 mW,
