@@ -109,3 +109,11 @@ Setpoint of the delay line
   takes the setpoint as the middle of bin 4 from the decoded words of its own run: every sample
   within three bins of the setpoint, moved by its distance in steps, and averaged. The cause of
   the offset between the decoded bin and the tap arrival was not isolated.
+
+Held offset after pull-in (open)
+  In the sign-off run on commit 7d46456 the whole transistor loop pulled a 74 ps start error
+  through zero in nine reference cycles at typical and then held 16 to 24 ps late of the decoded
+  setpoint (3.2 steps at the peak), and at slow it held up to 50 ps late (5.0 steps). The count
+  matched the control word in every locked cycle at both corners. The behavioural loop with the
+  same logic settles within a step, so the offset comes from the transistor blocks or from how
+  the logic reads them. Its cause has not been found, and the lock rows stay open.
