@@ -50,8 +50,8 @@ temperatures that the row asks for is given.
 | Standby power (reported) | | 3.04 uW | typical |
 | Start error of the closed-loop run (lock_start_typical) | at least 50 ps | 74.3 ps | typical |
 | Peak error, last 25 of 45 cycles (lock_typical) | at most 2 steps | 3.20 steps, unmet | typical |
-| Peak error, last 25 of 45 cycles (lock_corners) | at most 2 steps | 5.01 steps, unmet | slow |
-| Count errors once locked (lock_count) | 0 | 0 at typical and slow; fast was still running when this was written | |
+| Peak error, last 25 of 45 cycles (lock_corners) | at most 2 steps | 5.01 steps, unmet (fast 3.35) | slow |
+| Count errors once locked (lock_count) | 0 | 0 at every corner | |
 
 The closed-loop run is the whole loop on transistors (1,600 devices) with the logic acting through
 d_cosim, from preset codes within one fine step of 5 GHz and a reference phase step that puts the
