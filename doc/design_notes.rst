@@ -117,3 +117,33 @@ Held offset after pull-in (open)
   matched the control word in every locked cycle at both corners. The behavioural loop with the
   same logic settles within a step, so the offset comes from the transistor blocks or from how
   the logic reads them. Its cause has not been found, and the lock rows stay open.
+
+TDC and reference buffer
+------------------------
+
+Bins paired up in the decode sweep
+  A falling tap crosses the next rising tap near 0.13 V, where the SAFF's NMOS input pair is off,
+  so those SAFFs decided 0.73 to 0.85 of a step late and neighbouring bins paired up. Bleeds and a
+  PMOS input pair fixed it; a NAND-switched header stops the 37 uA per SAFF that path drew while
+  the clock was high.
+
+Step moved with the SAFF clock and the wire load
+  With 4-fin SAFF inputs the step was 32 % larger with the clock high, and a 1-fin line gained
+  29 % with doubled wire. 2-fin SAFF inputs, 2-fin line stages and idle inverter loads on each tap
+  cut these to 4 to 9 % and 14 to 16 %.
+
+Reference buffer edges and skew
+  A 16-fin driver gave 16 ps edges and 9 ps of skew. A 32-fin taper and a slowed fref_b stack
+  fixed both. The operating point at slow and 0 C needed node hints on the taps.
+
+Benches
+-------
+
+Singular-matrix warnings
+  The runner first failed any deck whose log held a singular-matrix warning, which ngspice prints
+  on its way to an operating point that gmin stepping then finds, so the tdc bench failed at slow.
+  A failed operating point prints an error, which still fails the run.
+
+Power window past the end of the run
+  The standby window ended exactly at the stop time and was rejected. The run now goes 0.2 ns past
+  the window.
