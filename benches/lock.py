@@ -7,17 +7,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ostrel import measure, spice, tdc_fit, top  # noqa: E402
-from ostrel.blocks import dco_codes_for, tdc_step  # noqa: E402
+from ostrel.blocks import start_codes, tdc_step  # noqa: E402
 
 FCW = 20
-TRACK_CYCLES = 45
+# the type I pull-in from the start error takes under ten cycles, then the held window
+TRACK_CYCLES = 34
 HELD = 25
 SETPOINT_TAPS = 4
-LEAST_START_ERROR = 65e-12
-START_TARGET = 80e-12
+START_TARGET = 66e-12
 FIRST_EDGE = 7
+STATE_ACQUIRE = 6
 STATE_TRACK = 3
-MAX_STEP = 2e-12
+MAX_STEP = 3e-12
 
 WATCH = (["xa.ckv_b", "xa.fref_tdc", "xa.xtdc.tap4", "state_obs0", "state_obs1", "state_obs2",
           "state_obs3"] + [f"q{k}" for k in range(32)])
@@ -33,11 +34,11 @@ def observed(deck):
     return "\n".join(lines)
 
 
-def start_control(corner, start, step_s):
+def start_control(corner, start):
     """Stop when the logic aligns, wait until the reference is low, read the start-up phase the
-    next reference edge will see, and step the reference phase so that the loop starts at least
-    LEAST_START_ERROR from the edge's arrival at tap 4. The decoded setpoint lies within about a
-    step of that arrival, so the start error from the setpoint stays above 50 ps."""
+    next reference edge will see, and step the reference phase so that the loop starts
+    START_TARGET from the edge's arrival at tap 4, on the side where it already was. The decoded
+    setpoint lies within about a step of that arrival, so the start error stays above 50 ps."""
     half = corner.vdd / 2
     period = 1 / (FCW * top.FREF)
     rest = " ".join(f"{v:.6g}" for v in top.reference_pulse(start.reference_delay, corner.vdd)[3:])
@@ -52,13 +53,9 @@ def start_control(corner, start, step_s):
         f"meas tran tlast when v(xa.xtdc.tap4)={half} rise=LAST",
         f"let natural = tprev + {1 / top.FREF:.6e} - tlast",
         f"let natural = natural - {period:.6e}*floor(natural/{period:.6e} + 0.5)",
-        "let shift = 0",
-        f"if abs(natural) < {LEAST_START_ERROR:.3e}",
-        "  if natural >= 0",
-        f"    let shift = {START_TARGET:.3e} - natural",
-        "  else",
-        f"    let shift = {-START_TARGET:.3e} - natural",
-        "  end",
+        f"let shift = {-START_TARGET:.3e} - natural",
+        "if natural >= 0",
+        f"  let shift = {START_TARGET:.3e} - natural",
         "end",
         f"let delay = {start.reference_delay:.6e} + shift",
         f"alter @vref[pulse] = [ 0 {corner.vdd} $&delay {rest} ]",
@@ -69,14 +66,14 @@ def start_control(corner, start, step_s):
     ]
 
 
-def write_deck(corner, start, tstop, step_s, stepped=True):
+def write_deck(corner, start, tstop, stepped=True):
     header = corner.header_lines() + spice.hierarchy("tdc", "ostrel_analog")
-    body = top.closed_loop(start, tstop)
+    body = top.closed_loop(start)
     probes = " ".join(f"v({n})" for n in WATCH)
     analysis = [f".save {probes}", f".tran 1p {tstop} 0 {MAX_STEP} uic", ".options method=trap rshunt=1e9"]
     steps = ["run"]
     if stepped:
-        steps = start_control(corner, start, step_s)
+        steps = start_control(corner, start)
     deck = "\n".join([f"* ostrel closed loop, fcw {FCW}, {corner.name}", *header, observed(body),
                       *analysis, spice.control(*steps, "rusage time", "rusage tranpoints",
                                                f"wrdata loop.txt {probes}"), ".end", ""])
@@ -93,7 +90,7 @@ def tracking_edges(time, wave, vdd):
     ref = measure.crossings(time, wave["xa.fref_tdc"], vdd / 2, "rise")
     dco = measure.crossings(time, wave["xa.ckv_b"], vdd / 2, "rise")
     state = sum((wave[f"state_obs{i}"] > 0.5).astype(int) << i for i in range(4))
-    tracking = time[state == STATE_TRACK]
+    tracking = time[(state == STATE_ACQUIRE) | (state == STATE_TRACK)]
     if tracking.size == 0:
         raise measure.MeasurementError("the logic never reached tracking")
     # the first reference edge whose sample the tracking logic acts on
@@ -121,19 +118,17 @@ def decoded_setpoint(time, wave, vdd, ref, dco, step):
 def main():
     corner = spice.corner_from_env()
     folder = corner.folder
-    codes = dco_codes_for(corner, FCW * top.FREF, folder / "dco")
+    codes = start_codes(corner, FCW * top.FREF, folder / "dco")
     step_s = tdc_step(corner, folder / "tdc")
     period = 1 / (FCW * top.FREF)
-    start = top.Start(
-        # the dco bench counts connected units, the logic's codes rise with frequency
-        fcw=FCW, coarse=31 - codes["coarse"], medium=63 - codes["medium"], fine=32 - codes["fine"],
-        gain_seed=round(codes["fine_hz"] / top.FREF * 2**18),
-        period_seed=round(period / step_s * 256),
-        ratio_seed=round(codes["medium_hz"] / codes["fine_hz"] * 256))
+    start = top.Start(fcw=FCW, **top.preset_from_codes(codes),
+                      gain_seed=round(codes["fine_hz"] / top.FREF * 2**18),
+                      period_seed=round(period / step_s * 256),
+                      ratio_seed=round(codes["medium_hz"] / codes["fine_hz"] * 256))
 
     # the logic aligns about six reference cycles after reset
     tstop = start.reference_delay + (FIRST_EDGE + TRACK_CYCLES + 1) / top.FREF
-    spice.run(write_deck(corner, start, tstop, step_s), folder / "loop", "loop")
+    spice.run(write_deck(corner, start, tstop), folder / "loop", "loop")
     text = (folder / "loop" / "loop.log").read_text()
     values = spice.measures(text, ["natural", "shift", "first_edge"])
     time, wave = waves(folder / "loop", tstop)
@@ -162,10 +157,12 @@ def main():
     print(f"step_ps = {step_s * 1e12:.4g}")
     print(f"setpoint_ps = {setpoint * 1e12:.4g}")
     print(f"setpoint_samples = {samples}")
-    print(f"preset_frequency_ghz = {codes['frequency'] / 1e9:.5f}")
-    print(f"preset_coarse = {codes['coarse']}")
-    print(f"preset_medium = {codes['medium']}")
-    print(f"preset_fine = {codes['fine']}")
+    print(f"preset_coarse = {start.coarse}")
+    print(f"preset_medium = {start.medium}")
+    print(f"preset_fine = {start.fine + start.fraction / 256:.4f}")
+    print(f"fine_step_mhz = {codes['fine_hz'] / 1e6:.4g}")
+    print(f"medium_step_mhz = {codes['medium_hz'] / 1e6:.4g}")
+    print(f"search_runs = {codes['runs']}")
     print(f"sim_steps = {steps['tranpoints']:.0f}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ostrel import measure, spice, top  # noqa: E402
-from ostrel.blocks import dco_codes_for  # noqa: E402
+from ostrel.blocks import start_codes  # noqa: E402
 
 FCW = 20
 ACTIVE_START = 4e-9
@@ -86,7 +86,10 @@ def mean_power(time, current, vdd, start, stop):
 def main():
     corner = spice.corner_from_env()
     folder = corner.folder
-    codes = dco_codes_for(corner, FCW * top.FREF, folder / "dco")
+    found = start_codes(corner, FCW * top.FREF, folder / "dco")
+    # of the two fine codes around 5 GHz, the nearer
+    codes = dict(coarse=found["coarse"], medium=found["medium"],
+                 fine=found["fine"] + int(found["fraction"] > 0.5))
     spice.run(deck(corner, codes), folder / "power", "power")
     names = ["ckv_b", "ckr"] + [f"i_{s}" for s in SUPPLIES]
     time, wave = spice.read_wrdata(folder / "power" / "power.txt", names)

@@ -19,6 +19,7 @@ INPUTS = {
     "ratio_seed": (92, 16),
     "enable": (108, 1),
     "preset_start": (109, 1),
+    "preset_fraction": (110, 8),
 }
 
 OUTPUTS = {

@@ -1,7 +1,9 @@
 """The whole analog loop on transistors around the logic, as one ngspice deck."""
+import math
 from dataclasses import dataclass
 
-from ostrel import cosim, spice
+from ostrel import cosim
+from ostrel.measure import MeasurementError
 
 FREF = 250e6
 LOGIC_DRIVE_OHM = 1000
@@ -22,8 +24,22 @@ class Start:
     gain_seed: int
     period_seed: int
     ratio_seed: int
+    fraction: int = 0
     reference_delay: float = 1e-9
     reset_release: float = 0.5e-9
+
+
+def preset_from_codes(codes):
+    """Preset codes in the logic's sense (a higher code is faster) from codes in connected
+    units, with the fine code's fraction in 1/256 for the integral."""
+    fine = 32 - (codes["fine"] + codes["fraction"])
+    whole = math.floor(fine)
+    fraction = round((fine - whole) * 256)
+    if fraction == 256:
+        whole, fraction = whole + 1, 0
+    if not 0 <= whole < 32:
+        raise MeasurementError(f"fine code {fine:.3f} does not fit the preset's five bits")
+    return dict(coarse=31 - codes["coarse"], medium=63 - codes["medium"], fine=whole, fraction=fraction)
 
 
 def reference_pulse(delay, vdd):
@@ -41,7 +57,7 @@ def logic_drive(digital, analog):
     return f"a{analog}_da [{digital}] [{analog}_drv] logic_out\nr{analog}_drv {analog}_drv {analog} {LOGIC_DRIVE_OHM}"
 
 
-def closed_loop(start, tstop, library=cosim.LIBRARY):
+def closed_loop(start, library=cosim.LIBRARY):
     bank_pins = [f"{b}{i}" for b, n in BANKS.items() for i in range(n)]
     q = [f"q{k}" for k in range(32)]
     count = [f"count{i}" for i in range(5)]
@@ -71,6 +87,7 @@ def closed_loop(start, tstop, library=cosim.LIBRARY):
         "count": [f"d_count{i}" for i in range(5)],
         "fcw": cosim.constant_bits("fcw", start.fcw, 5),
         "preset_codes": cosim.constant_bits("preset", cosim.preset_word(start.coarse, start.medium, start.fine), 16),
+        "preset_fraction": cosim.constant_bits("fraction", start.fraction, 8),
         "gain_seed": cosim.constant_bits("gain", start.gain_seed, 16),
         "period_seed": cosim.constant_bits("period", start.period_seed, 16),
         "ratio_seed": cosim.constant_bits("ratio", start.ratio_seed, 16),

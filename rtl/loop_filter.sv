@@ -6,11 +6,14 @@ module loop_filter
   input  logic                      hold_mid,
   input  logic                      load_preset,
   input  logic                      align,
+  input  logic                      acquire,
+  input  logic                      engage,
   input  logic                      track,
   input  logic                      wide_gear,
   input  logic [15:0]               alpha,
   input  logic [15:0]               rho,
   input  logic [15:0]               preset_codes,
+  input  logic [7:0]                preset_fraction,
   input  logic signed [ERROR_W-1:0] error,
   input  logic [24:0]               inv_gain,
   input  logic [15:0]               ratio_est,
@@ -30,7 +33,8 @@ module loop_filter
   localparam logic signed [25:0] OFFSET_LOW = -26'sh40_0000;
 
   // Loop gains in fine codes per UI (proportional 2^-16, integral 2^-24).
-  // They share one multiplier and are refreshed on alternate cycles.
+  // They share one multiplier and are refreshed on alternate cycles, so the
+  // proportional gain stays at alpha and the wide gears double its term.
   logic        gain_select;
   logic [17:0] gain_factor;
   logic [42:0] gain_product;
@@ -38,7 +42,7 @@ module loop_filter
   logic [27:0] gain_i;
 
   assign gain_factor = gain_select ? (wide_gear ? {rho, 2'b0} : {2'b0, rho})
-                                   : (wide_gear ? {1'b0, alpha, 1'b0} : {2'b0, alpha});
+                                   : {2'b0, alpha};
   assign gain_product = gain_factor * inv_gain;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -59,7 +63,10 @@ module loop_filter
   logic signed [44:0] proportional_product;
   logic signed [48:0] integral_product;
   logic signed [28:0] proportional_wide;
+  logic signed [29:0] proportional_twice;
   logic signed [23:0] proportional;
+  logic signed [23:0] proportional_applied;
+  logic               doubled;
   logic signed [24:0] integral_step;
 
   assign proportional_product = error * signed'({1'b0, gain_p});
@@ -69,6 +76,14 @@ module loop_filter
   assign proportional = (proportional_wide > PROPORTIONAL_HIGH) ? 24'(PROPORTIONAL_HIGH) :
                         (proportional_wide < PROPORTIONAL_LOW) ? 24'(PROPORTIONAL_LOW) :
                         24'(proportional_wide);
+
+  // type I pull-in and the override gear take twice alpha
+  assign doubled = acquire || wide_gear;
+  assign proportional_twice = 30'(proportional_wide) <<< 1;
+  assign proportional_applied = !doubled ? proportional :
+                                (proportional_twice > 30'(PROPORTIONAL_HIGH)) ? 24'(PROPORTIONAL_HIGH) :
+                                (proportional_twice < 30'(PROPORTIONAL_LOW)) ? 24'(PROPORTIONAL_LOW) :
+                                24'(proportional_twice);
 
   // integral with spill into the medium bank
   logic signed [25:0] integral;
@@ -94,13 +109,25 @@ module loop_filter
   assign integral_next = (integral_spilled < 0) ? '0 :
                          (integral_spilled > FINE_TOP) ? FINE_TOP : integral_spilled;
 
-  // fine code, rounded and clamped
+  // The integral is held while the phase is pulled in. On the last cycle of
+  // acquisition it takes the normal proportional term, so that the frequency
+  // does not step when the proportional gain halves.
+  logic signed [25:0] integral_engaged;
+  logic signed [25:0] integral_code;
+
+  assign integral_engaged = (integral + 26'(proportional) < 0) ? '0 :
+                            (integral + 26'(proportional) > FINE_TOP) ? FINE_TOP :
+                            integral + 26'(proportional);
+  assign integral_code = track ? integral_next : integral;
+
+  // fine code with its fraction carried by a first-order sigma-delta
+  logic [15:0]        residual;
   logic signed [26:0] fine_sum;
   logic signed [10:0] fine_rounded;
   logic [5:0]         fine_base;
   logic               fine_clamped;
 
-  assign fine_sum = 27'(integral_next) + 27'(proportional) + 27'sd32768;
+  assign fine_sum = 27'(integral_code) + 27'(proportional_applied) + 27'(residual);
   assign fine_rounded = 11'(fine_sum >>> 16);
   assign fine_clamped = fine_rounded < 0 || fine_rounded > 11'(FINE_MAX);
   assign fine_base = (fine_rounded < 0) ? '0 :
@@ -124,6 +151,7 @@ module loop_filter
       medium_code <= MEDIUM_MID;
       fine_code <= FINE_MID;
       integral <= FINE_CENTRE;
+      residual <= '0;
       dither <= '0;
       saturated <= 1'b0;
       prbs <= 15'h7FFF;
@@ -132,7 +160,8 @@ module loop_filter
       coarse_code <= preset_codes[15:11];
       medium_code <= preset_codes[10:5];
       fine_code <= {1'b0, preset_codes[4:0]};
-      integral <= 26'(preset_codes[4:0]) <<< 16;
+      integral <= signed'({5'b0, preset_codes[4:0], preset_fraction, 8'b0});
+      residual <= '0;
       dither <= '0;
       saturated <= 1'b0;
     end else if (hold_mid) begin
@@ -140,17 +169,25 @@ module loop_filter
       medium_code <= MEDIUM_MID;
       fine_code <= FINE_MID;
       integral <= FINE_CENTRE;
+      residual <= '0;
       dither <= '0;
       saturated <= 1'b0;
     end else if (align) begin
-      integral <= 26'(fine_code) <<< 16;
       dither <= '0;
+    end else if (acquire) begin
+      if (engage)
+        integral <= integral_engaged;
+      fine_code <= fine_base;
+      residual <= fine_clamped ? '0 : fine_sum[15:0];
+      dither <= '0;
+      saturated <= fine_clamped;
     end else if (track) begin
       if (spill_up)
         medium_code <= medium_code + 6'd1;
       else if (spill_down)
         medium_code <= medium_code - 6'd1;
       integral <= integral_next;
+      residual <= fine_clamped ? '0 : fine_sum[15:0];
       fine_code <= 6'(signed'({1'b0, fine_base}) + 7'(dither_next));
       dither <= dither_next;
       saturated <= integral_clamped | fine_clamped;

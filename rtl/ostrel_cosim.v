@@ -49,6 +49,7 @@ module ostrel_cosim (
     .ratio_seed(din[107:92]),
     .enable(din[108]),
     .preset_start(din[109]),
+    .preset_fraction(din[117:110]),
     .gear_override(1'b0),
     .alpha(ostrel_pkg::ALPHA_DEFAULT),
     .rho(ostrel_pkg::RHO_DEFAULT),

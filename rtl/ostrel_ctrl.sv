@@ -10,6 +10,7 @@ module ostrel_ctrl
   input  logic        gear_override,
   input  logic [4:0]  fcw,
   input  logic [15:0] preset_codes,
+  input  logic [7:0]  preset_fraction,
   input  logic [15:0] gain_seed,
   input  logic [15:0] period_seed,
   input  logic [15:0] ratio_seed,
@@ -63,16 +64,22 @@ module ostrel_ctrl
   logic hold_mid;
   logic load_preset;
   logic align;
+  logic acquire;
+  logic engage;
   logic track;
-  logic settle_gear;
+  logic locked_loop;
+  logic settled;
 
   sequencer u_sequencer (
     .clk(ckr), .rst_n(rst_sync_n),
-    .enable(enable), .preset_start(preset_start),
+    .enable(enable), .preset_start(preset_start), .settled(settled),
     .state(state), .load_seeds(load_seeds), .hold_mid(hold_mid),
-    .load_preset(load_preset), .align(align), .track(track), .wide_gear(settle_gear),
+    .load_preset(load_preset), .align(align), .acquire(acquire), .engage(engage), .track(track),
     .dco_en(dco_en), .bypass(bypass), .ref_en(ref_en)
   );
+
+  // the phase detector and the normaliser run alike in acquisition and tracking
+  assign locked_loop = acquire || track;
 
   // edges in the TDC word
   logic [2:0][4:0] position;
@@ -93,10 +100,11 @@ module ostrel_ctrl
 
   phase_detect u_phase_detect (
     .clk(ckr), .rst_n(rst_sync_n),
-    .align(align), .track(track), .fcw(fcw),
+    .align(align), .track(locked_loop), .fcw(fcw),
     .position(position), .valid(valid), .rising(rising), .count(count_word),
     .inv_period(inv_period), .high_steps(high_steps),
-    .error(error), .phase_step(phase_step), .phase_valid(phase_valid), .slip(slip_now)
+    .error(error), .phase_step(phase_step), .phase_valid(phase_valid), .slip(slip_now),
+    .settled(settled)
   );
 
   // normaliser
@@ -106,7 +114,7 @@ module ostrel_ctrl
 
   normalise u_normalise (
     .clk(ckr), .rst_n(rst_sync_n),
-    .load_seeds(load_seeds), .track(track),
+    .load_seeds(load_seeds), .track(locked_loop),
     .period_seed(period_seed), .gain_seed(gain_seed), .ratio_seed(ratio_seed),
     .position(position), .valid(valid), .rising(rising),
     .phase_step(phase_step), .phase_valid(phase_valid),
@@ -122,8 +130,9 @@ module ostrel_ctrl
 
   loop_filter u_loop_filter (
     .clk(ckr), .rst_n(rst_sync_n),
-    .hold_mid(hold_mid), .load_preset(load_preset), .align(align), .track(track),
-    .wide_gear(gear_override || settle_gear), .alpha(alpha), .rho(rho), .preset_codes(preset_codes),
+    .hold_mid(hold_mid), .load_preset(load_preset), .align(align), .acquire(acquire),
+    .engage(engage), .track(track), .wide_gear(gear_override), .alpha(alpha), .rho(rho),
+    .preset_codes(preset_codes), .preset_fraction(preset_fraction),
     .error(error), .inv_gain(inv_gain), .ratio_est(ratio_est),
     .coarse_code(coarse_code), .medium_code(medium_code), .fine_code(fine_code),
     .dither(dither), .code_offset(code_offset), .saturated(saturated)

@@ -15,8 +15,11 @@ package ostrel_pkg;
 
   localparam int SETPOINT_STEPS = 4;
 
-  // a preset start tracks in the wide gear this many cycles before the normal gains
-  localparam logic [4:0] PRESET_WIDE_CYCLES = 5'd16;
+  // acquisition: type I at twice alpha until the error stays within two TDC
+  // steps for ACQUIRE_SETTLE cycles, or for ACQUIRE_LIMIT cycles at most
+  localparam logic [3:0] ACQUIRE_SETTLE = 4'd8;
+  localparam logic [6:0] ACQUIRE_LIMIT = 7'd64;
+  localparam int ACQUIRE_STEPS = 2;
 
   // The held count includes one more rising edge when the DCO is low at the
   // reference edge, because the retimer waits for the next falling edge.

@@ -15,11 +15,13 @@ module phase_detect
   output logic signed [ERROR_W-1:0] error,
   output logic signed [15:0]        phase_step,
   output logic                      phase_valid,
-  output logic                      slip
+  output logic                      slip,
+  output logic                      settled
 );
 
   localparam logic [PHASE_W-1:0] HALF_UI = PHASE_W'(1) << (PHASE_FRAC - 1);
   localparam logic [16:0] SETPOINT_Q8 = 17'(SETPOINT_STEPS) << 8;
+  localparam logic [16:0] SETTLED_Q8 = 17'(ACQUIRE_STEPS) << 8;
   localparam logic signed [PHASE_W-1:0] ERROR_HIGH = PHASE_W'((1 << (ERROR_W - 1)) - 1);
   localparam logic signed [PHASE_W-1:0] ERROR_LOW = -PHASE_W'(1 << (ERROR_W - 1));
 
@@ -29,6 +31,8 @@ module phase_detect
   logic [16:0]        steps;
   logic [40:0]        fraction_product;
   logic [40:0]        setpoint_product;
+  logic [40:0]        settled_product;
+  logic [PHASE_W-1:0] settled_band;
   logic [PHASE_W-1:0] fraction;
   logic [PHASE_W-1:0] setpoint;
   logic [PHASE_W-1:0] fcw_phase;
@@ -55,6 +59,8 @@ module phase_detect
   assign setpoint_product = SETPOINT_Q8 * inv_period;
   assign fraction = fraction_product[16 +: PHASE_W];
   assign setpoint = setpoint_product[16 +: PHASE_W];
+  assign settled_product = SETTLED_Q8 * inv_period;
+  assign settled_band = settled_product[16 +: PHASE_W];
 
   // integer part nearest the prediction
   assign fcw_phase = PHASE_W'(fcw) << PHASE_FRAC;
@@ -78,6 +84,8 @@ module phase_detect
   assign error = !(align || track) ? '0 :
                  (error_full > ERROR_HIGH) ? ERROR_W'(ERROR_HIGH) :
                  (error_full < ERROR_LOW) ? ERROR_W'(ERROR_LOW) : ERROR_W'(error_full);
+
+  assign settled = error_full <= signed'(settled_band) && error_full >= -signed'(settled_band);
 
   assign phase_valid = track & valid[0];
   assign slip = phase_valid && (phase_tracked[PHASE_FRAC +: 5] != phase_counted[PHASE_FRAC +: 5]);

@@ -5,13 +5,15 @@ module sequencer
   input  logic       rst_n,
   input  logic       enable,
   input  logic       preset_start,
+  input  logic       settled,
   output logic [3:0] state,
   output logic       load_seeds,
   output logic       hold_mid,
   output logic       load_preset,
   output logic       align,
+  output logic       acquire,
+  output logic       engage,
   output logic       track,
-  output logic       wide_gear,
   output logic       dco_en,
   output logic       bypass,
   output logic       ref_en
@@ -22,14 +24,17 @@ module sequencer
   logic [1:0] wait_next;
   logic [1:0] stop_count;
   logic [1:0] stop_next;
-  logic [4:0] wide_count;
+  logic [3:0] settle_count;
+  logic [6:0] acquire_count;
 
   assign load_preset = state == ST_RESET && stop_count == 0 && enable && preset_start;
   assign load_seeds = state == ST_RESET || state == ST_PRESET_WAIT;
   assign hold_mid = state == ST_RESET;
   assign align = state == ST_ALIGN;
+  assign acquire = state == ST_ACQUIRE;
   assign track = state == ST_TRACK;
-  assign wide_gear = track && wide_count != 0;
+  assign engage = acquire && ((settled && settle_count == ACQUIRE_SETTLE - 4'd1) ||
+                              acquire_count == ACQUIRE_LIMIT - 7'd1);
 
   always_comb begin
     state_next = state;
@@ -45,7 +50,13 @@ module sequencer
           state_next = ST_ALIGN;
       end
       ST_ALIGN:
-        state_next = ST_TRACK;
+        state_next = ST_ACQUIRE;
+      ST_ACQUIRE:
+        if (!enable) begin
+          state_next = ST_RESET;
+          stop_next = 2'd2;
+        end else if (engage)
+          state_next = ST_TRACK;
       ST_TRACK:
         // the ring keeps running two cycles under bypass so that ckr never stops
         if (!enable) begin
@@ -62,7 +73,8 @@ module sequencer
       state <= ST_RESET;
       wait_count <= '0;
       stop_count <= '0;
-      wide_count <= '0;
+      settle_count <= '0;
+      acquire_count <= '0;
       dco_en <= 1'b0;
       bypass <= 1'b1;
       ref_en <= 1'b0;
@@ -70,10 +82,13 @@ module sequencer
       state <= state_next;
       wait_count <= wait_next;
       stop_count <= stop_next;
-      if (state == ST_ALIGN)
-        wide_count <= PRESET_WIDE_CYCLES;
-      else if (wide_gear)
-        wide_count <= wide_count - 5'd1;
+      if (!acquire) begin
+        settle_count <= '0;
+        acquire_count <= '0;
+      end else begin
+        settle_count <= settled ? settle_count + 4'd1 : 4'd0;
+        acquire_count <= acquire_count + 7'd1;
+      end
       dco_en <= state_next != ST_RESET || stop_next != 0;
       bypass <= state_next == ST_RESET || (state_next == ST_PRESET_WAIT && wait_next < 2'd2);
       ref_en <= state_next != ST_RESET;

@@ -28,7 +28,8 @@ def run_loop(bench, folder, phase):
     text, tstop = bench.deck(str(cosim.LIBRARY), step=STEP, phase=phase, cycles=45)
     spice.run(text, folder, "loop")
     time, dco, ref, state, fctl = bench.analyse(folder, tstop, STEP)
-    track = int(np.argmax(state[np.searchsorted(time, ref) - 1] == 3))
+    # acquisition (6) and tracking (3) both act on the phase error
+    track = int(np.argmax(np.isin(state[np.searchsorted(time, ref) - 1], (6, 3))))
     errors = measure.phase_errors(ref[track:], dco, 4 * STEP)
     frequency = fctl[np.searchsorted(time, ref[track + 2]) - 1]
     return errors, frequency

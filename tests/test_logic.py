@@ -37,7 +37,7 @@ def icarus():
     return runner
 
 
-@pytest.mark.parametrize("module", ["test_latency", "test_reset", "test_closed_loop"])
+@pytest.mark.parametrize("module", ["test_latency", "test_reset", "test_closed_loop", "test_acquire"])
 def test_logic(icarus, module):
     results = icarus.test(
         test_module=module,

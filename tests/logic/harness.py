@@ -11,6 +11,7 @@ ST_RESET = 0
 ST_PRESET_WAIT = 1
 ST_ALIGN = 2
 ST_TRACK = 3
+ST_ACQUIRE = 6
 
 # loop gain defaults as applied to the alpha and rho ports
 ALPHA = 6029
@@ -69,6 +70,7 @@ def drive_defaults(dut, fcw=20, preset=(16, 32, 16), gain=0.006, period=25.0, ra
     dut.gear_override.value = 0
     dut.fcw.value = fcw
     dut.preset_codes.value = preset_word(*preset)
+    dut.preset_fraction.value = 0
     dut.gain_seed.value = round(gain * 2**18)
     dut.period_seed.value = round(period * 256)
     dut.ratio_seed.value = round(ratio * 256)

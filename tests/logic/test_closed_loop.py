@@ -1,6 +1,6 @@
 import cocotb
 
-from harness import (ST_ALIGN, ST_TRACK, Dco, drive_defaults, release_reset, run_loop,
+from harness import (ST_ACQUIRE, ST_ALIGN, ST_TRACK, Dco, drive_defaults, release_reset, run_loop,
                      start_clock)
 
 SETTLE_CYCLES = 40
@@ -33,7 +33,9 @@ async def pull_in(dut, initial_error):
 
     assert not any(entry[4] for entry in history), "slip flagged while the count agreed"
     assert abs(tracked[0][2] - initial_error) < 0.01
-    assert all(entry[0] == ST_TRACK for entry in tracked[1:])
+    states = [entry[0] for entry in tracked[1:]]
+    engaged = states.index(ST_TRACK)
+    assert set(states[:engaged]) == {ST_ACQUIRE} and set(states[engaged:]) == {ST_TRACK}
     assert abs(tracked[2][3] - initial_error) < 0.05, "first tracked error must show the offset"
     late = [abs(entry[2]) for entry in tracked[SETTLE_CYCLES:]]
     assert max(late) < BOUND, f"error of {max(late):.3f} UI after cycle {SETTLE_CYCLES}"

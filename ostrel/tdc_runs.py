@@ -1,0 +1,167 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from ostrel import spice, tdc_fit
+from ostrel.measure import MeasurementError, crossings
+
+PS = 1e-12
+TAPS = [f"tap{k}" for k in range(tdc_fit.TAPS)]
+BITS = [f"q{k}" for k in range(tdc_fit.SAFFS)]
+
+CKV_PERIOD = 200 * PS
+LINE_RISE = 200 * PS
+LINE_HIGH = 600 * PS
+LINE_STOP = 1400 * PS
+SWEEP_START = 500 * PS
+SWEEP_FRACTION = 0.8
+
+
+def driver(name, node, source):
+    # a kit inverter behind a pulse source and 300 ohm, standing in for the dco node buffer
+    return [
+        f"V{name} {name}_src 0 {source}",
+        f"R{name} {name}_src {name}_in 300",
+        f"N{name}p {node} {name}_in vdd vdd pmos_lvt l=20n nfin=3",
+        f"N{name}n {node} {name}_in vss vss nmos_lvt l=20n nfin=3",
+        f"C{name}in {name}_in vss {{cwire}}",
+    ]
+
+
+def level(name, node, value):
+    return [f"V{name} {name}_src 0 {value}", f"R{name} {name}_src {node} 1k"]
+
+
+def tdc_instance():
+    return [
+        "Xtdc vdd vss ckv_b fref_tdc " + " ".join(BITS) + " tdc",
+        "Xref vdd vss fref ref_en fref_b fref_tdc refbuf",
+    ] + [f"C{net} {net} vss {{cwire}}" for net in ["ckv_b", "fref", "ref_en", "fref_b", "fref_tdc"] + BITS]
+
+
+def header(corner, title):
+    return [title] + corner.header_lines() + spice.hierarchy("tdc") + [
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+    ]
+
+
+def nodeset():
+    # both decks start with ckv_b low; the operating point at the slow corner and 0 C needs
+    # this hint on the taps and a 1 Tohm shunt on every node (rshunt) to converge
+    values = [f"v(xtdc.{tap})={{vdd}}" if k % 2 else f"v(xtdc.{tap})=0" for k, tap in enumerate(TAPS)]
+    return ".nodeset v(ckv_b)=0 v(xtdc.xline.in)={vdd} " + " ".join(values)
+
+
+def line_deck(corner):
+    # ckv_b rises, then falls once the line has settled; fref runs but ref_en holds the saff
+    # clocks low, the state in which a sampled edge travels the line
+    tap_nodes = " ".join(f"v(xtdc.{tap})" for tap in TAPS)
+    source_fall = LINE_RISE
+    source_rise = LINE_RISE + LINE_HIGH
+    lines = header(corner, "* tdc line step and range")
+    lines += driver("ckv", "ckv_b", f"pwl(0 {{vdd}} {source_fall / PS - 9:.0f}p {{vdd}} "
+                                    f"{source_fall / PS + 9:.0f}p 0 {source_rise / PS - 9:.0f}p 0 "
+                                    f"{source_rise / PS + 9:.0f}p {{vdd}})")
+    lines += [
+        "Vfref fref_src 0 pulse(0 {vdd} 300p 20p 20p 1980p 4000p)",
+        "Rfref fref_src fref 300",
+    ]
+    lines += level("ref_en", "ref_en", 0)
+    lines += tdc_instance()
+    lines += [nodeset(), ".options method=trap rshunt=1e12", f".tran 0.5p {LINE_STOP / PS:.0f}p 0 1p"]
+    lines.append(spice.control("run", f"wrdata line.dat v(ckv_b) v(fref_tdc) {tap_nodes}"))
+    return "\n".join(lines) + ".end\n"
+
+
+def sweep_deck(corner, delta, cycles):
+    # ckv_b runs at 5 GHz; the reference period is one ckv_b period plus delta, so its edge
+    # walks across the ckv_b period by delta each cycle
+    period = CKV_PERIOD + delta
+    stop = SWEEP_START + cycles * period
+    nodes = " ".join(["v(ckv_b)", "v(fref_b)", "v(fref_tdc)"] + [f"v(xtdc.{tap})" for tap in TAPS]
+                     + [f"v({bit})" for bit in BITS])
+    lines = header(corner, "* tdc decode sweep")
+    lines += driver("ckv", "ckv_b", f"pulse({{vdd}} 0 20p 18p 18p {CKV_PERIOD / PS / 2 - 18:.3f}p "
+                                    f"{CKV_PERIOD / PS:.3f}p)")
+    lines += driver("ckc", "ckv_c", f"pulse({{vdd}} 0 20p 18p 18p {CKV_PERIOD / PS / 2 - 18:.3f}p "
+                                    f"{CKV_PERIOD / PS:.3f}p)")
+    lines += [
+        f"Vfref fref_src 0 pulse(0 {{vdd}} {SWEEP_START / PS:.3f}p 20p 20p "
+        f"{period / PS / 2 - 20:.3f}p {period / PS:.3f}p)",
+        "Rfref fref_src fref 300",
+    ]
+    lines += level("ref_en", "ref_en", "{vdd}")
+    lines += level("en", "en", "{vdd}")
+    lines += level("bypass", "bypass", 0)
+    lines += tdc_instance()
+    lines += [
+        "Xret vdd vss fref_b ckv_c en bypass ckr retimer",
+        "Cckv_c ckv_c vss {cwire}",
+        "Cen en vss {cwire}",
+        "Cbypass bypass vss {cwire}",
+        "Cckr ckr vss {cwire}",
+        nodeset(),
+        ".options method=trap rshunt=1e12",
+        f".tran 0.5p {stop / PS:.3f}p 0 2.5p",
+    ]
+    lines.append(spice.control("run", f"wrdata sweep.dat {nodes}"))
+    return "\n".join(lines) + ".end\n", stop
+
+
+def measure_line(corner, folder):
+    spice.run(line_deck(corner), folder, "line")
+    names = ["ckv_b", "fref_tdc"] + TAPS
+    time, waves = spice.read_wrdata(Path(folder) / "line.dat", names)
+    spice.check_span(time, LINE_STOP)
+    middle = corner.vdd / 2
+    edges = {}
+    for sense in tdc_fit.SENSES:
+        start = crossings(time, waves["ckv_b"], middle, sense)
+        if start.size != 1:
+            raise MeasurementError(f"ckv_b has {start.size} {sense} edges, not one")
+        edges[sense] = tdc_fit.tap_edge_times(time, [waves[t] for t in TAPS], start[0], sense, middle)
+    gated = waves["fref_tdc"].max()
+    step, span = tdc_fit.line_figures(edges)
+    return step, span, gated
+
+
+def measure_sweep(corner, folder, step):
+    delta = round(SWEEP_FRACTION * step / PS, 1) * PS
+    cycles = math.ceil(CKV_PERIOD / delta) + 1
+    deck, stop = sweep_deck(corner, delta, cycles)
+    spice.run(deck, folder, "sweep")
+    names = ["ckv_b", "fref_b", "fref_tdc"] + TAPS + BITS
+    time, waves = spice.read_wrdata(Path(folder) / "sweep.dat", names)
+    spice.check_span(time, stop)
+    middle = corner.vdd / 2
+    taps = [waves[t] for t in TAPS]
+
+    samples = crossings(time, waves["fref_tdc"], middle, "rise")
+    if samples.size < cycles:
+        raise MeasurementError(f"{samples.size} saff clock edges for {cycles} sweep points")
+    samples = samples[:cycles]
+
+    ckv_edges = []
+    for sense in tdc_fit.SENSES:
+        for start in crossings(time, waves["ckv_b"], middle, sense):
+            if start < samples[-1]:
+                times = tdc_fit.tap_edge_times(time, taps, start, sense, middle, complete=False)
+                ckv_edges.append((sense, times))
+
+    # each word is read 30 ps before the next clock edge, while the sr latches hold it
+    words = []
+    expected = []
+    for sample in samples:
+        read = sample + CKV_PERIOD + delta - 30 * PS
+        words.append(np.array([int(np.interp(read, time, waves[b]) > middle) for b in BITS]))
+        expected.append([(tdc_fit.edge_position(times, sample), sense)
+                         for sense, times in ckv_edges if times[0] < sample + CKV_PERIOD])
+    errors, bubbles, offset = tdc_fit.decode_sweep(words, expected)
+
+    resolve = tdc_fit.worst_resolve(time, waves["fref_tdc"], [waves[b] for b in BITS], middle)
+    skew = tdc_fit.worst_skew(time, waves["fref_b"], waves["fref_tdc"], middle)
+    edge = tdc_fit.worst_edge(time, waves["fref_tdc"], 0.2 * corner.vdd, 0.8 * corner.vdd)
+    return dict(points=cycles, delta=delta, decode_errors=errors, bubbles=bubbles, aperture=offset * step,
+                resolve=resolve, skew=skew, edge=edge)
