@@ -1,5 +1,6 @@
 import resource
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -116,6 +117,7 @@ def decoded_setpoint(time, wave, vdd, ref, dco, step):
 
 
 def main():
+    began = clock.monotonic()
     corner = spice.corner_from_env()
     folder = corner.folder
     codes = start_codes(corner, FCW * top.FREF, folder / "dco")
@@ -165,6 +167,7 @@ def main():
     print(f"search_runs = {codes['runs']}")
     print(f"sim_steps = {steps['tranpoints']:.0f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"wall_s = {clock.monotonic() - began:.0f}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,9 @@ from ostrel.blocks import start_codes  # noqa: E402
 
 FCW = 20
 ACTIVE_START = 4e-9
-ACTIVE_CYCLES = 10
+# whole reference cycles, over which the supply current repeats
+ACTIVE_CYCLES = 4
+MAX_STEP = 3e-12
 STANDBY_AT = ACTIVE_START + ACTIVE_CYCLES / top.FREF + 0.2e-9
 STANDBY_SETTLE = 3e-9
 STANDBY_SPAN = 4e-9
@@ -68,7 +70,7 @@ def deck(corner, codes):
     # the ring starts from a running state
     lines.append(f".ic v(xdco.a)=0 v(xdco.b)={corner.vdd} v(xdco.c)={corner.vdd / 2}")
     probes = " ".join(f"i(vdd_{s})" for s in SUPPLIES)
-    lines += [".options method=trap rshunt=1e9", f".tran 1p {TSTOP:.4e} 0 2p uic",
+    lines += [".options method=trap rshunt=1e9", f".tran 1p {TSTOP:.4e} 0 {MAX_STEP:.3g} uic",
               spice.control("run", "rusage time", f"wrdata power.txt v(ckv_b) v(ckr) {probes}"), ".end", ""]
     return "\n".join(lines)
 

@@ -110,13 +110,32 @@ Setpoint of the delay line
   within three bins of the setpoint, moved by its distance in steps, and averaged. The cause of
   the offset between the decoded bin and the tap arrival was not isolated.
 
-Held offset after pull-in (open)
+Held offset after pull-in
   In the sign-off run on commit 7d46456 the whole transistor loop pulled a 74 ps start error
   through zero in nine reference cycles at typical and then held 16 to 24 ps late of the decoded
-  setpoint (3.2 steps at the peak), and at slow it held up to 50 ps late (5.0 steps). The count
-  matched the control word in every locked cycle at both corners. The behavioural loop with the
-  same logic settles within a step, so the offset comes from the transistor blocks or from how
-  the logic reads them. Its cause has not been found, and the lock rows stay open.
+  setpoint (3.2 steps at the peak), and at slow up to 50 ps late (5.0 steps). The sampled PI loop
+  alone, with 0.95 of the design gain and a preset 0.9 MHz off, reproduces the typical run within
+  2.8 ps rms over all 45 cycles, so the cause was in the loop and not in the circuits. Two things
+  made the tail. The type II wide gear stored the pull-in's error area in the integral, which the
+  normal gains unwind through their slow pole (about 54 cycles). The preset was also a whole fine
+  code, up to 3.5 MHz from 5 GHz, which holds about 9 ps of error for each MHz until the integral
+  catches up, and a rounded fine code leaves a dead band of half a code (7.6 ps in the wide gear).
+  The loop now pulls in as type I at twice alpha with the integral held, and engages the integral
+  once the error has stayed within two TDC steps for 8 cycles, moving the normal proportional term
+  into the integral so that the frequency does not step. The preset loads a fractional integral
+  from the corner's own measurement of the two fine codes around 5 GHz, and a first-order
+  sigma-delta carries the fine code's fraction to the DCO. The cocotb closed loop and the
+  behavioural loop through d_cosim settle from the same kind of start within two steps in 6 to 8
+  cycles and hold there.
+
+Lock run past its time limit
+  On a slower machine the 45-cycle lock runs passed the bench's 100-minute limit at every corner,
+  and the power bench passed its 30 minutes, because each spent 8 minutes measuring every DCO band
+  before its own deck. Both benches now find the codes around 5 GHz by a binary search of the
+  coarse code, one medium step and the two fine codes that straddle the target (11 runs of three
+  periods, about 3.5 minutes at typical). The lock run is the type I pull-in plus the 25 held
+  cycles (34 tracked cycles), the power bench averages over 4 reference cycles, and both take a
+  3 ps maximum step.
 
 TDC and reference buffer
 ------------------------

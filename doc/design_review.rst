@@ -115,3 +115,62 @@ Cases from a second review of the plan
      - not built yet
      - The duty ratio must be learned during band search, and the mismatch figures must include the
        fast corner's TDC in the model. Listed with the mismatch bench.
+
+Review of the first loop
+------------------------
+
+The first loop was read as built, with the sampled loop equations run against the typical
+transistor run. Each finding changed the plan.
+
+.. list-table:: Findings on the first loop
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A type II pull-in stores its error area in the integral, which leaves 15 ps 30 cycles after a
+       75 ps step
+     - serious
+     - Type I pull-in at twice alpha with the integral held, then the integral engaged with the
+       proportional difference moved into it
+     - ``tests/logic/test_acquire.py`` (engage without a frequency step, a preset a third of a code
+       off settling within two steps); the lock rows at every corner
+   * - L2
+     - Whole-code presets and a rounded fine code leave a dead band of up to half a code
+     - serious
+     - Fractional integral preset from the corner's two fine codes around 5 GHz; first-order
+       sigma-delta on the fine code
+     - ``tests/logic/test_acquire.py`` (a preset of 16.5 codes holds the phase within 1.5 steps, mean
+       code 16.5); the lock rows at every corner
+   * - L3
+     - The gain LMS settles 67 % high in a noiseless lock; a half-step dither still leaves 0.65 to 1.78
+       times the gain
+     - serious
+     - Subtractive dither of the SAFF clock over exactly one step, its size measured by correlation
+     - Not built yet (tdc_gain_resolution in signoff/pending)
+   * - L4
+     - The jitter budget was set for steps the DCO does not have
+     - minor
+     - Budget recomputed with the built steps; the dither may run on a fraction of the cycles
+     - Not built yet (the jitter rows in signoff/pending)
+   * - L5
+     - Spills and in-loop terms break the ramp budget
+     - serious
+     - Ratio within 2 %, each medium unit's step fitted on its own node, the sigma-delta of L2, the ramp
+       peak printed by term
+     - The model bench's ramp figures at every corner
+   * - L6
+     - The lock run did not fit its held window or CI's time
+     - serious
+     - Pull-in plus 25 held cycles, codes searched only around 5 GHz, a 3 ps step if it agrees with 2 ps
+     - The lock bench prints ``wall_s``, ``cpu_s`` and ``sim_steps``, and ``.ci/run`` prints them and
+       its own wall time
+   * - L7
+     - At typical the period is often visible only as a half period
+     - minor
+     - Choose the period path by the transitions seen, learn the duty ratio in band search
+     - Not built yet (band_search in signoff/pending)

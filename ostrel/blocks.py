@@ -6,7 +6,7 @@ from ostrel.measure import MeasurementError
 from ostrel.spice import ROOT
 
 # a period estimate this far above the target's keeps the search's slowest bands inside the window
-SEARCH_SLACK = 1.4
+SEARCH_SLACK = 1.8
 COARSE_TOP = 2**dco_fit.COARSE_BITS - 1
 MEDIUM_MID = 32
 FINE_MID = 16

@@ -16,6 +16,7 @@ LINE_HIGH = 600 * PS
 LINE_STOP = 1400 * PS
 SWEEP_START = 500 * PS
 SWEEP_FRACTION = 0.8
+SWEEP_MAX_STEP = 2.5 * PS
 
 
 def driver(name, node, source):
@@ -75,7 +76,7 @@ def line_deck(corner):
     return "\n".join(lines) + ".end\n"
 
 
-def sweep_deck(corner, delta, cycles):
+def sweep_deck(corner, delta, cycles, max_step=SWEEP_MAX_STEP):
     # ckv_b runs at 5 GHz; the reference period is one ckv_b period plus delta, so its edge
     # walks across the ckv_b period by delta each cycle
     period = CKV_PERIOD + delta
@@ -104,7 +105,7 @@ def sweep_deck(corner, delta, cycles):
         "Cckr ckr vss {cwire}",
         nodeset(),
         ".options method=trap rshunt=1e12",
-        f".tran 0.5p {stop / PS:.3f}p 0 2.5p",
+        f".tran 0.5p {stop / PS:.3f}p 0 {max_step / PS:.3g}p",
     ]
     lines.append(spice.control("run", f"wrdata sweep.dat {nodes}"))
     return "\n".join(lines) + ".end\n", stop
@@ -127,10 +128,10 @@ def measure_line(corner, folder):
     return step, span, gated
 
 
-def measure_sweep(corner, folder, step):
+def measure_sweep(corner, folder, step, max_step=SWEEP_MAX_STEP):
     delta = round(SWEEP_FRACTION * step / PS, 1) * PS
     cycles = math.ceil(CKV_PERIOD / delta) + 1
-    deck, stop = sweep_deck(corner, delta, cycles)
+    deck, stop = sweep_deck(corner, delta, cycles, max_step)
     spice.run(deck, folder, "sweep")
     names = ["ckv_b", "fref_b", "fref_tdc"] + TAPS + BITS
     time, waves = spice.read_wrdata(Path(folder) / "sweep.dat", names)
@@ -164,4 +165,4 @@ def measure_sweep(corner, folder, step):
     skew = tdc_fit.worst_skew(time, waves["fref_b"], waves["fref_tdc"], middle)
     edge = tdc_fit.worst_edge(time, waves["fref_tdc"], 0.2 * corner.vdd, 0.8 * corner.vdd)
     return dict(points=cycles, delta=delta, decode_errors=errors, bubbles=bubbles, aperture=offset * step,
-                resolve=resolve, skew=skew, edge=edge)
+                resolve=resolve, skew=skew, edge=edge, words=words, samples=samples, ckv_edges=ckv_edges)
