@@ -37,7 +37,8 @@ def icarus():
     return runner
 
 
-@pytest.mark.parametrize("module", ["test_latency", "test_reset", "test_closed_loop", "test_acquire"])
+@pytest.mark.parametrize("module", ["test_latency", "test_reset", "test_closed_loop", "test_acquire",
+                                    "test_preset_trace"])
 def test_logic(icarus, module):
     results = icarus.test(
         test_module=module,
