@@ -5,6 +5,11 @@ module loop_filter
   input  logic                      rst_n,
   input  logic                      hold_mid,
   input  logic                      load_preset,
+  input  logic                      search,
+  input  logic [4:0]                search_coarse,
+  input  logic [5:0]                search_medium,
+  input  logic [5:0]                search_fine,
+  input  logic signed [25:0]        search_integral,
   input  logic                      align,
   input  logic                      acquire,
   input  logic                      engage,
@@ -22,7 +27,8 @@ module loop_filter
   output logic [5:0]                fine_code,
   output logic signed [1:0]         dither,
   output logic signed [14:0]        code_offset,
-  output logic                      saturated
+  output logic                      saturated,
+  output logic                      bank_limit
 );
 
   localparam logic signed [25:0] FINE_TOP = 26'(FINE_MAX) <<< 16;
@@ -156,6 +162,7 @@ module loop_filter
       saturated <= 1'b0;
       prbs <= 15'h7FFF;
       prbs_last <= 1'b1;
+      bank_limit <= 1'b0;
     end else if (load_preset) begin
       coarse_code <= preset_codes[15:11];
       medium_code <= preset_codes[10:5];
@@ -164,6 +171,7 @@ module loop_filter
       residual <= '0;
       dither <= '0;
       saturated <= 1'b0;
+      bank_limit <= 1'b0;
     end else if (hold_mid) begin
       coarse_code <= COARSE_MID;
       medium_code <= MEDIUM_MID;
@@ -172,6 +180,16 @@ module loop_filter
       residual <= '0;
       dither <= '0;
       saturated <= 1'b0;
+      bank_limit <= 1'b0;
+    end else if (search) begin
+      coarse_code <= search_coarse;
+      medium_code <= search_medium;
+      fine_code <= search_fine;
+      integral <= search_integral;
+      residual <= '0;
+      dither <= '0;
+      saturated <= 1'b0;
+      bank_limit <= 1'b0;
     end else if (align) begin
       dither <= '0;
     end else if (acquire) begin
@@ -181,6 +199,7 @@ module loop_filter
       residual <= fine_clamped ? '0 : fine_sum[15:0];
       dither <= '0;
       saturated <= fine_clamped;
+      bank_limit <= 1'b0;
     end else if (track) begin
       if (spill_up)
         medium_code <= medium_code + 6'd1;
@@ -191,6 +210,7 @@ module loop_filter
       fine_code <= 6'(signed'({1'b0, fine_base}) + 7'(dither_next));
       dither <= dither_next;
       saturated <= integral_clamped | fine_clamped;
+      bank_limit <= integral_clamped;
       prbs <= {prbs[13:0], prbs_next};
       prbs_last <= prbs_next;
     end

@@ -5,6 +5,11 @@ module normalise
   input  logic               rst_n,
   input  logic               load_seeds,
   input  logic               track,
+  input  logic               learn,
+  input  logic               load_gain,
+  input  logic [15:0]        gain_value,
+  input  logic               load_ratio,
+  input  logic [15:0]        ratio_value,
   input  logic [15:0]        period_seed,
   input  logic [15:0]        gain_seed,
   input  logic [15:0]        ratio_seed,
@@ -84,6 +89,21 @@ module normalise
   assign duty_next = (duty_sum < signed'({2'b0, DUTY_LOW})) ? DUTY_LOW :
                      (duty_sum > signed'({2'b0, DUTY_HIGH})) ? DUTY_HIGH : duty_sum[23:0];
 
+  // During band search the phase rolls through every value, so half periods
+  // show the high and the low time in turn. Both halves teach the duty ratio
+  // and the period, and no whole period is needed at the slower words.
+  logic signed [17:0] half_duty_error;
+  logic signed [17:0] learn_duty_error;
+  logic signed [25:0] learn_duty_sum;
+  logic [23:0]        learn_duty_next;
+
+  assign half_duty_error = rising[0] ? signed'({2'b0, low_steps}) - signed'({5'b0, span_first, 8'b0})
+                                     : signed'({5'b0, span_first, 8'b0}) - signed'({2'b0, high_steps});
+  assign learn_duty_error = valid[2] ? duty_error : half_duty_error;
+  assign learn_duty_sum = signed'({2'b0, duty_acc}) + 26'((34'(learn_duty_error) <<< 16) >>> (DUTY_SHIFT + 5));
+  assign learn_duty_next = (learn_duty_sum < signed'({2'b0, DUTY_LOW})) ? DUTY_LOW :
+                           (learn_duty_sum > signed'({2'b0, DUTY_HIGH})) ? DUTY_HIGH : learn_duty_sum[23:0];
+
   // fine gain by LMS against the dither of the same interval
   logic signed [21:0] code_increment;
   logic signed [1:0]  interval_dither;
@@ -134,6 +154,17 @@ module normalise
       end
       if (phase_valid && interval_dither != 0)
         gain_acc <= gain_next;
+    end else if (learn) begin
+      if (valid[1]) begin
+        period_acc <= period_next;
+        duty_acc <= learn_duty_next;
+        if (!duty_learned)
+          duty_samples <= duty_samples + 6'd1;
+      end
+      if (load_gain)
+        gain_acc <= (gain_value < GAIN_MIN) ? GAIN_FLOOR : {gain_value, 8'b0};
+      if (load_ratio)
+        ratio_est <= ratio_value;
     end
   end
 

@@ -28,7 +28,11 @@ module ostrel_ctrl
   output logic [15:0] gain_est,
   output logic [15:0] ratio_est,
   output logic        slip,
-  output logic        saturated
+  output logic        saturated,
+  output logic        locked,
+  output logic        cal_failed,
+  output logic [15:0] loss_count,
+  output logic [15:0] search_count
 );
 
   // reset synchroniser
@@ -69,13 +73,32 @@ module ostrel_ctrl
   logic track;
   logic locked_loop;
   logic settled;
+  logic search_start;
+  logic bank_limit;
+
+  // band search
+  logic               search_active;
+  logic               search_medium;
+  logic               search_done;
+  logic               search_failed;
+  logic [4:0]         search_coarse;
+  logic [5:0]         search_medium_code;
+  logic [5:0]         search_fine;
+  logic signed [25:0] search_integral;
+  logic               load_gain;
+  logic [15:0]        search_gain;
+  logic               load_ratio;
+  logic [15:0]        search_ratio;
 
   sequencer u_sequencer (
     .clk(ckr), .rst_n(rst_sync_n),
-    .enable(enable), .preset_start(preset_start), .settled(settled),
+    .enable(enable), .preset_start(preset_start), .fcw(fcw), .settled(settled),
+    .search_medium(search_medium), .search_done(search_done), .search_failed(search_failed),
+    .bank_limit(bank_limit),
     .state(state), .load_seeds(load_seeds), .hold_mid(hold_mid),
-    .load_preset(load_preset), .align(align), .acquire(acquire), .engage(engage), .track(track),
-    .dco_en(dco_en), .bypass(bypass), .ref_en(ref_en)
+    .load_preset(load_preset), .search_start(search_start),
+    .align(align), .acquire(acquire), .engage(engage), .track(track),
+    .cal_failed(cal_failed), .dco_en(dco_en), .bypass(bypass), .ref_en(ref_en)
   );
 
   // the phase detector and the normaliser run alike in acquisition and tracking
@@ -97,6 +120,7 @@ module ostrel_ctrl
   logic signed [15:0]        phase_step;
   logic                      phase_valid;
   logic                      slip_now;
+  logic [20:0]               count_phase;
 
   phase_detect u_phase_detect (
     .clk(ckr), .rst_n(rst_sync_n),
@@ -104,7 +128,7 @@ module ostrel_ctrl
     .position(position), .valid(valid), .rising(rising), .count(count_word),
     .inv_period(inv_period), .high_steps(high_steps),
     .error(error), .phase_step(phase_step), .phase_valid(phase_valid), .slip(slip_now),
-    .settled(settled)
+    .settled(settled), .count_phase(count_phase)
   );
 
   // normaliser
@@ -112,9 +136,21 @@ module ostrel_ctrl
   logic signed [1:0]  dither;
   logic signed [14:0] code_offset;
 
+  band_search u_band_search (
+    .clk(ckr), .rst_n(rst_sync_n),
+    .start(search_start), .fcw(fcw), .phase(count_phase), .inv_gain(inv_gain),
+    .active(search_active), .medium_phase(search_medium), .done(search_done),
+    .failed(search_failed),
+    .coarse_code(search_coarse), .medium_code(search_medium_code), .fine_code(search_fine),
+    .integral(search_integral),
+    .load_gain(load_gain), .gain(search_gain), .load_ratio(load_ratio), .ratio(search_ratio)
+  );
+
   normalise u_normalise (
     .clk(ckr), .rst_n(rst_sync_n),
-    .load_seeds(load_seeds), .track(locked_loop),
+    .load_seeds(load_seeds), .track(locked_loop), .learn(search_active),
+    .load_gain(load_gain), .gain_value(search_gain),
+    .load_ratio(load_ratio), .ratio_value(search_ratio),
     .period_seed(period_seed), .gain_seed(gain_seed), .ratio_seed(ratio_seed),
     .position(position), .valid(valid), .rising(rising),
     .phase_step(phase_step), .phase_valid(phase_valid),
@@ -130,17 +166,27 @@ module ostrel_ctrl
 
   loop_filter u_loop_filter (
     .clk(ckr), .rst_n(rst_sync_n),
-    .hold_mid(hold_mid), .load_preset(load_preset), .align(align), .acquire(acquire),
+    .hold_mid(hold_mid), .load_preset(load_preset),
+    .search(search_active), .search_coarse(search_coarse), .search_medium(search_medium_code),
+    .search_fine(search_fine), .search_integral(search_integral),
+    .align(align), .acquire(acquire),
     .engage(engage), .track(track), .wide_gear(gear_override), .alpha(alpha), .rho(rho),
     .preset_codes(preset_codes), .preset_fraction(preset_fraction),
     .error(error), .inv_gain(inv_gain), .ratio_est(ratio_est),
     .coarse_code(coarse_code), .medium_code(medium_code), .fine_code(fine_code),
-    .dither(dither), .code_offset(code_offset), .saturated(saturated)
+    .dither(dither), .code_offset(code_offset), .saturated(saturated), .bank_limit(bank_limit)
   );
 
   bank_encode u_bank_encode (
     .coarse_code(coarse_code), .medium_code(medium_code), .fine_code(fine_code),
     .coarse_sel(coarse_sel), .medium_sel(medium_sel), .fine_sel(fine_sel)
+  );
+
+  lock_detect u_lock_detect (
+    .clk(ckr), .rst_n(rst_sync_n),
+    .track(track), .search_start(search_start),
+    .error(error), .inv_period(inv_period), .slip(slip_now), .bank_limit(bank_limit),
+    .locked(locked), .loss_count(loss_count), .search_count(search_count)
   );
 
   // debug outputs, aligned with the codes

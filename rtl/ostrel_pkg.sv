@@ -26,6 +26,16 @@ package ostrel_pkg;
   // COUNT_OFFSET takes up any fixed skew between the counter and the TDC.
   localparam logic [4:0] COUNT_OFFSET = 5'd0;
 
+  // band search: cycles a fine measurement waits for the gain reciprocal
+  localparam logic [4:0] SEARCH_SETTLE = 5'd16;
+
+  // lock within LOCK_STEPS TDC steps for LOCK_CYCLES cycles, lost beyond a
+  // quarter UI for LOSS_CYCLES cycles
+  localparam int LOCK_STEPS = 4;
+  localparam logic [6:0] LOCK_CYCLES = 7'd64;
+  localparam logic [2:0] LOSS_CYCLES = 3'd4;
+  localparam logic [19:0] QUARTER_UI = 20'h0_4000;
+
   // bank ranges in the frequency sense
   localparam int MEDIUM_MAX = 63;
   localparam int FINE_MAX = 32;

@@ -16,7 +16,8 @@ module phase_detect
   output logic signed [15:0]        phase_step,
   output logic                      phase_valid,
   output logic                      slip,
-  output logic                      settled
+  output logic                      settled,
+  output logic [20:0]               count_phase
 );
 
   localparam logic [PHASE_W-1:0] HALF_UI = PHASE_W'(1) << (PHASE_FRAC - 1);
@@ -73,6 +74,7 @@ module phase_detect
   assign dco_low = valid[0] & ~rising[0];
   assign count_cycles = count - 5'(dco_low) + COUNT_OFFSET;
   assign phase_counted = (PHASE_W'(count_cycles) << PHASE_FRAC) + fraction;
+  assign count_phase = phase_counted[20:0];
 
   // alignment: reference on the integer that puts the error within half a UI
   assign aligned_target = phase_counted - setpoint + HALF_UI;

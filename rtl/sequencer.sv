@@ -5,15 +5,22 @@ module sequencer
   input  logic       rst_n,
   input  logic       enable,
   input  logic       preset_start,
+  input  logic [4:0] fcw,
   input  logic       settled,
+  input  logic       search_medium,
+  input  logic       search_done,
+  input  logic       search_failed,
+  input  logic       bank_limit,
   output logic [3:0] state,
   output logic       load_seeds,
   output logic       hold_mid,
   output logic       load_preset,
+  output logic       search_start,
   output logic       align,
   output logic       acquire,
   output logic       engage,
   output logic       track,
+  output logic       cal_failed,
   output logic       dco_en,
   output logic       bypass,
   output logic       ref_en
@@ -26,6 +33,12 @@ module sequencer
   logic [1:0] stop_next;
   logic [3:0] settle_count;
   logic [6:0] acquire_count;
+  logic       cold;
+  logic       cold_next;
+  logic       searched;
+  logic [4:0] fcw_searched;
+  logic       fcw_changed;
+  logic       research;
 
   assign load_preset = state == ST_RESET && stop_count == 0 && enable && preset_start;
   assign load_seeds = state == ST_RESET || state == ST_PRESET_WAIT;
@@ -36,14 +49,24 @@ module sequencer
   assign engage = acquire && ((settled && settle_count == ACQUIRE_SETTLE - 4'd1) ||
                               acquire_count == ACQUIRE_LIMIT - 7'd1);
 
+  // A preset start never searches, so the lock bench sees the loop it was built for.
+  assign fcw_changed = !preset_start && fcw != fcw_searched;
+  assign research = !preset_start && (!searched || fcw != fcw_searched || (track && bank_limit));
+
   always_comb begin
     state_next = state;
     wait_next = '0;
     stop_next = (stop_count != 0) ? stop_count - 2'd1 : 2'd0;
+    cold_next = 1'b0;
+    search_start = 1'b0;
     case (state)
       ST_RESET:
         if (load_preset)
           state_next = ST_PRESET_WAIT;
+        else if (stop_count == 0 && enable) begin
+          state_next = ST_BAND_SEARCH;
+          cold_next = 1'b1;
+        end
       ST_PRESET_WAIT: begin
         wait_next = wait_count + 2'd1;
         if (wait_count == 2'd3)
@@ -51,10 +74,35 @@ module sequencer
       end
       ST_ALIGN:
         state_next = ST_ACQUIRE;
+      ST_BAND_SEARCH:
+        if (!enable) begin
+          state_next = ST_RESET;
+          stop_next = 2'd2;
+        end else if (cold) begin
+          // the ring starts under bypass as in a preset start
+          wait_next = wait_count + 2'd1;
+          cold_next = wait_count != 2'd3;
+          search_start = wait_count == 2'd3;
+        end else if (fcw_changed)
+          search_start = 1'b1;
+        else if (search_medium)
+          state_next = ST_MEDIUM_SEARCH;
+      ST_MEDIUM_SEARCH:
+        if (!enable) begin
+          state_next = ST_RESET;
+          stop_next = 2'd2;
+        end else if (fcw_changed) begin
+          state_next = ST_BAND_SEARCH;
+          search_start = 1'b1;
+        end else if (search_done)
+          state_next = search_failed ? ST_FAILURE : ST_ALIGN;
       ST_ACQUIRE:
         if (!enable) begin
           state_next = ST_RESET;
           stop_next = 2'd2;
+        end else if (research) begin
+          state_next = ST_BAND_SEARCH;
+          search_start = 1'b1;
         end else if (engage)
           state_next = ST_TRACK;
       ST_TRACK:
@@ -62,6 +110,18 @@ module sequencer
         if (!enable) begin
           state_next = ST_RESET;
           stop_next = 2'd2;
+        end else if (research) begin
+          state_next = ST_BAND_SEARCH;
+          search_start = 1'b1;
+        end
+      ST_FAILURE:
+        // the codes stay at the nearest band until the control word changes
+        if (!enable) begin
+          state_next = ST_RESET;
+          stop_next = 2'd2;
+        end else if (fcw_changed) begin
+          state_next = ST_BAND_SEARCH;
+          search_start = 1'b1;
         end
       default:
         state_next = ST_RESET;
@@ -75,6 +135,10 @@ module sequencer
       stop_count <= '0;
       settle_count <= '0;
       acquire_count <= '0;
+      cold <= 1'b0;
+      searched <= 1'b0;
+      fcw_searched <= '0;
+      cal_failed <= 1'b0;
       dco_en <= 1'b0;
       bypass <= 1'b1;
       ref_en <= 1'b0;
@@ -82,6 +146,7 @@ module sequencer
       state <= state_next;
       wait_count <= wait_next;
       stop_count <= stop_next;
+      cold <= cold_next;
       if (!acquire) begin
         settle_count <= '0;
         acquire_count <= '0;
@@ -89,8 +154,21 @@ module sequencer
         settle_count <= settled ? settle_count + 4'd1 : 4'd0;
         acquire_count <= acquire_count + 7'd1;
       end
+
+      if (state_next == ST_RESET) begin
+        searched <= 1'b0;
+        cal_failed <= 1'b0;
+      end else if (search_start) begin
+        fcw_searched <= fcw;
+        cal_failed <= 1'b0;
+      end else if (state == ST_MEDIUM_SEARCH && search_done) begin
+        searched <= 1'b1;
+        cal_failed <= search_failed;
+      end
+
       dco_en <= state_next != ST_RESET || stop_next != 0;
-      bypass <= state_next == ST_RESET || (state_next == ST_PRESET_WAIT && wait_next < 2'd2);
+      bypass <= state_next == ST_RESET || (state_next == ST_PRESET_WAIT && wait_next < 2'd2) ||
+                (state_next == ST_BAND_SEARCH && cold_next && wait_next < 2'd2);
       ref_en <= state_next != ST_RESET;
     end
   end

@@ -38,7 +38,7 @@ def icarus():
 
 
 @pytest.mark.parametrize("module", ["test_latency", "test_reset", "test_closed_loop", "test_acquire",
-                                    "test_preset_trace"])
+                                    "test_preset_trace", "test_search"])
 def test_logic(icarus, module):
     results = icarus.test(
         test_module=module,

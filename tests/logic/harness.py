@@ -11,7 +11,10 @@ ST_RESET = 0
 ST_PRESET_WAIT = 1
 ST_ALIGN = 2
 ST_TRACK = 3
+ST_BAND_SEARCH = 4
+ST_MEDIUM_SEARCH = 5
 ST_ACQUIRE = 6
+ST_FAILURE = 9
 
 # loop gain defaults as applied to the alpha and rho ports
 ALPHA = 6029
@@ -94,8 +97,10 @@ class Dco:
     """Ring oscillator with linear banks, sampled by an ideal TDC and counter."""
 
     def __init__(self, fcw=20, step_ps=8.0, duty=0.5, fine_gain=0.006, ratio=12.0,
-                 coarse_ratio=150.0, centre=(16, 32, 16), offset_codes=0.0):
+                 coarse_ratio=150.0, centre=(16, 32, 16), offset_codes=0.0, base=None):
+        # base is the rate at the centre codes, cycles per reference, the control word by default
         self.fcw = fcw
+        self.base = float(fcw) if base is None else base
         self.step_ps = step_ps
         self.duty = duty
         self.fine_gain = fine_gain
@@ -104,12 +109,12 @@ class Dco:
         self.centre = centre
         self.offset_codes = offset_codes
         self.phase = 0.0
-        self.rate = float(fcw)
+        self.rate = self.base
 
     def cycles_per_reference(self, coarse, medium, fine):
         fine_units = (fine - self.centre[2] + self.ratio * (medium - self.centre[1])
                       + self.coarse_ratio * (coarse - self.centre[0]) + self.offset_codes)
-        return self.fcw + self.fine_gain * fine_units
+        return self.base + self.fine_gain * fine_units
 
     def period_steps(self, cycles):
         return REFERENCE_PS / cycles / self.step_ps
@@ -159,4 +164,45 @@ def all_known(dut, names):
 
 
 OUTPUTS = ["coarse_sel", "medium_sel", "fine_sel", "dco_en", "bypass", "ref_en", "phase_error",
-           "state", "period_est", "gain_est", "ratio_est", "slip", "saturated"]
+           "state", "period_est", "gain_est", "ratio_est", "slip", "saturated", "locked", "cal_failed",
+           "loss_count", "search_count"]
+
+
+async def cold_start(dut, dco, fcw, gain=0.006, period=None):
+    """Reset, then enable without a preset so that the logic searches the bands."""
+    drive_defaults(dut, fcw=fcw, gain=gain,
+                   period=dco.period_steps(float(fcw)) if period is None else period)
+    word, count = dco.sample()
+    dut.tdc_q.value = word
+    dut.count.value = count
+    await start_clock(dut)
+    await release_reset(dut)
+    dut.enable.value = 1
+    dut.preset_start.value = 0
+
+
+async def run_watched(dut, dco, cycles, on_edge=None, count_offset=None):
+    """run_loop with the lock outputs: one dict a cycle."""
+    history = []
+    for cycle in range(cycles):
+        await RisingEdge(dut.ckr)
+        await Timer(100, unit="ps")
+        entry = {"cycle": cycle, "state": int(dut.state.value), "codes": codes(dut),
+                 "error": phase_error_ui(dut), "slip": int(dut.slip.value),
+                 "locked": int(dut.locked.value), "cal_failed": int(dut.cal_failed.value),
+                 "losses": int(dut.loss_count.value), "searches": int(dut.search_count.value),
+                 "gain": int(dut.gain_est.value) / 2**18, "ratio": int(dut.ratio_est.value) / 2**8,
+                 "period": int(dut.period_est.value) / 2**8}
+        if on_edge is not None:
+            on_edge(cycle, entry, dco)
+        word, count = dco.sample()
+        if count_offset is not None:
+            count = (count + count_offset(cycle)) % 32
+        dut.tdc_q.value = word
+        dut.count.value = count
+        entry["deviation"] = dco.deviation()
+        entry["rate"] = dco.rate
+        history.append(entry)
+        if int(dut.dco_en.value):
+            dco.advance(dco.cycles_per_reference(*entry["codes"]))
+    return history

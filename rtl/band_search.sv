@@ -1,0 +1,245 @@
+module band_search
+  import ostrel_pkg::*;
+(
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,
+  input  logic [4:0]         fcw,
+  input  logic [20:0]        phase,
+  input  logic [24:0]        inv_gain,
+  output logic               active,
+  output logic               medium_phase,
+  output logic               done,
+  output logic               failed,
+  output logic [4:0]         coarse_code,
+  output logic [5:0]         medium_code,
+  output logic [5:0]         fine_code,
+  output logic signed [25:0] integral,
+  output logic               load_gain,
+  output logic [15:0]        gain,
+  output logic               load_ratio,
+  output logic [15:0]        ratio
+);
+
+  localparam logic [2:0] PH_IDLE = 3'd0;
+  localparam logic [2:0] PH_COARSE = 3'd1;
+  localparam logic [2:0] PH_MEDIUM = 3'd2;
+  localparam logic [2:0] PH_FINE_LOW = 3'd3;
+  localparam logic [2:0] PH_FINE_HIGH = 3'd4;
+  localparam logic [2:0] PH_SETTLE = 3'd5;
+  localparam logic [2:0] PH_DONE = 3'd6;
+
+  localparam logic signed [26:0] FINE_TOP = 27'(FINE_MAX) <<< 16;
+  localparam logic signed [26:0] GAIN_LOW = 27'(GAIN_MIN) <<< 6;
+  localparam logic signed [26:0] GAIN_HIGH = 27'sh3F_FFC0;
+
+  logic [2:0]  search_phase;
+  logic [4:0]  fcw_target;
+  logic [4:0]  tick;
+  logic [2:0]  bit_index;
+  logic        edge_trial;
+  logic [20:0] phase_last;
+  logic [25:0] sum;
+
+  assign active = search_phase != PH_IDLE;
+  assign medium_phase = search_phase >= PH_MEDIUM;
+  assign done = search_phase == PH_DONE;
+
+  // phase advance over the step, against the control word
+  logic               fine_step;
+  logic [4:0]         last_tick;
+  logic [20:0]        increment;
+  logic [25:0]        measured;
+  logic [25:0]        target;
+  logic signed [26:0] step_error;
+  logic               last;
+  logic               slow;
+
+  assign fine_step = search_phase == PH_FINE_LOW || search_phase == PH_FINE_HIGH;
+  assign last_tick = fine_step ? 5'd17 : (search_phase == PH_SETTLE) ? SEARCH_SETTLE : 5'd9;
+  assign increment = phase - phase_last;
+  assign measured = sum + 26'(increment);
+  assign target = fine_step ? {1'b0, fcw_target, 20'b0} : {2'b0, fcw_target, 19'b0};
+  assign step_error = signed'({1'b0, target}) - signed'({1'b0, measured});
+  assign last = tick == last_tick;
+  assign slow = step_error >= 0;
+
+  // nearest trials on each side of the target
+  logic               seen_below;
+  logic               seen_above;
+  logic signed [26:0] error_below;
+  logic signed [26:0] error_above;
+  logic               below_next;
+  logic               above_next;
+  logic signed [26:0] error_below_next;
+  logic signed [26:0] error_above_next;
+  logic               lower_nearer;
+
+  assign below_next = seen_below || slow;
+  assign above_next = seen_above || !slow;
+  assign error_below_next = slow ? step_error : error_below;
+  assign error_above_next = slow ? error_above : -step_error;
+  assign lower_nearer = error_below_next <= error_above_next;
+
+  // successive approximation
+  logic [5:0] trial;
+  logic [5:0] trial_bit;
+  logic [5:0] kept;
+  logic [5:0] upper;
+  logic [5:0] next_trial;
+  logic [5:0] band_choice;
+  logic [5:0] medium_choice;
+
+  assign trial = (search_phase == PH_COARSE) ? {1'b0, coarse_code} : medium_code;
+  assign trial_bit = 6'd1 << bit_index;
+  assign kept = (slow || edge_trial) ? trial : trial & ~trial_bit;
+  assign upper = kept + 6'd1;
+  assign next_trial = kept | (trial_bit >> 1);
+  assign band_choice = !below_next ? 6'd0 :
+                       !above_next ? 6'd31 :
+                       lower_nearer ? kept : upper;
+  assign medium_choice = !below_next ? 6'd0 :
+                         !above_next ? 6'(MEDIUM_MAX) :
+                         lower_nearer ? kept : upper;
+
+  // gain over 16 codes and 16 cycles, and the codes and ratio from it
+  logic signed [26:0] error_low;
+  logic signed [26:0] gain_span;
+  logic [26:0]        medium_span;
+  logic signed [26:0] first_error;
+  logic signed [26:0] multiplicand;
+  logic signed [52:0] product;
+  logic signed [36:0] fine_offset;
+  logic signed [26:0] fine_target;
+  logic [5:0]         fine_floor;
+  logic               out_of_range;
+
+  assign gain_span = error_low - step_error;
+  assign multiplicand = (tick == last_tick) ? error_low : signed'(medium_span);
+  assign product = multiplicand * signed'({1'b0, inv_gain});
+  assign fine_offset = 37'(product >>> 16);
+  assign fine_target = (fine_offset > 37'sh0FF_FFFF) ? 27'sh0FF_FFFF :
+                       (fine_offset < -37'sh0FF_FFFF) ? -27'sh0FF_FFFF :
+                       (27'(FINE_MID) <<< 15) + 27'(fine_offset);
+  assign out_of_range = fine_target < 0 || fine_target > FINE_TOP;
+  assign fine_floor = (fine_target < 0) ? 6'd0 :
+                      (fine_target > FINE_TOP) ? 6'(FINE_MAX) : 6'(fine_target >>> 16);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      search_phase <= PH_IDLE;
+      fcw_target <= '0;
+      tick <= '0;
+      bit_index <= '0;
+      edge_trial <= 1'b0;
+      phase_last <= '0;
+      sum <= '0;
+      seen_below <= 1'b0;
+      seen_above <= 1'b0;
+      error_below <= '0;
+      error_above <= '0;
+      error_low <= '0;
+      first_error <= '0;
+      medium_span <= '0;
+      coarse_code <= COARSE_MID;
+      medium_code <= MEDIUM_MID;
+      fine_code <= FINE_MID;
+      integral <= 26'(FINE_MID) <<< 16;
+      failed <= 1'b0;
+      load_gain <= 1'b0;
+      gain <= '0;
+      load_ratio <= 1'b0;
+      ratio <= '0;
+    end else begin
+      phase_last <= phase;
+      load_gain <= 1'b0;
+      load_ratio <= 1'b0;
+      tick <= last ? 5'd0 : tick + 5'd1;
+      sum <= (last || tick < 5'd2) ? 26'd0 : measured;
+
+      if (start) begin
+        search_phase <= PH_COARSE;
+        fcw_target <= fcw;
+        tick <= '0;
+        sum <= '0;
+        bit_index <= 3'd4;
+        edge_trial <= 1'b0;
+        seen_below <= 1'b0;
+        seen_above <= 1'b0;
+        failed <= 1'b0;
+        coarse_code <= COARSE_MID;
+        medium_code <= MEDIUM_MID;
+        fine_code <= FINE_MID;
+        integral <= 26'(FINE_MID) <<< 16;
+      end else if (last) begin
+        case (search_phase)
+          PH_COARSE, PH_MEDIUM: begin
+            seen_below <= below_next;
+            seen_above <= above_next;
+            error_below <= error_below_next;
+            error_above <= error_above_next;
+            if (search_phase == PH_MEDIUM && bit_index == 3'd5)
+              first_error <= step_error;
+            if (search_phase == PH_MEDIUM && bit_index == 3'd4)
+              medium_span <= 27'(step_error > first_error ? step_error - first_error
+                                                          : first_error - step_error);
+
+            if (bit_index != 0 && !edge_trial) begin
+              bit_index <= bit_index - 3'd1;
+              if (search_phase == PH_COARSE)
+                coarse_code <= next_trial[4:0];
+              else
+                medium_code <= next_trial;
+            end else if (search_phase == PH_COARSE && !below_next && !edge_trial) begin
+              // every trial was fast: code 0 has not been measured yet
+              edge_trial <= 1'b1;
+              coarse_code <= '0;
+            end else if (search_phase == PH_COARSE) begin
+              search_phase <= PH_MEDIUM;
+              coarse_code <= band_choice[4:0];
+              medium_code <= MEDIUM_MID;
+              bit_index <= 3'd5;
+              edge_trial <= 1'b0;
+              seen_below <= 1'b0;
+              seen_above <= 1'b0;
+            end else begin
+              search_phase <= PH_FINE_LOW;
+              medium_code <= medium_choice;
+              fine_code <= FINE_MID >> 1;
+            end
+          end
+
+          PH_FINE_LOW: begin
+            search_phase <= PH_FINE_HIGH;
+            error_low <= step_error;
+            fine_code <= FINE_MID + (FINE_MID >> 1);
+          end
+
+          PH_FINE_HIGH: begin
+            search_phase <= PH_SETTLE;
+            load_gain <= 1'b1;
+            gain <= (gain_span < GAIN_LOW) ? GAIN_MIN :
+                    (gain_span > GAIN_HIGH) ? 16'hFFFF : 16'(gain_span >>> 6);
+          end
+
+          PH_SETTLE: begin
+            search_phase <= PH_DONE;
+            failed <= out_of_range;
+            fine_code <= fine_floor;
+            integral <= (fine_target < 0) ? '0 :
+                        (fine_target > FINE_TOP) ? 26'(FINE_TOP) : 26'(fine_target);
+          end
+
+          default:
+            search_phase <= PH_IDLE;
+        endcase
+      end else if (search_phase == PH_SETTLE && tick == last_tick - 5'd1) begin
+        load_ratio <= 1'b1;
+        ratio <= (product[52:27] > 26'sh0_FFFF) ? 16'hFFFF : 16'(product >>> 27);
+      end else if (search_phase == PH_DONE) begin
+        search_phase <= PH_IDLE;
+      end
+    end
+  end
+
+endmodule
