@@ -35,6 +35,8 @@ OUTPUTS = {
     "saturated": (124, 1),
     "period_est": (125, 16),
     "gain_est": (141, 16),
+    "locked": (157, 1),
+    "cal_failed": (158, 1),
 }
 
 

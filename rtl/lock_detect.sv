@@ -5,6 +5,7 @@ module lock_detect
   input  logic                      rst_n,
   input  logic                      track,
   input  logic                      search_start,
+  input  logic                      retune,
   input  logic signed [ERROR_W-1:0] error,
   input  logic [23:0]               inv_period,
   input  logic                      slip,
@@ -32,7 +33,10 @@ module lock_detect
   assign magnitude = (error < 0) ? ERROR_W'(-error) : ERROR_W'(error);
   assign in_band = 24'(magnitude) <= lock_band;
   assign wide = magnitude > QUARTER_UI;
-  assign loss = locked && (slip || bank_limit || (wide && wide_count == LOSS_CYCLES - 3'd1));
+  // A new control word moves the prediction and shows as a slip on that
+  // edge, so the search it starts is not counted as a loss.
+  assign loss = locked && !retune &&
+                (slip || bank_limit || (wide && wide_count == LOSS_CYCLES - 3'd1));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -36,6 +36,8 @@ module ostrel_cosim (
   wire [15:0] ratio_est;
   wire        slip;
   wire        saturated;
+  wire        locked;
+  wire        cal_failed;
 
   ostrel_ctrl u_ctrl (
     .ckr(din[0]),
@@ -65,10 +67,14 @@ module ostrel_cosim (
     .gain_est(gain_est),
     .ratio_est(ratio_est),
     .slip(slip),
-    .saturated(saturated)
+    .saturated(saturated),
+    .locked(locked),
+    .cal_failed(cal_failed),
+    .loss_count(),
+    .search_count()
   );
 
-  assign dout = {3'b0, gain_est, period_est, saturated, slip, state, phase_error,
+  assign dout = {1'b0, cal_failed, locked, gain_est, period_est, saturated, slip, state, phase_error,
                  ref_en, bypass, dco_en, fine_sel, medium_sel, coarse_sel};
 
 endmodule

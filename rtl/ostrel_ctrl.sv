@@ -74,6 +74,7 @@ module ostrel_ctrl
   logic locked_loop;
   logic settled;
   logic search_start;
+  logic fcw_changed;
   logic bank_limit;
 
   // band search
@@ -96,7 +97,7 @@ module ostrel_ctrl
     .search_medium(search_medium), .search_done(search_done), .search_failed(search_failed),
     .bank_limit(bank_limit),
     .state(state), .load_seeds(load_seeds), .hold_mid(hold_mid),
-    .load_preset(load_preset), .search_start(search_start),
+    .load_preset(load_preset), .search_start(search_start), .fcw_changed(fcw_changed),
     .align(align), .acquire(acquire), .engage(engage), .track(track),
     .cal_failed(cal_failed), .dco_en(dco_en), .bypass(bypass), .ref_en(ref_en)
   );
@@ -184,7 +185,7 @@ module ostrel_ctrl
 
   lock_detect u_lock_detect (
     .clk(ckr), .rst_n(rst_sync_n),
-    .track(track), .search_start(search_start),
+    .track(track), .search_start(search_start), .retune(fcw_changed),
     .error(error), .inv_period(inv_period), .slip(slip_now), .bank_limit(bank_limit),
     .locked(locked), .loss_count(loss_count), .search_count(search_count)
   );

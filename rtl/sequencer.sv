@@ -16,6 +16,7 @@ module sequencer
   output logic       hold_mid,
   output logic       load_preset,
   output logic       search_start,
+  output logic       fcw_changed,
   output logic       align,
   output logic       acquire,
   output logic       engage,
@@ -37,7 +38,6 @@ module sequencer
   logic       cold_next;
   logic       searched;
   logic [4:0] fcw_searched;
-  logic       fcw_changed;
   logic       research;
 
   assign load_preset = state == ST_RESET && stop_count == 0 && enable && preset_start;

@@ -97,10 +97,12 @@ class Dco:
     """Ring oscillator with linear banks, sampled by an ideal TDC and counter."""
 
     def __init__(self, fcw=20, step_ps=8.0, duty=0.5, fine_gain=0.006, ratio=12.0,
-                 coarse_ratio=150.0, centre=(16, 32, 16), offset_codes=0.0, base=None):
-        # base is the rate at the centre codes, cycles per reference, the control word by default
+                 coarse_ratio=150.0, centre=(16, 32, 16), offset_codes=0.0, base=None, limits=None):
+        # base is the rate at the centre codes, cycles per reference, the control word by default;
+        # limits clamp the rate to the ring's coverage
         self.fcw = fcw
         self.base = float(fcw) if base is None else base
+        self.limits = limits
         self.step_ps = step_ps
         self.duty = duty
         self.fine_gain = fine_gain
@@ -114,7 +116,10 @@ class Dco:
     def cycles_per_reference(self, coarse, medium, fine):
         fine_units = (fine - self.centre[2] + self.ratio * (medium - self.centre[1])
                       + self.coarse_ratio * (coarse - self.centre[0]) + self.offset_codes)
-        return self.base + self.fine_gain * fine_units
+        rate = self.base + self.fine_gain * fine_units
+        if self.limits is not None:
+            rate = min(max(rate, self.limits[0]), self.limits[1])
+        return rate
 
     def period_steps(self, cycles):
         return REFERENCE_PS / cycles / self.step_ps

@@ -11,11 +11,20 @@ def check_known(dut, when):
 
 @cocotb.test()
 async def outputs_known_through_reset(dut):
+    await through_reset(dut, preset_start=1)
+
+
+@cocotb.test()
+async def outputs_known_through_reset_into_search(dut):
+    await through_reset(dut, preset_start=0)
+
+
+async def through_reset(dut, preset_start):
     drive_defaults(dut)
     dut.tdc_q.value = tdc_word(0.14, 25.0)
     dut.count.value = held_count(0.14)
     dut.enable.value = 1
-    dut.preset_start.value = 1
+    dut.preset_start.value = preset_start
     await Timer(500, unit="ps")
     check_known(dut, "in reset before any clock edge")
     await start_clock(dut)

@@ -1,21 +1,191 @@
 import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from harness import Dco, cold_start, run_watched
+from harness import (ST_BAND_SEARCH, ST_FAILURE, ST_MEDIUM_SEARCH, ST_TRACK, Dco, codes, cold_start,
+                     run_watched)
+
+STEP_PS = 8.0
+GAIN = 0.006
+MEDIUM_STEP = 14.0
+SEARCHING = (ST_BAND_SEARCH, ST_MEDIUM_SEARCH)
 
 
-def banded(fcw, **kwargs):
-    settings = dict(fcw=fcw, base=18.0, step_ps=8.0, fine_gain=0.006, ratio=14.0, coarse_ratio=150.0,
-                    centre=(16, 32, 16))
-    settings.update(kwargs)
+def banded(fcw, **changes):
+    """Ring whose centre codes give 4.5 GHz, so that every word needs a search."""
+    settings = dict(fcw=fcw, base=18.0, step_ps=STEP_PS, fine_gain=GAIN, ratio=MEDIUM_STEP,
+                    coarse_ratio=150.0, centre=(16, 32, 16))
+    settings.update(changes)
     return Dco(**settings)
 
 
+def log(dut, history, every=1):
+    for e in history[::every]:
+        dut._log.info("%3d state %d codes %s rate %.4f deviation %+.4f error %+.4f locked %d "
+                      "failed %d losses %d searches %d gain %.5f ratio %.2f period %.2f",
+                      e["cycle"], e["state"], e["codes"], e["rate"], e["deviation"], e["error"],
+                      e["locked"], e["cal_failed"], e["losses"], e["searches"], e["gain"], e["ratio"],
+                      e["period"])
+
+
+def first(history, condition, start=0):
+    return next((e["cycle"] for e in history[start:] if condition(e)), None)
+
+
+async def search_and_lock(dut, fcw, gain_seed=GAIN, cycles=420, **changes):
+    dco = banded(fcw, **changes)
+    await cold_start(dut, dco, fcw, gain=gain_seed)
+    history = await run_watched(dut, dco, cycles)
+    log(dut, history, every=5)
+
+    step_ui = 1 / dco.period_steps(float(fcw))
+    tracking = first(history, lambda e: e["state"] == ST_TRACK)
+    locked = first(history, lambda e: e["locked"])
+    assert tracking is not None, "the loop never reached tracking"
+    assert locked is not None, "the loop never locked"
+    assert all(e["state"] in SEARCHING for e in history[4:tracking - 20]), "search left early"
+    assert not any(e["cal_failed"] for e in history)
+    assert history[-1]["searches"] == 1 and history[-1]["losses"] == 0
+    assert all(e["locked"] for e in history[locked:]), "lock dropped"
+
+    # the fine codes 16 apart seed the gain within 10 %, the medium step the ratio
+    measured = history[tracking]["gain"]
+    assert abs(measured / GAIN - 1) < 0.1, f"gain seed {measured:.5f} against {GAIN}"
+    ratio = history[tracking]["ratio"]
+    assert abs(ratio / MEDIUM_STEP - 1) < 0.1, f"ratio seed {ratio:.2f} against {MEDIUM_STEP}"
+    assert abs(history[-1]["rate"] - fcw) < 2 * GAIN
+    late = max(abs(e["deviation"]) for e in history[-40:])
+    assert late < 2 * step_ui, f"{late / step_ui:.2f} steps from the setpoint when locked"
+    dut._log.info("tracking at %d, locked at %d, codes %s", tracking, locked, history[-1]["codes"])
+    return dco, history
+
+
 @cocotb.test()
-async def cold_start_fcw20(dut):
-    dco = banded(20)
-    await cold_start(dut, dco, 20)
-    history = await run_watched(dut, dco, 400)
-    for e in history:
-        dut._log.info("%3d st %d codes %s rate %.4f dev %+.4f err %+.4f lock %d fail %d gain %.5f ratio %.2f per %.2f",
-                      e["cycle"], e["state"], e["codes"], e["rate"], e["deviation"], e["error"], e["locked"],
-                      e["cal_failed"], e["gain"], e["ratio"], e["period"])
+async def cold_start_at_20(dut):
+    await search_and_lock(dut, 20)
+
+
+@cocotb.test()
+async def cold_start_at_16(dut):
+    # at 4 GHz the 32 taps never hold a whole period, so the duty ratio comes from the search
+    _, history = await search_and_lock(dut, 16, duty=0.45)
+    assert dut.u_normalise.duty_learned.value == 1
+    duty = int(dut.u_normalise.duty.value) / 2**16
+    assert abs(duty - 0.45) < 0.02, f"duty ratio {duty:.3f} against 0.45"
+
+
+@cocotb.test()
+async def gain_seed_high_by_40_percent(dut):
+    await search_and_lock(dut, 20, gain_seed=1.4 * GAIN)
+
+
+@cocotb.test()
+async def gain_seed_low_by_40_percent(dut):
+    await search_and_lock(dut, 16, gain_seed=0.6 * GAIN)
+
+
+@cocotb.test()
+async def word_beyond_every_band(dut):
+    # the ring covers 3.9 to 5.1 GHz; 5.5 GHz and then 3.5 GHz are asked for
+    dco = banded(22, limits=(15.6, 20.4))
+    await cold_start(dut, dco, 22)
+    history = await run_watched(dut, dco, 300)
+
+    def to_fourteen(cycle, entry, model):
+        dut.fcw.value = 14
+
+    history += await run_watched(dut, dco, 300, on_edge=to_fourteen)
+    log(dut, history, every=5)
+    assert not any(e["locked"] for e in history), "lock asserted for an unreachable word"
+    high = history[299]
+    low = history[-1]
+    assert high["state"] == ST_FAILURE and high["cal_failed"], "no calibration failure at 22"
+    assert high["codes"][1:] == (63, 32), f"codes {high['codes']} are not the fastest of the band"
+    assert low["state"] == ST_FAILURE and low["cal_failed"], "no calibration failure at 14"
+    assert low["codes"][1:] == (0, 0), f"codes {low['codes']} are not the slowest of the band"
+    assert low["searches"] == 2
+
+
+@cocotb.test()
+async def word_changed_while_locked(dut):
+    dco, history = await search_and_lock(dut, 20, cycles=320)
+    dut.fcw.value = 17
+    dco.fcw = 17
+    after = await run_watched(dut, dco, 420)
+    log(dut, after, every=5)
+    assert after[1]["state"] == ST_BAND_SEARCH
+    assert after[-1]["searches"] == 2 and after[-1]["losses"] == 0
+    relocked = first(after, lambda e: e["locked"])
+    assert relocked is not None, "no lock at the new word"
+    assert abs(after[-1]["rate"] - 17) < 2 * GAIN
+
+
+@cocotb.test()
+async def phase_step_while_locked(dut):
+    dco, history = await search_and_lock(dut, 20, cycles=320)
+    def shift(cycle, entry, model):
+        # the edge moves 0.2 UI (40 ps) late, inside a quarter UI
+        if cycle == 5:
+            model.phase -= 0.2
+
+    after = await run_watched(dut, dco, 200, on_edge=shift)
+    log(dut, after)
+    peak = max(abs(e["error"]) for e in after)
+    assert peak > 0.15, f"the step did not show: peak error {peak:.3f} UI"
+    assert all(e["locked"] for e in after), "lock dropped on a phase step"
+    assert after[-1]["losses"] == 0 and after[-1]["searches"] == 1
+    assert all(e["state"] == ST_TRACK for e in after)
+    assert max(abs(e["deviation"]) for e in after[-30:]) < 2 / dco.period_steps(20.0)
+
+
+@cocotb.test()
+async def forced_slip_is_counted_and_recovered(dut):
+    dco, history = await search_and_lock(dut, 20, cycles=320)
+    after = await run_watched(dut, dco, 200, count_offset=lambda cycle: int(cycle == 10))
+    log(dut, after)
+    slips = [e["cycle"] for e in after if e["slip"]]
+    assert slips == [11], f"slips at {slips}"
+    assert after[-1]["losses"] == 1, f"{after[-1]['losses']} losses"
+    assert not after[12]["locked"]
+    relocked = first(after, lambda e: e["locked"], start=12)
+    assert relocked is not None, "no lock after the slip"
+    assert 11 + 64 <= relocked <= 11 + 70, f"relocked at {relocked}"
+    assert after[-1]["searches"] == 1
+    assert all(e["state"] == ST_TRACK for e in after)
+
+
+@cocotb.test()
+async def count_of_a_low_dco_in_search(dut):
+    # The held count has one more edge when the DCO is low at the reference edge. With a duty
+    # of 0.4 and a rate of a sixteenth off an integer, measurements start and end in different
+    # halves, and each step's error must still match the rate.
+    fcw = 20
+    dco = banded(fcw, duty=0.4, base=18.0 + 1 / 16)
+    await cold_start(dut, dco, fcw)
+    rates = []
+    halves = []
+    checked = 0
+    crossed = 0
+    for cycle in range(180):
+        await RisingEdge(dut.ckr)
+        await Timer(100, unit="ps")
+        bank = codes(dut)
+        word, count = dco.sample()
+        dut.tdc_q.value = word
+        dut.count.value = count
+        halves.append((dco.phase % 1.0) >= dco.duty)
+        search = dut.u_band_search
+        await FallingEdge(dut.ckr)
+        await Timer(100, unit="ps")
+        if int(search.active.value) and int(search.last.value) and int(search.search_phase.value) in (1, 2, 3, 4):
+            length = 16 if int(search.search_phase.value) in (3, 4) else 8
+            measured = search.step_error.value.to_signed() / 2**16 / length
+            expected = fcw - sum(rates[-length:]) / length
+            dut._log.info("cycle %d step error %+.4f expected %+.4f halves %d %d", cycle, measured,
+                          expected, halves[-1 - length], halves[-1])
+            assert abs(measured - expected) < 0.03, f"step error {measured:.4f} against {expected:.4f}"
+            checked += 1
+            crossed += halves[-1 - length] != halves[-1]
+        if int(dut.dco_en.value):
+            dco.advance(dco.cycles_per_reference(*bank))
+        rates.append(dco.rate)
+    assert checked >= 12 and crossed >= 3, f"{checked} steps checked, {crossed} across halves"
