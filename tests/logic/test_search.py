@@ -189,3 +189,33 @@ async def count_of_a_low_dco_in_search(dut):
             dco.advance(dco.cycles_per_reference(*bank))
         rates.append(dco.rate)
     assert checked >= 12 and crossed >= 3, f"{checked} steps checked, {crossed} across halves"
+
+
+@cocotb.test()
+async def saturated_bank_starts_a_search(dut):
+    dco, history = await search_and_lock(dut, 20, cycles=320)
+    ramp = {"searching": False}
+
+    def drift(cycle, entry, model):
+        # the ring slows by 0.6 MHz a reference cycle until the banks give out
+        if entry["state"] in SEARCHING:
+            ramp["searching"] = True
+        if not ramp["searching"]:
+            model.base -= 0.00015
+
+    after = await run_watched(dut, dco, 20000, on_edge=drift)
+    start = first(after, lambda e: e["state"] == ST_BAND_SEARCH)
+    assert start is not None, "no search while the ring drifted"
+    log(dut, after[:start:500])
+    log(dut, after[start - 30:start + 5])
+    held = after[start - 1]
+    assert held["codes"][1] == 63 and held["codes"][2] >= 31, f"codes {held['codes']} before the search"
+    assert after[start]["losses"] == 1 and after[start]["searches"] == 2
+
+    # the clipped fine code lets the error pass a quarter UI just before the integral gives out
+    dropped = first(after, lambda e: not e["locked"])
+    assert start - 30 <= dropped <= start, f"lock dropped at {dropped}, search at {start}"
+    relocked = first(after, lambda e: e["locked"], start=start)
+    assert relocked is not None, "no lock after the new search"
+    assert after[relocked]["codes"][0] > held["codes"][0], "the new band is not faster"
+    assert abs(after[-1]["rate"] - 20) < 2 * GAIN
