@@ -22,6 +22,12 @@ Reset at time zero under Verilator
 ``medium`` is a keyword
   SystemVerilog reserves ``medium``, so the bank code signals are named ``*_code``.
 
+A new control word shows as a slip
+  The prediction of the DCO phase adds the control word, so on the edge where the word changes
+  the tracked and counted integer parts differ and the slip flag rises. A locked loop counted
+  this as a loss of lock before the new search began. Losses are not counted on the edge where
+  a changed word starts a search.
+
 Settling after a preset start
   In the behavioural closed loop the normal gear took 12 reference cycles to bring a 55 ps start
   error within two TDC steps, which leaves little margin in a 45-cycle transistor run whose last

@@ -29,6 +29,10 @@ module band_search
   localparam logic [2:0] PH_SETTLE = 3'd5;
   localparam logic [2:0] PH_DONE = 3'd6;
 
+  // fine codes of the gain measurement, 16 apart around mid-scale
+  localparam logic [5:0] FINE_LOW_CODE = FINE_MID - 6'd8;
+  localparam logic [5:0] FINE_HIGH_CODE = FINE_MID + 6'd8;
+
   localparam logic signed [26:0] FINE_TOP = 27'(FINE_MAX) <<< 16;
   localparam logic signed [26:0] GAIN_LOW = 27'(GAIN_MIN) <<< 6;
   localparam logic signed [26:0] GAIN_HIGH = 27'sh3F_FFC0;
@@ -81,7 +85,7 @@ module band_search
   assign error_above_next = slow ? error_above : -step_error;
   assign lower_nearer = error_below_next <= error_above_next;
 
-  // successive approximation
+  // successive approximation, then the nearer of the two codes around the target
   logic [5:0] trial;
   logic [5:0] trial_bit;
   logic [5:0] kept;
@@ -102,7 +106,8 @@ module band_search
                          !above_next ? 6'(MEDIUM_MAX) :
                          lower_nearer ? kept : upper;
 
-  // gain over 16 codes and 16 cycles, and the codes and ratio from it
+  // Gain over 16 codes and 16 cycles. The fine target and the ratio use its
+  // reciprocal from the normaliser, which settles during PH_SETTLE.
   logic signed [26:0] error_low;
   logic signed [26:0] gain_span;
   logic [26:0]        medium_span;
@@ -120,7 +125,7 @@ module band_search
   assign fine_offset = 37'(product >>> 16);
   assign fine_target = (fine_offset > 37'sh0FF_FFFF) ? 27'sh0FF_FFFF :
                        (fine_offset < -37'sh0FF_FFFF) ? -27'sh0FF_FFFF :
-                       (27'(FINE_MID) <<< 15) + 27'(fine_offset);
+                       (27'(FINE_LOW_CODE) <<< 16) + 27'(fine_offset);
   assign out_of_range = fine_target < 0 || fine_target > FINE_TOP;
   assign fine_floor = (fine_target < 0) ? 6'd0 :
                       (fine_target > FINE_TOP) ? 6'(FINE_MAX) : 6'(fine_target >>> 16);
@@ -154,6 +159,8 @@ module band_search
       phase_last <= phase;
       load_gain <= 1'b0;
       load_ratio <= 1'b0;
+      // New codes pass the loop filter's register before they reach the
+      // DCO, so the first two increments of a step belong to the last trial.
       tick <= last ? 5'd0 : tick + 5'd1;
       sum <= (last || tick < 5'd2) ? 26'd0 : measured;
 
@@ -205,14 +212,14 @@ module band_search
             end else begin
               search_phase <= PH_FINE_LOW;
               medium_code <= medium_choice;
-              fine_code <= FINE_MID >> 1;
+              fine_code <= FINE_LOW_CODE;
             end
           end
 
           PH_FINE_LOW: begin
             search_phase <= PH_FINE_HIGH;
             error_low <= step_error;
-            fine_code <= FINE_MID + (FINE_MID >> 1);
+            fine_code <= FINE_HIGH_CODE;
           end
 
           PH_FINE_HIGH: begin
