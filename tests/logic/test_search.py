@@ -31,9 +31,9 @@ def first(history, condition, start=0):
     return next((e["cycle"] for e in history[start:] if condition(e)), None)
 
 
-async def search_and_lock(dut, fcw, gain_seed=GAIN, cycles=420, **changes):
+async def search_and_lock(dut, fcw, gain_seed=GAIN, period_seed=None, cycles=420, **changes):
     dco = banded(fcw, **changes)
-    await cold_start(dut, dco, fcw, gain=gain_seed)
+    await cold_start(dut, dco, fcw, gain=gain_seed, period=period_seed)
     history = await run_watched(dut, dco, cycles)
     log(dut, history, every=5)
 
@@ -66,8 +66,13 @@ async def cold_start_at_20(dut):
 
 @cocotb.test()
 async def cold_start_at_16(dut):
-    # at 4 GHz the 32 taps never hold a whole period, so the duty ratio comes from the search
-    _, history = await search_and_lock(dut, 16, duty=0.45)
+    # At 4 GHz the 32 taps never hold a whole period, so the duty ratio comes from the search.
+    # The period seed is that of 5 GHz.
+    dco, history = await search_and_lock(dut, 16, period_seed=25.0, duty=0.45)
+    tracking = first(history, lambda e: e["state"] == ST_TRACK)
+    period = history[tracking]["period"]
+    true_period = dco.period_steps(16.0)
+    assert abs(period / true_period - 1) < 0.03, f"period {period:.2f} steps against {true_period:.2f}"
     assert dut.u_normalise.duty_learned.value == 1
     duty = int(dut.u_normalise.duty.value) / 2**16
     assert abs(duty - 0.45) < 0.02, f"duty ratio {duty:.3f} against 0.45"
