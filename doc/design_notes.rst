@@ -28,6 +28,17 @@ A new control word shows as a slip
   this as a loss of lock before the new search began. Losses are not counted on the edge where
   a changed word starts a search.
 
+Count near the retimer's edge in a band search
+  The held count is taken on the first DCO falling edge after the retimer sees the reference, and
+  the logic adds one edge when the TDC shows the DCO low. When a falling edge lies within the skew
+  between the retimer and the first SAFF, the two disagree and the count is one off. In lock that
+  edge is half a period away, but in a band search the phase rolls through every value. In the
+  behavioural loop a skew of 3 TDC steps put the measured fine gain 65 % off, and at FCW 16 an
+  alignment on such a sample left a slip flag on every cycle, so lock was never asserted. In a
+  search, a sample whose falling edge is within 4 steps of the reference edge now takes its
+  integer part from the previous sample and the rate between the last two clear samples, and
+  alignment after a search uses that phase. A preset start still aligns on the count.
+
 Settling after a preset start
   In the behavioural closed loop the normal gear took 12 reference cycles to bring a 55 ps start
   error within two TDC steps, which leaves little margin in a 45-cycle transistor run whose last

@@ -6,7 +6,9 @@ module band_search
   input  logic               start,
   input  logic [4:0]         fcw,
   input  logic [20:0]        phase,
+  input  logic               near_edge,
   input  logic [24:0]        inv_gain,
+  output logic [20:0]        corrected_phase,
   output logic               active,
   output logic               medium_phase,
   output logic               done,
@@ -43,6 +45,9 @@ module band_search
   logic [2:0]  bit_index;
   logic        edge_trial;
   logic [20:0] phase_last;
+  logic        near_last;
+  logic [20:0] rate;
+  logic        rate_valid;
   logic [25:0] sum;
 
   assign active = search_phase != PH_IDLE;
@@ -61,12 +66,24 @@ module band_search
 
   assign fine_step = search_phase == PH_FINE_LOW || search_phase == PH_FINE_HIGH;
   assign last_tick = fine_step ? 5'd17 : (search_phase == PH_SETTLE) ? SEARCH_SETTLE : 5'd9;
-  assign increment = phase - phase_last;
+  assign increment = corrected_phase - phase_last;
   assign measured = sum + 26'(increment);
   assign target = fine_step ? {1'b0, fcw_target, 20'b0} : {2'b0, fcw_target, 19'b0};
   assign step_error = signed'({1'b0, target}) - signed'({1'b0, measured});
   assign last = tick == last_tick;
   assign slow = step_error >= 0;
+
+  // Near the falling edge the integer part is predicted from the last sample
+  // and the rate between the last two clear samples. The rate is dropped when
+  // a trial's codes reach the DCO, unless that first interval is clear.
+  logic [20:0] predicted;
+  logic [20:0] deviation;
+  logic        clear_pair;
+
+  assign predicted = phase_last + rate;
+  assign deviation = phase - predicted;
+  assign corrected_phase = (near_edge && rate_valid) ? predicted + 21'(signed'(deviation[15:0])) : phase;
+  assign clear_pair = !near_edge && !near_last;
 
   // nearest trials on each side of the target
   logic               seen_below;
@@ -138,6 +155,9 @@ module band_search
       bit_index <= '0;
       edge_trial <= 1'b0;
       phase_last <= '0;
+      near_last <= 1'b1;
+      rate <= '0;
+      rate_valid <= 1'b0;
       sum <= '0;
       seen_below <= 1'b0;
       seen_above <= 1'b0;
@@ -156,7 +176,14 @@ module band_search
       load_ratio <= 1'b0;
       ratio <= '0;
     end else begin
-      phase_last <= phase;
+      phase_last <= corrected_phase;
+      near_last <= near_edge;
+      if (clear_pair) begin
+        rate <= phase - phase_last;
+        rate_valid <= 1'b1;
+      end else if (tick == 5'd2) begin
+        rate_valid <= 1'b0;
+      end
       load_gain <= 1'b0;
       load_ratio <= 1'b0;
       // New codes pass the loop filter's register before they reach the

@@ -75,6 +75,7 @@ module ostrel_ctrl
   logic settled;
   logic search_start;
   logic fcw_changed;
+  logic use_corrected;
   logic bank_limit;
 
   // band search
@@ -99,7 +100,7 @@ module ostrel_ctrl
     .state(state), .load_seeds(load_seeds), .hold_mid(hold_mid),
     .load_preset(load_preset), .search_start(search_start), .fcw_changed(fcw_changed),
     .align(align), .acquire(acquire), .engage(engage), .track(track),
-    .cal_failed(cal_failed), .dco_en(dco_en), .bypass(bypass), .ref_en(ref_en)
+    .cal_failed(cal_failed), .searched(use_corrected), .dco_en(dco_en), .bypass(bypass), .ref_en(ref_en)
   );
 
   // the phase detector and the normaliser run alike in acquisition and tracking
@@ -122,14 +123,17 @@ module ostrel_ctrl
   logic                      phase_valid;
   logic                      slip_now;
   logic [20:0]               count_phase;
+  logic [20:0]               corrected_phase;
+  logic                      near_edge;
 
   phase_detect u_phase_detect (
     .clk(ckr), .rst_n(rst_sync_n),
     .align(align), .track(locked_loop), .fcw(fcw),
     .position(position), .valid(valid), .rising(rising), .count(count_word),
     .inv_period(inv_period), .high_steps(high_steps),
+    .use_corrected(use_corrected), .corrected_phase(corrected_phase),
     .error(error), .phase_step(phase_step), .phase_valid(phase_valid), .slip(slip_now),
-    .settled(settled), .count_phase(count_phase)
+    .settled(settled), .count_phase(count_phase), .near_edge(near_edge)
   );
 
   // normaliser
@@ -139,7 +143,8 @@ module ostrel_ctrl
 
   band_search u_band_search (
     .clk(ckr), .rst_n(rst_sync_n),
-    .start(search_start), .fcw(fcw), .phase(count_phase), .inv_gain(inv_gain),
+    .start(search_start), .fcw(fcw), .phase(count_phase), .near_edge(near_edge),
+    .inv_gain(inv_gain), .corrected_phase(corrected_phase),
     .active(search_active), .medium_phase(search_medium), .done(search_done),
     .failed(search_failed),
     .coarse_code(search_coarse), .medium_code(search_medium_code), .fine_code(search_fine),

@@ -26,6 +26,10 @@ package ostrel_pkg;
   // COUNT_OFFSET takes up any fixed skew between the counter and the TDC.
   localparam logic [4:0] COUNT_OFFSET = 5'd0;
 
+  // The retimer and the first SAFF may disagree about a DCO falling edge this
+  // close to the reference edge, so the count there is not trusted in a search.
+  localparam int EDGE_GUARD_STEPS = 4;
+
   // band search: cycles a fine measurement waits for the gain reciprocal
   localparam logic [4:0] SEARCH_SETTLE = 5'd16;
 

@@ -12,12 +12,15 @@ module phase_detect
   input  logic [4:0]                count,
   input  logic [23:0]               inv_period,
   input  logic [15:0]               high_steps,
+  input  logic                      use_corrected,
+  input  logic [20:0]               corrected_phase,
   output logic signed [ERROR_W-1:0] error,
   output logic signed [15:0]        phase_step,
   output logic                      phase_valid,
   output logic                      slip,
   output logic                      settled,
-  output logic [20:0]               count_phase
+  output logic [20:0]               count_phase,
+  output logic                      near_edge
 );
 
   localparam logic [PHASE_W-1:0] HALF_UI = PHASE_W'(1) << (PHASE_FRAC - 1);
@@ -76,12 +79,23 @@ module phase_detect
   assign phase_counted = (PHASE_W'(count_cycles) << PHASE_FRAC) + fraction;
   assign count_phase = phase_counted[20:0];
 
+  // falling edge within the guard on either side of the reference edge
+  localparam logic [16:0] GUARD_Q8 = 17'(EDGE_GUARD_STEPS) << 8;
+
+  assign near_edge = valid[0] && (rising[0] ? {4'b0, position[0], 8'b0} + GUARD_Q8 >= {1'b0, high_steps}
+                                            : position[0] <= 5'(EDGE_GUARD_STEPS));
+
+  // after a band search the integer part comes from the search's corrected phase
+  logic [PHASE_W-1:0] phase_start;
+
+  assign phase_start = use_corrected ? {3'b0, corrected_phase} : phase_counted;
+
   // alignment: reference on the integer that puts the error within half a UI
-  assign aligned_target = phase_counted - setpoint + HALF_UI;
+  assign aligned_target = phase_start - setpoint + HALF_UI;
   assign ref_aligned = {aligned_target[PHASE_W-1:PHASE_FRAC], PHASE_FRAC'(0)};
 
   assign ref_next = track ? ref_phase + fcw_phase : ref_aligned;
-  assign dco_next = !track ? phase_counted : valid[0] ? phase_tracked : prediction;
+  assign dco_next = !track ? phase_start : valid[0] ? phase_tracked : prediction;
   assign error_full = signed'(ref_next - dco_next + setpoint);
   assign error = !(align || track) ? '0 :
                  (error_full > ERROR_HIGH) ? ERROR_W'(ERROR_HIGH) :

@@ -22,6 +22,7 @@ module sequencer
   output logic       engage,
   output logic       track,
   output logic       cal_failed,
+  output logic       searched,
   output logic       dco_en,
   output logic       bypass,
   output logic       ref_en
@@ -36,7 +37,6 @@ module sequencer
   logic [6:0] acquire_count;
   logic       cold;
   logic       cold_next;
-  logic       searched;
   logic [4:0] fcw_searched;
   logic       research;
 

@@ -97,10 +97,13 @@ class Dco:
     """Ring oscillator with linear banks, sampled by an ideal TDC and counter."""
 
     def __init__(self, fcw=20, step_ps=8.0, duty=0.5, fine_gain=0.006, ratio=12.0,
-                 coarse_ratio=150.0, centre=(16, 32, 16), offset_codes=0.0, base=None, limits=None):
+                 coarse_ratio=150.0, centre=(16, 32, 16), offset_codes=0.0, base=None, limits=None,
+                 retimer_steps=0.0):
         # base is the rate at the centre codes, cycles per reference, the control word by default;
-        # limits clamp the rate to the ring's coverage
+        # limits clamp the rate to the ring's coverage; retimer_steps is how much later than the
+        # first SAFF the retimer sees the reference edge
         self.fcw = fcw
+        self.retimer_steps = retimer_steps
         self.base = float(fcw) if base is None else base
         self.limits = limits
         self.step_ps = step_ps
@@ -126,7 +129,8 @@ class Dco:
 
     def sample(self):
         period = self.period_steps(self.rate)
-        return tdc_word(self.phase, period, self.duty), held_count(self.phase, self.duty)
+        retimed = self.phase + self.retimer_steps / period
+        return tdc_word(self.phase, period, self.duty), held_count(retimed, self.duty)
 
     def advance(self, cycles):
         self.rate = cycles

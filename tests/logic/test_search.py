@@ -79,6 +79,15 @@ async def cold_start_at_16(dut):
 
 
 @cocotb.test()
+async def retimer_skew_in_search(dut):
+    # the retimer decides on the falling edge up to 3 TDC steps either side of the first SAFF
+    for fcw in (16, 20):
+        for skew in (-3.0, 3.0):
+            dut._log.info("control word %d, retimer %+.1f steps", fcw, skew)
+            await search_and_lock(dut, fcw, retimer_steps=skew)
+
+
+@cocotb.test()
 async def gain_seed_high_by_40_percent(dut):
     await search_and_lock(dut, 20, gain_seed=1.4 * GAIN)
 
