@@ -19,7 +19,7 @@ START_TARGET = 66e-12
 FIRST_EDGE = 7
 STATE_ACQUIRE = 6
 STATE_TRACK = 3
-MAX_STEP = 3e-12
+MAX_STEP = 2e-12
 
 WATCH = (["xa.ckv_b", "xa.fref_tdc", "xa.xtdc.tap4", "state_obs0", "state_obs1", "state_obs2",
           "state_obs3"] + [f"q{k}" for k in range(32)])

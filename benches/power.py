@@ -12,7 +12,7 @@ FCW = 20
 ACTIVE_START = 4e-9
 # whole reference cycles, over which the supply current repeats
 ACTIVE_CYCLES = 4
-MAX_STEP = 3e-12
+MAX_STEP = 2e-12
 STANDBY_AT = ACTIVE_START + ACTIVE_CYCLES / top.FREF + 0.2e-9
 STANDBY_SETTLE = 3e-9
 STANDBY_SPAN = 4e-9

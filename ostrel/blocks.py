@@ -1,17 +1,21 @@
 """Block measurements that the loop benches make again at their own corner."""
 from pathlib import Path
 
+import numpy as np
+
 from ostrel import dco_fit, dco_runs, tdc_runs
 from ostrel.measure import MeasurementError
 from ostrel.spice import ROOT
 
-# a period estimate this far above the target's keeps the search's slowest bands inside the window
-SEARCH_SLACK = 1.8
+# the coarse search visits bands far below the target, so its runs are sized for 1.4 GHz
+SEARCH_SLACK = 3.5
 COARSE_TOP = 2**dco_fit.COARSE_BITS - 1
 MEDIUM_MID = 32
 FINE_MID = 16
 MEDIUM_PROBE = 8
 FINE_PROBE = 8
+MEDIUM_STEPS = 3
+FINE_STEPS = 4
 
 
 class CodeSearch:
@@ -44,17 +48,23 @@ class CodeSearch:
 def start_codes(corner, target_hz, folder):
     """Bank codes (connected units) that bracket target_hz at this corner.
 
-    A binary search of the coarse code at mid-scale medium and fine, then the medium code from
-    one medium step, then the two fine codes whose frequencies straddle the target. fraction is
-    where the target lies between them, in connected fine units above fine."""
+    A binary search of the coarse code at mid-scale medium and fine, then the medium code and
+    the two fine codes whose frequencies straddle the target. The period is linear in the
+    connected capacitance, so every estimate is made in period. fraction is where the target
+    lies between the two fine codes, in connected fine units above fine."""
     search = CodeSearch(corner, folder)
     slow = SEARCH_SLACK / target_hz
+    near = 1.1 / target_hz
+    target = 1 / target_hz
+
+    def period(code, estimate=near):
+        return 1 / search.frequency(code, estimate)
 
     # a connected unit lowers the frequency: the first band at or below the target
     low, high = 0, COARSE_TOP
     while low < high:
         middle = (low + high) // 2
-        if search.frequency((middle, MEDIUM_MID, FINE_MID), slow) > target_hz:
+        if period((middle, MEDIUM_MID, FINE_MID), slow) < target:
             low = middle + 1
         else:
             high = middle
@@ -63,34 +73,42 @@ def start_codes(corner, target_hz, folder):
     # of the two bands around the target, the one whose medium code lands nearer mid-scale
     best = None
     for coarse in candidates:
-        centre = search.frequency((coarse, MEDIUM_MID, FINE_MID), slow)
-        probe = search.frequency((coarse, MEDIUM_MID + MEDIUM_PROBE, FINE_MID), slow)
-        medium_hz = (centre - probe) / MEDIUM_PROBE
-        if medium_hz <= 0:
-            raise MeasurementError(f"medium units do not lower the frequency in band {coarse}")
-        medium = MEDIUM_MID + (centre - target_hz) / medium_hz
+        centre = period((coarse, MEDIUM_MID, FINE_MID), slow)
+        unit = (period((coarse, MEDIUM_MID + MEDIUM_PROBE, FINE_MID), slow) - centre) / MEDIUM_PROBE
+        if unit <= 0:
+            raise MeasurementError(f"medium units do not lengthen the period in band {coarse}")
+        medium = MEDIUM_MID + (target - centre) / unit
         if best is None or abs(medium - MEDIUM_MID) < abs(best[1] - MEDIUM_MID):
-            best = (coarse, medium, medium_hz)
-    coarse, medium, medium_hz = best
-    medium = int(min(max(round(medium), 0), dco_fit.MEDIUM_UNITS))
+            best = (coarse, medium, unit)
+    coarse, medium, unit = best
 
-    # fine step in this band, then the pair that straddles the target
-    centre = search.frequency((coarse, medium, FINE_MID), 1 / target_hz * 1.1)
-    probe = search.frequency((coarse, medium, FINE_MID + FINE_PROBE), 1 / target_hz * 1.1)
-    fine_hz = (centre - probe) / FINE_PROBE
-    if fine_hz <= 0:
-        raise MeasurementError("fine units do not lower the frequency")
-    fine = int(min(max(FINE_MID + (centre - target_hz) // fine_hz, 0), dco_fit.FINE_UNITS - 1))
-    for _ in range(4):
-        above = search.frequency((coarse, medium, fine), 1.1 / target_hz)
-        below = search.frequency((coarse, medium, fine + 1), 1.1 / target_hz)
-        if above >= target_hz >= below:
+    # medium code by secant steps in period
+    medium = int(min(max(round(medium), 0), dco_fit.MEDIUM_UNITS - 1))
+    for _ in range(MEDIUM_STEPS):
+        here = period((coarse, medium, FINE_MID), slow)
+        nudge = int(round((target - here) / unit))
+        if nudge == 0:
             break
-        fine = int(min(max(fine + (1 if below > target_hz else -1), 0), dco_fit.FINE_UNITS - 1))
+        medium = int(min(max(medium + nudge, 0), dco_fit.MEDIUM_UNITS - 1))
+    here = period((coarse, medium, FINE_MID))
+    medium_hz = 1 / here - 1 / period((coarse, medium + 1, FINE_MID))
+
+    # fine code by secant steps, then the pair that straddles the target
+    fine_unit = (period((coarse, medium, FINE_MID + FINE_PROBE)) - here) / FINE_PROBE
+    if fine_unit <= 0:
+        raise MeasurementError("fine units do not lengthen the period")
+    fine = FINE_MID + (target - here) / fine_unit
+    for _ in range(FINE_STEPS):
+        fine = int(min(max(np.floor(fine), 0), dco_fit.FINE_UNITS - 1))
+        above, below = period((coarse, medium, fine)), period((coarse, medium, fine + 1))
+        if above <= target <= below:
+            break
+        fine = fine + (target - above) / (below - above)
     else:
         raise MeasurementError(f"no pair of fine codes brackets {target_hz / 1e9} GHz at {corner.name}")
-    return dict(coarse=coarse, medium=medium, fine=fine, fraction=(above - target_hz) / (above - below),
-                fine_hz=above - below, medium_hz=medium_hz, above=above, below=below, runs=search.runs)
+    high_hz, low_hz = 1 / above, 1 / below
+    return dict(coarse=coarse, medium=medium, fine=fine, fraction=(high_hz - target_hz) / (high_hz - low_hz),
+                fine_hz=high_hz - low_hz, medium_hz=medium_hz, above=high_hz, below=low_hz, runs=search.runs)
 
 
 def tdc_step(corner, folder):
