@@ -149,10 +149,26 @@ Lock run past its time limit
   On a slower machine the 45-cycle lock runs passed the bench's 100-minute limit at every corner,
   and the power bench passed its 30 minutes, because each spent 8 minutes measuring every DCO band
   before its own deck. Both benches now find the codes around 5 GHz by a binary search of the
-  coarse code, one medium step and the two fine codes that straddle the target (11 runs of three
-  periods, about 3.5 minutes at typical). The lock run is the type I pull-in plus the 25 held
-  cycles (34 tracked cycles), the power bench averages over 4 reference cycles, and both take a
-  3 ps maximum step.
+  coarse code, then the medium code and the two fine codes that straddle the target by secant
+  steps in period (10 to 12 runs of three periods). The lock run is the type I pull-in plus the 25
+  held cycles (34 tracked cycles), and the power bench averages over 4 reference cycles.
+
+Start-code search at the slow corner
+  The first search estimated the medium code linearly in frequency from two codes at mid-scale.
+  At slow and 100 C, 5 GHz lies near the top of band 0 (medium code 6), where a medium unit is
+  worth twice its mid-scale step, so the estimate clamped at 0 and no pair of fine codes bracketed
+  the target. The period is linear in the connected capacitance, so every estimate is now made in
+  period, with secant steps. Its coarse runs are sized for 1.4 GHz, because the binary search
+  visits bands far below the target (2.3 GHz at mid-scale of band 15 at slow).
+
+Maximum time step of 3 ps
+  A 3 ps maximum step was tried to cut the lock run by a quarter. The typical lock deck then
+  aborted (timestep too small) at the reference phase step, 29 ns into the run. The tdc bench's
+  sweep at typical (``scripts/compare_step.py``) gave 6 of 34 words that differ by one tap at 3 ps
+  against 2 ps, all in the second or third transition 13 or more taps down the line, and tap edge
+  times that differ by up to 0.22 steps. At 2.5 ps no word differed and the edge times agreed
+  within 0.104 steps. Neither meets agreement within a tenth of a step with margin, so the lock and
+  power decks keep the 2 ps maximum step.
 
 TDC and reference buffer
 ------------------------
