@@ -37,8 +37,9 @@ def icarus():
     return runner
 
 
+# test_search runs in the logic bench, on Icarus and Verilator
 @pytest.mark.parametrize("module", ["test_latency", "test_reset", "test_closed_loop", "test_acquire",
-                                    "test_preset_trace", "test_search"])
+                                    "test_preset_trace"])
 def test_logic(icarus, module):
     results = icarus.test(
         test_module=module,

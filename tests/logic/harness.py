@@ -1,11 +1,15 @@
+import json
 import math
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 REFERENCE_PS = 4000
+REFERENCE_MHZ = 1e6 / REFERENCE_PS
 TAPS = 32
+FIGURES = Path(__file__).resolve().parents[1] / "cases" / "corner_figures.json"
 
 ST_RESET = 0
 ST_PRESET_WAIT = 1
@@ -141,6 +145,28 @@ class Dco:
         period = self.period_steps(self.rate)
         target = 3.5 / period
         return (target - self.phase + 0.5) % 1.0 - 0.5
+
+
+def corner_figures(corner):
+    return json.loads(FIGURES.read_text())["corners"][corner]
+
+
+def corner_dco(corner, fcw, base=18.0, **changes):
+    """Linear ring with one corner's measured steps, clamped to the measured span.
+
+    The centre codes give base (4.5 GHz by default), so that every word needs a search. Words up
+    to 18 take the steps measured near 4 GHz, the others those near 5 GHz.
+    """
+    figures = corner_figures(corner)
+    near = "_4g" if fcw <= 18 else ""
+    fine = figures[f"fine_step{near}_mhz"]
+    medium = figures[f"medium_step{near}_mhz"]
+    settings = dict(fcw=fcw, base=base, step_ps=figures["tdc_step_ps"], duty=figures["duty_pct"] / 100,
+                    fine_gain=fine / REFERENCE_MHZ, ratio=medium / fine,
+                    coarse_ratio=figures["coarse_step_mhz"] / fine, centre=(16, 32, 16),
+                    limits=(1e3 * figures["fmin_ghz"] / REFERENCE_MHZ, 1e3 * figures["fmax_ghz"] / REFERENCE_MHZ))
+    settings.update(changes)
+    return Dco(**settings)
 
 
 async def run_loop(dut, dco, cycles, on_edge=None, count_offset=None):

@@ -1,21 +1,12 @@
+import math
+
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from harness import (ST_BAND_SEARCH, ST_FAILURE, ST_MEDIUM_SEARCH, ST_TRACK, Dco, codes, cold_start,
-                     run_watched)
+from harness import (ST_BAND_SEARCH, ST_FAILURE, ST_MEDIUM_SEARCH, ST_TRACK, codes, cold_start,
+                     corner_dco, run_watched)
 
-STEP_PS = 8.0
-GAIN = 0.006
-MEDIUM_STEP = 14.0
 SEARCHING = (ST_BAND_SEARCH, ST_MEDIUM_SEARCH)
-
-
-def banded(fcw, **changes):
-    """Ring whose centre codes give 4.5 GHz, so that every word needs a search."""
-    settings = dict(fcw=fcw, base=18.0, step_ps=STEP_PS, fine_gain=GAIN, ratio=MEDIUM_STEP,
-                    coarse_ratio=150.0, centre=(16, 32, 16))
-    settings.update(changes)
-    return Dco(**settings)
 
 
 def log(dut, history, every=1):
@@ -31,9 +22,10 @@ def first(history, condition, start=0):
     return next((e["cycle"] for e in history[start:] if condition(e)), None)
 
 
-async def search_and_lock(dut, fcw, gain_seed=GAIN, period_seed=None, cycles=420, **changes):
-    dco = banded(fcw, **changes)
-    await cold_start(dut, dco, fcw, gain=gain_seed, period=period_seed)
+async def search_and_lock(dut, corner, fcw, seed_error=1.0, seed_word=None, cycles=420, **changes):
+    dco = corner_dco(corner, fcw, **changes)
+    period = None if seed_word is None else dco.period_steps(float(seed_word))
+    await cold_start(dut, dco, fcw, gain=seed_error * dco.fine_gain, period=period)
     history = await run_watched(dut, dco, cycles)
     log(dut, history, every=5)
 
@@ -49,79 +41,104 @@ async def search_and_lock(dut, fcw, gain_seed=GAIN, period_seed=None, cycles=420
 
     # the fine codes 16 apart seed the gain within 10 %, the medium step the ratio
     measured = history[tracking]["gain"]
-    assert abs(measured / GAIN - 1) < 0.1, f"gain seed {measured:.5f} against {GAIN}"
+    assert abs(measured / dco.fine_gain - 1) < 0.1, f"gain seed {measured:.5f} against {dco.fine_gain:.5f}"
     ratio = history[tracking]["ratio"]
-    assert abs(ratio / MEDIUM_STEP - 1) < 0.1, f"ratio seed {ratio:.2f} against {MEDIUM_STEP}"
-    assert abs(history[-1]["rate"] - fcw) < 2 * GAIN
+    assert abs(ratio / dco.ratio - 1) < 0.1, f"ratio seed {ratio:.2f} against {dco.ratio:.2f}"
+    assert abs(history[-1]["rate"] - fcw) < 2 * dco.fine_gain
     late = max(abs(e["deviation"]) for e in history[-40:])
     assert late < 2 * step_ui, f"{late / step_ui:.2f} steps from the setpoint when locked"
     dut._log.info("tracking at %d, locked at %d, codes %s", tracking, locked, history[-1]["codes"])
     return dco, history
 
 
-@cocotb.test()
-async def cold_start_at_20(dut):
-    await search_and_lock(dut, 20)
-
-
-@cocotb.test()
-async def cold_start_at_16(dut):
-    # At 4 GHz the 32 taps never hold a whole period, so the duty ratio comes from the search.
-    # The period seed is that of 5 GHz.
-    dco, history = await search_and_lock(dut, 16, period_seed=25.0, duty=0.45)
+async def search_period_and_duty(dut, corner, fcw):
+    # The period seed is that of 5 GHz. Where the 32 taps hold less than a whole period, the
+    # period comes from the half period and the duty ratio learned in the search.
+    dco, history = await search_and_lock(dut, corner, fcw, seed_word=20)
     tracking = first(history, lambda e: e["state"] == ST_TRACK)
     period = history[tracking]["period"]
-    true_period = dco.period_steps(16.0)
+    true_period = dco.period_steps(float(fcw))
     assert abs(period / true_period - 1) < 0.03, f"period {period:.2f} steps against {true_period:.2f}"
     assert dut.u_normalise.duty_learned.value == 1
     duty = int(dut.u_normalise.duty.value) / 2**16
-    assert abs(duty - 0.45) < 0.02, f"duty ratio {duty:.3f} against 0.45"
+    assert abs(duty - dco.duty) < 0.02, f"duty ratio {duty:.3f} against {dco.duty:.3f}"
 
 
 @cocotb.test()
-async def retimer_skew_in_search(dut):
+async def cold_start_at_16_slow(dut):
+    await search_period_and_duty(dut, "slow", 16)
+
+
+@cocotb.test()
+async def cold_start_at_20_slow(dut):
+    await search_period_and_duty(dut, "slow", 20)
+
+
+@cocotb.test()
+async def cold_start_at_16_fast(dut):
+    await search_period_and_duty(dut, "fast", 16)
+
+
+@cocotb.test()
+async def cold_start_at_20_fast(dut):
+    await search_period_and_duty(dut, "fast", 20)
+
+
+@cocotb.test()
+async def retimer_skew_in_search_slow(dut):
     # the retimer decides on the falling edge up to 3 TDC steps either side of the first SAFF
     for fcw in (16, 20):
         for skew in (-3.0, 3.0):
             dut._log.info("control word %d, retimer %+.1f steps", fcw, skew)
-            await search_and_lock(dut, fcw, retimer_steps=skew)
+            await search_and_lock(dut, "slow", fcw, retimer_steps=skew)
 
 
 @cocotb.test()
-async def gain_seed_high_by_40_percent(dut):
-    await search_and_lock(dut, 20, gain_seed=1.4 * GAIN)
+async def gain_seed_high_by_40_percent_slow(dut):
+    await search_and_lock(dut, "slow", 20, seed_error=1.4)
 
 
 @cocotb.test()
-async def gain_seed_low_by_40_percent(dut):
-    await search_and_lock(dut, 16, gain_seed=0.6 * GAIN)
+async def gain_seed_low_by_40_percent_slow(dut):
+    await search_and_lock(dut, "slow", 16, seed_error=0.6)
+
+
+async def beyond_every_band(dut, corner):
+    # The nearest words above and below the measured span are asked for in turn. At the fast
+    # corner the span reaches past the largest 5-bit word, so only the low word exists there.
+    dco = corner_dco(corner, 20)
+    words = [word for word in (math.floor(dco.limits[1]) + 1, math.ceil(dco.limits[0]) - 1) if 0 < word < 32]
+    dut._log.info("span %.2f to %.2f, words %s", *dco.limits, words)
+    dco.fcw = words[0]
+    await cold_start(dut, dco, words[0])
+
+    for number, word in enumerate(words):
+        def to_word(cycle, entry, model, word=word):
+            dut.fcw.value = word
+
+        history = await run_watched(dut, dco, 300, on_edge=to_word)
+        log(dut, history, every=5)
+        assert not any(e["locked"] for e in history), f"lock asserted for the unreachable word {word}"
+        end = history[-1]
+        assert end["state"] == ST_FAILURE and end["cal_failed"], f"no calibration failure at {word}"
+        band_end = (63, 32) if word > dco.limits[1] else (0, 0)
+        assert end["codes"][1:] == band_end, f"codes {end['codes']} are not the end of the band at {word}"
+        assert end["searches"] == number + 1
 
 
 @cocotb.test()
-async def word_beyond_every_band(dut):
-    # the ring covers 3.9 to 5.1 GHz; 5.5 GHz and then 3.5 GHz are asked for
-    dco = banded(22, limits=(15.6, 20.4))
-    await cold_start(dut, dco, 22)
-    history = await run_watched(dut, dco, 300)
-
-    def to_fourteen(cycle, entry, model):
-        dut.fcw.value = 14
-
-    history += await run_watched(dut, dco, 300, on_edge=to_fourteen)
-    log(dut, history, every=5)
-    assert not any(e["locked"] for e in history), "lock asserted for an unreachable word"
-    high = history[299]
-    low = history[-1]
-    assert high["state"] == ST_FAILURE and high["cal_failed"], "no calibration failure at 22"
-    assert high["codes"][1:] == (63, 32), f"codes {high['codes']} are not the fastest of the band"
-    assert low["state"] == ST_FAILURE and low["cal_failed"], "no calibration failure at 14"
-    assert low["codes"][1:] == (0, 0), f"codes {low['codes']} are not the slowest of the band"
-    assert low["searches"] == 2
+async def word_beyond_every_band_slow(dut):
+    await beyond_every_band(dut, "slow")
 
 
 @cocotb.test()
-async def word_changed_while_locked(dut):
-    dco, history = await search_and_lock(dut, 20, cycles=320)
+async def word_beyond_every_band_fast(dut):
+    await beyond_every_band(dut, "fast")
+
+
+@cocotb.test()
+async def word_changed_while_locked_slow(dut):
+    dco, history = await search_and_lock(dut, "slow", 20, cycles=320)
     dut.fcw.value = 17
     dco.fcw = 17
     after = await run_watched(dut, dco, 420)
@@ -130,12 +147,12 @@ async def word_changed_while_locked(dut):
     assert after[-1]["searches"] == 2 and after[-1]["losses"] == 0
     relocked = first(after, lambda e: e["locked"])
     assert relocked is not None, "no lock at the new word"
-    assert abs(after[-1]["rate"] - 17) < 2 * GAIN
+    assert abs(after[-1]["rate"] - 17) < 2 * dco.fine_gain
 
 
-@cocotb.test()
-async def phase_step_while_locked(dut):
-    dco, history = await search_and_lock(dut, 20, cycles=320)
+async def phase_step_while_locked(dut, corner):
+    dco, history = await search_and_lock(dut, corner, 20, cycles=320)
+
     def shift(cycle, entry, model):
         # the edge moves 0.2 UI (40 ps) late, inside a quarter UI
         if cycle == 5:
@@ -152,8 +169,18 @@ async def phase_step_while_locked(dut):
 
 
 @cocotb.test()
-async def forced_slip_is_counted_and_recovered(dut):
-    dco, history = await search_and_lock(dut, 20, cycles=320)
+async def phase_step_while_locked_slow(dut):
+    await phase_step_while_locked(dut, "slow")
+
+
+@cocotb.test()
+async def phase_step_while_locked_fast(dut):
+    await phase_step_while_locked(dut, "fast")
+
+
+@cocotb.test()
+async def forced_slip_is_counted_and_recovered_slow(dut):
+    dco, history = await search_and_lock(dut, "slow", 20, cycles=320)
     after = await run_watched(dut, dco, 200, count_offset=lambda cycle: int(cycle == 10))
     log(dut, after)
     slips = [e["cycle"] for e in after if e["slip"]]
@@ -167,13 +194,12 @@ async def forced_slip_is_counted_and_recovered(dut):
     assert all(e["state"] == ST_TRACK for e in after)
 
 
-@cocotb.test()
-async def count_of_a_low_dco_in_search(dut):
+async def count_of_a_low_dco(dut, corner):
     # The held count has one more edge when the DCO is low at the reference edge. With a duty
     # of 0.4 and a rate of a sixteenth off an integer, measurements start and end in different
     # halves, and each step's error must still match the rate.
     fcw = 20
-    dco = banded(fcw, duty=0.4, base=18.0 + 1 / 16)
+    dco = corner_dco(corner, fcw, duty=0.4, base=18.0 + 1 / 16)
     await cold_start(dut, dco, fcw)
     rates = []
     halves = []
@@ -206,18 +232,28 @@ async def count_of_a_low_dco_in_search(dut):
 
 
 @cocotb.test()
-async def saturated_bank_starts_a_search(dut):
-    dco, history = await search_and_lock(dut, 20, cycles=320)
+async def count_of_a_low_dco_in_search_slow(dut):
+    await count_of_a_low_dco(dut, "slow")
+
+
+@cocotb.test()
+async def count_of_a_low_dco_in_search_fast(dut):
+    await count_of_a_low_dco(dut, "fast")
+
+
+@cocotb.test()
+async def saturated_bank_starts_a_search_slow(dut):
+    dco, history = await search_and_lock(dut, "slow", 20, cycles=320)
     ramp = {"searching": False}
 
     def drift(cycle, entry, model):
-        # the ring slows by 0.6 MHz a reference cycle until the banks give out
+        # the ring slows by 37.5 kHz a reference cycle until the banks give out
         if entry["state"] in SEARCHING:
             ramp["searching"] = True
         if not ramp["searching"]:
             model.base -= 0.00015
 
-    after = await run_watched(dut, dco, 20000, on_edge=drift)
+    after = await run_watched(dut, dco, 72000, on_edge=drift)
     start = first(after, lambda e: e["state"] == ST_BAND_SEARCH)
     assert start is not None, "no search while the ring drifted"
     log(dut, after[:start:500])
@@ -232,4 +268,4 @@ async def saturated_bank_starts_a_search(dut):
     relocked = first(after, lambda e: e["locked"], start=start)
     assert relocked is not None, "no lock after the new search"
     assert after[relocked]["codes"][0] > held["codes"][0], "the new band is not faster"
-    assert abs(after[-1]["rate"] - 20) < 2 * GAIN
+    assert abs(after[-1]["rate"] - 20) < 2 * dco.fine_gain

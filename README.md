@@ -71,6 +71,17 @@ in `ostrel/loop.py` gives 4.98 MHz and 0.95 dB of peaking with exact estimates, 
 over a 10 % gain error, and 12.5 MHz with 65 degrees of margin in the wide gear. These are
 figures of the linear loop, not of the model, which is not built yet.
 
+The logic bench (`benches/logic.py`) runs the cocotb cases of `tests/logic/test_search.py` on
+Icarus and on Verilator, and the reset test on Icarus, which fails on any unknown output. The
+cases close the loop around the linear ring of `tests/logic/harness.py`, which takes the fine,
+medium and coarse steps, the duty cycle, the span and the TDC step that the dco and tdc benches
+measured at the slow corner (100 C) and the fast corner (0 C). `tests/cases/corner_figures.json`
+holds them, written by `tests/cases/make_corner_figures.py` from those runs. Words up to 18 take
+the steps measured near 4 GHz, the others those near 5 GHz, and the centre codes give 4.5 GHz so
+that every word needs a search. The bench reads each case's verdict from cocotb's results file.
+A simulator that does not build, a missing or unreadable results file or a case that did not run
+makes it exit non-zero.
+
 
 Only the sign-off tool's verdict signs a figure off. Rows that are not met yet, and parts of the
 specification that are not built yet, are listed in `signoff/pending` with their reasons, and CI
@@ -100,7 +111,7 @@ sign-off, prints `signoff/pending`, and fails on `SIGNOFF FAIL`.
 |---|---|
 | circuits | one SPICE subcircuit a block, and the levels above (tdc, ostrel_analog) |
 | rtl | the loop logic and its d_cosim wrapper |
-| benches | the sign-off benches (dco, tdc, counter, startup, power, lock) and the behavioural loop |
+| benches | the sign-off benches (dco, tdc, counter, startup, power, lock, logic) and the behavioural loop |
 | ostrel | the ngspice runner, measurements, block fits and the sampled-loop calculator |
 | tests | pytest and cocotb tests; inputs the project writes are in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
