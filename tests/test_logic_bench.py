@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import pytest
 
 from ostrel.cocotb_results import ResultsError, case_results, unknown_outputs
@@ -67,3 +70,66 @@ def test_garbled_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ResultsError):
         case_results(path, ["cold_start_at_20_slow"])
+
+
+def load_bench():
+    path = Path(__file__).resolve().parents[1] / "benches" / "logic.py"
+    spec = importlib.util.spec_from_file_location("logic_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+def test_bench_counts_a_simulator_that_did_not_build(tmp_path, monkeypatch, capsys):
+    bench = load_bench()
+
+    def build(simulator, folder):
+        if simulator == "verilator":
+            raise bench.BenchError("verilator did not build")
+        return simulator
+
+    def run(runner, simulator, folder, module, names):
+        path = folder / f"{module}.xml"
+        cases = "".join(f'<testcase name="{name}" />' for name in names)
+        path.write_text(f"<testsuites><testsuite>{cases}</testsuite></testsuites>")
+        return path
+
+    monkeypatch.setattr(bench, "build", build)
+    monkeypatch.setattr(bench, "run", run)
+    assert bench.main(tmp_path) == 1
+    out = figures(capsys.readouterr().out)
+    searched = len(bench.CASES)
+    assert out["cases"] == str(searched + len(bench.RESET_CASES))
+    assert out["failures"] == str(searched)
+    assert out["reset_unknown_outputs"] == "0"
+    assert out["case_cold_start_at_20_slow_icarus"] == "0"
+    assert out["case_cold_start_at_20_slow_verilator"] == "1"
+
+
+def test_bench_counts_missing_results_and_cases(tmp_path, monkeypatch, capsys):
+    bench = load_bench()
+
+    def run(runner, simulator, folder, module, names):
+        path = folder / f"{module}_{simulator}.xml"
+        if module == "test_search":
+            # the first case failed and the second never ran
+            cases = '<testcase name="%s"><failure /></testcase>' % names[0]
+            cases += "".join(f'<testcase name="{name}" />' for name in names[2:])
+            path.write_text(f"<testsuites><testsuite>{cases}</testsuite></testsuites>")
+        return path
+
+    monkeypatch.setattr(bench, "build", lambda simulator, folder: simulator)
+    monkeypatch.setattr(bench, "run", run)
+    assert bench.main(tmp_path) == 1
+    captured = capsys.readouterr()
+    out = figures(captured.out)
+    searched = len(bench.CASES)
+    assert out["cases"] == str(2 * (searched - 1))
+    assert out["failures"] == str(2 * 2 + len(bench.RESET_CASES))
+    assert "reset_unknown_outputs" not in out
+    assert f"case_{bench.CASES[1]}_icarus" in out and out[f"case_{bench.CASES[1]}_icarus"] == "1"
+    assert "no results file" in captured.err and "did not run" in captured.err

@@ -82,6 +82,21 @@ that every word needs a search. The bench reads each case's verdict from cocotb'
 A simulator that does not build, a missing or unreadable results file or a case that did not run
 makes it exit non-zero.
 
+In a run by hand (about 2 minutes) 34 cases ran and 8 failed, the same 4 cases on each
+simulator. The reset test found no unknown output.
+
+| Case | Reason |
+|---|---|
+| cold_start_at_20_fast | the ring runs at 8.07 GHz on the search's trial at coarse 24, beyond the 32 cycles a reference that the 5-bit count can tell, so the search walks to the fastest band and fails calibration |
+| phase_step_while_locked_fast | the same search failure at FCW 20 before the phase step |
+| count_of_a_low_dco_in_search_fast | the same wrap of the count on the trial above 8 GHz |
+| retimer_skew_in_search_slow | with the retimer 3 steps early at FCW 20 the medium-to-fine ratio is seeded at 7.0 against 13.9 |
+
+The harness ring takes the largest coarse step (446 MHz at fast) at every code, so it reaches
+8 GHz sooner than the transistor ring, whose middle band is about 5.9 GHz at fast. The transistor
+ring does reach 12.2 GHz in its fastest band, and the logic has no guard against a rate above
+32 cycles a reference.
+
 
 Only the sign-off tool's verdict signs a figure off. Rows that are not met yet, and parts of the
 specification that are not built yet, are listed in `signoff/pending` with their reasons, and CI
