@@ -71,6 +71,32 @@ in `ostrel/loop.py` gives 4.98 MHz and 0.95 dB of peaking with exact estimates, 
 over a 10 % gain error, and 12.5 MHz with 65 degrees of margin in the wide gear. These are
 figures of the linear loop, not of the model, which is not built yet.
 
+The logic bench (`benches/logic.py`) runs the cocotb cases of `tests/logic/test_search.py` on
+Icarus and on Verilator, and the reset test on Icarus, which fails on any unknown output. The
+cases close the loop around the linear ring of `tests/logic/harness.py`, which takes the fine,
+medium and coarse steps, the duty cycle, the span and the TDC step that the dco and tdc benches
+measured at the slow corner (100 C) and the fast corner (0 C). `tests/cases/corner_figures.json`
+holds them, written by `tests/cases/make_corner_figures.py` from those runs. Words up to 18 take
+the steps measured near 4 GHz, the others those near 5 GHz, and the centre codes give 4.5 GHz so
+that every word needs a search. The bench reads each case's verdict from cocotb's results file.
+A simulator that does not build, a missing or unreadable results file or a case that did not run
+makes it exit non-zero.
+
+In a run by hand (about 2 minutes) 34 cases ran and 8 failed, the same 4 cases on each
+simulator. The reset test found no unknown output.
+
+| Case | Reason |
+|---|---|
+| cold_start_at_20_fast | the ring runs at 8.07 GHz on the search's trial at coarse 24, beyond the 32 cycles a reference that the 5-bit count can tell, so the search walks to the fastest band and fails calibration |
+| phase_step_while_locked_fast | the same search failure at FCW 20 before the phase step |
+| count_of_a_low_dco_in_search_fast | the same wrap of the count on the trial above 8 GHz |
+| retimer_skew_in_search_slow | with the retimer 3 steps early at FCW 20 the medium-to-fine ratio is seeded at 7.0 against 13.9 |
+
+The harness ring takes the largest coarse step (446 MHz at fast) at every code, so it reaches
+8 GHz sooner than the transistor ring, whose middle band is about 5.9 GHz at fast. The transistor
+ring does reach 12.2 GHz in its fastest band, and the logic has no guard against a rate above
+32 cycles a reference.
+
 
 Only the sign-off tool's verdict signs a figure off. Rows that are not met yet, and parts of the
 specification that are not built yet, are listed in `signoff/pending` with their reasons, and CI
@@ -100,7 +126,7 @@ sign-off, prints `signoff/pending`, and fails on `SIGNOFF FAIL`.
 |---|---|
 | circuits | one SPICE subcircuit a block, and the levels above (tdc, ostrel_analog) |
 | rtl | the loop logic and its d_cosim wrapper |
-| benches | the sign-off benches (dco, tdc, counter, startup, power, lock) and the behavioural loop |
+| benches | the sign-off benches (dco, tdc, counter, startup, power, lock, logic) and the behavioural loop |
 | ostrel | the ngspice runner, measurements, block fits and the sampled-loop calculator |
 | tests | pytest and cocotb tests; inputs the project writes are in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
