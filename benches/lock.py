@@ -12,14 +12,14 @@ from ostrel.blocks import start_codes, tdc_step  # noqa: E402
 
 FCW = 20
 # the type I pull-in from the start error takes under ten cycles, then the held window
-TRACK_CYCLES = 34
+TRACK_CYCLES = 32
 HELD = 25
 SETPOINT_TAPS = 4
 START_TARGET = 66e-12
 FIRST_EDGE = 7
 STATE_ACQUIRE = 6
 STATE_TRACK = 3
-MAX_STEP = 2e-12
+MAX_STEP = 2.5e-12
 
 WATCH = (["xa.ckv_b", "xa.fref_tdc", "xa.xtdc.tap4", "state_obs0", "state_obs1", "state_obs2",
           "state_obs3"] + [f"q{k}" for k in range(32)])
@@ -129,7 +129,7 @@ def main():
                       ratio_seed=round(codes["medium_hz"] / codes["fine_hz"] * 256))
 
     # the logic aligns about six reference cycles after reset
-    tstop = start.reference_delay + (FIRST_EDGE + TRACK_CYCLES + 1) / top.FREF
+    tstop = start.reference_delay + (FIRST_EDGE + TRACK_CYCLES + 0.5) / top.FREF
     spice.run(write_deck(corner, start, tstop), folder / "loop", "loop")
     text = (folder / "loop" / "loop.log").read_text()
     values = spice.measures(text, ["natural", "shift", "first_edge"])

@@ -1,0 +1,191 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from ostrel import loop as linear
+from ostrel.model import loop
+from ostrel.model.dco import DcoFit
+from ostrel.model.tdc import TdcFit
+
+RAMP_SECONDS = 1e-3
+RAMP_COLD = 0.0
+RAMP_HOT = 100.0
+# cycles held at the start temperature after lock, before the ramp
+RAMP_SETTLE = 4000
+COLD_START_LIMIT = 5000
+SETTLE_CHUNK = 4096
+SETTLE_CHUNKS = 60
+SETTLE_TOLERANCE = 2e-3
+SEED_OFFSET = 0.4
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass
+class Model:
+    dco: DcoFit
+    tdc: TdcFit
+
+    def run(self, temperature, fcw, cold=True, preset=(16, 32, 16), integral=None, seeds=None,
+            start_error_s=0.0, options=loop.ALL_TERMS, alpha=loop.ALPHA, rho=loop.RHO, start_phase=0.0,
+            jump_cycle=-1, jump_ui=0.0):
+        """The loop edge by edge over the given temperature of every reference cycle."""
+        temperature = np.ascontiguousarray(temperature, dtype=float)
+        if temperature.ndim != 1 or temperature.size == 0 or not np.all(np.isfinite(temperature)):
+            raise ModelError("need a finite temperature for every cycle")
+        if not 1 <= int(fcw) <= 31 or int(fcw) != fcw:
+            raise ModelError(f"control word {fcw} is not a whole number from 1 to 31")
+        period_seed, gain_seed, ratio_seed = seeds if seeds is not None else self.true_seeds(fcw, temperature[0])
+        if min(period_seed, gain_seed, ratio_seed) <= 0:
+            raise ModelError("seeds must be positive")
+        preset = np.asarray(preset, dtype=np.int64)
+        if integral is None:
+            integral = float(preset[2])
+        out = loop.simulate(*self.dco.arrays(), self.tdc.rise, self.tdc.fall, self.tdc.setpoint(), temperature,
+                            float(fcw), bool(cold), preset, float(integral), float(period_seed), float(gain_seed),
+                            float(ratio_seed), float(start_error_s), float(alpha), float(rho), int(options),
+                            float(start_phase), int(jump_cycle), float(jump_ui))
+        names = ("error_s", "states", "codes", "estimates", "headroom", "locked", "results")
+        return dict(zip(names, out))
+
+    def true_seeds(self, fcw, temp):
+        """Exact period in mean TDC steps, fine gain and ratio at the target's nearest codes."""
+        codes = self.nearest_codes(fcw, temp)
+        return self.truth(codes, temp)
+
+    def nearest_codes(self, fcw, temp):
+        target = 1 / (fcw * loop.REFERENCE_HZ)
+        best = None
+        for coarse in range(32):
+            for medium in range(64):
+                period = self.dco.period(31 - coarse, 63 - medium, 16, temp)
+                miss = abs(period - target)
+                if best is None or miss < best[0]:
+                    best = (miss, coarse, medium)
+        return best[1], best[2], 16
+
+    def truth(self, codes, temp):
+        coarse, medium, fine = (int(c) for c in codes)
+        period = self.dco.period(31 - coarse, 63 - medium, 32 - fine, temp)
+        fine_hz = (self.dco.frequency(31 - coarse, 63 - medium, 32 - fine - 1, temp)
+                   - self.dco.frequency(31 - coarse, 63 - medium, 32 - fine + 1, temp)) / 2
+        # the two units of each node nearest the spills either way
+        connected = 63 - medium
+        units = [u for u in range(connected - 3, connected + 3) if 0 <= u < 63]
+        steps = [self.dco.frequency(31 - coarse, u, 32 - fine, temp)
+                 - self.dco.frequency(31 - coarse, u + 1, 32 - fine, temp) for u in units]
+        return period / self.tdc.mean_step, fine_hz / loop.REFERENCE_HZ, float(np.mean(steps)) / fine_hz
+
+
+def worst(values, magnitude=False):
+    """The largest value, or with magnitude the value largest in size, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelError("need one or more finite values to pick a worst")
+    if magnitude:
+        return float(values[np.argmax(np.abs(values))])
+    return float(values.max())
+
+
+def loop_figures(gain_ratio):
+    """Bandwidth, peaking and phase margin of the sampled loop at the true-to-estimated gain ratio."""
+    if not np.isfinite(gain_ratio) or gain_ratio <= 0:
+        raise ModelError(f"loop gain ratio {gain_ratio} is not a positive number")
+    return dict(bandwidth_mhz=linear.bandwidth_hz(loop.ALPHA, loop.RHO, 2, gain_ratio) / 1e6,
+                peaking_db=linear.peaking_db(loop.ALPHA, loop.RHO, 2, gain_ratio),
+                phase_margin_deg=linear.phase_margin_deg(loop.ALPHA, loop.RHO, 2, gain_ratio))
+
+
+def gain_ratio(true_gain, gain_est, true_period, period_est):
+    return (true_gain / gain_est) * (true_period / period_est)
+
+
+def settle_normaliser(model, fcw, temp, offset=SEED_OFFSET):
+    """Estimates after a preset start at the nearest codes from seeds offset high.
+
+    The run is SETTLE_CHUNKS chunks long. An estimate has settled at the first chunk whose mean
+    lies within SETTLE_TOLERANCE of the two chunk means before it; its value is that chunk's
+    mean, against the truth at the codes held there. An estimate that never settles is None,
+    with the range of its chunk means over the last quarter of the run."""
+    codes = model.nearest_codes(fcw, temp)
+    period, gain, ratio = model.truth(codes, temp)
+    seeds = (period * (1 + offset), gain * (1 + offset), ratio)
+    cycles = SETTLE_CHUNK * SETTLE_CHUNKS
+    out = model.run(np.full(cycles, float(temp)), fcw, cold=False, preset=codes, seeds=seeds)
+    means = out["estimates"].reshape(SETTLE_CHUNKS, SETTLE_CHUNK, 2).mean(axis=1)
+    held = np.round(out["codes"].reshape(SETTLE_CHUNKS, SETTLE_CHUNK, 3).mean(axis=1)).astype(int)
+    result = dict(losses=int(out["results"][loop.LOSSES]), searches=int(out["results"][loop.SEARCHES]))
+    for column, name in enumerate(("period", "gain")):
+        result[name] = None
+        for i in range(2, SETTLE_CHUNKS):
+            if np.all(np.abs(means[i, column] / means[i - 2:i, column] - 1) < SETTLE_TOLERANCE):
+                truth = model.truth(held[i], temp)[column]
+                result[name] = dict(cycles=(i + 1) * SETTLE_CHUNK, estimate=means[i, column], truth=truth)
+                break
+        else:
+            truth = model.truth(held[-1], temp)[column]
+            tail = means[-SETTLE_CHUNKS // 4:, column] / truth
+            result[f"{name}_range"] = (float(tail.min()), float(tail.max()))
+    if result["period"] is not None and result["gain"] is not None:
+        result["ratio"] = gain_ratio(result["gain"]["truth"], result["gain"]["estimate"],
+                                     result["period"]["truth"], result["period"]["estimate"])
+    return result
+
+
+def ramp_profile(settle=RAMP_SETTLE):
+    half = int(round(RAMP_SECONDS * loop.REFERENCE_HZ))
+    up = np.linspace(RAMP_COLD, RAMP_HOT, half, endpoint=False)
+    down = np.linspace(RAMP_HOT, RAMP_COLD, half + 1)
+    return np.concatenate([np.full(settle, RAMP_COLD), up, down])
+
+
+def cold_start(model, fcw, temp, cycles=COLD_START_LIMIT, extra=None, seeds=None):
+    """Band search from mid-scale to lock; the start cycle and the run."""
+    total = cycles + (extra.size if extra is not None else 0)
+    profile = np.full(total, float(temp))
+    if extra is not None:
+        profile[cycles:] = extra
+    if seeds is None:
+        period, gain, ratio = model.true_seeds(fcw, temp)
+        # the period seed is the register value for the target; gain and ratio come from the search
+        seeds = (period, gain, ratio)
+    return model.run(profile, fcw, cold=True, seeds=seeds)
+
+
+def ramp(model, fcw, options=loop.ALL_TERMS, settle=RAMP_SETTLE):
+    """Cold start at the ramp's first temperature, lock, then the ramp up and back."""
+    profile = ramp_profile(settle)
+    lead = COLD_START_LIMIT
+    temps = np.concatenate([np.full(lead, profile[0]), profile])
+    period, gain, ratio = model.true_seeds(fcw, profile[0])
+    out = model.run(temps, fcw, cold=True, seeds=(period, gain, ratio), options=options)
+    results = out["results"]
+    if results[loop.FAILED]:
+        raise ModelError(f"band search failed at fcw {fcw}")
+    lock = int(results[loop.LOCK_CYCLE])
+    if lock < 0 or lock >= lead:
+        raise ModelError(f"no lock within {lead} cycles of the cold start at fcw {fcw}")
+    start = lead + settle
+    window = slice(start - 1, temps.size)
+    locked = out["locked"][window]
+    searching = out["states"][window] == loop.BAND_SEARCH
+    headroom = out["headroom"][window]
+    if np.all(np.isnan(headroom)):
+        raise ModelError(f"the loop never tracked during the ramp at fcw {fcw}")
+    return dict(out=out, start=start, temps=temps, error_s=out["error_s"][start:],
+                peak_s=float(np.max(np.abs(out["error_s"][start:]))),
+                losses=int(np.count_nonzero(np.diff(locked) == -1)),
+                searches=int(np.count_nonzero(np.diff(searching.astype(int)) == 1)),
+                headroom_hz=float(np.nanmin(headroom)))
+
+
+def phase_step(model, fcw, temp, codes, integral, seeds, start_error_s, cycles):
+    """Phase error in s at each reference edge from the alignment edge of a preset start.
+
+    Positive means the DCO edge is early, as the lock bench measures it."""
+    profile = np.full(cycles + loop.PRESET_WAIT_CYCLES, float(temp))
+    out = model.run(profile, fcw, cold=False, preset=codes, integral=integral, seeds=seeds,
+                    start_error_s=start_error_s)
+    return out["error_s"][loop.PRESET_WAIT_CYCLES:]

@@ -1,0 +1,556 @@
+import math
+
+import numpy as np
+from numba import njit
+
+from ostrel.model.dco import at_temperature, logic_period, unit_period
+from ostrel.model.tdc import sampled_levels
+
+REFERENCE_HZ = 250e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+ALPHA = 6029 / 2**16
+RHO = 1426 / 2**20
+
+# sequencer states, numbered as the logic numbers them where it has them
+RESET = 0
+PRESET_WAIT = 1
+ALIGN = 2
+TRACK = 3
+BAND_SEARCH = 4
+MEDIUM_SEARCH = 5
+ACQUIRE = 6
+FAILURE = 9
+GAIN_SEED = 10
+
+PRESET_WAIT_CYCLES = 4
+SEARCH_CYCLES = 8
+SEED_CYCLES = 16
+SEED_FINE = (8, 24)
+MEDIUM_PROBE = 8
+MEDIUM_SPREAD = 3
+ACQUIRE_LIMIT = 64
+ACQUIRE_SETTLED = 8
+ACQUIRE_STEPS = 2
+LOCK_CYCLES = 64
+LOCK_STEPS = 4
+LOSS_UI = 0.25
+LOSS_CYCLES = 4
+SETPOINT_STEPS = 4
+PERIOD_SHIFT = 5
+DUTY_RATE = 2.0**-11
+DUTY_SAMPLES = 63
+GAIN_RATE = 2.0**-11
+GAIN_FLOOR = 2.0**-12
+PERIOD_FLOOR = 4.0
+SPILL_MARGIN = 2.0
+ERROR_LIMIT = 8.0
+COARSE_MID = 16
+MEDIUM_MID = 32
+FINE_MID = 16
+MEDIUM_MAX = 63
+FINE_MAX = 32
+
+# option bits of a run
+DITHER = 1
+QUANTISED_FINE = 2
+QUANTISED_TDC = 4
+ESTIMATED_SPILL = 8
+GAIN_LMS = 16
+ALL_TERMS = DITHER | QUANTISED_FINE | QUANTISED_TDC | ESTIMATED_SPILL | GAIN_LMS
+
+# scalar results
+LOSSES = 0
+SEARCHES = 1
+FAILED = 2
+LOCK_CYCLE = 3
+GAIN_EST = 4
+PERIOD_EST = 5
+RATIO_EST = 6
+DUTY_EST = 7
+INTEGRAL = 8
+
+
+@njit(cache=False)
+def decode(levels):
+    """Bubble correction by a majority of three, then the first three transitions."""
+    taps = levels.size
+    clean = np.empty(taps, dtype=np.int64)
+    for k in range(taps):
+        earlier = levels[k - 1] if k > 0 else levels[0]
+        later = levels[k + 1] if k < taps - 1 else levels[taps - 1]
+        clean[k] = 1 if earlier + levels[k] + later >= 2 else 0
+    position = np.zeros(3, dtype=np.int64)
+    valid = np.zeros(3, dtype=np.int64)
+    rising = np.zeros(3, dtype=np.int64)
+    found = 0
+    for k in range(1, taps):
+        if clean[k] != clean[k - 1] and found < 3:
+            position[found] = k
+            valid[found] = 1
+            rising[found] = clean[k - 1]
+            found += 1
+    return position, valid, rising
+
+
+@njit(cache=False)
+def wrap(value, span):
+    """value folded into [-span/2, span/2)."""
+    return value - span * math.floor(value / span + 0.5)
+
+
+@njit(cache=False)
+def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty,
+             rise, fall, setpoint_s, temperature, fcw, cold, preset, preset_integral,
+             period_seed, gain_seed, ratio_seed, start_error_s, alpha, rho, options, start_phase,
+             jump_cycle, jump_ui):
+    n = temperature.size
+    error_s = np.zeros(n)
+    states = np.zeros(n, dtype=np.int64)
+    codes = np.zeros((n, 3))
+    estimates = np.zeros((n, 2))
+    headroom = np.full(n, np.nan)
+    locked_at = np.zeros(n, dtype=np.int64)
+    results = np.zeros(9)
+    results[LOCK_CYCLE] = -1
+
+    dither_on = (options & DITHER) != 0
+    quantised_fine = (options & QUANTISED_FINE) != 0
+    quantised = (options & QUANTISED_TDC) != 0
+    estimated_spill = (options & ESTIMATED_SPILL) != 0
+    gain_lms = (options & GAIN_LMS) != 0
+
+    # controller registers
+    state = BAND_SEARCH if cold else PRESET_WAIT
+    coarse = COARSE_MID if cold else preset[0]
+    medium = MEDIUM_MID if cold else preset[1]
+    integral = float(FINE_MID) if cold else preset_integral
+    fine = float(FINE_MID) if cold else float(preset[2])
+    residual = 0.0
+    period_est = period_seed
+    duty_est = 0.5
+    duty_samples = 0
+    gain_est = gain_seed
+    ratio_est = ratio_seed
+    ref_phase = 0.0
+    dco_phase = 0.0
+    counted_before = 0.0
+    wait = 0
+    acquire_count = 0
+    settled_count = 0
+    lock_count = 0
+    loss_count = 0
+    locked = False
+    prbs = 0x7FFF
+    prbs_last = 1
+    dither_before = 0.0
+    dither_before_last = 0.0
+    offset_before = 0.0
+    offset_before_last = 0.0
+    if cold:
+        results[SEARCHES] = 1
+
+    # search registers
+    search_step = 0
+    meas_age = 0
+    meas_sum = 0.0
+    low = 0
+    high = 31
+    band_rate = np.full(32, -1.0)
+    medium_rate = np.full(64, -1.0)
+    candidates = np.zeros(2, dtype=np.int64)
+    candidate_count = 0
+    candidate_index = 0
+    candidate_step = np.zeros(2)
+    medium_step = 0.0
+    seed_rates = np.zeros(4)
+    chosen_medium = MEDIUM_MID
+
+    # dco
+    applied = np.array([float(coarse), float(medium), fine])
+    pending = applied.copy()
+    phase = start_phase
+    band, reference, medium_units, fine_units, duty = at_temperature(
+        dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty, temperature[0])
+    period = applied_period(band, reference, medium_units, fine_units, applied)
+
+    for k in range(n):
+        band, reference, medium_units, fine_units, duty = at_temperature(
+            dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty, temperature[k])
+
+        # preset start: the reference is stepped so that the alignment edge sees start_error_s
+        if state == ALIGN and not cold and k == PRESET_WAIT_CYCLES:
+            whole = math.floor(phase)
+            fraction = ((setpoint_s + start_error_s) / period) % 1.0
+            phase = whole + fraction
+
+        # a step of the dco phase, which the loop sees as the opposite reference step
+        if k == jump_cycle:
+            phase += jump_ui
+
+        # sample at the reference edge
+        fraction_true = phase - math.floor(phase)
+        levels = sampled_levels(rise, fall, fraction_true, period, duty)
+        # The counter and the retimer are taken to see each edge when SAFF 0 does, so that the
+        # held count and the word agree (the logic's count offset is zero).
+        count = (int(math.floor(phase - rise[0] / period)) + (1 - levels[0])) % 32
+        error_s[k] = wrap(fraction_true * period - setpoint_s, period)
+        states[k] = state
+        codes[k, 0] = applied[0]
+        codes[k, 1] = applied[1]
+        codes[k, 2] = applied[2]
+
+        # decode and dco phase
+        position, valid, rising = decode(levels)
+        high_steps = duty_est * period_est
+        if quantised:
+            if valid[0] == 0:
+                steps = 0.0
+            elif rising[0] == 1:
+                steps = float(position[0])
+            elif valid[1] == 1:
+                steps = float(position[1])
+            else:
+                steps = position[0] + high_steps
+            fraction = steps / period_est
+            setpoint = SETPOINT_STEPS / period_est
+            dco_low = 1 if (valid[0] == 1 and rising[0] == 0) else 0
+            counted = ((count - dco_low) % 32) + fraction
+        else:
+            fraction = fraction_true
+            setpoint = setpoint_s / period
+            counted = (math.floor(phase) % 32) + fraction_true
+        increment = (counted - counted_before) % 32.0
+        counted_before = counted
+        prediction = dco_phase + fcw
+        deviation = wrap(fraction - prediction, 1.0)
+        tracked = prediction + deviation
+
+        # period and duty ratio from the visible edges
+        running = state != PRESET_WAIT and state != FAILURE
+        if running and valid[2] == 1:
+            whole_span = float(position[2] - position[0])
+            period_est += (whole_span - period_est) / 2**PERIOD_SHIFT
+            high_measured = float(position[2] - position[1]) if rising[0] == 1 else float(position[1] - position[0])
+            duty_est += (high_measured - duty_est * period_est) * DUTY_RATE
+            duty_est = min(max(duty_est, 0.25), 0.75)
+            if duty_samples < DUTY_SAMPLES:
+                duty_samples += 1
+        elif running and valid[1] == 1 and duty_samples >= DUTY_SAMPLES:
+            half = float(position[1] - position[0])
+            expected = period_est * (1 - duty_est) if rising[0] == 1 else period_est * duty_est
+            period_est += 2 * (half - expected) / 2**PERIOD_SHIFT
+        period_est = max(period_est, PERIOD_FLOOR)
+
+        # fine gain by lms against the dither of the interval just measured
+        loop_running = state == ACQUIRE or state == TRACK
+        if gain_lms and loop_running and valid[0] == 1 and dither_on and dither_before_last != 0:
+            lms_error = deviation - gain_est * offset_before_last
+            gain_est += GAIN_RATE * lms_error * dither_before_last
+            gain_est = max(gain_est, GAIN_FLOOR)
+
+        slip = False
+        saturated = False
+        dither_now = 0.0
+        offset_now = 0.0
+        error = 0.0
+        new_state = state
+        if state == PRESET_WAIT:
+            wait += 1
+            if wait == PRESET_WAIT_CYCLES:
+                new_state = ALIGN
+
+        elif state == BAND_SEARCH or state == MEDIUM_SEARCH or state == GAIN_SEED:
+            meas_age += 1
+            cycles = SEED_CYCLES if state == GAIN_SEED else SEARCH_CYCLES
+            if meas_age >= 2:
+                meas_sum += increment
+            if meas_age == cycles + 1:
+                rate = meas_sum / cycles
+                meas_age = 0
+                meas_sum = 0.0
+
+                if state == BAND_SEARCH and search_step == 0:
+                    # binary search of the coarse code at mid-scale medium and fine
+                    band_rate[coarse] = rate
+                    if rate <= fcw:
+                        low = coarse
+                    else:
+                        high = coarse - 1
+                    if low < high:
+                        coarse = (low + high + 1) // 2
+                    else:
+                        search_step = 1
+                        candidates[0] = low
+                        candidates[1] = min(low + 1, 31)
+                        candidate_count = 2 if low < 31 else 1
+                        candidate_index = 0
+                        coarse = candidates[0]
+                        medium = MEDIUM_MID if band_rate[coarse] < 0 else MEDIUM_MID + MEDIUM_PROBE
+
+                elif state == BAND_SEARCH:
+                    # mid-scale rate and a medium probe in each band around the target
+                    if medium == MEDIUM_MID:
+                        band_rate[coarse] = rate
+                        medium = MEDIUM_MID + MEDIUM_PROBE
+                    else:
+                        candidate_step[candidate_index] = (rate - band_rate[coarse]) / MEDIUM_PROBE
+                        candidate_index += 1
+                        if candidate_index < candidate_count:
+                            coarse = candidates[candidate_index]
+                            medium = MEDIUM_MID if band_rate[coarse] < 0 else MEDIUM_MID + MEDIUM_PROBE
+                        else:
+                            best = -1
+                            best_distance = 1e9
+                            for i in range(candidate_count):
+                                if candidate_step[i] > 0:
+                                    distance = abs((fcw - band_rate[candidates[i]]) / candidate_step[i])
+                                    if distance < best_distance:
+                                        best_distance = distance
+                                        best = i
+                            if best < 0:
+                                new_state = FAILURE
+                            else:
+                                coarse = candidates[best]
+                                medium_step = candidate_step[best]
+                                medium_rate[:] = -1.0
+                                medium_rate[MEDIUM_MID] = band_rate[coarse]
+                                medium_rate[MEDIUM_MID + MEDIUM_PROBE] = band_rate[coarse] + MEDIUM_PROBE * medium_step
+                                low = 0
+                                high = MEDIUM_MAX
+                                search_step = 0
+                                medium = (low + high + 1) // 2
+                                new_state = MEDIUM_SEARCH
+
+                elif state == MEDIUM_SEARCH:
+                    medium_rate[medium] = rate
+                    if search_step == 0:
+                        if rate <= fcw:
+                            low = medium
+                        else:
+                            high = medium - 1
+                        if low < high:
+                            medium = (low + high + 1) // 2
+                        else:
+                            search_step = 1
+                    if search_step == 1:
+                        # the nearer of the two codes around the target, each measured
+                        upper = min(low + 1, MEDIUM_MAX)
+                        if medium_rate[low] < 0:
+                            medium = low
+                        elif medium_rate[upper] < 0:
+                            medium = upper
+                        else:
+                            nearest = upper if abs(medium_rate[upper] - fcw) < abs(medium_rate[low] - fcw) else low
+                            medium = nearest
+                            if abs(medium_rate[nearest] - fcw) > medium_step:
+                                new_state = FAILURE
+                            else:
+                                new_state = GAIN_SEED
+                                search_step = 0
+                                fine = float(SEED_FINE[0])
+
+                else:
+                    # fine gain from two codes 16 apart, the medium step from two codes either
+                    # side of the chosen one, and the integral aimed at the target
+                    seed_rates[search_step] = rate
+                    search_step += 1
+                    if search_step == 1:
+                        fine = float(SEED_FINE[1])
+                    elif search_step == 2:
+                        chosen_medium = medium
+                        fine = float(FINE_MID)
+                        medium = max(chosen_medium - MEDIUM_SPREAD, 0)
+                    elif search_step == 3:
+                        medium = min(chosen_medium + MEDIUM_SPREAD, MEDIUM_MAX)
+                    else:
+                        spread = min(chosen_medium + MEDIUM_SPREAD, MEDIUM_MAX) - max(chosen_medium - MEDIUM_SPREAD, 0)
+                        gain = (seed_rates[1] - seed_rates[0]) / (SEED_FINE[1] - SEED_FINE[0])
+                        medium = chosen_medium
+                        if gain <= 0 or seed_rates[3] <= seed_rates[2]:
+                            new_state = FAILURE
+                        else:
+                            gain_est = gain
+                            ratio_est = (seed_rates[3] - seed_rates[2]) / spread / gain
+                            centre_rate = (seed_rates[0] + seed_rates[1]) / 2
+                            integral = (SEED_FINE[0] + SEED_FINE[1]) / 2 + (fcw - centre_rate) / gain
+                            integral = min(max(integral, 0.0), float(FINE_MAX))
+                            fine = float(math.floor(integral))
+                            new_state = ALIGN
+            if new_state == FAILURE:
+                results[FAILED] = 1
+
+        elif state == ALIGN:
+            ref_phase = float(math.floor(counted - setpoint + 0.5))
+            dco_phase = counted
+            error = ref_phase - counted + setpoint
+            residual = 0.0
+            fine = float(math.floor(integral)) if quantised_fine else integral
+            acquire_count = 0
+            settled_count = 0
+            lock_count = 0
+            loss_count = 0
+            new_state = ACQUIRE
+
+        elif state == ACQUIRE or state == TRACK:
+            ref_phase = (ref_phase + fcw) % 32.0
+            if state == ACQUIRE:
+                dco_phase = counted
+            else:
+                dco_phase = tracked if valid[0] == 1 else prediction
+                slip = valid[0] == 1 and (int(math.floor(tracked)) % 32) != (int(math.floor(counted)) % 32)
+            dco_phase = dco_phase % 32.0
+            error = wrap(ref_phase - dco_phase + setpoint, 32.0)
+            error = min(max(error, -ERROR_LIMIT), ERROR_LIMIT)
+            to_codes = 1 / gain_est
+
+            if state == ACQUIRE:
+                proportional = 2 * alpha * error * to_codes
+                acquire_count += 1
+                if abs(error) <= ACQUIRE_STEPS / period_est:
+                    settled_count += 1
+                else:
+                    settled_count = 0
+                if settled_count >= ACQUIRE_SETTLED or acquire_count >= ACQUIRE_LIMIT:
+                    # the integral takes the normal proportional term, so the frequency holds
+                    # while the proportional gain halves
+                    integral += alpha * error * to_codes
+                    proportional = alpha * error * to_codes
+                    new_state = TRACK
+            else:
+                proportional = alpha * error * to_codes
+                integral += rho * error * to_codes
+
+                # spill into the medium bank
+                spill_threshold = ratio_est / 2 + SPILL_MARGIN
+                relative = integral - FINE_MID
+                if relative > spill_threshold and medium < MEDIUM_MAX:
+                    integral -= ratio_est if estimated_spill else true_ratio(
+                        band, reference, medium_units, fine_units, coarse, medium, 1)
+                    medium += 1
+                elif relative < -spill_threshold and medium > 0:
+                    integral += ratio_est if estimated_spill else true_ratio(
+                        band, reference, medium_units, fine_units, coarse, medium, -1)
+                    medium -= 1
+                if integral < 0 or integral > FINE_MAX:
+                    saturated = True
+                    integral = min(max(integral, 0.0), float(FINE_MAX))
+
+            # fine code with its fraction carried by a first-order sigma-delta
+            total = integral + proportional + residual
+            if quantised_fine:
+                base = float(math.floor(total))
+                residual = total - base
+            else:
+                base = total
+                residual = 0.0
+            if base < 0 or base > FINE_MAX:
+                saturated = saturated or state == TRACK
+                base = min(max(base, 0.0), float(FINE_MAX))
+
+            # first difference of a prbs15, dropped at the ends of the bank
+            dither = 0
+            if dither_on:
+                bit = ((prbs >> 14) ^ (prbs >> 13)) & 1
+                dither = bit - prbs_last
+                prbs = ((prbs << 1) | bit) & 0x7FFF
+                prbs_last = bit
+                if (dither < 0 and base <= 0) or (dither > 0 and base >= FINE_MAX):
+                    dither = 0
+            fine = base + dither
+            dither_now = float(dither)
+            offset_now = fine - integral
+
+            # lock detection
+            if state == TRACK and new_state == TRACK:
+                if not locked:
+                    if abs(error) <= LOCK_STEPS / period_est:
+                        lock_count += 1
+                    else:
+                        lock_count = 0
+                    if lock_count >= LOCK_CYCLES:
+                        locked = True
+                        if results[LOCK_CYCLE] < 0:
+                            results[LOCK_CYCLE] = k
+                else:
+                    if abs(error) > LOSS_UI:
+                        loss_count += 1
+                    else:
+                        loss_count = 0
+                    if slip or loss_count >= LOSS_CYCLES or saturated:
+                        locked = False
+                        results[LOSSES] += 1
+                        new_state = ALIGN
+                if saturated:
+                    locked = False
+                    new_state = BAND_SEARCH
+                    results[SEARCHES] += 1
+                    coarse = COARSE_MID
+                    medium = MEDIUM_MID
+                    fine = float(FINE_MID)
+                    integral = float(FINE_MID)
+                    low = 0
+                    high = 31
+                    search_step = 0
+                    meas_age = 0
+                    meas_sum = 0.0
+                    band_rate[:] = -1.0
+
+        # headroom of the medium and fine banks in the present band
+        if state == TRACK:
+            now = 1 / period
+            present = int(applied[0])
+            fastest = 1 / logic_period(band, reference, medium_units, fine_units, present, MEDIUM_MAX, FINE_MAX)
+            slowest = 1 / logic_period(band, reference, medium_units, fine_units, present, 0, 0)
+            headroom[k] = min(fastest - now, now - slowest)
+
+        locked_at[k] = 1 if locked else 0
+        estimates[k, 0] = period_est
+        estimates[k, 1] = gain_est
+        dither_before_last = dither_before
+        offset_before_last = offset_before
+        dither_before = dither_now
+        offset_before = offset_now
+        state = new_state
+
+        # codes reach the banks one cycle after the logic sets them
+        applied[:] = pending
+        pending[0] = coarse
+        pending[1] = medium
+        pending[2] = fine
+
+        # dco over the next reference period
+        period = applied_period(band, reference, medium_units, fine_units, applied)
+        phase += REFERENCE_PERIOD / period
+
+    results[GAIN_EST] = gain_est
+    results[PERIOD_EST] = period_est
+    results[RATIO_EST] = ratio_est
+    results[DUTY_EST] = duty_est
+    results[INTEGRAL] = integral
+    return error_s, states, codes, estimates, headroom, locked_at, results
+
+
+@njit(cache=False)
+def applied_period(band, reference, medium_units, fine_units, applied):
+    """Period for the logic's codes, the fine code possibly fractional."""
+    coarse = int(applied[0])
+    period = logic_period(band, reference, medium_units, fine_units, coarse, int(applied[1]), 0)
+    return period - fine_unit_period(band, reference, fine_units, coarse) * applied[2]
+
+
+@njit(cache=False)
+def fine_unit_period(band, reference, fine_units, coarse):
+    """Period removed by one fine code in the logic's sense."""
+    base = band[31 - coarse]
+    share = (base - reference[0]) / (reference[1] - reference[0])
+    return fine_units[0] + share * (fine_units[1] - fine_units[0])
+
+
+@njit(cache=False)
+def true_ratio(band, reference, medium_units, fine_units, coarse, medium, direction):
+    """Fine codes worth the medium unit that a spill in this direction switches."""
+    connected = 63 - medium
+    other = connected - direction
+    step = abs(unit_period(band, reference, medium_units, fine_units, 31 - coarse, connected, 16)
+               - unit_period(band, reference, medium_units, fine_units, 31 - coarse, other, 16))
+    return step / fine_unit_period(band, reference, fine_units, coarse)

@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from ostrel import loop as linear
+from ostrel.model import loop
+from ostrel.model.dco import BANDS, DcoFit
+from ostrel.model.figures import Model, ModelError, gain_ratio, loop_figures, phase_step, worst
+from ostrel.model.tdc import TdcFit
+
+PS = 1e-12
+# no quantisation, dither or lms: the loop as the linear calculator sees it
+LINEAR = loop.ESTIMATED_SPILL
+
+
+def synthetic_model():
+    temps = np.array([0.0, 25.0, 100.0])
+    scale = 1 + 0.001 * (temps - 25)
+    bands = np.array([(167 + 4.3 * np.arange(BANDS)) * PS * s for s in scale])
+    reference = np.array([[bands[i, 8], bands[i, 20]] for i in range(3)])
+    medium = np.array([[[0.55, 0.6, 0.5]] * 2 for _ in temps]) * PS * scale[:, None, None]
+    fine = np.full((3, 2), 0.04 * PS) * scale[:, None]
+    tdc = TdcFit(np.arange(32) * 8 * PS + 12 * PS, np.arange(32) * 8 * PS + 12 * PS)
+    return Model(DcoFit(temps, bands, reference, medium, fine, [0.5, 0.5, 0.5]), tdc)
+
+
+MODEL = synthetic_model()
+
+
+def locked_run(options, cycles, jump_cycle=-1, jump_ui=0.0, fcw=20, temp=25.0):
+    codes = MODEL.nearest_codes(fcw, temp)
+    seeds = MODEL.truth(codes, temp)
+    return MODEL.run(np.full(cycles, temp), fcw, cold=False, preset=codes, seeds=seeds, options=options,
+                     jump_cycle=jump_cycle, jump_ui=jump_ui), seeds
+
+
+def test_step_response_matches_the_linear_loop():
+    jump, size = 400, 0.01
+    out, (period_steps, _, _) = locked_run(LINEAR, 600, jump, size)
+    assert np.all(out["states"][300:] == loop.TRACK)
+    period = period_steps * MODEL.tdc.mean_step
+    before = out["error_s"][jump - 1]
+    response = (out["error_s"][jump:jump + 120] - before) / (size * period)
+    expected = linear.step_response(loop.ALPHA, loop.RHO, 2, 1.0, 120)
+    assert np.max(np.abs(response - expected)) < 0.03
+    # a reversed sign or a factor of 2 in the gain would miss by far more
+    assert np.max(np.abs(response - linear.step_response(loop.ALPHA, loop.RHO, 2, 2.0, 120))) > 0.1
+
+
+def test_edge_model_bandwidth_with_perfect_estimates():
+    jump, size, length = 300, 0.01, 2048
+    out, (period_steps, _, _) = locked_run(LINEAR, jump + length, jump, size)
+    period = period_steps * MODEL.tdc.mean_step
+    error = (out["error_s"][jump:] - out["error_s"][jump - 1]) / (size * period)
+    # the error's impulse response is 1 - H
+    impulse = np.diff(np.concatenate([[0.0], error]))
+    frequencies = np.linspace(0.2e6, 20e6, 1000)
+    z = np.exp(-2j * np.pi * np.outer(frequencies, np.arange(length)) / loop.REFERENCE_HZ)
+    closed = np.abs(1 - z @ impulse)
+    below = np.nonzero(closed < 10 ** (-3 / 20))[0]
+    bandwidth = frequencies[below[0]]
+    assert bandwidth == pytest.approx(4.98e6, rel=0.03)
+    assert loop_figures(1.0)["bandwidth_mhz"] == pytest.approx(4.98, rel=0.01)
+
+
+def test_cold_start_finds_a_band_and_locks():
+    out = MODEL.run(np.full(3000, 25.0), 20, cold=True, seeds=MODEL.true_seeds(20, 25.0))
+    results = out["results"]
+    assert results[loop.FAILED] == 0
+    lock = int(results[loop.LOCK_CYCLE])
+    assert 0 < lock < 3000
+    coarse, medium, fine = out["codes"][lock].astype(int)
+    assert MODEL.dco.frequency(31 - coarse, 63 - medium, 32 - fine, 25.0) == pytest.approx(5e9, rel=0.002)
+    true_gain = MODEL.truth((coarse, medium, fine), 25.0)[1]
+    assert results[loop.GAIN_EST] == pytest.approx(true_gain, rel=0.5)
+
+
+def test_unreachable_control_word_fails_calibration():
+    out = MODEL.run(np.full(3000, 25.0), 8, cold=True, seeds=(25.0, 0.014, 14.0))
+    assert out["results"][loop.FAILED] == 1
+    assert out["results"][loop.LOCK_CYCLE] < 0
+    assert not out["locked"].any()
+    assert out["states"][-1] == loop.FAILURE
+
+
+def test_phase_step_from_a_preset_start():
+    codes = MODEL.nearest_codes(20, 25.0)
+    seeds = MODEL.truth(codes, 25.0)
+    errors = phase_step(MODEL, 20, 25.0, codes, codes[2], seeds, 60 * PS, 60)
+    assert errors[0] == pytest.approx(60 * PS, abs=1 * PS)
+    assert abs(errors[-1]) < 10 * PS
+    late = phase_step(MODEL, 20, 25.0, codes, codes[2], seeds, -60 * PS, 60)
+    assert late[0] == pytest.approx(-60 * PS, abs=1 * PS)
+
+
+def test_model_refuses_garbled_runs():
+    with pytest.raises(ModelError):
+        MODEL.run(np.array([25.0, np.nan]), 20)
+    with pytest.raises(ModelError):
+        MODEL.run(np.full(10, 25.0), 0)
+    with pytest.raises(ModelError):
+        MODEL.run(np.full(10, 25.0), 20, seeds=(25.0, -0.01, 14.0))
+    with pytest.raises(ModelError):
+        loop_figures(float("nan"))
+
+
+def test_worst_in_both_orders():
+    assert worst([3.0, 7.0]) == 7.0
+    assert worst([7.0, 3.0]) == 7.0
+    assert worst([-9.0, 4.0], magnitude=True) == -9.0
+    assert worst([4.0, -9.0], magnitude=True) == -9.0
+    with pytest.raises(ModelError):
+        worst([])
+    with pytest.raises(ModelError):
+        worst([1.0, np.nan])
+
+
+def test_gain_ratio():
+    assert gain_ratio(0.014, 0.007, 25.0, 25.0) == pytest.approx(2.0)
+    assert gain_ratio(0.014, 0.014, 25.0, 50.0) == pytest.approx(0.5)
