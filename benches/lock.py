@@ -8,11 +8,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ostrel import measure, spice, tdc_fit, top  # noqa: E402
-from ostrel.blocks import start_codes, tdc_step  # noqa: E402
+from ostrel.blocks import codes_near, tdc_step  # noqa: E402
 
 FCW = 20
-# the type I pull-in from the start error takes under ten cycles, then the held window
-TRACK_CYCLES = 32
+# the type I pull-in from the start error takes 5 cycles, then the held window
+TRACK_CYCLES = 30
 HELD = 25
 SETPOINT_TAPS = 4
 START_TARGET = 66e-12
@@ -25,6 +25,7 @@ WATCH = (["xa.ckv_b", "xa.fref_tdc", "xa.xtdc.tap4", "state_obs0", "state_obs1",
           "state_obs3"] + [f"q{k}" for k in range(32)])
 QUIET = 2.5e-9
 WORD_READ = 1e-9
+TAIL = 1.5e-9
 
 
 def observed(deck):
@@ -120,7 +121,7 @@ def main():
     began = clock.monotonic()
     corner = spice.corner_from_env()
     folder = corner.folder
-    codes = start_codes(corner, FCW * top.FREF, folder / "dco")
+    codes = codes_near(corner, FCW * top.FREF, folder / "dco")
     step_s = tdc_step(corner, folder / "tdc")
     period = 1 / (FCW * top.FREF)
     start = top.Start(fcw=FCW, **top.preset_from_codes(codes),
@@ -129,7 +130,8 @@ def main():
                       ratio_seed=round(codes["medium_hz"] / codes["fine_hz"] * 256))
 
     # the logic aligns about six reference cycles after reset
-    tstop = start.reference_delay + (FIRST_EDGE + TRACK_CYCLES + 0.5) / top.FREF
+    # the run ends once the last judged edge's word has been read
+    tstop = start.reference_delay + (FIRST_EDGE + TRACK_CYCLES - 1) / top.FREF + TAIL
     spice.run(write_deck(corner, start, tstop), folder / "loop", "loop")
     text = (folder / "loop" / "loop.log").read_text()
     values = spice.measures(text, ["natural", "shift", "first_edge"])

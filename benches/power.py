@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ostrel import measure, spice, top  # noqa: E402
-from ostrel.blocks import start_codes  # noqa: E402
+from ostrel.blocks import codes_near  # noqa: E402
 
 FCW = 20
 ACTIVE_START = 4e-9
@@ -88,7 +88,7 @@ def mean_power(time, current, vdd, start, stop):
 def main():
     corner = spice.corner_from_env()
     folder = corner.folder
-    found = start_codes(corner, FCW * top.FREF, folder / "dco")
+    found = codes_near(corner, FCW * top.FREF, folder / "dco")
     # of the two fine codes around 5 GHz, the nearer
     codes = dict(coarse=found["coarse"], medium=found["medium"],
                  fine=found["fine"] + int(found["fraction"] > 0.5))

@@ -1,4 +1,5 @@
 """Block measurements that the loop benches make again at their own corner."""
+import json
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ MEDIUM_PROBE = 8
 FINE_PROBE = 8
 MEDIUM_STEPS = 3
 FINE_STEPS = 4
+KNOWN_CODES = ROOT / "ostrel" / "start_codes.json"
 
 
 class CodeSearch:
@@ -109,6 +111,39 @@ def start_codes(corner, target_hz, folder):
     high_hz, low_hz = 1 / above, 1 / below
     return dict(coarse=coarse, medium=medium, fine=fine, fraction=(high_hz - target_hz) / (high_hz - low_hz),
                 fine_hz=high_hz - low_hz, medium_hz=medium_hz, above=high_hz, below=low_hz, runs=search.runs)
+
+
+def conditions(corner):
+    return dict(process=corner.process, vdd=corner.vdd, temp=corner.temp, cscale=corner.cscale,
+                cwire=corner.cwire)
+
+
+def known_codes(corner, target_hz, folder, table=KNOWN_CODES):
+    """The committed codes of this corner, measured again: the medium step and the two fine codes,
+    which must still straddle target_hz. None when the table has no entry for these conditions or
+    the codes no longer straddle the target, so that the caller searches afresh."""
+    try:
+        entry = json.loads(Path(table).read_text())["corners"].get(corner.name)
+    except (OSError, ValueError, KeyError, AttributeError, TypeError) as exc:
+        raise MeasurementError(f"{table} is not a table of start codes: {exc}") from exc
+    if entry is None or any(entry.get(key) != value for key, value in conditions(corner).items()):
+        return None
+    coarse, medium, fine = (int(entry[key]) for key in ("coarse", "medium", "fine"))
+    search = CodeSearch(corner, folder)
+    near = 1.1 / target_hz
+    here = 1 / search.frequency((coarse, medium, FINE_MID), SEARCH_SLACK / target_hz)
+    medium_hz = 1 / here - search.frequency((coarse, medium + 1, FINE_MID), near)
+    high_hz = search.frequency((coarse, medium, fine), near)
+    low_hz = search.frequency((coarse, medium, fine + 1), near)
+    if not high_hz >= target_hz >= low_hz:
+        return None
+    return dict(coarse=coarse, medium=medium, fine=fine, fraction=(high_hz - target_hz) / (high_hz - low_hz),
+                fine_hz=high_hz - low_hz, medium_hz=medium_hz, above=high_hz, below=low_hz, runs=search.runs)
+
+
+def codes_near(corner, target_hz, folder):
+    """The committed codes where they still hold at this corner, else a search."""
+    return known_codes(corner, target_hz, folder) or start_codes(corner, target_hz, Path(folder) / "search")
 
 
 def tdc_step(corner, folder):

@@ -1,3 +1,4 @@
+import json
 from types import SimpleNamespace
 
 import pytest
@@ -52,3 +53,49 @@ def test_target_near_the_top_of_the_fastest_band(monkeypatch):
 def test_unreachable_target_fails(monkeypatch):
     with pytest.raises(MeasurementError):
         search(monkeypatch, base=230e-12)
+
+
+CORNER = SimpleNamespace(name="typical", process="tt", vdd=0.7, temp=25, cscale=1.0, cwire=1.5e-16)
+
+
+def table(tmp_path, **codes):
+    entry = dict(process="tt", vdd=0.7, temp=25, cscale=1.0, cwire=1.5e-16, coarse=1, medium=27, fine=12)
+    entry.update(codes)
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps({"note": "test", "corners": {"typical": entry}}))
+    return path
+
+
+def known(monkeypatch, path, corner=CORNER):
+    monkeypatch.setattr(blocks, "CodeSearch", lambda corner, folder: LinearDco(corner, folder))
+    return blocks.known_codes(corner, TARGET, "unused", table=path)
+
+
+def test_known_codes_match_the_search(monkeypatch, tmp_path):
+    searched = search(monkeypatch)
+    path = table(tmp_path, coarse=searched["coarse"], medium=searched["medium"], fine=searched["fine"])
+    found = known(monkeypatch, path)
+    assert found["runs"] == 4
+    for key in ("coarse", "medium", "fine", "fraction", "fine_hz", "above", "below"):
+        assert found[key] == pytest.approx(searched[key], rel=1e-12)
+
+
+def test_known_codes_that_miss_the_target_ask_for_a_search(monkeypatch, tmp_path):
+    searched = search(monkeypatch)
+    path = table(tmp_path, coarse=searched["coarse"], medium=searched["medium"], fine=searched["fine"] + 3)
+    assert known(monkeypatch, path) is None
+    other = SimpleNamespace(**{**vars(CORNER), "temp": 100})
+    assert known(monkeypatch, table(tmp_path), other) is None
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"corners": 3}', "[]"])
+def test_garbled_table_fails(monkeypatch, tmp_path, text):
+    path = tmp_path / "codes.json"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        known(monkeypatch, path)
+
+
+def test_missing_table_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasurementError):
+        known(monkeypatch, tmp_path / "absent.json")
