@@ -23,22 +23,26 @@ part will.
        logic's reset defaults
      - ``tests/logic/test_latency.py`` pins the RTL to codes moving on the rising edge after the
        capturing falling edge; ``tests/test_loop.py`` checks 4.98 MHz and 0.95 dB at d = 2 and the
-       review's 6.17 and 7.34 MHz. The model's bandwidth row is not built yet (model).
+       review's 6.17 and 7.34 MHz. ``tests/test_model_loop.py`` checks the model's step response
+       against the sampled loop and its bandwidth at 4.98 MHz within 3 %. The model bench cannot
+       print the normalised bandwidth yet, because the gain estimate does not settle (L3).
    * - R2
      - A fourfold wide gear had 24 degrees of margin at three cycles of delay, and acquisition ran on
        the reset gain estimate
      - serious
      - Wide gear of twice alpha and four times rho (12.5 MHz, 65 degrees); band search seeds the gain
        from two fine codes
-     - ``tests/test_loop.py`` checks the wide gear's bandwidth and margin. Band search and the model's
-       cold start at the slow corner are not built yet (band_search, model). The lock bench seeds the
-       gain from this corner's own DCO bench.
+     - ``tests/test_loop.py`` checks the wide gear's bandwidth and margin. The logic bench's cases
+       ``gain_seed_high_by_40_percent_slow`` and ``gain_seed_low_by_40_percent_slow`` search, seed the
+       gain within 10 % and lock on Icarus and Verilator. The model bench prints the cold start at
+       every corner. The lock bench seeds the gain from its own two fine codes around 5 GHz.
    * - R3
      - Medium and fine banks could not track a 0 to 100 C drift where a unit is worth least
      - serious
      - Medium bank sized at the fast corner and 4 GHz to 1.25 times the drift plus half a coarse step
-     - The dco bench prints the drift and the least headroom at 4 GHz (``headroom_4g_mhz``). The ramp
-       rows are not built yet (model).
+     - The dco bench prints the drift and the least headroom at 4 GHz (``headroom_4g_mhz``), and the
+       model bench the least headroom over its ramps (``ramp_headroom_mhz``). The ramp rows stay
+       open (L5).
    * - R4
      - The logic's clock could stop at power-up and on standby entry
      - serious
@@ -101,20 +105,23 @@ Cases from a second review of the plan
        in signoff/pending until built.
    * - 2
      - Held count and TDC fraction refer to different DCO edges for half of all phases
-     - handled in tracking, band search not built
+     - handled
      - The phase detector adds one to the count when the DCO is low at the reference edge, alignment
-       takes the integer nearest the predicted phase, and tracking uses the prediction. Band search,
-       which uses the count, must correct it with the TDC fraction. Listed with band search.
+       takes the integer nearest the predicted phase, and tracking uses the prediction. Band search
+       takes a sample near the retimer's edge from the previous sample and the rate. The logic
+       bench's ``count_of_a_low_dco_in_search`` and ``retimer_skew_in_search`` cases cover it; the
+       fast-corner count case and the slow-corner skew case fail and are listed in signoff/pending.
    * - 3
      - A control word changed during standby wakes in a band that can't reach it
-     - not built yet
-     - Band search must start when the control word has changed, when no search has completed, or when
-       wake or acquisition saturates a bank. Listed with standby.
+     - partly built
+     - Band search starts when the control word has changed, when no search has completed, or when a
+       bank saturates (logic bench cases ``word_changed_while_locked`` and
+       ``saturated_bank_starts_a_search``). Standby and wake are not built yet and are listed.
    * - 4
      - The mismatch check never exercises the half-period measurement
-     - not built yet
-     - The duty ratio must be learned during band search, and the mismatch figures must include the
-       fast corner's TDC in the model. Listed with the mismatch bench.
+     - partly built
+     - The logic learns the duty ratio during band search (logic bench case ``cold_start_at_16``).
+       The mismatch bench is not built yet and is listed with the fast corner's TDC in its row.
 
 Review of the first loop
 ------------------------
@@ -138,7 +145,9 @@ transistor run. Each finding changed the plan.
      - Type I pull-in at twice alpha with the integral held, then the integral engaged with the
        proportional difference moved into it
      - ``tests/logic/test_acquire.py`` (engage without a frequency step, a preset a third of a code
-       off settling within two steps); the lock rows at every corner
+       off settling within two steps); the lock rows at every corner. In the sign-off run on commit
+       24ec15b lock_typical was met (1.26 steps) and lock_corners missed at slow (2.21 steps), where
+       a residual 1 MHz after the engage drifts; listed in signoff/pending
    * - L2
      - Whole-code presets and a rounded fine code leave a dead band of up to half a code
      - serious
@@ -151,7 +160,8 @@ transistor run. Each finding changed the plan.
        times the gain
      - serious
      - Subtractive dither of the SAFF clock over exactly one step, its size measured by correlation
-     - Not built yet (tdc_gain_resolution in signoff/pending)
+     - Not built yet (tdc_gain_resolution in signoff/pending). The model bench shows the failing
+       case at every corner: with the sigma-delta the estimate falls low instead of high
    * - L4
      - The jitter budget was set for steps the DCO does not have
      - minor
@@ -162,15 +172,20 @@ transistor run. Each finding changed the plan.
      - serious
      - Ratio within 2 %, each medium unit's step fitted on its own node, the sigma-delta of L2, the ramp
        peak printed by term
-     - The model bench's ramp figures at every corner
+     - The model bench prints the ramp peak and its terms at every corner (40.7 ps at typical, 14.2
+       at slow and 70.4 at fast in runs by hand); unmet, the ratio correction after each spill is
+       not built (ratio_after_spill)
    * - L6
      - The lock run did not fit its held window or CI's time
      - serious
-     - Pull-in plus 25 held cycles, codes searched only around 5 GHz, a 3 ps step if it agrees with 2 ps
+     - Pull-in plus 25 held cycles, codes measured only around 5 GHz, a 3 ps step if it agrees with 2 ps
      - The lock bench prints ``wall_s``, ``cpu_s`` and ``sim_steps``, and ``.ci/run`` prints them and
-       its own wall time
+       its own wall time. A 3 ps step failed and 2.5 ps was taken. The sign-off run on commit 24ec15b
+       still took over 100 minutes a lock run on this machine, so CI misses the 90-minute aim
+       (ci_time in signoff/pending)
    * - L7
      - At typical the period is often visible only as a half period
      - minor
      - Choose the period path by the transitions seen, learn the duty ratio in band search
-     - Not built yet (band_search in signoff/pending)
+     - The logic learns the duty ratio during band search. In the model at the fast corner the
+       ratio never reaches its learned count and the period keeps its seed (period_fast)

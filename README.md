@@ -33,57 +33,93 @@ loop bandwidth holds as delay moves with corner, temperature and supply.
 ## Results
 
 Figures are from the whole sign-off run (`signoff run signoff/ostrel.toml` in `.ci/run`) on a
-clean clone of commit 7d46456. Every figure comes from the schematic on transistors with estimated
-wire loads; no layout of the analog blocks exists. The worst value over the corners and
-temperatures that the row asks for is given.
+clean clone of commit 24ec15b. Transistor figures come from the schematic with estimated wire
+loads, since no layout of the analog blocks exists. Model figures come from the loop model
+(`ostrel/model`), fitted in the same run from block simulations at the row's corner. The worst
+value over the corners and temperatures that the row asks for is given.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| DCO lowest frequency (dco_low_end) | at most 3.9 GHz | 3.662 GHz | fast, 0 C |
-| DCO highest frequency (dco_high_end) | at least 5.1 GHz | 5.564 GHz | slow, 100 C |
-| Least coarse band overlap (dco_band_overlap) | at least 0 MHz | 649 MHz | slow, 100 C |
-| TDC mean step (tdc_step) | at most 15 ps | 10.00 ps | slow, 100 C |
-| TDC range (tdc_range) | at least 140 ps | 201.6 ps | fast, 0 C |
-| TDC step, doubled wire load (stretch) | at most 15 ps | 11.59 ps | slow, 100 C |
-| TDC range, doubled wire load (stretch) | at least 140 ps | 227.0 ps | fast, 0 C |
-| Active power at 5 GHz (active_power) | at most 32 mW | 1.062 mW | typical |
-| Standby power (reported) | | 3.04 uW | typical |
-| Start error of the closed-loop run (lock_start_typical) | at least 50 ps | 74.3 ps | typical |
-| Peak error, last 25 of 45 cycles (lock_typical) | at most 2 steps | 3.20 steps, unmet | typical |
-| Peak error, last 25 of 45 cycles (lock_corners) | at most 2 steps | 5.01 steps, unmet (fast 3.35) | slow |
-| Count errors once locked (lock_count) | 0 | 0 at every corner | |
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| DCO lowest frequency (dco_low_end) | at most 3.9 GHz | 3.662 GHz | fast, 0 C | transistors |
+| DCO highest frequency (dco_high_end) | at least 5.1 GHz | 5.564 GHz | slow, 100 C | transistors |
+| Least coarse band overlap (dco_band_overlap) | at least 0 MHz | 649 MHz | slow, 100 C | transistors |
+| TDC mean step (tdc_step) | at most 15 ps | 10.00 ps | slow, 100 C | transistors |
+| TDC range (tdc_range) | at least 140 ps | 201.6 ps | fast, 0 C | transistors |
+| TDC step, doubled wire load (stretch) | at most 15 ps | 11.59 ps | slow, 100 C | transistors |
+| TDC range, doubled wire load (stretch) | at least 140 ps | 227.0 ps | fast, 0 C | transistors |
+| Active power at 5 GHz (active_power) | at most 32 mW | 1.062 mW | typical | transistors |
+| Standby power (reported) | | 3.04 uW | typical | transistors |
+| Start error of the closed-loop run (lock_start_typical, lock_start_corners) | at least 50 ps | 59.2, 58.8, 71.1 ps | typical, slow, fast | transistors |
+| Peak error, last 25 of 32 cycles (lock_typical) | at most 2 steps | 1.26 steps | typical | transistors |
+| Peak error, last 25 of 32 cycles (lock_corners) | at most 2 steps | 2.21 steps at slow, unmet (typical 1.26, fast 1.65) | slow | transistors |
+| Count errors once locked (lock_count) | 0 | 0 at every corner | | transistors |
+| Model against transistors (agreement) | at most 20 % | not built | | model and transistors |
+| Bandwidth, peaking, phase margin | 4 to 6 MHz, 1.5 dB | not computable, unmet | every corner | model |
+| Ramp, losses of lock (ramp_lock_losses) | 0 | 0, 0, 3 (bench fails, no value signed) | typical, slow, fast | model |
+| Ramp, band searches (ramp_band_searches) | 0 | 0 at every corner (bench fails, no value signed) | | model |
+| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 40.7, 14.2, 70.4 ps, unmet | typical, slow, fast | model |
+| Cold start with band search (cold_start, stretch) | at most 5 us | 1.06, 1.03, 1.10 us | typical, slow, fast | model |
+| Logic cases (logic_cases) | at least 7 | 34 | Icarus and Verilator | RTL |
+| Failed logic checks (logic_failures) | 0 | 8, unmet | | RTL |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL |
 
 The closed-loop run is the whole loop on transistors (1,600 devices) with the logic acting through
-d_cosim, from preset codes within one fine step of 5 GHz and a reference phase step that puts the
-start at least 50 ps from the setpoint. At typical it pulls a 74 ps start error through zero in
-nine reference cycles and then holds 16 to 24 ps late of the decoded setpoint, so the lock rows are
-not met yet (`doc/plots/lock_typical.png`). The run took 111,896 steps and 4,622 s of processor
-time at typical.
+d_cosim. It starts from preset codes and a fractional fine code measured at its own corner, and a
+reference phase step puts the start about 60 ps from the setpoint. The logic pulls the phase in as
+type I at twice alpha and engages the integral once the error has stayed within two TDC steps for
+8 cycles. At typical the start error of 59 ps was within two steps after 5 cycles, and the error
+then stayed within 9.7 ps (1.26 steps of 7.76 ps), so lock_typical is met. At slow the pull-in
+took the same 5 cycles, but a residual frequency error of about 1 MHz after the engage let the
+error drift to 22 ps (2.21 steps of 10 ps) before the integral caught it, so lock_corners is
+still unmet. At fast the 71 ps start took 7 cycles to come within two steps of 6.3 ps, and the
+error then stayed within 10.4 ps (1.65 steps). The count matched the control word in every judged cycle at every corner.
+`doc/plots/lock_typical.png`, `lock_slow.png` and `lock_fast.png` show the three transients.
 
-The active power is that of the analog blocks on transistors at 5.003 GHz with the reference
-running and the 100 fF clock-tree load: DCO 0.599 mW, clock buffer 0.309 mW, TDC 0.122 mW,
-counter 0.025 mW, retimer 0.004 mW and reference buffer 0.003 mW. The logic is not included,
-because it is not simulated on transistors and its flow, which will report its power, is not
-built yet.
+In that sign-off run each lock run took 32 tracked cycles at a 2.5 ps maximum step: 69,076 steps
+and 6,059 s of processor time at typical, 66,826 steps and 5,586 s at slow and 72,450 steps and
+6,884 s at fast, 93 to 116 minutes of wall time for the bench, and CI's whole run took 137 minutes
+on 8 cores, over both the 90-minute aim and CI's 120-minute limit. Since that run the lock bench
+stops 1.5 ns after the last judged edge (154.5 ns in place of 159 ns; the same waveforms cut there
+give the same figures within 0.005 steps), takes its start codes from `ostrel/start_codes.json`
+and measures only the medium step and the two fine codes there (the same frequencies to the last
+digit at typical and slow), raises its own priority, and `.ci/run` starts every run of the sign-off
+at once with the tests beside it, so that the lock runs have their cores from the start. That
+configuration has not been run as a whole; it is expected to take about 110 minutes.
+
+The active power is that of the analog blocks on transistors at 5.004 GHz with the reference
+running and the 100 fF clock-tree load, averaged over 4 reference cycles. The logic is not
+included, because it is not simulated on transistors and its flow, which will report its power,
+is not built yet.
 
 The loop gains come from the sampled loop with a delay of two reference cycles. The calculator
 in `ostrel/loop.py` gives 4.98 MHz and 0.95 dB of peaking with exact estimates, 4.47 to 5.52 MHz
-over a 10 % gain error, and 12.5 MHz with 65 degrees of margin in the wide gear. These are
-figures of the linear loop, not of the model, which is not built yet.
+over a 10 % gain error, and 12.5 MHz with 65 degrees of margin in the wide gear. The model's own
+step response gives the same bandwidth within 3 % with exact estimates (`tests/test_model_loop.py`).
+
+The model bench fits the DCO from runs at 0 C, 100 C and the corner's temperature (every other
+band at the corner's temperature and a few at the others, the rest interpolated; each medium unit
+on its own ring node; the fine step; the duty cycle) and the TDC from the tap delays of the line.
+Its controller is a floating-point twin of the logic. In the sign-off run it gave no normalised
+loop figures at any corner, and so it exits with an error and the sign-off takes none of its
+figures. The fine-gain LMS does not settle in a noiseless lock: the sigma-delta holds the
+frequency exact, the edge wanders through the setpoint bin where the error reads zero, and the
+estimate falls to 0.06 to 0.73 of the true gain at typical and slow and to its floor at fast,
+where the loop would be unstable. The dithered TDC sampling clock that fixes this is not built
+yet. The figures in the table are those the bench printed before it stopped. The period estimate
+came within 0.5 % at typical and slow but kept its 40 % seed error at fast, where a whole period
+is never visible. The ratio came within 2.6 %. The ramp peak is set by the spill of the integral
+into the medium bank (32.6 ps of the 40.7 ps at typical, 64.2 of 70.4 ps at fast), because the
+ratio is not corrected after each spill. `doc/plots/ramp_fast.png` shows the fast corner's ramp
+at FCW 16 (model, sign-off run on commit 24ec15b), with the spills standing out as spikes.
 
 The logic bench (`benches/logic.py`) runs the cocotb cases of `tests/logic/test_search.py` on
 Icarus and on Verilator, and the reset test on Icarus, which fails on any unknown output. The
 cases close the loop around the linear ring of `tests/logic/harness.py`, which takes the fine,
 medium and coarse steps, the duty cycle, the span and the TDC step that the dco and tdc benches
-measured at the slow corner (100 C) and the fast corner (0 C). `tests/cases/corner_figures.json`
-holds them, written by `tests/cases/make_corner_figures.py` from those runs. Words up to 18 take
-the steps measured near 4 GHz, the others those near 5 GHz, and the centre codes give 4.5 GHz so
-that every word needs a search. The bench reads each case's verdict from cocotb's results file.
-A simulator that does not build, a missing or unreadable results file or a case that did not run
-makes it exit non-zero.
-
-In a run by hand (about 2 minutes) 34 cases ran and 8 failed, the same 4 cases on each
-simulator. The reset test found no unknown output.
+measured at the slow corner (100 C) and the fast corner (0 C), held in
+`tests/cases/corner_figures.json` and written by `tests/cases/make_corner_figures.py`. It does not
+close the loop around the loop model yet. In the sign-off run 34 cases ran and 8 failed, the same
+4 cases on each simulator:
 
 | Case | Reason |
 |---|---|
@@ -96,7 +132,6 @@ The harness ring takes the largest coarse step (446 MHz at fast) at every code, 
 8 GHz sooner than the transistor ring, whose middle band is about 5.9 GHz at fast. The transistor
 ring does reach 12.2 GHz in its fastest band, and the logic has no guard against a rate above
 32 cycles a reference.
-
 
 Only the sign-off tool's verdict signs a figure off. Rows that are not met yet, and parts of the
 specification that are not built yet, are listed in `signoff/pending` with their reasons, and CI
