@@ -161,8 +161,8 @@ sign-off, prints `signoff/pending`, and fails on `SIGNOFF FAIL`.
 |---|---|
 | circuits | one SPICE subcircuit a block, and the levels above (tdc, ostrel_analog) |
 | rtl | the loop logic and its d_cosim wrapper |
-| benches | the sign-off benches (dco, tdc, counter, startup, power, lock, logic) and the behavioural loop |
-| ostrel | the ngspice runner, measurements, block fits and the sampled-loop calculator |
+| benches | the sign-off benches (dco, tdc, counter, startup, power, model, lock, logic) and the behavioural loop |
+| ostrel | the ngspice runner, measurements, block runs and fits, the start codes, the sampled-loop calculator and the loop model (ostrel/model) |
 | tests | pytest and cocotb tests; inputs the project writes are in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | design notes, design review, plots and their generators |
