@@ -137,8 +137,8 @@ def main():
                       period_seed=round(period / step_s * 256),
                       ratio_seed=round(codes["medium_hz"] / codes["fine_hz"] * 256))
 
-    # the logic aligns about six reference cycles after reset
-    # the run ends once the last judged edge's word has been read
+    # the logic aligns about six reference cycles after reset, and the run ends once the last
+    # judged edge's word has been read
     tstop = start.reference_delay + (FIRST_EDGE + TRACK_CYCLES - 1) / top.FREF + TAIL
     spice.run(write_deck(corner, start, tstop), folder / "loop", "loop")
     text = (folder / "loop" / "loop.log").read_text()

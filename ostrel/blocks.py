@@ -47,14 +47,21 @@ class CodeSearch:
         return self.measured[code]
 
 
-def start_codes(corner, target_hz, folder):
+def straddle(coarse, medium, fine, high_hz, low_hz, target_hz, medium_hz, runs):
+    """The start codes with where target_hz lies between the fine codes fine and fine + 1."""
+    return dict(coarse=coarse, medium=medium, fine=fine, fraction=(high_hz - target_hz) / (high_hz - low_hz),
+                fine_hz=high_hz - low_hz, medium_hz=medium_hz, above=high_hz, below=low_hz, runs=runs)
+
+
+def start_codes(corner, target_hz, folder, search=None):
     """Bank codes (connected units) that bracket target_hz at this corner.
 
     A binary search of the coarse code at mid-scale medium and fine, then the medium code and
     the two fine codes whose frequencies straddle the target. The period is linear in the
     connected capacitance, so every estimate is made in period. fraction is where the target
-    lies between the two fine codes, in connected fine units above fine."""
-    search = CodeSearch(corner, folder)
+    lies between the two fine codes, in connected fine units above fine. A search already set up
+    at this corner may be passed in, so that its runs are not made again."""
+    search = search or CodeSearch(corner, folder)
     slow = SEARCH_SLACK / target_hz
     near = 1.1 / target_hz
     target = 1 / target_hz
@@ -108,9 +115,7 @@ def start_codes(corner, target_hz, folder):
         fine = fine + (target - above) / (below - above)
     else:
         raise MeasurementError(f"no pair of fine codes brackets {target_hz / 1e9} GHz at {corner.name}")
-    high_hz, low_hz = 1 / above, 1 / below
-    return dict(coarse=coarse, medium=medium, fine=fine, fraction=(high_hz - target_hz) / (high_hz - low_hz),
-                fine_hz=high_hz - low_hz, medium_hz=medium_hz, above=high_hz, below=low_hz, runs=search.runs)
+    return straddle(coarse, medium, fine, 1 / above, 1 / below, target_hz, medium_hz, search.runs)
 
 
 def conditions(corner):
@@ -118,10 +123,11 @@ def conditions(corner):
                 cwire=corner.cwire)
 
 
-def known_codes(corner, target_hz, folder, table=KNOWN_CODES):
+def known_codes(corner, target_hz, search, table=KNOWN_CODES):
     """The committed codes of this corner, measured again: the medium step and the two fine codes,
     which must still straddle target_hz. None when the table has no entry for these conditions or
-    the codes no longer straddle the target, so that the caller searches afresh."""
+    the codes no longer straddle the target, so that the caller searches afresh. search is a
+    callable that sets up the runs at this corner, called only when the table has an entry."""
     try:
         entry = json.loads(Path(table).read_text())["corners"].get(corner.name)
     except (OSError, ValueError, KeyError, AttributeError, TypeError) as exc:
@@ -129,7 +135,7 @@ def known_codes(corner, target_hz, folder, table=KNOWN_CODES):
     if entry is None or any(entry.get(key) != value for key, value in conditions(corner).items()):
         return None
     coarse, medium, fine = (int(entry[key]) for key in ("coarse", "medium", "fine"))
-    search = CodeSearch(corner, folder)
+    search = search()
     near = 1.1 / target_hz
     here = 1 / search.frequency((coarse, medium, FINE_MID), SEARCH_SLACK / target_hz)
     medium_hz = 1 / here - search.frequency((coarse, medium + 1, FINE_MID), near)
@@ -137,13 +143,20 @@ def known_codes(corner, target_hz, folder, table=KNOWN_CODES):
     low_hz = search.frequency((coarse, medium, fine + 1), near)
     if not high_hz >= target_hz >= low_hz:
         return None
-    return dict(coarse=coarse, medium=medium, fine=fine, fraction=(high_hz - target_hz) / (high_hz - low_hz),
-                fine_hz=high_hz - low_hz, medium_hz=medium_hz, above=high_hz, below=low_hz, runs=search.runs)
+    return straddle(coarse, medium, fine, high_hz, low_hz, target_hz, medium_hz, search.runs)
 
 
 def codes_near(corner, target_hz, folder):
-    """The committed codes where they still hold at this corner, else a search."""
-    return known_codes(corner, target_hz, folder) or start_codes(corner, target_hz, Path(folder) / "search")
+    """The committed codes where they still hold at this corner, else a search from the same
+    running state, whose runs of those codes are not made again."""
+    searches = []
+
+    def setup():
+        searches.append(CodeSearch(corner, folder))
+        return searches[0]
+
+    found = known_codes(corner, target_hz, setup)
+    return found or start_codes(corner, target_hz, folder, searches[0] if searches else None)
 
 
 def tdc_step(corner, folder):

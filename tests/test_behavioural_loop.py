@@ -1,20 +1,14 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from ostrel import cosim, measure, spice
+from loader import load
 
-ROOT = Path(__file__).resolve().parent.parent
 STEP = 8e-12
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("loop_behavioural", ROOT / "benches/loop_behavioural.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("benches/loop_behavioural.py", "loop_behavioural")
 
 
 @pytest.fixture(scope="module")

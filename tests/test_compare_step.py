@@ -1,20 +1,14 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from ostrel.measure import MeasurementError
+from loader import load
 
-ROOT = Path(__file__).resolve().parent.parent
 STEP = 8e-12
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("compare_step", ROOT / "scripts/compare_step.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def compare_script():
+    return load("scripts/compare_step.py", "compare_step")
 
 
 def sweep(words, edges, aperture=0.0):
@@ -22,7 +16,7 @@ def sweep(words, edges, aperture=0.0):
 
 
 def test_counts_words_and_edge_times():
-    compare = load().compare
+    compare = compare_script().compare
     times = np.arange(5) * STEP
     first = sweep([[0, 1, 0], [1, 1, 0]], [("rise", times)], aperture=0.5 * STEP)
     second = sweep([[0, 1, 0], [1, 0, 0]], [("rise", times + np.array([0, 0, 0.2, 0, 0]) * STEP)])
@@ -37,7 +31,7 @@ def test_counts_words_and_edge_times():
 
 
 def test_unfinished_edges_are_compared_where_both_have_times():
-    compare = load().compare
+    compare = compare_script().compare
     times = np.arange(4) * STEP
     late = times.copy()
     late[3] = np.nan
@@ -53,4 +47,4 @@ def test_unfinished_edges_are_compared_where_both_have_times():
 ])
 def test_mismatched_sweeps_fail(second):
     with pytest.raises(MeasurementError):
-        load().compare(sweep([[0]], [("rise", np.zeros(3))]), second, STEP)
+        compare_script().compare(sweep([[0]], [("rise", np.zeros(3))]), second, STEP)

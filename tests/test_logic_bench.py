@@ -1,9 +1,7 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from ostrel.cocotb_results import ResultsError, case_results, unknown_outputs
+from loader import load
 
 RESULTS = """<?xml version='1.0' encoding='UTF-8'?>
 <testsuites name="results">
@@ -73,11 +71,7 @@ def test_garbled_file_fails(tmp_path, text):
 
 
 def load_bench():
-    path = Path(__file__).resolve().parents[1] / "benches" / "logic.py"
-    spec = importlib.util.spec_from_file_location("logic_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("benches/logic.py", "logic_bench")
 
 
 def figures(text):

@@ -67,8 +67,7 @@ def table(tmp_path, **codes):
 
 
 def known(monkeypatch, path, corner=CORNER):
-    monkeypatch.setattr(blocks, "CodeSearch", lambda corner, folder: LinearDco(corner, folder))
-    return blocks.known_codes(corner, TARGET, "unused", table=path)
+    return blocks.known_codes(corner, TARGET, lambda: LinearDco(corner, "unused"), table=path)
 
 
 def test_known_codes_match_the_search(monkeypatch, tmp_path):
@@ -99,3 +98,19 @@ def test_garbled_table_fails(monkeypatch, tmp_path, text):
 def test_missing_table_fails(monkeypatch, tmp_path):
     with pytest.raises(MeasurementError):
         known(monkeypatch, tmp_path / "absent.json")
+
+
+def test_search_after_stale_codes_reuses_the_running_state(monkeypatch, tmp_path):
+    made = []
+
+    def setup(corner, folder):
+        made.append(LinearDco(corner, folder))
+        return made[-1]
+
+    stale = table(tmp_path, coarse=0, medium=0, fine=0)
+    looked_up = blocks.known_codes
+    monkeypatch.setattr(blocks, "known_codes", lambda corner, target, search: looked_up(corner, target, search, stale))
+    monkeypatch.setattr(blocks, "CodeSearch", setup)
+    found = blocks.codes_near(CORNER, TARGET, "unused")
+    assert len(made) == 1
+    assert found == search(monkeypatch) | {"runs": found["runs"]}
