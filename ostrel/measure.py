@@ -196,3 +196,16 @@ def decoded_setpoint(delays, positions, step, setpoint_taps=4, reach=3, least=15
         raise MeasurementError("the samples near the setpoint cover a single bin")
     estimates = delays[near] + (setpoint_taps - positions[near]) * step
     return float(np.mean(estimates)), int(near.sum())
+
+
+def agreement_pct(measured, modelled):
+    """RMS difference of the modelled trajectory from the measured one, over the measured RMS, in %."""
+    measured, modelled = _array(measured, "measured"), _array(modelled, "modelled")
+    if measured.ndim != 1 or measured.shape != modelled.shape or measured.size < 2:
+        raise MeasurementError("need two trajectories of the same length, at least two points")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise MeasurementError("a trajectory holds a value that is not finite")
+    scale = np.sqrt(np.mean(measured**2))
+    if scale == 0:
+        raise MeasurementError("the measured trajectory is zero throughout")
+    return float(100 * np.sqrt(np.mean((modelled - measured) ** 2)) / scale)

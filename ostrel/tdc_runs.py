@@ -111,19 +111,26 @@ def sweep_deck(corner, delta, cycles, max_step=SWEEP_MAX_STEP):
     return "\n".join(lines) + ".end\n", stop
 
 
-def measure_line(corner, folder):
+def line_edges(corner, folder):
+    """Tap crossing times of one ckv_b edge of each sense, that edge's ckv_b crossing, and the
+    highest level fref_tdc reached while gated."""
     spice.run(line_deck(corner), folder, "line")
     names = ["ckv_b", "fref_tdc"] + TAPS
     time, waves = spice.read_wrdata(Path(folder) / "line.dat", names)
     spice.check_span(time, LINE_STOP)
     middle = corner.vdd / 2
-    edges = {}
+    edges, starts = {}, {}
     for sense in tdc_fit.SENSES:
         start = crossings(time, waves["ckv_b"], middle, sense)
         if start.size != 1:
             raise MeasurementError(f"ckv_b has {start.size} {sense} edges, not one")
+        starts[sense] = start[0]
         edges[sense] = tdc_fit.tap_edge_times(time, [waves[t] for t in TAPS], start[0], sense, middle)
-    gated = waves["fref_tdc"].max()
+    return edges, starts, waves["fref_tdc"].max()
+
+
+def measure_line(corner, folder):
+    edges, _, gated = line_edges(corner, folder)
     step, span = tdc_fit.line_figures(edges)
     return step, span, gated
 

@@ -305,3 +305,33 @@ class TestDecodedSetpoint:
     def test_bad_input_raises(self, delays, positions, step):
         with pytest.raises(measure.MeasurementError):
             measure.decoded_setpoint(delays, positions, step)
+
+
+def test_agreement_of_known_trajectories():
+    measured = np.array([-60.0, -45.0, -30.0, -15.0, 0.0, 5.0])
+    assert measure.agreement_pct(measured, measured) == 0
+    assert measure.agreement_pct(measured, 1.1 * measured) == pytest.approx(10)
+    assert measure.agreement_pct(measured, 2 * measured) == pytest.approx(100)
+    assert measure.agreement_pct(measured, -measured) == pytest.approx(200)
+
+
+def test_agreement_is_over_the_measured_rms():
+    measured = np.array([2.0, -2.0, 2.0, -2.0])
+    modelled = np.array([1.0, -1.0, 1.0, -1.0])
+    assert measure.agreement_pct(measured, modelled) == pytest.approx(50)
+    assert measure.agreement_pct(modelled, measured) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("measured, modelled", [
+    ([1.0, 2.0], [1.0]),
+    ([1.0], [1.0]),
+    ([], []),
+    ([0.0, 0.0], [1.0, 1.0]),
+    ([1.0, np.nan], [1.0, 2.0]),
+    ([1.0, 2.0], [1.0, np.inf]),
+    ([1.0, "x"], [1.0, 2.0]),
+    ([[1.0, 2.0]], [[1.0, 2.0]]),
+])
+def test_agreement_rejects(measured, modelled):
+    with pytest.raises(measure.MeasurementError):
+        measure.agreement_pct(measured, modelled)

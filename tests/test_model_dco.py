@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ostrel.model.dco import BANDS, DcoFit, FitError, fit_units, node_counts
+from ostrel.model.dco import BANDS, DcoFit, FitError, fit_units, local_fit, node_counts
 from ostrel.model.runs import reference_bands, unit_fit
 
 PS = 1e-12
@@ -101,3 +101,28 @@ def test_reference_bands_pick_5_and_4_ghz():
     assert reference_bands(1 / np.linspace(7e9, 6e9, BANDS)) == [31, 23]
     with pytest.raises(Exception):
         reference_bands(np.full(BANDS - 1, 1 / 4.5e9))
+
+
+def test_local_fit_gives_back_its_codes():
+    above, below, medium_hz = 5.002e9, 4.999e9, 48e6
+    fit = local_fit(3, 33, 17, above, below, medium_hz, 0.49, 25.0)
+    assert fit.frequency(3, 33, 17, 25.0) == pytest.approx(above, rel=1e-12)
+    assert fit.frequency(3, 33, 18, 25.0) == pytest.approx(below, rel=1e-12)
+    step = fit.frequency(3, 33, 16, 25.0) - fit.frequency(3, 34, 16, 25.0)
+    assert step == pytest.approx(medium_hz, rel=1e-9)
+    assert fit.frequency(3, 33, 17, 80.0) == pytest.approx(above, rel=1e-12)
+    assert fit.duty_at(25.0) == pytest.approx(0.49)
+    # more connected units, lower frequency
+    assert fit.frequency(3, 40, 17, 25.0) < fit.frequency(3, 33, 17, 25.0) < fit.frequency(3, 30, 17, 25.0)
+
+
+@pytest.mark.parametrize("above, below, medium_hz", [
+    (4.999e9, 5.002e9, 48e6),
+    (5.002e9, 5.002e9, 48e6),
+    (5.002e9, 4.999e9, -1.0),
+    (5.002e9, 4.999e9, np.nan),
+    (5.002e9, 0.0, 48e6),
+])
+def test_local_fit_rejects(above, below, medium_hz):
+    with pytest.raises(FitError):
+        local_fit(3, 33, 17, above, below, medium_hz, 0.5, 25.0)

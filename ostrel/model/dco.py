@@ -142,3 +142,22 @@ def fit_units(codes, periods):
         raise FitError("the codes do not separate the three nodes and the fine bank")
     solution, *_ = np.linalg.lstsq(design, periods, rcond=None)
     return solution[0], solution[1:4], solution[4]
+
+
+def local_fit(coarse, medium, fine, above_hz, below_hz, medium_hz, duty, temp):
+    """A fit at one temperature that holds near one code, from the frequencies of the fine codes
+    fine and fine + 1 and the step of one more medium unit (codes in connected units).
+
+    Every medium unit takes the measured step and every other band is a placeholder, so it
+    serves a run that stays near these codes, such as a phase step from a preset start."""
+    values = np.array([above_hz, below_hz, medium_hz], dtype=float)
+    if not np.all(np.isfinite(values)) or not above_hz > below_hz > 0 or not 0 < medium_hz < above_hz:
+        raise FitError("need frequencies above > below > 0 and a medium step below them")
+    fine_unit = 1 / below_hz - 1 / above_hz
+    at_mid = 1 / above_hz - (int(fine) - FINE_MID) * fine_unit
+    medium_unit = 1 / (1 / at_mid - medium_hz) - at_mid
+    base = at_mid - float(np.sum((node_counts(medium) - node_counts(MEDIUM_MID)) * medium_unit))
+    bands = base * (1 + 0.05 * (np.arange(BANDS) - int(coarse)))
+    return DcoFit(temps=[float(temp)], band_period=[bands], reference_period=[[base, 1.05 * base]],
+                  medium_unit=[[[medium_unit] * NODES] * 2], fine_unit=[[fine_unit, fine_unit]],
+                  duty=[float(duty)])

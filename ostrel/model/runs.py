@@ -2,8 +2,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ostrel import dco_fit, dco_runs, spice, tdc_fit, tdc_runs
-from ostrel.measure import MeasurementError, crossings
+from ostrel import dco_fit, dco_runs, spice, tdc_runs
+from ostrel.measure import MeasurementError
 from ostrel.model.dco import BANDS, FINE_MID, MEDIUM_MID, DcoFit, fit_units, node_counts
 from ostrel.model.tdc import TdcFit
 
@@ -165,24 +165,6 @@ def fit_dco(corner, folder, log=print):
     return DcoFit(temps, band_period, reference, medium, fine, duty), chosen
 
 
-def line_edges(corner, folder):
-    """Tap crossing times of one ckv_b edge of each sense, from the tdc line deck."""
-    folder = Path(folder)
-    spice.run(tdc_runs.line_deck(corner), folder, "model_line")
-    names = ["ckv_b", "fref_tdc"] + tdc_runs.TAPS
-    time, waves = spice.read_wrdata(folder / "line.dat", names)
-    spice.check_span(time, tdc_runs.LINE_STOP)
-    middle = corner.vdd / 2
-    edges, starts = {}, {}
-    for sense in tdc_fit.SENSES:
-        start = crossings(time, waves["ckv_b"], middle, sense)
-        if start.size != 1:
-            raise MeasurementError(f"ckv_b has {start.size} {sense} edges, not one")
-        starts[sense] = start[0]
-        edges[sense] = tdc_fit.tap_edge_times(time, [waves[t] for t in tdc_runs.TAPS], start[0], sense, middle)
-    return edges, starts
-
-
 def fit_tdc(corner, folder):
-    edges, starts = line_edges(corner, folder)
+    edges, starts, _ = tdc_runs.line_edges(corner, folder)
     return TdcFit.from_tap_times(edges, starts)
