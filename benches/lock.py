@@ -8,8 +8,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ostrel import measure, spice, tdc_fit, top  # noqa: E402
-from ostrel.blocks import codes_near, tdc_step  # noqa: E402
+from ostrel import dco_fit, measure, spice, tdc_fit, tdc_runs, top  # noqa: E402
+from ostrel.blocks import codes_near  # noqa: E402
+from ostrel.model.dco import local_fit  # noqa: E402
+from ostrel.model.figures import Model, phase_step  # noqa: E402
+from ostrel.model.tdc import TdcFit  # noqa: E402
 
 FCW = 20
 # the type I pull-in from the start error takes up to 7 cycles, then the held window
@@ -28,6 +31,9 @@ QUIET = 2.5e-9
 WORD_READ = 1e-9
 TAIL = 1.5e-9
 LOCK_PRIORITY = -10
+# two threads cut the running loop's cost a step by about 30 %, with the same waveforms to the
+# last digit; more threads gained nothing
+LOCK_THREADS = 2
 
 
 def observed(deck):
@@ -130,7 +136,8 @@ def main():
     corner = spice.corner_from_env()
     folder = corner.folder
     codes = codes_near(corner, FCW * top.FREF, folder / "dco")
-    step_s = tdc_step(corner, folder / "tdc")
+    edges, starts, _ = tdc_runs.line_edges(corner, folder / "tdc")
+    (step_s, _), _ = tdc_fit.line_figures(edges)
     period = 1 / (FCW * top.FREF)
     start = top.Start(fcw=FCW, **top.preset_from_codes(codes),
                       gain_seed=round(codes["fine_hz"] / top.FREF * 2**18),
@@ -140,7 +147,7 @@ def main():
     # the logic aligns about six reference cycles after reset, and the run ends once the last
     # judged edge's word has been read
     tstop = start.reference_delay + (FIRST_EDGE + TRACK_CYCLES - 1) / top.FREF + TAIL
-    spice.run(write_deck(corner, start, tstop), folder / "loop", "loop")
+    spice.run(write_deck(corner, start, tstop), folder / "loop", "loop", threads=LOCK_THREADS)
     text = (folder / "loop" / "loop.log").read_text()
     values = spice.measures(text, ["natural", "shift", "first_edge"])
     time, wave = waves(folder / "loop", tstop)
@@ -159,11 +166,28 @@ def main():
     steps = spice.measures(text.replace("Transient timepoints", "tranpoints"), ["tranpoints"])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    np.savetxt(folder / "lock_errors.csv", np.column_stack([ref[first:first + errors.size], errors]),
-               delimiter=",", header="reference_edge_s,phase_error_s", comments="")
+    # the model from the same start: codes, seeds, alignment edge and reference step
+    tracked = (time > ref[first]) & (time < ref[first + TRACK_CYCLES - 1])
+    duty = dco_fit.duty_cycle(time[tracked], wave["xa.ckv_b"][tracked], corner.vdd / 2, skip=1,
+                              count=FCW * (TRACK_CYCLES - 2))
+    model = Model(local_fit(codes["coarse"], codes["medium"], codes["fine"], codes["above"], codes["below"],
+                            codes["medium_hz"], duty, corner.temp),
+                  TdcFit.from_tap_times(edges, starts))
+    modelled = phase_step(model, FCW, corner.temp, (start.coarse, start.medium, start.fine),
+                          start.fine + start.fraction / 256,
+                          (start.period_seed / 256, start.gain_seed / 2**18, start.ratio_seed / 256),
+                          errors[0], TRACK_CYCLES, reference_step_s=values["shift"])[:TRACK_CYCLES]
+    agreement = measure.agreement_pct(errors, modelled)
+
+    np.savetxt(folder / "lock_errors.csv",
+               np.column_stack([ref[first:first + errors.size], errors, modelled]), delimiter=",",
+               header="reference_edge_s,phase_error_s,model_phase_error_s", comments="")
     print(f"held_error_steps = {held:.4g}")
     print(f"initial_error_ps = {abs(errors[0]) * 1e12:.4g}")
     print(f"count_errors = {count_errors}")
+    print(f"agreement_pct = {agreement:.4g}")
+    print(f"model_held_error_steps = {measure.held_error(modelled, HELD, step_s):.4g}")
+    print(f"duty_pct = {100 * duty:.4g}")
     print(f"natural_start_error_ps = {values['natural'] * 1e12:.4g}")
     print(f"reference_step_ps = {values['shift'] * 1e12:.4g}")
     print(f"step_ps = {step_s * 1e12:.4g}")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ostrel import dco_fit, dco_runs, tdc_runs
+from ostrel import dco_fit, dco_runs
 from ostrel.measure import MeasurementError
 from ostrel.spice import ROOT
 
@@ -157,10 +157,3 @@ def codes_near(corner, target_hz, folder):
 
     found = known_codes(corner, target_hz, setup)
     return found or start_codes(corner, target_hz, folder, searches[0] if searches else None)
-
-
-def tdc_step(corner, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (step, _), _, _ = tdc_runs.measure_line(corner, folder)
-    return step

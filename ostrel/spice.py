@@ -88,10 +88,10 @@ def hierarchy(*names):
     return [f".include {ROOT / 'circuits' / (n + '.sp')}" for n in names]
 
 
-def run(deck, folder, name, timeout=None):
+def run(deck, folder, name, timeout=None, threads=1):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads={int(threads)}\nosdi {OSDI}\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

@@ -86,10 +86,10 @@ def test_phase_step_from_a_preset_start():
     codes = MODEL.nearest_codes(20, 25.0)
     seeds = MODEL.truth(codes, 25.0)
     errors = phase_step(MODEL, 20, 25.0, codes, codes[2], seeds, 60 * PS, 60)
-    assert errors[0] == pytest.approx(60 * PS, abs=1 * PS)
+    assert errors[0] == pytest.approx(60 * PS, abs=1.5 * PS)
     assert abs(errors[-1]) < 10 * PS
     late = phase_step(MODEL, 20, 25.0, codes, codes[2], seeds, -60 * PS, 60)
-    assert late[0] == pytest.approx(-60 * PS, abs=1 * PS)
+    assert late[0] == pytest.approx(-60 * PS, abs=1.5 * PS)
 
 
 def test_model_refuses_garbled_runs():
@@ -117,3 +117,16 @@ def test_worst_in_both_orders():
 def test_gain_ratio():
     assert gain_ratio(0.014, 0.007, 25.0, 25.0) == pytest.approx(2.0)
     assert gain_ratio(0.014, 0.014, 25.0, 50.0) == pytest.approx(0.5)
+
+
+def test_phase_step_with_the_reference_stepped_at_the_first_acquisition_edge():
+    codes = MODEL.nearest_codes(20, 25.0)
+    seeds = MODEL.truth(codes, 25.0)
+    stepped = phase_step(MODEL, 20, 25.0, codes, codes[2], seeds, 60 * PS, 40, reference_step_s=66 * PS)
+    plain = phase_step(MODEL, 20, 25.0, codes, codes[2], seeds, 60 * PS, 40)
+    assert stepped[0] == pytest.approx(60 * PS, abs=1.5 * PS)
+    # the alignment edge saw -6 ps, so the loop starts from the same place either way
+    assert np.allclose(stepped, plain, atol=1 * PS)
+    early = phase_step(MODEL, 20, 25.0, codes, codes[2], seeds, -60 * PS, 40, reference_step_s=-66 * PS)
+    assert early[0] == pytest.approx(-60 * PS, abs=1.5 * PS)
+    assert early[3] > early[0]

@@ -181,11 +181,15 @@ def ramp(model, fcw, options=loop.ALL_TERMS, settle=RAMP_SETTLE):
                 headroom_hz=float(np.nanmin(headroom)))
 
 
-def phase_step(model, fcw, temp, codes, integral, seeds, start_error_s, cycles):
-    """Phase error in s at each reference edge from the alignment edge of a preset start.
+def phase_step(model, fcw, temp, codes, integral, seeds, start_error_s, cycles, reference_step_s=0.0):
+    """Phase error in s at each reference edge from the first acquisition edge of a preset start.
 
-    Positive means the DCO edge is early, as the lock bench measures it."""
-    profile = np.full(cycles + loop.PRESET_WAIT_CYCLES, float(temp))
+    As in the lock bench, the alignment edge sees start_error_s less the reference step, and the
+    reference is stepped by reference_step_s at the next edge. Positive means the DCO edge is early."""
+    first = loop.PRESET_WAIT_CYCLES + 1
+    profile = np.full(cycles + first, float(temp))
+    period = model.dco.period(31 - codes[0], 63 - codes[1], 32 - codes[2], temp)
     out = model.run(profile, fcw, cold=False, preset=codes, integral=integral, seeds=seeds,
-                    start_error_s=start_error_s)
-    return out["error_s"][loop.PRESET_WAIT_CYCLES:]
+                    start_error_s=start_error_s - reference_step_s, jump_cycle=first,
+                    jump_ui=reference_step_s / period)
+    return out["error_s"][first:]
