@@ -232,8 +232,34 @@ Count above 32 cycles a reference
   In the logic bench at the fast corner the behavioural ring, which takes the largest coarse step
   at every code, ran at 8.07 GHz on the search's trial at coarse 24. The 5-bit count then wraps,
   the search reads the band as slow and walks to the fastest band, and calibration fails. The
-  transistor ring's middle band is about 5.9 GHz at fast, but its fastest band reaches 12.2 GHz,
-  and the logic has no guard against a rate above 32 cycles a reference. Not fixed yet.
+  transistor ring's middle band is about 5.9 GHz at fast, but its fastest band reaches 12.2 GHz.
+  The band search now unwraps each phase increment of a coarse or medium trial. A trial of the
+  binary search always lies above the nearest trial that read slow, so an increment more than one
+  cycle below that trial's rate has wrapped and gains 32 cycles. Unwrapping each increment rather
+  than the trial's sum keeps a trial at exactly 32 cycles right, whose increments read either
+  near 0 or near 32. The rule holds while no band runs more than 31 cycles a reference above the
+  mid-scale trial (about 25 at fast) and the mid-scale trial itself stays below 8 GHz.
+
+  The first trial after the wrapped one read 32 cycles a reference slow. Its first sample lay
+  near the falling edge, and the rate of the wrapped trial predicted its integer part, because the
+  rate was dropped only after that sample. The last trial's rate is no longer used on the first
+  interval of a new trial. The fractions of the wrapped trial's samples were also read with a
+  period estimate that still held the period of the trial before (35 steps against 19.6), which
+  left its error 0.044 cycles a reference off. During the coarse and medium trials the period
+  estimate now follows each sample at a shift of 1, and the later steps of the search return to the
+  normal filter. The case ``trials_above_8_ghz_in_search_fast`` runs two trials at and above 32
+  cycles a reference.
+
+Ratio seed at the end of the ring's range
+  The band search seeded the medium-to-fine ratio from the medium search's first two trials, at
+  mid-scale and 16 codes away. With the retimer 3 TDC steps early at slow and FCW 20 the mid-scale
+  trial, which ran within 0.03 cycles a reference of the word, read one count slow, so the search
+  climbed, and the trial 16 codes up lay past the ring's highest rate (5.56 GHz). The ratio came
+  out at 7.0 against 13.9. The same happens without skew whenever mid-scale runs just below the
+  word near the top of the range. The ratio is now measured after the gain, at medium codes 8
+  apart around the chosen code with the fine code at mid-scale, over 16 cycles each, which keeps
+  the resolution of the old pair and stays where the ring reaches the word. The search takes 36
+  more cycles. The case ``ratio_seed_at_the_top_of_the_range_slow`` isolates the range end.
 
 TDC and reference buffer
 ------------------------

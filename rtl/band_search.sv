@@ -11,6 +11,7 @@ module band_search
   output logic [20:0]        corrected_phase,
   output logic               active,
   output logic               medium_phase,
+  output logic               binary,
   output logic               done,
   output logic               failed,
   output logic [4:0]         coarse_code,
@@ -23,13 +24,15 @@ module band_search
   output logic [15:0]        ratio
 );
 
-  localparam logic [2:0] PH_IDLE = 3'd0;
-  localparam logic [2:0] PH_COARSE = 3'd1;
-  localparam logic [2:0] PH_MEDIUM = 3'd2;
-  localparam logic [2:0] PH_FINE_LOW = 3'd3;
-  localparam logic [2:0] PH_FINE_HIGH = 3'd4;
-  localparam logic [2:0] PH_SETTLE = 3'd5;
-  localparam logic [2:0] PH_DONE = 3'd6;
+  localparam logic [3:0] PH_IDLE = 4'd0;
+  localparam logic [3:0] PH_COARSE = 4'd1;
+  localparam logic [3:0] PH_MEDIUM = 4'd2;
+  localparam logic [3:0] PH_FINE_LOW = 4'd3;
+  localparam logic [3:0] PH_FINE_HIGH = 4'd4;
+  localparam logic [3:0] PH_RATIO_LOW = 4'd5;
+  localparam logic [3:0] PH_RATIO_HIGH = 4'd6;
+  localparam logic [3:0] PH_SETTLE = 4'd7;
+  localparam logic [3:0] PH_DONE = 4'd8;
 
   // fine codes of the gain measurement, 16 apart around mid-scale
   localparam logic [5:0] FINE_LOW_CODE = FINE_MID - 6'd8;
@@ -39,7 +42,15 @@ module band_search
   localparam logic signed [26:0] GAIN_LOW = 27'(GAIN_MIN) <<< 6;
   localparam logic signed [26:0] GAIN_HIGH = 27'sh3F_FFC0;
 
-  logic [2:0]  search_phase;
+  // medium codes of the ratio measurement, RATIO_SPREAD apart around the chosen code
+  localparam logic [5:0] RATIO_SPREAD = 6'd8;
+  localparam logic [5:0] RATIO_LOW_MAX = 6'(MEDIUM_MAX) - RATIO_SPREAD;
+
+  // count wrap and the noise an increment may show below a slower trial, UI
+  localparam logic [21:0] WRAP_SPAN = 22'h20_0000;
+  localparam logic signed [26:0] WRAP_MARGIN = 27'sh01_0000;
+
+  logic [3:0]  search_phase;
   logic [4:0]  fcw_target;
   logic [4:0]  tick;
   logic [2:0]  bit_index;
@@ -49,47 +60,70 @@ module band_search
   logic [20:0] rate;
   logic        rate_valid;
   logic [25:0] sum;
-
-  assign active = search_phase != PH_IDLE;
-  assign medium_phase = search_phase >= PH_MEDIUM;
-  assign done = search_phase == PH_DONE;
-
-  // phase advance over the step, against the control word
-  logic               fine_step;
-  logic [4:0]         last_tick;
-  logic [20:0]        increment;
-  logic [25:0]        measured;
-  logic [25:0]        target;
-  logic signed [26:0] step_error;
-  logic               last;
-  logic               slow;
-
-  assign fine_step = search_phase == PH_FINE_LOW || search_phase == PH_FINE_HIGH;
-  assign last_tick = fine_step ? 5'd17 : (search_phase == PH_SETTLE) ? SEARCH_SETTLE : 5'd9;
-  assign increment = corrected_phase - phase_last;
-  assign measured = sum + 26'(increment);
-  assign target = fine_step ? {1'b0, fcw_target, 20'b0} : {2'b0, fcw_target, 19'b0};
-  assign step_error = signed'({1'b0, target}) - signed'({1'b0, measured});
-  assign last = tick == last_tick;
-  assign slow = step_error >= 0;
-
-  // Near the falling edge the integer part is predicted from the last sample
-  // and the rate between the last two clear samples. The rate is dropped when
-  // a trial's codes reach the DCO, unless that first interval is clear.
-  logic [20:0] predicted;
-  logic [20:0] deviation;
-  logic        clear_pair;
-
-  assign predicted = phase_last + rate;
-  assign deviation = phase - predicted;
-  assign corrected_phase = (near_edge && rate_valid) ? predicted + 21'(signed'(deviation[15:0])) : phase;
-  assign clear_pair = !near_edge && !near_last;
+  logic [5:0]  medium_chosen;
 
   // nearest trials on each side of the target
   logic               seen_below;
   logic               seen_above;
   logic signed [26:0] error_below;
   logic signed [26:0] error_above;
+
+  assign active = search_phase != PH_IDLE;
+  assign medium_phase = search_phase >= PH_MEDIUM;
+  assign done = search_phase == PH_DONE;
+
+  // phase advance over the step, against the control word
+  logic               long_step;
+  logic               binary_step;
+  logic [4:0]         last_tick;
+  logic [20:0]        increment;
+  logic signed [26:0] rate_below;
+  logic               wrapped;
+  logic [21:0]        unwrapped;
+  logic [25:0]        measured;
+  logic [25:0]        target;
+  logic signed [26:0] step_error;
+  logic               last;
+  logic               slow;
+
+  assign long_step = search_phase == PH_FINE_LOW || search_phase == PH_FINE_HIGH ||
+                     search_phase == PH_RATIO_LOW || search_phase == PH_RATIO_HIGH;
+  assign binary_step = search_phase == PH_COARSE || search_phase == PH_MEDIUM;
+  assign binary = binary_step;
+  assign last_tick = long_step ? 5'd17 : (search_phase == PH_SETTLE) ? SEARCH_SETTLE : 5'd9;
+  assign target = long_step ? {1'b0, fcw_target, 20'b0} : {2'b0, fcw_target, 19'b0};
+  assign increment = corrected_phase - phase_last;
+
+  // The 5-bit count wraps above 32 cycles a reference (8 GHz), which the fast corner's upper
+  // bands reach, so such a trial would read slow. Every trial of the binary search lies above
+  // the nearest slow one, so an increment more than a cycle below that trial's rate has
+  // wrapped and gains 32 cycles. This holds while no band runs more than 31 cycles a reference
+  // above the mid-scale trial, against about 25 at the fast corner.
+  assign rate_below = (signed'({1'b0, target}) - error_below) >>> 3;
+  assign wrapped = binary_step && seen_below && signed'({6'b0, increment}) < rate_below - WRAP_MARGIN;
+  assign unwrapped = wrapped ? {1'b0, increment} + WRAP_SPAN : {1'b0, increment};
+
+  assign measured = sum + 26'(unwrapped);
+  assign step_error = signed'({1'b0, target}) - signed'({1'b0, measured});
+  assign last = tick == last_tick;
+  assign slow = step_error >= 0;
+
+  // Near the falling edge the integer part is predicted from the last sample
+  // and the rate between the last two clear samples. The rate is dropped when
+  // a trial's codes reach the DCO, unless that first interval is clear, and the
+  // last trial's rate never predicts that first interval.
+  logic [20:0] predicted;
+  logic [20:0] deviation;
+  logic        clear_pair;
+  logic        rate_usable;
+
+  assign predicted = phase_last + rate;
+  assign deviation = phase - predicted;
+  assign rate_usable = rate_valid && tick != 5'd2;
+  assign corrected_phase = (near_edge && rate_usable) ? predicted + 21'(signed'(deviation[15:0])) : phase;
+  assign clear_pair = !near_edge && !near_last;
+
+  // nearest trials after this one
   logic               below_next;
   logic               above_next;
   logic signed [26:0] error_below_next;
@@ -128,7 +162,8 @@ module band_search
   logic signed [26:0] error_low;
   logic signed [26:0] gain_span;
   logic [26:0]        medium_span;
-  logic signed [26:0] first_error;
+  logic signed [26:0] ratio_error;
+  logic [5:0]         ratio_low_code;
   logic signed [26:0] multiplicand;
   logic signed [52:0] product;
   logic signed [36:0] fine_offset;
@@ -137,6 +172,12 @@ module band_search
   logic               out_of_range;
 
   assign gain_span = error_low - step_error;
+
+  // the ratio pair keeps its spread next to either end of the bank
+  assign ratio_low_code = (medium_chosen < RATIO_SPREAD / 2) ? 6'd0 :
+                          (medium_chosen > RATIO_LOW_MAX + RATIO_SPREAD / 2) ? RATIO_LOW_MAX :
+                          medium_chosen - RATIO_SPREAD / 2;
+
   assign multiplicand = (tick == last_tick) ? error_low : signed'(medium_span);
   assign product = multiplicand * signed'({1'b0, inv_gain});
   assign fine_offset = 37'(product >>> 16);
@@ -164,8 +205,9 @@ module band_search
       error_below <= '0;
       error_above <= '0;
       error_low <= '0;
-      first_error <= '0;
+      ratio_error <= '0;
       medium_span <= '0;
+      medium_chosen <= MEDIUM_MID;
       coarse_code <= COARSE_MID;
       medium_code <= MEDIUM_MID;
       fine_code <= FINE_MID;
@@ -212,12 +254,6 @@ module band_search
             seen_above <= above_next;
             error_below <= error_below_next;
             error_above <= error_above_next;
-            if (search_phase == PH_MEDIUM && bit_index == 3'd5)
-              first_error <= step_error;
-            if (search_phase == PH_MEDIUM && bit_index == 3'd4)
-              medium_span <= 27'(step_error > first_error ? step_error - first_error
-                                                          : first_error - step_error);
-
             if (bit_index != 0 && !edge_trial) begin
               bit_index <= bit_index - 3'd1;
               if (search_phase == PH_COARSE)
@@ -239,6 +275,7 @@ module band_search
             end else begin
               search_phase <= PH_FINE_LOW;
               medium_code <= medium_choice;
+              medium_chosen <= medium_choice;
               fine_code <= FINE_LOW_CODE;
             end
           end
@@ -250,10 +287,26 @@ module band_search
           end
 
           PH_FINE_HIGH: begin
-            search_phase <= PH_SETTLE;
+            search_phase <= PH_RATIO_LOW;
             load_gain <= 1'b1;
             gain <= (gain_span < GAIN_LOW) ? GAIN_MIN :
                     (gain_span > GAIN_HIGH) ? 16'hFFFF : 16'(gain_span >>> 6);
+            medium_code <= ratio_low_code;
+            fine_code <= FINE_MID;
+          end
+
+          // The medium step is measured at the chosen code rather than from the first trials of
+          // the medium search, which may lie at the end of the ring's range.
+          PH_RATIO_LOW: begin
+            search_phase <= PH_RATIO_HIGH;
+            ratio_error <= step_error;
+            medium_code <= medium_code + RATIO_SPREAD;
+          end
+
+          PH_RATIO_HIGH: begin
+            search_phase <= PH_SETTLE;
+            medium_span <= (step_error < ratio_error) ? 27'(ratio_error - step_error) : '0;
+            medium_code <= medium_chosen;
           end
 
           PH_SETTLE: begin

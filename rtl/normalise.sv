@@ -6,6 +6,7 @@ module normalise
   input  logic               load_seeds,
   input  logic               track,
   input  logic               learn,
+  input  logic               follow,
   input  logic               load_gain,
   input  logic [15:0]        gain_value,
   input  logic               load_ratio,
@@ -73,7 +74,10 @@ module normalise
   assign whole_error = signed'({7'b0, span_whole, 8'b0}) - signed'({4'b0, period_est});
   assign half_error = signed'({7'b0, span_first, 8'b0}) - signed'({4'b0, rising[0] ? low_steps : high_steps});
   assign period_error = valid[2] ? whole_error : half_error <<< 1;
-  assign period_sum = signed'({4'b0, period_acc}) + ((28'(period_error) <<< 8) >>> PERIOD_SHIFT);
+  // The coarse and medium trials jump by up to 14 cycles a reference, and the fractions of
+  // their samples are read with this estimate, so it follows them closely.
+  assign period_sum = signed'({4'b0, period_acc}) +
+                      ((28'(period_error) <<< 8) >>> (follow ? SEARCH_PERIOD_SHIFT : PERIOD_SHIFT));
   assign period_next = (period_sum < signed'({4'b0, PERIOD_FLOOR})) ? PERIOD_FLOOR :
                        (period_sum > 28'sh0FF_FFFF) ? 24'hFF_FFFF : period_sum[23:0];
 

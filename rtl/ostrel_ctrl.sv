@@ -81,6 +81,7 @@ module ostrel_ctrl
   // band search
   logic               search_active;
   logic               search_medium;
+  logic               search_binary;
   logic               search_done;
   logic               search_failed;
   logic [4:0]         search_coarse;
@@ -145,7 +146,7 @@ module ostrel_ctrl
     .clk(ckr), .rst_n(rst_sync_n),
     .start(search_start), .fcw(fcw), .phase(count_phase), .near_edge(near_edge),
     .inv_gain(inv_gain), .corrected_phase(corrected_phase),
-    .active(search_active), .medium_phase(search_medium), .done(search_done),
+    .active(search_active), .medium_phase(search_medium), .binary(search_binary), .done(search_done),
     .failed(search_failed),
     .coarse_code(search_coarse), .medium_code(search_medium_code), .fine_code(search_fine),
     .integral(search_integral),
@@ -154,7 +155,7 @@ module ostrel_ctrl
 
   normalise u_normalise (
     .clk(ckr), .rst_n(rst_sync_n),
-    .load_seeds(load_seeds), .track(locked_loop), .learn(search_active),
+    .load_seeds(load_seeds), .track(locked_loop), .learn(search_active), .follow(search_binary),
     .load_gain(load_gain), .gain_value(search_gain),
     .load_ratio(load_ratio), .ratio_value(search_ratio),
     .period_seed(period_seed), .gain_seed(gain_seed), .ratio_seed(ratio_seed),

@@ -49,6 +49,7 @@ package ostrel_pkg;
 
   // normaliser filters, as right shifts
   localparam int PERIOD_SHIFT = 5;
+  localparam int SEARCH_PERIOD_SHIFT = 1;
   localparam int DUTY_SHIFT = 6;
   localparam int GAIN_SHIFT = 11;
 

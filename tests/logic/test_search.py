@@ -3,8 +3,8 @@ import math
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from harness import (ST_BAND_SEARCH, ST_FAILURE, ST_MEDIUM_SEARCH, ST_TRACK, codes, cold_start,
-                     corner_dco, run_watched)
+from harness import (REFERENCE_MHZ, ST_BAND_SEARCH, ST_FAILURE, ST_MEDIUM_SEARCH, ST_TRACK, codes,
+                     cold_start, corner_dco, corner_figures, run_watched)
 
 SEARCHING = (ST_BAND_SEARCH, ST_MEDIUM_SEARCH)
 
@@ -194,18 +194,13 @@ async def forced_slip_is_counted_and_recovered_slow(dut):
     assert all(e["state"] == ST_TRACK for e in after)
 
 
-async def count_of_a_low_dco(dut, corner):
-    # The held count has one more edge when the DCO is low at the reference edge. With a duty
-    # of 0.4 and a rate of a sixteenth off an integer, measurements start and end in different
-    # halves, and each step's error must still match the rate.
-    fcw = 20
-    dco = corner_dco(corner, fcw, duty=0.4, base=18.0 + 1 / 16)
+async def step_errors(dut, dco, fcw, cycles):
+    """Cold start: the error of each coarse, medium and fine step against the ring's mean rate."""
     await cold_start(dut, dco, fcw)
     rates = []
     halves = []
-    checked = 0
-    crossed = 0
-    for cycle in range(180):
+    steps = []
+    for cycle in range(cycles):
         await RisingEdge(dut.ckr)
         await Timer(100, unit="ps")
         bank = codes(dut)
@@ -216,19 +211,30 @@ async def count_of_a_low_dco(dut, corner):
         search = dut.u_band_search
         await FallingEdge(dut.ckr)
         await Timer(100, unit="ps")
-        if int(search.active.value) and int(search.last.value) and int(search.search_phase.value) in (1, 2, 3, 4):
-            length = 16 if int(search.search_phase.value) in (3, 4) else 8
+        if int(search.active.value) and int(search.last.value) and int(search.search_phase.value) in (1, 2, 3, 4, 5, 6):
+            length = 16 if int(search.search_phase.value) >= 3 else 8
             measured = search.step_error.value.to_signed() / 2**16 / length
             expected = fcw - sum(rates[-length:]) / length
             dut._log.info("cycle %d step error %+.4f expected %+.4f halves %d %d", cycle, measured,
                           expected, halves[-1 - length], halves[-1])
-            assert abs(measured - expected) < 0.03, f"step error {measured:.4f} against {expected:.4f}"
-            checked += 1
-            crossed += halves[-1 - length] != halves[-1]
+            steps.append((measured, expected, halves[-1 - length] != halves[-1]))
         if int(dut.dco_en.value):
             dco.advance(dco.cycles_per_reference(*bank))
         rates.append(dco.rate)
-    assert checked >= 12 and crossed >= 3, f"{checked} steps checked, {crossed} across halves"
+    return steps
+
+
+async def count_of_a_low_dco(dut, corner):
+    # The held count has one more edge when the DCO is low at the reference edge. With a duty
+    # of 0.4 and a rate of a sixteenth off an integer, measurements start and end in different
+    # halves, and each step's error must still match the rate.
+    fcw = 20
+    dco = corner_dco(corner, fcw, duty=0.4, base=18.0 + 1 / 16)
+    steps = await step_errors(dut, dco, fcw, 180)
+    for measured, expected, _ in steps:
+        assert abs(measured - expected) < 0.03, f"step error {measured:.4f} against {expected:.4f}"
+    crossed = sum(crossing for _, _, crossing in steps)
+    assert len(steps) >= 12 and crossed >= 3, f"{len(steps)} steps checked, {crossed} across halves"
 
 
 @cocotb.test()
@@ -239,6 +245,30 @@ async def count_of_a_low_dco_in_search_slow(dut):
 @cocotb.test()
 async def count_of_a_low_dco_in_search_fast(dut):
     await count_of_a_low_dco(dut, "fast")
+
+
+@cocotb.test()
+async def trials_above_8_ghz_in_search_fast(dut):
+    # With a coarse step of 3.5 cycles a reference (875 MHz) the trials at coarse 24 and 20 run
+    # at 46 and exactly 32 cycles a reference, where the 5-bit count wraps, and both must read fast.
+    fcw = 20
+    fine_gain = corner_figures("fast")["fine_step_mhz"] / REFERENCE_MHZ
+    dco = corner_dco("fast", fcw, coarse_ratio=3.5 / fine_gain)
+    steps = await step_errors(dut, dco, fcw, 420)
+    above = [(measured, expected) for measured, expected, _ in steps if expected < fcw - 32 + 0.01]
+    assert len(above) >= 2, f"{len(above)} steps above 32 cycles a reference"
+    for measured, expected, _ in steps:
+        assert abs(measured - expected) < 0.03, f"step error {measured:.4f} against {expected:.4f}"
+    assert int(dut.state.value) == ST_TRACK and int(dut.locked.value) == 1, "no lock after the search"
+    assert int(dut.cal_failed.value) == 0 and int(dut.search_count.value) == 1
+    assert abs(dco.rate - fcw) < 2 * dco.fine_gain, f"rate {dco.rate:.4f} at the end"
+
+
+@cocotb.test()
+async def ratio_seed_at_the_top_of_the_range_slow(dut):
+    # Band 18 at mid-scale runs 0.1 cycles a reference slow, so the medium search climbs, and its
+    # next trial, 16 medium codes up, lies past the ring's highest rate (5.56 GHz).
+    await search_and_lock(dut, "slow", 20, base=17.875)
 
 
 @cocotb.test()
