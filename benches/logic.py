@@ -35,6 +35,7 @@ CASES = [
     "phase_step_while_locked_slow",
     "phase_step_while_locked_fast",
     "forced_slip_is_counted_and_recovered_slow",
+    "true_slip_is_realigned_slow",
     "count_of_a_low_dco_in_search_slow",
     "count_of_a_low_dco_in_search_fast",
     "retimer_skew_in_search_slow",

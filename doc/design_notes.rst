@@ -39,6 +39,16 @@ Count near the retimer's edge in a band search
   integer part from the previous sample and the rate between the last two clear samples, and
   alignment after a search uses that phase. A preset start still aligns on the count.
 
+True slip while tracking
+  While tracking, the integer part of the DCO phase is the one nearest the prediction, and the
+  count only flags a slip. When the ring truly gained or lost a cycle, the count then differed
+  from the tracked integer part on every later cycle, so the slip flag stayed set and lock was not
+  asserted again until a new search. A count that differs by the same number of cycles on 4
+  samples in a row is now taken as a true slip. The reference accumulator and the DCO phase both
+  move by it, so the flag clears and the phase error does not step, and lock returns 64 cycles
+  later. A single misread count still raises the flag for one cycle only. The case
+  ``true_slip_is_realigned_slow`` slips the ring by one cycle each way.
+
 Settling after a preset start
   In the behavioural closed loop the normal gear took 12 reference cycles to bring a 55 ps start
   error within two TDC steps, which leaves little margin in a 45-cycle transistor run whose last

@@ -40,6 +40,9 @@ package ostrel_pkg;
   localparam logic [2:0] LOSS_CYCLES = 3'd4;
   localparam logic [19:0] QUARTER_UI = 20'h0_4000;
 
+  // a slip that the count shows on this many cycles in a row realigns the integer part
+  localparam logic [2:0] SLIP_CYCLES = 3'd4;
+
   // bank ranges in the frequency sense
   localparam int MEDIUM_MAX = 63;
   localparam int FINE_MAX = 32;

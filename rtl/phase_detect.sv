@@ -94,8 +94,23 @@ module phase_detect
   assign aligned_target = phase_start - setpoint + HALF_UI;
   assign ref_aligned = {aligned_target[PHASE_W-1:PHASE_FRAC], PHASE_FRAC'(0)};
 
-  assign ref_next = track ? ref_phase + fcw_phase : ref_aligned;
-  assign dco_next = !track ? phase_start : valid[0] ? phase_tracked : prediction;
+  // A count that differs from the tracked integer part by the same number of cycles on
+  // SLIP_CYCLES samples in a row is a true slip, not a misread. Both accumulators move by it,
+  // so the flag clears and the phase error does not step.
+  logic [4:0]         slip_offset;
+  logic [4:0]         slip_last;
+  logic [2:0]         slip_run;
+  logic [2:0]         run_next;
+  logic               resync;
+  logic [PHASE_W-1:0] slip_shift;
+
+  assign slip_offset = phase_counted[PHASE_FRAC +: 5] - phase_tracked[PHASE_FRAC +: 5];
+  assign run_next = !slip ? 3'd0 : (slip_run != 0 && slip_offset == slip_last) ? slip_run + 3'd1 : 3'd1;
+  assign resync = run_next == SLIP_CYCLES;
+  assign slip_shift = resync ? {{(PHASE_W - PHASE_FRAC - 5){slip_offset[4]}}, slip_offset, PHASE_FRAC'(0)} : '0;
+
+  assign ref_next = track ? ref_phase + fcw_phase + slip_shift : ref_aligned;
+  assign dco_next = !track ? phase_start : valid[0] ? phase_tracked + slip_shift : prediction;
   assign error_full = signed'(ref_next - dco_next + setpoint);
   assign error = !(align || track) ? '0 :
                  (error_full > ERROR_HIGH) ? ERROR_W'(ERROR_HIGH) :
@@ -110,9 +125,13 @@ module phase_detect
     if (!rst_n) begin
       ref_phase <= '0;
       dco_phase <= '0;
+      slip_last <= '0;
+      slip_run <= '0;
     end else begin
       ref_phase <= ref_next;
       dco_phase <= dco_next;
+      slip_last <= slip_offset;
+      slip_run <= resync ? 3'd0 : run_next;
     end
   end
 

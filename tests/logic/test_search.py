@@ -194,6 +194,32 @@ async def forced_slip_is_counted_and_recovered_slow(dut):
     assert all(e["state"] == ST_TRACK for e in after)
 
 
+@cocotb.test()
+async def true_slip_is_realigned_slow(dut):
+    dco, history = await search_and_lock(dut, "slow", 20, cycles=320)
+    step_ui = 1 / dco.period_steps(20.0)
+
+    # the ring gains a whole cycle, then loses one, which the count shows and the TDC does not
+    for losses, cycles in ((1, 1.0), (2, -1.0)):
+        def slip(cycle, entry, model, cycles=cycles):
+            if cycle == 10:
+                model.phase += cycles
+
+        after = await run_watched(dut, dco, 200, on_edge=slip)
+        log(dut, after)
+        slips = [e["cycle"] for e in after if e["slip"]]
+        assert slips == [11, 12, 13, 14], f"slips at {slips} after {cycles:+.0f} cycle"
+        assert after[-1]["losses"] == losses, f"{after[-1]['losses']} losses"
+        assert not after[12]["locked"]
+        relocked = first(after, lambda e: e["locked"], start=12)
+        assert relocked is not None, f"no lock after {cycles:+.0f} cycle"
+        assert 14 + 64 <= relocked <= 14 + 70, f"relocked at {relocked}"
+        assert after[-1]["searches"] == 1
+        assert all(e["state"] == ST_TRACK for e in after)
+        peak = max(abs(e["error"]) for e in after)
+        assert peak < 2 * step_ui, f"the realignment stepped the phase error to {peak / step_ui:.2f} steps"
+
+
 async def step_errors(dut, dco, fcw, cycles):
     """Cold start: the error of each coarse, medium and fine step against the ring's mean rate."""
     await cold_start(dut, dco, fcw)
