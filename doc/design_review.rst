@@ -109,8 +109,10 @@ Cases from a second review of the plan
      - The phase detector adds one to the count when the DCO is low at the reference edge, alignment
        takes the integer nearest the predicted phase, and tracking uses the prediction. Band search
        takes a sample near the retimer's edge from the previous sample and the rate. The logic
-       bench's ``count_of_a_low_dco_in_search`` and ``retimer_skew_in_search`` cases cover it; the
-       fast-corner count case and the slow-corner skew case fail and are listed in signoff/pending.
+       bench's ``count_of_a_low_dco_in_search`` and ``retimer_skew_in_search`` cases cover it. The
+       count above 32 cycles a reference and the ratio seed at the end of the ring's range, which
+       made the fast-corner count case and the slow-corner skew case fail, are fixed in the band
+       search.
    * - 3
      - A control word changed during standby wakes in a band that can't reach it
      - partly built

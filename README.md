@@ -130,8 +130,11 @@ close the loop around the loop model yet. In the sign-off run 34 cases ran and 8
 
 The harness ring takes the largest coarse step (446 MHz at fast) at every code, so it reaches
 8 GHz sooner than the transistor ring, whose middle band is about 5.9 GHz at fast. The transistor
-ring does reach 12.2 GHz in its fastest band, and the logic has no guard against a rate above
-32 cycles a reference.
+ring does reach 12.2 GHz in its fastest band. The band search now unwraps the count of a trial
+above 32 cycles a reference and measures the medium-to-fine ratio around the chosen medium code,
+and a true slip while tracking realigns the integer part. With these the logic bench ran 40 cases
+at typical (`signoff sim signoff/ostrel.toml logic`) with no failure and no unknown output after
+reset, which a whole sign-off run has not confirmed yet.
 
 Only the sign-off tool's verdict signs a figure off. Rows that are not met yet, and parts of the
 specification that are not built yet, are listed in `signoff/pending` with their reasons, and CI
