@@ -250,14 +250,14 @@ Count above 32 cycles a reference
   near 0 or near 32. The rule holds while no band runs more than 31 cycles a reference above the
   mid-scale trial (about 25 at fast) and the mid-scale trial itself stays below 8 GHz.
 
-  The first trial after the wrapped one read 32 cycles a reference slow. Its first sample lay
-  near the falling edge, and the rate of the wrapped trial predicted its integer part, because the
-  rate was dropped only after that sample. The last trial's rate is no longer used on the first
-  interval of a new trial. The fractions of the wrapped trial's samples were also read with a
-  period estimate that still held the period of the trial before (35 steps against 19.6), which
-  left its error 0.044 cycles a reference off. During the coarse and medium trials the period
-  estimate now follows each sample at a shift of 1, and the later steps of the search return to the
-  normal filter. The case ``trials_above_8_ghz_in_search_fast`` runs two trials at and above 32
+  The first trial after the wrapped one then came out 32 cycles short over its 8 cycles. Its
+  first sample lay near the falling edge, and the rate of the wrapped trial predicted its integer
+  part, because the rate was dropped only after that sample. The last trial's rate is no longer
+  used on the first interval of a new trial. The fractions of the wrapped trial's samples were
+  also read with a period estimate of about 30 TDC steps against the trial's 19.6, left from the
+  trials before, so its error was 0.044 cycles a reference off against the 0.03 that the count
+  case allows. During the coarse and medium trials the period estimate now follows each sample at
+  a shift of 1 (0.027 off), and the later steps of the search return to the normal filter. The case ``trials_above_8_ghz_in_search_fast`` runs two trials at and above 32
   cycles a reference.
 
 Ratio seed at the end of the ring's range
