@@ -39,6 +39,16 @@ Count near the retimer's edge in a band search
   integer part from the previous sample and the rate between the last two clear samples, and
   alignment after a search uses that phase. A preset start still aligns on the count.
 
+True slip while tracking
+  While tracking, the integer part of the DCO phase is the one nearest the prediction, and the
+  count only flags a slip. When the ring truly gained or lost a cycle, the count then differed
+  from the tracked integer part on every later cycle, so the slip flag stayed set and lock was not
+  asserted again until a new search. A count that differs by the same number of cycles on 4
+  samples in a row is now taken as a true slip. The reference accumulator and the DCO phase both
+  move by it, so the flag clears and the phase error does not step, and lock returns 64 cycles
+  later. A single misread count still raises the flag for one cycle only. The case
+  ``true_slip_is_realigned_slow`` slips the ring by one cycle each way.
+
 Settling after a preset start
   In the behavioural closed loop the normal gear took 12 reference cycles to bring a 55 ps start
   error within two TDC steps, which leaves little margin in a 45-cycle transistor run whose last
@@ -232,8 +242,34 @@ Count above 32 cycles a reference
   In the logic bench at the fast corner the behavioural ring, which takes the largest coarse step
   at every code, ran at 8.07 GHz on the search's trial at coarse 24. The 5-bit count then wraps,
   the search reads the band as slow and walks to the fastest band, and calibration fails. The
-  transistor ring's middle band is about 5.9 GHz at fast, but its fastest band reaches 12.2 GHz,
-  and the logic has no guard against a rate above 32 cycles a reference. Not fixed yet.
+  transistor ring's middle band is about 5.9 GHz at fast, but its fastest band reaches 12.2 GHz.
+  The band search now unwraps each phase increment of a coarse or medium trial. A trial of the
+  binary search always lies above the nearest trial that read slow, so an increment more than one
+  cycle below that trial's rate has wrapped and gains 32 cycles. Unwrapping each increment rather
+  than the trial's sum keeps a trial at exactly 32 cycles right, whose increments read either
+  near 0 or near 32. The rule holds while no band runs more than 31 cycles a reference above the
+  mid-scale trial (about 25 at fast) and the mid-scale trial itself stays below 8 GHz.
+
+  The first trial after the wrapped one then came out 32 cycles short over its 8 cycles. Its
+  first sample lay near the falling edge, and the rate of the wrapped trial predicted its integer
+  part, because the rate was dropped only after that sample. The last trial's rate is no longer
+  used on the first interval of a new trial. The fractions of the wrapped trial's samples were
+  also read with a period estimate of about 30 TDC steps against the trial's 19.6, left from the
+  trials before, so its error was 0.044 cycles a reference off against the 0.03 that the count
+  case allows. During the coarse and medium trials the period estimate now follows each sample at
+  a shift of 1 (0.027 off), and the later steps of the search return to the normal filter. The case ``trials_above_8_ghz_in_search_fast`` runs two trials at and above 32
+  cycles a reference.
+
+Ratio seed at the end of the ring's range
+  The band search seeded the medium-to-fine ratio from the medium search's first two trials, at
+  mid-scale and 16 codes away. With the retimer 3 TDC steps early at slow and FCW 20 the mid-scale
+  trial, which ran within 0.03 cycles a reference of the word, read one count slow, so the search
+  climbed, and the trial 16 codes up lay past the ring's highest rate (5.56 GHz). The ratio came
+  out at 7.0 against 13.9. The same happens without skew whenever mid-scale runs just below the
+  word near the top of the range. The ratio is now measured after the gain, at medium codes 8
+  apart around the chosen code with the fine code at mid-scale, over 16 cycles each, which keeps
+  the resolution of the old pair and stays where the ring reaches the word. The search takes 36
+  more cycles. The case ``ratio_seed_at_the_top_of_the_range_slow`` isolates the range end.
 
 TDC and reference buffer
 ------------------------
