@@ -10,9 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ostrel import dco_fit, measure, spice, tdc_fit, tdc_runs, top  # noqa: E402
 from ostrel.blocks import codes_near  # noqa: E402
-from ostrel.model.dco import local_fit  # noqa: E402
-from ostrel.model.figures import Model, phase_step  # noqa: E402
-from ostrel.model.tdc import TdcFit  # noqa: E402
+from ostrel.model.dco import FitError, local_fit  # noqa: E402
+from ostrel.model.figures import Model, ModelError, phase_step  # noqa: E402
+from ostrel.model.tdc import TdcError, TdcFit  # noqa: E402
 
 FCW = 20
 # the type I pull-in from the start error takes up to 7 cycles, then the held window
@@ -207,6 +207,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError) as exc:
+    except (spice.SimulationError, measure.MeasurementError, FitError, TdcError, ModelError) as exc:
         print(f"lock bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -103,17 +103,18 @@ def test_reference_bands_pick_5_and_4_ghz():
         reference_bands(np.full(BANDS - 1, 1 / 4.5e9))
 
 
-def test_local_fit_gives_back_its_codes():
+@pytest.mark.parametrize("coarse", [0, 3, 22, 31])
+def test_local_fit_gives_back_its_codes(coarse):
     above, below, medium_hz = 5.002e9, 4.999e9, 48e6
-    fit = local_fit(3, 33, 17, above, below, medium_hz, 0.49, 25.0)
-    assert fit.frequency(3, 33, 17, 25.0) == pytest.approx(above, rel=1e-12)
-    assert fit.frequency(3, 33, 18, 25.0) == pytest.approx(below, rel=1e-12)
-    step = fit.frequency(3, 33, 16, 25.0) - fit.frequency(3, 34, 16, 25.0)
+    fit = local_fit(coarse, 33, 17, above, below, medium_hz, 0.49, 25.0)
+    assert fit.frequency(coarse, 33, 17, 25.0) == pytest.approx(above, rel=1e-12)
+    assert fit.frequency(coarse, 33, 18, 25.0) == pytest.approx(below, rel=1e-12)
+    step = fit.frequency(coarse, 33, 16, 25.0) - fit.frequency(coarse, 34, 16, 25.0)
     assert step == pytest.approx(medium_hz, rel=1e-9)
-    assert fit.frequency(3, 33, 17, 80.0) == pytest.approx(above, rel=1e-12)
+    assert fit.frequency(coarse, 33, 17, 80.0) == pytest.approx(above, rel=1e-12)
     assert fit.duty_at(25.0) == pytest.approx(0.49)
     # more connected units, lower frequency
-    assert fit.frequency(3, 40, 17, 25.0) < fit.frequency(3, 33, 17, 25.0) < fit.frequency(3, 30, 17, 25.0)
+    assert fit.frequency(coarse, 40, 17, 25.0) < fit.frequency(coarse, 33, 17, 25.0) < fit.frequency(coarse, 30, 17, 25.0)
 
 
 @pytest.mark.parametrize("above, below, medium_hz", [
