@@ -300,3 +300,14 @@ Singular-matrix warnings
 Power window past the end of the run
   The standby window ended exactly at the stop time and was rejected. The run now goes 0.2 ns past
   the window.
+
+Cost of a step in the running loop
+  The sign-off lock runs on commit 24ec15b took 84 to 95 ms a step against 41 ms in the first
+  loop's runs, which was first put down to the other runs sharing the machine. It is not: eight
+  copies of the same 6 ns slice of the typical deck ran together within 7 % of one alone. The
+  cost is the running loop's own. The first 6 ns, while the ring is held, took 46 ms a step, and
+  the next 19 ns, with the ring and the line switching, 87 ms, with the step near its 2.5 ps
+  limit throughout. ngspice's OpenMP threads evaluate the devices in parallel: two threads ran a
+  12 ns slice in 199 s against 271 s (the running part 31 % faster) and wrote the same waveforms
+  to the last digit, and four gained nothing over two. The lock deck runs on two threads, so the
+  three lock runs take six of the eight cores.
