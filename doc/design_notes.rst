@@ -53,7 +53,7 @@ Gain estimate in a noiseless lock
   the TDC's local gain is well above its mean, and a one-code dither moves the phase by only 0.15
   of a step. With 0.01 UI of random phase a cycle the estimate stays within 3 to 5 %. This is not
   fixed yet. The 45-cycle lock run is too short for the LMS (time constant about 4096 cycles) to
-  move the estimate. The dithered TDC clock of the second review's first case is the planned fix.
+  move the estimate. The fix is the dithered SAFF clock described under the loop model.
   Once the sigma-delta held the frequency exact, the edge no longer parked on a boundary but
   wandered through the setpoint bin, where the error reads zero. In the model the one-code dither
   then shows only near the bin's edges, and the estimate falls to 0.05 to 0.7 of the true gain or
@@ -209,17 +209,51 @@ Loop model
 
 Period estimate at the fast corner
   At fast one period is 31.7 TDC steps against 32 taps, so a whole period is almost never visible
-  in the word. In the model the duty ratio then never reaches its 63 learned samples, the
-  half-period path never turns on, and the period estimate keeps its seed (40 % off when seeded
-  40 % off). Not fixed yet.
+  in the word. The model learned the duty ratio from whole periods only, so it never reached its 63
+  learned samples, the half-period path never turned on, and the period estimate kept its seed
+  (40 % off when seeded 40 % off). The logic already learns the duty ratio and the period in band
+  search from both half periods, because the phase rolls through every value there, so high and
+  low halves show in turn. The model now does the same, and in lock the period comes from the
+  half period before the setpoint scaled by that duty ratio. No estimate made in lock can do
+  better at fast, where only the low half is visible and a half period alone cannot separate the
+  period from the duty ratio. The duty ratio moves by under 0.3 % from 0 to 100 C in the DCO fits.
+  A preset start runs no search, so at fast its period estimate still keeps its seed.
+
+Gain estimate with a dithered SAFF clock
+  A single subtractive dither of eight levels on the SAFF clock, spanning one step, linearises the
+  mean TDC reading only when its span is exactly one step. With a stage of 0.8 or 1.2 steps the
+  fine-gain estimate settled 22 % high or 16 % low at every corner, about the inverse of the span,
+  because the loop parks where the mean reading has that slope. The size estimate, found by
+  correlating the phase step with the dither level, also read 1.2 to 1.35 steps for a dither of
+  exactly one step, because with the edge parked the reading crosses only one tap boundary as the
+  level runs. Subtracting the estimate cannot repair the span. The dither is now three stages in
+  series, each of eight levels spanning one step nominally and driven by its own three bits of a
+  PRBS23, and the logic estimates each stage's size by its own correlation and subtracts each.
+  The sum of three uniform dithers keeps the mean reading close to linear when each stage is 20 %
+  off (its nonlinearity falls with the cube of one stage's response at the step frequency), and
+  it spreads the sampled phase over nearly three steps, so the correlation no longer depends on
+  where the loop parks. With stages of 0.8, 1.2 and 0.8 steps and unequal levels, the model's gain
+  estimate lies within 4.2 % and each size within 4.2 % at every corner. The dither runs only
+  while tracking, so the count and the word cannot disagree near tap 0 in a search. It delays the
+  edges by up to 2.6 steps, which still leaves the falling edge at fast and FCW 16 inside the line.
 
 Spill error in the ramp
-  The model's ramp peak is set by the spill of the integral into the medium bank. A medium unit is
-  worth about 1.6 % more a code as the frequency rises, and node b's unit is about 4.6 % larger
-  than those of nodes a and c at typical, so a ratio fixed at its band-search value is off by up to
-  several percent as the medium code walks across the ramp. The plan's correction of the ratio
-  after each spill is not built yet. Measured at mid-scale the ratio seed was 4 to 6 % off, so the
-  model's search measures it within three codes of the chosen medium code.
+  The model's ramp peak is set by the spill of the integral into the medium bank. Node b's medium
+  unit is about 4.6 % larger than those of nodes a and c at typical, and up to 10 % at fast, so one
+  ratio fixed at its band-search value is off by several percent on two spills of every three.
+  Measured at mid-scale the ratio seed was 4 to 6 % off, so the model's search measures it within
+  three codes of the chosen medium code. The ratio correction keeps one ratio for each node and
+  measures the switched unit after each spill from the integral one and two windows of 512 cycles
+  later, less the integral's own slope over the second window. A node's first measurement
+  replaces its ratio, and later ones move it by a quarter when they lie within a sixteenth of it.
+  A ratio 40 % low made the integral spill back within a hundred cycles, again and again, so no
+  window completed. A spill back on the same unit within the window now raises that ratio to the
+  integral's travel since the spill, by a quarter at most, and a measurement starts only from an
+  integral that has not spilled for a window. The first model check of the corrected ratio read
+  3 % off on every third spill. The check took the truth from frequency steps at the middle fine
+  code, which differ between a spill up and a spill down, while the integral compensates in
+  period. The truth is now the unit's period step over the fine unit's period step, and each
+  first measurement lies within 0.1 % of it.
 
 Count against the first SAFF
   If the counter counted at the ring node itself, a falling edge within about 17 ps before the

@@ -17,6 +17,8 @@ SETTLE_CHUNK = 4096
 SETTLE_CHUNKS = 60
 SETTLE_TOLERANCE = 2e-3
 SEED_OFFSET = 0.4
+# cycle of a cold start at which the searched gain and ratio are upset, well after lock
+UPSET_CYCLE = 3000
 
 
 class ModelError(RuntimeError):
@@ -30,8 +32,14 @@ class Model:
 
     def run(self, temperature, fcw, cold=True, preset=(16, 32, 16), integral=None, seeds=None,
             start_error_s=0.0, options=loop.ALL_TERMS, alpha=loop.ALPHA, rho=loop.RHO, start_phase=0.0,
-            jump_cycle=-1, jump_ui=0.0):
-        """The loop edge by edge over the given temperature of every reference cycle."""
+            jump_cycle=-1, jump_ui=0.0, clock_levels=None, clock_stages=loop.CLOCK_STAGES, upset_cycle=-1,
+            upset=(1.0, 1.0)):
+        """The loop edge by edge over the given temperature of every reference cycle.
+
+        clock_levels holds the true delays in s of the levels of each stage of the SAFF clock
+        dither, by default exactly one mean TDC step over a stage's levels, and clock_stages says
+        how many stages are used. At upset_cycle the gain and ratio estimates are multiplied by
+        the two factors of upset."""
         temperature = np.ascontiguousarray(temperature, dtype=float)
         if temperature.ndim != 1 or temperature.size == 0 or not np.all(np.isfinite(temperature)):
             raise ModelError("need a finite temperature for every cycle")
@@ -43,12 +51,41 @@ class Model:
         preset = np.asarray(preset, dtype=np.int64)
         if integral is None:
             integral = float(preset[2])
+        if clock_levels is None:
+            clock_levels = self.clock_levels()
+        clock_levels = np.ascontiguousarray(clock_levels, dtype=float)
+        shape = (loop.CLOCK_STAGES, loop.CLOCK_LEVELS)
+        if clock_levels.shape != shape or not np.all(np.isfinite(clock_levels)):
+            raise ModelError(f"need {shape[1]} finite clock dither delays for each of {shape[0]} stages")
+        if not 1 <= int(clock_stages) <= loop.CLOCK_STAGES:
+            raise ModelError(f"the clock dither has 1 to {loop.CLOCK_STAGES} stages, not {clock_stages}")
+        if np.any(clock_levels < 0):
+            raise ModelError("clock dither delays cannot be negative")
+        upset_gain, upset_ratio = (float(f) for f in upset)
+        if not (upset_gain > 0 and upset_ratio > 0):
+            raise ModelError("upset factors must be positive")
         out = loop.simulate(*self.dco.arrays(), self.tdc.rise, self.tdc.fall, self.tdc.setpoint(), temperature,
                             float(fcw), bool(cold), preset, float(integral), float(period_seed), float(gain_seed),
                             float(ratio_seed), float(start_error_s), float(alpha), float(rho), int(options),
-                            float(start_phase), int(jump_cycle), float(jump_ui))
-        names = ("error_s", "states", "codes", "estimates", "headroom", "locked", "results")
+                            float(start_phase), int(jump_cycle), float(jump_ui), clock_levels, int(clock_stages), int(upset_cycle),
+                            upset_gain, upset_ratio)
+        names = ("error_s", "states", "codes", "estimates", "ratios", "headroom", "locked", "results")
         return dict(zip(names, out))
+
+    def clock_levels(self, sizes=(1.0,) * loop.CLOCK_STAGES, spread=None):
+        """Delays of the clock dither's levels, each stage spanning its size in mean TDC steps,
+        each level moved by the matching entry of spread in eighths of that size."""
+        sizes = np.asarray(sizes, dtype=float)
+        shape = (loop.CLOCK_STAGES, loop.CLOCK_LEVELS)
+        if sizes.shape != (loop.CLOCK_STAGES,) or not np.all(sizes > 0):
+            raise ModelError(f"need a positive size for each of {loop.CLOCK_STAGES} stages")
+        shares = np.tile(np.arange(loop.CLOCK_LEVELS, dtype=float), (loop.CLOCK_STAGES, 1))
+        if spread is not None:
+            spread = np.asarray(spread, dtype=float)
+            if spread.shape != shape or not np.all(np.isfinite(spread)):
+                raise ModelError(f"need {shape} finite level errors")
+            shares = shares + spread
+        return sizes[:, None] * shares / loop.CLOCK_LEVELS * self.tdc.mean_step
 
     def true_seeds(self, fcw, temp):
         """Exact period in mean TDC steps, fine gain and ratio at the target's nearest codes."""
@@ -78,6 +115,25 @@ class Model:
                  - self.dco.frequency(31 - coarse, u + 1, 32 - fine, temp) for u in units]
         return period / self.tdc.mean_step, fine_hz / loop.REFERENCE_HZ, float(np.mean(steps)) / fine_hz
 
+    def node_ratios(self, codes, temp):
+        """Fine codes worth a medium unit of each node, from the units nearest the spills either way.
+
+        The ratio is taken in period, as the integral compensates a spill, so it does not depend
+        on the direction of the spill."""
+        coarse, medium, fine = (int(c) for c in codes)
+        fine_s = (self.dco.period(31 - coarse, 63 - medium, 32 - fine + 1, temp)
+                  - self.dco.period(31 - coarse, 63 - medium, 32 - fine - 1, temp)) / 2
+        connected = 63 - medium
+        steps = [[] for _ in range(loop.NODES)]
+        for unit in range(connected - 2, connected + 2):
+            if 0 <= unit < 63:
+                step = (self.dco.period(31 - coarse, unit + 1, 32 - fine, temp)
+                        - self.dco.period(31 - coarse, unit, 32 - fine, temp))
+                steps[unit % loop.NODES].append(step)
+        if any(not node for node in steps):
+            raise ModelError(f"medium code {medium} leaves a node without a unit to spill")
+        return np.array([np.mean(node) / fine_s for node in steps])
+
 
 def worst(values, magnitude=False):
     """The largest value, or with magnitude the value largest in size, sign kept."""
@@ -98,23 +154,42 @@ def loop_figures(gain_ratio):
                 phase_margin_deg=linear.phase_margin_deg(loop.ALPHA, loop.RHO, 2, gain_ratio))
 
 
+def clock_sizes(model, levels):
+    """Size of each clock dither stage in mean TDC steps: the least-squares delay a level,
+    times the number of levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (loop.CLOCK_STAGES, loop.CLOCK_LEVELS) or not np.all(np.isfinite(levels)):
+        raise ModelError(f"need {loop.CLOCK_LEVELS} finite delays for each of {loop.CLOCK_STAGES} stages")
+    index = np.arange(loop.CLOCK_LEVELS)
+    slopes = np.array([np.polyfit(index, stage, 1)[0] for stage in levels])
+    return slopes * loop.CLOCK_LEVELS / model.tdc.mean_step
+
+
 def gain_ratio(true_gain, gain_est, true_period, period_est):
     return (true_gain / gain_est) * (true_period / period_est)
 
 
-def settle_normaliser(model, fcw, temp, offset=SEED_OFFSET):
+def settle_normaliser(model, fcw, temp, offset=SEED_OFFSET, options=loop.ALL_TERMS, cold=False):
     """Estimates after a preset start at the nearest codes from seeds offset high.
 
-    The run is SETTLE_CHUNKS chunks long. An estimate has settled at the first chunk whose mean
-    lies within SETTLE_TOLERANCE of the two chunk means before it; its value is that chunk's
-    mean, against the truth at the codes held there. An estimate that never settles is None,
-    with the range of its chunk means over the last quarter of the run."""
+    With cold, the run is a cold start from a period seed offset high, whose search learns the
+    duty ratio and the period and measures the gain and ratio; the gain and ratio estimates are
+    then offset high at UPSET_CYCLE. The run is SETTLE_CHUNKS chunks long. An estimate has
+    settled at the first chunk whose mean lies within SETTLE_TOLERANCE of the two chunk means
+    before it; its value is that chunk's mean, against the truth at the codes held there. An
+    estimate that never settles is None, with the range of its chunk means over the last
+    quarter of the run."""
     codes = model.nearest_codes(fcw, temp)
     period, gain, ratio = model.truth(codes, temp)
     seeds = (period * (1 + offset), gain * (1 + offset), ratio)
     cycles = SETTLE_CHUNK * SETTLE_CHUNKS
-    out = model.run(np.full(cycles, float(temp)), fcw, cold=False, preset=codes, seeds=seeds)
-    means = out["estimates"].reshape(SETTLE_CHUNKS, SETTLE_CHUNK, 2).mean(axis=1)
+    if cold:
+        out = model.run(np.full(cycles, float(temp)), fcw, cold=True, seeds=seeds, options=options,
+                        upset_cycle=UPSET_CYCLE, upset=(1 + offset, 1.0))
+    else:
+        out = model.run(np.full(cycles, float(temp)), fcw, cold=False, preset=codes, seeds=seeds, options=options)
+    estimates = out["estimates"][:, [loop.PERIOD_COLUMN, loop.GAIN_COLUMN]]
+    means = estimates.reshape(SETTLE_CHUNKS, SETTLE_CHUNK, 2).mean(axis=1)
     held = np.round(out["codes"].reshape(SETTLE_CHUNKS, SETTLE_CHUNK, 3).mean(axis=1)).astype(int)
     result = dict(losses=int(out["results"][loop.LOSSES]), searches=int(out["results"][loop.SEARCHES]))
     for column, name in enumerate(("period", "gain")):

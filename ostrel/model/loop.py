@@ -39,6 +39,8 @@ SETPOINT_STEPS = 4
 PERIOD_SHIFT = 5
 DUTY_RATE = 2.0**-11
 DUTY_SAMPLES = 63
+DUTY_LOW = 0.25
+DUTY_HIGH = 0.75
 GAIN_RATE = 2.0**-11
 GAIN_FLOOR = 2.0**-12
 PERIOD_FLOOR = 4.0
@@ -49,6 +51,15 @@ MEDIUM_MID = 32
 FINE_MID = 16
 MEDIUM_MAX = 63
 FINE_MAX = 32
+CLOCK_LEVELS = 8
+CLOCK_STAGES = 3
+CLOCK_SIZE_RATE = 2.0**-12
+CLOCK_SIZE_LOW = 0.5
+CLOCK_SIZE_HIGH = 2.0
+RATIO_WINDOW = 512
+RATIO_RATE = 0.25
+RATIO_GATE = 1 / 16
+NODES = 3
 
 # option bits of a run
 DITHER = 1
@@ -56,6 +67,10 @@ QUANTISED_FINE = 2
 QUANTISED_TDC = 4
 ESTIMATED_SPILL = 8
 GAIN_LMS = 16
+CLOCK_DITHER = 32
+RATIO_CORRECTION = 64
+# The SAFF clock dither and the ratio correction are not in the circuits or the RTL yet, so the
+# terms of the design as built leave them out.
 ALL_TERMS = DITHER | QUANTISED_FINE | QUANTISED_TDC | ESTIMATED_SPILL | GAIN_LMS
 
 # scalar results
@@ -68,6 +83,16 @@ PERIOD_EST = 5
 RATIO_EST = 6
 DUTY_EST = 7
 INTEGRAL = 8
+DUTY_LEARNED = 9
+CLOCK_SIZE_EST = 10
+RATIO_NODE = 13
+RATIO_MEASURED = 16
+RESULTS = 17
+
+# columns of the estimates trace
+PERIOD_COLUMN = 0
+GAIN_COLUMN = 1
+CLOCK_SIZE_COLUMN = 2
 
 
 @njit(cache=False)
@@ -102,15 +127,16 @@ def wrap(value, span):
 def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty,
              rise, fall, setpoint_s, temperature, fcw, cold, preset, preset_integral,
              period_seed, gain_seed, ratio_seed, start_error_s, alpha, rho, options, start_phase,
-             jump_cycle, jump_ui):
+             jump_cycle, jump_ui, clock_levels, clock_stages, upset_cycle, upset_gain, upset_ratio):
     n = temperature.size
     error_s = np.zeros(n)
     states = np.zeros(n, dtype=np.int64)
     codes = np.zeros((n, 3))
-    estimates = np.zeros((n, 2))
+    estimates = np.zeros((n, 2 + CLOCK_STAGES))
+    ratios = np.zeros((n, NODES))
     headroom = np.full(n, np.nan)
     locked_at = np.zeros(n, dtype=np.int64)
-    results = np.zeros(9)
+    results = np.zeros(RESULTS)
     results[LOCK_CYCLE] = -1
 
     dither_on = (options & DITHER) != 0
@@ -118,6 +144,8 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
     quantised = (options & QUANTISED_TDC) != 0
     estimated_spill = (options & ESTIMATED_SPILL) != 0
     gain_lms = (options & GAIN_LMS) != 0
+    clock_dither = (options & CLOCK_DITHER) != 0
+    ratio_correction = (options & RATIO_CORRECTION) != 0
 
     # controller registers
     state = BAND_SEARCH if cold else PRESET_WAIT
@@ -130,7 +158,8 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
     duty_est = 0.5
     duty_samples = 0
     gain_est = gain_seed
-    ratio_est = ratio_seed
+    ratio_est = np.full(NODES, ratio_seed)
+    ratio_learned = np.zeros(NODES, dtype=np.int64)
     ref_phase = 0.0
     dco_phase = 0.0
     counted_before = 0.0
@@ -146,6 +175,20 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
     dither_before_last = 0.0
     offset_before = 0.0
     offset_before_last = 0.0
+
+    # saff clock dither: the level of each stage for this sample, each stage's size estimate in
+    # tdc steps, and the prbs23 that drives them
+    clock_index = np.zeros(CLOCK_STAGES, dtype=np.int64)
+    clock_size = np.ones(CLOCK_STAGES)
+    clock_prbs = 0x7FFFFF
+
+    # ratio measurement around a spill
+    spill_age = 2 * RATIO_WINDOW
+    measuring = False
+    spill_node = 0
+    spill_sign = 0
+    spill_before = 0.0
+    spill_middle = 0.0
     if cold:
         results[SEARCHES] = 1
 
@@ -187,12 +230,23 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
         if k == jump_cycle:
             phase += jump_ui
 
-        # sample at the reference edge
+        # estimates upset by a test
+        if k == upset_cycle:
+            gain_est *= upset_gain
+            for node in range(NODES):
+                ratio_est[node] *= upset_ratio
+
+        # sample at the reference edge, the saff clock delayed by its dither level
         fraction_true = phase - math.floor(phase)
-        levels = sampled_levels(rise, fall, fraction_true, period, duty)
+        delay = 0.0
+        if clock_dither:
+            for stage in range(clock_stages):
+                delay += clock_levels[stage, clock_index[stage]]
+        sampled = phase + delay / period
+        levels = sampled_levels(rise, fall, sampled - math.floor(sampled), period, duty)
         # The counter and the retimer are taken to see each edge when SAFF 0 does, so that the
         # held count and the word agree (the logic's count offset is zero).
-        count = (int(math.floor(phase - rise[0] / period)) + (1 - levels[0])) % 32
+        count = (int(math.floor(sampled - rise[0] / period)) + (1 - levels[0])) % 32
         error_s[k] = wrap(fraction_true * period - setpoint_s, period)
         states[k] = state
         codes[k, 0] = applied[0]
@@ -211,6 +265,9 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
                 steps = float(position[1])
             else:
                 steps = position[0] + high_steps
+            if valid[0] == 1:
+                for stage in range(clock_stages):
+                    steps -= clock_size[stage] * clock_index[stage] / CLOCK_LEVELS
             fraction = steps / period_est
             setpoint = SETPOINT_STEPS / period_est
             dco_low = 1 if (valid[0] == 1 and rising[0] == 0) else 0
@@ -225,24 +282,47 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
         deviation = wrap(fraction - prediction, 1.0)
         tracked = prediction + deviation
 
-        # period and duty ratio from the visible edges
-        running = state != PRESET_WAIT and state != FAILURE
-        if running and valid[2] == 1:
-            whole_span = float(position[2] - position[0])
-            period_est += (whole_span - period_est) / 2**PERIOD_SHIFT
-            high_measured = float(position[2] - position[1]) if rising[0] == 1 else float(position[1] - position[0])
-            duty_est += (high_measured - duty_est * period_est) * DUTY_RATE
-            duty_est = min(max(duty_est, 0.25), 0.75)
+        # period and duty ratio as the logic learns them: from both half periods while the phase
+        # rolls in a search, then from whole periods, or from a half period once the duty is learned
+        learning = state == BAND_SEARCH or state == MEDIUM_SEARCH or state == GAIN_SEED
+        loop_running = state == ACQUIRE or state == TRACK
+        low_steps = period_est - high_steps
+        span_first = float(position[1] - position[0])
+        span_second = float(position[2] - position[1])
+        high_measured = span_second if rising[0] == 1 else span_first
+        if valid[2] == 1:
+            period_error = float(position[2] - position[0]) - period_est
+        else:
+            period_error = 2 * (span_first - (low_steps if rising[0] == 1 else high_steps))
+        if learning and valid[1] == 1:
+            if valid[2] == 1:
+                duty_error = high_measured - high_steps
+            elif rising[0] == 1:
+                duty_error = low_steps - span_first
+            else:
+                duty_error = span_first - high_steps
+            period_est += period_error / 2**PERIOD_SHIFT
+            duty_est += duty_error * DUTY_RATE
             if duty_samples < DUTY_SAMPLES:
                 duty_samples += 1
-        elif running and valid[1] == 1 and duty_samples >= DUTY_SAMPLES:
-            half = float(position[1] - position[0])
-            expected = period_est * (1 - duty_est) if rising[0] == 1 else period_est * duty_est
-            period_est += 2 * (half - expected) / 2**PERIOD_SHIFT
+        elif loop_running:
+            if valid[2] == 1 or (valid[1] == 1 and duty_samples >= DUTY_SAMPLES):
+                period_est += period_error / 2**PERIOD_SHIFT
+            if valid[2] == 1:
+                duty_est += (high_measured - high_steps) * DUTY_RATE
+                if duty_samples < DUTY_SAMPLES:
+                    duty_samples += 1
+        duty_est = min(max(duty_est, DUTY_LOW), DUTY_HIGH)
         period_est = max(period_est, PERIOD_FLOOR)
 
+        # size of each clock dither stage in tdc steps, by correlation of the phase step with its level
+        if clock_dither and state == TRACK and valid[0] == 1:
+            for stage in range(clock_stages):
+                centred = 2 * clock_index[stage] - (CLOCK_LEVELS - 1)
+                clock_size[stage] += CLOCK_SIZE_RATE * centred * deviation * period_est
+                clock_size[stage] = min(max(clock_size[stage], CLOCK_SIZE_LOW), CLOCK_SIZE_HIGH)
+
         # fine gain by lms against the dither of the interval just measured
-        loop_running = state == ACQUIRE or state == TRACK
         if gain_lms and loop_running and valid[0] == 1 and dither_on and dither_before_last != 0:
             lms_error = deviation - gain_est * offset_before_last
             gain_est += GAIN_RATE * lms_error * dither_before_last
@@ -250,6 +330,7 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
 
         slip = False
         saturated = False
+        spilled = 0
         dither_now = 0.0
         offset_now = 0.0
         error = 0.0
@@ -370,7 +451,8 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
                             new_state = FAILURE
                         else:
                             gain_est = gain
-                            ratio_est = (seed_rates[3] - seed_rates[2]) / spread / gain
+                            ratio_est[:] = (seed_rates[3] - seed_rates[2]) / spread / gain
+                            ratio_learned[:] = 0
                             centre_rate = (seed_rates[0] + seed_rates[1]) / 2
                             integral = (SEED_FINE[0] + SEED_FINE[1]) / 2 + (fcw - centre_rate) / gain
                             integral = min(max(integral, 0.0), float(FINE_MAX))
@@ -420,17 +502,43 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
                 proportional = alpha * error * to_codes
                 integral += rho * error * to_codes
 
-                # spill into the medium bank
-                spill_threshold = ratio_est / 2 + SPILL_MARGIN
+                # spill into the medium bank, by the ratio of the node whose unit switches
+                up_node = (MEDIUM_MAX - 1 - medium) % NODES
+                down_node = (MEDIUM_MAX - medium) % NODES
                 relative = integral - FINE_MID
-                if relative > spill_threshold and medium < MEDIUM_MAX:
-                    integral -= ratio_est if estimated_spill else true_ratio(
+                before = integral
+                node = 0
+                if relative > ratio_est[up_node] / 2 + SPILL_MARGIN and medium < MEDIUM_MAX:
+                    integral -= ratio_est[up_node] if estimated_spill else true_ratio(
                         band, reference, medium_units, fine_units, coarse, medium, 1)
                     medium += 1
-                elif relative < -spill_threshold and medium > 0:
-                    integral += ratio_est if estimated_spill else true_ratio(
+                    spilled = 1
+                    node = up_node
+                elif relative < -ratio_est[down_node] / 2 - SPILL_MARGIN and medium > 0:
+                    integral += ratio_est[down_node] if estimated_spill else true_ratio(
                         band, reference, medium_units, fine_units, coarse, medium, -1)
                     medium -= 1
+                    spilled = -1
+                    node = down_node
+
+                # A spill back within the window means that the unit is worth more than its
+                # ratio, so the ratio takes the integral's travel since, by a quarter at most
+                # because a loss of lock in between can stretch the travel. A measurement starts
+                # only from a settled integral.
+                if ratio_correction and spilled != 0:
+                    if measuring and spilled != spill_sign and node == spill_node:
+                        travel = spill_sign * (spill_before - before)
+                        present = ratio_est[node]
+                        ratio_est[node] = max(present, min(travel, present + present / 4))
+                        measuring = False
+                    elif spill_age >= RATIO_WINDOW:
+                        measuring = True
+                        spill_node = node
+                        spill_sign = spilled
+                        spill_before = before
+                    else:
+                        measuring = False
+                    spill_age = 0
                 if integral < 0 or integral > FINE_MAX:
                     saturated = True
                     integral = min(max(integral, 0.0), float(FINE_MAX))
@@ -459,6 +567,26 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
             fine = base + dither
             dither_now = float(dither)
             offset_now = fine - integral
+
+            # Ratio of the spilled unit from the integral one and two windows after the spill,
+            # less the integral's own slope over the second window.
+            if spilled == 0 and spill_age < 2 * RATIO_WINDOW:
+                spill_age += 1
+                if spill_age == RATIO_WINDOW:
+                    spill_middle = integral
+                elif spill_age == 2 * RATIO_WINDOW and measuring:
+                    measured = spill_sign * (spill_before - 2 * spill_middle + integral)
+                    present = ratio_est[spill_node]
+                    # A window upset by a loss of lock or by a turn of the drift can be far off,
+                    # so a learned ratio takes only measurements within RATIO_GATE of it.
+                    if ratio_learned[spill_node] == 0 and present / 2 < measured < 2 * present:
+                        ratio_est[spill_node] = measured
+                        ratio_learned[spill_node] = 1
+                        results[RATIO_MEASURED] += 1
+                    elif ratio_learned[spill_node] == 1 and abs(measured - present) < RATIO_GATE * present:
+                        ratio_est[spill_node] += RATIO_RATE * (measured - present)
+                        results[RATIO_MEASURED] += 1
+                    measuring = False
 
             # lock detection
             if state == TRACK and new_state == TRACK:
@@ -494,6 +622,7 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
                     meas_age = 0
                     meas_sum = 0.0
                     band_rate[:] = -1.0
+                    measuring = False
 
         # headroom of the medium and fine banks in the present band
         if state == TRACK:
@@ -504,13 +633,25 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
             headroom[k] = min(fastest - now, now - slowest)
 
         locked_at[k] = 1 if locked else 0
-        estimates[k, 0] = period_est
-        estimates[k, 1] = gain_est
+        estimates[k, PERIOD_COLUMN] = period_est
+        estimates[k, GAIN_COLUMN] = gain_est
+        for stage in range(CLOCK_STAGES):
+            estimates[k, CLOCK_SIZE_COLUMN + stage] = clock_size[stage]
+        ratios[k, :] = ratio_est
         dither_before_last = dither_before
         offset_before_last = offset_before
         dither_before = dither_now
         offset_before = offset_now
         state = new_state
+
+        # next clock dither levels, three fresh bits of the prbs23 a stage, set while the reference is low
+        for stage in range(CLOCK_STAGES):
+            clock_index[stage] = 0
+            if clock_dither and state == TRACK:
+                for _ in range(3):
+                    bit = ((clock_prbs >> 22) ^ (clock_prbs >> 17)) & 1
+                    clock_prbs = ((clock_prbs << 1) | bit) & 0x7FFFFF
+                clock_index[stage] = clock_prbs & (CLOCK_LEVELS - 1)
 
         # codes reach the banks one cycle after the logic sets them
         applied[:] = pending
@@ -524,10 +665,15 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
 
     results[GAIN_EST] = gain_est
     results[PERIOD_EST] = period_est
-    results[RATIO_EST] = ratio_est
+    results[RATIO_EST] = ratio_est.mean()
     results[DUTY_EST] = duty_est
     results[INTEGRAL] = integral
-    return error_s, states, codes, estimates, headroom, locked_at, results
+    results[DUTY_LEARNED] = 1 if duty_samples >= DUTY_SAMPLES else 0
+    for stage in range(CLOCK_STAGES):
+        results[CLOCK_SIZE_EST + stage] = clock_size[stage]
+    for node in range(NODES):
+        results[RATIO_NODE + node] = ratio_est[node]
+    return error_s, states, codes, estimates, ratios, headroom, locked_at, results
 
 
 @njit(cache=False)
