@@ -161,9 +161,14 @@ transistor run. Each finding changed the plan.
      - The gain LMS settles 67 % high in a noiseless lock; a half-step dither still leaves 0.65 to 1.78
        times the gain
      - serious
-     - Subtractive dither of the SAFF clock over exactly one step, its size measured by correlation
-     - Not built yet (tdc_gain_resolution in signoff/pending). The model bench shows the failing
-       case at every corner: with the sigma-delta the estimate falls low instead of high
+     - Subtractive dither of the SAFF clock over exactly one step, its size measured by correlation.
+       In the model a single stage 20 % off one step still biased the gain 16 to 22 %, so the
+       dither became three stages of eight levels in series, each size measured and subtracted
+     - ``tests/test_model_normaliser.py``: with the model's CLOCK_DITHER option (stages of 0.8, 1.2
+       and 0.8 steps, unequal levels) the gain, period and ratio estimates lie within 4.2 %, 0.6 %
+       and 1.9 % at every corner at FCW 16 and 20 from seeds 40 % off either way. Not in the
+       circuits or the RTL yet, so the option is off in the model bench, which still shows the
+       failing case at every corner (tdc_gain_resolution in signoff/pending)
    * - L4
      - The jitter budget was set for steps the DCO does not have
      - minor
@@ -175,8 +180,10 @@ transistor run. Each finding changed the plan.
      - Ratio within 2 %, each medium unit's step fitted on its own node, the sigma-delta of L2, the ramp
        peak printed by term
      - The model bench prints the ramp peak and its terms at every corner (40.7 ps at typical, 14.2
-       at slow and 70.4 at fast in runs by hand); unmet, the ratio correction after each spill is
-       not built (ratio_after_spill)
+       at slow and 70.4 at fast in runs by hand); unmet. The ratio correction after each spill, one
+       ratio a node, is built in the model as an option and holds every node within 1.9 %
+       (``tests/test_model_normaliser.py``), but not in the RTL, so the model bench leaves it off
+       (ratio_after_spill)
    * - L6
      - The lock run did not fit its held window or CI's time
      - serious
@@ -189,5 +196,7 @@ transistor run. Each finding changed the plan.
      - At typical the period is often visible only as a half period
      - minor
      - Choose the period path by the transitions seen, learn the duty ratio in band search
-     - The logic learns the duty ratio during band search. In the model at the fast corner the
-       ratio never reaches its learned count and the period keeps its seed (period_fast)
+     - The logic learns the duty ratio during band search, and the model now does the same; from a
+       cold start the model's period lies within 0.6 % at every corner
+       (``tests/test_model_normaliser.py``). A preset start runs no search, so at fast its period
+       keeps its seed (period_fast)
