@@ -44,11 +44,22 @@ CASES = [
     "saturated_bank_starts_a_search_slow",
 ]
 RESET_CASES = ["outputs_known_through_reset", "outputs_known_through_reset_into_search"]
+# the normaliser's cases run 14,000 to 24,000 reference cycles each, so Verilator alone takes them
+NORMALISER_CASES = [
+    f"saff_dither_seeds_{offset}_at_{fcw}_{corner}"
+    for corner in ("slow", "fast") for fcw in (16, 20) for offset in ("high", "low")
+] + [
+    "ratio_seed_high_by_10_percent_spilling_up_slow",
+    "ratio_seed_low_by_10_percent_spilling_down_fast",
+    "ratio_seed_low_by_40_percent_spilling_up_slow",
+    "ratio_seed_low_by_40_percent_spilling_down_fast",
+]
 
 # module, cases, simulators
 RUNS = [
     ("test_search", CASES, ("icarus", "verilator")),
     ("test_reset", RESET_CASES, ("icarus",)),
+    ("test_normaliser", NORMALISER_CASES, ("verilator",)),
 ]
 
 

@@ -61,13 +61,37 @@ Gain estimate in a noiseless lock
   With no phase noise the LMS settles about 67 % above the true fine-code gain (0.0100 against
   0.006 UI per code at 8 ps steps). In lock the loop parks the DCO edge at a TDC boundary, where
   the TDC's local gain is well above its mean, and a one-code dither moves the phase by only 0.15
-  of a step. With 0.01 UI of random phase a cycle the estimate stays within 3 to 5 %. This is not
-  fixed yet. The 45-cycle lock run is too short for the LMS (time constant about 4096 cycles) to
-  move the estimate. The fix is the dithered SAFF clock described under the loop model.
+  of a step. With 0.01 UI of random phase a cycle the estimate stays within 3 to 5 %. The 45-cycle
+  lock run is too short for the LMS (time constant about 4096 cycles) to move the estimate. The
+  fix is the dithered SAFF clock described under the loop model.
   Once the sigma-delta held the frequency exact, the edge no longer parked on a boundary but
   wandered through the setpoint bin, where the error reads zero. In the model the one-code dither
   then shows only near the bin's edges, and the estimate falls to 0.05 to 0.7 of the true gain or
   to its floor at every corner, which leaves no normalised loop to judge.
+
+  The logic now has the three-stage dither as the model runs it (``clock_dither``). Its levels
+  leave on ``saff_dither`` and change on the falling edge of ckr, while the reference is low, and
+  the levels that were applied to a word are taken with that word on the same edge, because the
+  pins already show the next levels when the word is decoded. Each stage's level times its size
+  estimate comes off the reading before the phase step is formed. The harness ring delays its
+  SAFF clock by the three stages' true delays (0.8, 1.2 and 0.8 steps, unequal levels). From a
+  gain estimate and stage sizes put 40 % off once tracking, after 24,000 cycles the gain lies
+  1.6 to 4.2 % low and each size within 2.6 % at the slow and fast corners' figures at FCW 16 and
+  20. The circuit that delays the SAFF clock is not built, so the cosimulation wrapper ties
+  ``saff_dither_en`` low and the transistor loop still runs without the dither.
+
+Spills from a ratio 10 % off
+  The logic now keeps one medium-to-fine ratio for each ring node and measures it after each
+  spill, with the model's windows, gates and spill-back rule (``spill_ratio``). The RATIO output
+  reads the mean of the three. In the harness with node b's unit 4.6 % larger, a preset start
+  with the ratio seeded 10 % high at the slow corner lost lock on each of the first three spills,
+  one per node. A ratio 10 % off moves the frequency by 1.4 fine codes on a spill, 7.3 MHz at
+  slow, and the phase error stays beyond a quarter UI for 4 cycles. Each node's first
+  measurement came within 0.06 % of its unit, and no spill lost lock after that. The band
+  search seeds the ratio within about 3 %, so a cold start is not expected to see this. At the
+  fast corner (2.1 MHz a fine code) the same seed 10 % low lost no lock. With seeds 40 % low
+  one node spilled back in each case, the spill-back rule raised its ratio by a quarter, and a
+  later window measured it. All four cases end with every node within 0.06 %.
 
 DCO
 ---

@@ -4,6 +4,8 @@ tdc_decode.sv
 phase_detect.sv
 normalise.sv
 loop_filter.sv
+clock_dither.sv
+spill_ratio.sv
 band_search.sv
 lock_detect.sv
 sequencer.sv

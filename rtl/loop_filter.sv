@@ -21,14 +21,19 @@ module loop_filter
   input  logic [7:0]                preset_fraction,
   input  logic signed [ERROR_W-1:0] error,
   input  logic [24:0]               inv_gain,
-  input  logic [15:0]               ratio_est,
+  input  logic [23:0]               ratio_up,
+  input  logic [23:0]               ratio_down,
   output logic [4:0]                coarse_code,
   output logic [5:0]                medium_code,
   output logic [5:0]                fine_code,
   output logic signed [1:0]         dither,
   output logic signed [14:0]        code_offset,
   output logic                      saturated,
-  output logic                      bank_limit
+  output logic                      bank_limit,
+  output logic                      spilled_up,
+  output logic                      spilled_down,
+  output logic signed [25:0]        integral_before,
+  output logic signed [25:0]        integral_after
 );
 
   localparam logic signed [25:0] FINE_TOP = 26'(FINE_MAX) <<< 16;
@@ -95,22 +100,27 @@ module loop_filter
   logic signed [25:0] integral;
   logic signed [25:0] integral_sum;
   logic signed [25:0] integral_relative;
-  logic signed [25:0] ratio_fine;
-  logic signed [25:0] spill_threshold;
+  logic signed [25:0] ratio_up_fine;
+  logic signed [25:0] ratio_down_fine;
+  logic signed [25:0] threshold_up;
+  logic signed [25:0] threshold_down;
   logic signed [25:0] integral_spilled;
   logic signed [25:0] integral_next;
   logic               spill_up;
   logic               spill_down;
   logic               integral_clamped;
 
+  // each direction by the ratio of the node whose unit it switches
   assign integral_sum = integral + 26'(integral_step);
   assign integral_relative = integral_sum - FINE_CENTRE;
-  assign ratio_fine = signed'({2'b0, ratio_est, 8'b0});
-  assign spill_threshold = (ratio_fine >>> 1) + signed'({2'b0, SPILL_MARGIN});
-  assign spill_up = integral_relative > spill_threshold && medium_code < 6'(MEDIUM_MAX);
-  assign spill_down = integral_relative < -spill_threshold && medium_code != 0;
-  assign integral_spilled = spill_up ? integral_sum - ratio_fine :
-                            spill_down ? integral_sum + ratio_fine : integral_sum;
+  assign ratio_up_fine = signed'({2'b0, ratio_up});
+  assign ratio_down_fine = signed'({2'b0, ratio_down});
+  assign threshold_up = (ratio_up_fine >>> 1) + signed'({2'b0, SPILL_MARGIN});
+  assign threshold_down = (ratio_down_fine >>> 1) + signed'({2'b0, SPILL_MARGIN});
+  assign spill_up = integral_relative > threshold_up && medium_code < 6'(MEDIUM_MAX);
+  assign spill_down = integral_relative < -threshold_down && medium_code != 0;
+  assign integral_spilled = spill_up ? integral_sum - ratio_up_fine :
+                            spill_down ? integral_sum + ratio_down_fine : integral_sum;
   assign integral_clamped = integral_spilled < 0 || integral_spilled > FINE_TOP;
   assign integral_next = (integral_spilled < 0) ? '0 :
                          (integral_spilled > FINE_TOP) ? FINE_TOP : integral_spilled;
@@ -125,6 +135,12 @@ module loop_filter
                             (integral + 26'(proportional) > FINE_TOP) ? FINE_TOP :
                             integral + 26'(proportional);
   assign integral_code = track ? integral_next : integral;
+
+  // spills and the integral for the ratio measurement
+  assign spilled_up = track && spill_up;
+  assign spilled_down = track && spill_down;
+  assign integral_before = integral_sum;
+  assign integral_after = track ? integral_next : engage ? integral_engaged : integral;
 
   // fine code with its fraction carried by a first-order sigma-delta
   logic [15:0]        residual;

@@ -9,11 +9,8 @@ module normalise
   input  logic               follow,
   input  logic               load_gain,
   input  logic [15:0]        gain_value,
-  input  logic               load_ratio,
-  input  logic [15:0]        ratio_value,
   input  logic [15:0]        period_seed,
   input  logic [15:0]        gain_seed,
-  input  logic [15:0]        ratio_seed,
   input  logic [2:0][4:0]    position,
   input  logic [2:0]         valid,
   input  logic [2:0]         rising,
@@ -25,8 +22,7 @@ module normalise
   output logic [15:0]        high_steps,
   output logic [23:0]        inv_period,
   output logic [15:0]        gain_est,
-  output logic [24:0]        inv_gain,
-  output logic [15:0]        ratio_est
+  output logic [24:0]        inv_gain
 );
 
   localparam logic [23:0] DUTY_LOW = 24'h40_0000;
@@ -140,13 +136,11 @@ module normalise
       period_acc <= PERIOD_FLOOR;
       duty_acc <= DUTY_HALF;
       gain_acc <= GAIN_FLOOR;
-      ratio_est <= '0;
       duty_samples <= '0;
     end else if (load_seeds) begin
       period_acc <= (period_seed < PERIOD_MIN) ? PERIOD_FLOOR : {period_seed, 8'b0};
       duty_acc <= DUTY_HALF;
       gain_acc <= (gain_seed < GAIN_MIN) ? GAIN_FLOOR : {gain_seed, 8'b0};
-      ratio_est <= ratio_seed;
       duty_samples <= '0;
     end else if (track) begin
       if (valid[2] || (valid[1] && duty_learned))
@@ -167,8 +161,6 @@ module normalise
       end
       if (load_gain)
         gain_acc <= (gain_value < GAIN_MIN) ? GAIN_FLOOR : {gain_value, 8'b0};
-      if (load_ratio)
-        ratio_est <= ratio_value;
     end
   end
 

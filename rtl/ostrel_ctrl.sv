@@ -8,6 +8,7 @@ module ostrel_ctrl
   input  logic        enable,
   input  logic        preset_start,
   input  logic        gear_override,
+  input  logic        saff_dither_en,
   input  logic [4:0]  fcw,
   input  logic [15:0] preset_codes,
   input  logic [7:0]  preset_fraction,
@@ -22,6 +23,7 @@ module ostrel_ctrl
   output logic        dco_en,
   output logic        bypass,
   output logic        ref_en,
+  output logic [8:0]  saff_dither,
   output logic [15:0] phase_error,
   output logic [3:0]  state,
   output logic [15:0] period_est,
@@ -126,12 +128,13 @@ module ostrel_ctrl
   logic [20:0]               count_phase;
   logic [20:0]               corrected_phase;
   logic                      near_edge;
+  logic [11:0]               dither_steps;
 
   phase_detect u_phase_detect (
     .clk(ckr), .rst_n(rst_sync_n),
     .align(align), .track(locked_loop), .fcw(fcw),
     .position(position), .valid(valid), .rising(rising), .count(count_word),
-    .inv_period(inv_period), .high_steps(high_steps),
+    .inv_period(inv_period), .high_steps(high_steps), .dither_steps(dither_steps),
     .use_corrected(use_corrected), .corrected_phase(corrected_phase),
     .error(error), .phase_step(phase_step), .phase_valid(phase_valid), .slip(slip_now),
     .settled(settled), .count_phase(count_phase), .near_edge(near_edge)
@@ -157,14 +160,28 @@ module ostrel_ctrl
     .clk(ckr), .rst_n(rst_sync_n),
     .load_seeds(load_seeds), .track(locked_loop), .learn(search_active), .follow(search_binary),
     .load_gain(load_gain), .gain_value(search_gain),
-    .load_ratio(load_ratio), .ratio_value(search_ratio),
-    .period_seed(period_seed), .gain_seed(gain_seed), .ratio_seed(ratio_seed),
+    .period_seed(period_seed), .gain_seed(gain_seed),
     .position(position), .valid(valid), .rising(rising),
     .phase_step(phase_step), .phase_valid(phase_valid),
     .dither(dither), .code_offset(code_offset),
     .period_est(period_est), .high_steps(high_steps), .inv_period(inv_period),
-    .gain_est(gain_est), .inv_gain(inv_gain), .ratio_est(ratio_est)
+    .gain_est(gain_est), .inv_gain(inv_gain)
   );
+
+  clock_dither u_clock_dither (
+    .clk(ckr), .rst_n(rst_sync_n),
+    .enable(saff_dither_en), .track(track), .word_valid(valid[0]),
+    .phase_step(phase_step), .period_est(period_est),
+    .levels(saff_dither), .dither_steps(dither_steps)
+  );
+
+  // medium-to-fine ratio of each node
+  logic [23:0]        ratio_up;
+  logic [23:0]        ratio_down;
+  logic               spilled_up;
+  logic               spilled_down;
+  logic signed [25:0] integral_before;
+  logic signed [25:0] integral_after;
 
   // loop filter
   logic [4:0] coarse_code;
@@ -179,9 +196,21 @@ module ostrel_ctrl
     .align(align), .acquire(acquire),
     .engage(engage), .track(track), .wide_gear(gear_override), .alpha(alpha), .rho(rho),
     .preset_codes(preset_codes), .preset_fraction(preset_fraction),
-    .error(error), .inv_gain(inv_gain), .ratio_est(ratio_est),
+    .error(error), .inv_gain(inv_gain), .ratio_up(ratio_up), .ratio_down(ratio_down),
     .coarse_code(coarse_code), .medium_code(medium_code), .fine_code(fine_code),
-    .dither(dither), .code_offset(code_offset), .saturated(saturated), .bank_limit(bank_limit)
+    .dither(dither), .code_offset(code_offset), .saturated(saturated), .bank_limit(bank_limit),
+    .spilled_up(spilled_up), .spilled_down(spilled_down),
+    .integral_before(integral_before), .integral_after(integral_after)
+  );
+
+  spill_ratio u_spill_ratio (
+    .clk(ckr), .rst_n(rst_sync_n),
+    .load_seeds(load_seeds), .ratio_seed(ratio_seed),
+    .learn(search_active), .load_ratio(load_ratio), .ratio_value(search_ratio),
+    .running(locked_loop), .medium_code(medium_code),
+    .spill_up(spilled_up), .spill_down(spilled_down),
+    .integral_before(integral_before), .integral_after(integral_after),
+    .ratio_up(ratio_up), .ratio_down(ratio_down), .ratio_est(ratio_est)
   );
 
   bank_encode u_bank_encode (

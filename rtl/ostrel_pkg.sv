@@ -63,6 +63,17 @@ package ostrel_pkg;
   // spill margin beyond half the ratio, fine codes in Q8.16
   localparam logic [23:0] SPILL_MARGIN = 24'h02_0000;
 
+  // SAFF clock dither: three stages of eight levels, each size in TDC steps
+  // (Q2.24) learned at 2^-12 a cycle within half a step and two
+  localparam int DITHER_STAGES = 3;
+  localparam int DITHER_SIZE_SHIFT = 12;
+  localparam logic [25:0] DITHER_SIZE_LOW = 26'h080_0000;
+  localparam logic [25:0] DITHER_SIZE_HIGH = 26'h200_0000;
+
+  // medium-to-fine ratio of each ring node, measured over two windows after a spill
+  localparam int RING_NODES = 3;
+  localparam logic [10:0] RATIO_WINDOW = 11'd512;
+
   // sequencer states
   localparam logic [3:0] ST_RESET = 4'd0;
   localparam logic [3:0] ST_PRESET_WAIT = 4'd1;

@@ -12,6 +12,7 @@ module phase_detect
   input  logic [4:0]                count,
   input  logic [23:0]               inv_period,
   input  logic [15:0]               high_steps,
+  input  logic [11:0]               dither_steps,
   input  logic                      use_corrected,
   input  logic [20:0]               corrected_phase,
   output logic signed [ERROR_W-1:0] error,
@@ -33,7 +34,8 @@ module phase_detect
   logic [PHASE_W-1:0] dco_phase;
 
   logic [16:0]        steps;
-  logic [40:0]        fraction_product;
+  logic signed [17:0] steps_seen;
+  logic signed [40:0] fraction_product;
   logic [40:0]        setpoint_product;
   logic [40:0]        settled_product;
   logic [PHASE_W-1:0] settled_band;
@@ -58,8 +60,11 @@ module phase_detect
                  valid[1] ? {4'b0, position[1], 8'b0} :
                  {4'b0, position[0], 8'b0} + {1'b0, high_steps};
 
+  // the SAFF clock's dither delay comes off the reading
+  assign steps_seen = signed'({1'b0, steps}) - (valid[0] ? signed'({6'b0, dither_steps}) : 18'sd0);
+
   // fraction and setpoint in UI, through the same arithmetic
-  assign fraction_product = steps * inv_period;
+  assign fraction_product = steps_seen * signed'({1'b0, inv_period});
   assign setpoint_product = SETPOINT_Q8 * inv_period;
   assign fraction = fraction_product[16 +: PHASE_W];
   assign setpoint = setpoint_product[16 +: PHASE_W];

@@ -37,7 +37,7 @@ def icarus():
     return runner
 
 
-# test_search runs in the logic bench, on Icarus and Verilator
+# test_search runs in the logic bench on Icarus and Verilator, test_normaliser on Verilator
 @pytest.mark.parametrize("module", ["test_latency", "test_reset", "test_closed_loop", "test_acquire",
                                     "test_preset_trace"])
 def test_logic(icarus, module):

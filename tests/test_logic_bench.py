@@ -98,7 +98,7 @@ def test_bench_counts_a_simulator_that_did_not_build(tmp_path, monkeypatch, caps
     out = figures(capsys.readouterr().out)
     searched = len(bench.CASES)
     assert out["cases"] == str(searched + len(bench.RESET_CASES))
-    assert out["failures"] == str(searched)
+    assert out["failures"] == str(searched + len(bench.NORMALISER_CASES))
     assert out["reset_unknown_outputs"] == "0"
     assert out["case_cold_start_at_20_slow_icarus"] == "0"
     assert out["case_cold_start_at_20_slow_verilator"] == "1"
@@ -123,7 +123,7 @@ def test_bench_counts_missing_results_and_cases(tmp_path, monkeypatch, capsys):
     out = figures(captured.out)
     searched = len(bench.CASES)
     assert out["cases"] == str(2 * (searched - 1))
-    assert out["failures"] == str(2 * 2 + len(bench.RESET_CASES))
+    assert out["failures"] == str(2 * 2 + len(bench.RESET_CASES) + len(bench.NORMALISER_CASES))
     assert "reset_unknown_outputs" not in out
     assert f"case_{bench.CASES[1]}_icarus" in out and out[f"case_{bench.CASES[1]}_icarus"] == "1"
     assert "no results file" in captured.err and "did not run" in captured.err

@@ -1,5 +1,6 @@
 import json
 import math
+import random
 from pathlib import Path
 
 import cocotb
@@ -75,6 +76,7 @@ def drive_defaults(dut, fcw=20, preset=(16, 32, 16), gain=0.006, period=25.0, ra
     dut.enable.value = 0
     dut.preset_start.value = 0
     dut.gear_override.value = 0
+    dut.saff_dither_en.value = 0
     dut.fcw.value = fcw
     dut.preset_codes.value = preset_word(*preset)
     dut.preset_fraction.value = 0
@@ -102,10 +104,12 @@ class Dco:
 
     def __init__(self, fcw=20, step_ps=8.0, duty=0.5, fine_gain=0.006, ratio=12.0,
                  coarse_ratio=150.0, centre=(16, 32, 16), offset_codes=0.0, base=None, limits=None,
-                 retimer_steps=0.0):
+                 retimer_steps=0.0, node_ratios=None, clock_delays=None):
         # base is the rate at the centre codes, cycles per reference, the control word by default;
         # limits clamp the rate to the ring's coverage; retimer_steps is how much later than the
-        # first SAFF the retimer sees the reference edge
+        # first SAFF the retimer sees the reference edge; node_ratios gives the medium unit of each
+        # ring node in fine codes, unit i on node i mod 3, in place of ratio; clock_delays holds the
+        # SAFF clock delay of each level of each dither stage in TDC steps
         self.fcw = fcw
         self.retimer_steps = retimer_steps
         self.base = float(fcw) if base is None else base
@@ -117,11 +121,26 @@ class Dco:
         self.coarse_ratio = coarse_ratio
         self.centre = centre
         self.offset_codes = offset_codes
+        self.node_ratios = None if node_ratios is None else tuple(float(r) for r in node_ratios)
+        if self.node_ratios is not None and len(self.node_ratios) != 3:
+            raise ValueError(f"need a medium unit for each of 3 nodes, got {node_ratios}")
+        self.clock_delays = None
+        if clock_delays is not None:
+            self.clock_delays = [[float(d) for d in stage] for stage in clock_delays]
+            if len(self.clock_delays) != 3 or any(len(stage) != 8 for stage in self.clock_delays):
+                raise ValueError("need 8 clock delays for each of 3 dither stages")
         self.phase = 0.0
         self.rate = self.base
 
+    def medium_units(self, medium):
+        """Fine codes worth the medium units switched off at this code, from the centre code."""
+        if self.node_ratios is None:
+            return self.ratio * (medium - self.centre[1])
+        return (sum(self.node_ratios[i % 3] for i in range(63 - medium, 63))
+                - sum(self.node_ratios[i % 3] for i in range(63 - self.centre[1], 63)))
+
     def cycles_per_reference(self, coarse, medium, fine):
-        fine_units = (fine - self.centre[2] + self.ratio * (medium - self.centre[1])
+        fine_units = (fine - self.centre[2] + self.medium_units(medium)
                       + self.coarse_ratio * (coarse - self.centre[0]) + self.offset_codes)
         rate = self.base + self.fine_gain * fine_units
         if self.limits is not None:
@@ -131,10 +150,20 @@ class Dco:
     def period_steps(self, cycles):
         return REFERENCE_PS / cycles / self.step_ps
 
-    def sample(self):
+    def clock_delay(self, levels):
+        """SAFF clock delay in TDC steps for the three 3-bit levels of saff_dither."""
+        if self.clock_delays is None:
+            if levels:
+                raise ValueError(f"dither levels {levels:#x} on a ring without SAFF clock delays")
+            return 0.0
+        return sum(self.clock_delays[stage][(levels >> 3 * stage) & 7] for stage in range(3))
+
+    def sample(self, levels=0):
+        """TDC word and held count; the SAFF clock runs late by the dither, the retimer does not."""
         period = self.period_steps(self.rate)
         retimed = self.phase + self.retimer_steps / period
-        return tdc_word(self.phase, period, self.duty), held_count(retimed, self.duty)
+        sampled = self.phase + self.clock_delay(levels) / period
+        return tdc_word(sampled, period, self.duty), held_count(retimed, self.duty)
 
     def advance(self, cycles):
         self.rate = cycles
@@ -145,6 +174,31 @@ class Dco:
         period = self.period_steps(self.rate)
         target = 3.5 / period
         return (target - self.phase + 0.5) % 1.0 - 0.5
+
+
+def clock_delays(sizes, spread, seed):
+    """SAFF clock delay of each level of each dither stage in TDC steps: each stage spans its size
+    in eighths, and every level but the first moves by up to spread of a level, from a fixed seed."""
+    if len(sizes) != 3 or any(size <= 0 for size in sizes):
+        raise ValueError(f"need a positive size for each of 3 stages, got {sizes}")
+    rng = random.Random(seed)
+    delays = []
+    for size in sizes:
+        offsets = [0.0] + [rng.uniform(-spread, spread) for _ in range(7)]
+        delays.append([size * (level + offsets[level]) / 8 for level in range(8)])
+    return delays
+
+
+def stage_size(delays):
+    """Least-squares delay a level times the number of levels, TDC steps."""
+    count = len(delays)
+    if count < 2:
+        raise ValueError(f"need at least two levels, got {count}")
+    mean_level = (count - 1) / 2
+    mean_delay = sum(delays) / count
+    slope = (sum((level - mean_level) * (delay - mean_delay) for level, delay in enumerate(delays))
+             / sum((level - mean_level) ** 2 for level in range(count)))
+    return slope * count
 
 
 def corner_figures(corner):
@@ -179,7 +233,7 @@ async def run_loop(dut, dco, cycles, on_edge=None, count_offset=None):
         bank = codes(dut)
         if on_edge is not None:
             on_edge(state, dco)
-        word, count = dco.sample()
+        word, count = dco.sample(int(dut.saff_dither.value))
         if count_offset is not None:
             count = (count + count_offset(cycle)) % 32
         dut.tdc_q.value = word
@@ -198,9 +252,9 @@ def all_known(dut, names):
     return unknown
 
 
-OUTPUTS = ["coarse_sel", "medium_sel", "fine_sel", "dco_en", "bypass", "ref_en", "phase_error",
-           "state", "period_est", "gain_est", "ratio_est", "slip", "saturated", "locked", "cal_failed",
-           "loss_count", "search_count"]
+OUTPUTS = ["coarse_sel", "medium_sel", "fine_sel", "dco_en", "bypass", "ref_en", "saff_dither",
+           "phase_error", "state", "period_est", "gain_est", "ratio_est", "slip", "saturated", "locked",
+           "cal_failed", "loss_count", "search_count"]
 
 
 async def cold_start(dut, dco, fcw, gain=0.006, period=None):
@@ -230,7 +284,7 @@ async def run_watched(dut, dco, cycles, on_edge=None, count_offset=None):
                  "period": int(dut.period_est.value) / 2**8}
         if on_edge is not None:
             on_edge(cycle, entry, dco)
-        word, count = dco.sample()
+        word, count = dco.sample(int(dut.saff_dither.value))
         if count_offset is not None:
             count = (count + count_offset(cycle)) % 32
         dut.tdc_q.value = word

@@ -1,0 +1,144 @@
+module spill_ratio
+  import ostrel_pkg::*;
+(
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               load_seeds,
+  input  logic [15:0]        ratio_seed,
+  input  logic               learn,
+  input  logic               load_ratio,
+  input  logic [15:0]        ratio_value,
+  input  logic               running,
+  input  logic [5:0]         medium_code,
+  input  logic               spill_up,
+  input  logic               spill_down,
+  input  logic signed [25:0] integral_before,
+  input  logic signed [25:0] integral_after,
+  output logic [23:0]        ratio_up,
+  output logic [23:0]        ratio_down,
+  output logic [15:0]        ratio_est
+);
+
+  localparam logic [10:0] WINDOWS_TWO = RATIO_WINDOW << 1;
+
+  // fine codes a medium unit, Q8.16, one a ring node
+  logic [2:0][23:0] ratio;
+  logic [2:0]       learned;
+
+  // unit i sits on node i mod 3: a spill up switches unit 62 - medium off,
+  // a spill down switches unit 63 - medium on
+  logic [1:0] up_node;
+  logic [1:0] down_node;
+
+  assign up_node = 2'((7'd62 - 7'(medium_code)) % 7'd3);
+  assign down_node = 2'((7'd63 - 7'(medium_code)) % 7'd3);
+  assign ratio_up = ratio[up_node];
+  assign ratio_down = ratio[down_node];
+
+  // mean of the three, Q8.8
+  assign ratio_est = 16'(((36'(ratio[0][23:8]) + 36'(ratio[1][23:8]) + 36'(ratio[2][23:8])) *
+                          36'd174763) >> 19);
+
+  // measurement around a spill
+  logic [10:0]        spill_age;
+  logic               measuring;
+  logic [1:0]         spill_node;
+  logic               spill_rising;
+  logic signed [25:0] spill_before;
+  logic signed [25:0] spill_middle;
+
+  // A spill back on the same unit within the window means that the unit is
+  // worth more than its ratio. The ratio takes the integral's travel since
+  // the spill, by a quarter at most, because a loss of lock in between can
+  // stretch the travel.
+  logic               spilled;
+  logic [1:0]         node;
+  logic [23:0]        present;
+  logic [24:0]        travel_limit;
+  logic signed [26:0] travel;
+  logic [23:0]        raised;
+
+  assign spilled = spill_up || spill_down;
+  assign node = spill_up ? up_node : down_node;
+  assign present = ratio[node];
+  assign travel_limit = {1'b0, present} + 25'(present >> 2);
+  assign travel = spill_rising ? 27'(spill_before) - 27'(integral_before)
+                               : 27'(integral_before) - 27'(spill_before);
+  assign raised = (travel <= signed'({3'b0, present})) ? present :
+                  (travel < signed'({2'b0, travel_limit})) ? travel[23:0] :
+                  travel_limit[24] ? '1 : travel_limit[23:0];
+
+  // Ratio from the integral one and two windows after the spill, less the
+  // integral's own slope over the second window. A first measurement within
+  // a factor of 2 replaces the seed. A learned ratio takes a quarter of
+  // measurements within a sixteenth of it, because a window upset by a loss
+  // of lock or a turn of the drift can be far off.
+  logic [10:0]        age_next;
+  logic [23:0]        settled;
+  logic signed [27:0] measured;
+  logic signed [27:0] difference;
+  logic               first_fits;
+  logic               learned_fits;
+  logic [23:0]        measured_ratio;
+  logic [23:0]        moved;
+
+  assign age_next = spill_age + 11'd1;
+  assign settled = ratio[spill_node];
+  assign measured = spill_rising ? 28'(spill_before) - (28'(spill_middle) <<< 1) + 28'(integral_after)
+                                 : (28'(spill_middle) <<< 1) - 28'(spill_before) - 28'(integral_after);
+  assign difference = measured - signed'({4'b0, settled});
+  assign first_fits = measured > signed'({5'b0, settled[23:1]}) && measured < signed'({3'b0, settled, 1'b0});
+  assign learned_fits = difference < signed'({8'b0, settled[23:4]}) && difference > -signed'({8'b0, settled[23:4]});
+  assign measured_ratio = (measured > 28'sh0FF_FFFF) ? '1 : measured[23:0];
+  assign moved = 24'(signed'({4'b0, settled}) + (difference >>> 2));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ratio <= '0;
+      learned <= '0;
+      spill_age <= WINDOWS_TWO;
+      measuring <= 1'b0;
+      spill_node <= '0;
+      spill_rising <= 1'b0;
+      spill_before <= '0;
+      spill_middle <= '0;
+    end else if (load_seeds) begin
+      ratio <= {RING_NODES{ratio_seed, 8'b0}};
+      learned <= '0;
+      measuring <= 1'b0;
+    end else if (running) begin
+      if (spilled) begin
+        if (measuring && spill_up != spill_rising && node == spill_node) begin
+          ratio[node] <= raised;
+          measuring <= 1'b0;
+        end else if (spill_age >= RATIO_WINDOW) begin
+          measuring <= 1'b1;
+          spill_node <= node;
+          spill_rising <= spill_up;
+          spill_before <= integral_before;
+        end else
+          measuring <= 1'b0;
+        spill_age <= '0;
+      end else if (spill_age < WINDOWS_TWO) begin
+        spill_age <= age_next;
+        if (age_next == RATIO_WINDOW)
+          spill_middle <= integral_after;
+        else if (age_next == WINDOWS_TWO && measuring) begin
+          if (!learned[spill_node] && first_fits) begin
+            ratio[spill_node] <= measured_ratio;
+            learned[spill_node] <= 1'b1;
+          end else if (learned[spill_node] && learned_fits)
+            ratio[spill_node] <= moved;
+          measuring <= 1'b0;
+        end
+      end
+    end else if (learn) begin
+      measuring <= 1'b0;
+      if (load_ratio) begin
+        ratio <= {RING_NODES{ratio_value, 8'b0}};
+        learned <= '0;
+      end
+    end
+  end
+
+endmodule

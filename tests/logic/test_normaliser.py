@@ -1,0 +1,219 @@
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+
+from harness import (REFERENCE_MHZ, ST_TRACK, Dco, clock_delays, codes, cold_start, corner_dco,
+                     corner_figures, drive_defaults, release_reset, stage_size, start_clock)
+
+# SAFF clock dither stages in TDC steps, each level up to a fifth of a level off its line
+STAGE_SIZES = (0.8, 1.2, 0.8)
+LEVEL_SEED = 7
+LEVEL_SPREAD = 0.2
+SEED_OFFSET = 0.4
+GAIN_LIMIT = 0.07
+SIZE_LIMIT = 0.05
+DITHER_CYCLES = 24000
+TAIL = 6000
+SAMPLE_EVERY = 8
+
+# node b's medium unit is the largest, as in the DCO fits
+NODE_SHARES = (1.0, 1.046, 0.985)
+RATIO_LIMIT = 0.02
+SPILL_EVERY = 1500
+RATIO_CYCLES = 14000
+
+
+def read_sizes(dut):
+    packed = int(dut.u_clock_dither.size.value)
+    return [((packed >> (26 * stage)) & ((1 << 26) - 1)) / 2**24 for stage in range(3)]
+
+
+def write_sizes(dut, sizes):
+    packed = 0
+    for stage, size in enumerate(sizes):
+        packed |= round(size * 2**24) << (26 * stage)
+    dut.u_clock_dither.size.value = packed
+
+
+def gain_of(dut):
+    return int(dut.gain_est.value) / 2**18
+
+
+async def step(dut, dco):
+    """One reference cycle of the closed loop, the word taken with the levels now applied."""
+    await RisingEdge(dut.ckr)
+    await Timer(100, unit="ps")
+    bank = codes(dut)
+    word, count = dco.sample(int(dut.saff_dither.value))
+    dut.tdc_q.value = word
+    dut.count.value = count
+    if int(dut.dco_en.value):
+        dco.advance(dco.cycles_per_reference(*bank))
+    return bank
+
+
+async def dithered_gain(dut, corner, fcw, sign):
+    delays = clock_delays(STAGE_SIZES, LEVEL_SPREAD, LEVEL_SEED)
+    true_sizes = [stage_size(stage) for stage in delays]
+    dco = corner_dco(corner, fcw, clock_delays=delays)
+    await cold_start(dut, dco, fcw)
+    dut.saff_dither_en.value = 1
+
+    # estimates put 40 % off once tracking, the sizes in both orders
+    cycle = 0
+    while int(dut.state.value) != ST_TRACK:
+        assert cycle < 600, "the loop never reached tracking"
+        await step(dut, dco)
+        cycle += 1
+    factor = 1 + sign * SEED_OFFSET
+    seeded = [size * (factor if stage != 1 else 2 - factor) for stage, size in enumerate(true_sizes)]
+    dut.u_normalise.gain_acc.value = round(dco.fine_gain * factor * 2**26)
+    write_sizes(dut, seeded)
+    levels_seen = set()
+
+    gains = []
+    sizes = []
+    for cycle in range(DITHER_CYCLES):
+        await step(dut, dco)
+        levels_seen.add(int(dut.saff_dither.value))
+        if cycle >= DITHER_CYCLES - TAIL and cycle % SAMPLE_EVERY == 0:
+            gains.append(gain_of(dut))
+            sizes.append(read_sizes(dut))
+        if cycle % 2000 == 0:
+            dut._log.info("cycle %5d gain %.5f (true %.5f) sizes %s state %d locked %d", cycle, gain_of(dut),
+                          dco.fine_gain, " ".join(f"{s:.3f}" for s in read_sizes(dut)), int(dut.state.value),
+                          int(dut.locked.value))
+
+    gain = sum(gains) / len(gains) / dco.fine_gain - 1
+    size_errors = [sum(entry[stage] for entry in sizes) / len(sizes) / true_sizes[stage] - 1 for stage in range(3)]
+    dut._log.info("%s at %d from %+.0f %%: gain %+.2f %%, sizes %s (true %s)", corner, fcw, 100 * sign * SEED_OFFSET,
+                  100 * gain, " ".join(f"{100 * e:+.2f} %" for e in size_errors),
+                  " ".join(f"{s:.3f}" for s in true_sizes))
+    assert len(levels_seen) > 400, f"only {len(levels_seen)} level words were applied"
+    assert int(dut.search_count.value) == 1 and int(dut.loss_count.value) == 0
+    assert int(dut.locked.value) == 1, "not locked at the end"
+    assert abs(gain) < GAIN_LIMIT, f"gain estimate {gain:+.2%} off"
+    for stage, error in enumerate(size_errors):
+        assert abs(error) < SIZE_LIMIT, f"stage {stage} size {error:+.2%} off"
+
+
+@cocotb.test()
+async def saff_dither_seeds_high_at_16_slow(dut):
+    await dithered_gain(dut, "slow", 16, 1)
+
+
+@cocotb.test()
+async def saff_dither_seeds_low_at_16_slow(dut):
+    await dithered_gain(dut, "slow", 16, -1)
+
+
+@cocotb.test()
+async def saff_dither_seeds_high_at_20_slow(dut):
+    await dithered_gain(dut, "slow", 20, 1)
+
+
+@cocotb.test()
+async def saff_dither_seeds_low_at_20_slow(dut):
+    await dithered_gain(dut, "slow", 20, -1)
+
+
+@cocotb.test()
+async def saff_dither_seeds_high_at_16_fast(dut):
+    await dithered_gain(dut, "fast", 16, 1)
+
+
+@cocotb.test()
+async def saff_dither_seeds_low_at_16_fast(dut):
+    await dithered_gain(dut, "fast", 16, -1)
+
+
+@cocotb.test()
+async def saff_dither_seeds_high_at_20_fast(dut):
+    await dithered_gain(dut, "fast", 20, 1)
+
+
+@cocotb.test()
+async def saff_dither_seeds_low_at_20_fast(dut):
+    await dithered_gain(dut, "fast", 20, -1)
+
+
+def read_ratios(dut):
+    packed = int(dut.u_spill_ratio.ratio.value)
+    return [((packed >> (24 * node)) & ((1 << 24) - 1)) / 2**16 for node in range(3)]
+
+
+async def ratio_after_spills(dut, corner, offset, direction):
+    """Preset start with the ratio seeded off, then a drift that spills about every SPILL_EVERY cycles."""
+    fcw = 20
+    figures = corner_figures(corner)
+    fine_gain = figures["fine_step_mhz"] / REFERENCE_MHZ
+    unit = figures["medium_step_mhz"] / figures["fine_step_mhz"]
+    node_ratios = [unit * share for share in NODE_SHARES]
+    dco = Dco(fcw=fcw, step_ps=figures["tdc_step_ps"], duty=figures["duty_pct"] / 100, fine_gain=fine_gain,
+              node_ratios=node_ratios, centre=(16, 32, 16))
+    seed = (1 + offset) * sum(node_ratios) / 3
+    drive_defaults(dut, fcw=fcw, preset=(16, 32, 16), gain=fine_gain, period=dco.period_steps(float(fcw)),
+                   ratio=seed)
+    word, count = dco.sample()
+    dut.tdc_q.value = word
+    dut.count.value = count
+    await start_clock(dut)
+    await release_reset(dut)
+    dut.enable.value = 1
+    dut.preset_start.value = 1
+
+    # a ring that slows makes the loop spill up, one that speeds up spills down
+    drift = -direction * unit * fine_gain / SPILL_EVERY
+    mediums = []
+    losses = []
+    learned_at = None
+    for cycle in range(RATIO_CYCLES):
+        bank = await step(dut, dco)
+        if int(dut.state.value) == ST_TRACK:
+            dco.base += drift
+        lost = int(dut.loss_count.value)
+        if not losses or lost != losses[-1][1]:
+            losses.append((cycle, lost))
+        if learned_at is None and int(dut.u_spill_ratio.learned.value) == 7:
+            learned_at = cycle
+        if not mediums or bank[1] != mediums[-1][1]:
+            mediums.append((cycle, bank[1]))
+            dut._log.info("cycle %5d medium %d ratios %s losses %d", cycle, bank[1],
+                          " ".join(f"{r:.3f}" for r in read_ratios(dut)), lost)
+
+    ratios = read_ratios(dut)
+    errors = [ratios[node] / node_ratios[node] - 1 for node in range(3)]
+    mean = int(dut.ratio_est.value) / 2**8 / (sum(node_ratios) / 3) - 1
+    dut._log.info("%s seeded %+.0f %%: ratios %s, mean %+.2f %%", corner, 100 * offset,
+                  " ".join(f"{100 * e:+.2f} %" for e in errors), 100 * mean)
+    spills = len(mediums) - 1
+    backs = sum(later[1] - earlier[1] != direction for earlier, later in zip(mediums, mediums[1:]))
+    assert spills - 2 * backs >= 6, f"medium codes {mediums}"
+    # A ratio 40 % low spills back, and a spill by a ratio 10 % off can lose lock at slow, but
+    # no loss may follow the first measurement of every node.
+    assert (backs > 0) == (abs(offset) > 0.25), f"{backs} spills back from a seed {offset:+.0%} off"
+    assert learned_at is not None, "a node's ratio was never measured"
+    assert losses[-1][0] < learned_at, f"losses at {losses} after every node was measured at {learned_at}"
+    assert int(dut.locked.value) == 1
+    for node, error in enumerate(errors):
+        assert abs(error) < RATIO_LIMIT, f"node {node} ratio {error:+.2%} off"
+    assert abs(mean) < RATIO_LIMIT, f"mean ratio {mean:+.2%} off"
+
+
+@cocotb.test()
+async def ratio_seed_high_by_10_percent_spilling_up_slow(dut):
+    await ratio_after_spills(dut, "slow", 0.1, 1)
+
+
+@cocotb.test()
+async def ratio_seed_low_by_10_percent_spilling_down_fast(dut):
+    await ratio_after_spills(dut, "fast", -0.1, -1)
+
+
+@cocotb.test()
+async def ratio_seed_low_by_40_percent_spilling_up_slow(dut):
+    await ratio_after_spills(dut, "slow", -0.4, 1)
+
+
+@cocotb.test()
+async def ratio_seed_low_by_40_percent_spilling_down_fast(dut):
+    await ratio_after_spills(dut, "fast", -0.4, -1)
