@@ -112,9 +112,9 @@ def test_one_stage_off_size_biases_the_gain():
     assert gain > 1 + GAIN_LIMIT
 
 
-def test_dither_off_keeps_the_design_as_built():
+def test_design_as_built_has_the_ratio_correction_and_no_clock_dither():
     assert loop.ALL_TERMS & loop.CLOCK_DITHER == 0
-    assert loop.ALL_TERMS & loop.RATIO_CORRECTION == 0
+    assert loop.ALL_TERMS & loop.RATIO_CORRECTION != 0
     model = MODELS["typical"]
     codes = model.nearest_codes(20, 25.0)
     seeds = model.truth(codes, 25.0)

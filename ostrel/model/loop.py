@@ -69,9 +69,8 @@ ESTIMATED_SPILL = 8
 GAIN_LMS = 16
 CLOCK_DITHER = 32
 RATIO_CORRECTION = 64
-# The SAFF clock dither is not in the circuits, and the model bench has not taken up the ratio
-# correction that the logic now has, so the terms of the design as built leave both out.
-ALL_TERMS = DITHER | QUANTISED_FINE | QUANTISED_TDC | ESTIMATED_SPILL | GAIN_LMS
+# The SAFF clock dither is not in the circuits yet, so the terms of the design as built leave it out.
+ALL_TERMS = DITHER | QUANTISED_FINE | QUANTISED_TDC | ESTIMATED_SPILL | GAIN_LMS | RATIO_CORRECTION
 
 # scalar results
 LOSSES = 0
