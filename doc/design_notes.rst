@@ -204,8 +204,69 @@ Lock run at 2 ps past its time limit
   run of the sign-off at once, so that the lock runs, which set CI's time, have their cores from
   the start. The bench's time-out is 200 minutes.
 
+Pull-in faster than the model
+  In the sign-off lock run at typical the loop pulled a 59 ps start error in by about 0.65 a cycle
+  and then held near +8 ps, while the model pulled in by the design's 0.76 and its trajectory
+  differed by 57 % rms. The TDC words recorded in that run, replayed into the logic in cocotb, give
+  the codes that the transistor loop applied, and the advance of the recorded DCO edges against
+  those codes gives the ring's response inside the loop. Its fine step there was 3.42 MHz at
+  typical, 5.4 to 5.6 MHz at slow and 2.02 MHz at fast, against the 3.00, 6.32 and 1.80 MHz that
+  the lock bench measured on the two fine codes around 5 GHz and loaded as the gain seed. A fit of
+  e(k+1) = e(k) - K e(k-1) + c to the first 14 errors at typical gives K = 0.216, which is 1.17
+  times the design's 0.184, and a drift c of 1.8 ps a cycle. The drift is a frequency error of
+  2.2 MHz, because the ring in the loop reached 5 GHz at fine code 13.69 and not at the preset
+  14.34. A type I loop holds c/K, here 8 ps, against such a drift, and that is the +8 ps after the
+  pull-in. The larger gain and the drift toward the setpoint together gave the factor of 0.65.
+
+  The dco bench's fixture, held at the same codes for 40 periods, gave fine steps of 3.47, 3.41
+  and 3.47 MHz between connected codes 16 and 19, where the three-period windows that the lock
+  bench uses gave 3.42, 3.00 and 3.00 MHz. In those runs successive periods alternate by up to
+  0.2 ps under a slow beat, and an odd window does not cancel the alternation. The three-period
+  frequency of one code ranged over 1.5 MHz with the window's first edge, which is half a fine
+  step. A reference cycle holds 20 periods, so the loop averages the alternation out. The lock
+  bench should therefore measure the two fine codes over an even number of periods, best a whole
+  counter cycle of 32. The source of the alternation was not isolated. The fixture put 5 GHz at
+  fine code 14.31 with either window, so the 2.2 MHz offset lies between the fixture and the
+  closed loop. It was 3.6 MHz at slow and 0.4 MHz the other way at fast, and it is not fixed yet
+  (see the drift after the engage at slow).
+
+  The bench measures its start against the edge's arrival at tap 4, which lies 6.8 ps after the
+  decoded setpoint at typical, so a model started from ``natural_start_error_ps`` and
+  ``reference_step_ps`` begins 6.8 ps further out than the bench's first error. With the ring's
+  fine step and 5 GHz code as measured in the loop, and the start taken in the frame of the decoded
+  setpoint, the model agrees within 16 % at typical, 14 % at slow and 8 % at fast. Because these
+  inputs come from the same runs, this confirms the cause but does not yet predict the runs.
+
 Loop model
 ----------
+
+Controller against the logic
+  The model's controller is checked against the logic on the words and counts of the three
+  sign-off lock runs (``tests/cases/twin_stimulus.json``), cycle by cycle in state, codes and the
+  period and gain estimates (``tests/logic/test_twin.py``). The model had dithered the fine code,
+  and stepped its PRBS and the gain LMS, during acquisition, where the logic holds the dither at
+  zero. Its first dither of -1 took a whole code off the first correction of the pull-in. Its
+  normaliser also moved the period on the align cycle, which the logic does not. Both now follow
+  the logic. The model's arithmetic is exact and the logic's is rounded, so the sigma-delta may
+  carry a fraction across an integer one cycle earlier or later, and the fine codes are compared
+  by their running sum to within one code. The logic on the recorded words also retraces the
+  states that each transistor run showed. These fixes leave the model's agreement with the
+  sign-off runs at 59 % at typical, 77 % at slow and 15 % at fast, because it is set by the ring's
+  inputs described under the closed loop.
+
+Settle band one lsb short (open, logic)
+  The logic compares the acquisition error with two TDC steps formed as its own truncated product
+  of the period reciprocal, while the error is the difference of two such products. An error of
+  exactly two steps can then come out one lsb (2^-16 UI) beyond the band. On the fast corner's
+  words the error was 4130 against a band of 4129, so two cycles at two steps did not count as
+  settled and the logic engaged two cycles after the model. The case stays in as a listed miss
+  (``twin_on_the_fast_lock_run``). The band needs a margin of one lsb, or the comparison can be made
+  on the decoded steps before the reciprocal.
+
+Placeholder bands of a local fit
+  ``local_fit`` spaced its placeholder bands linearly 5 % apart, so at the fast corner's connected
+  coarse code 22 the lowest bands had a negative period and the fit was refused. The bands are now
+  spaced geometrically.
 
 Period estimate at the fast corner
   At fast one period is 31.7 TDC steps against 32 taps, so a whole period is almost never visible

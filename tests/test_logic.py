@@ -6,6 +6,8 @@ import pytest
 from cocotb_tools.check_results import get_results
 from cocotb_tools.runner import get_runner
 
+from ostrel.cocotb_results import read_testcases
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 LOGIC = Path(__file__).resolve().parent / "logic"
@@ -37,16 +39,41 @@ def icarus():
     return runner
 
 
+# Listed misses: cases that fail on the present RTL and stay in until it is fixed. A listed case
+# that passes fails here, so that the list is kept true.
+MISSES = {
+    # the settle band is rounded a step's lsb below two steps, so an error of exactly two steps
+    # is not settled and the fast run engages two cycles after the model
+    "test_twin": {"twin_on_the_fast_lock_run"},
+}
+
+
+def failed_cases(path):
+    cases = read_testcases(path)
+    return {name for name, runs in cases.items()
+            if any(case.find("failure") is not None or case.find("error") is not None for case in runs)}
+
+
 # test_search runs in the logic bench, on Icarus and Verilator
 @pytest.mark.parametrize("module", ["test_latency", "test_reset", "test_closed_loop", "test_acquire",
-                                    "test_preset_trace"])
+                                    "test_preset_trace", "test_twin"])
 def test_logic(icarus, module):
-    results = icarus.test(
-        test_module=module,
-        hdl_toplevel="ostrel_ctrl",
-        build_dir=BUILD,
-        test_dir=BUILD / module,
-        timescale=("1ps", "1ps"),
-    )
-    total, failed = get_results(Path(results))
-    assert total > 0 and failed == 0
+    results = BUILD / module / "results.xml"
+    misses = MISSES.get(module, set())
+    try:
+        icarus.test(
+            test_module=module,
+            hdl_toplevel="ostrel_ctrl",
+            build_dir=BUILD,
+            test_dir=BUILD / module,
+            timescale=("1ps", "1ps"),
+            results_xml=str(results),
+        )
+    except SystemExit:
+        # the runner exits on any failed case, and the results file says which
+        if not misses:
+            raise
+    total, _ = get_results(results)
+    assert total > 0
+    failed = failed_cases(results)
+    assert failed == misses, f"failed cases {sorted(failed)}, listed misses {sorted(misses)}"

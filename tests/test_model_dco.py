@@ -116,6 +116,15 @@ def test_local_fit_gives_back_its_codes():
     assert fit.frequency(3, 40, 17, 25.0) < fit.frequency(3, 33, 17, 25.0) < fit.frequency(3, 30, 17, 25.0)
 
 
+@pytest.mark.parametrize("coarse", [0, 22, 31])
+def test_local_fit_holds_at_any_coarse_code(coarse):
+    fit = local_fit(coarse, 33, 17, 5.002e9, 4.999e9, 48e6, 0.5, 25.0)
+    assert fit.frequency(coarse, 33, 17, 25.0) == pytest.approx(5.002e9, rel=1e-12)
+    assert np.all(fit.band_period > 0)
+    # a higher coarse code connects more units, so its placeholder band is slower
+    assert fit.band_period[0, 31] > fit.band_period[0, 0]
+
+
 @pytest.mark.parametrize("above, below, medium_hz", [
     (4.999e9, 5.002e9, 48e6),
     (5.002e9, 5.002e9, 48e6),

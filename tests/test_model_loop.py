@@ -5,7 +5,7 @@ from ostrel import loop as linear
 from ostrel.model import loop
 from ostrel.model.dco import BANDS, DcoFit
 from ostrel.model.figures import Model, ModelError, gain_ratio, loop_figures, phase_step, worst
-from ostrel.model.tdc import TdcFit
+from ostrel.model.tdc import TdcFit, held_count
 
 PS = 1e-12
 # no quantisation, dither or lms: the loop as the linear calculator sees it
@@ -117,3 +117,60 @@ def test_worst_in_both_orders():
 def test_gain_ratio():
     assert gain_ratio(0.014, 0.007, 25.0, 25.0) == pytest.approx(2.0)
     assert gain_ratio(0.014, 0.014, 25.0, 50.0) == pytest.approx(0.5)
+
+
+def replay_words(late_steps, cycles=12, step=8 * PS, period_steps=25.0, fcw=20):
+    """Words and counts of a ring at the setpoint on the align word and late_steps later after."""
+    period = period_steps * step
+    tdc = TdcFit((np.arange(32) + 0.5) * step, (np.arange(32) + 0.5) * step)
+    levels, counts = [], []
+    for k in range(cycles):
+        # four preset-wait words, the align word, then the moved edge
+        since = 4 * step if k <= loop.PRESET_WAIT_CYCLES else (4 - late_steps) * step
+        phase = k * fcw + since / period
+        levels.append(tdc.levels(since / period, period, 0.5))
+        counts.append(held_count(phase, 0.5))
+    return np.array(levels), np.array(counts), tdc
+
+
+def replayed_fine(late_steps, options=loop.ALL_TERMS):
+    levels, counts, tdc = replay_words(late_steps)
+    model = Model(MODEL.dco, tdc)
+    out = model.run(np.full(counts.size, 25.0), 20, cold=False, preset=(16, 32, 14), integral=14.34,
+                    seeds=(25.0, 0.012, 14.0), options=options, replay=(levels, counts))
+    assert out["states"][loop.PRESET_WAIT_CYCLES] == loop.ALIGN
+    # codes set on the first acquisition word reach the ring two cycles later
+    return out, out["codes"][loop.PRESET_WAIT_CYCLES + 3, 2]
+
+
+def test_replayed_words_drive_the_controller():
+    # three steps late is 0.12 UI, 2 alpha 0.12 / 0.012 = 1.84 codes on 14.34
+    assert replayed_fine(3)[1] == 16
+    assert replayed_fine(-3)[1] == 12
+    assert replayed_fine(0)[1] == 14
+
+
+def test_no_dither_in_acquisition():
+    dithered, _ = replayed_fine(1)
+    plain, _ = replayed_fine(1, options=loop.ALL_TERMS & ~loop.DITHER)
+    acquiring = dithered["states"] == loop.ACQUIRE
+    assert acquiring.sum() >= 5
+    assert np.array_equal(dithered["codes"][acquiring], plain["codes"][acquiring])
+
+
+def test_replay_refuses_garbled_words():
+    levels, counts, tdc = replay_words(0)
+    model = Model(MODEL.dco, tdc)
+    run = lambda replay: model.run(np.full(counts.size, 25.0), 20, cold=False, replay=replay)  # noqa: E731
+    with pytest.raises(ModelError):
+        run((levels[:, :31], counts))
+    with pytest.raises(ModelError):
+        run((levels, counts[:-1]))
+    with pytest.raises(ModelError):
+        run((levels * 2, counts))
+    with pytest.raises(ModelError):
+        run((levels, counts + 32))
+    with pytest.raises(ModelError):
+        run((levels * 0.5, counts))
+    with pytest.raises(ModelError):
+        run((levels, counts + 0.5))

@@ -157,7 +157,8 @@ def local_fit(coarse, medium, fine, above_hz, below_hz, medium_hz, duty, temp):
     at_mid = 1 / above_hz - (int(fine) - FINE_MID) * fine_unit
     medium_unit = 1 / (1 / at_mid - medium_hz) - at_mid
     base = at_mid - float(np.sum((node_counts(medium) - node_counts(MEDIUM_MID)) * medium_unit))
-    bands = base * (1 + 0.05 * (np.arange(BANDS) - int(coarse)))
+    # placeholder bands 5 % apart, geometric so that every band stays positive at high coarse codes
+    bands = base * 1.05 ** (np.arange(BANDS) - int(coarse))
     return DcoFit(temps=[float(temp)], band_period=[bands], reference_period=[[base, 1.05 * base]],
                   medium_unit=[[[medium_unit] * NODES] * 2], fine_unit=[[fine_unit, fine_unit]],
                   duty=[float(duty)])

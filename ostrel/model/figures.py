@@ -30,8 +30,11 @@ class Model:
 
     def run(self, temperature, fcw, cold=True, preset=(16, 32, 16), integral=None, seeds=None,
             start_error_s=0.0, options=loop.ALL_TERMS, alpha=loop.ALPHA, rho=loop.RHO, start_phase=0.0,
-            jump_cycle=-1, jump_ui=0.0):
-        """The loop edge by edge over the given temperature of every reference cycle."""
+            jump_cycle=-1, jump_ui=0.0, replay=None):
+        """The loop edge by edge over the given temperature of every reference cycle.
+
+        replay holds SAFF levels (cycles x 32) and held counts that the controller takes in place
+        of the modelled ones on its first cycles."""
         temperature = np.ascontiguousarray(temperature, dtype=float)
         if temperature.ndim != 1 or temperature.size == 0 or not np.all(np.isfinite(temperature)):
             raise ModelError("need a finite temperature for every cycle")
@@ -43,10 +46,18 @@ class Model:
         preset = np.asarray(preset, dtype=np.int64)
         if integral is None:
             integral = float(preset[2])
+        levels, counts = replay if replay is not None else (np.zeros((0, self.tdc.rise.size)), np.zeros(0))
+        levels, counts = np.asarray(levels, dtype=float), np.asarray(counts, dtype=float)
+        if levels.ndim != 2 or levels.shape[1] != self.tdc.rise.size or counts.shape != (levels.shape[0],):
+            raise ModelError("a replay needs one word of SAFF levels and one count for every cycle")
+        if not np.all(np.isin(levels, (0, 1))) or not np.all(np.isin(counts, np.arange(32))):
+            raise ModelError("replayed levels must be 0 or 1 and counts whole numbers from 0 to 31")
+        levels = np.ascontiguousarray(levels, dtype=np.int64)
+        counts = np.ascontiguousarray(counts, dtype=np.int64)
         out = loop.simulate(*self.dco.arrays(), self.tdc.rise, self.tdc.fall, self.tdc.setpoint(), temperature,
                             float(fcw), bool(cold), preset, float(integral), float(period_seed), float(gain_seed),
                             float(ratio_seed), float(start_error_s), float(alpha), float(rho), int(options),
-                            float(start_phase), int(jump_cycle), float(jump_ui))
+                            float(start_phase), int(jump_cycle), float(jump_ui), levels, counts)
         names = ("error_s", "states", "codes", "estimates", "headroom", "locked", "results")
         return dict(zip(names, out))
 

@@ -102,7 +102,7 @@ def wrap(value, span):
 def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty,
              rise, fall, setpoint_s, temperature, fcw, cold, preset, preset_integral,
              period_seed, gain_seed, ratio_seed, start_error_s, alpha, rho, options, start_phase,
-             jump_cycle, jump_ui):
+             jump_cycle, jump_ui, replay_levels, replay_counts):
     n = temperature.size
     error_s = np.zeros(n)
     states = np.zeros(n, dtype=np.int64)
@@ -193,6 +193,10 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
         # The counter and the retimer are taken to see each edge when SAFF 0 does, so that the
         # held count and the word agree (the logic's count offset is zero).
         count = (int(math.floor(phase - rise[0] / period)) + (1 - levels[0])) % 32
+        # recorded words and counts replace the modelled ones, so the controller sees a real run
+        if k < replay_counts.size:
+            levels = replay_levels[k]
+            count = replay_counts[k]
         error_s[k] = wrap(fraction_true * period - setpoint_s, period)
         states[k] = state
         codes[k, 0] = applied[0]
@@ -226,7 +230,8 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
         tracked = prediction + deviation
 
         # period and duty ratio from the visible edges
-        running = state != PRESET_WAIT and state != FAILURE
+        # the logic's normaliser holds its estimates through the align cycle
+        running = state != PRESET_WAIT and state != FAILURE and state != ALIGN
         if running and valid[2] == 1:
             whole_span = float(position[2] - position[0])
             period_est += (whole_span - period_est) / 2**PERIOD_SHIFT
@@ -447,9 +452,10 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
                 saturated = saturated or state == TRACK
                 base = min(max(base, 0.0), float(FINE_MAX))
 
-            # first difference of a prbs15, dropped at the ends of the bank
+            # first difference of a prbs15, dropped at the ends of the bank; the logic holds it
+            # and its sequence through acquisition
             dither = 0
-            if dither_on:
+            if dither_on and state == TRACK:
                 bit = ((prbs >> 14) ^ (prbs >> 13)) & 1
                 dither = bit - prbs_last
                 prbs = ((prbs << 1) | bit) & 0x7FFF
