@@ -126,7 +126,8 @@ def wrap(value, span):
 def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty,
              rise, fall, setpoint_s, temperature, fcw, cold, preset, preset_integral,
              period_seed, gain_seed, ratio_seed, start_error_s, alpha, rho, options, start_phase,
-             jump_cycle, jump_ui, clock_levels, clock_stages, upset_cycle, upset_gain, upset_ratio):
+             jump_cycle, jump_ui, clock_levels, clock_stages, upset_cycle, upset_gain, upset_ratio,
+             replay_levels, replay_counts):
     n = temperature.size
     error_s = np.zeros(n)
     states = np.zeros(n, dtype=np.int64)
@@ -246,6 +247,10 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
         # The counter and the retimer are taken to see each edge when SAFF 0 does, so that the
         # held count and the word agree (the logic's count offset is zero).
         count = (int(math.floor(sampled - rise[0] / period)) + (1 - levels[0])) % 32
+        # recorded words and counts replace the modelled ones, so the controller sees a real run
+        if k < replay_counts.size:
+            levels = replay_levels[k]
+            count = replay_counts[k]
         error_s[k] = wrap(fraction_true * period - setpoint_s, period)
         states[k] = state
         codes[k, 0] = applied[0]
@@ -554,9 +559,10 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
                 saturated = saturated or state == TRACK
                 base = min(max(base, 0.0), float(FINE_MAX))
 
-            # first difference of a prbs15, dropped at the ends of the bank
+            # first difference of a prbs15, dropped at the ends of the bank; the logic holds it
+            # and its sequence through acquisition
             dither = 0
-            if dither_on:
+            if dither_on and state == TRACK:
                 bit = ((prbs >> 14) ^ (prbs >> 13)) & 1
                 dither = bit - prbs_last
                 prbs = ((prbs << 1) | bit) & 0x7FFF
