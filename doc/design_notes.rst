@@ -430,3 +430,18 @@ Cost of a step in the running loop
   12 ns slice in 199 s against 271 s (the running part 31 % faster) and wrote the same waveforms
   to the last digit, and four gained nothing over two. The lock deck runs on two threads, so the
   three lock runs take six of the eight cores.
+
+Start codes measured at another step than the loop
+  The lock runs pulled in faster than the model from the same start (0.65 a cycle at typical
+  against 0.78), held a steady offset of about 8 ps, and at slow drifted to 22 ps, so the model's
+  agreement was 50 % at typical and 71 % at slow against 20 %. Replaying the runs' own words into
+  the logic gave the codes the loop applied, and from them the ring's fine step in the loop
+  (3.42 MHz at typical against the 3.00 MHz seed, about 0.87 of the seed at slow, 1.12 at fast)
+  and its 5 GHz point (fine code 13.69 against the preset 14.34, 2.2 MHz fast at typical, 3.6 MHz
+  at slow). Both came from the start-code runs. Those ran at a 3.5 ps step over three periods,
+  while the loop deck runs at 2.5 ps: the ring's period moves by about 500 ppm between the two
+  steps, and successive periods alternate by up to 0.2 ps, so an odd window of three periods
+  moved a code's frequency by up to 1.5 MHz. At the loop's 2.5 ps step over 20 periods the
+  fixture gives 3.42 MHz and puts 5 GHz at connected fine code 18.28, where the loop found it
+  (18.31). The start codes are now measured that way, and the committed table records the step
+  and the window it was measured with.
