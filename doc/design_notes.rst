@@ -323,6 +323,50 @@ Reference buffer edges and skew
   A 16-fin driver gave 16 ps edges and 9 ps of skew. A 32-fin taper and a slowed fref_b stack
   fixed both. The operating point at slow and 0 C needed node hints on the taps.
 
+SAFF clock dither
+-----------------
+
+Varactor levels out of order
+  The first stage used nmos varactors on its rising delay node, with source and drain on a
+  one-fin control inverter. An nmos varactor inverts only once the node passes its threshold,
+  late in the rising edge, so a unit moved the delay by about 0.04 ps, and with 8, 16 and 32 fins
+  the levels came out out of order (steps of 0.25, 0.01 and -0.33 ps), because the control nets
+  bounced on the channel charge. The varactors are pmos, inverted while the node is low, and each
+  bit's control buffer has as many fins as the bit has units.
+
+Switched capacitor alone did not follow the step
+  A stage loaded only by switched capacitors, as in the DCO's banks, spanned 1.05 TDC steps at
+  typical, 1.36 at slow and 100 C and 0.79 at fast and 0 C. The capacitor spread adds 10 % each
+  way and a fixed capacitance does not follow the gate loads of the taps. A stage of pmos
+  varactors alone moved the other way (0.96 steps at slow and 0 C, 1.26 at fast and 0 C), because
+  the inverted part of the swing grows with supply and falls with threshold. Each unit is now a
+  varactor and a switched capacitor in parallel, whose shares cancel to within a few percent.
+
+Uneven levels with weighted units
+  Units of one, two and four times the capacitance gave a first level step of 0.67 ps against
+  about 0.9 ps for the others, because an off unit still loads the node through its floating net
+  and that residue does not scale with the unit. The bits now switch one, two and four equal units.
+
+Stage size in the chain
+  A stage measured alone behind the reference buffer spanned 1.02 steps at typical, but in the
+  chain of three the same sizes gave 1.21 to 1.29 steps. The second and third stages see the
+  slower edge of the stage before, and the last one drives the output buffer's Miller load. The
+  units were sized in the chain.
+
+Reference rate of the dither bench
+  The dither bench needs one reference edge for each level, 28 in all. At 250 MHz with a 2 ps
+  maximum step a temperature took about 3 s of processor time a cycle, and a 10 or 20 ps maximum
+  step moved the delay by 0.7 ps and the stage size by 3 %. The bench runs the reference at 1 GHz,
+  with the code still changed in the middle of the low phase. At typical and 25 C the same
+  sequence at 250 MHz gave every stage size within 0.001 steps of the 1 GHz run and a quarter of
+  its power (1.39 against 5.55 uW). The mid code comes four times in the sequence after different
+  codes and reads the same to within 0.001 ps.
+
+Inverted output read as a delay
+  The first edge pairing took the output's next rising edge after each input edge. An inverted
+  output rises at the end of its pulse, before the next input edge, so it read as a delay of half
+  a period. The output must now be low at each input edge.
+
 Benches
 -------
 

@@ -1,0 +1,222 @@
+import re
+
+import numpy as np
+import pytest
+
+from ostrel import dither_fit as fit
+from ostrel.dither_runs import PERIOD, START, bit_source, temperature_figures
+from ostrel.measure import MeasurementError
+from ostrel.tdc_fit import TAPS
+
+VDD = 0.7
+PS = 1e-12
+
+
+def edges_wave(time, rises, width=300 * PS, edge=10 * PS):
+    """Pulses of full swing whose rising edges cross vdd/2 at the given times."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise + edge / 2) / edge, 0, 1)
+        down = np.clip((time - rise - width + edge / 2) / edge, 0, 1)
+        wave += up - down
+    return VDD * wave
+
+
+# control bits
+
+def test_code_bits_put_each_stage_on_its_own_bits_lsb_first():
+    assert fit.code_bits((5, 0, 7)) == [1, 0, 1, 0, 0, 0, 1, 1, 1]
+    assert fit.code_bits((1, 0, 0)) == [1, 0, 0, 0, 0, 0, 0, 0, 0]
+    assert fit.code_bits((0, 4, 0)) == [0, 0, 0, 0, 0, 1, 0, 0, 0]
+
+
+@pytest.mark.parametrize("levels", [(8, 0, 0), (-1, 0, 0), (2.5, 0, 0), (True, 0, 0), (1, 2), ("3", 0, 0), 5, None])
+def test_code_bits_refuse_a_bad_level(levels):
+    with pytest.raises(MeasurementError):
+        fit.code_bits(levels)
+
+
+def test_stage_cycles_run_one_stage_with_the_others_at_mid():
+    cycles = fit.sequence()
+    for stage in range(fit.STAGES):
+        for level, index in enumerate(fit.stage_cycles(stage)):
+            expected = [fit.MID] * fit.STAGES
+            expected[stage] = level
+            assert cycles[index] == tuple(expected)
+
+
+def test_mid_cycles_leave_out_the_settling_cycle():
+    cycles = fit.sequence()
+    found = fit.mid_cycles()
+    assert 0 not in found and len(found) == 4
+    assert all(cycles[i] == (fit.MID,) * fit.STAGES for i in found)
+
+
+@pytest.mark.parametrize("stage", [-1, 3, 1.0, None])
+def test_stage_cycles_refuse_a_bad_stage(stage):
+    with pytest.raises(MeasurementError):
+        fit.stage_cycles(stage)
+
+
+def test_bit_sources_hold_the_complement_through_each_sampling_edge():
+    # the kit inverter behind the source inverts, so the source carries the complement
+    values = [0, 1, 1, 0, 1]
+    line = bit_source("d3", values, VDD)[0]
+    numbers = [float(x.rstrip("p")) * (PS if x.endswith("p") else 1)
+               for x in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    times, levels = np.array(numbers[0::2]), np.array(numbers[1::2])
+    for cycle, value in enumerate(values):
+        edge = START + cycle * PERIOD
+        assert np.interp(edge, times, levels) == pytest.approx((1 - value) * VDD)
+
+
+# delays
+
+def test_edge_delays_known_answer():
+    time = np.arange(0, 3000 * PS, 0.25 * PS)
+    rises = np.array([200, 1200, 2200]) * PS
+    delays = np.array([20, 35, 61]) * PS
+    found = fit.edge_delays(time, edges_wave(time, rises), edges_wave(time, rises + delays), VDD / 2, 3)
+    assert found == pytest.approx(delays, abs=0.01 * PS)
+
+
+def test_edge_delays_refuse_an_inverted_output():
+    time = np.arange(0, 3000 * PS, 0.25 * PS)
+    rises = np.array([200, 1200, 2200]) * PS
+    inverted = VDD - edges_wave(time, rises + 20 * PS)
+    with pytest.raises(MeasurementError):
+        fit.edge_delays(time, edges_wave(time, rises), inverted, VDD / 2, 3)
+
+
+def test_edge_delays_refuse_swapped_waveforms():
+    time = np.arange(0, 3000 * PS, 0.25 * PS)
+    rises = np.array([200, 1200, 2200]) * PS
+    with pytest.raises(MeasurementError):
+        fit.edge_delays(time, edges_wave(time, rises + 20 * PS), edges_wave(time, rises), VDD / 2, 3)
+
+
+def test_edge_delays_refuse_a_missing_or_late_edge():
+    time = np.arange(0, 3000 * PS, 0.25 * PS)
+    rises = np.array([200, 1200, 2200]) * PS
+    with pytest.raises(MeasurementError):
+        fit.edge_delays(time, edges_wave(time, rises), edges_wave(time, rises[:2] + 20 * PS), VDD / 2, 3)
+    with pytest.raises(MeasurementError):
+        fit.edge_delays(time, edges_wave(time, rises), edges_wave(time, rises + 1100 * PS, width=100 * PS),
+                        VDD / 2, 3)
+
+
+def test_edge_delays_refuse_garbled_waveforms():
+    time = np.arange(0, 3000 * PS, 0.25 * PS)
+    wave = edges_wave(time, [200 * PS])
+    with pytest.raises(MeasurementError):
+        fit.edge_delays(time, wave, wave[:-1], VDD / 2, 1)
+    broken = wave.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasurementError):
+        fit.edge_delays(time, broken, wave, VDD / 2, 1)
+
+
+# tdc step
+
+def taps(step):
+    return 100 * PS + step * np.arange(TAPS)
+
+
+def test_mean_step_averages_both_senses():
+    assert fit.mean_step({"rise": taps(7 * PS), "fall": taps(9 * PS)}) == pytest.approx(8 * PS)
+
+
+@pytest.mark.parametrize("edges", [
+    {"rise": taps(7 * PS)},
+    {"rise": taps(7 * PS), "fall": taps(7 * PS)[:-1]},
+    {"rise": taps(7 * PS), "fall": np.where(np.arange(TAPS) == 5, np.nan, taps(7 * PS))},
+    {"rise": taps(7 * PS), "fall": taps(7 * PS)[::-1]},
+])
+def test_mean_step_refuses_bad_tap_times(edges):
+    with pytest.raises(MeasurementError):
+        fit.mean_step(edges)
+
+
+# stage figures
+
+def test_stage_size_known_answer_in_steps():
+    delays = (50 + np.arange(8)) * PS
+    assert fit.stage_figures(delays, 8 * PS)["size"] == pytest.approx(1.0)
+    assert fit.stage_figures(delays, 4 * PS)["size"] == pytest.approx(2.0)
+    assert fit.stage_figures(50 * PS + 2 * np.arange(8) * PS, 8 * PS)["size"] == pytest.approx(2.0)
+
+
+def test_stage_spread_and_monotonic():
+    steps = np.array([1.0, 1.0, 1.5, 1.0, 0.5, 1.0, 1.0]) * PS
+    result = fit.stage_figures(np.concatenate([[0], np.cumsum(steps)]), 8 * PS)
+    assert result["spread_pct"] == pytest.approx(50.0)
+    assert result["monotonic"]
+    assert result["steps"] == pytest.approx(steps / (8 * PS))
+
+    steps[4] = -0.5 * PS
+    result = fit.stage_figures(np.concatenate([[0], np.cumsum(steps)]), 8 * PS)
+    assert not result["monotonic"]
+
+
+def test_stage_levels_in_reverse_fail():
+    with pytest.raises(MeasurementError):
+        fit.stage_figures((57 - np.arange(8)) * PS, 8 * PS)
+
+
+@pytest.mark.parametrize("delays,step", [
+    (np.arange(7) * PS, 8 * PS),
+    (np.where(np.arange(8) == 3, np.nan, np.arange(8)) * PS, 8 * PS),
+    (np.arange(8) * PS, 0.0),
+    (np.arange(8) * PS, np.nan),
+])
+def test_stage_figures_refuse_garbled_input(delays, step):
+    with pytest.raises(MeasurementError):
+        fit.stage_figures(delays, step)
+
+
+def test_worst_picks_in_either_order():
+    small = fit.stage_figures((np.arange(8) * 0.8) * PS, 8 * PS)
+    large = fit.stage_figures(np.array([0, 1.2, 2.4, 3.6, 4.4, 6.0, 7.2, 8.4]) * PS, 8 * PS)
+    for order in ([small, large], [large, small]):
+        result = fit.worst(order)
+        assert result["size_min"] == pytest.approx(small["size"])
+        assert result["size_max"] == pytest.approx(large["size"])
+        assert result["spread_pct"] == pytest.approx(large["spread_pct"])
+        assert result["level_step_min"] == pytest.approx(0.1)
+    with pytest.raises(MeasurementError):
+        fit.worst([])
+
+
+def test_temperature_figures_from_a_whole_sequence():
+    units = np.array([0.9, 1.0, 1.1]) * PS
+    delays = np.array([60 * PS + np.dot(levels, units) for levels in fit.sequence()])
+    result = temperature_figures(dict(delays=delays), 8 * PS)
+    assert [s["size"] for s in result["stages"]] == pytest.approx([0.9, 1.0, 1.1])
+    assert result["delay_min"] == pytest.approx(60 * PS)
+    assert result["delay_max"] == pytest.approx(60 * PS + 7 * units.sum())
+    assert result["repeat"] == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(MeasurementError):
+        temperature_figures(dict(delays=delays[:-1]), 8 * PS)
+
+
+# power
+
+def test_mean_power_known_answer_and_sign():
+    time = np.linspace(0, 4e-9, 401)
+    current = np.full(time.size, 10e-6)
+    assert fit.mean_power(time, current, VDD, 1e-9, 3e-9) == pytest.approx(7e-6)
+    pulse = np.where((time > 1.5e-9) & (time < 2.5e-9), 20e-6, 0.0)
+    assert fit.mean_power(time, pulse, VDD, 1e-9, 3e-9) == pytest.approx(7e-6, rel=0.02)
+    assert fit.mean_power(time, -current, VDD, 1e-9, 3e-9) == pytest.approx(-7e-6)
+
+
+def test_mean_power_refuses_bad_input():
+    time = np.linspace(0, 4e-9, 401)
+    current = np.full(time.size, 10e-6)
+    with pytest.raises(MeasurementError):
+        fit.mean_power(time, current, VDD, 3e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        fit.mean_power(time, current[:-1], VDD, 1e-9, 3e-9)
+    current[50] = np.nan
+    with pytest.raises(MeasurementError):
+        fit.mean_power(time, current, VDD, 1e-9, 3e-9)
