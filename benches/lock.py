@@ -15,8 +15,9 @@ from ostrel.model.figures import Model, ModelError, phase_step  # noqa: E402
 from ostrel.model.tdc import TdcError, TdcFit  # noqa: E402
 
 FCW = 20
-# the type I pull-in from the start error takes up to 7 cycles, then the held window
-TRACK_CYCLES = 32
+# At the design gain the type I pull-in from a 60 to 70 ps start takes 7 to 9 cycles (0.76 a
+# cycle after two of delay), then the held window.
+TRACK_CYCLES = 35
 HELD = 25
 SETPOINT_TAPS = 4
 START_TARGET = 66e-12
