@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ostrel import spice  # noqa: E402
-from ostrel.tdc_runs import PS, measure_line, measure_sweep  # noqa: E402
+from ostrel.tdc_runs import PS, measure_line, measure_retimer_margins, measure_sweep  # noqa: E402
 
 
 def main():
@@ -22,6 +22,12 @@ def main():
     print(f"refbuf_skew_ps = {sweep['skew'] / PS:.2f}")
     print(f"refbuf_edge_ps = {sweep['edge'] / PS:.2f}")
     print(f"refbuf_gated_mv = {gated * 1e3:.1f}")
+
+    # retimer margin in lock
+    margins = measure_retimer_margins(corner, folder, sweep["placing"])
+    for fcw, result in sorted(margins.items()):
+        print(f"retimer_margin_{fcw}_ps = {result['margin'] / PS:.2f}")
+        print(f"retimer_setup_{fcw}_ps = {result['setup'] / PS:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from ostrel import spice, tdc_fit
+from ostrel import retimer_fit, spice, tdc_fit
 from ostrel.measure import MeasurementError, crossings
 
 PS = 1e-12
@@ -17,6 +18,17 @@ LINE_STOP = 1400 * PS
 SWEEP_START = 500 * PS
 SWEEP_FRACTION = 0.8
 SWEEP_MAX_STEP = 2.5 * PS
+
+FREF = 250e6
+# the loop holds the ckv_b rising edge's arrival at this tap on the reference edge
+SETPOINT_TAP = 4
+RETIMER_FCW = (20, 16)
+RETIMER_START = 400 * PS
+RETIMER_PERIODS = 3
+RETIMER_DELTA = 2 * PS
+RETIMER_SLACK = 4 * PS
+RETIMER_MOVES = 2
+RETIMER_GUESS = (-12 * PS, 12 * PS)
 
 
 def driver(name, node, source):
@@ -82,7 +94,7 @@ def sweep_deck(corner, delta, cycles, max_step=SWEEP_MAX_STEP):
     period = CKV_PERIOD + delta
     stop = SWEEP_START + cycles * period
     nodes = " ".join(["v(ckv_b)", "v(fref_b)", "v(fref_tdc)"] + [f"v(xtdc.{tap})" for tap in TAPS]
-                     + [f"v({bit})" for bit in BITS])
+                     + [f"v({bit})" for bit in BITS] + ["v(ckv_c)", "v(ckr)"])
     lines = header(corner, "* tdc decode sweep")
     lines += driver("ckv", "ckv_b", f"pulse({{vdd}} 0 20p 18p 18p {CKV_PERIOD / PS / 2 - 18:.3f}p "
                                     f"{CKV_PERIOD / PS:.3f}p)")
@@ -133,7 +145,7 @@ def measure_sweep(corner, folder, step, max_step=SWEEP_MAX_STEP):
     cycles = math.ceil(CKV_PERIOD / delta) + 1
     deck, stop = sweep_deck(corner, delta, cycles, max_step)
     spice.run(deck, folder, "sweep")
-    names = ["ckv_b", "fref_b", "fref_tdc"] + TAPS + BITS
+    names = ["ckv_b", "fref_b", "fref_tdc"] + TAPS + BITS + ["ckv_c", "ckr"]
     time, waves = spice.read_wrdata(Path(folder) / "sweep.dat", names)
     spice.check_span(time, stop)
     middle = corner.vdd / 2
@@ -164,5 +176,107 @@ def measure_sweep(corner, folder, step, max_step=SWEEP_MAX_STEP):
     resolve = tdc_fit.worst_resolve(time, waves["fref_tdc"], [waves[b] for b in BITS], middle)
     skew = tdc_fit.worst_skew(time, waves["fref_b"], waves["fref_tdc"], middle)
     edge = tdc_fit.worst_edge(time, waves["fref_tdc"], 0.2 * corner.vdd, 0.8 * corner.vdd)
+
+    # source-to-node delays and a coarse retimer setup, which place the retimer runs
+    sources = SWEEP_START + (CKV_PERIOD + delta) * np.arange(cycles)
+    falls = crossings(time, waves["ckv_c"], middle, "fall")
+    nominal = 20 * PS + CKV_PERIOD / 2
+    turns = np.round((falls - nominal) / CKV_PERIOD)
+    placing = dict(reference=float(np.median(samples - sources)),
+                   fall=float(np.median(falls - nominal - turns * CKV_PERIOD)))
+    try:
+        placing["setup"] = retimer_fit.sweep_bracket(samples, crossings(time, waves["ckr"], middle, "fall"), falls,
+                                                     CKV_PERIOD, delta)
+    except MeasurementError as error:
+        # the sweep may end before its one ckr fall; the retimer runs then start from a wide window
+        print(f"tdc bench: no coarse retimer setup from the sweep ({error}), a wide window is taken",
+              file=sys.stderr)
+        placing["setup"] = RETIMER_GUESS
     return dict(points=cycles, delta=delta, decode_errors=errors, bubbles=bubbles, aperture=offset * step,
-                resolve=resolve, skew=skew, edge=edge, words=words, samples=samples, ckv_edges=ckv_edges)
+                resolve=resolve, skew=skew, edge=edge, words=words, samples=samples, ckv_edges=ckv_edges,
+                placing=placing)
+
+
+def retimer_deck(corner, tag, period, first, delta, points):
+    """Retimer, tdc and refbuf with ckv_b and ckv_c at the lock period. The reference repeats
+    every three periods plus delta and stays high for one and a half, so that each edge has a
+    clean ckr pulse and leads its ckv_c fall by delta less than the edge before."""
+    repeat = RETIMER_PERIODS * period + delta
+    stop = first + (points - 1) * repeat + 2.5 * period
+    taps = [f"v(xtdc.{tap})" for tap in TAPS]
+    nodes = " ".join(["v(ckv_b)", "v(ckv_c)", "v(fref_tdc)", "v(ckr)"] + taps)
+    lines = header(corner, f"* retimer decision at {1 / period / 1e9:.3g} GHz")
+    for name, node in (("ckv", "ckv_b"), ("ckc", "ckv_c")):
+        lines += driver(name, node, f"pulse({{vdd}} 0 20p 18p 18p {period / PS / 2 - 18:.3f}p {period / PS:.3f}p)")
+    lines += [
+        f"Vfref fref_src 0 pulse(0 {{vdd}} {first / PS:.3f}p 20p 20p {1.5 * period / PS - 20:.3f}p "
+        f"{repeat / PS:.3f}p)",
+        "Rfref fref_src fref 300",
+    ]
+    lines += level("ref_en", "ref_en", "{vdd}")
+    lines += level("en", "en", "{vdd}")
+    # bypass high until the ring runs, as in reset, so that the select latch starts retimed
+    lines += level("bypass", "bypass", "pwl(0 {vdd} 200p {vdd} 220p 0)")
+    lines += tdc_instance()
+    lines += [
+        "Xret vdd vss fref_b ckv_c en bypass ckr retimer",
+        # the counter's clock input, its only load on ckv_c
+        "Ncnt_p cnt_ckn ckv_c vdd vdd pmos_lvt l=20n nfin=2",
+        "Ncnt_n cnt_ckn ckv_c vss vss nmos_lvt l=20n nfin=2",
+        "Ccnt_ckn cnt_ckn vss {cwire}",
+        "Cckv_c ckv_c vss {cwire}",
+        "Cen en vss {cwire}",
+        "Cbypass bypass vss {cwire}",
+        "Cckr ckr vss {5f*cscale}",
+        nodeset(),
+        ".options method=trap rshunt=1e12",
+        f".tran 0.5p {stop / PS:.3f}p 0 {SWEEP_MAX_STEP / PS:.3g}p",
+    ]
+    lines.append(spice.control("run", f"wrdata {tag}.dat {nodes}"))
+    return "\n".join(lines) + ".end\n", stop
+
+
+def retimer_first_edge(period, placing, lead):
+    """Source time of a reference edge that leads a ckv_c fall by lead at fref_tdc, at least
+    RETIMER_START into the run."""
+    fall = 20 * PS + period / 2 + placing["fall"]
+    offset = placing["reference"] + lead
+    turns = math.ceil((RETIMER_START + offset - fall) / period)
+    return fall + turns * period - offset
+
+
+def measure_retimer(corner, folder, fcw, placing, centre, points, delta):
+    """Retimer margin at fcw times the reference, from a window of leads around centre."""
+    period = 1 / (fcw * FREF)
+    first = retimer_first_edge(period, placing, centre + (points - 1) * delta / 2)
+    tag = f"retimer{fcw}"
+    deck, stop = retimer_deck(corner, tag, period, first, delta, points)
+    spice.run(deck, folder, tag)
+    names = ["ckv_b", "ckv_c", "fref_tdc", "ckr"] + TAPS
+    time, waves = spice.read_wrdata(Path(folder) / f"{tag}.dat", names)
+    spice.check_span(time, stop)
+    return retimer_fit.lock_figures(time, waves, corner.vdd / 2, period, points, 1.5 * delta, SETPOINT_TAP)
+
+
+def measure_retimer_margins(corner, folder, placing):
+    """Margins at FCW 20 and 16, from a window around the sweep's coarse setup and then one
+    around the setup that FCW 20 gave. A window that misses the decision moves by its own span
+    towards it, at most RETIMER_MOVES times."""
+    low, high = placing["setup"]
+    centre, width = (low + high) / 2, high - low + RETIMER_SLACK
+    results = {}
+    for fcw in RETIMER_FCW:
+        points = math.ceil(width / RETIMER_DELTA - 1e-6) + 1
+        span = (points - 1) * RETIMER_DELTA
+        for _ in range(RETIMER_MOVES + 1):
+            try:
+                results[fcw] = measure_retimer(corner, folder, fcw, placing, centre, points, RETIMER_DELTA)
+                break
+            except retimer_fit.OutsideWindow as outside:
+                caught = np.median(outside.leads) < centre + 0.5 / (fcw * FREF)
+                centre += -span if caught else span
+        else:
+            raise MeasurementError(f"no window within {RETIMER_MOVES} moves crossed the retimer's decision "
+                                   f"at fcw {fcw}")
+        centre, width = results[fcw]["setup"], 2 * RETIMER_DELTA
+    return results

@@ -1,0 +1,190 @@
+import numpy as np
+
+from ostrel import tdc_fit
+from ostrel.measure import MeasurementError, crossings
+
+
+def _times(values, name):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} must be numbers") from None
+    if values.ndim != 1 or values.size == 0:
+        raise MeasurementError(f"{name} must be a non-empty one-dimensional array")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} hold a non-finite time")
+    if np.any(np.diff(values) <= 0):
+        raise MeasurementError(f"{name} must rise strictly")
+    return values
+
+
+def _positive(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} must be a number, got {value!r}") from None
+    if not np.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{name} must be positive and finite, got {value}")
+    return value
+
+
+def _finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} must be a number, got {value!r}") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} must be finite, got {value}")
+    return value
+
+
+def paired_after(starts, events, name):
+    """The first event after each start and before the next start; every start needs one."""
+    starts = _times(starts, "start edges")
+    events = _times(events, name)
+    index = np.searchsorted(events, starts, side="right")
+    if np.any(index >= events.size):
+        raise MeasurementError(f"an edge at {starts[index >= events.size][0]:.6g} s has no {name} after it")
+    found = events[index]
+    late = found[:-1] >= starts[1:]
+    if np.any(late):
+        raise MeasurementError(f"the edge at {starts[:-1][late][0]:.6g} s has no {name} before the next edge")
+    return found
+
+
+def latest_before(clock, events, name):
+    """The latest clock edge strictly before each event."""
+    clock = _times(clock, name)
+    events = _times(events, "events")
+    index = np.searchsorted(clock, events, side="left") - 1
+    if np.any(index < 0):
+        raise MeasurementError(f"an event at {events[index < 0][0]:.6g} s has no {name} before it")
+    return clock[index]
+
+
+def capture_falls(references, ckr_rises, ckv_c_falls):
+    """The ckv_c fall that launched the ckr rise following each reference edge."""
+    launched = paired_after(references, ckr_rises, "ckr rise")
+    return latest_before(ckv_c_falls, launched, "ckv_c fall")
+
+
+class OutsideWindow(MeasurementError):
+    """Every reference edge of the window fell on one side of the decision; leads holds each
+    edge's lead over the fall that captured it."""
+
+    def __init__(self, message, leads):
+        super().__init__(message)
+        self.leads = leads
+
+
+def decision_bracket(references, captures, period, widest):
+    """Bracket of the retimer's setup: the lead of the reference edge over a ckv_c fall at which
+    the capture moves to the next fall.
+
+    A reference edge leading its capturing fall by z was caught by that fall, so the boundary
+    lies below every z and above every z less one period. The sweep must cross the boundary,
+    which leaves a bracket no wider than widest.
+    """
+    references = _times(references, "reference edges")
+    captures = np.asarray(captures, dtype=float)
+    if captures.shape != references.shape or not np.all(np.isfinite(captures)):
+        raise MeasurementError("need one finite capture time for each reference edge")
+    period = _positive(period, "period")
+    widest = _positive(widest, "widest bracket")
+    lead = captures - references
+    if np.any(lead <= -period) or np.any(lead > 2 * period):
+        raise MeasurementError("a capture lies more than a period from its reference edge")
+    low = float(lead.max() - period)
+    high = float(lead.min())
+    if high <= low:
+        raise MeasurementError(f"captures disagree: no boundary fits between {low * 1e12:.2f} and "
+                               f"{high * 1e12:.2f} ps")
+    if high - low > widest:
+        raise OutsideWindow(f"the sweep does not cross the retimer's decision: the bracket spans "
+                            f"{(high - low) * 1e12:.1f} ps", lead)
+    return low, high
+
+
+def sweep_bracket(references, ckr_falls, ckv_c_falls, period, walk):
+    """Coarse bracket of the retimer's setup from a sweep whose reference repeats every period
+    plus walk, so that each ckv_c fall samples it walk earlier in its cycle.
+
+    ckr falls where the sampled level first drops, at the first fall that misses a reference
+    rise whose lead over that fall is z; the fall before caught the rise before at z + walk.
+    """
+    references = _times(references, "reference edges")
+    period = _positive(period, "period")
+    walk = _positive(walk, "walk")
+    if walk >= period / 4:
+        raise MeasurementError(f"a walk of {walk * 1e12:.1f} ps is too coarse for a bracket")
+    ckr_falls = _times(ckr_falls, "ckr falls")
+    # the first period holds the select latch's and the flop's power-up state
+    ckr_falls = ckr_falls[ckr_falls > references[0] + period]
+    if ckr_falls.size == 0:
+        raise MeasurementError("ckr never fell during the sweep")
+    launched = latest_before(ckv_c_falls, ckr_falls, "ckv_c fall")
+    brackets = []
+    for fall in launched:
+        nearest = references[np.argmin(np.abs(fall - references))]
+        if abs(fall - nearest) <= period / 2:
+            brackets.append((fall - nearest, fall - nearest + walk))
+    if not brackets:
+        raise MeasurementError("no ckr fall in the sweep follows a missed reference edge")
+    low = max(b[0] for b in brackets)
+    high = min(b[1] for b in brackets)
+    if high <= low:
+        raise MeasurementError(f"the sweep's ckr falls disagree: brackets {brackets}")
+    return low, high
+
+
+def retimer_margin(boundary, lock, period):
+    """Distances from the lock phase to the retimer's decision boundary, both phases taken from
+    the same ckv_b rising edge, as (margin, late, early).
+
+    late is how far the reference edge can move later before the capture moves to the next
+    fall, early how far earlier before it moves to the fall before; the margin is the smaller.
+    """
+    boundary = _finite(boundary, "boundary phase")
+    lock = _finite(lock, "lock phase")
+    period = _positive(period, "period")
+    late = (boundary - lock) % period
+    early = period - late
+    return min(late, early), late, early
+
+
+def lock_figures(time, waves, level, period, points, widest, setpoint_tap):
+    """Retimer margin from one run: waves holds ckv_b, ckv_c, fref_tdc, ckr and the taps.
+
+    The reference edge is the rise of fref_tdc, the SAFF clock. In lock it coincides with the
+    ckv_b rising edge's arrival at the setpoint tap, and the retimer captures on the ckv_c fall.
+    """
+    period = _positive(period, "period")
+    missing = [n for n in ["ckv_b", "ckv_c", "fref_tdc", "ckr"] + [f"tap{k}" for k in range(tdc_fit.TAPS)]
+               if n not in waves]
+    if missing:
+        raise MeasurementError(f"the retimer run lacks {', '.join(missing)}")
+    references = crossings(time, waves["fref_tdc"], level, "rise")
+    if references.size != points:
+        raise MeasurementError(f"{references.size} reference edges, {points} driven")
+    ckr = crossings(time, waves["ckr"], level, "rise")
+    falls = crossings(time, waves["ckv_c"], level, "fall")
+    captures = capture_falls(references, ckr[ckr > references[0]], falls)
+    low, high = decision_bracket(references, captures, period, widest)
+    setup = (low + high) / 2
+
+    # ckv_b rising edges whose arrival at the setpoint tap lies inside the run
+    rises = crossings(time, waves["ckv_b"], level, "rise")
+    rises = rises[(rises > references[0] - 2 * period) & (rises < time[-1] - period)]
+    if rises.size < 2:
+        raise MeasurementError(f"only {rises.size} ckv_b rising edges inside the run")
+    taps = [waves[f"tap{k}"] for k in range(tdc_fit.TAPS)]
+    arrivals = np.array([tdc_fit.tap_edge_times(time, taps, r, "rise", level, complete=False)[setpoint_tap]
+                         for r in rises])
+    if not np.all(np.isfinite(arrivals)):
+        raise MeasurementError(f"a ckv_b rising edge did not reach tap {setpoint_tap}")
+    lock = float(np.median(arrivals - rises))
+    high_time = float(np.median(paired_after(rises, falls, "ckv_c fall") - rises))
+
+    margin, late, early = retimer_margin(high_time - setup, lock, period)
+    return dict(margin=margin, late=late, early=early, setup=setup, bracket=high - low, lock=lock,
+                high_time=high_time, period=period)
