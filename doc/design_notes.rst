@@ -261,6 +261,13 @@ Singular-matrix warnings
   on its way to an operating point that gmin stepping then finds, so the tdc bench failed at slow.
   A failed operating point prints an error, which still fails the run.
 
+Reference pulses of one period in the retimer run
+  The first retimer run gave a reference pulse one DCO period wide every two periods. Where the
+  rising edge just missed a ckv_c fall, the falling edge met the next one, so the flop never saw
+  the reference high and ckr had no pulse at all. The run now repeats the reference every three
+  periods with a pulse of one and a half, so that a ckv_c fall always lies well inside the high
+  and the low time.
+
 Power window past the end of the run
   The standby window ended exactly at the stop time and was rejected. The run now goes 0.2 ns past
   the window.

@@ -262,8 +262,10 @@ def measure_retimer_margins(corner, folder, placing):
     """Margins at FCW 20 and 16, from a window around the sweep's coarse setup and then one
     around the setup that FCW 20 gave. A window that misses the decision moves by its own span
     towards it, at most RETIMER_MOVES times."""
+    # the sweep's reference, half a period high at the ckv rate, puts the coarse bracket 1 to 4 ps
+    # below the setup that the windows find, so the first window is centred on its upper end
     low, high = placing["setup"]
-    centre, width = (low + high) / 2, high - low + RETIMER_SLACK
+    centre, width = high, high - low + RETIMER_SLACK
     results = {}
     for fcw in RETIMER_FCW:
         points = math.ceil(width / RETIMER_DELTA - 1e-6) + 1

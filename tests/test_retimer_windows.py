@@ -21,9 +21,9 @@ def fake_run(setup, calls):
     return measure
 
 
-# a coarse bracket of 0 to 6 ps gives windows of 6 points, 10 ps across, centred at 3 ps; two
-# moves reach from -22 to 28 ps
-@pytest.mark.parametrize("setup", [3 * PS, 25 * PS, -19 * PS])
+# a coarse bracket of 0 to 6 ps gives windows of 6 points, 10 ps across, centred at 6 ps; two
+# moves reach from -19 to 31 ps
+@pytest.mark.parametrize("setup", [6 * PS, 28 * PS, -16 * PS])
 def test_windows_find_the_setup_at_both_words(monkeypatch, setup):
     calls = []
     monkeypatch.setattr(tdc_runs, "measure_retimer", fake_run(setup, calls))
