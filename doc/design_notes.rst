@@ -103,6 +103,18 @@ Hold boundary moved with history
   switches during capture disturbs the master. Each sweep run starts from the complement of the
   wanted count, the worst case.
 
+Retimer decision close behind the lock phase at 5 GHz (open)
+  In lock the reference edge meets the ckv_b rising edge's arrival at tap 4, 34 to 53 ps after the
+  rise, and the retimer decides 5 to 11 ps ahead of the ckv_c fall, which comes half a period
+  after the rise. At FCW 20 this leaves the decision only 36.4 ps after the lock phase at slow and
+  100 C, against the 40 ps that review finding R6 asks for, while more than 135 ps remain on the
+  early side. Doubled wire load doubles the setup and moves the lock phase 5 to 9 ps later, which
+  leaves 16.2 ps at slow and 100 C. FCW 16 has a half period 25 ps longer and keeps 61 ps (41 ps
+  with doubled wire load). The fix is to clock the retimer's flop about 50 ps later from a delay
+  that tracks the line (for example a tap a few steps past the setpoint), so that its decision
+  follows the lock phase and sits near the middle of the period. The counter bench's capture
+  margin (R7) must be measured again after that change, because ckr moves with it.
+
 Closed loop on transistors
 --------------------------
 

@@ -65,8 +65,11 @@ part will.
      - serious
      - While tracking, the integer part comes from the prediction; TDC, counter and retimer are driven
        from one ring node
-     - The lock bench prints ``count_errors`` at every corner. The retimer's margin in lock at FCW 16
-       and 20 is not printed yet.
+     - The lock bench prints ``count_errors`` at every corner. The tdc bench prints
+       ``retimer_margin_16_ps`` and ``retimer_margin_20_ps`` at every corner and temperature
+       (transistors, ``signoff sim`` on commit c02364f at typical and 697ea88 at slow and fast). FCW
+       16 kept 61.3 ps or more (41.3 ps with doubled wire load), but FCW 20 gave 36.4 ps at slow and 100 C and 16.2 ps there with
+       doubled wire load, so the 40 ps of the fix is not met yet (design notes).
    * - R7
      - The count was captured behind the logic's clock tree
      - serious

@@ -47,6 +47,9 @@ value over the corners and temperatures that the row asks for is given.
 | TDC range (tdc_range) | at least 140 ps | 201.6 ps | fast, 0 C | transistors |
 | TDC step, doubled wire load (stretch) | at most 15 ps | 11.59 ps | slow, 100 C | transistors |
 | TDC range, doubled wire load (stretch) | at least 140 ps | 227.0 ps | fast, 0 C | transistors |
+| Retimer margin in lock, FCW 16 (retimer_margin_16_ps) | at least 40 ps (review R6) | 61.3 ps | slow, 100 C | transistors, `signoff sim` on commits c02364f and 697ea88 |
+| Retimer margin in lock, FCW 20 (retimer_margin_20_ps) | at least 40 ps (review R6) | 36.4 ps, unmet | slow, 100 C | transistors, `signoff sim` on commits c02364f and 697ea88 |
+| Retimer margin, doubled wire load | at least 40 ps (review R6) | 16.2 ps at FCW 20 and 41.3 ps at FCW 16, unmet | slow, 100 C | transistors, `signoff sim` on commits c02364f and 697ea88 |
 | Active power at 5 GHz (active_power) | at most 32 mW | 1.062 mW | typical | transistors |
 | Standby power (reported) | | 3.04 uW | typical | transistors |
 | Start error of the closed-loop run (lock_start_typical, lock_start_corners) | at least 50 ps | 59.2, 58.8, 71.1 ps | typical, slow, fast | transistors |
@@ -85,6 +88,32 @@ and measures only the medium step and the two fine codes there (the same frequen
 digit at typical and slow), raises its own priority, and `.ci/run` starts every run of the sign-off
 at once with the tests beside it, so that the lock runs have their cores from the start. That
 configuration has not been run as a whole; it is expected to take about 110 minutes.
+
+The retimer and the first SAFF decide separately on which side of a DCO edge the reference fell, so
+the tdc bench measures how far the retimer's decision lies from the reference edge in lock. Its
+retimer runs hold the refbuf, the TDC with its SAFFs, the retimer and the counter's clock input on
+transistors, with ckv_b and ckv_c driven by the decode sweep's stand-ins for the node buffers at
+exactly 4.0 and 5.0 GHz (FCW 16 and 20). In lock the control word fixes the period, and the ring's
+duty cycle is within 0.5 % of half at both frequencies and every corner, which moves a ckv_c fall
+by at most 1.3 ps. The reference edge is the rise of fref_tdc, which in lock meets the ckv_b rising
+edge's arrival at tap 4. The decision boundary is the lead of fref_tdc over a ckv_c fall below
+which ckr moves to the next fall. It is found to 2 ps by reference edges whose lead steps across
+it, in a window placed by a coarse bracket from the decode sweep's own ckr. The margin is the
+smaller of the distances from the lock phase to the boundary on the late side and, a period away,
+on the early side. It includes the skew between fref_b and fref_tdc and leaves out the loop's own
+wander about the setpoint.
+
+The figures come from `signoff sim` of the tdc bench at each corner, on commit c02364f at typical
+and 697ea88 at slow and fast, which differ only in where the first window is centred. At FCW 20 the
+late side sets the margin everywhere: 53.7 and 49.6 ps at typical (0 and 100 C), 41.3 and 36.4 ps
+at slow and 61.4 and 57.2 ps at fast. At FCW 16 the half period is 25 ps longer and the margins are
+25 ps larger (74.6 to 86.5 ps at typical and fast, 61.3 ps at slow and 100 C). With doubled wire
+load the retimer's setup roughly doubles and the lock phase moves 5 to 9 ps later, so FCW 20 falls
+to 33.9 ps at typical and 16.2 ps at slow (the design notes give the cause and the fix under
+Counter and retimer). Fast keeps 47.5 ps with doubled wire load. The retimer runs add 4 to 6
+minutes to each run of the tdc bench. With two runs at once on a shared machine a run took 4.5 to
+5.0 minutes before and 10.0 to 11.6 minutes after at typical, and 9.0 to 12.0 minutes at every
+corner.
 
 The active power is that of the analog blocks on transistors at 5.004 GHz with the reference
 running and the 100 fF clock-tree load, averaged over 4 reference cycles. The logic is not
