@@ -9,22 +9,21 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ostrel import dco_fit, measure, spice, tdc_fit, tdc_runs, top  # noqa: E402
-from ostrel.blocks import LOOP_MAX_STEP, codes_near  # noqa: E402
+from ostrel.blocks import codes_near  # noqa: E402
 from ostrel.model.dco import FitError, local_fit  # noqa: E402
 from ostrel.model.figures import Model, ModelError, phase_step  # noqa: E402
 from ostrel.model.tdc import TdcError, TdcFit  # noqa: E402
 
 FCW = 20
-# At the design gain the type I pull-in from a 60 to 70 ps start takes 7 to 9 cycles (0.76 a
-# cycle after two of delay), then the held window.
-TRACK_CYCLES = 35
+# the type I pull-in from the start error takes up to 7 cycles, then the held window
+TRACK_CYCLES = 32
 HELD = 25
 SETPOINT_TAPS = 4
 START_TARGET = 66e-12
 FIRST_EDGE = 7
 STATE_ACQUIRE = 6
 STATE_TRACK = 3
-MAX_STEP = LOOP_MAX_STEP
+MAX_STEP = 2.5e-12
 
 WATCH = (["xa.ckv_b", "xa.fref_tdc", "xa.xtdc.tap4", "state_obs0", "state_obs1", "state_obs2",
           "state_obs3"] + [f"q{k}" for k in range(32)])

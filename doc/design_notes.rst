@@ -494,17 +494,21 @@ Cost of a step in the running loop
   to the last digit, and four gained nothing over two. The lock deck runs on two threads, so the
   three lock runs take six of the eight cores.
 
-Start codes measured at another step than the loop
+Start codes measured at another step than the loop (open)
   The lock runs pulled in faster than the model from the same start (0.65 a cycle at typical
   against 0.78), held a steady offset of about 8 ps, and at slow drifted to 22 ps, so the model's
   agreement was 50 % at typical and 71 % at slow against 20 %. Replaying the runs' own words into
   the logic gave the codes the loop applied, and from them the ring's fine step in the loop
   (3.42 MHz at typical against the 3.00 MHz seed, about 0.87 of the seed at slow, 1.12 at fast)
   and its 5 GHz point (fine code 13.69 against the preset 14.34, 2.2 MHz fast at typical, 3.6 MHz
-  at slow). Both came from the start-code runs. Those ran at a 3.5 ps step over three periods,
+  at slow). Both come from the start-code runs. Those run at a 3.5 ps step over three periods,
   while the loop deck runs at 2.5 ps: the ring's period moves by about 500 ppm between the two
   steps, and successive periods alternate by up to 0.2 ps, so an odd window of three periods
-  moved a code's frequency by up to 1.5 MHz. At the loop's 2.5 ps step over 20 periods the
+  moves a code's frequency by up to 1.5 MHz. At the loop's 2.5 ps step over 20 periods the
   fixture gives 3.42 MHz and puts 5 GHz at connected fine code 18.28, where the loop found it
-  (18.31). The start codes are now measured that way, and the committed table records the step
-  and the window it was measured with.
+  (18.31). With the right seed the pull-in is slower, and the model put a typical run at 1.89
+  steps over the last 25 of 32 cycles and 0.87 over the last 25 of 35. A whole sign-off run with
+  codes measured that way (commit b759122, 35 tracked cycles) was stopped after the fast lock run
+  aborted with a time step too small 49.1 ns in, 20 ns after the reference step. The change was
+  taken back, so that the lock runs start as in the last whole run, and it stays the next attempt
+  at lock_corners once the fast abort is understood.
