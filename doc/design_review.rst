@@ -151,8 +151,11 @@ transistor run. Each finding changed the plan.
        proportional difference moved into it
      - ``tests/logic/test_acquire.py`` (engage without a frequency step, a preset a third of a code
        off settling within two steps); the lock rows at every corner. In the sign-off run on commit
-       24ec15b lock_typical was met (1.26 steps) and lock_corners missed at slow (2.21 steps), where
-       a residual 1 MHz after the engage drifts; listed in signoff/pending
+       5762d9c lock_typical was met (1.26 steps) and lock_corners missed at slow (2.22 steps), where
+       a frequency error of a few MHz after the engage drifts. Replaying the runs' words into the
+       logic traced it to start codes measured at another time step than the loop's; the run with
+       codes measured at the loop's step was stopped when its fast lock run aborted, so the change
+       is not taken (lock_corners and agreement in signoff/pending)
    * - L2
      - Whole-code presets and a rounded fine code leave a dead band of up to half a code
      - serious
@@ -192,9 +195,10 @@ transistor run. Each finding changed the plan.
      - serious
      - Pull-in plus 25 held cycles, codes measured only around 5 GHz, a 3 ps step if it agrees with 2 ps
      - The lock bench prints ``wall_s``, ``cpu_s`` and ``sim_steps``, and ``.ci/run`` prints them and
-       its own wall time. A 3 ps step failed and 2.5 ps was taken. The sign-off run on commit 24ec15b
-       still took over 100 minutes a lock run on this machine, so CI misses the 90-minute aim
-       (ci_time in signoff/pending)
+       its own wall time. A 3 ps step failed and 2.5 ps was taken. The lock deck runs on two ngspice
+       threads (31 % faster, the same waveforms), and the whole of ``.ci/run`` on commit 5762d9c took
+       88 minutes, under the 90-minute aim, but the other benches then take more than half their
+       time-outs (ci_time in signoff/pending)
    * - L7
      - At typical the period is often visible only as a half period
      - minor
