@@ -197,8 +197,8 @@ transistor run. Each finding changed the plan.
      - The lock bench prints ``wall_s``, ``cpu_s`` and ``sim_steps``, and ``.ci/run`` prints them and
        its own wall time. A 3 ps step failed and 2.5 ps was taken. The lock deck runs on two ngspice
        threads (31 % faster, the same waveforms), and the whole of ``.ci/run`` on commit 5762d9c took
-       88 minutes, under the 90-minute aim, but the other benches then take more than half their
-       time-outs (ci_time in signoff/pending)
+       88 minutes, under the 90-minute aim, but the model bench then took more than half its
+       time-out (ci_time in signoff/pending)
    * - L7
      - At typical the period is often visible only as a half period
      - minor

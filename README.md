@@ -91,7 +91,7 @@ lock runs of commit 24ec15b (`tests/logic/test_twin.py`): the same states and co
 within one code with the same running sum; on the fast run the logic engages two cycles later,
 because its settle band is one least significant bit short of two steps, which stays a listed miss.
 
-In that run each lock run took 32 tracked cycles at a 2.5 ps maximum step on two ngspice threads: 67,112 steps and 7,081 s of processor time in 4,791 s at typical, 64,928 steps and 6,356 s in 4,300 s at slow and 70,372 steps and 7,826 s in 5,165 s at fast. The whole of `.ci/run` took 5,250 s (88 minutes) on 8 cores, under the 90-minute aim, with 361 tests passed beside the sign-off. The lock runs, at raised priority on six of the eight cores, left the other benches about a quarter of a core each while they ran, so the dco, tdc and model benches took more than half their time-outs (the model bench's fit alone 39 to 45 minutes against 80).
+In that run each lock run took 32 tracked cycles at a 2.5 ps maximum step on two ngspice threads: 67,112 steps and 7,081 s of processor time in 4,791 s at typical, 64,928 steps and 6,356 s in 4,300 s at slow and 70,372 steps and 7,826 s in 5,165 s at fast. The whole of `.ci/run` took 5,250 s (88 minutes) on 8 cores, under the 90-minute aim, with 361 tests passed beside the sign-off. The lock runs, at raised priority on six of the eight cores, left the other benches about a quarter of a core each while they ran, so the others ran slowly meanwhile: the model bench's fit alone took 39 to 45 minutes, more than half its 80-minute time-out. The other benches' times were not read.
 
 The retimer and the first SAFF decide separately on which side of a DCO edge the reference fell, so
 the tdc bench measures how far the retimer's decision lies from the reference edge in lock. Its
