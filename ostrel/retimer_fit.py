@@ -1,7 +1,7 @@
 import numpy as np
 
 from ostrel import tdc_fit
-from ostrel.measure import MeasurementError, crossings
+from ostrel.measure import MeasurementError, _finite, _positive, crossings
 
 
 def _times(values, name):
@@ -16,26 +16,6 @@ def _times(values, name):
     if np.any(np.diff(values) <= 0):
         raise MeasurementError(f"{name} must rise strictly")
     return values
-
-
-def _positive(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{name} must be a number, got {value!r}") from None
-    if not np.isfinite(value) or value <= 0:
-        raise MeasurementError(f"{name} must be positive and finite, got {value}")
-    return value
-
-
-def _finite(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{name} must be a number, got {value!r}") from None
-    if not np.isfinite(value):
-        raise MeasurementError(f"{name} must be finite, got {value}")
-    return value
 
 
 def paired_after(starts, events, name):
@@ -70,7 +50,7 @@ def capture_falls(references, ckr_rises, ckv_c_falls):
 
 class OutsideWindow(MeasurementError):
     """Every reference edge of the window fell on one side of the decision; leads holds each
-    edge's lead over the fall that captured it."""
+    edge's advance on the fall that captured it."""
 
     def __init__(self, message, leads):
         super().__init__(message)
@@ -78,7 +58,7 @@ class OutsideWindow(MeasurementError):
 
 
 def decision_bracket(references, captures, period, widest):
-    """Bracket of the retimer's setup: the lead of the reference edge over a ckv_c fall at which
+    """Bracket of the retimer's setup: the time by which the reference edge precedes a ckv_c fall at which
     the capture moves to the next fall.
 
     A reference edge leading its capturing fall by z was caught by that fall, so the boundary
@@ -110,7 +90,7 @@ def sweep_bracket(references, ckr_falls, ckv_c_falls, period, walk):
     plus walk, so that each ckv_c fall samples it walk earlier in its cycle.
 
     ckr falls where the sampled level first drops, at the first fall that misses a reference
-    rise whose lead over that fall is z; the fall before caught the rise before at z + walk.
+    rise whose advance on that fall is z; the fall before caught the rise before at z + walk.
     """
     references = _times(references, "reference edges")
     period = _positive(period, "period")

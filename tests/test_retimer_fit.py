@@ -69,7 +69,7 @@ def ideal_captures(references, setup, falls=FALLS):
 
 
 def walk(leads):
-    # one reference edge every second fall, leading it by each lead in turn
+    # one reference edge every second fall, ahead of it by each advance in turn
     return np.array([FALLS[4 + 2 * k] - lead for k, lead in enumerate(leads)])
 
 

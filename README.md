@@ -100,8 +100,8 @@ transistors, with ckv_b and ckv_c driven by the decode sweep's stand-ins for the
 exactly 4.0 and 5.0 GHz (FCW 16 and 20). In lock the control word fixes the period, and the ring's
 duty cycle is within 0.5 % of half at both frequencies and every corner, which moves a ckv_c fall
 by at most 1.3 ps. The reference edge is the rise of fref_tdc, which in lock meets the ckv_b rising
-edge's arrival at tap 4. The decision boundary is the lead of fref_tdc over a ckv_c fall below
-which ckr moves to the next fall. It is found to 2 ps by reference edges whose lead steps across
+edge's arrival at tap 4. The decision boundary is the time by which fref_tdc precedes a ckv_c fall, below
+which ckr moves to the next fall. It is found to 2 ps by reference edges whose advance steps across
 it, in a window placed by a coarse bracket from the decode sweep's own ckr. The margin is the
 smaller of the distances from the lock phase to the boundary on the late side and, a period away,
 on the early side. It includes the skew between fref_b and fref_tdc and leaves out the loop's own
