@@ -244,7 +244,7 @@ def retimer_deck(corner, tag, period, first, delta, points):
 
 
 def retimer_first_edge(period, placing, lead):
-    """Source time of a reference edge that precedes a ckv_c fall by the given advance (lead) at fref_tdc, at least
+    """Source time of a reference edge that precedes a ckv_c fall by the given advance at fref_tdc, at least
     RETIMER_START into the run."""
     fall = 20 * PS + period / 2 + placing["fall"]
     offset = placing["reference"] + lead
