@@ -96,7 +96,7 @@ OPERATING_POINT = ["rshunt=1e9", "rshunt=1e9 gminsteps=0", "rshunt=1e10 gminstep
 def deck(corner, title, body, stop, vectors, options):
     lines = [f"* {title}"] + corner.header_lines()
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"] + body
-    lines += [f".options method=trap {options}", f".tran 0.5p {stop:.6g} 0 1p"]
+    lines += [f".options method=trap klu {options}", f".tran 0.5p {stop:.6g} 0 1p"]
     lines.append(spice.control("run", "wrdata wave.txt " + " ".join(f"v({v})" for v in vectors)))
     return "\n".join(lines) + "\n.end\n"
 

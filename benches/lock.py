@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ostrel import dco_fit, measure, spice, tdc_fit, tdc_runs, top  # noqa: E402
+from ostrel import dco_fit, dither_fit, measure, spice, tdc_fit, tdc_runs, top  # noqa: E402
 from ostrel.blocks import codes_near  # noqa: E402
 from ostrel.model.dco import FitError, local_fit  # noqa: E402
 from ostrel.model.figures import Model, ModelError, phase_step  # noqa: E402
@@ -24,9 +24,13 @@ FIRST_EDGE = 7
 STATE_ACQUIRE = 6
 STATE_TRACK = 3
 MAX_STEP = 2.5e-12
+# the saff clock follows its input edge within this, and holds its delay to this before the dither runs
+DITHER_REACH = 1e-9
+DITHER_STILL = 1e-12
 
+DITHER_PINS = [f"dither{i}" for i in range(top.DITHER_BITS)]
 WATCH = (["xa.ckv_b", "xa.fref_tdc", "xa.xtdc.tap4", "state_obs0", "state_obs1", "state_obs2",
-          "state_obs3"] + [f"q{k}" for k in range(32)])
+          "state_obs3"] + [f"q{k}" for k in range(32)] + ["xa.frefi"] + DITHER_PINS)
 QUIET = 2.5e-9
 WORD_READ = 1e-9
 TAIL = 1.5e-9
@@ -80,7 +84,7 @@ def write_deck(corner, start, tstop, stepped=True):
     header = corner.header_lines() + spice.hierarchy("tdc", "ostrel_analog")
     body = top.closed_loop(start)
     probes = " ".join(f"v({n})" for n in WATCH)
-    analysis = [f".save {probes}", f".tran 1p {tstop} 0 {MAX_STEP} uic", ".options method=trap rshunt=1e9"]
+    analysis = [f".save {probes}", f".tran 1p {tstop} 0 {MAX_STEP} uic", ".options method=trap klu rshunt=1e9"]
     steps = ["run"]
     if stepped:
         steps = start_control(corner, start)
@@ -156,8 +160,14 @@ def main():
         raise measure.MeasurementError(
             f"the loop began tracking at {ref[first]:.4g} s, not at the stepped edge {values['first_edge']:.4g} s")
     setpoint, samples = decoded_setpoint(time, wave, corner.vdd, ref, dco, step_s)
-    errors = measure.phase_errors(ref[first:], dco, setpoint)
-    counts = measure.edge_counts(ref[first:], dco)
+
+    # The loop subtracts the dither from each reading, so the phase error is taken at the saff
+    # clock's edge with every level at zero, from its input edge and its delay before the dither ran.
+    frefi = measure.crossings(time, wave["xa.frefi"], corner.vdd / 2, "rise")
+    held_ref, delays = dither_fit.undithered_edges(frefi, ref, first, DITHER_REACH, DITHER_STILL)
+    levels = dither_fit.levels_at(time, [wave[p] for p in DITHER_PINS], ref, corner.vdd / 2)
+    errors = measure.phase_errors(held_ref[first:], dco, setpoint)
+    counts = measure.edge_counts(held_ref[first:], dco)
     if errors.size < TRACK_CYCLES:
         raise measure.MeasurementError(f"only {errors.size} tracking edges")
     errors = errors[:TRACK_CYCLES]
@@ -179,8 +189,14 @@ def main():
                           errors[0], TRACK_CYCLES, reference_step_s=values["shift"])[:TRACK_CYCLES]
     agreement = measure.agreement_pct(errors, modelled)
 
+    judged = slice(first, first + TRACK_CYCLES)
+    dithered = np.flatnonzero(levels[judged].any(axis=1))
+    if dithered.size == 0:
+        raise measure.MeasurementError("the dither levels stayed at zero over the tracked cycles")
+    sizes = dither_fit.loop_stage_sizes(delays[judged], levels[judged], step_s)
+
     np.savetxt(folder / "lock_errors.csv",
-               np.column_stack([ref[first:first + errors.size], errors, modelled]), delimiter=",",
+               np.column_stack([held_ref[first:first + errors.size], errors, modelled]), delimiter=",",
                header="reference_edge_s,phase_error_s,model_phase_error_s", comments="")
     print(f"held_error_steps = {held:.4g}")
     print(f"initial_error_ps = {abs(errors[0]) * 1e12:.4g}")
@@ -188,6 +204,11 @@ def main():
     print(f"agreement_pct = {agreement:.4g}")
     print(f"model_held_error_steps = {measure.held_error(modelled, HELD, step_s):.4g}")
     print(f"duty_pct = {100 * duty:.4g}")
+    print(f"dither_first_cycle = {dithered[0]}")
+    print(f"dither_codes = {np.unique(levels[judged], axis=0).shape[0]}")
+    print(f"dither_delay_span_ps = {np.ptp(delays[judged]) * 1e12:.4g}")
+    for stage, size in enumerate(sizes):
+        print(f"dither_stage{stage}_steps = {size:.3f}")
     print(f"natural_start_error_ps = {values['natural'] * 1e12:.4g}")
     print(f"reference_step_ps = {values['shift'] * 1e12:.4g}")
     print(f"step_ps = {step_s * 1e12:.4g}")

@@ -21,7 +21,7 @@ NORMALISER_FCW = 20
 TERMS = {
     "spill": loop.ALL_TERMS & ~loop.ESTIMATED_SPILL,
     "quantisation": loop.ALL_TERMS & ~(loop.QUANTISED_FINE | loop.QUANTISED_TDC),
-    "dither": loop.ALL_TERMS & ~(loop.DITHER | loop.GAIN_LMS),
+    "dither": loop.ALL_TERMS & ~(loop.DITHER | loop.GAIN_LMS | loop.CLOCK_DITHER),
 }
 # the slope term is the ramp with every other term switched off
 SLOPE_ONLY = 0
@@ -96,9 +96,16 @@ def model_figures(model, home):
     if "ratio" in settled:
         try:
             figures.update(loop_figures(settled["ratio"]))
+            # the gain estimate wanders with the clock dither, so the loop is also given at its
+            # least and greatest chunk of the last quarter
+            edges = [loop_figures(ratio) for ratio in settled["ratio_range"]]
+            figures["bandwidth_least_mhz"] = min(edge["bandwidth_mhz"] for edge in edges)
+            figures["bandwidth_greatest_mhz"] = max(edge["bandwidth_mhz"] for edge in edges)
+            figures["peaking_greatest_db"] = worst([figures["peaking_db"]] + [edge["peaking_db"] for edge in edges])
         except ValueError as exc:
             failures.append(f"no loop figures at the settled estimates (loop gain {settled['ratio']:.3g} times "
-                            f"the design): {exc}")
+                            f"the design, {settled['ratio_range'][0]:.3g} to {settled['ratio_range'][1]:.3g} "
+                            f"over the last quarter): {exc}")
 
     # cold start and the ratio that band search seeds
     starts, ratio_errors = [], []

@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ostrel import measure, spice, top  # noqa: E402
+from ostrel import dither_fit, measure, spice, top  # noqa: E402
 from ostrel.blocks import codes_near  # noqa: E402
 
 FCW = 20
@@ -17,7 +17,9 @@ STANDBY_AT = ACTIVE_START + ACTIVE_CYCLES / top.FREF + 0.2e-9
 STANDBY_SETTLE = 3e-9
 STANDBY_SPAN = 4e-9
 TSTOP = STANDBY_AT + 1e-9 + STANDBY_SETTLE + STANDBY_SPAN + 0.2e-9
-SUPPLIES = ["refbuf", "dco", "clkbuf", "tdc", "counter", "retimer"]
+SUPPLIES = ["refbuf", "saff_dither", "dco", "clkbuf", "tdc", "counter", "retimer"]
+# the dither's mid level on every stage, near the mean of the logic's levels in lock
+DITHER_LEVELS = (4, 4, 4)
 
 
 def bank_levels(codes):
@@ -51,13 +53,15 @@ def deck(corner, codes):
     lines.append(control_source("bypass", 0, 1, STANDBY_AT))
     lines.append(control_source("en", 1, 0, STANDBY_AT + 1e-9))
     lines.append(control_source("ref_en", 1, 0, STANDBY_AT + 1e-9))
-    for name, level in bits.items():
+    dither = {f"dither{k}": bit for k, bit in enumerate(dither_fit.code_bits(DITHER_LEVELS))}
+    for name, level in {**bits, **dither}.items():
         lines.append(f"v{name} {name}_drv vss {'{vdd}' if level else 0}")
         lines.append(f"r{name} {name}_drv {name} {top.LOGIC_DRIVE_OHM}")
     q = " ".join(f"q{k}" for k in range(32))
     count = " ".join(f"count{i}" for i in range(5))
     lines += [
-        "xrefbuf vdd_refbuf vss fref ref_en fref_b fref_tdc refbuf",
+        "xrefbuf vdd_refbuf vss fref ref_en fref_b fref_tdc frefi fref_dly refbuf",
+        f"xdither vdd_saff_dither vss frefi fref_dly {' '.join(dither)} saff_dither",
         f"xdco vdd_dco vss en {pins} ckv_a ckv_b ckv_c dco",
         "xclkbuf vdd_clkbuf vss ckv_a clk_out clkbuf",
         f"xtdc vdd_tdc vss ckv_b fref_tdc {q} tdc",
@@ -66,11 +70,11 @@ def deck(corner, codes):
         f"cclock_tree clk_out vss {{{top.CLOCK_TREE_LOAD}*cscale}}",
         f"clogic_clock ckr vss {{{top.LOGIC_CLOCK_LOAD}*cscale}}",
     ]
-    lines += [f"cw_{net} {net} vss {{cwire}}" for net in ["ckv_a", "ckv_b", "ckv_c", "fref_b", "fref_tdc"]]
+    lines += [f"cw_{net} {net} vss {{cwire}}" for net in ["ckv_a", "ckv_b", "ckv_c", "fref_b", "fref_tdc", "fref_dly"]]
     # the ring starts from a running state
     lines.append(f".ic v(xdco.a)=0 v(xdco.b)={corner.vdd} v(xdco.c)={corner.vdd / 2}")
     probes = " ".join(f"i(vdd_{s})" for s in SUPPLIES)
-    lines += [".options method=trap rshunt=1e9", f".tran 1p {TSTOP:.4e} 0 {MAX_STEP:.3g} uic",
+    lines += [".options method=trap klu rshunt=1e9", f".tran 1p {TSTOP:.4e} 0 {MAX_STEP:.3g} uic",
               spice.control("run", "rusage time", f"wrdata power.txt v(ckv_b) v(ckr) {probes}"), ".end", ""]
     return "\n".join(lines)
 

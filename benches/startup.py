@@ -26,6 +26,7 @@ def deck(corner, flop, select):
     vdd = corner.vdd
     high, low = 0.9 * vdd, 0.1 * vdd
     banks = [f"{b}{i}" for b, n in top.BANKS.items() for i in range(n)]
+    dither = [f"dither{i}" for i in range(top.DITHER_BITS)]
     taps = " ".join(f"tap{k}" for k in range(33))
     count = " ".join(f"count{i}" for i in range(5))
     lines = [f"* ostrel start-up from retimer {flop} and select {select}", *corner.header_lines(),
@@ -37,8 +38,12 @@ def deck(corner, flop, select):
     for name in banks:
         level = "{vdd}" if name in ("coarse0", "coarse1") else "0"
         lines += [f"v{name} {name}_drv vss {level}", f"r{name} {name}_drv {name} {top.LOGIC_DRIVE_OHM}"]
+    # the logic holds the dither at level zero in reset
+    for name in dither:
+        lines += [f"v{name} {name}_drv vss 0", f"r{name} {name}_drv {name} {top.LOGIC_DRIVE_OHM}"]
     lines += [
-        "xrefbuf vdd vss fref ref_en fref_b fref_tdc refbuf",
+        "xrefbuf vdd vss fref ref_en fref_b fref_tdc frefi fref_dly refbuf",
+        f"xdither vdd vss frefi fref_dly {' '.join(dither)} saff_dither",
         f"xdco vdd vss en {' '.join(banks)} ckv_a ckv_b ckv_c dco",
         "xclkbuf vdd vss ckv_a clk_out clkbuf",
         f"xline vdd vss ckv_b {taps} tdc_line",
@@ -48,12 +53,12 @@ def deck(corner, flop, select):
         f"clogic_clock ckr vss {{{top.LOGIC_CLOCK_LOAD}*cscale}}",
         f"csaff_clocks fref_tdc vss {{{32 * 0.1}f*cscale}}",
     ]
-    lines += [f"cw_{net} {net} vss {{cwire}}" for net in ["ckv_a", "ckv_b", "ckv_c", "fref_b", "fref_tdc"]]
+    lines += [f"cw_{net} {net} vss {{cwire}}" for net in ["ckv_a", "ckv_b", "ckv_c", "fref_b", "fref_tdc", "fref_dly"]]
     # power-up state of the retimer's flop and of its select latch
     rt, s1 = (high, low) if flop else (low, high)
     sel, selb = (high, low) if select else (low, high)
     lines.append(f".ic v(xret.rt)={rt:.3f} v(xret.s1)={s1:.3f} v(xret.sel)={sel:.3f} v(xret.selb)={selb:.3f}")
-    lines += [".options method=trap rshunt=1e9", f".tran 1p {TSTOP:.4e} 0 2p uic",
+    lines += [".options method=trap klu rshunt=1e9", f".tran 1p {TSTOP:.4e} 0 2p uic",
               spice.control("run", "wrdata startup.txt v(fref_b) v(ckr) v(ckv_c)"), ".end", ""]
     return "\n".join(lines)
 

@@ -1,35 +1,39 @@
-.subckt refbuf vdd vss fref ref_en fref_b fref_tdc
+.subckt refbuf vdd vss fref ref_en fref_b fref_tdc frefi fref_dly
 
 * input
 Nip0 frefn fref vdd vdd pmos_lvt l=20n nfin=2 $ light load for the reference source
 Nin0 frefn fref vss vss nmos_lvt l=20n nfin=2
-Nip1 frefi frefn vdd vdd pmos_lvt l=20n nfin=6 $ fanout near 3 into both nand gates
+Nip1 frefi frefn vdd vdd pmos_lvt l=20n nfin=6 $ as characterised ahead of the saff clock dither's first stage
 Nin1 frefi frefn vss vss nmos_lvt l=20n nfin=6
 
-* enable latch, transparent while fref is low, so ref_en never cuts a clock pulse short
+* enable latch, transparent while fref_dly is low, so ref_en never cuts a clock pulse short.
+* It is clocked after the dither, because fref falls up to 101 ps ahead of fref_dly and a latch
+* opened by fref would let a new ref_en through while the gate's input is still high.
+Ndp dlyn fref_dly vdd vdd pmos_lvt l=20n nfin=1 $ minimum, drives the latch's two clock gates only
+Ndn dlyn fref_dly vss vss nmos_lvt l=20n nfin=1
 Nlp1 lp ref_en vdd vdd pmos_lvt l=20n nfin=1 $ minimum, ref_en is not timed
-Nlp2 enx fref lp vdd pmos_lvt l=20n nfin=1
-Nln2 enx frefn ln vss nmos_lvt l=20n nfin=1
+Nlp2 enx fref_dly lp vdd pmos_lvt l=20n nfin=1
+Nln2 enx dlyn ln vss nmos_lvt l=20n nfin=1
 Nln1 ln ref_en vss vss nmos_lvt l=20n nfin=1
-Nkp1 kp enl vdd vdd pmos_lvt l=20n nfin=1 $ keeper, on while fref is high
-Nkp2 enx frefn kp vdd pmos_lvt l=20n nfin=1
-Nkn2 enx fref kn vss nmos_lvt l=20n nfin=1
+Nkp1 kp enl vdd vdd pmos_lvt l=20n nfin=1 $ keeper, on while fref_dly is high
+Nkp2 enx dlyn kp vdd pmos_lvt l=20n nfin=1
+Nkn2 enx fref_dly kn vss nmos_lvt l=20n nfin=1
 Nkn1 kn enl vss vss nmos_lvt l=20n nfin=1
 Nep enl enx vdd vdd pmos_lvt l=20n nfin=1
 Nen enl enx vss vss nmos_lvt l=20n nfin=1
 
-* tdc clock gate
-Ngp1 gaten frefi vdd vdd pmos_lvt l=20n nfin=8 $ fanout of about 4 into the clock driver
+* tdc clock gate, from the saff clock dither's output
+Ngp1 gaten fref_dly vdd vdd pmos_lvt l=20n nfin=8 $ fanout of about 4 into the clock driver
 Ngp2 gaten enl vdd vdd pmos_lvt l=20n nfin=8
-Ngn1 gaten frefi gmid vss nmos_lvt l=20n nfin=12 $ stacked pair, wider to match the pmos
+Ngn1 gaten fref_dly gmid vss nmos_lvt l=20n nfin=12 $ stacked pair, wider to match the pmos
 Ngn2 gmid enl vss vss nmos_lvt l=20n nfin=12
 Ntp fref_tdc gaten vdd vdd pmos_lvt l=20n nfin=32 $ 32 saff clocks, 256 fins, edges of 7 to 12 ps
 Ntn fref_tdc gaten vss vss nmos_lvt l=20n nfin=32
 
 * retimer branch, a nand tied open so its edge leaves with the tdc clock
-Nbp1 bufn frefi vdd vdd pmos_lvt l=20n nfin=1 $ fref_b falling edge is not timed
+Nbp1 bufn fref_dly vdd vdd pmos_lvt l=20n nfin=1 $ fref_b falling edge is not timed
 Nbp2 bufn vdd vdd vdd pmos_lvt l=20n nfin=1 $ open input, matches the gate's load and stack
-Nbn1 bufn frefi bmid vss nmos_lvt l=20n nfin=1 $ one-fin stack slows the fref_b rising edge to meet fref_tdc
+Nbn1 bufn fref_dly bmid vss nmos_lvt l=20n nfin=1 $ one-fin stack slows the fref_b rising edge to meet fref_tdc
 Nbn2 bmid vdd vss vss nmos_lvt l=20n nfin=1
 Nfp fref_b bufn vdd vdd pmos_lvt l=20n nfin=2 $ fanout near 2 into the retimer inputs
 Nfn fref_b bufn vss vss nmos_lvt l=20n nfin=2
@@ -37,6 +41,7 @@ Nfn fref_b bufn vss vss nmos_lvt l=20n nfin=2
 * wire
 Cfrefn frefn vss {cwire}
 Cfrefi frefi vss {cwire}
+Cdlyn dlyn vss {cwire}
 Clp lp vss {cwire}
 Cln ln vss {cwire}
 Ckp kp vss {cwire}

@@ -77,8 +77,8 @@ Gain estimate in a noiseless lock
   SAFF clock by the three stages' true delays (0.8, 1.2 and 0.8 steps, unequal levels). From a
   gain estimate and stage sizes put 40 % off once tracking, after 24,000 cycles the gain lies
   1.6 to 4.2 % low and each size within 2.6 % at the slow and fast corners' figures at FCW 16 and
-  20. The circuit that delays the SAFF clock is not built, so the cosimulation wrapper ties
-  ``saff_dither_en`` low and the transistor loop still runs without the dither.
+  20. The circuit that delays the SAFF clock is now placed in the analog top, and the lock deck
+  enables the dither through the wrapper's ``saff_dither_en`` (SAFF clock dither, Integration).
 
 Spills from a ratio 10 % off
   The logic now keeps one medium-to-fine ratio for each ring node and measures it after each
@@ -344,6 +344,19 @@ Gain estimate with a dithered SAFF clock
   while tracking, so the count and the word cannot disagree near tap 0 in a search. It delays the
   edges by up to 2.6 steps, which still leaves the falling edge at fast and FCW 16 inside the line.
 
+Settle test with the clock dither in the loop
+  With the clock dither among the model's terms the model bench still found no settled gain
+  estimate. At typical and FCW 20 the estimate came within 2 % of the truth after about 12,000
+  cycles and then wandered by 2 % rms between chunks of 4096 cycles (0.95 to 1.025 of the truth
+  over the last quarter), because the dithered TDC reading leaves a quantisation error of about
+  one step in every phase step, which the LMS at a rate of 2^-11 averages over only a few thousand
+  cycles. The test asked three successive chunk means to agree within 0.2 %, which only a
+  noiseless estimate parked in one bin had met. An estimate now counts as settled when every chunk
+  mean of the last quarter of the run lies within its normalisation budget of their mean (3 % for
+  the period, 7 % for the gain), and the bench gives the loop at that mean and at the least and
+  greatest chunk of the last quarter (bandwidth_least_mhz, bandwidth_greatest_mhz,
+  peaking_greatest_db), so the wander shows in the figures.
+
 Spill error in the ramp
   The model's ramp peak is set by the spill of the integral into the medium bank. Node b's medium
   unit is about 4.6 % larger than those of nodes a and c at typical, and up to 10 % at fast, so one
@@ -361,6 +374,15 @@ Spill error in the ramp
   code, which differ between a spill up and a spill down, while the integral compensates in
   period. The truth is now the unit's period step over the fine unit's period step, and each
   first measurement lies within 0.1 % of it.
+
+First spill on each node in the ramp (open, logic)
+  With the clock dither in the loop the gain estimate is within a few percent of the truth, and
+  the ramp at slow and FCW 20 peaked at 28.5 ps against 20 ps (14.1 ps on the same fit without
+  the dither, whose gain estimate a third of the truth tripled the loop gain). The peak follows
+  the first spill on ring node c, which uses the band search's single ratio for all three nodes,
+  14.12 fine codes against the node's 13.52. Later spills use measured ratios and move the phase
+  by under 10 ps. The band search needs to seed a ratio for each node, for example from three
+  one-code medium steps around the chosen code, one on each node.
 
 Count against the first SAFF
   If the counter counted at the ring node itself, a falling edge within about 17 ps before the
@@ -464,6 +486,17 @@ Inverted output read as a delay
   output rises at the end of its pulse, before the next input edge, so it read as a delay of half
   a period. The output must now be low at each input edge.
 
+Enable latch opened ahead of the dithered clock
+  The reference buffer's enable latch was transparent while fref was low. With the dither
+  between frefi and the clock gate, fref falls 42 to 101 ps before the gate's input, so a ref_en
+  that rose during a high phase reached the gate while fref_dly was still high. A 40 ns slice of
+  the typical lock deck showed a SAFF clock edge at 11.07 ns, 2 ns after the reference edge before
+  it. The reference buffer and the dither alone, with ref_en rising and later falling inside a
+  high phase, gave a pulse of 16 to 47 ps at the three corners and levels 0 and 7, and cut the
+  last pulse short by 23 to 56 ps. The latch is now clocked by fref_dly and a one-fin inverter of
+  it. The same deck then shows no short pulse at any corner or level, and the skew between fref_b
+  and fref_tdc stays at 2.6 to 2.8 ps.
+
 Benches
 -------
 
@@ -512,3 +545,25 @@ Start codes measured at another step than the loop (open)
   aborted with a time step too small 49.1 ns in, 20 ns after the reference step. The change was
   taken back, so that the lock runs start as in the last whole run, and it stays the next attempt
   at lock_corners once the fast abort is understood.
+
+KLU for every transient deck
+  The whole CI run on commit 5762d9c took 88 minutes here and 94 on the landing machine, so it was
+  over its 90, and the short benches, starved by the lock runs, took longer than half their limits
+  (dco 53 to 64 minutes against 80, tdc 41 to 49 against 60, power 74 against 120, model 42 to 49
+  against 80). A profile of the loop deck put 77 % of the time in the BSIM-CMG evaluation and most
+  of the rest in the solver. On a 16 ns slice of the typical loop deck, two threads each, KLU took
+  315 s against 356 s with Sparse 1.3 (12 % less), with the same 6,716 time points and DCO edges
+  that agree within 0.01 fs. Every transient deck now asks for KLU. KLU breaks .noise in ngspice, so a
+  noise deck must leave it out.
+
+Fast lock run aborts at a SAFF clock edge (open)
+  With the SAFF clock dither joined, the fast corner's lock run (start codes as in the sign-off run
+  on commit 5762d9c, KLU) aborted with a time step too small 37.1 ns in, at the third tracked
+  reference edge as it reached the SAFFs: ngspice cut the step to 3e-24 s without converging. The
+  typical run of the same deck held 1.21 steps. The earlier abort of commit b759122 (49.1 ns, other
+  start codes, no dither) happens with Sparse 1.3 as with KLU at the same instant, so the solver is
+  not the cause. Both aborts fall at a SAFF sampling edge, and a small change of the run moves or
+  removes them, which is why the fast run of commit 5762d9c finished. A DCO edge that meets a SAFF
+  exactly as it samples would explain both, but that is not confirmed, and no fix is found yet, so
+  the fast corner's lock rows have no value (lock_corners, lock_start_corners, lock_count and
+  agreement in signoff/pending).

@@ -24,8 +24,8 @@ part will.
      - ``tests/logic/test_latency.py`` pins the RTL to codes moving on the rising edge after the
        capturing falling edge; ``tests/test_loop.py`` checks 4.98 MHz and 0.95 dB at d = 2 and the
        review's 6.17 and 7.34 MHz. ``tests/test_model_loop.py`` checks the model's step response
-       against the sampled loop and its bandwidth at 4.98 MHz within 3 %. The model bench cannot
-       print the normalised bandwidth yet, because the gain estimate does not settle (L3).
+       against the sampled loop and its bandwidth at 4.98 MHz within 3 %. With the SAFF clock dither
+       in the model the model bench prints the normalised loop at every corner (L3).
    * - R2
      - A fourfold wide gear had 24 degrees of margin at three cycles of delay, and acquisition ran on
        the reset gain estimate
@@ -151,10 +151,11 @@ transistor run. Each finding changed the plan.
        proportional difference moved into it
      - ``tests/logic/test_acquire.py`` (engage without a frequency step, a preset a third of a code
        off settling within two steps); the lock rows at every corner. In the sign-off run on commit
-       5762d9c lock_typical was met (1.26 steps) and lock_corners missed at slow (2.22 steps), where
-       a frequency error of a few MHz after the engage drifts. Replaying the runs' words into the
-       logic traced it to start codes measured at another time step than the loop's; the run with
-       codes measured at the loop's step was stopped when its fast lock run aborted, so the change
+       41f80b2, with the SAFF clock dither in the loop, lock_typical was met (1.21 steps) and
+       lock_corners missed at slow (2.28 steps), where a frequency error of a few MHz after the
+       engage drifts, and the fast run aborted at a SAFF sampling edge. Replaying the runs' words
+       into the logic traced the drift to start codes measured at another time step than the
+       loop's; the run with codes measured at the loop's step also aborted at fast, so the change
        is not taken (lock_corners and agreement in signoff/pending)
    * - L2
      - Whole-code presets and a rounded fine code leave a dead band of up to half a code
@@ -172,9 +173,11 @@ transistor run. Each finding changed the plan.
        dither became three stages of eight levels in series, each size measured and subtracted
      - ``tests/test_model_normaliser.py``: with the model's CLOCK_DITHER option (stages of 0.8, 1.2
        and 0.8 steps, unequal levels) the gain, period and ratio estimates lie within 4.2 %, 0.6 %
-       and 1.9 % at every corner at FCW 16 and 20 from seeds 40 % off either way. Not in the
-       circuits or the RTL yet, so the option is off in the model bench, which still shows the
-       failing case at every corner (tdc_gain_resolution in signoff/pending)
+       and 1.9 % at every corner at FCW 16 and 20 from seeds 40 % off either way. The delay block
+       is joined in the transistor loop, and the typical lock run fits its stages at 0.942 to
+       1.030 steps. The model bench includes the dither and gives the normalised loop at every
+       corner (bandwidth and peaking met); from a preset start the fast corner's period keeps its
+       seed, so its gain estimate reads 29 % low while the loop gain holds (period_fast)
    * - L4
      - The jitter budget was set for steps the DCO does not have
      - minor
@@ -185,20 +188,20 @@ transistor run. Each finding changed the plan.
      - serious
      - Ratio within 2 %, each medium unit's step fitted on its own node, the sigma-delta of L2, the ramp
        peak printed by term
-     - The model bench prints the ramp peak and its terms at every corner (40.7 ps at typical, 14.2
-       at slow and 70.4 at fast in runs by hand); unmet. The ratio correction after each spill, one
-       ratio a node, is built in the model as an option and holds every node within 1.9 %
-       (``tests/test_model_normaliser.py``), but not in the RTL, so the model bench leaves it off
-       (ratio_after_spill)
+     - The model bench prints the ramp peak and its terms at every corner, with the ratio correction
+       after each spill and the SAFF clock dither. Typical and fast are within 20 ps; slow misses
+       it, because the first spill on each node takes the band search's one ratio, 4.4 % off that
+       node's own (ramp_phase_error in signoff/pending)
    * - L6
      - The lock run did not fit its held window or CI's time
      - serious
      - Pull-in plus 25 held cycles, codes measured only around 5 GHz, a 3 ps step if it agrees with 2 ps
-     - The lock bench prints ``wall_s``, ``cpu_s`` and ``sim_steps``, and ``.ci/run`` prints them and
-       its own wall time. A 3 ps step failed and 2.5 ps was taken. The lock deck runs on two ngspice
-       threads (31 % faster, the same waveforms), and the whole of ``.ci/run`` on commit 5762d9c took
-       88 minutes, under the 90-minute aim, but the model bench then took more than half its
-       time-out (ci_time in signoff/pending)
+     - The lock bench prints ``wall_s``, ``cpu_s`` and ``sim_steps``, and ``.ci/run`` prints them,
+       each bench run's time against half its minutes, and its own wall time. A 3 ps step failed
+       and 2.5 ps was taken. The lock deck runs on two ngspice threads, and every transient deck
+       uses KLU (12 % less time). The whole of ``.ci/run`` on commit 41f80b2 took 79 minutes, but
+       the dco, tdc, model and power benches took more than half their minutes beside the lock runs
+       (ci_time in signoff/pending)
    * - L7
      - At typical the period is often visible only as a half period
      - minor

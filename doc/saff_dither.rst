@@ -5,9 +5,9 @@ The SAFF clock dither (``circuits/saff_dither.sp``) delays the rising edge of th
 code from the loop logic, so that the mean TDC reading is linear in phase while the fine-gain LMS
 runs. It has three stages in series, each of eight levels spanning about one TDC step. The logic
 sets a new code while the reference is low, measures the size of each stage by correlation with
-that stage's own bits, and subtracts it, as the loop model does. The block is meant to sit
-between the reference buffer's input stage (frefi) and the input of the TDC clock gate that makes
-gaten. It is not instanced in ``refbuf`` or ``ostrel_analog`` yet.
+that stage's own bits, and subtracts it, as the loop model does. The block sits in
+``ostrel_analog`` between the reference buffer's input stage (frefi) and both the TDC clock gate
+and the retimer branch, which take its output (fref_dly).
 
 Circuit
 -------
@@ -87,24 +87,77 @@ Cost
 Inserted, the block adds 51 ps (fast, 0 C) to 90 ps (slow, 100 C) to the SAFF clock at mid code,
 and 42 to 101 ps over all codes. At 250 MHz it draws 1.4 uW at typical (1.2 uW at slow, 1.7 uW at
 fast), mostly the switched load and the output buffer, scaled from the bench's 1 GHz runs. A run
-at 250 MHz at typical read 1.39 uW.
+at 250 MHz at typical read 1.39 uW. The block sits ahead of the enable gate, so it keeps switching in
+standby while the reference runs.
 
 Integration
 -----------
 
-Inserting the block moves the SAFF clock later against fref_b by the added delay, where the
-reference buffer now holds the two edges within a few ps. The loop parks the DCO edge against the
-SAFF clock, so every DCO edge moves later against fref_b by the same amount. The retimer samples
-fref_b on the falling edge of ckv_c, and the falling edge before fref_b then comes closer by the
-added delay. At FCW 20 and the slow corner, with the setpoint 4 taps of 10 ps and half a period
-of 100 ps, about 40 ps would remain. The count also assumes the small skew. When a DCO falling
-edge lies within the skew between the retimer and the first SAFF, the held count and the TDC word
-disagree by one cycle, and the band search guards only 4 steps around the reference edge, while
-the added delay is 5 to 10 steps.
+The block is instanced in ``ostrel_analog`` rather than in ``refbuf``, so that both remain leaf
+cells of the sign-off configuration. The reference buffer passes its input stage's output out on
+frefi and takes the block's output back on fref_dly, which drives the TDC clock gate, the
+retimer branch's nand and the enable latch. The level bits are pins of the analog top, driven by
+the logic through the cosimulation wrapper as the other control bits are.
 
-Taking the retimer branch from fref_dly instead of frefi keeps fref_b and the SAFF clock together,
-so the present skew, the retimer's margin and the count relation hold. The retimer's edge then
-moves with the code by up to 3 TDC steps, which the logic's 250 MHz clock can take. Note that the enable latch
-opens when fref falls, up to 101 ps before fref_dly falls, so a change of ref_en can shorten the
-last SAFF clock pulse by that much. The closed-loop run with the block and the logic's dither
-comes with the integration.
+=============== ======================== ========================================================
+Signal          Where                    Function
+=============== ======================== ========================================================
+frefi           refbuf output            buffered reference into the block
+fref_dly        refbuf input             delayed reference for the gate, the retimer branch and
+                                         the enable latch
+dither0 to 8    ostrel_analog inputs     level bits d0 to d8 of the block, from the logic
+saff_dither     wrapper output bits      ``saff_dither[8:0]`` of the logic, bit 159 the lsb
+                159 to 167
+saff_dither_en  wrapper input bit 118    enables the dither and its subtraction, tied high in
+                                         the lock deck (``top.Start.saff_dither``)
+=============== ======================== ========================================================
+
+Decks without the logic hold the levels fixed. The tdc and startup benches hold every stage at
+level 0, as the logic does outside tracking, and the power bench holds every stage at level 4,
+near the mean level in lock, on a supply of its own.
+
+Taken from frefi, fref_b would lead the SAFF clock by the block's delay of 5 to 10 TDC steps,
+which would bring the ckv_c fall before fref_b that much closer (about 40 ps of margin left at
+FCW 20 and slow) and let the held count and the TDC word disagree by one cycle. Because both
+fref_b and the SAFF clock come after the block, the retimer sees the same skew between them as
+before, and the retimer's margin and the count relation hold. Both edges move
+with the code by up to 3 TDC steps, which the logic's 250 MHz clock can take. The enable latch is
+clocked by fref_dly as well, so a change of ref_en reaches the gate only while its input is low.
+A latch clocked by fref opened up to 101 ps early and let a runt SAFF clock pulse through (design
+notes, "Enable latch opened ahead of the dithered clock").
+
+The benches that hold the levels fixed gave these figures at typical with the block joined
+(``signoff sim``, commit 05a7073), beside the sign-off run on commit 5762d9c:
+
+===================================================== =============== ===============
+Figure                                                Joined          Before
+===================================================== =============== ===============
+Skew from fref_b to fref_tdc at 0 and 100 C (ps)      -2.35, -2.52    -2.35, -2.49
+Retimer margin, FCW 20, 0 and 100 C (ps)              54.4, 48.6      52.8, 48.4
+Retimer margin, FCW 16, 0 and 100 C (ps)              79.4, 73.6      77.8, 73.3
+Retimer margin, FCW 20, doubled wire load (ps)        40.2, 33.7      40.0, 34.1
+Active power at 5 GHz (mW)                            1.063           1.062
+Power of the block in the loop, level 4 (uW)          1.345
+Standby power (uW)                                    4.277           3.037
+Start-up: least reset and retimed edges, glitches     2, 1, 0
+===================================================== =============== ===============
+
+The logic moves the levels only in the tracking state, after the engage, and subtracts each
+stage's estimated size from the reading. The lock bench therefore takes the phase error at the
+SAFF clock's edge with every level at zero. That edge is the block's input edge plus the delay
+from frefi to fref_tdc on the reference edges before tracking, which must agree within 1 ps. The
+bench also reads the levels on each tracked edge and fits each stage's size in TDC steps from
+the SAFF clock's delay over the tracked cycles.
+
+The typical lock bench with the block joined (``signoff sim``, commit 05a7073) held the error
+within 1.211 steps over the last 25 of 32 cycles, from a start of 59.51 ps, with no count error
+and 51.89 % agreement with the model, against 1.262 steps, 59.3 ps, 0 and 52.5 % in the sign-off
+run on commit 5762d9c. The levels first moved on the 16th tracked edge, after the engage, and
+took 11 codes over the remaining 17. The delay from frefi to fref_tdc read 69.52 ps at level 0,
+within 0.01 ps on every edge before tracking, and spanned 19.6 ps while dithered. The fit gave
+stages of 0.942, 0.952 and 1.030 TDC steps, against 0.957, 0.962 and 1.019 from the dither bench
+at typical and 25 C, and left no edge more than 0.14 ps from it. Read at the dithered clock's
+own edge, the same run's held error would be 3.55 steps. The loop deck took 67,183 steps and
+7,218 s of processor time in 4,630 s on two ngspice threads, against 67,112 steps and 7,081 s
+before.
+

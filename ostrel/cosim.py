@@ -3,7 +3,7 @@ from pathlib import Path
 from ostrel.spice import ROOT
 
 INPUT_WIDTH = 128
-OUTPUT_WIDTH = 160
+OUTPUT_WIDTH = 192
 LIBRARY = ROOT / "build" / "cosim" / "ostrel_cosim.so"
 
 # input vector fields, lsb first
@@ -20,6 +20,7 @@ INPUTS = {
     "enable": (108, 1),
     "preset_start": (109, 1),
     "preset_fraction": (110, 8),
+    "saff_dither_en": (118, 1),
 }
 
 OUTPUTS = {
@@ -37,6 +38,7 @@ OUTPUTS = {
     "gain_est": (141, 16),
     "locked": (157, 1),
     "cal_failed": (158, 1),
+    "saff_dither": (159, 9),
 }
 
 

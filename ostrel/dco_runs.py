@@ -79,7 +79,7 @@ def fixture(corner, units, state, enable):
     for node, level in initial.items():
         if node not in held and not node.startswith("d_"):
             lines.append(f".ic v({node})={level:.6g}")
-    lines += [".option method=trap", f".save {DETAIL_WAVES}"]
+    lines += [".option method=trap klu", f".save {DETAIL_WAVES}"]
     return lines
 
 

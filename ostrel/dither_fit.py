@@ -133,3 +133,73 @@ def mean_power(time, current, vdd, start, stop):
     t = np.concatenate([[start], time[inside], [stop]])
     i = np.interp(t, time, current)
     return float(vdd * np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)) / (stop - start))
+
+
+def _rising(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{name} must be a non-empty list of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} must rise strictly")
+    return edges
+
+
+def clock_delays(inputs, clocks, reach):
+    """Delay from the dither's input edge to each SAFF clock edge, the input edge being the last
+    one before the clock edge and within reach of it."""
+    inputs = _rising(inputs, "input edges")
+    clocks = _rising(clocks, "clock edges")
+    index = np.searchsorted(inputs, clocks, side="left") - 1
+    if index[0] < 0:
+        raise MeasurementError(f"the clock edge at {clocks[0]:.6g} s has no input edge before it")
+    delays = clocks - inputs[index]
+    if np.any(delays > reach):
+        late = clocks[np.argmax(delays > reach)]
+        raise MeasurementError(f"the clock edge at {late:.6g} s lies more than {reach:.3g} s after its input edge")
+    if np.any(np.diff(index) == 0):
+        raise MeasurementError("two clock edges follow one input edge")
+    return delays
+
+
+def undithered_edges(inputs, clocks, quiet, reach, tolerance):
+    """SAFF clock edges as they fall with every dither level at zero: each clock edge's input
+    edge plus the median delay of the first quiet clock edges, which precede the dither. Every
+    quiet edge after the first must lie within tolerance of that median."""
+    if isinstance(quiet, bool) or not isinstance(quiet, (int, np.integer)) or quiet < 2:
+        raise MeasurementError(f"need at least two clock edges before the dither runs, got {quiet!r}")
+    delays = clock_delays(inputs, clocks, reach)
+    if quiet > delays.size:
+        raise MeasurementError(f"{quiet} quiet edges asked for, {delays.size} clock edges found")
+    still = float(np.median(delays[:quiet]))
+    moved = np.max(np.abs(delays[1:quiet] - still))
+    if moved > tolerance:
+        raise MeasurementError(f"the clock's delay moved by {moved * 1e12:.2f} ps before the dither ran")
+    return np.asarray(clocks, dtype=float) - delays + still, delays
+
+
+def levels_at(time, pins, edges, level):
+    """Level of each stage at each edge, from the nine control pins' waveforms, d0 first."""
+    if len(pins) != 3 * STAGES:
+        raise MeasurementError(f"need {3 * STAGES} control pins, got {len(pins)}")
+    edges = np.asarray(edges, dtype=float)
+    bits = np.array([np.interp(edges, time, pin) > level for pin in pins], dtype=int)
+    stages = [bits[3 * s] + 2 * bits[3 * s + 1] + 4 * bits[3 * s + 2] for s in range(STAGES)]
+    return np.column_stack(stages)
+
+
+def loop_stage_sizes(delays, levels, step):
+    """Each stage's size in TDC steps from the delays of a run whose levels move every cycle:
+    eight times the least-squares delay a level, all stages fitted together."""
+    delays = np.asarray(delays, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if delays.ndim != 1 or levels.shape != (delays.size, STAGES):
+        raise MeasurementError(f"need one delay and {STAGES} levels for each edge")
+    if not np.all(np.isfinite(delays)) or not np.all(np.isfinite(levels)):
+        raise MeasurementError("a delay or level is not finite")
+    if not np.isfinite(step) or step <= 0:
+        raise MeasurementError(f"the TDC step must be positive, got {step}")
+    design = np.column_stack([np.ones(delays.size), levels])
+    if np.linalg.matrix_rank(design) < STAGES + 1:
+        raise MeasurementError("the levels do not move each stage on its own, so no size can be fitted")
+    slopes = np.linalg.lstsq(design, delays, rcond=None)[0][1:]
+    return [float(s * LEVELS / step) for s in slopes]

@@ -40,8 +40,6 @@ def deck(corner, cycles=None):
     cycles = dither_fit.sequence() if cycles is None else cycles
     stop = START + (len(cycles) - 1) * PERIOD + PERIOD / 2
     lines = [f"* saff clock dither levels at {corner.temp:g} C"] + corner.header_lines()
-    if corner.netlist is None or ".subckt saff_dither" not in Path(corner.netlist).read_text().lower():
-        lines += spice.hierarchy("saff_dither")
     lines += [
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
@@ -81,7 +79,7 @@ def deck(corner, cycles=None):
         lines += bit_source(name, values, corner.vdd)
     lines += [f"C{net} {net} vss {{cwire}}" for net in
               ["fref", "frefn", "frefi", "bufn", "bmid", "fref_b", "fref_dly", "gaten", "gmid", "fref_tdc"]]
-    lines += [".options method=trap", f".tran 0.5p {stop / PS:.0f}p 0 {MAX_STEP / PS:g}p"]
+    lines += [".options method=trap klu", f".tran 0.5p {stop / PS:.0f}p 0 {MAX_STEP / PS:g}p"]
     vectors = " ".join(f"v({n})" for n in NODES) + " i(Vdither)"
     lines.append(spice.control("run", f"wrdata dither.dat {vectors}"))
     return "\n".join(lines) + "\n.end\n", stop

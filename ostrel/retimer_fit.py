@@ -1,27 +1,13 @@
 import numpy as np
 
 from ostrel import tdc_fit
-from ostrel.measure import MeasurementError, _finite, _positive, crossings
-
-
-def _times(values, name):
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{name} must be numbers") from None
-    if values.ndim != 1 or values.size == 0:
-        raise MeasurementError(f"{name} must be a non-empty one-dimensional array")
-    if not np.all(np.isfinite(values)):
-        raise MeasurementError(f"{name} hold a non-finite time")
-    if np.any(np.diff(values) <= 0):
-        raise MeasurementError(f"{name} must rise strictly")
-    return values
+from ostrel.measure import MeasurementError, _edges, _finite, _positive, crossings
 
 
 def paired_after(starts, events, name):
     """The first event after each start and before the next start; every start needs one."""
-    starts = _times(starts, "start edges")
-    events = _times(events, name)
+    starts = _edges(starts, "start edges")
+    events = _edges(events, name)
     index = np.searchsorted(events, starts, side="right")
     if np.any(index >= events.size):
         raise MeasurementError(f"an edge at {starts[index >= events.size][0]:.6g} s has no {name} after it")
@@ -34,8 +20,8 @@ def paired_after(starts, events, name):
 
 def latest_before(clock, events, name):
     """The latest clock edge strictly before each event."""
-    clock = _times(clock, name)
-    events = _times(events, "events")
+    clock = _edges(clock, name)
+    events = _edges(events, "events")
     index = np.searchsorted(clock, events, side="left") - 1
     if np.any(index < 0):
         raise MeasurementError(f"an event at {events[index < 0][0]:.6g} s has no {name} before it")
@@ -65,7 +51,7 @@ def decision_bracket(references, captures, period, widest):
     lies below every z and above every z less one period. The sweep must cross the boundary,
     which leaves a bracket no wider than widest.
     """
-    references = _times(references, "reference edges")
+    references = _edges(references, "reference edges")
     captures = np.asarray(captures, dtype=float)
     if captures.shape != references.shape or not np.all(np.isfinite(captures)):
         raise MeasurementError("need one finite capture time for each reference edge")
@@ -92,12 +78,12 @@ def sweep_bracket(references, ckr_falls, ckv_c_falls, period, walk):
     ckr falls where the sampled level first drops, at the first fall that misses a reference
     rise whose advance on that fall is z; the fall before caught the rise before at z + walk.
     """
-    references = _times(references, "reference edges")
+    references = _edges(references, "reference edges")
     period = _positive(period, "period")
     walk = _positive(walk, "walk")
     if walk >= period / 4:
         raise MeasurementError(f"a walk of {walk * 1e12:.1f} ps is too coarse for a bracket")
-    ckr_falls = _times(ckr_falls, "ckr falls")
+    ckr_falls = _edges(ckr_falls, "ckr falls")
     # the first period holds the select latch's and the flop's power-up state
     ckr_falls = ckr_falls[ckr_falls > references[0] + period]
     if ckr_falls.size == 0:

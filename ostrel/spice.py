@@ -51,7 +51,7 @@ class Corner:
         return lines
 
 
-LEAF_CELLS = ["dco", "clkbuf", "tdc_line", "saff", "counter", "retimer", "refbuf"]
+LEAF_CELLS = ["dco", "clkbuf", "tdc_line", "saff", "counter", "retimer", "refbuf", "saff_dither"]
 
 TYPICAL = dict(name="typical", process="tt", vdd=0.70, temp=25, cscale=1.0, cwire=1.5e-16, sigvt=0.02)
 SLOW = dict(name="slow", process="ss", vdd=0.665, temp=100, cscale=1.1, cwire=1.5e-16, sigvt=0.02)

@@ -10,6 +10,7 @@ from ostrel.measure import MeasurementError, crossings
 PS = 1e-12
 TAPS = [f"tap{k}" for k in range(tdc_fit.TAPS)]
 BITS = [f"q{k}" for k in range(tdc_fit.SAFFS)]
+DITHER_PINS = [f"dither{k}" for k in range(9)]
 
 CKV_PERIOD = 200 * PS
 LINE_RISE = 200 * PS
@@ -47,10 +48,16 @@ def level(name, node, value):
 
 
 def tdc_instance():
-    return [
+    lines = [
         "Xtdc vdd vss ckv_b fref_tdc " + " ".join(BITS) + " tdc",
-        "Xref vdd vss fref ref_en fref_b fref_tdc refbuf",
-    ] + [f"C{net} {net} vss {{cwire}}" for net in ["ckv_b", "fref", "ref_en", "fref_b", "fref_tdc"] + BITS]
+        "Xref vdd vss fref ref_en fref_b fref_tdc frefi fref_dly refbuf",
+        "Xdither vdd vss frefi fref_dly " + " ".join(DITHER_PINS) + " saff_dither",
+    ]
+    # the dither at level zero, as the logic holds it outside tracking
+    for pin in DITHER_PINS:
+        lines += level(pin, pin, 0)
+    nets = ["ckv_b", "fref", "ref_en", "fref_b", "fref_tdc", "fref_dly"] + BITS
+    return lines + [f"C{net} {net} vss {{cwire}}" for net in nets]
 
 
 def header(corner, title):
@@ -83,7 +90,7 @@ def line_deck(corner):
     ]
     lines += level("ref_en", "ref_en", 0)
     lines += tdc_instance()
-    lines += [nodeset(), ".options method=trap rshunt=1e12", f".tran 0.5p {LINE_STOP / PS:.0f}p 0 1p"]
+    lines += [nodeset(), ".options method=trap klu rshunt=1e12", f".tran 0.5p {LINE_STOP / PS:.0f}p 0 1p"]
     lines.append(spice.control("run", f"wrdata line.dat v(ckv_b) v(fref_tdc) {tap_nodes}"))
     return "\n".join(lines) + ".end\n"
 
@@ -116,7 +123,7 @@ def sweep_deck(corner, delta, cycles, max_step=SWEEP_MAX_STEP):
         "Cbypass bypass vss {cwire}",
         "Cckr ckr vss {cwire}",
         nodeset(),
-        ".options method=trap rshunt=1e12",
+        ".options method=trap klu rshunt=1e12",
         f".tran 0.5p {stop / PS:.3f}p 0 {max_step / PS:.3g}p",
     ]
     lines.append(spice.control("run", f"wrdata sweep.dat {nodes}"))
@@ -236,7 +243,7 @@ def retimer_deck(corner, tag, period, first, delta, points):
         "Cbypass bypass vss {cwire}",
         "Cckr ckr vss {5f*cscale}",
         nodeset(),
-        ".options method=trap rshunt=1e12",
+        ".options method=trap klu rshunt=1e12",
         f".tran 0.5p {stop / PS:.3f}p 0 {SWEEP_MAX_STEP / PS:.3g}p",
     ]
     lines.append(spice.control("run", f"wrdata {tag}.dat {nodes}"))

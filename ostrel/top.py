@@ -13,6 +13,7 @@ CLOCK_TREE_LOAD = "100f"
 LOGIC_CLOCK_LOAD = "5f"
 
 BANKS = {"coarse": 5, "medium": 63, "fine": 32}
+DITHER_BITS = 9
 
 
 @dataclass
@@ -27,6 +28,7 @@ class Start:
     fraction: int = 0
     reference_delay: float = 1e-9
     reset_release: float = 0.5e-9
+    saff_dither: bool = True
 
 
 def preset_from_codes(codes):
@@ -59,18 +61,19 @@ def logic_drive(digital, analog):
 
 def closed_loop(start, library=cosim.LIBRARY):
     bank_pins = [f"{b}{i}" for b, n in BANKS.items() for i in range(n)]
+    dither_pins = [f"dither{i}" for i in range(DITHER_BITS)]
     q = [f"q{k}" for k in range(32)]
     count = [f"count{i}" for i in range(5)]
     lines = ["vvdd vdd vss {vdd}", "vvss vss 0 0", cosim.TIES]
     lines.append(reference_source("ref", "fref", start.reference_delay))
 
-    pins = ["fref", "ref_en", "en", "bypass", *bank_pins, "clk_out", "ckr", *count, *q]
+    pins = ["fref", "ref_en", "en", "bypass", *bank_pins, *dither_pins, "clk_out", "ckr", *count, *q]
     lines.append("xa vdd vss " + " ".join(pins) + " ostrel_analog")
     lines.append(f"cclock_tree clk_out vss {{{CLOCK_TREE_LOAD}*cscale}}")
     lines.append(f"clogic_clock ckr vss {{{LOGIC_CLOCK_LOAD}*cscale}}")
 
     # logic outputs to the analog pins
-    for pin in ["ref_en", "en", "bypass", *bank_pins]:
+    for pin in ["ref_en", "en", "bypass", *bank_pins, *dither_pins]:
         lines.append(logic_drive(f"d_{pin}", pin))
     lines.append(f".model logic_out dac_bridge out_low=0 out_high={{vdd}} t_rise={EDGE} t_fall={EDGE}")
 
@@ -92,6 +95,7 @@ def closed_loop(start, library=cosim.LIBRARY):
         "period_seed": cosim.constant_bits("period", start.period_seed, 16),
         "ratio_seed": cosim.constant_bits("ratio", start.ratio_seed, 16),
         "enable": ["done"], "preset_start": ["done"],
+        "saff_dither_en": ["done" if start.saff_dither else "dzero"],
     }
     outputs = {
         "coarse_sel": [f"d_coarse{i}" for i in range(5)],
@@ -101,6 +105,7 @@ def closed_loop(start, library=cosim.LIBRARY):
         "phase_error": [f"d_perr{i}" for i in range(16)], "state": [f"d_state{i}" for i in range(4)],
         "slip": ["d_slip"], "saturated": ["d_saturated"],
         "period_est": [f"d_period{i}" for i in range(16)], "gain_est": [f"d_gain{i}" for i in range(16)],
+        "saff_dither": [f"d_{pin}" for pin in dither_pins],
     }
     lines.append(cosim.instance("ctrl", inputs, outputs, library))
     return "\n".join(lines) + "\n"

@@ -4,12 +4,13 @@
 // lists ports of one size class in the order declared. Both vectors are
 // therefore split into 32-bit words, most significant first, so that an
 // instance bracket still runs from din[127] down to din[0] and from
-// dout[159] down to dout[0].
+// dout[191] down to dout[0].
 module ostrel_cosim (
   input  wire [31:0] din_3,
   input  wire [31:0] din_2,
   input  wire [31:0] din_1,
   input  wire [31:0] din_0,
+  output wire [31:0] dout_5,
   output wire [31:0] dout_4,
   output wire [31:0] dout_3,
   output wire [31:0] dout_2,
@@ -18,10 +19,10 @@ module ostrel_cosim (
 );
 
   wire [127:0] din;
-  wire [159:0] dout;
+  wire [191:0] dout;
 
   assign din = {din_3, din_2, din_1, din_0};
-  assign {dout_4, dout_3, dout_2, dout_1, dout_0} = dout;
+  assign {dout_5, dout_4, dout_3, dout_2, dout_1, dout_0} = dout;
 
   wire [4:0]  coarse_sel;
   wire [62:0] medium_sel;
@@ -29,6 +30,7 @@ module ostrel_cosim (
   wire        dco_en;
   wire        bypass;
   wire        ref_en;
+  wire [8:0]  saff_dither;
   wire [15:0] phase_error;
   wire [3:0]  state;
   wire [15:0] period_est;
@@ -53,7 +55,7 @@ module ostrel_cosim (
     .preset_start(din[109]),
     .preset_fraction(din[117:110]),
     .gear_override(1'b0),
-    .saff_dither_en(1'b0),
+    .saff_dither_en(din[118]),
     .alpha(ostrel_pkg::ALPHA_DEFAULT),
     .rho(ostrel_pkg::RHO_DEFAULT),
     .coarse_sel(coarse_sel),
@@ -62,7 +64,7 @@ module ostrel_cosim (
     .dco_en(dco_en),
     .bypass(bypass),
     .ref_en(ref_en),
-    .saff_dither(),
+    .saff_dither(saff_dither),
     .phase_error(phase_error),
     .state(state),
     .period_est(period_est),
@@ -76,7 +78,7 @@ module ostrel_cosim (
     .search_count()
   );
 
-  assign dout = {1'b0, cal_failed, locked, gain_est, period_est, saturated, slip, state, phase_error,
-                 ref_en, bypass, dco_en, fine_sel, medium_sel, coarse_sel};
+  assign dout = {24'b0, saff_dither, cal_failed, locked, gain_est, period_est, saturated, slip, state,
+                 phase_error, ref_en, bypass, dco_en, fine_sel, medium_sel, coarse_sel};
 
 endmodule

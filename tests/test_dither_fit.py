@@ -220,3 +220,109 @@ def test_mean_power_refuses_bad_input():
     current[50] = np.nan
     with pytest.raises(MeasurementError):
         fit.mean_power(time, current, VDD, 1e-9, 3e-9)
+
+
+# the dither in the loop
+
+NS = 1e-9
+INPUTS = np.array([1, 5, 9, 13, 17]) * NS
+
+
+def test_clock_delays_pair_each_clock_edge_with_its_own_input_edge():
+    clocks = INPUTS + np.array([50, 51, 60, 75, 52]) * PS
+    assert fit.clock_delays(INPUTS, clocks, NS) == pytest.approx(np.array([50, 51, 60, 75, 52]) * PS)
+    # a gated first edge leaves the others paired
+    assert fit.clock_delays(INPUTS, clocks[2:], NS) == pytest.approx(np.array([60, 75, 52]) * PS)
+
+
+def test_clock_delays_refuse_unpaired_or_garbled_edges():
+    with pytest.raises(MeasurementError, match="no input edge before"):
+        fit.clock_delays(INPUTS, INPUTS - 10 * PS, NS)
+    with pytest.raises(MeasurementError, match="more than"):
+        fit.clock_delays(INPUTS, INPUTS + 2 * NS, NS)
+    with pytest.raises(MeasurementError, match="two clock edges"):
+        fit.clock_delays(INPUTS, np.array([1.05, 1.1, 5.05]) * NS, NS)
+    with pytest.raises(MeasurementError, match="rise strictly"):
+        fit.clock_delays(INPUTS, INPUTS[::-1] + 50 * PS, NS)
+    with pytest.raises(MeasurementError):
+        fit.clock_delays([], INPUTS, NS)
+
+
+def test_undithered_edges_take_the_delay_before_the_dither():
+    delays = np.array([50.0, 50.2, 50.1, 70.0, 58.0]) * PS
+    held, found = fit.undithered_edges(INPUTS, INPUTS + delays, 3, NS, PS)
+    assert found == pytest.approx(delays)
+    assert held == pytest.approx(INPUTS + 50.1 * PS)
+    # a later start of the dither takes more quiet edges
+    early = np.array([60.0, 60.0, 60.0, 60.0, 75.0]) * PS
+    held, _ = fit.undithered_edges(INPUTS, INPUTS + early, 4, NS, PS)
+    assert held == pytest.approx(INPUTS + 60 * PS)
+
+
+def test_undithered_edges_refuse_a_moving_or_missing_quiet_delay():
+    delays = np.array([50.0, 55.0, 50.0, 70.0, 58.0]) * PS
+    with pytest.raises(MeasurementError, match="moved by"):
+        fit.undithered_edges(INPUTS, INPUTS + delays, 3, NS, PS)
+    for quiet in (1, 0, 6, 2.0, True):
+        with pytest.raises(MeasurementError):
+            fit.undithered_edges(INPUTS, INPUTS + 50 * PS, quiet, NS, PS)
+
+
+def pin_waves(time, edges, codes):
+    """Control pin waveforms that hold each code from half a period before its edge."""
+    pins = np.zeros((9, time.size))
+    for edge, code in zip(edges, codes):
+        for k, bit in enumerate(fit.code_bits(code)):
+            pins[k, time >= edge - 2 * NS] = VDD * bit
+    return list(pins)
+
+
+def test_levels_at_each_edge_read_stage_by_stage_lsb_first():
+    time = np.linspace(0, 20 * NS, 2001)
+    codes = [(0, 0, 0), (5, 0, 7), (1, 0, 0), (4, 0, 0), (0, 6, 3)]
+    levels = fit.levels_at(time, pin_waves(time, INPUTS, codes), INPUTS, VDD / 2)
+    assert levels.tolist() == [list(c) for c in codes]
+    with pytest.raises(MeasurementError):
+        fit.levels_at(time, pin_waves(time, INPUTS, codes)[:8], INPUTS, VDD / 2)
+
+
+def loop_run(sizes, cycles=40, step=8 * PS, seed=3):
+    levels = np.random.default_rng(seed).integers(0, 8, size=(cycles, 3))
+    delays = 50 * PS + levels @ (np.asarray(sizes) * step / 8)
+    return delays, levels
+
+
+def test_loop_stage_sizes_known_answer_in_either_order():
+    delays, levels = loop_run((0.9, 1.0, 1.2))
+    assert fit.loop_stage_sizes(delays, levels, 8 * PS) == pytest.approx([0.9, 1.0, 1.2])
+    delays, levels = loop_run((1.2, 1.0, 0.9))
+    assert fit.loop_stage_sizes(delays, levels, 8 * PS) == pytest.approx([1.2, 1.0, 0.9])
+    # twice the step reads half the size
+    assert fit.loop_stage_sizes(delays, levels, 16 * PS) == pytest.approx([0.6, 0.5, 0.45])
+    # levels that shorten the delay read negative
+    assert fit.loop_stage_sizes(100 * PS - delays, levels, 8 * PS) == pytest.approx([-1.2, -1.0, -0.9])
+
+
+def test_loop_stage_sizes_refuse_levels_that_do_not_separate_the_stages():
+    delays, levels = loop_run((1.0, 1.0, 1.0))
+    together = np.repeat(levels[:, :1], 3, axis=1)
+    with pytest.raises(MeasurementError, match="on its own"):
+        fit.loop_stage_sizes(delays, together, 8 * PS)
+    with pytest.raises(MeasurementError, match="on its own"):
+        fit.loop_stage_sizes(delays[:3], levels[:3], 8 * PS)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "step", "shape"])
+def test_loop_stage_sizes_refuse_garbled_input(change):
+    delays, levels = loop_run((1.0, 1.0, 1.0))
+    step = 8 * PS
+    if change == "short":
+        delays = delays[:-1]
+    elif change == "nan":
+        delays[4] = np.nan
+    elif change == "step":
+        step = -step
+    else:
+        levels = levels[:, :2]
+    with pytest.raises(MeasurementError):
+        fit.loop_stage_sizes(delays, levels, step)

@@ -4,7 +4,8 @@ import pytest
 from ostrel import loop as linear
 from ostrel.model import loop
 from ostrel.model.dco import BANDS, DcoFit
-from ostrel.model.figures import Model, ModelError, gain_ratio, loop_figures, phase_step, worst
+from ostrel.model.figures import (SETTLE_CHUNK, Model, ModelError, gain_ratio, loop_figures, phase_step,
+                                  settled_chunks, worst)
 from ostrel.model.tdc import TdcFit, held_count
 
 PS = 1e-12
@@ -187,3 +188,39 @@ def test_replay_refuses_garbled_words():
         run((levels * 0.5, counts))
     with pytest.raises(ModelError):
         run((levels, counts + 0.5))
+
+
+def test_settled_chunks_known_answer():
+    truths = np.full(20, 0.014)
+    wander = np.array([1.4, 1.1, 1.03] + [0.98, 1.02] * 8 + [1.0]) * 0.014
+    settled, span = settled_chunks(wander, truths, 0.07)
+    # the second chunk lies 10 % off the tail's mean, so the estimate settled at the third
+    assert settled["cycles"] == 3 * SETTLE_CHUNK
+    assert settled["estimate"] / settled["truth"] == pytest.approx(1.0, abs=0.002)
+    assert span == pytest.approx((0.98, 1.02))
+    # the same chunks reversed end on the seed's offset and never settle
+    unsettled, reversed_span = settled_chunks(wander[::-1], truths, 0.07)
+    assert unsettled is None
+    assert reversed_span[1] == pytest.approx(1.4)
+    assert settled_chunks(wander, truths, 0.01)[0] is None
+
+
+def test_settled_chunks_against_a_moving_truth():
+    truths = np.linspace(0.010, 0.020, 12)
+    settled, span = settled_chunks(truths * 2, truths, 0.03)
+    assert settled["cycles"] == SETTLE_CHUNK
+    assert settled["estimate"] / settled["truth"] == pytest.approx(2.0)
+    assert span == pytest.approx((2.0, 2.0))
+
+
+def test_settled_chunks_refuse_garbled_input():
+    with pytest.raises(ModelError):
+        settled_chunks([1.0, 1.0, 1.0], [1.0, 1.0, 1.0], 0.07)
+    with pytest.raises(ModelError):
+        settled_chunks(np.ones(8), np.ones(7), 0.07)
+    with pytest.raises(ModelError):
+        settled_chunks(np.r_[np.ones(7), np.nan], np.ones(8), 0.07)
+    with pytest.raises(ModelError):
+        settled_chunks(np.ones(8), np.zeros(8), 0.07)
+    with pytest.raises(ModelError):
+        settled_chunks(np.ones(8), np.ones(8), 0.0)

@@ -6,12 +6,12 @@ import pytest
 
 from ostrel.model import loop
 from ostrel.model.dco import DcoFit
-from ostrel.model.figures import Model, ModelError, clock_sizes
+from ostrel.model.figures import CLOCK_SIZES, Model, ModelError, clock_sizes
 from ostrel.model.tdc import TdcFit
 
 CASES = Path(__file__).resolve().parent / "cases" / "model_fits.json"
 HOME = {"typical": 25.0, "slow": 100.0, "fast": 0.0}
-OPTIONS = loop.ALL_TERMS | loop.CLOCK_DITHER | loop.RATIO_CORRECTION
+OPTIONS = loop.ALL_TERMS
 OFFSET = 0.4
 # stages of 0.8, 1.2 and 0.8 steps, each level up to a fifth of a level off
 SIZES = (0.8, 1.2, 0.8)
@@ -106,20 +106,24 @@ def test_one_stage_off_size_biases_the_gain():
     codes = model.nearest_codes(20, 25.0)
     seeds = model.truth(codes, 25.0)
     out = model.run(np.full(200000, 25.0), 20, cold=False, preset=codes, seeds=seeds,
-                    options=loop.ALL_TERMS | loop.CLOCK_DITHER, clock_levels=model.clock_levels((0.8, 0.8, 0.8)),
-                    clock_stages=1)
+                    clock_levels=model.clock_levels((0.8, 0.8, 0.8)), clock_stages=1)
     gain = out["estimates"][-TAIL:, loop.GAIN_COLUMN].mean() / seeds[1]
     assert gain > 1 + GAIN_LIMIT
 
 
-def test_design_as_built_has_the_ratio_correction_and_no_clock_dither():
-    assert loop.ALL_TERMS & loop.CLOCK_DITHER == 0
+def test_design_as_built_has_the_ratio_correction_and_the_clock_dither():
+    assert loop.ALL_TERMS & loop.CLOCK_DITHER != 0
     assert loop.ALL_TERMS & loop.RATIO_CORRECTION != 0
     model = MODELS["typical"]
+    assert clock_sizes(model, model.clock_levels()) == pytest.approx(CLOCK_SIZES)
     codes = model.nearest_codes(20, 25.0)
     seeds = model.truth(codes, 25.0)
     out = model.run(np.full(2000, 25.0), 20, cold=False, preset=codes, seeds=seeds)
-    assert np.all(out["estimates"][:, loop.CLOCK_SIZE_COLUMN] == 1.0)
+    tracking = out["states"] == loop.TRACK
+    assert tracking.sum() > 1000
+    sizes = out["estimates"][:, loop.CLOCK_SIZE_COLUMN:loop.CLOCK_SIZE_COLUMN + loop.CLOCK_STAGES]
+    assert np.all(sizes[~tracking] == 1.0)
+    assert np.all(sizes[-1] != 1.0)
     assert np.all(out["ratios"] == seeds[2])
 
 

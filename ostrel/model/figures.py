@@ -15,10 +15,16 @@ RAMP_SETTLE = 4000
 COLD_START_LIMIT = 5000
 SETTLE_CHUNK = 4096
 SETTLE_CHUNKS = 60
-SETTLE_TOLERANCE = 2e-3
+# The clock dither leaves the gain LMS wandering by about 2 % rms over a chunk, so an estimate
+# counts as settled when its chunk means stay within its normalisation budget of their own mean.
+SETTLE_TOLERANCE = {"period": 0.03, "gain": 0.07}
 SEED_OFFSET = 0.4
 # cycle of a cold start at which the searched gain and ratio are upset, well after lock
 UPSET_CYCLE = 3000
+# Stage sizes of the SAFF clock dither in mean TDC steps, the least and greatest sizes that the
+# dither bench fitted over every corner and temperature, stage 2 always the largest. They are
+# taken as fixed fractions of the fitted step because the dither deck would add minutes a corner.
+CLOCK_SIZES = (0.956, 0.975, 1.056)
 
 
 class ModelError(RuntimeError):
@@ -37,7 +43,7 @@ class Model:
         """The loop edge by edge over the given temperature of every reference cycle.
 
         clock_levels holds the true delays in s of the levels of each stage of the SAFF clock
-        dither, by default exactly one mean TDC step over a stage's levels, and clock_stages says
+        dither, by default even levels over the stage sizes of CLOCK_SIZES, and clock_stages says
         how many stages are used. At upset_cycle the gain and ratio estimates are multiplied by
         the two factors of upset. replay holds SAFF levels (cycles x 32) and held counts that the
         controller takes in place of the modelled ones on its first cycles."""
@@ -81,7 +87,7 @@ class Model:
         names = ("error_s", "states", "codes", "estimates", "ratios", "headroom", "locked", "results")
         return dict(zip(names, out))
 
-    def clock_levels(self, sizes=(1.0,) * loop.CLOCK_STAGES, spread=None):
+    def clock_levels(self, sizes=CLOCK_SIZES, spread=None):
         """Delays of the clock dither's levels, each stage spanning its size in mean TDC steps,
         each level moved by the matching entry of spread in eighths of that size."""
         sizes = np.asarray(sizes, dtype=float)
@@ -183,11 +189,10 @@ def settle_normaliser(model, fcw, temp, offset=SEED_OFFSET, options=loop.ALL_TER
 
     With cold, the run is a cold start from a period seed offset high, whose search learns the
     duty ratio and the period and measures the gain and ratio; the gain and ratio estimates are
-    then offset high at UPSET_CYCLE. The run is SETTLE_CHUNKS chunks long. An estimate has
-    settled at the first chunk whose mean lies within SETTLE_TOLERANCE of the two chunk means
-    before it; its value is that chunk's mean, against the truth at the codes held there. An
-    estimate that never settles is None, with the range of its chunk means over the last
-    quarter of the run."""
+    then offset high at UPSET_CYCLE. The run is SETTLE_CHUNKS chunks long, and each estimate is
+    judged by settled_chunks on its chunk means over the truth at the codes held in each chunk.
+    An estimate that never settles is None. The gain ratio of the loop is given at the settled
+    means, with its least and greatest over the chunks of the last quarter."""
     codes = model.nearest_codes(fcw, temp)
     period, gain, ratio = model.truth(codes, temp)
     seeds = (period * (1 + offset), gain * (1 + offset), ratio)
@@ -200,22 +205,46 @@ def settle_normaliser(model, fcw, temp, offset=SEED_OFFSET, options=loop.ALL_TER
     estimates = out["estimates"][:, [loop.PERIOD_COLUMN, loop.GAIN_COLUMN]]
     means = estimates.reshape(SETTLE_CHUNKS, SETTLE_CHUNK, 2).mean(axis=1)
     held = np.round(out["codes"].reshape(SETTLE_CHUNKS, SETTLE_CHUNK, 3).mean(axis=1)).astype(int)
+    truths = np.array([model.truth(codes, temp)[:2] for codes in held])
     result = dict(losses=int(out["results"][loop.LOSSES]), searches=int(out["results"][loop.SEARCHES]))
     for column, name in enumerate(("period", "gain")):
-        result[name] = None
-        for i in range(2, SETTLE_CHUNKS):
-            if np.all(np.abs(means[i, column] / means[i - 2:i, column] - 1) < SETTLE_TOLERANCE):
-                truth = model.truth(held[i], temp)[column]
-                result[name] = dict(cycles=(i + 1) * SETTLE_CHUNK, estimate=means[i, column], truth=truth)
-                break
-        else:
-            truth = model.truth(held[-1], temp)[column]
-            tail = means[-SETTLE_CHUNKS // 4:, column] / truth
-            result[f"{name}_range"] = (float(tail.min()), float(tail.max()))
+        result[name], result[f"{name}_range"] = settled_chunks(means[:, column], truths[:, column],
+                                                               SETTLE_TOLERANCE[name])
     if result["period"] is not None and result["gain"] is not None:
         result["ratio"] = gain_ratio(result["gain"]["truth"], result["gain"]["estimate"],
                                      result["period"]["truth"], result["period"]["estimate"])
+        tail = slice(-SETTLE_CHUNKS // 4, None)
+        ratios = gain_ratio(truths[tail, 1], means[tail, 1], truths[tail, 0], means[tail, 0])
+        result["ratio_range"] = (float(ratios.min()), float(ratios.max()))
     return result
+
+
+def settled_chunks(means, truths, tolerance):
+    """Settled value of an estimate from its chunk means and the truth in each chunk.
+
+    The tail is the last quarter of the chunks. The estimate has settled when every chunk mean
+    of the tail lies within tolerance of the tail's mean, relative to the truth; it settled at
+    the end of the first chunk from which every later chunk does. Returns the settled cycles,
+    the tail's mean estimate and truth, or None, and the least and greatest tail chunk over its
+    truth."""
+    means = np.asarray(means, dtype=float)
+    truths = np.asarray(truths, dtype=float)
+    if means.ndim != 1 or means.shape != truths.shape or means.size < 4:
+        raise ModelError("need one truth for each of four or more chunk means")
+    if not (np.all(np.isfinite(means)) and np.all(np.isfinite(truths)) and np.all(truths > 0)):
+        raise ModelError("chunk means must be finite and truths finite and positive")
+    if not tolerance > 0:
+        raise ModelError(f"settle tolerance {tolerance} is not positive")
+    relative = means / truths
+    tail = relative[-(means.size // 4):]
+    centre = tail.mean()
+    span = (float(tail.min()), float(tail.max()))
+    inside = np.abs(relative - centre) <= tolerance
+    if not np.all(inside[-tail.size:]):
+        return None, span
+    first = means.size - np.argmin(inside[::-1]) if not np.all(inside) else 0
+    return dict(cycles=(first + 1) * SETTLE_CHUNK, estimate=float(means[-tail.size:].mean()),
+                truth=float(truths[-tail.size:].mean())), span
 
 
 def ramp_profile(settle=RAMP_SETTLE):

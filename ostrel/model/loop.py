@@ -27,7 +27,9 @@ SEARCH_CYCLES = 8
 SEED_CYCLES = 16
 SEED_FINE = (8, 24)
 MEDIUM_PROBE = 8
-MEDIUM_SPREAD = 3
+# medium codes of the ratio measurement, RATIO_SPREAD apart around the chosen code and kept
+# inside the bank, as rtl/band_search.sv measures them
+RATIO_SPREAD = 8
 ACQUIRE_LIMIT = 64
 ACQUIRE_SETTLED = 8
 ACQUIRE_STEPS = 2
@@ -69,8 +71,7 @@ ESTIMATED_SPILL = 8
 GAIN_LMS = 16
 CLOCK_DITHER = 32
 RATIO_CORRECTION = 64
-# The SAFF clock dither is not in the circuits yet, so the terms of the design as built leave it out.
-ALL_TERMS = DITHER | QUANTISED_FINE | QUANTISED_TDC | ESTIMATED_SPILL | GAIN_LMS | RATIO_CORRECTION
+ALL_TERMS = DITHER | QUANTISED_FINE | QUANTISED_TDC | ESTIMATED_SPILL | GAIN_LMS | CLOCK_DITHER | RATIO_CORRECTION
 
 # scalar results
 LOSSES = 0
@@ -444,11 +445,11 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
                     elif search_step == 2:
                         chosen_medium = medium
                         fine = float(FINE_MID)
-                        medium = max(chosen_medium - MEDIUM_SPREAD, 0)
+                        medium = min(max(chosen_medium - RATIO_SPREAD // 2, 0), MEDIUM_MAX - RATIO_SPREAD)
                     elif search_step == 3:
-                        medium = min(chosen_medium + MEDIUM_SPREAD, MEDIUM_MAX)
+                        medium = medium + RATIO_SPREAD
                     else:
-                        spread = min(chosen_medium + MEDIUM_SPREAD, MEDIUM_MAX) - max(chosen_medium - MEDIUM_SPREAD, 0)
+                        spread = RATIO_SPREAD
                         gain = (seed_rates[1] - seed_rates[0]) / (SEED_FINE[1] - SEED_FINE[0])
                         medium = chosen_medium
                         if gain <= 0 or seed_rates[3] <= seed_rates[2]:

@@ -257,17 +257,37 @@ OUTPUTS = ["coarse_sel", "medium_sel", "fine_sel", "dco_en", "bypass", "ref_en",
            "cal_failed", "loss_count", "search_count"]
 
 
-async def cold_start(dut, dco, fcw, gain=0.006, period=None):
-    """Reset, then enable without a preset so that the logic searches the bands."""
-    drive_defaults(dut, fcw=fcw, gain=gain,
-                   period=dco.period_steps(float(fcw)) if period is None else period)
+async def start(dut, dco, preset_start, fraction=0, **defaults):
+    drive_defaults(dut, **defaults)
+    dut.preset_fraction.value = fraction
     word, count = dco.sample()
     dut.tdc_q.value = word
     dut.count.value = count
     await start_clock(dut)
     await release_reset(dut)
     dut.enable.value = 1
-    dut.preset_start.value = 0
+    dut.preset_start.value = int(preset_start)
+
+
+async def cold_start(dut, dco, fcw, gain=0.006, period=None):
+    """Reset, then enable without a preset so that the logic searches the bands."""
+    await start(dut, dco, False, fcw=fcw, gain=gain,
+                period=dco.period_steps(float(fcw)) if period is None else period)
+
+
+async def preset_start(dut, dco, fcw=20, gain=0.006, fraction=0, **defaults):
+    """Reset, then enable from the preset codes (the dco's centre), with a preset fraction."""
+    await start(dut, dco, True, fraction, fcw=fcw, preset=dco.centre, gain=gain,
+                period=dco.period_steps(float(fcw)), **defaults)
+
+
+def edge_placer(initial_error):
+    """on_edge for run_loop: the ring starts at an arbitrary phase, so put its edge initial_error
+    (UI) off the setpoint at alignment."""
+    def place(state, model):
+        if state == ST_ALIGN:
+            model.phase += model.deviation() - initial_error
+    return place
 
 
 async def run_watched(dut, dco, cycles, on_edge=None, count_offset=None):

@@ -1,7 +1,6 @@
 import cocotb
 
-from harness import (ST_ACQUIRE, ST_ALIGN, ST_TRACK, Dco, drive_defaults, release_reset, run_loop,
-                     start_clock)
+from harness import ST_ACQUIRE, ST_ALIGN, ST_TRACK, Dco, edge_placer, preset_start, run_loop
 
 SETTLE_CYCLES = 40
 BOUND = 0.05
@@ -10,21 +9,8 @@ BOUND = 0.05
 async def pull_in(dut, initial_error):
     preset = (16, 32, 16)
     dco = Dco(fcw=20, step_ps=8.0, fine_gain=0.006, centre=preset)
-    drive_defaults(dut, fcw=20, preset=preset, gain=0.006, period=dco.period_steps(20.0))
-    word, count = dco.sample()
-    dut.tdc_q.value = word
-    dut.count.value = count
-    await start_clock(dut)
-    await release_reset(dut)
-    dut.enable.value = 1
-    dut.preset_start.value = 1
-
-    def place_edge(state, model):
-        # the ring starts at an arbitrary phase: set its edge off the setpoint at alignment
-        if state == ST_ALIGN:
-            model.phase += model.deviation() - initial_error
-
-    history = await run_loop(dut, dco, 90, on_edge=place_edge)
+    await preset_start(dut, dco)
+    history = await run_loop(dut, dco, 90, on_edge=edge_placer(initial_error))
     start = next(i for i, entry in enumerate(history) if entry[0] == ST_ALIGN)
     tracked = history[start:]
     for i, (state, bank, deviation, error, slip) in enumerate(tracked):
@@ -55,14 +41,7 @@ async def pull_in_from_early_edge(dut):
 async def slip_on_count_disagreement(dut):
     preset = (16, 32, 16)
     dco = Dco(fcw=20, step_ps=8.0, fine_gain=0.006, centre=preset)
-    drive_defaults(dut, fcw=20, preset=preset, gain=0.006, period=dco.period_steps(20.0))
-    word, count = dco.sample()
-    dut.tdc_q.value = word
-    dut.count.value = count
-    await start_clock(dut)
-    await release_reset(dut)
-    dut.enable.value = 1
-    dut.preset_start.value = 1
+    await preset_start(dut, dco)
 
     # one held count a cycle ahead, well after the loop has settled
     wrong_cycle = 60

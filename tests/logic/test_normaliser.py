@@ -2,7 +2,7 @@ import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
 from harness import (REFERENCE_MHZ, ST_TRACK, Dco, clock_delays, codes, cold_start, corner_dco,
-                     corner_figures, drive_defaults, release_reset, stage_size, start_clock)
+                     corner_figures, preset_start, stage_size)
 
 # SAFF clock dither stages in TDC steps, each level up to a fifth of a level off its line
 STAGE_SIZES = (0.8, 1.2, 0.8)
@@ -151,15 +151,7 @@ async def ratio_after_spills(dut, corner, offset, direction):
     dco = Dco(fcw=fcw, step_ps=figures["tdc_step_ps"], duty=figures["duty_pct"] / 100, fine_gain=fine_gain,
               node_ratios=node_ratios, centre=(16, 32, 16))
     seed = (1 + offset) * sum(node_ratios) / 3
-    drive_defaults(dut, fcw=fcw, preset=(16, 32, 16), gain=fine_gain, period=dco.period_steps(float(fcw)),
-                   ratio=seed)
-    word, count = dco.sample()
-    dut.tdc_q.value = word
-    dut.count.value = count
-    await start_clock(dut)
-    await release_reset(dut)
-    dut.enable.value = 1
-    dut.preset_start.value = 1
+    await preset_start(dut, dco, fcw=fcw, gain=fine_gain, ratio=seed)
 
     # a ring that slows makes the loop spill up, one that speeds up spills down
     drift = -direction * unit * fine_gain / SPILL_EVERY

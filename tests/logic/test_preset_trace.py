@@ -4,7 +4,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from harness import ST_ALIGN, Dco, codes, drive_defaults, release_reset, start_clock
+from harness import ST_ALIGN, Dco, codes, preset_start
 
 TRACE = Path(__file__).resolve().parents[1] / "cases" / "preset_trace.txt"
 
@@ -22,15 +22,7 @@ def snapshot(dut):
 
 async def preset_run(dut, fraction, initial_error, offset, cycles):
     dco = Dco(fcw=20, step_ps=8.0, fine_gain=0.006, centre=(16, 32, 16), offset_codes=offset)
-    drive_defaults(dut, fcw=20, preset=(16, 32, 16), gain=0.006, period=dco.period_steps(20.0))
-    dut.preset_fraction.value = fraction
-    word, count = dco.sample()
-    dut.tdc_q.value = word
-    dut.count.value = count
-    await start_clock(dut)
-    await release_reset(dut)
-    dut.enable.value = 1
-    dut.preset_start.value = 1
+    await preset_start(dut, dco, fraction=fraction)
 
     lines = []
     for _ in range(cycles):

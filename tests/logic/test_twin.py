@@ -67,8 +67,10 @@ def model_replay(run):
     # two more cycles so that the codes set on the last word are applied
     words += words[-1:] * 2
     counts += counts[-1:] * 2
+    # the recorded runs and the logic here hold the saff clock dither off
     out = model.run(np.full(len(words), 25.0), run["fcw"], cold=False, preset=(coarse, medium, fine),
                     integral=fine + run["preset_fraction"] / 256, seeds=seeds(run),
+                    options=loop.ALL_TERMS & ~loop.CLOCK_DITHER,
                     replay=(np.array([levels(w) for w in words]), np.array(counts)))
     assert out["states"][lead] == loop.ALIGN, "the model did not align on the first recorded word"
 

@@ -1,0 +1,118 @@
+import re
+
+import pytest
+
+from loader import ROOT, load
+from ostrel import cosim, dither_runs, spice, tdc_runs, top
+
+power = load("benches/power.py", "power_bench")
+startup = load("benches/startup.py", "startup_bench")
+lock = load("benches/lock.py", "lock_bench")
+
+CORNER = spice.Corner(**spice.CORNERS["typical"])
+START = top.Start(fcw=20, coarse=28, medium=30, fine=14, gain_seed=3144, period_seed=6684, ratio_seed=4133,
+                  fraction=87)
+CHECKED = ("refbuf", "saff_dither", "ostrel_analog", "tdc", "retimer", "dco")
+
+
+def joined(text):
+    return re.sub(r"\n\+", " ", text)
+
+
+def ports():
+    found = {}
+    for path in (ROOT / "circuits").glob("*.sp"):
+        for line in joined(path.read_text()).splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                found[words[1]] = words[2:]
+    return found
+
+
+def instances(deck, cell):
+    """Node lists of the deck's instances of cell."""
+    return [line.split()[1:-1] for line in joined(deck).splitlines()
+            if line[:1].lower() == "x" and line.split()[-1] == cell]
+
+
+def decks():
+    retimer, _ = tdc_runs.retimer_deck(CORNER, "retimer20", 200e-12, 500e-12, 2e-12, 5)
+    return {
+        "lock": lock.write_deck(CORNER, START, 40e-9),
+        "power": power.deck(CORNER, dict(coarse=3, medium=33, fine=17)),
+        "startup": startup.deck(CORNER, 0, 1),
+        "tdc line": tdc_runs.line_deck(CORNER),
+        "tdc sweep": tdc_runs.sweep_deck(CORNER, 6e-12, 5)[0],
+        "tdc retimer": retimer,
+        "dither": dither_runs.deck(CORNER)[0],
+    }
+
+
+@pytest.mark.parametrize("name", ["lock", "power", "startup", "tdc line", "tdc sweep", "tdc retimer", "dither"])
+def test_every_instance_has_its_cell_ports(name):
+    deck = decks()[name]
+    known = ports()
+    seen = 0
+    for cell in CHECKED:
+        for nodes in instances(deck, cell):
+            assert len(nodes) == len(known[cell]), f"{name}: {cell} with {len(nodes)} nodes"
+            seen += 1
+    assert seen > 0
+
+
+@pytest.mark.parametrize("name", ["power", "startup", "tdc line", "tdc sweep", "tdc retimer"])
+def test_refbuf_takes_the_dither_output(name):
+    deck = decks()[name]
+    (refbuf,) = instances(deck, "refbuf")
+    (dither,) = instances(deck, "saff_dither")
+    named = dict(zip(ports()["refbuf"], refbuf))
+    assert (named["frefi"], named["fref_dly"]) == (dither[2], dither[3])
+    for pin in dither[4:]:
+        assert re.search(rf"(?m)^v{pin} {pin}_(drv|src) ", deck, re.I), f"{name}: {pin} is not driven"
+
+
+def test_lock_deck_places_the_dither_pins_on_the_top():
+    deck = lock.write_deck(CORNER, START, 40e-9)
+    (nodes,) = instances(deck, "ostrel_analog")
+    named = dict(zip(ports()["ostrel_analog"], nodes))
+    assert [named[f"dither{i}"] for i in range(9)] == [f"dither{i}" for i in range(9)]
+    (inside,) = instances((ROOT / "circuits/ostrel_analog.sp").read_text(), "saff_dither")
+    assert inside[4:] == [f"dither{i}" for i in range(9)]
+    for i in range(9):
+        assert f"adither{i}_da [d_dither{i}] [dither{i}_drv] logic_out" in deck
+
+
+def logic_vectors(deck):
+    """Input and output nodes of the d_cosim instance, bit 0 first."""
+    match = re.search(r"^actrl \[\n(.*?)^\+ \] \[\n(.*?)^\+ \] ", deck, re.S | re.M)
+    inputs, outputs = (" ".join(line.lstrip("+") for line in part.splitlines()).split()[::-1]
+                       for part in match.groups())
+    return inputs, outputs
+
+
+def test_lock_deck_enables_the_dither_and_reads_its_levels():
+    inputs, outputs = logic_vectors(top.closed_loop(START, library="/unused/ostrel_cosim.so"))
+    assert len(inputs) == cosim.INPUT_WIDTH and len(outputs) == cosim.OUTPUT_WIDTH
+    assert inputs[118] == "done"
+    assert outputs[159:168] == [f"d_dither{i}" for i in range(9)]
+    assert outputs[157:159] != ["d_dither0", "d_dither1"]
+    off = top.Start(**{**START.__dict__, "saff_dither": False})
+    inputs, _ = logic_vectors(top.closed_loop(off, library="/unused/ostrel_cosim.so"))
+    assert inputs[118] == "dzero"
+
+
+def test_wrapper_matches_the_field_map():
+    text = (ROOT / "rtl/ostrel_cosim.v").read_text()
+    assert ".saff_dither_en(din[118])" in text
+    assert ".saff_dither(saff_dither)" in text
+    assert re.search(r"assign dout = \{24'b0, saff_dither, cal_failed, locked,", text)
+    assert cosim.OUTPUTS["saff_dither"] == (159, 9) and cosim.OUTPUTS["cal_failed"] == (158, 1)
+
+
+def test_power_deck_holds_the_dither_at_mid_level_on_its_own_supply():
+    deck = power.deck(CORNER, dict(coarse=3, medium=33, fine=17))
+    high = {int(i) for i in re.findall(r"(?m)^vdither(\d) dither\d_drv vss \{vdd\}", deck)}
+    low = {int(i) for i in re.findall(r"(?m)^vdither(\d) dither\d_drv vss 0", deck)}
+    assert high == {2, 5, 8} and low == {0, 1, 3, 4, 6, 7}
+    (dither,) = instances(deck, "saff_dither")
+    assert dither[0] == "vdd_saff_dither" and "saff_dither" in power.SUPPLIES

@@ -33,7 +33,7 @@ loop bandwidth holds as delay moves with corner, temperature and supply.
 ## Results
 
 Figures are from the whole sign-off run (`signoff run signoff/ostrel.toml` in `.ci/run`) on a
-clean clone of commit 5762d9c, except where a row names another run. Transistor figures come from
+clean clone of commit 41f80b2, except where a row names another run. Transistor figures come from
 the schematic with estimated wire loads, since no layout of the analog blocks exists. Model
 figures come from the loop model (`ostrel/model`), fitted in the same run from block simulations
 at the row's corner. The worst value over the corners and temperatures that the row asks for is
@@ -48,21 +48,23 @@ given.
 | TDC range (tdc_range) | at least 140 ps | 201.62 ps | fast, 0 C | transistors |
 | TDC step, doubled wire load (stretch) | at most 15 ps | 11.594 ps | slow, 100 C | transistors |
 | TDC range, doubled wire load (stretch) | at least 140 ps | 226.96 ps | fast, 0 C | transistors |
-| Retimer margin in lock, FCW 16 (reported) | at least 40 ps (review R6) | 61.3 ps | slow, 100 C | transistors |
-| Retimer margin in lock, FCW 20 (reported) | at least 40 ps (review R6) | 36.4 ps, unmet | slow, 100 C | transistors |
-| Retimer margin, doubled wire load (reported) | at least 40 ps (review R6) | 16.2 ps at FCW 20 and 41.3 ps at FCW 16, unmet | slow, 100 C | transistors |
-| Active power at 5 GHz (active_power) | at most 32 mW | 1.062 mW | typical | transistors |
-| Standby power (reported) | | 3.037 uW | typical | transistors |
-| Start error of the closed-loop run (lock_start_typical, lock_start_corners) | at least 50 ps | 59.3, 58.8, 71.1 ps | typical, slow, fast | transistors |
-| Peak error, last 25 of 32 cycles (lock_typical) | at most 2 steps | 1.262 steps | typical | transistors |
-| Peak error, last 25 of 32 cycles (lock_corners) | at most 2 steps | 2.216 steps at slow, unmet (typical 1.262, fast 1.648) | slow | transistors |
-| Count errors once locked (lock_count) | 0 | 0 at every corner | | transistors |
-| Model against transistors (agreement) | at most 20 % | 52.5 %, 76.4 %, 13.7 %, unmet | typical, slow, fast | model and transistors |
-| Bandwidth, peaking, phase margin | 4 to 6 MHz, 1.5 dB | not computable, unmet | every corner | model |
-| Ramp, losses of lock (ramp_lock_losses) | 0 | 0, 0, 0 (bench fails, no value signed) | typical, slow, fast | model |
-| Ramp, band searches (ramp_band_searches) | 0 | 0, 0, 0 (bench fails, no value signed) | typical, slow, fast | model |
-| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 36.5, 14.4, 32.1 ps, unmet (bench fails, no value signed) | typical, slow, fast | model |
-| Cold start with band search (cold_start, stretch) | at most 5 us | 1.06, 1.03, 1.1 us | typical, slow, fast | model |
+| Retimer margin in lock, FCW 16 (reported) | at least 40 ps (review R6) | 62.4 ps | slow, 100 C | transistors |
+| Retimer margin in lock, FCW 20 (reported) | at least 40 ps (review R6) | 37.4 ps, unmet | slow, 100 C | transistors |
+| Retimer margin, doubled wire load (reported) | at least 40 ps (review R6) | 17.2 ps at FCW 20 and 42.3 ps at FCW 16, unmet | slow, 100 C | transistors |
+| Active power at 5 GHz (active_power) | at most 32 mW | 1.063 mW | typical | transistors |
+| Standby power (reported) | | 4.277 uW (the SAFF clock dither keeps switching while the reference runs) | typical | transistors |
+| Start error of the closed-loop run (lock_start_typical, lock_start_corners) | at least 50 ps | 59.5, 58.6 ps, no value at fast (the run aborts) | typical, slow, fast | transistors |
+| Peak error, last 25 of 32 cycles (lock_typical) | at most 2 steps | 1.211 steps | typical | transistors |
+| Peak error, last 25 of 32 cycles (lock_corners) | at most 2 steps | 2.283 steps at slow, unmet, and no value at fast (typical 1.211) | slow, fast | transistors |
+| Count errors once locked (lock_count) | 0 | 0 at typical and slow, no value at fast | | transistors |
+| Model against transistors (agreement) | at most 20 % | 50.2 %, 77.1 %, no value at fast, unmet | typical, slow, fast | model and transistors |
+| Bandwidth (bandwidth, bandwidth_2x_wire) | 4 to 6 MHz | 5.04 to 5.11 MHz, 2x wire 5.09 and 5.14 MHz at typical and slow, no value at fast | every corner | model |
+| Peaking (peaking, peaking_2x_wire) | at most 1.5 dB | 0.936 to 0.945 dB, 2x wire 0.939 and 0.932 dB, no value at fast | every corner | model |
+| Phase margin (reported) | | 73.1 degrees | every corner | model |
+| Ramp, losses of lock (ramp_lock_losses) | 0 | 0, 0, 0 | typical, slow, fast | model |
+| Ramp, band searches (ramp_band_searches) | 0 | 0, 0, 0 | typical, slow, fast | model |
+| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 16.6, 27.7, 16.2 ps, unmet at slow | typical, slow, fast | model |
+| Cold start with band search (cold_start, stretch) | at most 5 us | 1.056, 1.02, 1.104 us | typical, slow, fast | model |
 | Logic cases (logic_cases) | at least 7 | 52 | Icarus and Verilator | RTL |
 | Failed logic checks (logic_failures) | 0 | 0 | | RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL |
@@ -71,15 +73,17 @@ The closed-loop run is the whole loop on transistors (1,600 devices) with the lo
 d_cosim. It starts from preset codes and a fractional fine code measured at its own corner, and a
 reference phase step puts the start about 60 ps from the setpoint. The logic pulls the phase in as
 type I at twice alpha and engages the integral once the error has stayed within two TDC steps for
-8 cycles. At typical the start error was 59.3 ps and the error over the last 25 of 32 cycles stayed within 1.262 steps of 7.66 ps, so lock_typical is met. At slow it stayed within 2.216 steps of 10 ps, because a frequency error of a few MHz left after the engage lets the error drift to about 22 ps before the integral catches it, so lock_corners is still unmet after three recorded attempts (the third is described below). At fast it stayed within 1.648 steps of 6.3 ps. The count matched the control word in every judged cycle at every corner. `doc/plots/lock_typical.png`, `lock_slow.png` and `lock_fast.png` show the
-three transients beside the model's from the same start.
+8 cycles. The SAFF clock dither runs in the loop with the logic's levels once the integral is
+engaged; the logic subtracts it from each reading, so the bench takes the phase error at the SAFF
+clock edge with every level at zero (the buffer's edge plus the delay measured before the dither
+starts). At typical the start error was 59.5 ps and the error over the last 25 of 32 cycles stayed within 1.211 steps of 7.66 ps, so lock_typical is met, and the stages fitted in the loop at 0.942, 0.952 and 1.030 steps. At slow it stayed within 2.283 steps of 10 ps, because a frequency error of a few MHz left after the engage lets the error drift, so lock_corners is still unmet after three recorded attempts. The fast run aborted with a time step too small 37.1 ns in, at a SAFF sampling edge, so the fast corner's lock rows have no value (design notes, "Fast lock run aborts at a SAFF clock edge"); without the dither, on commit 5762d9c, it held 1.648 steps. The count matched the control word in every judged cycle at typical and slow. `doc/plots/lock_typical.png` and `lock_slow.png` show the two transients of this run beside the model's from the same start; `lock_fast.png` is the fast run of commit 5762d9c, without the dither.
 
 The lock bench runs the loop model from its own start: a DCO fit that holds near the bench's
 measured codes (the two fine codes around 5 GHz and one medium step), the TDC's tap delays from
 the same line deck that gives the step, the duty cycle of the run, the same preset, seeds and
 alignment edge, and the same reference step at the first acquisition edge. Agreement is the RMS
 difference of the two trajectories over the 32 tracked cycles, over the transistors' RMS.
-It came to 52.5 % at typical, 76.4 % at slow and 13.7 % at fast, against 20 %: the transistor loop pulls in faster than the model (about 0.65 a cycle at typical against 0.78) and holds a steady offset of 5 to 20 ps, while the model holds within 1.688, 1.551 and 2.273 steps. Replaying the runs' own TDC words into the logic showed why: the start codes
+It came to 50.2 % at typical and 77.1 % at slow against 20 % (52.5 %, 76.4 % and 13.7 % without the dither on commit 5762d9c): the transistor loop pulls in faster than the model and holds a steady offset, while the model holds within 1.722 and 1.539 steps. Replaying the runs' own TDC words into the logic showed why: the start codes
 are measured at a 3.5 ps step over three periods while the loop deck runs at 2.5 ps, the ring's
 period moves by about 500 ppm between the two steps, and successive periods alternate, so the
 seeded fine step was 12 % low at typical (3.00 against 3.42 MHz in the loop) and 5 GHz lay 2.2 MHz
@@ -91,7 +95,7 @@ lock runs of commit 24ec15b (`tests/logic/test_twin.py`): the same states and co
 within one code with the same running sum; on the fast run the logic engages two cycles later,
 because its settle band is one least significant bit short of two steps, which stays a listed miss.
 
-In that run each lock run took 32 tracked cycles at a 2.5 ps maximum step on two ngspice threads: 67,112 steps and 7,081 s of processor time in 4,791 s at typical, 64,928 steps and 6,356 s in 4,300 s at slow and 70,372 steps and 7,826 s in 5,165 s at fast. The whole of `.ci/run` took 5,250 s (88 minutes) on 8 cores, under the 90-minute aim, with 361 tests passed beside the sign-off. The lock runs, at raised priority on six of the eight cores, left the other benches about a quarter of a core each while they ran, so the others ran slowly meanwhile: the model bench's fit alone took 39 to 45 minutes, more than half its 80-minute time-out. The other benches' times were not read.
+In that run each lock run took 32 tracked cycles at a 2.5 ps maximum step on two ngspice threads with KLU: 67,183 steps and 6,777 s of processor time in 4,677 s at typical and 64,916 steps and 6,188 s in 4,360 s at slow; the fast run stopped at its abort after 1,475 s. The whole of `.ci/run` took 4,769 s (79 minutes) on 8 cores, with 391 tests passed beside the sign-off. The sign-off starts 19 runs at once on the 8 cores, so the short benches ran slowly beside the lock runs, and most took more than half their minutes: dco 48 to 57 minutes of 80, tdc 28 to 44 of 60, model 25 to 43 of 80 and power 69 of 120 (`.ci/run` prints each run's time against half its minutes). Only the lock and logic benches stayed under half (ci_time in `signoff/pending`).
 
 The retimer and the first SAFF decide separately on which side of a DCO edge the reference fell, so
 the tdc bench measures how far the retimer's decision lies from the reference edge in lock. Its
@@ -134,18 +138,46 @@ The model bench fits the DCO from runs at 0 C, 100 C and the corner's temperatur
 band at the corner's temperature and a few at the others, the rest interpolated; each medium unit
 on its own ring node; the fine step; the duty cycle) and the TDC from the tap delays of the line.
 Its controller is a floating-point twin of the logic, with the logic's ratio correction after each
-spill and its duty ratio and period learned in band search. In the sign-off run it gave no
-normalised loop figures at any corner, and so it exits with an error and the sign-off takes none
-of its figures. The fine-gain LMS does not settle in a noiseless lock: the sigma-delta holds the
-frequency exact, the edge wanders through the setpoint bin where the error reads zero, and the
-estimate falls far below the true gain (to 0.02 to 0.03 of it at typical and fast), where the loop
-would be unstable. The figures in the table are those the bench printed before it stopped. With
-the ratio corrected after each spill the ramp's losses of lock fell to 0 at every corner and its
-peak to 36.5, 14.4 and 32.1 ps (from 40.7, 14.2 and 70.4 ps with the seeded ratio), where the spill term
-is still the largest at typical and fast (28.4 and 25.4 ps). The period estimate came within 0.1 % at
-typical and slow but kept its 40 % seed at fast, where a preset start runs no search and a whole
-period is never visible. `doc/plots/ramp_fast.png` shows the fast corner's ramp (model, sign-off
-run on commit 24ec15b, before the ratio correction).
+spill, its duty ratio and period learned in band search, and the SAFF clock dither. The dither's
+stages span 0.956, 0.975 and 1.056 mean TDC steps of the fitted line in even levels, the least,
+a middle and the greatest stage sizes that the dither bench fitted over every corner and
+temperature, because running the dither deck would add minutes to every corner. In the sign-off
+run on commit 5762d9c, without the dither, it gave no normalised loop figures at any corner: the
+fine-gain LMS does not settle in a noiseless lock, where the edge wanders through the setpoint
+bin and the estimate falls to 0.02 to 0.03 of the true gain. With the dither the gain estimate
+comes within 2.5 % of the truth at typical and slow in about 12,000 cycles and then wanders by
+about 2 % rms, so an estimate counts as settled when the last quarter of its run stays within its
+budget, and the loop is also given at the least and greatest gain of that quarter.
+
+The sign-off run on commit 41f80b2 gave these model figures (the wire-doubled runs in
+parentheses):
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Bandwidth (MHz) | 5.109 (5.085) | 5.087 (5.140) | 5.038 (no value) |
+| Bandwidth over the last quarter (MHz) | 4.922 to 5.283 | 4.973 to 5.185 | 4.866 to 5.237 |
+| Peaking (dB) | 0.936 (0.939) | 0.939 (0.932) | 0.945 (no value) |
+| Phase margin (degrees) | 73.1 | 73.1 | 73.1 |
+| Gain estimate error (%) | -2.13 | -1.95 | -29.3 |
+| Period estimate error (%) | -0.20 | 0.02 | 40.0 |
+| Ramp peak phase error (ps) | 16.6 (19.4) | 27.7, unmet (25.6) | 16.2 (12.6) |
+| Ramp losses of lock, band searches | 0, 0 | 0, 0 | 0, 0 |
+| Cold start (us) | 1.056 | 1.02 | 1.104 |
+
+At fast a preset start runs no search, so the period estimate keeps its 40 % seed. The LMS reads
+the phase step in units of that period, so its gain estimate comes out low by the same factor
+and the loop gain stays within 0.5 % of the design. With doubled wire load at fast the gain
+estimate wandered between 0.686 and 0.816 of the truth over the last quarter, wider than its
+budget, so that run gives no loop figures. At slow the ramp's peak comes from the first
+spill on ring node c, whose ratio is still the band search's one seed for all three nodes (14.12
+against 13.52 fine codes, 4.4 % high). Once each
+node has been measured the spills move the phase by under 10 ps. Without the dither the same
+fit peaked at 14.1 ps, because the gain estimate a third of the truth tripled the loop gain and
+pulled the spill error in faster. Wake and jitter are not built, so `signoff sim` still reports
+those rows as not measured. Alone, a run took 8.3 to 10.2 minutes for the fit (`signoff sim` on
+commit 7cc34b9); in the sign-off run, beside the lock runs, the fit took 36 to 40 minutes
+(model_fit_s 2,154 to 2,395 s) and the loop 2.7 to 3.5 minutes. `doc/plots/ramp_fast.png` shows the fast corner's ramp (model, sign-off
+run on commit 24ec15b, before the ratio correction and the dither).
 
 The fine-gain LMS needs a TDC whose mean reading is linear in phase, which a noiseless lock does
 not give: the edge parks in the setpoint bin, where the error reads zero. The design delays the
@@ -153,8 +185,8 @@ SAFF clock by a subtractive dither of three stages in series, each of 8 levels s
 TDC step and driven by its own three bits of a PRBS23, changed while the reference is low. The
 logic estimates each stage's size in steps by correlation with its levels and subtracts it. A
 single stage, as first planned, still biased the gain by 16 to 22 % in the model when its size was
-20 % off one step, because only the span sets how linear the mean reading is. Each part is built
-and checked on its own, and they are not joined yet:
+20 % off one step, because only the span sets how linear the mean reading is. Each part was built
+and checked on its own, and the delay is now joined in the transistor loop:
 
 | Part | Where | Checked by | Figure |
 |---|---|---|---|
@@ -162,8 +194,9 @@ and checked on its own, and they are not joined yet:
 | Logic | `rtl/clock_dither.sv`, enabled by saff_dither_en | `tests/logic/test_normaliser.py` on Verilator around the harness ring with a behavioural delay of the same stages, slow and fast figures | gain 1.6 to 4.2 % low, stage sizes within 2.6 % (RTL) |
 | Delay | `circuits/saff_dither.sp`, note in `doc/saff_dither.rst` | dither bench (`benches/dither.py`, no rows yet), every corner at 0 C, 100 C and its own temperature | stages of 0.956 to 1.056 TDC steps, levels monotonic, worst level spread 7.6 %, 51 to 90 ps of delay at mid code (transistors, `signoff sim`) |
 
-The delay block is not instanced in the reference buffer, so the cosimulation wrapper ties
-saff_dither_en low, and the model bench and the transistor loop run without the dither. The
+The delay block sits in the analog top ahead of the TDC clock gate, the retimer branch and the
+enable latch, and the lock bench runs it with the logic's levels (SAFF clock dither,
+Integration); the model bench includes it too. The
 ratio correction after each spill (one ratio a ring node, measured from the integral one and two
 windows of 512 cycles after each spill) is in the logic and is a term of the model bench.
 
