@@ -2,6 +2,7 @@ import os
 import resource
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -141,8 +142,11 @@ def main():
         print("lock bench: could not raise its priority; it runs at the default", file=sys.stderr)
     corner = spice.corner_from_env()
     folder = corner.folder
-    codes = codes_near(corner, FCW * top.FREF, folder / "dco")
-    edges, starts, _ = tdc_runs.line_edges(corner, folder / "tdc")
+    with ThreadPoolExecutor(2) as pool:
+        near = pool.submit(codes_near, corner, FCW * top.FREF, folder / "dco")
+        line = pool.submit(tdc_runs.line_edges, corner, folder / "tdc")
+        codes = near.result()
+        edges, starts, _ = line.result()
     (step_s, _), _ = tdc_fit.line_figures(edges)
     period = 1 / (FCW * top.FREF)
     start = top.Start(fcw=FCW, **top.preset_from_codes(codes),

@@ -24,6 +24,9 @@ class LinearDco:
         self.runs += 1
         return 1 / period
 
+    def frequencies(self, requests):
+        return [self.frequency(code, estimate) for code, estimate in requests]
+
 
 def search(monkeypatch, **dco):
     monkeypatch.setattr(blocks, "CodeSearch", lambda corner, folder: LinearDco(corner, folder, **dco))
