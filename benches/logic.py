@@ -41,6 +41,8 @@ CASES = [
     "retimer_skew_in_search_slow",
     "trials_above_8_ghz_in_search_fast",
     "ratio_seed_at_the_top_of_the_range_slow",
+    "node_seeds_slow",
+    "node_seeds_fast",
     "saturated_bank_starts_a_search_slow",
 ]
 RESET_CASES = ["outputs_known_through_reset", "outputs_known_through_reset_into_search"]

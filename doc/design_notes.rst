@@ -375,14 +375,32 @@ Spill error in the ramp
   period. The truth is now the unit's period step over the fine unit's period step, and each
   first measurement lies within 0.1 % of it.
 
-First spill on each node in the ramp (open, logic)
-  With the clock dither in the loop the gain estimate is within a few percent of the truth, and
-  the ramp at slow and FCW 20 peaked at 28.5 ps against 20 ps (14.1 ps on the same fit without
-  the dither, whose gain estimate a third of the truth tripled the loop gain). The peak follows
-  the first spill on ring node c, which uses the band search's single ratio for all three nodes,
-  14.12 fine codes against the node's 13.52. Later spills use measured ratios and move the phase
-  by under 10 ps. The band search needs to seed a ratio for each node, for example from three
-  one-code medium steps around the chosen code, one on each node.
+First spill on each node in the ramp
+  With the clock dither in the loop the ramp at slow and FCW 20 peaked at 27.7 ps against 20 ps.
+  The peak followed the first spill on ring node c, which took the band search's single ratio for
+  all three nodes, 14.12 fine codes against the node's 13.52. Later spills use measured ratios and
+  move the phase by under 10 ps.
+
+  The band search now seeds each node from its own unit. After the gain it measures the rates of
+  four adjacent medium codes, from one below the chosen code and kept inside the bank, so that
+  each one-code step switches a unit on another node (unit 62 - code, on node (62 - code) mod 3).
+  The chosen code's rate is taken from the two fine trials, so three 16-cycle steps measure the
+  other codes, one more than the old pair 8 codes apart. Two corrections are made because the
+  ring adds period with each capacitor, while the search measures rate.
+
+  * The chosen code's rate at the middle fine code is the harmonic mean of the fine trials'
+    rates, which lies below their mean by span^2 / (64 FCW) cycles over 16 cycles (about 0.5 %
+    of a unit at slow).
+  * Each rate step is scaled by the square of the chosen code's rate over that at the step's
+    middle, to first order one less the rate offset over 16 FCW. Without it the step 1.5 codes
+    from the chosen one reads 4.4 % high at slow.
+
+  Without TDC quantisation the model seeds every node within 0.2 % of its unit. With it, TDC
+  quantisation and the period estimate, which is still settling during these trials, leave up
+  to about 2 % on a one-unit step, and the gain seed adds its own error (up to 4 % at fast in a
+  ring with the fast corner's steps). The cases ``node_seeds_slow`` and ``node_seeds_fast``
+  (logic) and ``test_cold_start_seeds_the_ratio_of_each_node`` (model) check each node's step
+  within 3 % in a ring linear in period.
 
 Count against the first SAFF
   If the counter counted at the ring node itself, a falling edge within about 17 ps before the
@@ -419,10 +437,10 @@ Ratio seed at the end of the ring's range
   trial, which ran within 0.03 cycles a reference of the word, read one count slow, so the search
   climbed, and the trial 16 codes up lay past the ring's highest rate (5.56 GHz). The ratio came
   out at 7.0 against 13.9. The same happens without skew whenever mid-scale runs just below the
-  word near the top of the range. The ratio is now measured after the gain, at medium codes 8
-  apart around the chosen code with the fine code at mid-scale, over 16 cycles each, which keeps
-  the resolution of the old pair and stays where the ring reaches the word. The search takes 36
-  more cycles. The case ``ratio_seed_at_the_top_of_the_range_slow`` isolates the range end.
+  word near the top of the range. The ratio is now measured after the gain, at medium codes
+  next to the chosen code with the fine code at mid-scale, over 16 cycles each, which stays where
+  the ring reaches the word (First spill on each node in the ramp). The case
+  ``ratio_seed_at_the_top_of_the_range_slow`` isolates the range end.
 
 TDC and reference buffer
 ------------------------

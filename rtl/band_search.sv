@@ -21,7 +21,7 @@ module band_search
   output logic               load_gain,
   output logic [15:0]        gain,
   output logic               load_ratio,
-  output logic [15:0]        ratio
+  output logic [2:0][23:0]   ratio
 );
 
   localparam logic [3:0] PH_IDLE = 4'd0;
@@ -29,10 +29,9 @@ module band_search
   localparam logic [3:0] PH_MEDIUM = 4'd2;
   localparam logic [3:0] PH_FINE_LOW = 4'd3;
   localparam logic [3:0] PH_FINE_HIGH = 4'd4;
-  localparam logic [3:0] PH_RATIO_LOW = 4'd5;
-  localparam logic [3:0] PH_RATIO_HIGH = 4'd6;
-  localparam logic [3:0] PH_SETTLE = 4'd7;
-  localparam logic [3:0] PH_DONE = 4'd8;
+  localparam logic [3:0] PH_RATIO = 4'd5;
+  localparam logic [3:0] PH_SETTLE = 4'd6;
+  localparam logic [3:0] PH_DONE = 4'd7;
 
   // fine codes of the gain measurement, 16 apart around mid-scale
   localparam logic [5:0] FINE_LOW_CODE = FINE_MID - 6'd8;
@@ -42,9 +41,8 @@ module band_search
   localparam logic signed [26:0] GAIN_LOW = 27'(GAIN_MIN) <<< 6;
   localparam logic signed [26:0] GAIN_HIGH = 27'sh3F_FFC0;
 
-  // medium codes of the ratio measurement, RATIO_SPREAD apart around the chosen code
-  localparam logic [5:0] RATIO_SPREAD = 6'd8;
-  localparam logic [5:0] RATIO_LOW_MAX = 6'(MEDIUM_MAX) - RATIO_SPREAD;
+  // four adjacent medium codes around the chosen one, one unit step on each node
+  localparam logic [5:0] RATIO_BASE_MAX = 6'(MEDIUM_MAX) - 6'd3;
 
   // count wrap and the noise an increment may show below a slower trial, UI
   localparam logic [21:0] WRAP_SPAN = 22'h20_0000;
@@ -61,6 +59,8 @@ module band_search
   logic        rate_valid;
   logic [25:0] sum;
   logic [5:0]  medium_chosen;
+  logic [1:0]  ratio_index;
+  logic [3:0][26:0] ratio_error;
 
   // nearest trials on each side of the target
   logic               seen_below;
@@ -87,7 +87,7 @@ module band_search
   logic               slow;
 
   assign long_step = search_phase == PH_FINE_LOW || search_phase == PH_FINE_HIGH ||
-                     search_phase == PH_RATIO_LOW || search_phase == PH_RATIO_HIGH;
+                     search_phase == PH_RATIO;
   assign binary_step = search_phase == PH_COARSE || search_phase == PH_MEDIUM;
   assign binary = binary_step;
   assign last_tick = long_step ? 5'd17 : (search_phase == PH_SETTLE) ? SEARCH_SETTLE : 5'd9;
@@ -157,13 +157,14 @@ module band_search
                          !above_next ? 6'(MEDIUM_MAX) :
                          lower_nearer ? kept : upper;
 
-  // Gain over 16 codes and 16 cycles. The fine target and the ratio use its
-  // reciprocal from the normaliser, which settles during PH_SETTLE.
+  // Gain over 16 codes and 16 cycles. The fine target and the ratios use its
+  // reciprocal from the normaliser, which settles during the ratio steps.
   logic signed [26:0] error_low;
   logic signed [26:0] gain_span;
-  logic [26:0]        medium_span;
-  logic signed [26:0] ratio_error;
-  logic [5:0]         ratio_low_code;
+  logic signed [27:0] centre_sum;
+  logic [21:0]        span_clamped;
+  logic [60:0]        span_square;
+  logic signed [26:0] centre_error;
   logic signed [26:0] multiplicand;
   logic signed [52:0] product;
   logic signed [36:0] fine_offset;
@@ -172,13 +173,72 @@ module band_search
   logic               out_of_range;
 
   assign gain_span = error_low - step_error;
+  assign centre_sum = 28'(error_low) + 28'(step_error);
 
-  // the ratio pair keeps its spread next to either end of the bank
-  assign ratio_low_code = (medium_chosen < RATIO_SPREAD / 2) ? 6'd0 :
-                          (medium_chosen > RATIO_LOW_MAX + RATIO_SPREAD / 2) ? RATIO_LOW_MAX :
-                          medium_chosen - RATIO_SPREAD / 2;
+  // The ratio codes start one below the chosen code and stay inside the bank. The chosen code's
+  // error is the mean of the two fine steps, so three steps measure the other codes.
+  logic [5:0] ratio_base;
+  logic [1:0] chosen_index;
+  logic [1:0] first_index;
+  logic [2:0] next_index;
 
-  assign multiplicand = (tick == last_tick) ? error_low : signed'(medium_span);
+  assign ratio_base = (medium_chosen == 6'd0) ? 6'd0 :
+                      (medium_chosen > RATIO_BASE_MAX + 6'd1) ? RATIO_BASE_MAX : medium_chosen - 6'd1;
+  assign chosen_index = 2'(medium_chosen - ratio_base);
+  assign first_index = (chosen_index == 2'd0) ? 2'd1 : 2'd0;
+  assign next_index = (3'(ratio_index) + 3'd1 == 3'(chosen_index)) ? 3'(ratio_index) + 3'd2
+                                                                   : 3'(ratio_index) + 3'd1;
+
+  // one code step a cycle at the start of PH_SETTLE, the unit switched off on node (62 - code) mod 3
+  logic [1:0]         step_index;
+  logic [1:0]         step_node;
+  logic signed [26:0] step_low;
+  logic signed [26:0] step_high;
+  logic [26:0]        step_span;
+
+  assign step_index = tick[1:0];
+  assign step_node = 2'((7'd62 - 7'(ratio_base) - 7'(step_index)) % 7'd3);
+  assign step_low = signed'(ratio_error[step_index]);
+  assign step_high = signed'(ratio_error[2'(step_index + 2'd1)]);
+  assign step_span = (step_high < step_low) ? 27'(step_low - step_high) : '0;
+
+  // The loop spills in period, not in rate, so each step is scaled by the square of the rate at
+  // the chosen code over that at the step's middle. The first-order form takes the rate offset
+  // (twice the chosen code's error less the two codes' errors) over 16 cycles of the word, about
+  // 4 % at slow for the step 1.5 codes from the chosen one.
+  localparam logic signed [22:0] SHIFT_LIMIT = 23'sh00_8000;
+
+  logic [16:0]        word_inverse;
+  logic signed [28:0] rate_offset;
+  logic signed [46:0] offset_product;
+  logic signed [22:0] shift;
+  logic [23:0]        step_ratio;
+  logic signed [41:0] shift_product;
+  logic signed [25:0] scaled;
+
+  function automatic logic [16:0] inverse(input logic [4:0] word);
+    inverse = '0;
+    for (int w = 1; w < 32; w++)
+      if (word == 5'(w))
+        inverse = 17'((65536 + w / 2) / w);
+  endfunction
+
+  assign word_inverse = inverse(fcw_target);
+
+  // The fine bank adds period, so the rate at the middle fine code is the harmonic mean of the two
+  // fine steps' rates. To first order its error lies above their mean by span^2 / (64 FCW) UI.
+  assign span_clamped = (gain_span < 0) ? '0 : (gain_span > GAIN_HIGH) ? 22'(GAIN_HIGH) : 22'(gain_span);
+  assign span_square = 61'(span_clamped) * 61'(span_clamped) * 61'(word_inverse);
+  assign centre_error = 27'(centre_sum >>> 1) + 27'(span_square >> 38);
+  assign rate_offset = (29'(signed'(ratio_error[chosen_index])) <<< 1) - 29'(step_low) - 29'(step_high);
+  assign offset_product = rate_offset * signed'({1'b0, word_inverse});
+  assign shift = (offset_product >>> 20 > 47'(SHIFT_LIMIT)) ? SHIFT_LIMIT :
+                 (offset_product >>> 20 < -47'(SHIFT_LIMIT)) ? -SHIFT_LIMIT : 23'(offset_product >>> 20);
+  assign step_ratio = (product[52:40] != '0) ? '1 : 24'(product >>> 16);
+  assign shift_product = signed'({1'b0, step_ratio}) * shift;
+  assign scaled = signed'({2'b0, step_ratio}) - 26'(shift_product >>> 16);
+
+  assign multiplicand = (tick == last_tick) ? error_low : signed'(step_span);
   assign product = multiplicand * signed'({1'b0, inv_gain});
   assign fine_offset = 37'(product >>> 16);
   assign fine_target = (fine_offset > 37'sh0FF_FFFF) ? 27'sh0FF_FFFF :
@@ -206,7 +266,7 @@ module band_search
       error_above <= '0;
       error_low <= '0;
       ratio_error <= '0;
-      medium_span <= '0;
+      ratio_index <= '0;
       medium_chosen <= MEDIUM_MID;
       coarse_code <= COARSE_MID;
       medium_code <= MEDIUM_MID;
@@ -287,26 +347,27 @@ module band_search
           end
 
           PH_FINE_HIGH: begin
-            search_phase <= PH_RATIO_LOW;
+            search_phase <= PH_RATIO;
             load_gain <= 1'b1;
             gain <= (gain_span < GAIN_LOW) ? GAIN_MIN :
                     (gain_span > GAIN_HIGH) ? 16'hFFFF : 16'(gain_span >>> 6);
-            medium_code <= ratio_low_code;
+            ratio_error[chosen_index] <= centre_error;
+            ratio_index <= first_index;
+            medium_code <= ratio_base + 6'(first_index);
             fine_code <= FINE_MID;
           end
 
-          // The medium step is measured at the chosen code rather than from the first trials of
-          // the medium search, which may lie at the end of the ring's range.
-          PH_RATIO_LOW: begin
-            search_phase <= PH_RATIO_HIGH;
-            ratio_error <= step_error;
-            medium_code <= medium_code + RATIO_SPREAD;
-          end
-
-          PH_RATIO_HIGH: begin
-            search_phase <= PH_SETTLE;
-            medium_span <= (step_error < ratio_error) ? 27'(ratio_error - step_error) : '0;
-            medium_code <= medium_chosen;
+          // The steps are measured at the chosen code rather than from the first trials of the
+          // medium search, which may lie at the end of the ring's range.
+          PH_RATIO: begin
+            ratio_error[ratio_index] <= step_error;
+            if (next_index > 3'd3) begin
+              search_phase <= PH_SETTLE;
+              medium_code <= medium_chosen;
+            end else begin
+              ratio_index <= next_index[1:0];
+              medium_code <= ratio_base + 6'(next_index);
+            end
           end
 
           PH_SETTLE: begin
@@ -320,9 +381,10 @@ module band_search
           default:
             search_phase <= PH_IDLE;
         endcase
+      end else if (search_phase == PH_SETTLE && tick < 5'd3) begin
+        ratio[step_node] <= (scaled < 0) ? '0 : (scaled > 26'sh0FF_FFFF) ? '1 : 24'(scaled);
       end else if (search_phase == PH_SETTLE && tick == last_tick - 5'd1) begin
         load_ratio <= 1'b1;
-        ratio <= (product[52:27] > 26'sh0_FFFF) ? 16'hFFFF : 16'(product >>> 27);
       end else if (search_phase == PH_DONE) begin
         search_phase <= PH_IDLE;
       end

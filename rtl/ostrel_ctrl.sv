@@ -93,7 +93,7 @@ module ostrel_ctrl
   logic               load_gain;
   logic [15:0]        search_gain;
   logic               load_ratio;
-  logic [15:0]        search_ratio;
+  logic [2:0][23:0]   search_ratio;
 
   sequencer u_sequencer (
     .clk(ckr), .rst_n(rst_sync_n),

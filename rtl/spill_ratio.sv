@@ -7,7 +7,7 @@ module spill_ratio
   input  logic [15:0]        ratio_seed,
   input  logic               learn,
   input  logic               load_ratio,
-  input  logic [15:0]        ratio_value,
+  input  logic [2:0][23:0]   ratio_value,
   input  logic               running,
   input  logic [5:0]         medium_code,
   input  logic               spill_up,
@@ -135,7 +135,7 @@ module spill_ratio
     end else if (learn) begin
       measuring <= 1'b0;
       if (load_ratio) begin
-        ratio <= {RING_NODES{ratio_value, 8'b0}};
+        ratio <= ratio_value;
         learned <= '0;
       end
     end

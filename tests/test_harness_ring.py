@@ -56,6 +56,24 @@ def test_node_ratios_follow_the_unit_that_switches():
     assert Dco(ratio=12.0).medium_units(35) == pytest.approx(36.0)
 
 
+def test_period_linear_ring_adds_period_by_the_node_ratios():
+    dco = Dco(fcw=20, fine_gain=0.02, node_ratios=(10.0, 11.0, 13.0), period_linear=True)
+    period = lambda bank: 1 / dco.cycles_per_reference(*bank)  # noqa: E731
+    fine = period((16, 32, 15)) - period((16, 32, 16))
+    # the rate step of a fine code at the centre is fine_gain, and each medium unit adds its
+    # node's ratio of fine codes in period, not in rate
+    centre_step = (dco.cycles_per_reference(16, 32, 17) - dco.cycles_per_reference(16, 32, 15)) / 2
+    assert centre_step == pytest.approx(0.02, rel=1e-4)
+    assert (period((16, 32, 16)) - period((16, 33, 16))) / fine == pytest.approx(10.0)
+    assert (period((16, 33, 16)) - period((16, 34, 16))) / fine == pytest.approx(13.0)
+    assert (period((16, 31, 16)) - period((16, 32, 16))) / fine == pytest.approx(11.0)
+    rate_step = dco.cycles_per_reference(16, 34, 16) - dco.cycles_per_reference(16, 33, 16)
+    assert rate_step / 0.02 > 13.0 * 1.02
+    # the fastest codes run past the span and are clamped
+    assert Dco(fcw=20, fine_gain=0.02, coarse_ratio=150.0, period_linear=True,
+               limits=(10.0, 30.0)).cycles_per_reference(31, 63, 32) == 30.0
+
+
 def test_garbled_ring_settings_fail_clearly():
     with pytest.raises(ValueError, match="3 nodes"):
         Dco(node_ratios=(10.0, 11.0))

@@ -1,3 +1,6 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -73,6 +76,52 @@ def test_cold_start_finds_a_band_and_locks():
     assert MODEL.dco.frequency(31 - coarse, 63 - medium, 32 - fine, 25.0) == pytest.approx(5e9, rel=0.002)
     true_gain = MODEL.truth((coarse, medium, fine), 25.0)[1]
     assert results[loop.GAIN_EST] == pytest.approx(true_gain, rel=0.5)
+
+
+CORNER_FIGURES = Path(__file__).resolve().parent / "cases" / "corner_figures.json"
+# medium unit of each node against the mean, node c the smallest as in the slow ring
+NODE_SHARES = np.array([1.03, 1.02, 0.95])
+# TDC quantisation and the period estimate, which still settles in the search, leave up to
+# about 2 % on a one-unit step over 16 cycles
+NODE_STEP_LIMIT = 0.03
+
+
+def corner_model(corner):
+    """A ring with one corner's measured steps near 5 GHz, linear in period, and an even TDC line."""
+    figures = json.loads(CORNER_FIGURES.read_text())["corners"][corner]
+    centre = 1 / 5e9
+    band_step = figures["coarse_step_mhz"] * 1e6 * centre**2
+    bands = centre * (1 + band_step / centre) ** (np.arange(BANDS) - 11)
+    medium = figures["medium_step_mhz"] * 1e6 * centre**2 * NODE_SHARES
+    fine = figures["fine_step_mhz"] * 1e6 * centre**2
+    step = figures["tdc_step_ps"] * PS
+    taps = (np.arange(32) + 0.5) * step
+    dco = DcoFit([0.0, 100.0], [bands, bands], [[bands[8], bands[20]]] * 2, [[medium, medium]] * 2,
+                 np.full((2, 2), fine), [0.5, 0.5])
+    return Model(dco, TdcFit(taps, taps))
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_cold_start_seeds_the_ratio_of_each_node(corner):
+    # Each seed is a node's medium step over the searched gain, so it also carries the gain's own
+    # error, which reaches 4 % at fast while the period estimate settles. The step is checked
+    # here against the rate of the fine trials 16 codes apart at the chosen codes.
+    model = corner_model(corner)
+    for fcw in (16, 20):
+        out = model.run(np.full(1500, 25.0), fcw, cold=True, seeds=model.true_seeds(fcw, 25.0))
+        assert out["results"][loop.FAILED] == 0
+        tracking = int(np.argmax(out["states"] == loop.TRACK))
+        assert tracking > 0
+        coarse, medium, _ = out["codes"][tracking].astype(int)
+        rates = [model.dco.frequency(31 - coarse, 63 - medium, 32 - fine, 25.0) / loop.REFERENCE_HZ
+                 for fine in loop.SEED_FINE]
+        gain = (rates[1] - rates[0]) / (loop.SEED_FINE[1] - loop.SEED_FINE[0])
+        truth = model.node_ratios((coarse, medium, 16), 25.0)
+        seeds = out["ratios"][tracking]
+        steps = seeds * out["estimates"][tracking, 1] / gain
+        assert np.all(np.abs(steps / truth - 1) < NODE_STEP_LIMIT), f"steps {steps} against {truth} at fcw {fcw}"
+        # one ratio for every node would miss node c by 5 %
+        assert abs(steps.mean() / truth[2] - 1) > NODE_STEP_LIMIT
 
 
 def test_unreachable_control_word_fails_calibration():

@@ -27,9 +27,10 @@ SEARCH_CYCLES = 8
 SEED_CYCLES = 16
 SEED_FINE = (8, 24)
 MEDIUM_PROBE = 8
-# medium codes of the ratio measurement, RATIO_SPREAD apart around the chosen code and kept
-# inside the bank, as rtl/band_search.sv measures them
-RATIO_SPREAD = 8
+# The ratio of each node comes from RATIO_CODES adjacent medium codes that hold the chosen one,
+# from one below it where the bank allows, so that each one-code step switches a unit on another
+# node. The chosen code's rate is taken from the two fine trials, and the others are measured.
+RATIO_CODES = 4
 ACQUIRE_LIMIT = 64
 ACQUIRE_SETTLED = 8
 ACQUIRE_STEPS = 2
@@ -206,7 +207,10 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
     candidate_index = 0
     candidate_step = np.zeros(2)
     medium_step = 0.0
-    seed_rates = np.zeros(4)
+    seed_rates = np.zeros(2)
+    ratio_rates = np.zeros(RATIO_CODES)
+    ratio_base = 0
+    ratio_index = 0
     chosen_medium = MEDIUM_MID
 
     # dco
@@ -436,29 +440,52 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
                                 fine = float(SEED_FINE[0])
 
                 else:
-                    # fine gain from two codes 16 apart, the medium step from two codes either
-                    # side of the chosen one, and the integral aimed at the target
-                    seed_rates[search_step] = rate
+                    # fine gain from two codes 16 apart, a medium step on each node around the
+                    # chosen code, and the integral aimed at the target
+                    if search_step < 2:
+                        seed_rates[search_step] = rate
+                    else:
+                        ratio_rates[ratio_index] = rate
                     search_step += 1
                     if search_step == 1:
                         fine = float(SEED_FINE[1])
                     elif search_step == 2:
                         chosen_medium = medium
                         fine = float(FINE_MID)
-                        medium = min(max(chosen_medium - RATIO_SPREAD // 2, 0), MEDIUM_MAX - RATIO_SPREAD)
-                    elif search_step == 3:
-                        medium = medium + RATIO_SPREAD
+                        ratio_base = min(max(chosen_medium - 1, 0), MEDIUM_MAX + 1 - RATIO_CODES)
+                        # the fine bank adds period, so the rate at the middle fine code is the
+                        # harmonic mean of the two trials' rates, taken to first order
+                        spread = seed_rates[1] - seed_rates[0]
+                        ratio_rates[chosen_medium - ratio_base] = (
+                            (seed_rates[0] + seed_rates[1]) / 2 - spread * spread / (4 * fcw))
+                        ratio_index = 1 if chosen_medium == ratio_base else 0
+                        medium = ratio_base + ratio_index
+                    elif search_step < RATIO_CODES + 1:
+                        ratio_index += 1
+                        if ratio_base + ratio_index == chosen_medium:
+                            ratio_index += 1
+                        medium = ratio_base + ratio_index
                     else:
-                        spread = RATIO_SPREAD
                         gain = (seed_rates[1] - seed_rates[0]) / (SEED_FINE[1] - SEED_FINE[0])
+                        centre_rate = (seed_rates[0] + seed_rates[1]) / 2
+                        chosen_rate = ratio_rates[chosen_medium - ratio_base]
                         medium = chosen_medium
-                        if gain <= 0 or seed_rates[3] <= seed_rates[2]:
+                        rising = True
+                        for j in range(RATIO_CODES - 1):
+                            rising = rising and ratio_rates[j + 1] > ratio_rates[j]
+                        if gain <= 0 or not rising:
                             new_state = FAILURE
                         else:
                             gain_est = gain
-                            ratio_est[:] = (seed_rates[3] - seed_rates[2]) / spread / gain
+                            # The loop spills in period, so each step in rate is scaled by the
+                            # square of the chosen code's rate over that at the step's middle, to
+                            # first order, which is up to 4 % at a step 1.5 codes away.
+                            for j in range(RATIO_CODES - 1):
+                                node = (MEDIUM_MAX - 1 - ratio_base - j) % NODES
+                                step = (ratio_rates[j + 1] - ratio_rates[j]) / gain
+                                shift = (ratio_rates[j] + ratio_rates[j + 1] - 2 * chosen_rate) / fcw
+                                ratio_est[node] = step * (1 - shift)
                             ratio_learned[:] = 0
-                            centre_rate = (seed_rates[0] + seed_rates[1]) / 2
                             integral = (SEED_FINE[0] + SEED_FINE[1]) / 2 + (fcw - centre_rate) / gain
                             integral = min(max(integral, 0.0), float(FINE_MAX))
                             fine = float(math.floor(integral))

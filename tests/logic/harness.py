@@ -104,13 +104,15 @@ class Dco:
 
     def __init__(self, fcw=20, step_ps=8.0, duty=0.5, fine_gain=0.006, ratio=12.0,
                  coarse_ratio=150.0, centre=(16, 32, 16), offset_codes=0.0, base=None, limits=None,
-                 retimer_steps=0.0, node_ratios=None, clock_delays=None):
+                 retimer_steps=0.0, node_ratios=None, clock_delays=None, period_linear=False):
         # base is the rate at the centre codes, cycles per reference, the control word by default;
         # limits clamp the rate to the ring's coverage; retimer_steps is how much later than the
         # first SAFF the retimer sees the reference edge; node_ratios gives the medium unit of each
         # ring node in fine codes, unit i on node i mod 3, in place of ratio; clock_delays holds the
-        # SAFF clock delay of each level of each dither stage in TDC steps
+        # SAFF clock delay of each level of each dither stage in TDC steps; period_linear makes the
+        # banks add period, as the ring's capacitors do, with fine_gain the rate step at base
         self.fcw = fcw
+        self.period_linear = period_linear
         self.retimer_steps = retimer_steps
         self.base = float(fcw) if base is None else base
         self.limits = limits
@@ -143,6 +145,9 @@ class Dco:
         fine_units = (fine - self.centre[2] + self.medium_units(medium)
                       + self.coarse_ratio * (coarse - self.centre[0]) + self.offset_codes)
         rate = self.base + self.fine_gain * fine_units
+        if self.period_linear:
+            shortened = self.base - self.fine_gain * fine_units
+            rate = self.base**2 / shortened if shortened > 0 else math.inf
         if self.limits is not None:
             rate = min(max(rate, self.limits[0]), self.limits[1])
         return rate

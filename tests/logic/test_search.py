@@ -103,6 +103,55 @@ async def gain_seed_low_by_40_percent_slow(dut):
     await search_and_lock(dut, "slow", 16, seed_error=0.6)
 
 
+# medium unit of each ring node against the mean, node c the smallest as in the slow ring
+NODE_SHARES = (1.03, 1.02, 0.95)
+# TDC quantisation and the period estimate, which still settles in the search, leave up to
+# about 2 % on a one-unit step over 16 cycles
+NODE_STEP_LIMIT = 0.03
+
+
+async def node_seeds(dut, corner):
+    # The ring adds period with each capacitor, so the search must turn its rate steps into period
+    # steps, which moves a step 1.5 codes from the chosen one by 4 % at slow. Each seed is the
+    # node's step over the searched gain, whose own error is checked in search_and_lock, so the
+    # step is checked against the rate of the fine trials 16 codes apart at the chosen codes.
+    figures = corner_figures(corner)
+    for fcw in (16, 20):
+        near = "_4g" if fcw <= 18 else ""
+        unit = figures[f"medium_step{near}_mhz"] / figures[f"fine_step{near}_mhz"]
+        node_ratios = [unit * share for share in NODE_SHARES]
+        # the centre codes run near the word, so that the rate step of a fine code there is fine_gain
+        dco, history = await search_and_lock(dut, corner, fcw, node_ratios=node_ratios, period_linear=True,
+                                             base=fcw + 0.45)
+        tracking = first(history, lambda e: e["state"] == ST_TRACK)
+        coarse, medium, _ = history[tracking]["codes"]
+        gain = (dco.cycles_per_reference(coarse, medium, 24) - dco.cycles_per_reference(coarse, medium, 8)) / 16
+        packed = int(dut.u_spill_ratio.ratio.value)
+        seeds = [((packed >> (24 * node)) & ((1 << 24) - 1)) / 2**16 for node in range(3)]
+        steps = [seed * history[tracking]["gain"] / gain for seed in seeds]
+        errors = [steps[node] / node_ratios[node] - 1 for node in range(3)]
+        dut._log.info("%s fcw %d: seeds %s, steps %s against %s, %s; gain %+.2f %%", corner, fcw,
+                      " ".join(f"{r:.3f}" for r in seeds), " ".join(f"{r:.3f}" for r in steps),
+                      " ".join(f"{r:.3f}" for r in node_ratios), " ".join(f"{100 * e:+.2f} %" for e in errors),
+                      100 * (history[tracking]["gain"] / gain - 1))
+        for node, error in enumerate(errors):
+            assert abs(error) < NODE_STEP_LIMIT, f"node {node} step {error:+.2%} off at fcw {fcw}"
+        # one ratio for every node would miss node c by 5 %
+        assert abs(sum(steps) / 3 / node_ratios[2] - 1) > NODE_STEP_LIMIT
+        mean = history[tracking]["ratio"] / (sum(seeds) / 3) - 1
+        assert abs(mean) < 2**-8, f"ratio output {history[tracking]['ratio']:.3f} is not the mean of {seeds}"
+
+
+@cocotb.test()
+async def node_seeds_slow(dut):
+    await node_seeds(dut, "slow")
+
+
+@cocotb.test()
+async def node_seeds_fast(dut):
+    await node_seeds(dut, "fast")
+
+
 async def beyond_every_band(dut, corner):
     # The nearest words above and below the measured span are asked for in turn. At the fast
     # corner the span reaches past the largest 5-bit word, so only the low word exists there.
@@ -237,7 +286,7 @@ async def step_errors(dut, dco, fcw, cycles):
         search = dut.u_band_search
         await FallingEdge(dut.ckr)
         await Timer(100, unit="ps")
-        if int(search.active.value) and int(search.last.value) and int(search.search_phase.value) in (1, 2, 3, 4, 5, 6):
+        if int(search.active.value) and int(search.last.value) and int(search.search_phase.value) in (1, 2, 3, 4, 5):
             length = 16 if int(search.search_phase.value) >= 3 else 8
             measured = search.step_error.value.to_signed() / 2**16 / length
             expected = fcw - sum(rates[-length:]) / length

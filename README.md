@@ -210,8 +210,8 @@ and the fast corner (0 C), held in `tests/cases/corner_figures.json` and written
 ring node for the normaliser cases. It does not close the loop around the loop model yet. In the
 sign-off run 52 cases ran with 0 failures and no unknown output after reset. The band
 search unwraps the count of a trial above 32 cycles a reference (the transistor ring reaches
-12.2 GHz in its fastest band at fast), measures the medium-to-fine ratio at two medium codes 8
-apart around the chosen code, and a true slip while tracking realigns the integer part.
+12.2 GHz in its fastest band at fast), measures the medium-to-fine ratio of each ring node from one-code
+medium steps next to the chosen code, and a true slip while tracking realigns the integer part.
 
 Only the sign-off tool's verdict signs a figure off. Rows that are not met yet, and parts of the
 specification that are not built yet, are listed in `signoff/pending` with their reasons, and CI
