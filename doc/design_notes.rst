@@ -384,9 +384,9 @@ First spill on each node in the ramp
   The band search now seeds each node from its own unit. After the gain it measures the rates of
   four adjacent medium codes, from one below the chosen code and kept inside the bank, so that
   each one-code step switches a unit on another node (unit 62 - code, on node (62 - code) mod 3).
-  The chosen code's rate is taken from the two fine trials, so three 16-cycle steps measure the
-  other codes, one more than the old pair 8 codes apart. Two corrections are made because the
-  ring adds period with each capacitor, while the search measures rate.
+  The chosen code's rate is taken from the two fine trials, so three 16-cycle trials measure the
+  other codes, one trial more than the old pair of codes 8 apart. Two corrections are made
+  because the ring adds period with each capacitor, while the search measures rate.
 
   * The chosen code's rate at the middle fine code is the harmonic mean of the fine trials'
     rates, which lies below their mean by span^2 / (64 FCW) cycles over 16 cycles (about 0.5 %
@@ -395,12 +395,48 @@ First spill on each node in the ramp
     middle, to first order one less the rate offset over 16 FCW. Without it the step 1.5 codes
     from the chosen one reads 4.4 % high at slow.
 
-  Without TDC quantisation the model seeds every node within 0.2 % of its unit. With it, TDC
+  Without TDC quantisation the model seeds every node within 0.2 % of its unit (the ring of
+  ``test_cold_start_seeds_the_ratio_of_each_node`` at FCW 15 to 22). With it, TDC
   quantisation and the period estimate, which is still settling during these trials, leave up
   to about 2 % on a one-unit step, and the gain seed adds its own error (up to 4 % at fast in a
   ring with the fast corner's steps). The cases ``node_seeds_slow`` and ``node_seeds_fast``
   (logic) and ``test_cold_start_seeds_the_ratio_of_each_node`` (model) check each node's step
   within 3 % in a ring linear in period.
+
+  The model bench (``signoff sim signoff/ostrel.toml model --corner slow``, then typical and
+  fast, on commit 6b77f54) gave the figures below, from the model, with no loss of lock and no
+  band search in any ramp. The bench prints the worse control word's peak. The other word's
+  peak comes from ``ostrel.model.figures.ramp`` on the bench's own fit (``model_fit.json``) with
+  the same code. The cold start takes one more 17-cycle trial (68 ns). At slow it took 1.02 us
+  and the ramp peaked at 27.7 ps on commit c6960e5 (the same bench).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Ramp peak, FCW 16
+       - Ramp peak, FCW 20
+       - Cold start
+       - Doubled wire load (ramp, cold start)
+     * - slow
+       - 8.2 ps
+       - 15.6 ps
+       - 1.10 us
+       - 14.4 ps, 1.08 us
+     * - typical
+       - 13.0 ps
+       - 12.0 ps
+       - 1.13 us
+       - 13.1 ps, 1.12 us
+     * - fast
+       - 12.2 ps
+       - 12.0 ps
+       - 1.18 us
+       - 10.4 ps, 1.18 us
+
+  At fast the period estimate is still settling during the gain trials, and the seeds of nodes
+  a and c came out 4 to 5 % high in the cold start at FCW 16 on that fit. The ramp there peaked
+  at 12.2 ps all the same.
 
 Count against the first SAFF
   If the counter counted at the ring node itself, a falling edge within about 17 ps before the
