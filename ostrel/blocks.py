@@ -23,7 +23,7 @@ KNOWN_CODES = ROOT / "ostrel" / "start_codes.json"
 # periods alternate, so the start codes are measured as the loop deck runs: at its maximum step
 # and integration method, over the 20 periods of one reference cycle.
 LOOP_MAX_STEP = 2.5e-12
-LOOP_METHOD = "gear"
+LOOP_METHOD = "trap"
 LOOP_PERIODS = 20
 
 

@@ -63,7 +63,7 @@ CORNER = SimpleNamespace(name="typical", process="tt", vdd=0.7, temp=25, cscale=
 
 def table(tmp_path, **codes):
     entry = dict(process="tt", vdd=0.7, temp=25, cscale=1.0, cwire=1.5e-16, max_step_ps=2.5, periods=20,
-                 method="gear", coarse=1, medium=27, fine=12)
+                 method="trap", coarse=1, medium=27, fine=12)
     entry.update(codes)
     path = tmp_path / "codes.json"
     path.write_text(json.dumps({"note": "test", "corners": {"typical": entry}}))
@@ -97,7 +97,7 @@ def test_known_codes_measured_another_way_ask_for_a_search(monkeypatch, tmp_path
     assert known(monkeypatch, table(tmp_path, **codes)) is not None
     assert known(monkeypatch, table(tmp_path, max_step_ps=3.5, **codes)) is None
     assert known(monkeypatch, table(tmp_path, periods=3, **codes)) is None
-    assert known(monkeypatch, table(tmp_path, method="trap", **codes)) is None
+    assert known(monkeypatch, table(tmp_path, method="gear", **codes)) is None
 
 
 @pytest.mark.parametrize("text", ["", "{", '{"corners": 3}', "[]"])
