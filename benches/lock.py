@@ -2,7 +2,6 @@ import os
 import resource
 import sys
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,22 +9,21 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ostrel import dco_fit, dither_fit, measure, spice, tdc_fit, tdc_runs, top  # noqa: E402
-from ostrel.blocks import LOOP_MAX_STEP, LOOP_METHOD, codes_near  # noqa: E402
+from ostrel.blocks import codes_near  # noqa: E402
 from ostrel.model.dco import FitError, local_fit  # noqa: E402
 from ostrel.model.figures import Model, ModelError, phase_step  # noqa: E402
 from ostrel.model.tdc import TdcError, TdcFit  # noqa: E402
 
 FCW = 20
-# At the design gain the type I pull-in from a 60 to 70 ps start takes 7 to 9 cycles (0.76 a
-# cycle after two of delay), then the held window.
-TRACK_CYCLES = 35
+# the type I pull-in from the start error takes up to 7 cycles, then the held window
+TRACK_CYCLES = 32
 HELD = 25
 SETPOINT_TAPS = 4
 START_TARGET = 66e-12
 FIRST_EDGE = 7
 STATE_ACQUIRE = 6
 STATE_TRACK = 3
-MAX_STEP = LOOP_MAX_STEP
+MAX_STEP = 2.5e-12
 # the saff clock follows its input edge within this, and holds its delay to this before the dither runs
 DITHER_REACH = 1e-9
 DITHER_STILL = 1e-12
@@ -86,8 +84,7 @@ def write_deck(corner, start, tstop, stepped=True):
     header = corner.header_lines() + spice.hierarchy("tdc", "ostrel_analog")
     body = top.closed_loop(start)
     probes = " ".join(f"v({n})" for n in WATCH)
-    analysis = [f".save {probes}", f".tran 1p {tstop} 0 {MAX_STEP} uic",
-                f".options method={LOOP_METHOD} klu rshunt=1e9"]
+    analysis = [f".save {probes}", f".tran 1p {tstop} 0 {MAX_STEP} uic", ".options method=trap klu rshunt=1e9"]
     steps = ["run"]
     if stepped:
         steps = start_control(corner, start)
@@ -142,11 +139,8 @@ def main():
         print("lock bench: could not raise its priority; it runs at the default", file=sys.stderr)
     corner = spice.corner_from_env()
     folder = corner.folder
-    with ThreadPoolExecutor(2) as pool:
-        near = pool.submit(codes_near, corner, FCW * top.FREF, folder / "dco")
-        line = pool.submit(tdc_runs.line_edges, corner, folder / "tdc")
-        codes = near.result()
-        edges, starts, _ = line.result()
+    codes = codes_near(corner, FCW * top.FREF, folder / "dco")
+    edges, starts, _ = tdc_runs.line_edges(corner, folder / "tdc")
     (step_s, _), _ = tdc_fit.line_figures(edges)
     period = 1 / (FCW * top.FREF)
     start = top.Start(fcw=FCW, **top.preset_from_codes(codes),

@@ -1,6 +1,5 @@
 """Block measurements that the loop benches make again at their own corner."""
 import json
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,52 +18,33 @@ FINE_PROBE = 8
 MEDIUM_STEPS = 3
 FINE_STEPS = 4
 KNOWN_CODES = ROOT / "ostrel" / "start_codes.json"
-# The ring's period moves by about 500 ppm between a 3.5 and a 2.5 ps step, and successive
-# periods alternate, so the start codes are measured as the loop deck runs: at its maximum step
-# and integration method, over the 20 periods of one reference cycle.
-LOOP_MAX_STEP = 2.5e-12
-LOOP_METHOD = "trap"
-LOOP_PERIODS = 20
 
 
 class CodeSearch:
     """Single-code runs of the dco with its next stages, from one captured running state."""
 
-    def __init__(self, corner, folder, max_step=LOOP_MAX_STEP, periods=LOOP_PERIODS, method=LOOP_METHOD):
+    def __init__(self, corner, folder):
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         netlist = corner.netlist or ROOT / "circuits/dco.sp"
         self.units = dco_fit.bank_units(dco_fit.read_netlist(netlist))
         stopped, _ = dco_runs.stopped_state(corner, self.units, self.folder)
-        self.state, _, _ = dco_runs.running_state(corner, self.units, stopped, self.folder)
-        self.longest = max_step
-        self.periods = int(periods)
-        self.method = method
+        self.state, fastest, _ = dco_runs.running_state(corner, self.units, stopped, self.folder)
+        self.longest = min(dco_runs.LONGEST_STEP, fastest / dco_runs.STEPS_PER_FASTEST)
         self.runs = 0
         self.measured = {}
 
     def frequency(self, code, period_estimate):
-        return self.frequencies([(code, period_estimate)])[0]
-
-    def frequencies(self, requests):
-        """Each (code, period estimate) not yet measured runs in its own ngspice process, all at once."""
-        fresh = {}
-        for code, estimate in requests:
-            code = tuple(int(c) for c in code)
-            if code not in self.measured and code not in fresh:
-                fresh[code] = (f"search{self.runs:02d}", estimate)
-                self.runs += 1
-
-        def measure(code):
-            tag, estimate = fresh[code]
+        code = tuple(int(c) for c in code)
+        if code not in self.measured:
+            tag = f"search{self.runs:02d}"
+            self.runs += 1
             dco_runs.simulate(self.corner, self.units, self.state, self.folder, tag,
-                              [(tag, code, f"{estimate:.4e}")], self.longest, self.periods, method=self.method)
-            return dco_runs.measure_run(self.folder, tag, self.corner.vdd / 2, self.periods)
-
-        with ThreadPoolExecutor(max(len(fresh), 1)) as pool:
-            self.measured.update(zip(fresh, pool.map(measure, fresh)))
-        return [self.measured[tuple(int(c) for c in code)] for code, _ in requests]
+                              [(tag, code, f"{period_estimate:.4e}")], self.longest, dco_runs.DETAIL_PERIODS)
+            self.measured[code] = dco_runs.measure_run(self.folder, tag, self.corner.vdd / 2,
+                                                       dco_runs.DETAIL_PERIODS)
+        return self.measured[code]
 
 
 def straddle(coarse, medium, fine, high_hz, low_hz, target_hz, medium_hz, runs):
@@ -140,8 +120,7 @@ def start_codes(corner, target_hz, folder, search=None):
 
 def conditions(corner):
     return dict(process=corner.process, vdd=corner.vdd, temp=corner.temp, cscale=corner.cscale,
-                cwire=corner.cwire, max_step_ps=round(LOOP_MAX_STEP * 1e12, 3), periods=LOOP_PERIODS,
-                method=LOOP_METHOD)
+                cwire=corner.cwire)
 
 
 def known_codes(corner, target_hz, search, table=KNOWN_CODES):
@@ -156,14 +135,12 @@ def known_codes(corner, target_hz, search, table=KNOWN_CODES):
     if entry is None or any(entry.get(key) != value for key, value in conditions(corner).items()):
         return None
     coarse, medium, fine = (int(entry[key]) for key in ("coarse", "medium", "fine"))
-    # The four codes lie within about 1 % of the target once the fine pair straddles it, so every
-    # run is sized for the target's period, and they run side by side.
     search = search()
     near = 1.1 / target_hz
-    here_hz, next_hz, high_hz, low_hz = search.frequencies(
-        [((coarse, medium, FINE_MID), near), ((coarse, medium + 1, FINE_MID), near),
-         ((coarse, medium, fine), near), ((coarse, medium, fine + 1), near)])
-    medium_hz = here_hz - next_hz
+    here = 1 / search.frequency((coarse, medium, FINE_MID), SEARCH_SLACK / target_hz)
+    medium_hz = 1 / here - search.frequency((coarse, medium + 1, FINE_MID), near)
+    high_hz = search.frequency((coarse, medium, fine), near)
+    low_hz = search.frequency((coarse, medium, fine + 1), near)
     if not high_hz >= target_hz >= low_hz:
         return None
     return straddle(coarse, medium, fine, high_hz, low_hz, target_hz, medium_hz, search.runs)

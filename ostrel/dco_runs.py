@@ -31,7 +31,7 @@ FIRST_EDGE = 0.3
 ESTIMATE_SLACK = 1.1
 
 
-def fixture(corner, units, state, enable, method="trap"):
+def fixture(corner, units, state, enable):
     """Bench netlist starting from state, with en low, rising at 20 ps, or high."""
     vdd = corner.vdd
     source = {"low": "0", "rising": "pwl(0 0 10p 0 30p {vdd})", "high": "{vdd}"}[enable]
@@ -79,7 +79,7 @@ def fixture(corner, units, state, enable, method="trap"):
     for node, level in initial.items():
         if node not in held and not node.startswith("d_"):
             lines.append(f".ic v({node})={level:.6g}")
-    lines += [f".option method={method} klu", f".save {DETAIL_WAVES}"]
+    lines += [".option method=trap klu", f".save {DETAIL_WAVES}"]
     return lines
 
 
@@ -161,7 +161,7 @@ def measure_run(folder, tag, level, counted):
     return dco_fit.frequency_of(time, waves["ckv_b"], level, skip=1, count=counted)
 
 
-def simulate(corner, units, state, folder, name, runs, longest, counted, waves=WAVES, method="trap"):
+def simulate(corner, units, state, folder, name, runs, longest, counted, waves=WAVES):
     """Runs (tag, code, period estimate) in one ngspice process.
 
     A deck that stalls on its step is taken again once, whole, with the step cap halved, and
@@ -173,7 +173,7 @@ def simulate(corner, units, state, folder, name, runs, longest, counted, waves=W
             body += alter_lines(previous, bits, corner.vdd)
             body += run_lines(tag, estimate, waves, corner.vdd, cap, counted)
             previous = bits
-        deck = [f"* dco bench, {name}"] + fixture(corner, units, state, "high", method) + [control(*body), ".end"]
+        deck = [f"* dco bench, {name}"] + fixture(corner, units, state, "high") + [control(*body), ".end"]
         try:
             return run("\n".join(deck), folder, name)
         except SimulationError:

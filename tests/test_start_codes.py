@@ -24,9 +24,6 @@ class LinearDco:
         self.runs += 1
         return 1 / period
 
-    def frequencies(self, requests):
-        return [self.frequency(code, estimate) for code, estimate in requests]
-
 
 def search(monkeypatch, **dco):
     monkeypatch.setattr(blocks, "CodeSearch", lambda corner, folder: LinearDco(corner, folder, **dco))
@@ -62,8 +59,7 @@ CORNER = SimpleNamespace(name="typical", process="tt", vdd=0.7, temp=25, cscale=
 
 
 def table(tmp_path, **codes):
-    entry = dict(process="tt", vdd=0.7, temp=25, cscale=1.0, cwire=1.5e-16, max_step_ps=2.5, periods=20,
-                 method="trap", coarse=1, medium=27, fine=12)
+    entry = dict(process="tt", vdd=0.7, temp=25, cscale=1.0, cwire=1.5e-16, coarse=1, medium=27, fine=12)
     entry.update(codes)
     path = tmp_path / "codes.json"
     path.write_text(json.dumps({"note": "test", "corners": {"typical": entry}}))
@@ -89,15 +85,6 @@ def test_known_codes_that_miss_the_target_ask_for_a_search(monkeypatch, tmp_path
     assert known(monkeypatch, path) is None
     other = SimpleNamespace(**{**vars(CORNER), "temp": 100})
     assert known(monkeypatch, table(tmp_path), other) is None
-
-
-def test_known_codes_measured_another_way_ask_for_a_search(monkeypatch, tmp_path):
-    searched = search(monkeypatch)
-    codes = dict(coarse=searched["coarse"], medium=searched["medium"], fine=searched["fine"])
-    assert known(monkeypatch, table(tmp_path, **codes)) is not None
-    assert known(monkeypatch, table(tmp_path, max_step_ps=3.5, **codes)) is None
-    assert known(monkeypatch, table(tmp_path, periods=3, **codes)) is None
-    assert known(monkeypatch, table(tmp_path, method="gear", **codes)) is None
 
 
 @pytest.mark.parametrize("text", ["", "{", '{"corners": 3}', "[]"])
