@@ -597,8 +597,17 @@ Start codes measured at another step than the loop (open)
   steps over the last 25 of 32 cycles and 0.87 over the last 25 of 35. A whole sign-off run with
   codes measured that way (commit b759122, 35 tracked cycles) was stopped after the fast lock run
   aborted with a time step too small 49.1 ns in, 20 ns after the reference step. The change was
-  taken back, so that the lock runs start as in the last whole run, and it stays the next attempt
-  at lock_corners once the fast abort is understood.
+  taken back, so that the lock runs start as in the last whole run.
+
+  It was made again on commit fad4399, with the SAFF clock dither in the loop, the four runs that
+  check the committed codes side by side, and 35 tracked cycles. In the whole sign-off run on that
+  commit typical held 0.873 steps and slow 0.672 (start errors 61.3 and 58.5 ps, no count error),
+  and the model from the same start agreed within 18.7 % and 14.4 %, so lock_corners and agreement
+  were met at both corners. The fast run aborted 145.2 ns in, after 29 tracked cycles. It held its
+  two cores for 78 minutes, where the earlier fast runs had aborted after 25, and the tdc bench at
+  fast and 0 C passed its 60-minute time-out, so that run failed (Short benches past their
+  time-out). The change was taken back again, and it waits for the short benches' load to shrink
+  and for the fast abort to be understood.
 
 KLU for every transient deck
   The whole CI run on commit 5762d9c took 88 minutes here and 94 on the landing machine, so it was
@@ -613,11 +622,40 @@ KLU for every transient deck
 Fast lock run aborts at a SAFF clock edge (open)
   With the SAFF clock dither joined, the fast corner's lock run (start codes as in the sign-off run
   on commit 5762d9c, KLU) aborted with a time step too small 37.1 ns in, at the third tracked
-  reference edge as it reached the SAFFs: ngspice cut the step to 3e-24 s without converging. The
-  typical run of the same deck held 1.21 steps. The earlier abort of commit b759122 (49.1 ns, other
-  start codes, no dither) happens with Sparse 1.3 as with KLU at the same instant, so the solver is
-  not the cause. Both aborts fall at a SAFF sampling edge, and a small change of the run moves or
-  removes them, which is why the fast run of commit 5762d9c finished. A DCO edge that meets a SAFF
-  exactly as it samples would explain both, but that is not confirmed, and no fix is found yet, so
-  the fast corner's lock rows have no value (lock_corners, lock_start_corners, lock_count and
-  agreement in signoff/pending).
+  reference edge as it reached the SAFFs: ngspice cut the step to 3.1e-24 s, below its minimum,
+  and named neither a node nor a device as the cause. The typical run of the same deck held 1.21 steps. The earlier
+  abort of commit b759122 (49.1 ns, other start codes, no dither) happens with Sparse 1.3 as with
+  KLU at the same instant, so the solver is not the cause. The same fast deck (from `signoff sim`
+  of the lock bench on commit c6960e5), stopped at 39 ns, was then run three other ways. With
+  hysteresis in the adc bridges that read the SAFF outputs (0.4 and 0.6 of the supply) it aborted
+  2.4 ps later on the same edge. With the trapezoidal rule damped (xmu 0.45) it aborted at 21.1 ns,
+  before the logic aligned. With gear it ran to 39 ns, with 15 % more time points. The whole fast
+  lock bench was then run with gear and with start codes measured with gear (`signoff sim` on the
+  code of commit 0804799): it aborted the same way 29.1 ns in, at the first tracked reference edge,
+  as most of the SAFFs resolved within one time step. Every abort so far falls at the fast corner,
+  on a reference edge as the SAFFs decide, with either integration method and either solver, and a
+  small change of the run moves it or removes it, which is why the fast run of commit 5762d9c
+  finished. On commit fad4399 (trapezoidal, start codes at the loop's step, 35 tracked cycles) the
+  fast run aborted 145.2 ns in, after 29 tracked cycles. No typical or slow lock run has aborted.
+  The lock deck stays on the trapezoidal rule,
+  and no fix is found yet, so the fast corner's lock rows may have no value (lock_corners,
+  lock_start_corners, lock_count and agreement in signoff/pending).
+
+Short benches past their time-out
+  In the whole sign-off run on commit fad4399 the fast lock run did not abort early, as it had in
+  the run before, and the lock runs tracked 35 cycles, so the three lock runs held six cores at
+  raised priority for 77 to 84 minutes. The other 26 runs and the tests shared what was left: the
+  dco runs took 66 to 76 minutes of their 80, the power run 85 of 120, the model runs 52 to 62 of
+  80, and the tdc run at fast and 0 C, which runs its sweeps side by side and then its retimer runs,
+  passed its 60-minute time-out during the retimer run at FCW 16. The whole run took 5,232 s. The
+  time-outs stay as they are. The lock changes of that commit were taken back, so the next run
+  loads the machine as the one before it, and the short benches' own work has to shrink before
+  the lock runs can take their full length (ci_time).
+
+Gear moves the ring's period
+  Measured with gear at the loop's 2.5 ps step over 20 periods, 5 GHz lies 2 to 3 fine codes from
+  where the trapezoidal rule puts it (fine code 16 against 18 at typical, 21 in medium code 5
+  against 9 in medium code 6 at slow, 12 against 15 at fast; `scripts/start_codes.py` on commit
+  0804799). With gear the ring runs slower by 0.12 to 0.14 %, so start codes must be
+  measured with the loop deck's own method as well as its step, and the start-code table records
+  the method with the step and the number of periods.

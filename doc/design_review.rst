@@ -150,13 +150,15 @@ transistor run. Each finding changed the plan.
      - Type I pull-in at twice alpha with the integral held, then the integral engaged with the
        proportional difference moved into it
      - ``tests/logic/test_acquire.py`` (engage without a frequency step, a preset a third of a code
-       off settling within two steps); the lock rows at every corner. In the sign-off run on commit
-       41f80b2, with the SAFF clock dither in the loop, lock_typical was met (1.21 steps) and
-       lock_corners missed at slow (2.28 steps), where a frequency error of a few MHz after the
-       engage drifts, and the fast run aborted at a SAFF sampling edge. Replaying the runs' words
-       into the logic traced the drift to start codes measured at another time step than the
-       loop's; the run with codes measured at the loop's step also aborted at fast, so the change
-       is not taken (lock_corners and agreement in signoff/pending)
+       off settling within two steps); the lock rows at every corner. In the sign-off run of the
+       code of commit c6960e5, with the SAFF clock dither in the loop, lock_typical was met (1.21
+       steps) and lock_corners missed at slow (2.28 steps), where a frequency error of a few MHz
+       after the engage drifts, and the fast run aborted at a SAFF sampling edge. Replaying the
+       runs' words into the logic traced the drift to start codes measured at another time step
+       than the loop's. With codes measured at the loop's step and 35 tracked cycles (sign-off run
+       on commit fad4399) typical held 0.873 steps and slow 0.672, but the fast run aborted late
+       and the tdc bench passed its time-out, so the change is not taken (lock_corners, agreement
+       and ci_time in signoff/pending)
    * - L2
      - Whole-code presets and a rounded fine code leave a dead band of up to half a code
      - serious
@@ -189,9 +191,10 @@ transistor run. Each finding changed the plan.
      - Ratio within 2 %, each medium unit's step fitted on its own node, the sigma-delta of L2, the ramp
        peak printed by term
      - The model bench prints the ramp peak and its terms at every corner, with the ratio correction
-       after each spill and the SAFF clock dither. Typical and fast are within 20 ps; slow misses
-       it, because the first spill on each node takes the band search's one ratio, 4.4 % off that
-       node's own (ramp_phase_error in signoff/pending)
+       after each spill and the SAFF clock dither. Band search seeds each ring node's ratio from a
+       one-code medium step on that node (cases ``node_seeds_slow`` and ``node_seeds_fast``). In
+       the sign-off run on commit fad4399 the ramp peaked at 12.96 ps at typical, 15.59 ps at slow
+       and 12.21 ps at fast, with no loss of lock and no band search
    * - L6
      - The lock run did not fit its held window or CI's time
      - serious
@@ -199,8 +202,9 @@ transistor run. Each finding changed the plan.
      - The lock bench prints ``wall_s``, ``cpu_s`` and ``sim_steps``, and ``.ci/run`` prints them,
        each bench run's time against half its minutes, and its own wall time. A 3 ps step failed
        and 2.5 ps was taken. The lock deck runs on two ngspice threads, and every transient deck
-       uses KLU (12 % less time). The whole of ``.ci/run`` on commit 41f80b2 took 79 minutes, but
-       the dco, tdc, model and power benches took more than half their minutes beside the lock runs
+       uses KLU (12 % less time). The whole of ``.ci/run`` on the code of commit c6960e5 took 79
+       minutes, but the dco, tdc, model and power benches took more than half their minutes beside
+       the lock runs; on commit fad4399, with longer lock runs, the tdc bench passed its time-out
        (ci_time in signoff/pending)
    * - L7
      - At typical the period is often visible only as a half period

@@ -33,7 +33,7 @@ loop bandwidth holds as delay moves with corner, temperature and supply.
 ## Results
 
 Figures are from the whole sign-off run (`signoff run signoff/ostrel.toml` in `.ci/run`) on a
-clean clone of commit 41f80b2, except where a row names another run. Transistor figures come from
+clean clone of commit 4e57055, except where a row names another run. Transistor figures come from
 the schematic with estimated wire loads, since no layout of the analog blocks exists. Model
 figures come from the loop model (`ostrel/model`), fitted in the same run from block simulations
 at the row's corner. The worst value over the corners and temperatures that the row asks for is
@@ -63,9 +63,9 @@ given.
 | Phase margin (reported) | | 73.1 degrees | every corner | model |
 | Ramp, losses of lock (ramp_lock_losses) | 0 | 0, 0, 0 | typical, slow, fast | model |
 | Ramp, band searches (ramp_band_searches) | 0 | 0, 0, 0 | typical, slow, fast | model |
-| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 16.6, 27.7, 16.2 ps, unmet at slow | typical, slow, fast | model |
-| Cold start with band search (cold_start, stretch) | at most 5 us | 1.056, 1.02, 1.104 us | typical, slow, fast | model |
-| Logic cases (logic_cases) | at least 7 | 52 | Icarus and Verilator | RTL |
+| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 12.96, 15.59, 12.21 ps | typical, slow, fast | model |
+| Cold start with band search (cold_start, stretch) | at most 5 us | 1.128, 1.1, 1.176 us | typical, slow, fast | model |
+| Logic cases (logic_cases) | at least 7 | 56 | Icarus and Verilator | RTL |
 | Failed logic checks (logic_failures) | 0 | 0 | | RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL |
 
@@ -78,6 +78,14 @@ engaged; the logic subtracts it from each reading, so the bench takes the phase 
 clock edge with every level at zero (the buffer's edge plus the delay measured before the dither
 starts). At typical the start error was 59.5 ps and the error over the last 25 of 32 cycles stayed within 1.211 steps of 7.66 ps, so lock_typical is met, and the stages fitted in the loop at 0.942, 0.952 and 1.030 steps. At slow it stayed within 2.283 steps of 10 ps, because a frequency error of a few MHz left after the engage lets the error drift, so lock_corners is still unmet after three recorded attempts. The fast run aborted with a time step too small 37.1 ns in, at a SAFF sampling edge, so the fast corner's lock rows have no value (design notes, "Fast lock run aborts at a SAFF clock edge"); without the dither, on commit 5762d9c, it held 1.648 steps. The count matched the control word in every judged cycle at typical and slow. `doc/plots/lock_typical.png` and `lock_slow.png` show the two transients of this run beside the model's from the same start; `lock_fast.png` is the fast run of commit 5762d9c, without the dither.
 
+With start codes measured at the loop deck's own 2.5 ps step over 20 periods, and 35 tracked
+cycles, the sign-off run on commit fad4399 held 0.873 steps at typical and 0.672 at slow, with
+start errors of 61.3 and 58.5 ps and no count error, so lock_corners was met at both. Its fast run
+aborted 145.2 ns in, after 29 tracked cycles, and held its cores so long that the tdc bench at
+fast and 0 C passed its 60-minute time-out, so that run failed and the change was taken back
+until the short benches' load shrinks (design notes, "Short benches past their time-out"). Gear
+instead of the trapezoidal rule aborted the fast run too, 29.1 ns in.
+
 The lock bench runs the loop model from its own start: a DCO fit that holds near the bench's
 measured codes (the two fine codes around 5 GHz and one medium step), the TDC's tap delays from
 the same line deck that gives the step, the duty cycle of the run, the same preset, seeds and
@@ -87,10 +95,9 @@ It came to 50.2 % at typical and 77.1 % at slow against 20 % (52.5 %, 76.4 % and
 are measured at a 3.5 ps step over three periods while the loop deck runs at 2.5 ps, the ring's
 period moves by about 500 ppm between the two steps, and successive periods alternate, so the
 seeded fine step was 12 % low at typical (3.00 against 3.42 MHz in the loop) and 5 GHz lay 2.2 MHz
-away from the preset. With codes measured at the loop's step over 20 periods the model's pull-in
-would match, but the one whole run made that way saw the fast lock run abort (time step too small),
-so that change is not taken yet (design notes, "Start codes measured at another step than the
-loop"). The model's controller is checked against the logic on the recorded words of the three
+away from the preset. With codes measured at the loop's step over 20 periods (sign-off run on commit
+fad4399) the model agreed within 18.7 % at typical and 14.4 % at slow, but that change was taken
+back with the lock runs' (design notes, "Start codes measured at another step than the loop"). The model's controller is checked against the logic on the recorded words of the three
 lock runs of commit 24ec15b (`tests/logic/test_twin.py`): the same states and codes, fine codes
 within one code with the same running sum; on the fast run the logic engages two cycles later,
 because its settle band is one least significant bit short of two steps, which stays a listed miss.
@@ -149,7 +156,7 @@ comes within 2.5 % of the truth at typical and slow in about 12,000 cycles and t
 about 2 % rms, so an estimate counts as settled when the last quarter of its run stays within its
 budget, and the loop is also given at the least and greatest gain of that quarter.
 
-The sign-off run on commit 41f80b2 gave these model figures (the wire-doubled runs in
+The sign-off run on commit 4e57055 gave these model figures (the wire-doubled runs in
 parentheses):
 
 | Figure | Typical | Slow | Fast |
@@ -160,24 +167,24 @@ parentheses):
 | Phase margin (degrees) | 73.1 | 73.1 | 73.1 |
 | Gain estimate error (%) | -2.13 | -1.95 | -29.3 |
 | Period estimate error (%) | -0.20 | 0.02 | 40.0 |
-| Ramp peak phase error (ps) | 16.6 (19.4) | 27.7, unmet (25.6) | 16.2 (12.6) |
+| Ramp peak phase error (ps) | 12.96 (13.13) | 15.59 (14.38) | 12.21 (10.45) |
 | Ramp losses of lock, band searches | 0, 0 | 0, 0 | 0, 0 |
-| Cold start (us) | 1.056 | 1.02 | 1.104 |
+| Cold start (us) | 1.128 (1.12) | 1.1 (1.084) | 1.176 (1.176) |
 
 At fast a preset start runs no search, so the period estimate keeps its 40 % seed. The LMS reads
 the phase step in units of that period, so its gain estimate comes out low by the same factor
 and the loop gain stays within 0.5 % of the design. With doubled wire load at fast the gain
 estimate wandered between 0.686 and 0.816 of the truth over the last quarter, wider than its
-budget, so that run gives no loop figures. At slow the ramp's peak comes from the first
-spill on ring node c, whose ratio is still the band search's one seed for all three nodes (14.12
-against 13.52 fine codes, 4.4 % high). Once each
-node has been measured the spills move the phase by under 10 ps. Without the dither the same
-fit peaked at 14.1 ps, because the gain estimate a third of the truth tripled the loop gain and
-pulled the spill error in faster. Wake and jitter are not built, so `signoff sim` still reports
+budget, so that run gives no loop figures. The ramp at slow peaked at 27.7 ps while band
+search seeded one ratio for all three ring nodes, because the first spill on node c took a ratio
+4.4 % above that node's own. Band search now measures a one-code medium step on each node next
+to the chosen code and seeds each node's ratio from it, and the slow ramp peaks at 15.59 ps. Wake and jitter are not built, so `signoff sim` still reports
 those rows as not measured. Alone, a run took 8.3 to 10.2 minutes for the fit (`signoff sim` on
 commit 7cc34b9); in the sign-off run, beside the lock runs, the fit took 36 to 40 minutes
-(model_fit_s 2,154 to 2,395 s) and the loop 2.7 to 3.5 minutes. `doc/plots/ramp_fast.png` shows the fast corner's ramp (model, sign-off
-run on commit 24ec15b, before the ratio correction and the dither).
+(model_fit_s 2,154 to 2,395 s in the run of the code of commit c6960e5, 2,833 to 3,420 s on
+commit fad4399) and the loop 2.7 to 3.5 minutes. `doc/plots/ramp_slow.png` shows the slow corner's ramp at FCW 20, the
+worst (model fitted in the sign-off run on commit fad4399, whose model and logic are those of
+commit 4e57055).
 
 The fine-gain LMS needs a TDC whose mean reading is linear in phase, which a noiseless lock does
 not give: the edge parks in the setpoint bin, where the error reads zero. The design delays the
@@ -208,7 +215,7 @@ cycle, the span and the TDC step that the dco and tdc benches measured at the sl
 and the fast corner (0 C), held in `tests/cases/corner_figures.json` and written by
 `tests/cases/make_corner_figures.py`, with a behavioural SAFF clock delay and a medium unit a
 ring node for the normaliser cases. It does not close the loop around the loop model yet. In the
-sign-off run 52 cases ran with 0 failures and no unknown output after reset. The band
+sign-off run 56 cases ran with 0 failures and no unknown output after reset. The band
 search unwraps the count of a trial above 32 cycles a reference (the transistor ring reaches
 12.2 GHz in its fastest band at fast), measures the medium-to-fine ratio of each ring node from one-code
 medium steps next to the chosen code, and a true slip while tracking realigns the integer part.
