@@ -650,7 +650,8 @@ Short benches past their time-out
   passed its 60-minute time-out during the retimer run at FCW 16. The whole run took 5,232 s. The
   time-outs stay as they are. The lock changes of that commit were taken back, so the next run
   loads the machine as the one before it, and the short benches' own work has to shrink before
-  the lock runs can take their full length (ci_time).
+  the lock runs can take their full length (ci_time). The whole run on commit 4e57055, whose fast
+  lock run aborted 37.1 ns in, took 4,736 s (79 minutes), with 2,798 s of its 3,600 s time-out (fast_temp_0) for the slowest tdc run.
 
 Gear moves the ring's period
   Measured with gear at the loop's 2.5 ps step over 20 periods, 5 GHz lies 2 to 3 fine codes from

@@ -57,7 +57,7 @@ given.
 | Peak error, last 25 of 32 cycles (lock_typical) | at most 2 steps | 1.211 steps | typical | transistors |
 | Peak error, last 25 of 32 cycles (lock_corners) | at most 2 steps | 2.283 steps at slow, unmet, and no value at fast (typical 1.211) | slow, fast | transistors |
 | Count errors once locked (lock_count) | 0 | 0 at typical and slow, no value at fast | | transistors |
-| Model against transistors (agreement) | at most 20 % | 50.2 %, 77.1 %, no value at fast, unmet | typical, slow, fast | model and transistors |
+| Model against transistors (agreement) | at most 20 % | 50.16 %, 77.09 %, no value at fast, unmet | typical, slow, fast | model and transistors |
 | Bandwidth (bandwidth, bandwidth_2x_wire) | 4 to 6 MHz | 5.04 to 5.11 MHz, 2x wire 5.09 and 5.14 MHz at typical and slow, no value at fast | every corner | model |
 | Peaking (peaking, peaking_2x_wire) | at most 1.5 dB | 0.936 to 0.945 dB, 2x wire 0.939 and 0.932 dB, no value at fast | every corner | model |
 | Phase margin (reported) | | 73.1 degrees | every corner | model |
@@ -102,7 +102,7 @@ lock runs of commit 24ec15b (`tests/logic/test_twin.py`): the same states and co
 within one code with the same running sum; on the fast run the logic engages two cycles later,
 because its settle band is one least significant bit short of two steps, which stays a listed miss.
 
-In that run each lock run took 32 tracked cycles at a 2.5 ps maximum step on two ngspice threads with KLU: 67,183 steps and 6,777 s of processor time in 4,677 s at typical and 64,916 steps and 6,188 s in 4,360 s at slow; the fast run stopped at its abort after 1,475 s. The whole of `.ci/run` took 4,769 s (79 minutes) on 8 cores, with 391 tests passed beside the sign-off. The sign-off starts 19 runs at once on the 8 cores, so the short benches ran slowly beside the lock runs, and most took more than half their minutes: dco 48 to 57 minutes of 80, tdc 28 to 44 of 60, model 25 to 43 of 80 and power 69 of 120 (`.ci/run` prints each run's time against half its minutes). Only the lock and logic benches stayed under half (ci_time in `signoff/pending`).
+In the sign-off run on commit 4e57055 each lock run took 32 tracked cycles at a 2.5 ps maximum step on two ngspice threads with KLU: 67,183 steps and 7,369 s of processor time in 4,656 s at typical and 64,916 steps and 6,781 s of processor time in 4,334 s at slow; the fast run stopped at its abort. The whole of `.ci/run` took 4,736 s (79 minutes) on 8 cores, with 394 tests passed beside the sign-off. The sign-off starts 19 runs at once on the 8 cores, so the short benches ran slowly beside the lock runs, and most took more than half their minutes: dco 50 to 57 minutes of 80, tdc 22 to 47 minutes of 60, model 17 to 46 minutes of 80, power 65 of 120 (`.ci/run` prints each run's time against half its minutes). On commit fad4399, whose fast lock run did not abort until 145 ns, the tdc bench at fast and 0 C passed its 60-minute time-out (ci_time in `signoff/pending`).
 
 The retimer and the first SAFF decide separately on which side of a DCO edge the reference fell, so
 the tdc bench measures how far the retimer's decision lies from the reference edge in lock. Its
@@ -183,8 +183,7 @@ those rows as not measured. Alone, a run took 8.3 to 10.2 minutes for the fit (`
 commit 7cc34b9); in the sign-off run, beside the lock runs, the fit took 36 to 40 minutes
 (model_fit_s 2,154 to 2,395 s in the run of the code of commit c6960e5, 2,833 to 3,420 s on
 commit fad4399) and the loop 2.7 to 3.5 minutes. `doc/plots/ramp_slow.png` shows the slow corner's ramp at FCW 20, the
-worst (model fitted in the sign-off run on commit fad4399, whose model and logic are those of
-commit 4e57055).
+worst (model fitted in the sign-off run on commit 4e57055).
 
 The fine-gain LMS needs a TDC whose mean reading is linear in phase, which a noiseless lock does
 not give: the edge parks in the setpoint bin, where the error reads zero. The design delays the
