@@ -1,5 +1,4 @@
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -324,11 +323,8 @@ def main():
     corner = spice.corner_from_env()
     root = Path(corner.folder)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        counting = pool.submit(count_deck, corner, root / "count")
-        sequence = pool.submit(sequence_deck, corner, root / "sequence")
-        count = counting.result()
-        bypass = sequence.result()
+    count = count_deck(corner, root / "count")
+    bypass = sequence_deck(corner, root / "sequence")
 
     # capture boundaries at the slowest and fastest counter transitions, and at the wrap
     nominal = float(np.median(count["delays"]))
@@ -343,8 +339,7 @@ def main():
         sweep = Sweep(corner, root / f"{side}{state:02d}", state, retimer_delay, side)
         return sweep.boundary(good, bad), sweep.log
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(boundary, sweeps))
+    results = [boundary(job) for job in sweeps]
     (root / "capture_sweep.txt").write_text("\n".join(line for _, log in results for line in log) + "\n")
     setup_fails = [f for (f, _), job in zip(results, sweeps) if job[0] == "setup"]
     hold_fails = [PERIOD + f for (f, _), job in zip(results, sweeps) if job[0] == "hold"]

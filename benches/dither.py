@@ -1,6 +1,5 @@
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -21,12 +20,8 @@ def main():
         folder = corner.folder / f"temp_{temp:g}"
         runs[temp] = (here, folder)
 
-    # two simulators at a time: the line deck and the dither deck of each temperature
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        steps = {t: pool.submit(measure_step, c, f / "line") for t, (c, f) in runs.items()}
-        levels = {t: pool.submit(measure_levels, c, f / "dither") for t, (c, f) in runs.items()}
-        steps = {t: job.result() for t, job in steps.items()}
-        levels = {t: job.result() for t, job in levels.items()}
+    steps = {t: measure_step(c, f / "line") for t, (c, f) in runs.items()}
+    levels = {t: measure_levels(c, f / "dither") for t, (c, f) in runs.items()}
 
     figures = {t: temperature_figures(levels[t], steps[t]) for t in temps}
     for temp in temps:

@@ -578,8 +578,8 @@ Cost of a step in the running loop
   the next 19 ns, with the ring and the line switching, 87 ms, with the step near its 2.5 ps
   limit throughout. ngspice's OpenMP threads evaluate the devices in parallel: two threads ran a
   12 ns slice in 199 s against 271 s (the running part 31 % faster) and wrote the same waveforms
-  to the last digit, and four gained nothing over two. The lock deck runs on two threads, so the
-  three lock runs take six of the eight cores.
+  to the last digit, and four gained nothing over two. The lock deck ran on two threads until
+  the sign-off was given one core a run (Sign-off on its machine).
 
 Start codes measured at another step than the loop (open)
   The lock runs pulled in faster than the model from the same start (0.65 a cycle at typical
@@ -652,6 +652,35 @@ Short benches past their time-out
   loads the machine as the one before it, and the short benches' own work has to shrink before
   the lock runs can take their full length (ci_time). The whole run on commit 4e57055, whose fast
   lock run aborted 37.1 ns in, took 4,736 s (79 minutes), with 2,798 s of its 3,600 s time-out (fast_temp_0) for the slowest tdc run.
+
+Sign-off on its machine
+  signoff hands each command run one core of ``-j`` and starts the runs in the order of the locked
+  rows, which list the lock rows first. Until commit d5ba0e3 ``.ci/run`` started 19 runs at once
+  on 8 cores beside the tests, the lock runs took two ngspice threads each at raised priority, and
+  the counter and dither benches ran two simulations at a time. The load average stayed at 20 to
+  23, the tests took 18 minutes, and 12 of 32 runs took more than half their minutes. On the
+  typical loop deck cut at 12 ns (4,964 time points) one thread took 55 ms a step alone and 55 to
+  60 ms with eight such runs on the 8 cores, and two threads 39 ms, so contention costs under
+  10 % and a sign-off's wall time is its total work over the cores: about 190 core-minutes for
+  the three lock runs and 250 for the rest. ``.ci/run`` now runs the tests first (80 s alone) and
+  then ``signoff run -j $(nproc)``. Every ngspice run has one thread, no bench starts simulations
+  side by side, and the lock bench keeps the default priority. The three lock runs take their
+  cores first and set the wall time, and the other runs share the remaining five cores.
+  ``.ci/run`` prints each run's wall time against half its minutes and the lock runs' time a step.
+
+Run time against the specification's split form
+  The specification aims CI at 30 minutes and allows two runs in place of a whole-loop run that
+  takes over 30 minutes a corner: a settling run with a behavioural oscillator and dividers, then
+  ten reference cycles on transistors started in lock. The whole-loop run is about 67,000 steps
+  of 2.5 ps or less (the logic aligns about seven reference cycles after reset, then 32 tracked
+  cycles) at 55 to 60 ms a step on one thread, about 65 minutes a corner. The split form saves
+  little of that. The TDC stays on transistors through the settling run, and its 32 SAFFs hold 960
+  of the loop's 1,600 devices, so that run costs about 60 % of the whole loop a step, over the same
+  cycles and with the same step, which the delay line sets because it always holds an edge in
+  flight. The ten cycles on transistors cannot start from the settled state, because d_cosim keeps
+  no state between runs, so they need the start-up to alignment as well, about 17 cycles or 40 %
+  of the whole run. Together that is about the whole run's cost, so the loop is signed off as one
+  whole run a corner, and CI takes about 70 minutes.
 
 Gear moves the ring's period
   Measured with gear at the loop's 2.5 ps step over 20 periods, 5 GHz lies 2 to 3 fine codes from
