@@ -1,4 +1,3 @@
-import os
 import resource
 import sys
 import time as clock
@@ -29,15 +28,13 @@ DITHER_REACH = 1e-9
 DITHER_STILL = 1e-12
 
 DITHER_PINS = [f"dither{i}" for i in range(top.DITHER_BITS)]
+COUNT_PINS = [f"count{i}" for i in range(5)]
 WATCH = (["xa.ckv_b", "xa.fref_tdc", "xa.xtdc.tap4", "state_obs0", "state_obs1", "state_obs2",
-          "state_obs3"] + [f"q{k}" for k in range(32)] + ["xa.frefi"] + DITHER_PINS)
+          "state_obs3"] + [f"q{k}" for k in range(32)] + ["xa.frefi"] + DITHER_PINS + ["ckr"] + COUNT_PINS)
 QUIET = 2.5e-9
 WORD_READ = 1e-9
-TAIL = 1.5e-9
-LOCK_PRIORITY = -10
-# two threads cut the running loop's cost a step by about 30 %, with the same waveforms to the
-# last digit; more threads gained nothing
-LOCK_THREADS = 2
+# the logic reads the last judged cycle's count on the falling edge of ckr, about 2.1 ns after the edge
+TAIL = 2.5e-9
 
 
 def observed(deck):
@@ -131,12 +128,6 @@ def decoded_setpoint(time, wave, vdd, ref, dco, step):
 
 def main():
     began = clock.monotonic()
-    # The lock runs set the sign-off's wall time, so they take their cores ahead of the short
-    # benches that share the machine. Without the right to raise the priority they run as they are.
-    try:
-        os.nice(LOCK_PRIORITY)
-    except PermissionError:
-        print("lock bench: could not raise its priority; it runs at the default", file=sys.stderr)
     corner = spice.corner_from_env()
     folder = corner.folder
     codes = codes_near(corner, FCW * top.FREF, folder / "dco")
@@ -151,7 +142,9 @@ def main():
     # the logic aligns about six reference cycles after reset, and the run ends once the last
     # judged edge's word has been read
     tstop = start.reference_delay + (FIRST_EDGE + TRACK_CYCLES - 1) / top.FREF + TAIL
-    spice.run(write_deck(corner, start, tstop), folder / "loop", "loop", threads=LOCK_THREADS)
+    looped = clock.monotonic()
+    spice.run(write_deck(corner, start, tstop), folder / "loop", "loop")
+    loop_s = clock.monotonic() - looped
     text = (folder / "loop" / "loop.log").read_text()
     values = spice.measures(text, ["natural", "shift", "first_edge"])
     time, wave = waves(folder / "loop", tstop)
@@ -167,12 +160,13 @@ def main():
     held_ref, delays = dither_fit.undithered_edges(frefi, ref, first, DITHER_REACH, DITHER_STILL)
     levels = dither_fit.levels_at(time, [wave[p] for p in DITHER_PINS], ref, corner.vdd / 2)
     errors = measure.phase_errors(held_ref[first:], dco, setpoint)
-    counts = measure.edge_counts(held_ref[first:], dco)
     if errors.size < TRACK_CYCLES:
         raise measure.MeasurementError(f"only {errors.size} tracking edges")
     errors = errors[:TRACK_CYCLES]
+    reads, register = measure.held_counts(time, wave["ckr"], [wave[p] for p in COUNT_PINS], corner.vdd)
+    counts = measure.cycle_counts(held_ref[first:first + TRACK_CYCLES], reads, register)
     held = measure.held_error(errors, HELD, step_s)
-    count_errors = measure.count_errors(counts[:TRACK_CYCLES - 1], FCW, TRACK_CYCLES - HELD)
+    count_errors = measure.count_advance_errors(counts, FCW, TRACK_CYCLES - HELD)
     steps = spice.measures(text.replace("Transient timepoints", "tranpoints"), ["tranpoints"])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
@@ -196,8 +190,8 @@ def main():
     sizes = dither_fit.loop_stage_sizes(delays[judged], levels[judged], step_s)
 
     np.savetxt(folder / "lock_errors.csv",
-               np.column_stack([held_ref[first:first + errors.size], errors, modelled]), delimiter=",",
-               header="reference_edge_s,phase_error_s,model_phase_error_s", comments="")
+               np.column_stack([held_ref[first:first + errors.size], errors, modelled, counts]), delimiter=",",
+               header="reference_edge_s,phase_error_s,model_phase_error_s,held_count", comments="")
     print(f"held_error_steps = {held:.4g}")
     print(f"initial_error_ps = {abs(errors[0]) * 1e12:.4g}")
     print(f"count_errors = {count_errors}")
@@ -221,6 +215,7 @@ def main():
     print(f"medium_step_mhz = {codes['medium_hz'] / 1e6:.4g}")
     print(f"search_runs = {codes['runs']}")
     print(f"sim_steps = {steps['tranpoints']:.0f}")
+    print(f"loop_s = {loop_s:.0f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"wall_s = {clock.monotonic() - began:.0f}")
 

@@ -115,16 +115,6 @@ def dco_phase_at(ref_edges, dco_rise_edges):
     return index, (ref - dco[index]) * 1e12
 
 
-def edge_counts(ref_edges, dco_rise_edges):
-    """DCO rising edges in each reference interval, an edge at a reference edge counting
-    in the interval that it opens."""
-    ref = _edges(ref_edges, "reference edges")
-    dco = _edges(dco_rise_edges, "DCO edges")
-    if ref.size < 2:
-        raise MeasurementError("fewer than two reference edges, so no interval")
-    return np.diff(np.searchsorted(dco, ref, side="left"))
-
-
 def phase_errors(ref_edges, dco_rise_edges, setpoint_s, period_s=None):
     """Time from the last DCO rising edge to each reference edge, minus the setpoint, in s.
 
@@ -147,18 +137,63 @@ def phase_errors(ref_edges, dco_rise_edges, setpoint_s, period_s=None):
     return error - period * np.floor(error / period + 0.5)
 
 
-def count_errors(counts, fcw, start):
-    """Reference intervals from index start on whose DCO edge count differs from fcw."""
+def held_counts(time, ckr, bits, vdd, margin=0.2):
+    """The hold register's count at each falling edge of ckr, where the logic reads it.
+
+    bits are the register's outputs, least significant first. A bit that lies within margin of
+    vdd/2 when it is read is neither level, and fails the reading."""
+    vdd = _positive(vdd, "vdd")
+    if len(bits) == 0:
+        raise MeasurementError("no count bits")
+    time, ckr = _checked(time, ckr)
+    reads = crossings(time, ckr, vdd / 2, "fall")
+    if reads.size == 0:
+        raise MeasurementError("ckr never falls, so the count is never read")
+    counts = np.zeros(reads.size, dtype=int)
+    for index, bit in enumerate(bits):
+        _, bit = _checked(time, bit)
+        level = np.interp(reads, time, bit) / vdd
+        unsure = np.abs(level - 0.5) < margin
+        if np.any(unsure):
+            at = reads[np.argmax(unsure)]
+            raise MeasurementError(f"count bit {index} is between levels when read at {at:.6g} s")
+        counts |= (level > 0.5).astype(int) << index
+    return reads, counts
+
+
+def cycle_counts(ref_edges, reads, counts):
+    """The count read in each reference cycle: the first reading after each reference edge and
+    before the next (one reference period after the last). -1 where ckr read nothing."""
+    ref = _edges(ref_edges, "reference edges")
+    reads = _edges(reads, "readings")
     counts = _array(counts, "counts")
-    if counts.ndim != 1 or counts.size == 0:
-        raise MeasurementError("counts must be a non-empty one-dimensional array")
-    if not np.all(np.isfinite(counts)) or np.any(counts < 0) or np.any(counts != np.round(counts)):
-        raise MeasurementError("counts must be whole numbers, not negative")
+    if counts.shape != reads.shape:
+        raise MeasurementError("one count for each reading")
+    if ref.size < 2:
+        raise MeasurementError("fewer than two reference edges, so no period")
+    ends = np.append(ref[1:], ref[-1] + ref[-1] - ref[-2])
+    index = np.searchsorted(reads, ref, side="right")
+    found = index < reads.size
+    found[found] = reads[index[found]] < ends[found]
+    return np.where(found, counts[np.minimum(index, reads.size - 1)], -1).astype(int)
+
+
+def count_advance_errors(counts, fcw, start, modulus=32):
+    """Cycles from index start on whose count is not the cycle before's plus fcw, modulo modulus.
+    A cycle without a reading, or after one, is an error."""
+    counts = _array(counts, "counts")
+    if counts.ndim != 1 or counts.size < 2:
+        raise MeasurementError("counts must be a one-dimensional array of at least two cycles")
+    if (not np.all(np.isfinite(counts)) or np.any(counts != np.round(counts)) or np.any(counts >= modulus)
+            or np.any(counts < -1)):
+        raise MeasurementError(f"counts must be whole numbers below {modulus}, or -1 for no reading")
     fcw = _whole(fcw, "fcw", 1)
-    start = _whole(start, "start", 0)
+    start = _whole(start, "start", 1)
     if start >= counts.size:
-        raise MeasurementError(f"start {start} lies beyond the {counts.size} counts")
-    return int(np.count_nonzero(counts[start:] != fcw))
+        raise MeasurementError(f"start {start} lies beyond the {counts.size} cycles")
+    missing = (counts[start:] < 0) | (counts[start - 1:-1] < 0)
+    advance = np.mod(counts[start:] - counts[start - 1:-1], modulus)
+    return int(np.count_nonzero(missing | (advance != fcw % modulus)))
 
 
 def held_error(errors, last, step_s):

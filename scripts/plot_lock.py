@@ -22,14 +22,14 @@ def main():
     args = parser.parse_args()
 
     data = np.loadtxt(args.csv, delimiter=",", skiprows=1, ndmin=2)
-    if data.shape[1] not in (2, 3) or data.shape[0] < 3:
-        raise SystemExit(f"{args.csv}: expected two or three columns and at least three rows")
+    if data.shape[1] not in (2, 3, 4) or data.shape[0] < 3:
+        raise SystemExit(f"{args.csv}: expected two to four columns and at least three rows")
     edges = np.arange(data.shape[0])
     error = data[:, 1] * 1e12
 
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(edges, error, "o-", markersize=3, label="transistors (schematic)")
-    if data.shape[1] == 3:
+    if data.shape[1] >= 3:
         axis.plot(edges, data[:, 2] * 1e12, "s--", markersize=2.5, linewidth=0.9, label="model, same start")
         axis.legend(fontsize=8)
     for sign in (-1, 1):

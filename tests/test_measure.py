@@ -4,9 +4,10 @@ import pytest
 from ostrel import measure
 from ostrel.measure import (
     MeasurementError,
-    count_errors,
+    count_advance_errors,
+    cycle_counts,
     dco_phase_at,
-    edge_counts,
+    held_counts,
     held_error,
     phase_errors,
     reference_edges,
@@ -76,32 +77,106 @@ def test_dco_phase_at_needs_dco_edge_before():
         dco_phase_at([47 * PS], dco)
 
 
-# edge counts
+# the hold register's count, read on the falling edge of ckr
 
-def dco_with_counts(ref, counts, offset=50 * PS):
-    edges = []
-    for start, stop, count in zip(ref[:-1], ref[1:], counts):
-        edges.append(start + offset + (stop - start - 2 * offset) / count * np.arange(count))
-    return np.concatenate(edges)
+def hold_record(counts, order=range(5), skew=0.0, stop_bit=None):
+    """ckr and the five count bits of a hold register whose count changes 30 ps after each ckr
+    rise; the reference rises 300 ps before ckr, every 4 ns. bits come out in the given order."""
+    ref = 1e-9 + 4e-9 * np.arange(len(counts))
+    ckr_rise = ref + 300 * PS - RISE / 2
+    stop = ref[-1] + 4e-9
+    time, ckr = clock(ckr_rise, 2e-9, stop, seed=11)
+    bits = []
+    for bit in order:
+        levels = np.array([(c >> bit) & 1 for c in counts], dtype=float) * VDD
+        if bit == stop_bit:
+            levels[len(counts) // 2:] = VDD / 2
+        change = ckr_rise + RISE + 30 * PS + skew
+        bits.append(levels[np.clip(np.searchsorted(change, time, side="right") - 1, 0, None)])
+    return ref + 1e-12, time, ckr, bits
 
 
-def test_edge_counts_with_one_odd_interval():
-    ref = 1e-9 + 4e-9 * np.arange(7)
-    counts = [20, 20, 21, 20, 19, 20]
-    result = edge_counts(ref, dco_with_counts(ref, counts))
-    assert list(result) == counts
+def advancing(first, count, fcw=20, miss_at=None):
+    counts = (first + fcw * np.arange(count)) % 32
+    if miss_at is not None:
+        counts[miss_at:] = (counts[miss_at:] + 1) % 32
+    return [int(c) for c in counts]
 
 
-def test_edge_counts_from_waveforms():
-    stop = 25e-9
-    ref_time, ref_volts = clock(0.5e-9 + 4e-9 * np.arange(6), 2e-9, stop, seed=1)
-    dco_time, dco_volts = clock(13 * PS + 200 * PS * np.arange(124), 100 * PS, stop, seed=2)
-    ref = reference_edges(ref_time, ref_volts, VDD)
-    dco = reference_edges(dco_time, dco_volts, VDD)
-    counts = edge_counts(ref, dco)
-    index, _ = dco_phase_at(ref, dco)
-    assert list(counts) == [20] * 5
-    assert list(np.diff(index)) == list(counts)
+def test_held_counts_read_back_the_register():
+    counts = advancing(7, 12)
+    ref, time, ckr, bits = hold_record(counts)
+    reads, values = held_counts(time, ckr, bits, VDD)
+    assert list(values) == counts
+    assert np.allclose(reads - ref, 300 * PS - RISE / 2 + 2e-9 + FALL / 2 - 1e-12, rtol=0, atol=1e-15)
+    assert list(cycle_counts(ref, reads, values)) == counts
+    assert count_advance_errors(cycle_counts(ref, reads, values), 20, 1) == 0
+
+
+def test_a_miscount_is_caught_in_its_cycle_only():
+    counts = advancing(7, 12, miss_at=8)
+    ref, time, ckr, bits = hold_record(counts)
+    per_cycle = cycle_counts(ref, *held_counts(time, ckr, bits, VDD))
+    assert count_advance_errors(per_cycle, 20, 1) == 1
+    assert count_advance_errors(per_cycle, 20, 9) == 0
+    assert count_advance_errors(per_cycle, 21, 1) == 10
+    assert count_advance_errors(per_cycle[::-1], 12, 1) == 1
+
+
+def test_swapped_bit_order_is_caught():
+    counts = advancing(7, 12)
+    ref, time, ckr, bits = hold_record(counts, order=range(4, -1, -1))
+    per_cycle = cycle_counts(ref, *held_counts(time, ckr, bits, VDD))
+    assert count_advance_errors(per_cycle, 20, 1) >= 8
+
+
+def test_wrap_through_zero_is_no_error():
+    counts = [30, 18, 6, 26, 14, 2]
+    assert count_advance_errors(counts, 20, 1) == 0
+    assert count_advance_errors([c % 32 for c in counts], 52, 1) == 0
+
+
+def test_a_cycle_without_a_reading_is_an_error():
+    counts = advancing(3, 8)
+    ref, time, ckr, bits = hold_record(counts)
+    reads, values = held_counts(time, ckr, bits, VDD)
+    keep = np.arange(reads.size) != 4
+    per_cycle = cycle_counts(ref, reads[keep], values[keep])
+    assert per_cycle[4] == -1
+    assert count_advance_errors(per_cycle, 20, 1) == 2
+
+
+def test_a_bit_between_levels_fails():
+    ref, time, ckr, bits = hold_record(advancing(3, 8), stop_bit=2)
+    with pytest.raises(MeasurementError):
+        held_counts(time, ckr, bits, VDD)
+
+
+def test_a_missing_bit_or_clock_fails():
+    ref, time, ckr, bits = hold_record(advancing(3, 8))
+    with pytest.raises(MeasurementError):
+        held_counts(time, ckr, bits[:4] + [bits[4][:-1]], VDD)
+    with pytest.raises(MeasurementError):
+        held_counts(time, ckr, [], VDD)
+    with pytest.raises(MeasurementError):
+        held_counts(time, np.zeros_like(ckr), bits, VDD)
+
+
+@pytest.mark.parametrize("counts, fcw, start", [
+    ([20], 20, 1),
+    ([4, 24, np.nan], 20, 1),
+    ([4, 24.5, 12], 20, 1),
+    ([4, 24, 32], 20, 1),
+    ([4, -2, 12], 20, 1),
+    ([[4, 24], [12, 0]], 20, 1),
+    ([4, 24, 12], 20, 3),
+    ([4, 24, 12], 20, 0),
+    ([4, 24, 12], 0, 1),
+    ([4, 24, 12], 20.0, 1),
+])
+def test_count_advance_errors_rejects(counts, fcw, start):
+    with pytest.raises(MeasurementError):
+        count_advance_errors(counts, fcw, start)
 
 
 # phase errors
@@ -137,15 +212,6 @@ def test_phase_errors_wrap_by_given_period():
 
 
 # count errors and held error
-
-def test_count_errors():
-    counts = [20, 20, 21, 20, 19, 20]
-    assert count_errors(counts, 20, 0) == 2
-    assert count_errors(counts, 20, 3) == 1
-    assert count_errors(counts, 20, 5) == 0
-    assert count_errors(counts, 21, 0) == 5
-    assert count_errors(np.array(counts)[::-1], 20, 0) == 2
-
 
 @pytest.mark.parametrize("errors, last, expected", [
     ([-9, 1, 2, 3], 4, 0.9),
@@ -211,14 +277,7 @@ def test_edge_functions_reject(ref, dco):
     with pytest.raises(MeasurementError):
         dco_phase_at(ref, dco)
     with pytest.raises(MeasurementError):
-        edge_counts(ref, dco)
-    with pytest.raises(MeasurementError):
         phase_errors(ref, dco, 40 * PS)
-
-
-def test_edge_counts_needs_two_reference_edges():
-    with pytest.raises(MeasurementError):
-        edge_counts([1e-9], DCO)
 
 
 @pytest.mark.parametrize("dco, setpoint, period", [
@@ -234,20 +293,6 @@ def test_phase_errors_reject(dco, setpoint, period):
         phase_errors([1e-9], dco, setpoint, period)
 
 
-@pytest.mark.parametrize("counts, fcw, start", [
-    ([], 20, 0),
-    ([20, np.nan, 20], 20, 0),
-    ([20, 20.5, 20], 20, 0),
-    ([20, -1, 20], 20, 0),
-    ([[20, 20], [20, 20]], 20, 0),
-    ([20, 20, 20], 20, 3),
-    ([20, 20, 20], 20, -1),
-    ([20, 20, 20], 0, 0),
-    ([20, 20, 20], 20.0, 0),
-])
-def test_count_errors_rejects(counts, fcw, start):
-    with pytest.raises(MeasurementError):
-        count_errors(counts, fcw, start)
 
 
 @pytest.mark.parametrize("errors, last, step", [
