@@ -18,20 +18,26 @@ FINE_PROBE = 8
 MEDIUM_STEPS = 3
 FINE_STEPS = 4
 KNOWN_CODES = ROOT / "ostrel" / "start_codes.json"
+# The ring's period moves by about 500 ppm between a 3.5 and a 2.5 ps step, and successive periods
+# alternate, so the codes are measured at the loop deck's maximum step over an even number of
+# periods, a whole counter cycle.
+LOOP_MAX_STEP = 2.5e-12
+LOOP_PERIODS = 32
 
 
 class CodeSearch:
     """Single-code runs of the dco with its next stages, from one captured running state."""
 
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, max_step=LOOP_MAX_STEP, periods=LOOP_PERIODS):
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         netlist = corner.netlist or ROOT / "circuits/dco.sp"
         self.units = dco_fit.bank_units(dco_fit.read_netlist(netlist))
         stopped, _ = dco_runs.stopped_state(corner, self.units, self.folder)
-        self.state, fastest, _ = dco_runs.running_state(corner, self.units, stopped, self.folder)
-        self.longest = min(dco_runs.LONGEST_STEP, fastest / dco_runs.STEPS_PER_FASTEST)
+        self.state, _, _ = dco_runs.running_state(corner, self.units, stopped, self.folder)
+        self.longest = max_step
+        self.periods = int(periods)
         self.runs = 0
         self.measured = {}
 
@@ -41,9 +47,8 @@ class CodeSearch:
             tag = f"search{self.runs:02d}"
             self.runs += 1
             dco_runs.simulate(self.corner, self.units, self.state, self.folder, tag,
-                              [(tag, code, f"{period_estimate:.4e}")], self.longest, dco_runs.DETAIL_PERIODS)
-            self.measured[code] = dco_runs.measure_run(self.folder, tag, self.corner.vdd / 2,
-                                                       dco_runs.DETAIL_PERIODS)
+                              [(tag, code, f"{period_estimate:.4e}")], self.longest, self.periods)
+            self.measured[code] = dco_runs.measure_run(self.folder, tag, self.corner.vdd / 2, self.periods)
         return self.measured[code]
 
 
@@ -120,7 +125,7 @@ def start_codes(corner, target_hz, folder, search=None):
 
 def conditions(corner):
     return dict(process=corner.process, vdd=corner.vdd, temp=corner.temp, cscale=corner.cscale,
-                cwire=corner.cwire)
+                cwire=corner.cwire, max_step_ps=round(LOOP_MAX_STEP * 1e12, 3), periods=LOOP_PERIODS)
 
 
 def known_codes(corner, target_hz, search, table=KNOWN_CODES):

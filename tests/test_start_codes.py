@@ -59,7 +59,8 @@ CORNER = SimpleNamespace(name="typical", process="tt", vdd=0.7, temp=25, cscale=
 
 
 def table(tmp_path, **codes):
-    entry = dict(process="tt", vdd=0.7, temp=25, cscale=1.0, cwire=1.5e-16, coarse=1, medium=27, fine=12)
+    entry = dict(process="tt", vdd=0.7, temp=25, cscale=1.0, cwire=1.5e-16, max_step_ps=2.5, periods=32,
+                 coarse=1, medium=27, fine=12)
     entry.update(codes)
     path = tmp_path / "codes.json"
     path.write_text(json.dumps({"note": "test", "corners": {"typical": entry}}))
@@ -85,6 +86,14 @@ def test_known_codes_that_miss_the_target_ask_for_a_search(monkeypatch, tmp_path
     assert known(monkeypatch, path) is None
     other = SimpleNamespace(**{**vars(CORNER), "temp": 100})
     assert known(monkeypatch, table(tmp_path), other) is None
+
+
+def test_codes_measured_another_way_ask_for_a_search(monkeypatch, tmp_path):
+    searched = search(monkeypatch)
+    codes = dict(coarse=searched["coarse"], medium=searched["medium"], fine=searched["fine"])
+    assert known(monkeypatch, table(tmp_path, **codes)) is not None
+    assert known(monkeypatch, table(tmp_path, periods=3, **codes)) is None
+    assert known(monkeypatch, table(tmp_path, max_step_ps=3.5, **codes)) is None
 
 
 @pytest.mark.parametrize("text", ["", "{", '{"corners": 3}', "[]"])
