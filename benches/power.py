@@ -70,6 +70,7 @@ def deck(corner, codes):
         f"cclock_tree clk_out vss {{{top.CLOCK_TREE_LOAD}*cscale}}",
         f"clogic_clock ckr vss {{{top.LOGIC_CLOCK_LOAD}*cscale}}",
     ]
+    lines += top.logic_inputs(q.split() + count.split())
     lines += [f"cw_{net} {net} vss {{cwire}}" for net in ["ckv_a", "ckv_b", "ckv_c", "fref_b", "fref_tdc", "fref_dly"]]
     # the ring starts from a running state
     lines.append(f".ic v(xdco.a)=0 v(xdco.b)={corner.vdd} v(xdco.c)={corner.vdd / 2}")

@@ -53,6 +53,7 @@ def deck(corner, flop, select):
         f"clogic_clock ckr vss {{{top.LOGIC_CLOCK_LOAD}*cscale}}",
         f"csaff_clocks fref_tdc vss {{{32 * 0.1}f*cscale}}",
     ]
+    lines += top.logic_inputs(count.split())
     lines += [f"cw_{net} {net} vss {{cwire}}" for net in ["ckv_a", "ckv_b", "ckv_c", "fref_b", "fref_tdc", "fref_dly"]]
     # power-up state of the retimer's flop and of its select latch
     rt, s1 = (high, low) if flop else (low, high)

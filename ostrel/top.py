@@ -11,6 +11,8 @@ REF_SOURCE_OHM = 100
 EDGE = 20e-12
 CLOCK_TREE_LOAD = "100f"
 LOGIC_CLOCK_LOAD = "5f"
+# a flop's data pin, 0.56 fF in the kit's typical sequential library
+LOGIC_INPUT_LOAD = "0.6f"
 
 BANKS = {"coarse": 5, "medium": 63, "fine": 32}
 DITHER_BITS = 9
@@ -54,6 +56,13 @@ def reference_source(name, node, delay, vdd="{vdd}"):
     return f"v{name} {node}_src vss pulse({values})\nr{name} {node}_src {node} {REF_SOURCE_OHM}"
 
 
+def logic_inputs(nets):
+    """Each analog output that the logic reads drives a flop's data pin over its own wire. Left
+    unloaded, a SAFF output has only its driver's junctions and swings half the supply within one
+    time step as a late SAFF resolves."""
+    return [f"clogic_{net} {net} vss {{{LOGIC_INPUT_LOAD}*cscale+cwire}}" for net in nets]
+
+
 def logic_drive(digital, analog):
     # the logic's outputs reach the analog pins through a driver's resistance
     return f"a{analog}_da [{digital}] [{analog}_drv] logic_out\nr{analog}_drv {analog}_drv {analog} {LOGIC_DRIVE_OHM}"
@@ -71,6 +80,7 @@ def closed_loop(start, library=cosim.LIBRARY):
     lines.append("xa vdd vss " + " ".join(pins) + " ostrel_analog")
     lines.append(f"cclock_tree clk_out vss {{{CLOCK_TREE_LOAD}*cscale}}")
     lines.append(f"clogic_clock ckr vss {{{LOGIC_CLOCK_LOAD}*cscale}}")
+    lines += logic_inputs([*count, *q])
 
     # logic outputs to the analog pins
     for pin in ["ref_en", "en", "bypass", *bank_pins, *dither_pins]:
