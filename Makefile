@@ -22,7 +22,7 @@ test: setup cosim
 	$(PY) -m pytest -q tests
 
 signoff: setup cosim
-	signoff run signoff/ostrel.toml
+	signoff run -j $$(nproc) signoff/ostrel.toml
 
 pending:
 	@cat signoff/pending

@@ -14,8 +14,9 @@ from ostrel.model.figures import Model, ModelError, phase_step  # noqa: E402
 from ostrel.model.tdc import TdcError, TdcFit  # noqa: E402
 
 FCW = 20
-# the type I pull-in from the start error takes up to 7 cycles, then the held window
-TRACK_CYCLES = 32
+# The type I pull-in closes about 0.24 of the error a cycle after two cycles of delay, so a start
+# of 70 ps (fast) takes 9 cycles to come within two steps, then the held window.
+TRACK_CYCLES = 35
 HELD = 25
 SETPOINT_TAPS = 4
 START_TARGET = 66e-12

@@ -237,9 +237,11 @@ make test
 make signoff
 ```
 
-`make bench BENCH=dco CORNER=slow` runs one bench at one corner while designing. `bash .ci/run`
-is what CI runs: it installs what it needs, builds from source, runs the tests and the whole
-sign-off, prints `signoff/pending`, and fails on `SIGNOFF FAIL`.
+`make signoff` hands each run one core (`-j` with the machine's cores), and every ngspice run has
+one thread. `make bench BENCH=dco CORNER=slow` runs one bench at one corner while designing.
+`bash .ci/run` is what CI runs: it installs what it needs, builds from source, runs the tests and
+then the whole sign-off, prints `signoff/pending`, each run's wall time against half its minutes
+and the lock runs' time a step, and fails on `SIGNOFF FAIL` or a failed test.
 
 ## Layout of the project
 
