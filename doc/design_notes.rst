@@ -199,14 +199,16 @@ Held offset after pull-in
   start error within two steps in 5 cycles at typical and slow and then held 1.26 steps at
   typical.
 
-Drift after the engage at slow (open)
+Drift after the engage at slow
   In the same run at slow the error crossed zero at cycle 8 and then drifted by about 0.9 ps a
   cycle, to 22 ps (2.21 steps of 10 ps) by cycle 29. That is a frequency error of about 1 MHz, or
   0.18 fine codes of 6.3 MHz, left after the engage. The normal integral moves 0.005 codes a cycle
   at a one-step error there, so it needs about 30 cycles to remove it. The preset's fraction is
   measured on the dco bench's fixture, whose loads differ from those of the closed loop, and the
   TDC reads the type I loop's static error only to the nearest step when the proportional term
-  moves into the integral. Not fixed yet.
+  moves into the integral. With the start codes measured at the loop's own step over 32 periods
+  (Start codes measured at another step than the loop) the slow run held 1.53 steps over the
+  last 25 of 32 cycles and 0.58 over the last 25 of 35.
 
 Lock run past its time limit
   On a slower machine the 45-cycle lock runs passed the bench's 100-minute limit at every corner,
@@ -581,7 +583,7 @@ Cost of a step in the running loop
   to the last digit, and four gained nothing over two. The lock deck ran on two threads until
   the sign-off was given one core a run (Sign-off on its machine).
 
-Start codes measured at another step than the loop (open)
+Start codes measured at another step than the loop
   The lock runs pulled in faster than the model from the same start (0.65 a cycle at typical
   against 0.78), held a steady offset of about 8 ps, and at slow drifted to 22 ps, so the model's
   agreement was 50 % at typical and 71 % at slow against 20 %. Replaying the runs' own words into
@@ -609,6 +611,13 @@ Start codes measured at another step than the loop (open)
   time-out). The change was taken back again, and it waits for the short benches' load to shrink
   and for the fast abort to be understood.
 
+  Measured at the loop's 2.5 ps step over 32 periods, a whole counter cycle, the committed codes
+  moved by one fine code at typical and slow and stayed at fast (``scripts/start_codes.py``,
+  table of commit 4045178). The seeded fine steps became 3.483, 5.684 and 2.073 MHz, against the
+  3.42, 5.4 to 5.6 and 2.02 MHz that the replay of earlier runs found in the loop. With these codes
+  and the logic inputs of the fast abort's fix the 35-cycle lock runs agreed with the model within
+  10.9 % at typical, 15.4 % at slow and 6.1 % at fast (``signoff sim`` on commit 8c4c302).
+
 KLU for every transient deck
   The whole CI run on commit 5762d9c took 88 minutes here and 94 on the landing machine, so it was
   over its 90, and the short benches, starved by the lock runs, took longer than half their limits
@@ -619,7 +628,7 @@ KLU for every transient deck
   that agree within 0.01 fs. Every transient deck now asks for KLU. KLU breaks .noise in ngspice, so a
   noise deck must leave it out.
 
-Fast lock run aborts at a SAFF clock edge (open)
+Fast lock run aborts at a SAFF clock edge
   With the SAFF clock dither joined, the fast corner's lock run (start codes as in the sign-off run
   on commit 5762d9c, KLU) aborted with a time step too small 37.1 ns in, at the third tracked
   reference edge as it reached the SAFFs: ngspice cut the step to 3.1e-24 s, below its minimum,
@@ -637,9 +646,61 @@ Fast lock run aborts at a SAFF clock edge (open)
   small change of the run moves it or removes it, which is why the fast run of commit 5762d9c
   finished. On commit fad4399 (trapezoidal, start codes at the loop's step, 35 tracked cycles) the
   fast run aborted 145.2 ns in, after 29 tracked cycles. No typical or slow lock run has aborted.
-  The lock deck stays on the trapezoidal rule,
-  and no fix is found yet, so the fast corner's lock rows may have no value (lock_corners,
-  lock_start_corners, lock_count and agreement in signoff/pending).
+  The lock deck stays on the trapezoidal rule.
+
+  The cause lay in the loop deck's netlist. The saved fast deck of the sign-off lock run on main
+  d5ba0e3 aborts deterministically at 37.1482 ns after 16,597 time points, and run again with the
+  nodes of SAFF 14 saved it showed the last accepted steps. SAFFs 14 and 29 were still resolving
+  about 20 ps after fref_tdc rose. The internal node qib of SAFF 14 rose slowly through its output
+  inverter's threshold (0.28 to 0.41 V in one 2.5 ps step), and the output q14 swung from 0.747 to
+  0.321 V within that step, after the inverter's Miller capacitance had pushed it 18 mV above the
+  supply. q29 fell from 0.739 to 0.223 V in the same step. The next step failed at every size.
+  The deck left every bit that the logic reads (q0 to q31 and count0 to count4) without its load,
+  with no wire and no logic input, because the adc bridges into d_cosim take no charge. The tdc
+  bench loads each q bit with its wire and the counter bench each count bit with a 2-fin
+  inverter. An AC run of the SAFF's output inverter alone gave q a self-capacitance of 0.045 to
+  0.096 fF over its whole range, so the bare q fell from 80 to 20 % in 1.3 ps (in a replay at a
+  0.5 ps step), about half the maximum step, against 2.8 to 3.1 ps with its wire. From the state
+  and the trapezoidal history that the last step left, no step of any size converged, while the
+  same voltages started without that history ran through, and so did 0.5 ps steps. ngspice named
+  no node, or in replays without XSPICE a quiet node early in the netlist (frefn, dlyn), which
+  changed with unrelated edits.
+
+  Each of the following runs made one change to the saved deck on one thread. A flop's data pin
+  (0.6 fF) and the wire on every q and count bit passed the instant and ran to the deck's end at
+  154.5 ns (70,372 time points in 47 minutes). The same load on q14 and q29 alone passed the
+  instant (stopped at 39.2 ns). The same load on every bit but q14 and q29 aborted at exactly
+  37.1482 ns after the same 16,597 time points. A wire on fref, the one local net of the reference
+  path without one, aborted the same way. Windowed replays of the failing edge (the logic's
+  outputs as recorded sources, no XSPICE device, trtol 1, started from the recorded node voltages
+  seven points before) aborted with the bare q nets and ran through with the wire (0.15 fF) on q14
+  alone or on q29 alone, or 30 aF on both, but not with 1 aF on both or a wire on every other bit.
+  The whole replay from time zero without XSPICE aborted at the same edge, so the cosimulation
+  is not needed for the failure. The closed-loop, power and startup decks now load each such bit
+  with a flop's data pin (0.56 fF in the kit's typical sequential library) over its wire
+  (``ostrel/top.py``, ``logic_inputs``).
+
+  With that load and the start codes measured at the loop's step over 32 periods, the lock bench
+  ran to its end at every corner (``signoff sim`` on commit 98afec1, 32 tracked cycles, and on
+  commit 8c4c302, 35). No run aborted. Outside CI the fast run was made from two other start
+  phases on commit 8c4c302: with the start step put on the other side of the setpoint, and with a
+  56 ps start target in place of 66 ps. Both ran to their end without an abort. The start on the
+  other side began 61.7 ps from the setpoint and held 0.736 steps, the 56 ps target began 60.1 ps
+  away and held 0.569 steps, with no count error and the model within 7.5 and 7.9 %. Moving the
+  reference's first edge 50 and 150 ps later changed only the time grid of the 32-cycle fast run
+  (70,842 and 70,880 time points against 70,823) and not its figures, because the logic aligns to
+  the reference and the bench steps it to the same start, so those runs are not counted as other
+  start phases.
+
+Held window at fast
+  With 32 tracked cycles the fast run held 2.289 steps of 6.30 ps and missed lock_corners, while
+  from cycle 10 on it stayed within 1.4 steps. The fast start is 70.2 ps (the decoded setpoint lies
+  4 ps from the tap arrival that the bench steps to), and the type I pull-in closes about 0.24 of
+  the error a cycle after two cycles of delay, so the error came within two steps only at cycle 9
+  and the held window, the last 25 of 32, began at 14.4 ps. The model from the same start gave
+  1.97 steps and agreed within 6 %, so the cause is the window, not the loop. The run now tracks 35
+  cycles, as the plan's pull-in plus 25 held, which costs about 3 minutes a corner: 0.778 steps at
+  typical, 0.578 at slow and 0.946 at fast (``signoff sim`` on commit 8c4c302).
 
 Short benches past their time-out
   In the whole sign-off run on commit fad4399 the fast lock run did not abort early, as it had in

@@ -155,10 +155,9 @@ transistor run. Each finding changed the plan.
        steps) and lock_corners missed at slow (2.28 steps), where a frequency error of a few MHz
        after the engage drifts, and the fast run aborted at a SAFF sampling edge. Replaying the
        runs' words into the logic traced the drift to start codes measured at another time step
-       than the loop's. With codes measured at the loop's step and 35 tracked cycles (sign-off run
-       on commit fad4399) typical held 0.873 steps and slow 0.672, but the fast run aborted late
-       and the tdc bench passed its time-out, so the change is not taken (lock_corners, agreement
-       and ci_time in signoff/pending)
+       than the loop's. With codes measured at the loop's step over 32 periods, the fast abort
+       fixed (M6) and 35 tracked cycles, the lock runs held 0.778 steps at typical, 0.578 at slow
+       and 0.946 at fast (``signoff sim`` on commit 8c4c302)
    * - L2
      - Whole-code presets and a rounded fine code leave a dead band of up to half a code
      - serious
@@ -199,13 +198,10 @@ transistor run. Each finding changed the plan.
      - The lock run did not fit its held window or CI's time
      - serious
      - Pull-in plus 25 held cycles, codes measured only around 5 GHz, a 3 ps step if it agrees with 2 ps
-     - The lock bench prints ``wall_s``, ``cpu_s`` and ``sim_steps``, and ``.ci/run`` prints them,
-       each bench run's time against half its minutes, and its own wall time. A 3 ps step failed
-       and 2.5 ps was taken. The lock deck runs on two ngspice threads, and every transient deck
-       uses KLU (12 % less time). The whole of ``.ci/run`` on the code of commit c6960e5 took 79
-       minutes, but the dco, tdc, model and power benches took more than half their minutes beside
-       the lock runs; on commit fad4399, with longer lock runs, the tdc bench passed its time-out
-       (ci_time in signoff/pending)
+     - The lock bench prints ``loop_s``, ``cpu_s`` and ``sim_steps``, and ``.ci/run`` prints each
+       bench run's time against half its minutes, the lock runs' time a step and its own wall time.
+       A 3 ps step failed and 2.5 ps was taken. Every transient deck uses KLU (12 % less time), and
+       every ngspice run one thread (M5).
    * - L7
      - At typical the period is often visible only as a half period
      - minor
@@ -214,3 +210,79 @@ transistor run. Each finding changed the plan.
        cold start the model's period lies within 0.6 % at every corner
        (``tests/test_model_normaliser.py``). A preset start runs no search, so at fast its period
        keeps its seed (period_fast)
+
+Review of the logic, model and corners
+--------------------------------------
+
+The logic, model and corners were read as built on main d5ba0e3, with a clean-clone run of
+``.ci/run``, eight runs of the typical loop deck cut at 12 ns and thirteen runs of the saved fast
+deck. Each finding changed the plan.
+
+.. list-table:: Findings on the logic, model and corners
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The SAFF clock dither also delays the retimer's reference, so at FCW 20, slow and 100 C the
+       late margin falls from 36.4 ps at level 0 to 9.8 ps at level 7 of every stage
+     - serious
+     - The retimer's reference keeps the dither block's delay at level 0 and does not move with the
+       levels, or the retimer's window holds the whole dither span; margins printed at levels 0 and 7
+     - Not built yet (retimer_decision in signoff/pending)
+   * - M2
+     - The lock bench's count row counted ring edges between reconstructed reference edges, so it
+       passed whenever the held error did and never read the hold register
+     - serious
+     - The lock bench reads the hold register's count bits at each falling edge of ckr, where the
+       logic reads them, and counts the judged cycles whose count does not advance by the control
+       word modulo 32
+     - ``ostrel/measure.py`` (``held_counts``, ``cycle_counts``, ``count_advance_errors``) with its
+       tests in ``tests/test_measure.py`` (a known miscount, a swapped bit order, a missing cycle, a
+       bit between levels, a missing bit); the lock bench at every corner, which read no count error
+       in the 25 held cycles at typical, slow and fast (``signoff sim`` on commit 8c4c302)
+   * - M3
+     - A preset start never searches, so a control word written after a preset start is never
+       reached
+     - serious
+     - A preset start loads its codes once in reset and counts as a completed search
+     - Not built yet (preset_search in signoff/pending)
+   * - M4
+     - A node ratio of zero can never recover
+     - minor
+     - Each node's ratio floored at half the mean of the others, and a one-code step that does not
+       rise fails calibration
+     - Not built yet (ratio_floor in signoff/pending)
+   * - M5
+     - The sign-off started 19 runs at once on 8 cores beside the tests, with two-thread lock runs at
+       raised priority, and 12 of 32 runs took more than half their minutes
+     - serious
+     - The lock rows stand first in the locked limits; ``signoff run -j`` with the machine's cores
+       after the tests, one ngspice thread a run, no simulations side by side inside a bench
+     - ``.ci/run`` prints each run's wall time against half its minutes and the lock runs' time a
+       step
+   * - M6
+     - The fast lock run aborted with a time step too small 37.1482 ns in, near a reference edge
+     - serious
+     - Cause found in the loop deck's netlist: the SAFF and hold register outputs drove no load, so a
+       late SAFF's output swung half the supply within one time step. Every bit that the logic
+       reads now drives a flop's data pin over its wire (design notes, "Fast lock run aborts at a
+       SAFF clock edge")
+     - One-change runs of the saved fast deck and windowed replays (design notes); the lock bench
+       ran to its end at every corner and at fast from two other start phases (``signoff sim`` on
+       commit 8c4c302)
+   * - M7
+     - The logic bench closes its loops around a linear harness ring, not the loop model
+     - serious
+     - The cocotb plant is the loop model's DCO, TDC, retimer and counter with the corner fits
+     - Not built yet (logic_bench in signoff/pending)
+   * - M8
+     - After a preset start the period is never measured in lock at fast, so its seed stays 40 % off
+     - serious
+     - A preset start loads the duty ratio with its codes; the model bench judges every estimate
+       against the bench's own measured truth
+     - Not built yet (period_fast in signoff/pending)
