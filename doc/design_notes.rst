@@ -710,9 +710,11 @@ Short benches past their time-out
   80, and the tdc run at fast and 0 C, which runs its sweeps side by side and then its retimer runs,
   passed its 60-minute time-out during the retimer run at FCW 16. The whole run took 5,232 s. The
   time-outs stay as they are. The lock changes of that commit were taken back, so the next run
-  loads the machine as the one before it, and the short benches' own work has to shrink before
-  the lock runs can take their full length (ci_time). The whole run on commit 4e57055, whose fast
-  lock run aborted 37.1 ns in, took 4,736 s (79 minutes), with 2,798 s of its 3,600 s time-out (fast_temp_0) for the slowest tdc run.
+  loads the machine as the one before it. The whole run on commit 4e57055, whose fast lock run
+  aborted 37.1 ns in, took 4,736 s (79 minutes), with 2,798 s of its 3,600 s time-out
+  (fast_temp_0) for the slowest tdc run. The cause was the oversubscribed machine, not the
+  benches' own work: with one core a run the slowest tdc run took 256 s (Sign-off on its
+  machine).
 
 Sign-off on its machine
   signoff hands each command run one core of ``-j`` and starts the runs in the order of the locked
@@ -728,20 +730,25 @@ Sign-off on its machine
   side by side, and the lock bench keeps the default priority. The three lock runs take their
   cores first and set the wall time, and the other runs share the remaining five cores.
   ``.ci/run`` prints each run's wall time against half its minutes and the lock runs' time a step.
+  On a clean clone of commit d6c3a1f the whole of ``.ci/run`` took 2,921 s (49 minutes). The
+  tests took 76 s, the 26 short runs were done within the first 20 minutes (dco 4 to 5 minutes a
+  run, tdc 3 to 4, model 3 to 4, power 11, logic 1), and the lock runs took 30.7 to 33.7 ms a step
+  and 40 to 47 minutes each. The short benches' work, which seemed about 250 core-minutes when
+  every run started at once, is about 100 core-minutes on one core a run.
 
 Run time against the specification's split form
   The specification aims CI at 30 minutes and allows two runs in place of a whole-loop run that
   takes over 30 minutes a corner: a settling run with a behavioural oscillator and dividers, then
-  ten reference cycles on transistors started in lock. The whole-loop run is about 67,000 steps
-  of 2.5 ps or less (the logic aligns about seven reference cycles after reset, then 32 tracked
-  cycles) at 55 to 60 ms a step on one thread, about 65 minutes a corner. The split form saves
+  ten reference cycles on transistors started in lock. The whole-loop run is 70,000 to 76,000
+  steps of 2.5 ps or less (the logic aligns about seven reference cycles after reset, then 35
+  tracked cycles) at 31 to 34 ms a step on one thread, 36 to 43 minutes a corner. The split form saves
   little of that. The TDC stays on transistors through the settling run, and its 32 SAFFs hold 960
   of the loop's 1,600 devices, so that run costs about 60 % of the whole loop a step, over the same
   cycles and with the same step, which the delay line sets because it always holds an edge in
   flight. The ten cycles on transistors cannot start from the settled state, because d_cosim keeps
   no state between runs, so they need the start-up to alignment as well, about 17 cycles or 40 %
   of the whole run. Together that is about the whole run's cost, so the loop is signed off as one
-  whole run a corner, and CI takes about 70 minutes.
+  whole run a corner, and CI takes about 50 minutes, set by the lock runs.
 
 Gear moves the ring's period
   Measured with gear at the loop's 2.5 ps step over 20 periods, 5 GHz lies 2 to 3 fine codes from

@@ -201,7 +201,8 @@ transistor run. Each finding changed the plan.
      - The lock bench prints ``loop_s``, ``cpu_s`` and ``sim_steps``, and ``.ci/run`` prints each
        bench run's time against half its minutes, the lock runs' time a step and its own wall time.
        A 3 ps step failed and 2.5 ps was taken. Every transient deck uses KLU (12 % less time), and
-       every ngspice run one thread (M5).
+       every ngspice run one thread (M5). The whole of ``.ci/run`` on commit d6c3a1f took 49
+       minutes.
    * - L7
      - At typical the period is often visible only as a half period
      - minor
@@ -244,7 +245,8 @@ deck. Each finding changed the plan.
      - ``ostrel/measure.py`` (``held_counts``, ``cycle_counts``, ``count_advance_errors``) with its
        tests in ``tests/test_measure.py`` (a known miscount, a swapped bit order, a missing cycle, a
        bit between levels, a missing bit); the lock bench at every corner, which read no count error
-       in the 25 held cycles at typical, slow and fast (``signoff sim`` on commit 8c4c302)
+       in the 25 held cycles at typical, slow and fast (``signoff sim`` on commit 8c4c302 and the
+       sign-off run on commit d6c3a1f)
    * - M3
      - A preset start never searches, so a control word written after a preset start is never
        reached
@@ -264,7 +266,9 @@ deck. Each finding changed the plan.
      - The lock rows stand first in the locked limits; ``signoff run -j`` with the machine's cores
        after the tests, one ngspice thread a run, no simulations side by side inside a bench
      - ``.ci/run`` prints each run's wall time against half its minutes and the lock runs' time a
-       step
+       step. On a clean clone of commit d6c3a1f it took 2,921 s, every run under half its minutes
+       (lock 2,408 to 2,815 s of 6,000, the slowest short run power at 665 s of 3,600) and the lock
+       runs 30.7 to 33.7 ms a step
    * - M6
      - The fast lock run aborted with a time step too small 37.1482 ns in, near a reference edge
      - serious
@@ -274,7 +278,7 @@ deck. Each finding changed the plan.
        SAFF clock edge")
      - One-change runs of the saved fast deck and windowed replays (design notes); the lock bench
        ran to its end at every corner and at fast from two other start phases (``signoff sim`` on
-       commit 8c4c302)
+       commit 8c4c302), and at every corner in the sign-off run on commit d6c3a1f
    * - M7
      - The logic bench closes its loops around a linear harness ring, not the loop model
      - serious

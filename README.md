@@ -32,8 +32,8 @@ loop bandwidth holds as delay moves with corner, temperature and supply.
 
 ## Results
 
-Figures are from the whole sign-off run (`signoff run signoff/ostrel.toml` in `.ci/run`) on a
-clean clone of commit 4e57055, except where a row names another run. Transistor figures come from
+Figures are from the whole sign-off run (`signoff run -j 8 signoff/ostrel.toml` in `.ci/run`) on
+a clean clone of commit d6c3a1f, except where a row names another run. Transistor figures come from
 the schematic with estimated wire loads, since no layout of the analog blocks exists. Model
 figures come from the loop model (`ostrel/model`), fitted in the same run from block simulations
 at the row's corner. The worst value over the corners and temperatures that the row asks for is
@@ -52,12 +52,12 @@ given.
 | Retimer margin in lock, FCW 20 (reported) | at least 40 ps (review R6) | 37.4 ps, unmet | slow, 100 C | transistors |
 | Retimer margin, doubled wire load (reported) | at least 40 ps (review R6) | 17.2 ps at FCW 20 and 42.3 ps at FCW 16, unmet | slow, 100 C | transistors |
 | Active power at 5 GHz (active_power) | at most 32 mW | 1.063 mW | typical | transistors |
-| Standby power (reported) | | 4.277 uW (the SAFF clock dither keeps switching while the reference runs) | typical | transistors |
-| Start error of the closed-loop run (lock_start_typical, lock_start_corners) | at least 50 ps | 59.5, 58.6 ps, no value at fast (the run aborts) | typical, slow, fast | transistors |
-| Peak error, last 25 of 32 cycles (lock_typical) | at most 2 steps | 1.211 steps | typical | transistors |
-| Peak error, last 25 of 32 cycles (lock_corners) | at most 2 steps | 2.283 steps at slow, unmet, and no value at fast (typical 1.211) | slow, fast | transistors |
-| Count errors once locked (lock_count) | 0 | 0 at typical and slow, no value at fast | | transistors |
-| Model against transistors (agreement) | at most 20 % | 50.16 %, 77.09 %, no value at fast, unmet | typical, slow, fast | model and transistors |
+| Standby power (reported) | | 4.362 uW (the SAFF clock dither keeps switching while the reference runs) | typical | transistors |
+| Start error of the closed-loop run (lock_start_typical, lock_start_corners) | at least 50 ps | 60.2, 58.44, 70.37 ps | typical, slow, fast | transistors |
+| Peak error, last 25 of 35 cycles (lock_typical) | at most 2 steps | 0.778 steps | typical | transistors |
+| Peak error, last 25 of 35 cycles (lock_corners) | at most 2 steps | 0.946 steps at fast (typical 0.778, slow 0.578) | every corner | transistors |
+| Count errors once locked (lock_count) | 0 | 0, 0, 0 (the hold register read at each falling edge of ckr) | typical, slow, fast | transistors |
+| Model against transistors (agreement) | at most 20 % | 10.91 %, 15.39 %, 6.051 % | typical, slow, fast | model and transistors |
 | Bandwidth (bandwidth, bandwidth_2x_wire) | 4 to 6 MHz | 5.04 to 5.11 MHz, 2x wire 5.09 and 5.14 MHz at typical and slow, no value at fast | every corner | model |
 | Peaking (peaking, peaking_2x_wire) | at most 1.5 dB | 0.936 to 0.945 dB, 2x wire 0.939 and 0.932 dB, no value at fast | every corner | model |
 | Phase margin (reported) | | 73.1 degrees | every corner | model |
@@ -76,33 +76,50 @@ type I at twice alpha and engages the integral once the error has stayed within 
 8 cycles. The SAFF clock dither runs in the loop with the logic's levels once the integral is
 engaged; the logic subtracts it from each reading, so the bench takes the phase error at the SAFF
 clock edge with every level at zero (the buffer's edge plus the delay measured before the dither
-starts). At typical the start error was 59.5 ps and the error over the last 25 of 32 cycles stayed within 1.211 steps of 7.66 ps, so lock_typical is met, and the stages fitted in the loop at 0.942, 0.952 and 1.030 steps. At slow it stayed within 2.283 steps of 10 ps, because a frequency error of a few MHz left after the engage lets the error drift, so lock_corners is still unmet after three recorded attempts. The fast run aborted with a time step too small 37.1 ns in, at a SAFF sampling edge, so the fast corner's lock rows have no value (design notes, "Fast lock run aborts at a SAFF clock edge"); without the dither, on commit 5762d9c, it held 1.648 steps. The count matched the control word in every judged cycle at typical and slow. `doc/plots/lock_typical.png` and `lock_slow.png` show the two transients of this run beside the model's from the same start; `lock_fast.png` is the fast run of commit 5762d9c, without the dither.
+starts). The run tracks 35 reference cycles, because from the fast corner's 70 ps start the type I
+pull-in needs 9 cycles to come within two steps, and the rows judge the last 25. In this run the
+error over the last 25 cycles stayed within 0.778 steps of 7.66 ps at typical, 0.578 steps of 10 ps
+at slow and 0.946 steps of 6.30 ps at fast, from start errors of 60.2, 58.44 and 70.37 ps. The
+stages fitted in the loop at 0.936 to 1.063 steps. The count row reads the hold register's five
+bits at each falling edge of ckr, where the logic reads them, and the count advanced by exactly
+the control word modulo 32 in every judged cycle at every corner.
 
-With start codes measured at the loop deck's own 2.5 ps step over 20 periods, and 35 tracked
-cycles, the sign-off run on commit fad4399 held 0.873 steps at typical and 0.672 at slow, with
-start errors of 61.3 and 58.5 ps and no count error, so lock_corners was met at both. Its fast run
-aborted 145.2 ns in, after 29 tracked cycles, and held its cores so long that the tdc bench at
-fast and 0 C passed its 60-minute time-out, so that run failed and the change was taken back
-until the short benches' load shrinks (design notes, "Short benches past their time-out"). Gear
-instead of the trapezoidal rule aborted the fast run too, 29.1 ns in.
+The fast run used to abort with a time step too small near a reference edge, 37.1 ns in on the
+code of commit d5ba0e3. The cause was in the loop deck: every bit that the logic reads (the 32
+SAFF outputs and the 5 count bits) drove no load, because d_cosim's bridges take no charge, so a
+SAFF output that resolved late swung half the supply within one time step and no next step
+converged. Each such bit now drives a flop's data pin over its wire, as the tdc and counter
+benches load them. The saved deck with that one change ran to its end, the same load on the two
+late SAFFs alone passed the failing edge, and the load on every other bit did not. Outside CI the
+fast run also ran to its end from two other start phases (design notes, "Fast lock run aborts at
+a SAFF clock edge"). `doc/plots/lock_typical.png`, `lock_slow.png` and `lock_fast.png` show the
+three transients of this run beside the model's from the same start.
 
 The lock bench runs the loop model from its own start: a DCO fit that holds near the bench's
 measured codes (the two fine codes around 5 GHz and one medium step), the TDC's tap delays from
 the same line deck that gives the step, the duty cycle of the run, the same preset, seeds and
 alignment edge, and the same reference step at the first acquisition edge. Agreement is the RMS
-difference of the two trajectories over the 32 tracked cycles, over the transistors' RMS.
-It came to 50.2 % at typical and 77.1 % at slow against 20 % (52.5 %, 76.4 % and 13.7 % without the dither on commit 5762d9c): the transistor loop pulls in faster than the model and holds a steady offset, while the model holds within 1.722 and 1.539 steps. Replaying the runs' own TDC words into the logic showed why: the start codes
-are measured at a 3.5 ps step over three periods while the loop deck runs at 2.5 ps, the ring's
-period moves by about 500 ppm between the two steps, and successive periods alternate, so the
-seeded fine step was 12 % low at typical (3.00 against 3.42 MHz in the loop) and 5 GHz lay 2.2 MHz
-away from the preset. With codes measured at the loop's step over 20 periods (sign-off run on commit
-fad4399) the model agreed within 18.7 % at typical and 14.4 % at slow, but that change was taken
-back with the lock runs' (design notes, "Start codes measured at another step than the loop"). The model's controller is checked against the logic on the recorded words of the three
+difference of the two trajectories over the 35 tracked cycles, over the transistors' RMS. It
+came to 10.91 % at typical, 15.39 % at slow and 6.051 % at fast. The start codes are measured at
+the loop deck's own 2.5 ps step over 32 periods, a whole counter cycle, because the ring's period
+moves by about 500 ppm between a 3.5 and a 2.5 ps step and successive periods alternate. Measured
+at a 3.5 ps step over three periods, as before commit 609c8c8, the seeded fine step was 12 % low
+at typical and 5 GHz lay 2.2 MHz from the preset, and the model agreed only within 50.2 % and
+77.1 % (sign-off run on commit 4e57055). The model's controller is checked against the logic on the recorded words of the three
 lock runs of commit 24ec15b (`tests/logic/test_twin.py`): the same states and codes, fine codes
 within one code with the same running sum; on the fast run the logic engages two cycles later,
 because its settle band is one least significant bit short of two steps, which stays a listed miss.
 
-In the sign-off run on commit 4e57055 each lock run took 32 tracked cycles at a 2.5 ps maximum step on two ngspice threads with KLU: 67,183 steps and 7,369 s of processor time in 4,656 s at typical and 64,916 steps and 6,781 s of processor time in 4,334 s at slow; the fast run stopped at its abort. The whole of `.ci/run` took 4,736 s (79 minutes) on 8 cores, with 394 tests passed beside the sign-off. The sign-off starts 19 runs at once on the 8 cores, so the short benches ran slowly beside the lock runs, and most took more than half their minutes: dco 50 to 57 minutes of 80, tdc 22 to 47 minutes of 60, model 17 to 46 minutes of 80, power 65 of 120 (`.ci/run` prints each run's time against half its minutes). On commit fad4399, whose fast lock run did not abort until 145 ns, the tdc bench at fast and 0 C passed its 60-minute time-out (ci_time in `signoff/pending`).
+`.ci/run` runs the tests first (399 passed in 76 s) and then `signoff run -j 8`, which hands each
+run one core and starts the three lock runs first. Every ngspice run has one thread, and no bench
+runs simulations side by side. In this run each lock run took 35 tracked cycles at a 2.5 ps
+maximum step with KLU: 72,879 steps in 2,352 s at typical (32.3 ms a step), 70,332 in 2,162 s at
+slow (30.7 ms) and 76,331 in 2,571 s at fast (33.7 ms), and the whole bench 2,408 to 2,815 s of
+its 6,000-second half limit. The other 26 runs shared the remaining five cores and were done
+within the first 20 minutes: dco 237 to 288 s of 2,400, tdc 179 to 256 s of 1,800, model 166 to
+217 s of 2,400, power 665 s of 3,600 and logic 68 s of 900. The whole of `.ci/run` took 2,921 s
+(49 minutes) on 8 cores. When the sign-off started 19 runs at once beside the tests, as on
+commit 4e57055, the same work took 4,736 s and most short runs more than half their minutes.
 
 The retimer and the first SAFF decide separately on which side of a DCO edge the reference fell, so
 the tdc bench measures how far the retimer's decision lies from the reference edge in lock. Its
@@ -156,8 +173,9 @@ comes within 2.5 % of the truth at typical and slow in about 12,000 cycles and t
 about 2 % rms, so an estimate counts as settled when the last quarter of its run stays within its
 budget, and the loop is also given at the least and greatest gain of that quarter.
 
-The sign-off run on commit 4e57055 gave these model figures (the wire-doubled runs in
-parentheses):
+The sign-off run on commit d6c3a1f gave these model figures, the same as the run on commit
+4e57055, because neither the blocks that the model bench fits nor the model changed between them
+(the wire-doubled runs in parentheses):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -179,10 +197,9 @@ budget, so that run gives no loop figures. The ramp at slow peaked at 27.7 ps wh
 search seeded one ratio for all three ring nodes, because the first spill on node c took a ratio
 4.4 % above that node's own. Band search now measures a one-code medium step on each node next
 to the chosen code and seeds each node's ratio from it, and the slow ramp peaks at 15.59 ps. Wake and jitter are not built, so `signoff sim` still reports
-those rows as not measured. Alone, a run took 8.3 to 10.2 minutes for the fit (`signoff sim` on
-commit 7cc34b9); in the sign-off run, beside the lock runs, the fit took 36 to 40 minutes
-(model_fit_s 2,154 to 2,395 s in the run of the code of commit c6960e5, 2,833 to 3,420 s on
-commit fad4399) and the loop 2.7 to 3.5 minutes. `doc/plots/ramp_slow.png` shows the slow corner's ramp at FCW 20, the
+those rows as not measured. In the sign-off run on commit d6c3a1f, with one core a run, the fit
+took 167 to 191 s at the three corners (model_fit_s), against 36 to 40 minutes when the sign-off
+started every run at once (commit c6960e5). `doc/plots/ramp_slow.png` shows the slow corner's ramp at FCW 20, the
 worst (model fitted in the sign-off run on commit 4e57055).
 
 The fine-gain LMS needs a TDC whose mean reading is linear in phase, which a noiseless lock does
