@@ -248,9 +248,10 @@ Lock run at 2 ps past its time limit
   window (3.12 steps), so the run keeps 32. The benches take their start codes from
   ``ostrel/start_codes.json`` (written by ``scripts/start_codes.py``) and measure only the medium
   step and the two fine codes there, which gave the same frequencies to the last digit as the
-  search at typical and slow. The lock bench raises its own priority and ``.ci/run`` starts every
-  run of the sign-off at once, so that the lock runs, which set CI's time, have their cores from
-  the start. The bench's time-out is 200 minutes.
+  search at typical and slow. The lock bench then raised its own priority and ``.ci/run`` started
+  every run of the sign-off at once, so that the lock runs, which set CI's time, had their cores
+  from the start, until the sign-off was given one core a run (Sign-off on its machine). The
+  bench's time-out is 200 minutes.
 
 Pull-in faster than the model
   In the sign-off lock run at typical the loop pulled a 59 ps start error in by about 0.65 a cycle
