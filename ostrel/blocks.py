@@ -28,7 +28,7 @@ LOOP_PERIODS = 32
 class CodeSearch:
     """Single-code runs of the dco with its next stages, from one captured running state."""
 
-    def __init__(self, corner, folder, max_step=LOOP_MAX_STEP, periods=LOOP_PERIODS):
+    def __init__(self, corner, folder):
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -36,8 +36,6 @@ class CodeSearch:
         self.units = dco_fit.bank_units(dco_fit.read_netlist(netlist))
         stopped, _ = dco_runs.stopped_state(corner, self.units, self.folder)
         self.state, _, _ = dco_runs.running_state(corner, self.units, stopped, self.folder)
-        self.longest = max_step
-        self.periods = int(periods)
         self.runs = 0
         self.measured = {}
 
@@ -47,8 +45,8 @@ class CodeSearch:
             tag = f"search{self.runs:02d}"
             self.runs += 1
             dco_runs.simulate(self.corner, self.units, self.state, self.folder, tag,
-                              [(tag, code, f"{period_estimate:.4e}")], self.longest, self.periods)
-            self.measured[code] = dco_runs.measure_run(self.folder, tag, self.corner.vdd / 2, self.periods)
+                              [(tag, code, f"{period_estimate:.4e}")], LOOP_MAX_STEP, LOOP_PERIODS)
+            self.measured[code] = dco_runs.measure_run(self.folder, tag, self.corner.vdd / 2, LOOP_PERIODS)
         return self.measured[code]
 
 
