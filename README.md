@@ -118,7 +118,8 @@ slow (30.7 ms) and 76,331 in 2,571 s at fast (33.7 ms), and the whole bench 2,40
 its 6,000-second half limit. The other 26 runs shared the remaining five cores and were done
 within the first 20 minutes: dco 237 to 288 s of 2,400, tdc 179 to 256 s of 1,800, model 166 to
 217 s of 2,400, power 665 s of 3,600 and logic 68 s of 900. The whole of `.ci/run` took 2,921 s
-(49 minutes) on 8 cores. When the sign-off started 19 runs at once beside the tests, as on
+(49 minutes) on 8 cores. A second whole run, on a clean clone of commit 553f436, gave the same
+figures in 3,144 s, with the lock runs at 33.7 to 36.9 ms a step. When the sign-off started 19 runs at once beside the tests, as on
 commit 4e57055, the same work took 4,736 s and most short runs more than half their minutes.
 
 The retimer and the first SAFF decide separately on which side of a DCO edge the reference fell, so
