@@ -1,5 +1,4 @@
 import numpy as np
-from numba import int64
 from numba.experimental import jitclass
 
 from ostrel.model.logic.bits import unsigned
