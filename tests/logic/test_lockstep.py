@@ -11,6 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from ostrel.model.logic.lock_detect import LockDetect  # noqa: E402
+from ostrel.model.logic.sequencer import Sequencer  # noqa: E402
 
 CYCLES = 700
 
@@ -23,6 +24,18 @@ def lock_detect(dut):
                     dut.ckr, "lock_detect")
 
 
+def sequencer(dut):
+    return Lockstep(dut.u_sequencer, Sequencer(),
+                    ["enable", "preset_start", "fcw", "settled", "search_medium", "search_done", "search_failed",
+                     "bank_limit", "saturated"],
+                    ["state", "load_seeds", "hold_mid", "load_preset", "load_duty", "search_start", "fcw_changed",
+                     "align", "acquire", "engage", "track", "cal_failed", "use_corrected", "dco_en", "bypass",
+                     "ref_en"],
+                    ["state", "wait_count", "stop_count", "settle_count", "acquire_count", "cold", "searched",
+                     "use_corrected", "fcw_searched", "cal_failed", "dco_en", "bypass", "ref_en"],
+                    dut.ckr, "sequencer")
+
+
 async def search_watched(dut, corner, fcw, twins):
     for twin in twins:
         cocotb.start_soon(twin.run(CYCLES))
@@ -33,4 +46,4 @@ async def search_watched(dut, corner, fcw, twins):
 
 @cocotb.test()
 async def lock_detect_in_a_search_slow(dut):
-    await search_watched(dut, "slow", 20, [lock_detect(dut)])
+    await search_watched(dut, "slow", 20, [lock_detect(dut), sequencer(dut)])
