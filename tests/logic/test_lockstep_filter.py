@@ -67,7 +67,7 @@ def filter_paths(twin, values):
         yield "align"
         return
     (_, applied, _, spill_up, spill_down, integral_clamped, _, _, _, fine_clamped, _, prbs_next,
-     dither_next) = twin.terms(acquire, engage, track, wide_gear, error, ratio_up, ratio_down)
+     dither_next) = twin.terms(acquire, track, wide_gear, error, ratio_up, ratio_down)
     if (acquire or track) and applied in (PROPORTIONAL_HIGH, PROPORTIONAL_LOW):
         yield "proportional clamped"
     if acquire:

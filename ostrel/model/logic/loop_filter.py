@@ -57,10 +57,8 @@ class LoopFilter:
             return rho << 2
         return rho
 
-    def terms(self, acquire, engage, track, wide_gear, error, ratio_up, ratio_down):
-        """Combinational values of the filter: (proportional, proportional_applied, integral_sum,
-        spill_up, spill_down, integral_clamped, integral_next, integral_engaged, fine_sum,
-        fine_clamped, fine_base, prbs_next, dither_next)."""
+    def terms(self, acquire, track, wide_gear, error, ratio_up, ratio_down):
+        """The filter's combinational values, named as in the RTL."""
         # proportional and integral terms, q.16
         proportional_wide = signed((error * self.gain_p) >> 16, 29)
         proportional = clamp(proportional_wide, PROPORTIONAL_LOW, PROPORTIONAL_HIGH)
@@ -123,7 +121,7 @@ class LoopFilter:
     def outputs(self, hold_mid, load_preset, search, search_coarse, search_medium, search_fine,
                 search_integral, align, acquire, engage, track, wide_gear, alpha, rho, preset_codes,
                 preset_fraction, error, inv_gain, ratio_up, ratio_down):
-        terms = self.terms(acquire, engage, track, wide_gear, error, ratio_up, ratio_down)
+        terms = self.terms(acquire, track, wide_gear, error, ratio_up, ratio_down)
         integral_sum = terms[2]
         spill_up = terms[3]
         spill_down = terms[4]
@@ -141,8 +139,8 @@ class LoopFilter:
               search_integral, align, acquire, engage, track, wide_gear, alpha, rho, preset_codes,
               preset_fraction, error, inv_gain, ratio_up, ratio_down):
         (_, _, _, spill_up, spill_down, integral_clamped, integral_next, integral_engaged, fine_sum,
-         fine_clamped, fine_base, prbs_next, dither_next) = self.terms(acquire, engage, track, wide_gear,
-                                                                       error, ratio_up, ratio_down)
+         fine_clamped, fine_base, prbs_next, dither_next) = self.terms(acquire, track, wide_gear, error,
+                                                                       ratio_up, ratio_down)
         residual_next = 0 if fine_clamped == 1 else unsigned(fine_sum, 16)
 
         # gains, refreshed on alternate cycles

@@ -54,8 +54,7 @@ class SpillRatio:
 
     def terms(self, load_seeds, ratio_seed, learn, load_ratio, ratio_value, running, medium_code,
               spill_up, spill_down, integral_before, integral_after):
-        """Combinational values: (node, spilled_back, raised, window_end, first_fits, learned_fits,
-        next_ratio), next_ratio being the ratios before the floor."""
+        """The combinational values, next_ratio being the ratios before the floor."""
         spilled = spill_up | spill_down
         node = ring_node(62, medium_code) if spill_up == 1 else ring_node(63, medium_code)
         node_learned = (self.learned >> node) & 1
