@@ -60,7 +60,8 @@ def failed_cases(path):
 
 # test_search runs in the logic bench on Icarus and Verilator, test_normaliser on Verilator
 @pytest.mark.parametrize("module", ["test_latency", "test_reset", "test_closed_loop", "test_acquire",
-                                    "test_preset_trace", "test_twin", "test_lockstep"])
+                                    "test_preset_trace", "test_twin", "test_lockstep",
+                                    "test_lockstep_search"])
 def test_logic(icarus, module):
     results = BUILD / module / "results.xml"
     misses = MISSES.get(module, set())
