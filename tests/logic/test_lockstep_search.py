@@ -27,6 +27,7 @@ REGISTERS = ["search_phase", "fcw_target", "tick", "bit_index", "edge_trial", "p
              "integral:s", "failed", "load_gain", "gain", "load_ratio", "ratio:3"]
 
 PH_COARSE = 1
+PH_MEDIUM = 2
 PH_FINE_HIGH = 4
 PH_RATIO = 5
 PH_SETTLE = 6
@@ -72,7 +73,7 @@ class Paths:
             self.seen["count wrapped"] += 1
         if last and phase == PH_COARSE and int(search.edge_trial.value):
             self.seen["edge trial"] += 1
-        if last and phase in (1, 2) and int(search.bit_index.value) == 0:
+        if last and phase in (PH_COARSE, PH_MEDIUM) and int(search.bit_index.value) == 0:
             if not int(search.below_next.value):
                 self.seen["every trial fast"] += 1
             elif not int(search.above_next.value):
@@ -118,14 +119,14 @@ class Paths:
             self.sample()
 
 
-async def watched(dut, cycles, scenario, *paths_expected):
+async def watched(dut, cycles, case, *paths_expected):
     twin = band_search(dut)
     paths = Paths(dut)
     cocotb.start_soon(twin.run(cycles))
     cocotb.start_soon(paths.run(cycles))
     # the twin is compared even where the scenario's own checks fail
     try:
-        await scenario
+        await case
         failure = None
     except AssertionError as exc:
         failure = exc
