@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ostrel import loop as linear
-from ostrel.model import loop
+from ostrel.model import logic_loop, loop
 from ostrel.model.dco import DcoFit
 from ostrel.model.tdc import TdcFit
 
@@ -48,7 +48,7 @@ class Model:
     def run(self, temperature, fcw, cold=True, preset=(16, 32, 16), integral=None, seeds=None, duty=None,
             start_error_s=0.0, options=loop.ALL_TERMS, alpha=loop.ALPHA, rho=loop.RHO, start_phase=0.0,
             jump_cycle=-1, jump_ui=0.0, clock_levels=None, clock_stages=loop.CLOCK_STAGES, upset_cycle=-1,
-            upset=(1.0, 1.0), replay=None):
+            upset=(1.0, 1.0), replay=None, controller="logic"):
         """The loop edge by edge over the given temperature of every reference cycle.
 
         fcw is one control word or one for every cycle. seeds holds the period in mean TDC steps,
@@ -58,7 +58,10 @@ class Model:
         dither, by default even levels over the stage sizes of CLOCK_SIZES, and clock_stages says
         how many stages are used. At upset_cycle the gain and ratio estimates are multiplied by
         the two factors of upset. replay holds SAFF levels (cycles x 32) and held counts that the
-        controller takes in place of the modelled ones on its first cycles."""
+        controller takes in place of the modelled ones on its first cycles.
+
+        The controller is the logic's own, to the bit (ostrel/model/logic), or with controller
+        "equations" the loop's equations in floating point, whose terms options can switch off."""
         temperature = np.ascontiguousarray(temperature, dtype=float)
         if temperature.ndim != 1 or temperature.size == 0 or not np.all(np.isfinite(temperature)):
             raise ModelError("need a finite temperature for every cycle")
@@ -104,14 +107,51 @@ class Model:
             raise ModelError("replayed levels must be 0 or 1 and counts whole numbers from 0 to 31")
         levels = np.ascontiguousarray(levels, dtype=np.int64)
         counts = np.ascontiguousarray(counts, dtype=np.int64)
-        out = loop.simulate(*self.dco.arrays(), self.tdc.rise, self.tdc.fall, self.tdc.setpoint(),
-                            float(self.tdc.retimer), temperature, words, bool(cold), preset, float(integral),
-                            float(period_seed), float(gain_seed), ratio_seed, float(duty), float(start_error_s),
-                            float(alpha), float(rho), int(options),
-                            float(start_phase), int(jump_cycle), float(jump_ui), clock_levels, int(clock_stages),
-                            int(upset_cycle), upset_gain, upset_ratio, levels, counts)
+        if controller == "logic":
+            out = self.run_logic(temperature, words, cold, preset, integral, period_seed, gain_seed, ratio_seed,
+                                 duty, start_error_s, options, alpha, rho, start_phase, jump_cycle, jump_ui,
+                                 clock_levels, clock_stages, upset_cycle, upset_gain, upset_ratio, levels, counts)
+        elif controller == "equations":
+            out = loop.simulate(*self.dco.arrays(), self.tdc.rise, self.tdc.fall, self.tdc.setpoint(),
+                                float(self.tdc.retimer), temperature, words, bool(cold), preset, float(integral),
+                                float(period_seed), float(gain_seed), ratio_seed, float(duty),
+                                float(start_error_s), float(alpha), float(rho), int(options),
+                                float(start_phase), int(jump_cycle), float(jump_ui), clock_levels,
+                                int(clock_stages), int(upset_cycle), upset_gain, upset_ratio, levels, counts)
+        else:
+            raise ModelError(f"the controller is 'logic' or 'equations', not {controller!r}")
         names = ("error_s", "states", "codes", "estimates", "ratios", "headroom", "locked", "results")
         return dict(zip(names, out))
+
+    def run_logic(self, temperature, words, cold, preset, integral, period_seed, gain_seed, ratio_seed, duty,
+                  start_error_s, options, alpha, rho, start_phase, jump_cycle, jump_ui, clock_levels, clock_stages,
+                  upset_cycle, upset_gain, upset_ratio, levels, counts):
+        """Model.run's inputs as the integers on the logic's ports, and the loop with its controller."""
+        if options | loop.CLOCK_DITHER != loop.ALL_TERMS:
+            raise ModelError("the logic's controller runs every term, the SAFF clock dither alone can be off; "
+                             "switch terms off with the equations")
+        fraction = round((integral - preset[2]) * 2**8)
+        if not 0 <= fraction < 2**8:
+            raise ModelError(f"a preset integral of {integral} is not the preset fine code {preset[2]} "
+                             "and a fraction of 8 bits")
+        ports = dict(period_seed=round(period_seed * 2**8), gain_seed=round(gain_seed * 2**18),
+                     ratio_seed=round(float(np.mean(ratio_seed)) * 2**8), alpha=round(alpha * 2**16),
+                     rho=round(rho * 2**20))
+        for name, value in ports.items():
+            if not 0 < value < 2**16:
+                raise ModelError(f"{name} is {value} on the logic's 16-bit port")
+        # the cosim wrapper carries the duty seed's upper nine bits
+        duty_port = min(round(duty * 2**9), 2**9 - 1) << 7
+        nodes = np.asarray(ratio_seed, dtype=float)
+        nodes = np.full(loop.NODES, -1.0) if np.all(nodes == nodes[0]) else nodes.copy()
+        preset_codes = (int(preset[0]) << 11) | (int(preset[1]) << 5) | int(preset[2])
+        dither_on = int(options & loop.CLOCK_DITHER != 0)
+        return logic_loop.simulate_logic(
+            *self.dco.arrays(), self.tdc.rise, self.tdc.fall, self.tdc.setpoint(), float(self.tdc.retimer),
+            temperature, words.astype(np.int64), bool(cold), preset_codes, fraction, ports["period_seed"],
+            ports["gain_seed"], ports["ratio_seed"], nodes, duty_port, float(start_error_s), ports["alpha"],
+            ports["rho"], dither_on, float(start_phase), int(jump_cycle), float(jump_ui), clock_levels,
+            int(clock_stages), int(upset_cycle), upset_gain, upset_ratio, levels, counts)
 
     def clock_levels(self, sizes=CLOCK_SIZES, spread=None):
         """Delays of the clock dither's levels, each stage spanning its size in mean TDC steps,

@@ -21,9 +21,7 @@ STIMULUS = ROOT / "tests" / "cases" / "twin_stimulus.json"
 TAPS = 32
 # cycles allowed from the preset start to the align state
 LEAD_LIMIT = 16
-FINE_CARRY = 1
-# The committed runs were recorded before a preset carried the duty ratio. The ring's duty lies
-# within 0.5 % of half at every corner, so they take a half, in the wrapper's 2^-9.
+# runs recorded before a preset carried the duty ratio took a half, in the wrapper's 2^-9
 DUTY_HALF = 256
 
 
@@ -71,7 +69,8 @@ def model_replay(run):
     words += words[-1:] * 2
     counts += counts[-1:] * 2
     # the recorded runs and the logic here hold the saff clock dither off
-    out = model.run(np.full(len(words), 25.0), run["fcw"], cold=False, preset=(coarse, medium, fine),
+    duty = run.get("duty_seed", DUTY_HALF) / 2**9
+    out = model.run(np.full(len(words), 25.0), run["fcw"], cold=False, preset=(coarse, medium, fine), duty=duty,
                     integral=fine + run["preset_fraction"] / 256, seeds=seeds(run),
                     options=loop.ALL_TERMS & ~loop.CLOCK_DITHER,
                     replay=(np.array([levels(w) for w in words]), np.array(counts)))
@@ -124,24 +123,12 @@ async def rtl_replay(dut, run):
 
 
 def differences(rtl, model, run):
-    """Cycles where the two controllers differ, as lines for the log.
-
-    The model's arithmetic is exact and the logic's is rounded to its register lsb. A fine code
-    one apart is the sigma-delta carrying a fraction across an integer a cycle earlier or later,
-    so the fine codes need only agree in their running sum to within one code."""
+    """Cycles where the two controllers differ, as lines for the log: both take the same integers,
+    so every state, code and estimate must be equal."""
     found = []
-    carried = 0
     for index, (logic, twin) in enumerate(zip(rtl, model)):
-        wrong = []
-        if logic["state"] != twin["state"]:
-            wrong.append(f"state {logic['state']} against {twin['state']}")
-        carried += logic["codes"][2] - twin["codes"][2]
-        if logic["codes"][:2] != twin["codes"][:2] or abs(carried) > FINE_CARRY:
-            wrong.append(f"codes {logic['codes']} against {twin['codes']}")
-        if abs(logic["period"] - twin["period"]) > 2 / 2**8:
-            wrong.append(f"period {logic['period']:.4f} against {twin['period']:.4f}")
-        if abs(logic["gain"] - twin["gain"]) > 2 / 2**18:
-            wrong.append(f"gain {logic['gain']:.6f} against {twin['gain']:.6f}")
+        wrong = [f"{name} {logic[name]} against {twin[name]}" for name in ("state", "codes", "period", "gain")
+                 if logic[name] != twin[name]]
         if wrong:
             found.append(f"{run['corner']} word {index}: " + ", ".join(wrong))
     return found
