@@ -160,11 +160,14 @@ def model_figures(model, home):
         figures["ramp_headroom_mhz"] = min(runs[f]["headroom_hz"] for f in FCWS) / 1e6
         fcw = max(FCWS, key=lambda f: runs[f]["peak_s"])
         figures["ramp_worst_fcw"] = fcw
-        peak = runs[fcw]["peak_s"]
+        # the terms come from the loop's equations, whose terms can be switched off one at a time
         try:
+            peak = ramp(model, fcw, controller="equations")["peak_s"]
+            figures["ramp_equations_peak_error_ps"] = peak * 1e12
             for term, options in TERMS.items():
-                figures[f"ramp_{term}_ps"] = (peak - ramp(model, fcw, options=options)["peak_s"]) * 1e12
-            figures["ramp_slope_ps"] = ramp(model, fcw, options=SLOPE_ONLY)["peak_s"] * 1e12
+                figures[f"ramp_{term}_ps"] = (peak - ramp(model, fcw, options=options,
+                                                          controller="equations")["peak_s"]) * 1e12
+            figures["ramp_slope_ps"] = ramp(model, fcw, options=SLOPE_ONLY, controller="equations")["peak_s"] * 1e12
         except ModelError as exc:
             failures.append(f"ramp terms: {exc}")
         worst_ramp = (fcw, runs[fcw])

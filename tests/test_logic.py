@@ -1,5 +1,7 @@
+import os
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -51,27 +53,44 @@ def failed_cases(path):
 
 
 # test_search runs in the logic bench on Icarus and Verilator, test_normaliser on Verilator
-@pytest.mark.parametrize("module", ["test_latency", "test_reset", "test_closed_loop", "test_acquire",
-                                    "test_preset_trace", "test_twin", "test_lockstep",
-                                    "test_lockstep_front", "test_lockstep_normaliser", "test_lockstep_filter",
-                                    "test_lockstep_search"])
-def test_logic(icarus, module):
+MODULES = ["test_latency", "test_reset", "test_closed_loop", "test_acquire", "test_preset_trace", "test_twin",
+           "test_lockstep", "test_lockstep_front", "test_lockstep_normaliser", "test_lockstep_filter",
+           "test_lockstep_search"]
+
+
+def run_module(module):
+    """One cocotb module on the built simulation, with a runner of its own. The runner exits on
+    any failed case, and the results file says which."""
     results = BUILD / module / "results.xml"
-    misses = MISSES.get(module, set())
+    results.unlink(missing_ok=True)
     try:
-        icarus.test(
+        get_runner("icarus").test(
             test_module=module,
             hdl_toplevel="ostrel_ctrl",
+            hdl_toplevel_lang="verilog",
             build_dir=BUILD,
             test_dir=BUILD / module,
             timescale=("1ps", "1ps"),
             results_xml=str(results),
         )
     except SystemExit:
-        # the runner exits on any failed case, and the results file says which
-        if not misses:
-            raise
+        pass
+    return results
+
+
+@pytest.fixture(scope="module")
+def ran(icarus):
+    # one simulator a core, side by side
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        return dict(zip(MODULES, pool.map(run_module, MODULES)))
+
+
+@pytest.mark.parametrize("module", MODULES)
+def test_logic(ran, module):
+    results = ran[module]
+    assert results.is_file(), f"{module} wrote no results"
     total, _ = get_results(results)
     assert total > 0
     failed = failed_cases(results)
+    misses = MISSES.get(module, set())
     assert failed == misses, f"failed cases {sorted(failed)}, listed misses {sorted(misses)}"

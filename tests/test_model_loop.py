@@ -30,11 +30,16 @@ def synthetic_model():
 MODEL = synthetic_model()
 
 
+def controller(options):
+    """The logic's own controller where every term runs, else the loop's equations."""
+    return "logic" if options == loop.ALL_TERMS else "equations"
+
+
 def locked_run(options, cycles, jump_cycle=-1, jump_ui=0.0, fcw=20, temp=25.0):
     codes = MODEL.nearest_codes(fcw, temp)
     seeds = MODEL.truth(codes, temp)
     return MODEL.run(np.full(cycles, temp), fcw, cold=False, preset=codes, seeds=seeds, options=options,
-                     jump_cycle=jump_cycle, jump_ui=jump_ui), seeds
+                     jump_cycle=jump_cycle, jump_ui=jump_ui, controller=controller(options)), seeds
 
 
 def test_step_response_matches_the_linear_loop():
@@ -200,7 +205,8 @@ def replayed_fine(late_steps, options=loop.ALL_TERMS):
     levels, counts, tdc = replay_words(late_steps)
     model = Model(MODEL.dco, tdc)
     out = model.run(np.full(counts.size, 25.0), 20, cold=False, preset=(16, 32, 14), integral=14.34,
-                    seeds=(25.0, 0.012, 14.0), options=options, replay=(levels, counts))
+                    seeds=(25.0, 0.012, 14.0), options=options, replay=(levels, counts),
+                    controller=controller(options))
     assert out["states"][loop.PRESET_WAIT_CYCLES] == loop.ALIGN
     # codes set on the first acquisition word reach the ring two cycles later
     return out, out["codes"][loop.PRESET_WAIT_CYCLES + 3, 2]

@@ -25,10 +25,7 @@ GAIN_LIMIT = 0.07
 RATIO_LIMIT = 0.02
 SIZE_LIMIT = 0.05
 # cases that miss a budget stay listed here with their cause; they run, and fail as expected
-MISSES = {
-    "fast-16-low": "the ratio correction trails the 60 C swing, and with the logic's raise of an "
-                   "unmeasured node on every spill back node b ends 2.03 % low against 2 %",
-}
+MISSES = {}
 
 
 def load_model(corner):
@@ -116,7 +113,7 @@ def test_one_stage_off_size_biases_the_gain():
     codes = model.nearest_codes(20, 25.0)
     seeds = model.truth(codes, 25.0)
     out = model.run(np.full(200000, 25.0), 20, cold=False, preset=codes, seeds=seeds,
-                    clock_levels=model.clock_levels((0.8, 0.8, 0.8)), clock_stages=1)
+                    clock_levels=model.clock_levels((0.8, 0.8, 0.8)), clock_stages=1, controller="equations")
     gain = out["estimates"][-TAIL:, loop.GAIN_COLUMN].mean() / seeds[1]
     assert gain > 1 + GAIN_LIMIT
 
@@ -134,7 +131,8 @@ def test_design_as_built_has_the_ratio_correction_and_the_clock_dither():
     sizes = out["estimates"][:, loop.CLOCK_SIZE_COLUMN:loop.CLOCK_SIZE_COLUMN + loop.CLOCK_STAGES]
     assert np.all(sizes[~tracking] == 1.0)
     assert np.all(sizes[-1] != 1.0)
-    assert np.all(out["ratios"] == seeds[2])
+    # the ratio seed port's lsb is 2^-8
+    assert np.all(np.abs(out["ratios"] - seeds[2]) <= 2**-9)
 
 
 def test_clock_sizes_of_known_levels():

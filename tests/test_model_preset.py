@@ -87,7 +87,8 @@ def test_node_ratio_seeded_at_zero_rises_through_the_floor():
     node = out["ratios"][:, 0]
     floors = out["ratios"][:, 1:].mean(axis=1) / 2
     assert node[0] == pytest.approx(ratios[1:].mean() / 2)
-    assert np.all(node >= floors * (1 - 1e-12))
+    # the logic's floor truncates to its 2^-16 lsb
+    assert np.all(node >= floors - 2**-16)
     assert np.count_nonzero(np.diff(node) > 0) >= 2
     truth = model.node_ratios(out["codes"][-1].astype(int), temps[-1])
     assert node[-1] == pytest.approx(truth[0], rel=0.02)

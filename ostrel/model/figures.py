@@ -413,13 +413,13 @@ def cold_start(model, fcw, temp, cycles=COLD_START_LIMIT, extra=None, seeds=None
     return model.run(profile, fcw, cold=True, seeds=seeds)
 
 
-def ramp(model, fcw, options=loop.ALL_TERMS, settle=RAMP_SETTLE):
+def ramp(model, fcw, options=loop.ALL_TERMS, settle=RAMP_SETTLE, controller="logic"):
     """Cold start at the ramp's first temperature, lock, then the ramp up and back."""
     profile = ramp_profile(settle)
     lead = COLD_START_LIMIT
     temps = np.concatenate([np.full(lead, profile[0]), profile])
     period, gain, ratio = model.true_seeds(fcw, profile[0])
-    out = model.run(temps, fcw, cold=True, seeds=(period, gain, ratio), options=options)
+    out = model.run(temps, fcw, cold=True, seeds=(period, gain, ratio), options=options, controller=controller)
     results = out["results"]
     if results[loop.FAILED]:
         raise ModelError(f"band search failed at fcw {fcw}")

@@ -9,6 +9,7 @@ from ostrel.model.loop import (CLOCK_STAGES, FINE_MAX, LOCK_CYCLE, LOSSES, MEDIU
                                RESULTS, SEARCHES, FAILED, GAIN_EST, PERIOD_EST, RATIO_EST, DUTY_EST, INTEGRAL,
                                DUTY_LEARNED, CLOCK_SIZE_EST, RATIO_NODE, RATIO_MEASURED, PERIOD_COLUMN,
                                GAIN_COLUMN, CLOCK_SIZE_COLUMN, applied_period, sample, wrap)
+from ostrel.model.logic.spill_ratio import floored
 from ostrel.model.logic.package import ST_ALIGN, ST_PRESET_WAIT, ST_RESET, ST_TRACK
 
 TAPS = 32
@@ -32,6 +33,16 @@ def pack(levels):
 
 
 @njit(cache=False)
+def seed_nodes(ctrl, ratio_nodes):
+    """A ratio seed for each node, floored as the logic floors its ratios."""
+    raw = np.empty(NODES, dtype=np.int64)
+    for node in range(NODES):
+        raw[node] = int(round(ratio_nodes[node] / RATIO_LSB))
+    for node in range(NODES):
+        ctrl.spill_ratio.ratio[node] = floored(raw[node], raw[(node + 1) % NODES], raw[(node + 2) % NODES])
+
+
+@njit(cache=False)
 def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty,
                    rise, fall, setpoint_s, retimer_s, temperature, control_words, cold, preset_codes,
                    preset_fraction, period_seed, gain_seed, ratio_seed, ratio_nodes, duty_seed, start_error_s,
@@ -40,7 +51,8 @@ def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_u
     """The loop with the logic's own controller, to the bit, edge by edge.
 
     Seeds, preset and gains are the integers on the logic's ports. ratio_nodes, where not
-    negative, replaces the ratio of each node once the seeds are loaded. Outputs are those of
+    negative, is a seed for each node, which the logic's one ratio port cannot give; it replaces
+    the loaded ratios while the logic loads its seeds. Outputs are those of
     loop.simulate."""
     n = temperature.size
     error_s = np.zeros(n)
@@ -61,7 +73,9 @@ def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_u
     for _ in range(RESET_CYCLES):
         ctrl.clock(0, 0, enable, preset_start, 0, saff_dither_en, fcw, preset_codes, preset_fraction,
                    gain_seed, period_seed, ratio_seed, duty_seed, alpha, rho)
-    nodes_loaded = ratio_nodes[0] < 0
+    own_nodes = ratio_nodes[0] >= 0
+    if own_nodes:
+        seed_nodes(ctrl, ratio_nodes)
 
     applied = np.array([float(ctrl.loop_filter.coarse_code), float(ctrl.loop_filter.medium_code),
                         float(ctrl.loop_filter.fine_code)])
@@ -118,11 +132,9 @@ def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_u
         ctrl.clock(pack(levels), count, enable, preset_start, 0, saff_dither_en, fcw, preset_codes,
                    preset_fraction, gain_seed, period_seed, ratio_seed, duty_seed, alpha, rho)
 
-        # a node's own ratio, once the seeds are loaded
-        if not nodes_loaded and ctrl.sequencer.state != ST_RESET and ctrl.sequencer.state != ST_PRESET_WAIT:
-            nodes_loaded = True
-            for node in range(NODES):
-                ctrl.spill_ratio.ratio[node] = int(round(ratio_nodes[node] / RATIO_LSB))
+        # each node's own seed in place of the port's, as long as the logic loads seeds
+        if own_nodes and (state == ST_RESET or state == ST_PRESET_WAIT):
+            seed_nodes(ctrl, ratio_nodes)
 
         if ctrl.lock_detect.search_count != searches_before:
             results[SEARCHES] += ctrl.lock_detect.search_count - searches_before

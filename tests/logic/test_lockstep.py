@@ -3,6 +3,7 @@ from pathlib import Path
 
 import cocotb
 
+import test_preset
 from lockstep import Lockstep
 from test_search import search_and_lock
 
@@ -15,6 +16,8 @@ from ostrel.model.logic.ostrel_ctrl import WIRES, OstrelCtrl  # noqa: E402
 from ostrel.model.logic.sequencer import Sequencer  # noqa: E402
 
 CYCLES = 700
+# longer than any scenario watched, which ends the monitor with the case
+LONG_CYCLES = 100000
 
 
 def lock_detect(dut):
@@ -91,3 +94,30 @@ async def controller_in_a_search_slow(dut):
 @cocotb.test()
 async def controller_in_a_search_fast(dut):
     await search_watched(dut, "fast", 16, [controller(dut)])
+
+
+async def scenario_watched(dut, scenario, least):
+    twin = controller(dut)
+    cocotb.start_soon(twin.run(LONG_CYCLES))
+    await scenario
+    twin.check(least=least)
+
+
+@cocotb.test()
+async def controller_from_a_dithered_preset_fast(dut):
+    await scenario_watched(dut, test_preset.preset_duty_seed_with_period_seed_40_percent_off_fast.func(dut), 700)
+
+
+@cocotb.test()
+async def controller_through_a_word_change_fast(dut):
+    await scenario_watched(dut, test_preset.preset_then_word_changed_fast.func(dut), 900)
+
+
+@cocotb.test()
+async def controller_from_a_preset_three_percent_off_slow(dut):
+    await scenario_watched(dut, test_preset.preset_three_percent_off_slow.func(dut), 1700)
+
+
+@cocotb.test()
+async def controller_through_spills_slow(dut):
+    await scenario_watched(dut, test_preset.ratio_seed_zero_spilling_up_slow.func(dut), 13000)
