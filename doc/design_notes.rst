@@ -545,19 +545,23 @@ Controller against the logic
   neither a seed trial nor the gear. The slow run agrees throughout. At typical and fast the logic
   engages two cycles after the model (Settle band one lsb short).
 
-Settle band one lsb short (open, logic)
+Settle band one lsb short
   The logic compares the acquisition error with two TDC steps formed as its own truncated product
   of the period reciprocal, while the error is the difference of two such products. An error of
-  exactly two steps can then come out one lsb (2^-16 UI) beyond the band. On the fast corner's
-  words the error was 4130 against a band of 4129, so two cycles at two steps did not count as
-  settled and the logic engaged two cycles after the model. The case stays in as a listed miss
-  (``twin_on_the_fast_lock_run``). On the typical run's words an error of 5022 met a band of
-  5021, so the logic engages two cycles after the model and after the transistor run, whose
-  states it no longer retraces (``twin_on_the_typical_lock_run``). A band one lsb wider was
-  tried: the typical run then agreed, but on the fast and slow runs' words the logic engaged one
-  cycle before the model, whose error there lay a fraction of an lsb beyond two steps. Only a
-  controller that takes the logic's integers can agree on every word, so the logic's band was
-  left as it was.
+  exactly two steps can then come out one lsb (2^-16 UI) beyond the band, and on the fast and
+  typical runs' words the logic engaged two cycles after the model's exact arithmetic. A band one
+  lsb wider made the fast and slow runs engage a cycle early instead. The fix was in the model:
+  its controller is now the logic to the bit (``ostrel/model/logic``), one class a module of
+  ``rtl/``, each run in cocotb beside its RTL instance on that instance's own inputs
+  (``tests/logic/test_lockstep*.py``), and the whole controller beside ``ostrel_ctrl``. On the
+  words of the sign-off lock runs of commit 21705ea the model and the logic agree in every state,
+  code and estimate, and the logic retraces each run's states (``tests/logic/test_twin.py``). The
+  runs of commit 24ec15b were recorded before a preset carried the duty ratio, so the logic no
+  longer retraced the typical one; the stimulus was written again from the later runs. The loop's
+  equations stay in ``ostrel/model/loop.py`` for the ramp's terms, which only they can switch off.
+  On the logic's own controller the ratio after the 60 C swing at fast, FCW 16, from seeds 40 %
+  low reads -1.98 % (``signoff sim`` of the model bench on commit eae0463), inside its 2 % budget,
+  where the equations read -2.01 %.
 
 Placeholder bands of a local fit
   ``local_fit`` spaced its placeholder bands linearly 5 % apart, so at the fast corner's connected

@@ -319,6 +319,7 @@ deck. Each finding changed the plan.
        in the logic and the model are in the design notes. In the sign-off run on commit 21705ea
        the period lay within 0.79 % and the gain within 4.6 % at every corner and wire load, and
        the ratio within 2.01 % (fast, FCW 16, after a 60 C swing, over its 2 % budget and listed
-       in ``signoff/pending``). The controller is not yet a twin to the
-       bit: on the typical and fast lock runs' words the logic engages two cycles after the model
-       (listed misses in ``tests/test_logic.py``)
+       in ``signoff/pending``). The model's controller is the logic to the
+       bit (``ostrel/model/logic``): every module and the whole controller run in cocotb lockstep
+       with the RTL, and ``tests/logic/test_twin.py`` finds every state, code and estimate equal on
+       the words of the sign-off lock runs of commit 21705ea
