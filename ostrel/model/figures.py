@@ -48,7 +48,7 @@ class Model:
     def run(self, temperature, fcw, cold=True, preset=(16, 32, 16), integral=None, seeds=None, duty=None,
             start_error_s=0.0, options=loop.ALL_TERMS, alpha=loop.ALPHA, rho=loop.RHO, start_phase=0.0,
             jump_cycle=-1, jump_ui=0.0, clock_levels=None, clock_stages=loop.CLOCK_STAGES, upset_cycle=-1,
-            upset=(1.0, 1.0), replay=None, controller="logic"):
+            upset=(1.0, 1.0), replay=None, controller="logic", reference_s=None, tdc_s=None, dco_ui=None):
         """The loop edge by edge over the given temperature of every reference cycle.
 
         fcw is one control word or one for every cycle. seeds holds the period in mean TDC steps,
@@ -59,6 +59,11 @@ class Model:
         how many stages are used. At upset_cycle the gain and ratio estimates are multiplied by
         the two factors of upset. replay holds SAFF levels (cycles x 32) and held counts that the
         controller takes in place of the modelled ones on its first cycles.
+
+        reference_s moves each reference edge later by that many s (a phase modulation), tdc_s
+        is the TDC's input-referred noise at each edge, and dco_ui is the ring's own phase noise,
+        the UI it gains over each reference period beyond its code's period. Each is one value a
+        cycle, or None for none.
 
         The controller is the logic's own, to the bit (ostrel/model/logic), or with controller
         "equations" the loop's equations in floating point, whose terms options can switch off."""
@@ -107,17 +112,25 @@ class Model:
             raise ModelError("replayed levels must be 0 or 1 and counts whole numbers from 0 to 31")
         levels = np.ascontiguousarray(levels, dtype=np.int64)
         counts = np.ascontiguousarray(counts, dtype=np.int64)
+        disturbances = []
+        for name, values in (("reference_s", reference_s), ("tdc_s", tdc_s), ("dco_ui", dco_ui)):
+            values = np.zeros(0) if values is None else np.ascontiguousarray(values, dtype=float)
+            if values.size and (values.shape != temperature.shape or not np.all(np.isfinite(values))):
+                raise ModelError(f"{name} needs one finite value for every cycle")
+            disturbances.append(values)
         if controller == "logic":
             out = self.run_logic(temperature, words, cold, preset, integral, period_seed, gain_seed, ratio_seed,
                                  duty, start_error_s, options, alpha, rho, start_phase, jump_cycle, jump_ui,
-                                 clock_levels, clock_stages, upset_cycle, upset_gain, upset_ratio, levels, counts)
+                                 clock_levels, clock_stages, upset_cycle, upset_gain, upset_ratio, levels, counts,
+                                 *disturbances)
         elif controller == "equations":
             out = loop.simulate(*self.dco.arrays(), self.tdc.rise, self.tdc.fall, self.tdc.setpoint(),
                                 float(self.tdc.retimer), temperature, words, bool(cold), preset, float(integral),
                                 float(period_seed), float(gain_seed), ratio_seed, float(duty),
                                 float(start_error_s), float(alpha), float(rho), int(options),
                                 float(start_phase), int(jump_cycle), float(jump_ui), clock_levels,
-                                int(clock_stages), int(upset_cycle), upset_gain, upset_ratio, levels, counts)
+                                int(clock_stages), int(upset_cycle), upset_gain, upset_ratio, levels, counts,
+                                *disturbances)
         else:
             raise ModelError(f"the controller is 'logic' or 'equations', not {controller!r}")
         names = ("error_s", "states", "codes", "estimates", "ratios", "headroom", "locked", "results")
@@ -125,7 +138,7 @@ class Model:
 
     def run_logic(self, temperature, words, cold, preset, integral, period_seed, gain_seed, ratio_seed, duty,
                   start_error_s, options, alpha, rho, start_phase, jump_cycle, jump_ui, clock_levels, clock_stages,
-                  upset_cycle, upset_gain, upset_ratio, levels, counts):
+                  upset_cycle, upset_gain, upset_ratio, levels, counts, reference_s, tdc_s, dco_ui):
         """Model.run's inputs as the integers on the logic's ports, and the loop with its controller."""
         if options | loop.CLOCK_DITHER != loop.ALL_TERMS:
             raise ModelError("the logic's controller runs every term, the SAFF clock dither alone can be off; "
@@ -151,7 +164,7 @@ class Model:
             temperature, words.astype(np.int64), bool(cold), preset_codes, fraction, ports["period_seed"],
             ports["gain_seed"], ports["ratio_seed"], nodes, duty_port, float(start_error_s), ports["alpha"],
             ports["rho"], dither_on, float(start_phase), int(jump_cycle), float(jump_ui), clock_levels,
-            int(clock_stages), int(upset_cycle), upset_gain, upset_ratio, levels, counts)
+            int(clock_stages), int(upset_cycle), upset_gain, upset_ratio, levels, counts, reference_s, tdc_s, dco_ui)
 
     def clock_levels(self, sizes=CLOCK_SIZES, spread=None):
         """Delays of the clock dither's levels, each stage spanning its size in mean TDC steps,

@@ -8,7 +8,7 @@ from ostrel.model.logic.ostrel_ctrl import OstrelCtrl
 from ostrel.model.loop import (CLOCK_STAGES, FINE_MAX, LOCK_CYCLE, LOSSES, MEDIUM_MAX, NODES, REFERENCE_PERIOD,
                                RESULTS, SEARCHES, FAILED, GAIN_EST, PERIOD_EST, RATIO_EST, DUTY_EST, INTEGRAL,
                                DUTY_LEARNED, CLOCK_SIZE_EST, RATIO_NODE, RATIO_MEASURED, PERIOD_COLUMN,
-                               GAIN_COLUMN, CLOCK_SIZE_COLUMN, applied_period, sample, wrap)
+                               GAIN_COLUMN, CLOCK_SIZE_COLUMN, applied_period, per_cycle, sample, wrap)
 from ostrel.model.logic.spill_ratio import floored
 from ostrel.model.logic.package import ST_ALIGN, ST_PRESET_WAIT, ST_RESET, ST_TRACK
 
@@ -47,7 +47,7 @@ def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_u
                    rise, fall, setpoint_s, retimer_s, temperature, control_words, cold, preset_codes,
                    preset_fraction, period_seed, gain_seed, ratio_seed, ratio_nodes, duty_seed, start_error_s,
                    alpha, rho, saff_dither_en, start_phase, jump_cycle, jump_ui, clock_levels, clock_stages,
-                   upset_cycle, upset_gain, upset_ratio, replay_levels, replay_counts):
+                   upset_cycle, upset_gain, upset_ratio, replay_levels, replay_counts, reference_s, tdc_s, dco_ui):
     """The loop with the logic's own controller, to the bit, edge by edge.
 
     Seeds, preset and gains are the integers on the logic's ports. ratio_nodes, where not
@@ -118,11 +118,12 @@ def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_u
         for stage in range(clock_stages):
             delay += clock_levels[stage, (dither_levels >> (3 * stage)) & 7]
             level_zero += clock_levels[stage, 0]
-        levels, count = sample(phase, period, duty, rise, fall, delay, level_zero, retimer_s)
+        seen = phase + per_cycle(reference_s, k) / period
+        levels, count = sample(seen, period, duty, rise, fall, delay, level_zero, retimer_s, per_cycle(tdc_s, k))
         if k < replay_counts.size:
             levels = replay_levels[k]
             count = replay_counts[k]
-        fraction_true = phase - math.floor(phase)
+        fraction_true = seen - math.floor(seen)
         error_s[k] = wrap(fraction_true * period - setpoint_s, period)
         states[k] = state
         codes[k, 0] = applied[0]
@@ -173,7 +174,7 @@ def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_u
 
         # dco over the next reference period
         period = applied_period(band, reference, medium_units, fine_units, applied)
-        phase += REFERENCE_PERIOD / period
+        phase += REFERENCE_PERIOD / period + per_cycle(dco_ui, k)
 
     results[GAIN_EST] = (ctrl.normalise.gain_acc >> 8) * GAIN_LSB
     results[PERIOD_EST] = (ctrl.normalise.period_acc >> 8) * PERIOD_LSB

@@ -134,15 +134,23 @@ def wrap(value, span):
 
 
 @njit(cache=False)
-def sample(phase, period, duty, rise, fall, delay, level_zero, retimer_s):
+def sample(phase, period, duty, rise, fall, delay, level_zero, retimer_s, tdc_s):
     """SAFF levels with the SAFF clock delay s after the reference edge, and the held count.
 
-    The retimer decides retimer_s after the level-0 SAFF clock edge whatever the dither level,
-    and its ring sees each edge when SAFF 0 does."""
-    sampled = phase + delay / period
+    phase is the ring's phase at the reference edge. tdc_s is the TDC's own noise, referred to
+    its input, which moves the SAFFs' decisions and not the retimer's. The retimer decides
+    retimer_s after the level-0 SAFF clock edge whatever the dither level, and its ring sees each
+    edge when SAFF 0 does."""
+    sampled = phase + (delay + tdc_s) / period
     levels = sampled_levels(rise, fall, sampled - math.floor(sampled), period, duty)
     count = retimed_count(phase + (level_zero + retimer_s) / period, rise, fall, period, duty)
     return levels, count
+
+
+@njit(cache=False)
+def per_cycle(values, k):
+    """Entry k of a per-cycle input, zero where the input is empty."""
+    return values[k] if values.size > 0 else 0.0
 
 
 @njit(cache=False)
@@ -159,7 +167,7 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
              rise, fall, setpoint_s, retimer_s, temperature, control_words, cold, preset, preset_integral,
              period_seed, gain_seed, ratio_seed, duty_seed, start_error_s, alpha, rho, options, start_phase,
              jump_cycle, jump_ui, clock_levels, clock_stages, upset_cycle, upset_gain, upset_ratio,
-             replay_levels, replay_counts):
+             replay_levels, replay_counts, reference_s, tdc_s, dco_ui):
     n = temperature.size
     error_s = np.zeros(n)
     states = np.zeros(n, dtype=np.int64)
@@ -281,14 +289,15 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
             floor_ratios(ratio_est)
 
         # sample at the reference edge, the saff clock delayed by its dither level
-        fraction_true = phase - math.floor(phase)
+        seen = phase + per_cycle(reference_s, k) / period
+        fraction_true = seen - math.floor(seen)
         delay = 0.0
         level_zero = 0.0
         if clock_dither:
             for stage in range(clock_stages):
                 delay += clock_levels[stage, clock_index[stage]]
                 level_zero += clock_levels[stage, 0]
-        levels, count = sample(phase, period, duty, rise, fall, delay, level_zero, retimer_s)
+        levels, count = sample(seen, period, duty, rise, fall, delay, level_zero, retimer_s, per_cycle(tdc_s, k))
         # recorded words and counts replace the modelled ones, so the controller sees a real run
         if k < replay_counts.size:
             levels = replay_levels[k]
@@ -319,9 +328,11 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
             dco_low = 1 if (valid[0] == 1 and rising[0] == 0) else 0
             counted = ((count - dco_low) % 32) + fraction
         else:
-            fraction = fraction_true
+            # an ideal tdc, which still carries its own noise
+            measured = seen + per_cycle(tdc_s, k) / period
+            fraction = measured - math.floor(measured)
             setpoint = setpoint_s / period
-            counted = (math.floor(phase) % 32) + fraction_true
+            counted = (math.floor(measured) % 32) + fraction
         increment = (counted - counted_before) % 32.0
         counted_before = counted
         prediction = dco_phase + fcw
@@ -746,7 +757,7 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
 
         # dco over the next reference period
         period = applied_period(band, reference, medium_units, fine_units, applied)
-        phase += REFERENCE_PERIOD / period
+        phase += REFERENCE_PERIOD / period + per_cycle(dco_ui, k)
 
     results[GAIN_EST] = gain_est
     results[PERIOD_EST] = period_est
