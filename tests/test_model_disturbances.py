@@ -70,3 +70,22 @@ def test_disturbance_of_the_wrong_length_fails():
         run(dco_ui=np.zeros(CYCLES - 1))
     with pytest.raises(ModelError, match="reference_s"):
         run(reference_s=np.full(CYCLES, np.nan))
+
+
+def test_model_noise_is_drawn_with_its_seed():
+    from dataclasses import replace
+
+    from ostrel.model.noise import ModelNoise
+
+    noisy = replace(MODEL, noise=ModelNoise(thermal_hz=2e3, flicker_hz2=0.0, tdc_rms_s=1e-12, seed=5))
+    fcw, temp = 20, 25.0
+    codes = MODEL.nearest_codes(fcw, temp)
+    seeds = MODEL.truth(codes, temp)
+    kwargs = dict(cold=False, preset=codes, seeds=seeds, options=LINEAR, controller="equations")
+    temps = np.full(CYCLES, temp)
+    first, again = noisy.run(temps, fcw, **kwargs), noisy.run(temps, fcw, **kwargs)
+    other = noisy.run(temps, fcw, noise_seed=6, **kwargs)
+    quiet = MODEL.run(temps, fcw, **kwargs)
+    assert np.array_equal(first["error_s"], again["error_s"])
+    assert not np.array_equal(first["error_s"], other["error_s"])
+    assert np.std(first["error_s"][500:]) > 2 * np.std(quiet["error_s"][500:]) + 0.1 * PS

@@ -5,6 +5,7 @@ import numpy as np
 from ostrel import loop as linear
 from ostrel.model import logic_loop, loop
 from ostrel.model.dco import DcoFit
+from ostrel.model.noise import ModelNoise
 from ostrel.model.tdc import TdcFit
 
 RAMP_SECONDS = 1e-3
@@ -44,11 +45,12 @@ class ModelError(RuntimeError):
 class Model:
     dco: DcoFit
     tdc: TdcFit
+    noise: ModelNoise | None = None
 
     def run(self, temperature, fcw, cold=True, preset=(16, 32, 16), integral=None, seeds=None, duty=None,
             start_error_s=0.0, options=loop.ALL_TERMS, alpha=loop.ALPHA, rho=loop.RHO, start_phase=0.0,
             jump_cycle=-1, jump_ui=0.0, clock_levels=None, clock_stages=loop.CLOCK_STAGES, upset_cycle=-1,
-            upset=(1.0, 1.0), replay=None, controller="logic", reference_s=None, tdc_s=None, dco_ui=None):
+            upset=(1.0, 1.0), replay=None, controller="logic", reference_s=None, tdc_s=None, dco_ui=None, noise_seed=None):
         """The loop edge by edge over the given temperature of every reference cycle.
 
         fcw is one control word or one for every cycle. seeds holds the period in mean TDC steps,
@@ -63,7 +65,8 @@ class Model:
         reference_s moves each reference edge later by that many s (a phase modulation), tdc_s
         is the TDC's input-referred noise at each edge, and dco_ui is the ring's own phase noise,
         the UI it gains over each reference period beyond its code's period. Each is one value a
-        cycle, or None for none.
+        cycle, or None for none. Where the model has noise, the ring's and the TDC's noise are
+        drawn from it with noise_seed, or its own seed, unless they are given.
 
         The controller is the logic's own, to the bit (ostrel/model/logic), or with controller
         "equations" the loop's equations in floating point, whose terms options can switch off."""
@@ -112,6 +115,10 @@ class Model:
             raise ModelError("replayed levels must be 0 or 1 and counts whole numbers from 0 to 31")
         levels = np.ascontiguousarray(levels, dtype=np.int64)
         counts = np.ascontiguousarray(counts, dtype=np.int64)
+        if self.noise is not None and (tdc_s is None or dco_ui is None):
+            drawn_ui, drawn_s = self.noise.draw(temperature.size, noise_seed)
+            dco_ui = drawn_ui if dco_ui is None else dco_ui
+            tdc_s = drawn_s if tdc_s is None else tdc_s
         disturbances = []
         for name, values in (("reference_s", reference_s), ("tdc_s", tdc_s), ("dco_ui", dco_ui)):
             values = np.zeros(0) if values is None else np.ascontiguousarray(values, dtype=float)
