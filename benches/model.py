@@ -14,6 +14,7 @@ from ostrel.model.figures import (ESTIMATE_STARTS, NODE_NAMES, Model, ModelError
                                   estimate_run, loop_figures, ramp, settle_normaliser, worst)
 from ostrel.model.runs import fit_dco, fit_tdc  # noqa: E402
 from ostrel.model.tdc import TdcError  # noqa: E402
+from ostrel.model.transfer import transfer_cases  # noqa: E402
 from ostrel.spice import SimulationError, corner_from_env  # noqa: E402
 
 FCWS = (16, 20)
@@ -42,6 +43,14 @@ def ramp_csv(path, corner, fcw, run):
     np.savetxt(path, rows, delimiter=",", header=header, comments="", fmt="%.6g")
 
 
+def transfer_csv(path, corner, transfers):
+    rows = [(t.fcw, t.temperature, f / 1e6, h.real, h.imag, 20 * np.log10(abs(h)), np.degrees(np.angle(h)), e)
+            for t in transfers for f, h, e in zip(t.frequencies_hz, t.response, t.response_error)]
+    header = (f"# model closed-loop transfer, reference phase to dco phase, {corner.name}\n"
+              "fcw,temp_c,frequency_mhz,real,imag,level_db,phase_deg,standard_error")
+    np.savetxt(path, np.array(rows), delimiter=",", header=header, comments="", fmt="%.6g")
+
+
 def write_fit(path, corner, dco, tdc):
     record = dict(corner=corner.name, temps=dco.temps, band_period=dco.band_period,
                   reference_period=dco.reference_period, medium_unit=dco.medium_unit, fine_unit=dco.fine_unit,
@@ -68,6 +77,14 @@ def main():
     if worst_ramp is not None:
         ramp_csv(folder / "ramp.csv", corner, *worst_ramp)
     figures["model_loop_s"] = time.monotonic() - started
+
+    started = time.monotonic()
+    computed, transfers, missing = transfer_cases(model)
+    figures.update(computed)
+    failures.extend(missing)
+    if transfers:
+        transfer_csv(folder / "transfer.csv", corner, transfers)
+    figures["model_transfer_s"] = time.monotonic() - started
 
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -111,28 +128,21 @@ def model_figures(model, home):
     figures, failures = estimate_figures(model, home)
     worst_ramp = None
 
-    # normaliser from seeds 40 % high, then the sampled loop at the estimates that it runs with
+    # normaliser from seeds 40 % high, and the sampled loop at the gain ratio it settles to
     settled = settle_normaliser(model, NORMALISER_FCW, home)
     for name in ("period", "gain"):
         if settled[name] is None:
             low, high = settled[f"{name}_range"]
             print(f"model bench: the {name} estimate wandered from {low:.3g} to {high:.3g} of the truth over the "
-                  f"last quarter at fcw {NORMALISER_FCW}, with {settled['losses']} losses of lock, so the loop is "
-                  f"also given at its least and greatest chunk", file=sys.stderr)
+                  f"last quarter at fcw {NORMALISER_FCW}, with {settled['losses']} losses of lock",
+                  file=sys.stderr)
         else:
             figures[f"{name}_settle_cycles"] = settled[name]["cycles"]
     try:
-        figures.update(loop_figures(settled["ratio"]))
-        # the gain estimate wanders with the clock dither, so the loop is also given at its
-        # least and greatest chunk of the last quarter
-        edges = [loop_figures(ratio) for ratio in settled["ratio_range"]]
-        figures["bandwidth_least_mhz"] = min(edge["bandwidth_mhz"] for edge in edges)
-        figures["bandwidth_greatest_mhz"] = max(edge["bandwidth_mhz"] for edge in edges)
-        figures["peaking_greatest_db"] = worst([figures["peaking_db"]] + [edge["peaking_db"] for edge in edges])
+        figures["settle_gain_ratio"] = settled["ratio"]
+        figures.update({f"settle_{name}": value for name, value in loop_figures(settled["ratio"]).items()})
     except (ValueError, ModelError) as exc:
-        failures.append(f"no loop figures at the estimates of the last quarter (loop gain {settled['ratio']:.3g} "
-                        f"times the design, {settled['ratio_range'][0]:.3g} to {settled['ratio_range'][1]:.3g} "
-                        f"over its chunks): {exc}")
+        failures.append(f"no sampled loop at the settled gain ratio {settled['ratio']:.3g}: {exc}")
 
     # cold start from the period seed of the target
     starts = []
