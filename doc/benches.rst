@@ -60,9 +60,9 @@ line. The SAFF clock dither's stages span 0.956, 0.975 and 1.056 mean TDC steps 
 in even levels, the least, a middle and the greatest stage sizes that the dither bench fitted over
 every corner and temperature. The held count is taken where SAFF 0 reads the ring at the level-0
 SAFF clock edge, within 0.8 of a TDC step of the retimer's decision that the tdc bench measures. From
-these fits the model gives the normalised loop (bandwidth, peaking, phase
-margin) at the estimates the loop runs with, the ramp of 0 to 100 C in 1 ms and back at FCW 16
-and 20 with each term's share of the peak, and the cold start with band search. It holds every
+these fits the model gives the measured closed-loop transfer (below), the ramp of 0 to 100 C in
+1 ms and back at FCW 16 and 20 with each term's share of the peak, and the cold start with band
+search. It holds every
 normaliser estimate to the truth of its own fits at the codes and temperature where the
 estimate is read: from a cold start and from presets with every seed 40 % high and 40 % low, at
 FCW 16 and 20, each run a hold, a swing of 60 C and back and a hold of 20,000 cycles. It prints
@@ -70,6 +70,31 @@ each estimate's error and the worst of each kind (``period_error_pct``, ``gain_e
 ``ratio_error_pct``, budgets 3, 7 and 2 %). The loop calculator in ``ostrel/loop.py``
 gives 4.98 MHz and 0.95 dB of peaking with exact estimates, 4.47 to 5.52 MHz over a 10 % gain
 error, and 12.5 MHz with 65 degrees of margin in the wide gear.
+
+The bandwidth and peaking rows come from the transfer H(f) from reference phase to DCO phase,
+measured in the model with the logic's own controller and every term on, at FCW 16 and 20 and
+at 0 and 100 C (``ostrel/model/transfer.py``). Each case is a preset start at the codes band
+search leaves, with every seed 40 % high, held for 65,536 cycles while the normaliser settles.
+Tones on the reference then run for 2,048 cycles and 256 blocks of 4,096 cycles. The tones sit
+on multiples of 61 kHz and all play at once, so that each reads the loop at the same wandering
+gain estimate, and their sum has an rms of one mean TDC step. H is 1 less the error over the
+modulation at each tone, averaged over the blocks, whose scatter gives each point's standard
+error. A first run plays 16 tones from 0.3 to 60 MHz, and a second plays 8 more between the
+neighbours of the highest point and 6 more inside the last -3 dB crossing. The bandwidth is
+read linearly in dB over log frequency between the points either side of -3 dB, and the peaking
+from a quadratic in log frequency through the five points nearest the highest, with 0 dB as
+the gain at low frequency, which the integral path makes exactly one.
+
+The sampled loop L(z) is fitted to each case by its gain ratio and its delay of 1 to 4 cycles,
+and its bandwidth, peaking and phase margin are printed beside the measured ones with the
+differences. The bench prints each case's figures with a suffix such as ``_16_0c``, the case
+furthest from 5 MHz as ``bandwidth_mhz`` with ``bandwidth_least_mhz`` and
+``bandwidth_greatest_mhz``, the greatest peaking as ``peaking_db``, and the least phase margin
+of the fitted loops as ``phase_margin_deg``. The points of every case go to ``transfer.csv`` in
+the run folder. Repeated with tones of 0.7 step and with seeds 40 % low at slow and fast, the
+peaking moved by at most 0.035 dB and the bandwidth by at most 0.04 MHz. The sampled loop at the
+gain ratio of the FCW 20 settle run is kept as ``settle_bandwidth_mhz``, ``settle_peaking_db``
+and ``settle_phase_margin_deg``.
 
 Logic (logic)
 -------------

@@ -621,6 +621,18 @@ Settle test with the clock dither in the loop
   greatest chunk of the last quarter (bandwidth_least_mhz, bandwidth_greatest_mhz,
   peaking_greatest_db), so the wander shows in the figures.
 
+Bandwidth and peaking from the sampled loop alone
+  The bandwidth and peaking rows were taken from L(z) at the gain ratio of one settle run at
+  FCW 20 and the corner's own temperature, with the delay taken as two cycles. A change of the
+  logic's latency or a wrong gain at FCW 16 would have left both rows met. They are now read from
+  the transfer measured in the model with tones on the reference, at FCW 16 and 20 and at 0 and
+  100 C, and L(z) is fitted to each case. On the recorded slow and fast fits every case fits a
+  delay of two cycles at a gain ratio of 1.010 to 1.023, within 0.3 % of the ratio of the
+  normaliser's own estimates over the tones, and at the bench's settings the measured bandwidth
+  and peaking lie within 0.035 MHz and 0.011 dB of the fitted loop's. Tones played one after
+  another read the gain estimate at different moments of its wander and scattered by 0.1 dB
+  near 5 MHz, so the tones of a run now play at once.
+
 Spill error in the ramp
   The model's ramp peak is set by the spill of the integral into the medium bank. Node b's medium
   unit is about 4.6 % larger than those of nodes a and c at typical, and up to 10 % at fast, so one
