@@ -10,7 +10,7 @@ from ostrel.model.figures import SEED_OFFSET, ModelError, gain_ratio
 FCWS = (16, 20)
 TEMPERATURES = (0.0, 100.0)
 DESIGN_BANDWIDTH_MHZ = 5.0
-# base grid of the stepped sine, then points added around the peak and the -3 dB crossing
+# base grid of tones, then points added around the peak and the -3 dB crossing
 LOWEST_HZ = 0.3e6
 HIGHEST_HZ = 60e6
 BASE_POINTS = 16
@@ -25,7 +25,8 @@ LEAD_CYCLES = 2048
 # The gain LMS steps to its held rate after 16,384 tracking cycles and has settled to its wander
 # from 40 % seeds by 65,536.
 NORMALISE_CYCLES = 65536
-# rms of the sum of the tones in mean TDC steps of the fitted line
+# Rms of the sum of the tones in mean TDC steps of the fitted line. At 2 steps the sum's peaks
+# passed a quarter UI at slow and FCW 20, and the loop lost lock.
 AMPLITUDE_STEPS = 1.0
 CREST_PASSES = 100
 CREST_CLIP = 1.7
