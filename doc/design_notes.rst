@@ -626,10 +626,10 @@ Bandwidth and peaking from the sampled loop alone
   FCW 20 and the corner's own temperature, with the delay taken as two cycles. A change of the
   logic's latency or a wrong gain at FCW 16 would have left both rows met. They are now read from
   the transfer measured in the model with tones on the reference, at FCW 16 and 20 and at 0 and
-  100 C, and L(z) is fitted to each case. On the recorded slow and fast fits every case fits a
-  delay of two cycles at a gain ratio of 1.010 to 1.023, within 0.3 % of the ratio of the
-  normaliser's own estimates over the tones, and at the bench's settings the measured bandwidth
-  and peaking lie within 0.035 MHz and 0.011 dB of the fitted loop's. Tones played one after
+  100 C, and L(z) is fitted to each case. On the recorded slow and fast fits and in a model run
+  at typical every case fits a delay of two cycles at a gain ratio of 1.010 to 1.023, within
+  0.3 % of the ratio of the normaliser's own estimates over the tones, and the measured bandwidth
+  and peaking lie within 0.035 MHz and 0.02 dB of the fitted loop's. Tones played one after
   another read the gain estimate at different moments of its wander and scattered by 0.1 dB
   near 5 MHz, so the tones of a run now play at once.
 

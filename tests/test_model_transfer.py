@@ -5,7 +5,7 @@ from ostrel import loop as linear
 from ostrel.model import loop, transfer
 from ostrel.model.figures import ModelError
 from ostrel.model.transfer import (Transfer, bandwidth_hz, fit_loop, measure_transfer, peak, read_tones, summary,
-                                   tones)
+                                   tones, transfer_cases)
 
 from tests.test_model_loop import LINEAR, MODEL
 
@@ -161,3 +161,10 @@ def test_garbled_input_fails_clearly():
         summary([])
     with pytest.raises(ModelError, match="repeat"):
         summary([case(16, 0.0, 5.0, 0.9), case(16, 0.0, 5.1, 0.9)])
+
+
+def test_a_case_that_cannot_be_measured_leaves_no_figures():
+    # no band of the synthetic ring reaches fcw 8
+    figures, transfers, failures = transfer_cases(MODEL, fcws=(8,), temperatures=(25.0,), **QUIET)
+    assert figures == {} and transfers == []
+    assert len(failures) == 1 and "fcw 8" in failures[0]
