@@ -10,8 +10,9 @@ import numpy as np  # noqa: E402
 from ostrel.measure import MeasurementError  # noqa: E402
 from ostrel.model import loop  # noqa: E402
 from ostrel.model.dco import FitError  # noqa: E402
-from ostrel.model.figures import (ESTIMATE_STARTS, NODE_NAMES, Model, ModelError, cold_start,  # noqa: E402
-                                  estimate_run, loop_figures, ramp, settle_normaliser, worst)
+from ostrel.model.figures import (ESTIMATE_STARTS, NODE_NAMES, Model, ModelError, clock_sizes,  # noqa: E402
+                                  cold_start, estimate_run, loop_figures, ramp, settle_normaliser, worst)
+from ostrel.model.fits import fit_record  # noqa: E402
 from ostrel.model.runs import fit_dco, fit_tdc  # noqa: E402
 from ostrel.model.tdc import TdcError  # noqa: E402
 from ostrel.spice import SimulationError, corner_from_env  # noqa: E402
@@ -43,10 +44,18 @@ def ramp_csv(path, corner, fcw, run):
 
 
 def write_fit(path, corner, dco, tdc):
-    record = dict(corner=corner.name, temps=dco.temps, band_period=dco.band_period,
-                  reference_period=dco.reference_period, medium_unit=dco.medium_unit, fine_unit=dco.fine_unit,
-                  duty=dco.duty, tdc_rise=tdc.rise, tdc_fall=tdc.fall, tdc_retimer=tdc.retimer)
-    path.write_text(json.dumps({k: v.tolist() if hasattr(v, "tolist") else v for k, v in record.items()}, indent=1))
+    path.write_text(json.dumps(fit_record(corner.name, dco, tdc), indent=1))
+
+
+def tdc_figures(model):
+    """Mean TDC step and each clock dither stage's size in steps at each fitted temperature."""
+    figures = {}
+    for temp in model.tdc.temps:
+        tag = f"{temp:g}c"
+        figures[f"model_tdc_step_ps_{tag}"] = model.tdc.at(temp).mean_step * 1e12
+        for stage, size in enumerate(clock_sizes(model, model.clock_levels(temp=temp), temp)):
+            figures[f"model_clock_stage{stage}_steps_{tag}"] = size
+    return figures
 
 
 def main():
@@ -56,9 +65,12 @@ def main():
 
     started = time.monotonic()
     dco, chosen = fit_dco(corner, folder / "dco", log=lambda text: print(f"model bench: {text}", file=sys.stderr))
+    tdc_started = time.monotonic()
     tdc = fit_tdc(corner, folder / "tdc")
+    figures["model_tdc_fit_s"] = time.monotonic() - tdc_started
     figures["model_fit_s"] = time.monotonic() - started
     model = Model(dco, tdc)
+    figures.update(tdc_figures(model))
     write_fit(folder / "model_fit.json", corner, dco, tdc)
 
     started = time.monotonic()

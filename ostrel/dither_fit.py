@@ -40,6 +40,40 @@ def sequence():
     return cycles
 
 
+def level_sequence():
+    """The shortest sequence that reads every level of every stage: the settling cycle at mid, then
+    each stage through its levels with the others at mid, mid itself once."""
+    cycles = [(MID,) * STAGES]
+    for stage in range(STAGES):
+        for level in range(LEVELS):
+            levels = [MID] * STAGES
+            levels[stage] = level
+            if stage > 0 and level == MID:
+                continue
+            cycles.append(tuple(levels))
+    return cycles
+
+
+def level_delays(delays, cycles):
+    """Delay of each level of each stage after that stage's level 0, in s, from the delay of every
+    cycle of a sequence. A level is read on the first cycle after the settling one that holds it
+    with the other stages at mid."""
+    delays = np.asarray(delays, dtype=float)
+    cycles = [tuple(int(level) for level in levels) for levels in cycles]
+    if delays.shape != (len(cycles),) or not np.all(np.isfinite(delays)):
+        raise MeasurementError(f"need one finite delay for each of {len(cycles)} cycles")
+    table = np.full((STAGES, LEVELS), np.nan)
+    for stage in range(STAGES):
+        for level in range(LEVELS):
+            wanted = [MID] * STAGES
+            wanted[stage] = level
+            found = [i for i, levels in enumerate(cycles) if i > 0 and levels == tuple(wanted)]
+            if not found:
+                raise MeasurementError(f"the sequence never reads level {level} of stage {stage}")
+            table[stage, level] = delays[found[0]]
+    return table - table[:, :1]
+
+
 def stage_cycles(stage):
     """Indices in sequence() of the cycles that run stage through levels 0 to 7."""
     if isinstance(stage, bool) or not isinstance(stage, (int, np.integer)) or not 0 <= stage < STAGES:

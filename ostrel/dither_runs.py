@@ -105,6 +105,18 @@ def measure_levels(corner, folder):
                 power=power)
 
 
+def measure_level_delays(corner, folder, cycles=None):
+    """Delay of each level of each stage after its level 0, in s, the other stages at mid, from the
+    bench's deck on the shortest sequence that reads every level."""
+    cycles = dither_fit.level_sequence() if cycles is None else cycles
+    text, stop = deck(corner, cycles)
+    spice.run(text, folder, "dither")
+    time, waves = spice.read_wrdata(Path(folder) / "dither.dat", NODES + ["current"])
+    spice.check_span(time, stop)
+    delays = dither_fit.edge_delays(time, waves["frefi"], waves["fref_dly"], corner.vdd / 2, len(cycles))
+    return dither_fit.level_delays(delays, cycles)
+
+
 def measure_step(corner, folder):
     edges, _, _ = tdc_runs.line_edges(corner, folder)
     return dither_fit.mean_step(edges)

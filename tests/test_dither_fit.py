@@ -45,6 +45,38 @@ def test_stage_cycles_run_one_stage_with_the_others_at_mid():
             assert cycles[index] == tuple(expected)
 
 
+def test_level_sequence_reads_every_level_of_every_stage_once():
+    cycles = fit.level_sequence()
+    assert len(cycles) == 1 + 3 * fit.LEVELS - 2
+    assert cycles[0] == (fit.MID,) * 3
+    assert len(set(cycles[1:])) == len(cycles) - 1
+    assert set(cycles) <= set(fit.sequence())
+
+
+@pytest.mark.parametrize("sequence", [fit.level_sequence, fit.sequence])
+def test_level_delays_known_answer(sequence):
+    units = np.array([0.9, 1.0, 1.3]) * PS
+    cycles = sequence()
+    delays = np.array([60 * PS + np.dot(levels, units) for levels in cycles])
+    # the settling cycle reads late and is never taken
+    delays[0] += 5 * PS
+    table = fit.level_delays(delays, cycles)
+    assert table.shape == (3, fit.LEVELS)
+    assert table == pytest.approx(units[:, None] * np.arange(fit.LEVELS), abs=1e-18)
+
+
+def test_level_delays_refuse_a_short_or_garbled_sequence():
+    cycles = fit.level_sequence()
+    delays = np.full(len(cycles), 60 * PS)
+    with pytest.raises(MeasurementError, match="level 7 of stage 2"):
+        fit.level_delays(delays[:-1], cycles[:-1])
+    with pytest.raises(MeasurementError, match="one finite delay"):
+        fit.level_delays(delays[:-1], cycles)
+    delays[3] = np.nan
+    with pytest.raises(MeasurementError, match="one finite delay"):
+        fit.level_delays(delays, cycles)
+
+
 def test_mid_cycles_leave_out_the_settling_cycle():
     cycles = fit.sequence()
     found = fit.mid_cycles()

@@ -5,9 +5,8 @@ import numpy as np
 import pytest
 
 from ostrel.model import loop
-from ostrel.model.dco import DcoFit
 from ostrel.model.figures import CLOCK_SIZES, Model, ModelError, clock_sizes
-from ostrel.model.tdc import TdcFit
+from ostrel.model.fits import read_fit
 
 CASES = Path(__file__).resolve().parent / "cases" / "model_fits.json"
 HOME = {"typical": 25.0, "slow": 100.0, "fast": 0.0}
@@ -35,10 +34,7 @@ def load_model(corner):
     fits = record.get("fits", {})
     if corner not in fits:
         raise KeyError(f"{CASES.name} holds no fit of the {corner} corner")
-    fit = fits[corner]
-    dco = DcoFit(fit["temps"], fit["band_period"], fit["reference_period"], fit["medium_unit"], fit["fine_unit"],
-                 fit["duty"])
-    return Model(dco, TdcFit(np.array(fit["tdc_rise"]), np.array(fit["tdc_fall"])))
+    return Model(*read_fit(fits[corner]))
 
 
 MODELS = {corner: load_model(corner) for corner in HOME}

@@ -5,7 +5,7 @@ import numpy as np
 from ostrel import loop as linear
 from ostrel.model import logic_loop, loop
 from ostrel.model.dco import DcoFit
-from ostrel.model.tdc import TdcFit
+from ostrel.model.tdc import SAFFS, TdcError, TdcFit
 
 RAMP_SECONDS = 1e-3
 RAMP_COLD = 0.0
@@ -31,8 +31,8 @@ NODE_NAMES = ("a", "b", "c")
 # cycle of a cold start at which the searched gain and ratio are upset, well after lock
 UPSET_CYCLE = 3000
 # Stage sizes of the SAFF clock dither in mean TDC steps, the least and greatest sizes that the
-# dither bench fitted over every corner and temperature, stage 2 always the largest. They are
-# taken as fixed fractions of the fitted step because the dither deck would add minutes a corner.
+# dither bench fitted over every corner and temperature, stage 2 always the largest. A TDC fit
+# without the dither's measured levels takes even levels over these sizes.
 CLOCK_SIZES = (0.956, 0.975, 1.056)
 
 
@@ -55,8 +55,8 @@ class Model:
         the fine gain and the ratio, one for every node or one for all. A preset start also loads
         duty as the learned duty ratio, by default the one that the TDC sees at the preset codes.
         clock_levels holds the true delays in s of the levels of each stage of the SAFF clock
-        dither, by default even levels over the stage sizes of CLOCK_SIZES, and clock_stages says
-        how many stages are used. At upset_cycle the gain and ratio estimates are multiplied by
+        dither, held at every temperature, or one such table for each of the TDC fit's
+        temperatures; by default those of clock_table. clock_stages says how many stages are used. At upset_cycle the gain and ratio estimates are multiplied by
         the two factors of upset. replay holds SAFF levels (cycles x 32) and held counts that the
         controller takes in place of the modelled ones on its first cycles.
 
@@ -70,6 +70,10 @@ class Model:
         temperature = np.ascontiguousarray(temperature, dtype=float)
         if temperature.ndim != 1 or temperature.size == 0 or not np.all(np.isfinite(temperature)):
             raise ModelError("need a finite temperature for every cycle")
+        try:
+            self.tdc.check_temperatures(temperature)
+        except TdcError as exc:
+            raise ModelError(str(exc)) from exc
         words = np.broadcast_to(np.asarray(fcw, dtype=float), temperature.shape) if np.ndim(fcw) == 0 \
             else np.asarray(fcw, dtype=float)
         if words.shape != temperature.shape:
@@ -91,12 +95,15 @@ class Model:
             raise ModelError(f"duty seed {duty} does not lie between 0 and 1")
         if integral is None:
             integral = float(preset[2])
-        if clock_levels is None:
-            clock_levels = self.clock_levels()
-        clock_levels = np.ascontiguousarray(clock_levels, dtype=float)
+        tdc_temps, tdc_rise, tdc_fall, _ = self.tdc.tables()
+        clock_levels = self.clock_table() if clock_levels is None else np.asarray(clock_levels, dtype=float)
         shape = (loop.CLOCK_STAGES, loop.CLOCK_LEVELS)
-        if clock_levels.shape != shape or not np.all(np.isfinite(clock_levels)):
-            raise ModelError(f"need {shape[1]} finite clock dither delays for each of {shape[0]} stages")
+        if clock_levels.shape == shape:
+            clock_levels = np.broadcast_to(clock_levels, (tdc_temps.size,) + shape)
+        if clock_levels.shape != (tdc_temps.size,) + shape or not np.all(np.isfinite(clock_levels)):
+            raise ModelError(f"need {shape[1]} finite clock dither delays for each of {shape[0]} stages, "
+                             f"or such a table at each of the TDC fit's {tdc_temps.size} temperatures")
+        clock_levels = np.ascontiguousarray(clock_levels)
         if not 1 <= int(clock_stages) <= loop.CLOCK_STAGES:
             raise ModelError(f"the clock dither has 1 to {loop.CLOCK_STAGES} stages, not {clock_stages}")
         if np.any(clock_levels < 0):
@@ -104,9 +111,9 @@ class Model:
         upset_gain, upset_ratio = (float(f) for f in upset)
         if not (upset_gain > 0 and upset_ratio > 0):
             raise ModelError("upset factors must be positive")
-        levels, counts = replay if replay is not None else (np.zeros((0, self.tdc.rise.size)), np.zeros(0))
+        levels, counts = replay if replay is not None else (np.zeros((0, SAFFS)), np.zeros(0))
         levels, counts = np.asarray(levels, dtype=float), np.asarray(counts, dtype=float)
-        if levels.ndim != 2 or levels.shape[1] != self.tdc.rise.size or counts.shape != (levels.shape[0],):
+        if levels.ndim != 2 or levels.shape[1] != SAFFS or counts.shape != (levels.shape[0],):
             raise ModelError("a replay needs one word of SAFF levels and one count for every cycle")
         if not np.all(np.isin(levels, (0, 1))) or not np.all(np.isin(counts, np.arange(32))):
             raise ModelError("replayed levels must be 0 or 1 and counts whole numbers from 0 to 31")
@@ -124,8 +131,8 @@ class Model:
                                  clock_levels, clock_stages, upset_cycle, upset_gain, upset_ratio, levels, counts,
                                  *disturbances)
         elif controller == "equations":
-            out = loop.simulate(*self.dco.arrays(), self.tdc.rise, self.tdc.fall, self.tdc.setpoint(),
-                                float(self.tdc.retimer), temperature, words, bool(cold), preset, float(integral),
+            out = loop.simulate(*self.dco.arrays(), tdc_temps, tdc_rise, tdc_fall, float(self.tdc.retimer),
+                                temperature, words, bool(cold), preset, float(integral),
                                 float(period_seed), float(gain_seed), ratio_seed, float(duty),
                                 float(start_error_s), float(alpha), float(rho), int(options),
                                 float(start_phase), int(jump_cycle), float(jump_ui), clock_levels,
@@ -159,17 +166,32 @@ class Model:
         nodes = np.full(loop.NODES, -1.0) if np.all(nodes == nodes[0]) else nodes.copy()
         preset_codes = (int(preset[0]) << 11) | (int(preset[1]) << 5) | int(preset[2])
         dither_on = int(options & loop.CLOCK_DITHER != 0)
+        tdc_temps, tdc_rise, tdc_fall, _ = self.tdc.tables()
         return logic_loop.simulate_logic(
-            *self.dco.arrays(), self.tdc.rise, self.tdc.fall, self.tdc.setpoint(), float(self.tdc.retimer),
+            *self.dco.arrays(), tdc_temps, tdc_rise, tdc_fall, float(self.tdc.retimer),
             temperature, words.astype(np.int64), bool(cold), preset_codes, fraction, ports["period_seed"],
             ports["gain_seed"], ports["ratio_seed"], nodes, duty_port, float(start_error_s), ports["alpha"],
             ports["rho"], dither_on, float(start_phase), int(jump_cycle), float(jump_ui), clock_levels,
             int(clock_stages), int(upset_cycle), upset_gain, upset_ratio, levels, counts, reference_s, tdc_s, dco_ui)
 
-    def clock_levels(self, sizes=CLOCK_SIZES, spread=None):
-        """Delays of the clock dither's levels, each stage spanning its size in mean TDC steps,
-        each level moved by the matching entry of spread in eighths of that size."""
-        sizes = np.asarray(sizes, dtype=float)
+    def clock_table(self):
+        """Delays of the clock dither's levels at each of the TDC fit's temperatures: those measured
+        with the fit, or even levels over CLOCK_SIZES in the mean step at each temperature."""
+        if self.tdc.clock is not None:
+            return self.tdc.tables()[3]
+        temps = [None] if self.tdc.temps is None else self.tdc.temps
+        return np.array([self.clock_levels(temp=temp) for temp in temps])
+
+    def clock_levels(self, sizes=None, spread=None, temp=None):
+        """Delays of the clock dither's levels at temp: those measured with the TDC fit where it has
+        them and no sizes are given, else each stage spanning its size in mean TDC steps (CLOCK_SIZES
+        by default), each level moved by the matching entry of spread in eighths of that size."""
+        if temp is None and self.tdc.temps is not None:
+            raise ModelError("the TDC fit spans temperatures, so the clock dither's levels need one")
+        tdc = self.tdc.at(temp)
+        if sizes is None and spread is None and tdc.clock is not None:
+            return tdc.clock.copy()
+        sizes = np.asarray(CLOCK_SIZES if sizes is None else sizes, dtype=float)
         shape = (loop.CLOCK_STAGES, loop.CLOCK_LEVELS)
         if sizes.shape != (loop.CLOCK_STAGES,) or not np.all(sizes > 0):
             raise ModelError(f"need a positive size for each of {loop.CLOCK_STAGES} stages")
@@ -179,7 +201,7 @@ class Model:
             if spread.shape != shape or not np.all(np.isfinite(spread)):
                 raise ModelError(f"need {shape} finite level errors")
             shares = shares + spread
-        return sizes[:, None] * shares / loop.CLOCK_LEVELS * self.tdc.mean_step
+        return sizes[:, None] * shares / loop.CLOCK_LEVELS * tdc.mean_step
 
     def true_seeds(self, fcw, temp):
         """Exact period in mean TDC steps, fine gain and ratio at the target's nearest codes."""
@@ -223,7 +245,7 @@ class Model:
         units = [u for u in range(connected - 3, connected + 3) if 0 <= u < 63]
         steps = [self.dco.frequency(31 - coarse, u, 32 - fine, temp)
                  - self.dco.frequency(31 - coarse, u + 1, 32 - fine, temp) for u in units]
-        return period / self.tdc.mean_step, fine_hz / loop.REFERENCE_HZ, float(np.mean(steps)) / fine_hz
+        return period / self.tdc.at(temp).mean_step, fine_hz / loop.REFERENCE_HZ, float(np.mean(steps)) / fine_hz
 
     def duty_seed(self, codes, temp):
         """High share of the period as the TDC line shows it at these codes, as band search learns it.
@@ -232,7 +254,8 @@ class Model:
         which lengthens the high half period that the decoder sees."""
         coarse, medium, fine = (int(c) for c in codes)
         period = self.dco.period(31 - coarse, 63 - medium, 32 - fine, temp)
-        skew = float(np.mean(self.tdc.fall - self.tdc.rise))
+        tdc = self.tdc.at(temp)
+        skew = float(np.mean(tdc.fall - tdc.rise))
         return self.dco.duty_at(temp) + skew / period
 
     def node_ratios(self, codes, temp):
@@ -274,15 +297,15 @@ def loop_figures(gain_ratio):
                 phase_margin_deg=linear.phase_margin_deg(loop.ALPHA, loop.RHO, 2, gain_ratio))
 
 
-def clock_sizes(model, levels):
-    """Size of each clock dither stage in mean TDC steps: the least-squares delay a level,
+def clock_sizes(model, levels, temp=None):
+    """Size of each clock dither stage in mean TDC steps at temp: the least-squares delay a level,
     times the number of levels."""
     levels = np.asarray(levels, dtype=float)
     if levels.shape != (loop.CLOCK_STAGES, loop.CLOCK_LEVELS) or not np.all(np.isfinite(levels)):
         raise ModelError(f"need {loop.CLOCK_LEVELS} finite delays for each of {loop.CLOCK_STAGES} stages")
     index = np.arange(loop.CLOCK_LEVELS)
     slopes = np.array([np.polyfit(index, stage, 1)[0] for stage in levels])
-    return slopes * loop.CLOCK_LEVELS / model.tdc.mean_step
+    return slopes * loop.CLOCK_LEVELS / model.tdc.at(temp).mean_step
 
 
 def gain_ratio(true_gain, gain_est, true_period, period_est):

@@ -11,6 +11,7 @@ from ostrel.model.loop import (CLOCK_STAGES, FINE_MAX, LOCK_CYCLE, LOSSES, MEDIU
                                GAIN_COLUMN, CLOCK_SIZE_COLUMN, applied_period, per_cycle, sample, wrap)
 from ostrel.model.logic.spill_ratio import floored
 from ostrel.model.logic.package import ST_ALIGN, ST_PRESET_WAIT, ST_RESET, ST_TRACK
+from ostrel.model.tdc import tdc_at_temperature
 
 TAPS = 32
 # cycles the logic takes from reset to its first state: two for the reset synchroniser, one in reset
@@ -44,9 +45,9 @@ def seed_nodes(ctrl, ratio_nodes):
 
 @njit(cache=False)
 def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty,
-                   rise, fall, setpoint_s, retimer_s, temperature, control_words, cold, preset_codes,
+                   tdc_temps, tdc_rise, tdc_fall, retimer_s, temperature, control_words, cold, preset_codes,
                    preset_fraction, period_seed, gain_seed, ratio_seed, ratio_nodes, duty_seed, start_error_s,
-                   alpha, rho, saff_dither_en, start_phase, jump_cycle, jump_ui, clock_levels, clock_stages,
+                   alpha, rho, saff_dither_en, start_phase, jump_cycle, jump_ui, clock_table, clock_stages,
                    upset_cycle, upset_gain, upset_ratio, replay_levels, replay_counts, reference_s, tdc_s, dco_ui):
     """The loop with the logic's own controller, to the bit, edge by edge.
 
@@ -83,6 +84,8 @@ def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_u
     phase = start_phase
     band, reference, medium_units, fine_units, duty = at_temperature(
         dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty, temperature[0])
+    tdc_temp = temperature[0]
+    rise, fall, clock_levels, setpoint_s = tdc_at_temperature(tdc_temps, tdc_rise, tdc_fall, clock_table, tdc_temp)
     period = applied_period(band, reference, medium_units, fine_units, applied)
     aligned = False
     searches_before = 0
@@ -92,6 +95,10 @@ def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_u
         fcw = int(control_words[k])
         band, reference, medium_units, fine_units, duty = at_temperature(
             dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty, temperature[k])
+        if temperature[k] != tdc_temp:
+            tdc_temp = temperature[k]
+            rise, fall, clock_levels, setpoint_s = tdc_at_temperature(tdc_temps, tdc_rise, tdc_fall, clock_table,
+                                                                      tdc_temp)
         state = ctrl.sequencer.state
 
         # preset start: the reference is stepped so that the alignment edge sees start_error_s

@@ -4,7 +4,7 @@ import numpy as np
 from numba import njit
 
 from ostrel.model.dco import at_temperature, logic_period, unit_period
-from ostrel.model.tdc import retimed_count, sampled_levels
+from ostrel.model.tdc import retimed_count, sampled_levels, tdc_at_temperature
 
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -164,9 +164,9 @@ def floor_ratios(ratios):
 
 @njit(cache=False)
 def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty,
-             rise, fall, setpoint_s, retimer_s, temperature, control_words, cold, preset, preset_integral,
+             tdc_temps, tdc_rise, tdc_fall, retimer_s, temperature, control_words, cold, preset, preset_integral,
              period_seed, gain_seed, ratio_seed, duty_seed, start_error_s, alpha, rho, options, start_phase,
-             jump_cycle, jump_ui, clock_levels, clock_stages, upset_cycle, upset_gain, upset_ratio,
+             jump_cycle, jump_ui, clock_table, clock_stages, upset_cycle, upset_gain, upset_ratio,
              replay_levels, replay_counts, reference_s, tdc_s, dco_ui):
     n = temperature.size
     error_s = np.zeros(n)
@@ -264,12 +264,18 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
     phase = start_phase
     band, reference, medium_units, fine_units, duty = at_temperature(
         dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty, temperature[0])
+    tdc_temp = temperature[0]
+    rise, fall, clock_levels, setpoint_s = tdc_at_temperature(tdc_temps, tdc_rise, tdc_fall, clock_table, tdc_temp)
     period = applied_period(band, reference, medium_units, fine_units, applied)
 
     for k in range(n):
         fcw = control_words[k]
         band, reference, medium_units, fine_units, duty = at_temperature(
             dco_temps, band_period, reference_period, medium_unit, fine_unit, dco_duty, temperature[k])
+        if temperature[k] != tdc_temp:
+            tdc_temp = temperature[k]
+            rise, fall, clock_levels, setpoint_s = tdc_at_temperature(tdc_temps, tdc_rise, tdc_fall, clock_table,
+                                                                      tdc_temp)
 
         # preset start: the reference is stepped so that the alignment edge sees start_error_s
         if state == ALIGN and not cold and k == PRESET_WAIT_CYCLES:

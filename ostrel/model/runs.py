@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ostrel import dco_fit, dco_runs, spice, tdc_runs
+from ostrel import dco_fit, dco_runs, dither_runs, spice, tdc_runs
 from ostrel.measure import MeasurementError
 from ostrel.model.dco import BANDS, FINE_MID, MEDIUM_MID, DcoFit, fit_units, node_counts
 from ostrel.model.tdc import TdcFit
@@ -24,6 +24,7 @@ MID_SCALE_SLACK = 1.55
 HOT_SLACK = 1.12
 CODE_SLACK = 1.1
 REFERENCE_SPREAD = 8
+FIT_TEMPS = (0.0, 100.0)
 
 
 class Bench:
@@ -102,7 +103,7 @@ def code_runs(prefix, coarse, codes, period):
 
 def fit_dco(corner, folder, log=print):
     bench = Bench(corner, folder)
-    temps = sorted({0.0, 100.0, float(corner.temp)})
+    temps = sorted(set(FIT_TEMPS) | {float(corner.temp)})
 
     # bands at the corner's temperature
     home = float(corner.temp)
@@ -165,6 +166,15 @@ def fit_dco(corner, folder, log=print):
     return DcoFit(temps, band_period, reference, medium, fine, duty), chosen
 
 
-def fit_tdc(corner, folder):
-    edges, starts, _ = tdc_runs.line_edges(corner, folder)
-    return TdcFit.from_tap_times(edges, starts)
+def fit_tdc(corner, folder, temps=FIT_TEMPS):
+    """The TDC's decision delays and the SAFF clock dither's level delays at each of temps and
+    the corner's own temperature, from the tdc bench's line deck and the dither bench's deck."""
+    folder = Path(folder)
+    lines, clock = {}, {}
+    for temp in sorted({float(t) for t in temps} | {float(corner.temp)}):
+        here = corner if temp == float(corner.temp) else spice.with_temperature(corner, temp)
+        tag = f"{temp:g}c"
+        edges, starts, _ = tdc_runs.line_edges(here, folder / f"line_{tag}")
+        lines[temp] = TdcFit.from_tap_times(edges, starts)
+        clock[temp] = dither_runs.measure_level_delays(here, folder / f"dither_{tag}")
+    return TdcFit.over_temperature(lines, clock)

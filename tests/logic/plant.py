@@ -5,9 +5,10 @@ from pathlib import Path
 import numpy as np
 
 from ostrel.model import loop
-from ostrel.model.dco import DcoFit, at_temperature, logic_period
+from ostrel.model.dco import FitError, at_temperature, logic_period
 from ostrel.model.figures import Model
-from ostrel.model.tdc import TdcFit, held_count, sampled_levels
+from ostrel.model.fits import read_fit
+from ostrel.model.tdc import held_count, sampled_levels
 
 ROOT = Path(__file__).resolve().parents[2]
 FITS = ROOT / "tests" / "cases" / "model_fits.json"
@@ -50,13 +51,10 @@ def load_model(corner, path=FITS):
     fits = json.loads(path.read_text()).get("fits", {})
     if corner not in fits:
         raise PlantError(f"{path.name} holds no fit of the {corner} corner")
-    fit = fits[corner]
     try:
-        dco = DcoFit(fit["temps"], fit["band_period"], fit["reference_period"], fit["medium_unit"],
-                     fit["fine_unit"], fit["duty"])
-        tdc = TdcFit(np.array(fit["tdc_rise"]), np.array(fit["tdc_fall"]))
-    except KeyError as exc:
-        raise PlantError(f"the {corner} fit has no {exc.args[0]}") from exc
+        dco, tdc = read_fit(fits[corner])
+    except FitError as exc:
+        raise PlantError(f"the {corner} fit cannot be read: {exc}") from exc
     return Model(dco, tdc)
 
 
@@ -76,7 +74,7 @@ class Plant:
         self.corner = corner
         self.temp = corner_temperature(corner)
         self.model = load_model(corner, fits)
-        self.tdc = self.model.tdc
+        self.tdc = self.model.tdc.at(self.temp)
         self.rise = np.ascontiguousarray(self.tdc.rise)
         self.fall = np.ascontiguousarray(self.tdc.fall)
         *self.fit, fitted_duty = at_temperature(*self.model.dco.arrays(), self.temp)
@@ -92,7 +90,8 @@ class Plant:
         self.setpoint = self.tdc.setpoint()
         self.retimer_offset = retimer_decision(corner) if retimer_offset is None else float(retimer_offset)
 
-        levels = self.model.clock_levels() if clock_levels is None else np.asarray(clock_levels, dtype=float)
+        levels = (self.model.clock_levels(temp=self.temp) if clock_levels is None
+                  else np.asarray(clock_levels, dtype=float))
         if levels.shape != (loop.CLOCK_STAGES, loop.CLOCK_LEVELS) or not np.all(np.isfinite(levels)):
             raise PlantError(f"need {loop.CLOCK_LEVELS} finite clock delays for each of {loop.CLOCK_STAGES} stages")
         self.clock_levels = levels
