@@ -55,11 +55,19 @@ Loop model (model)
 
 The model bench fits the DCO from runs at 0 C, 100 C and the corner's temperature (every other
 band at the corner's temperature and a few at the others, the rest interpolated, each medium unit
-on its own ring node, the fine step and the duty cycle) and the TDC from the tap delays of the
-line. The SAFF clock dither's stages span 0.956, 0.975 and 1.056 mean TDC steps of the fitted line
-in even levels, the least, a middle and the greatest stage sizes that the dither bench fitted over
-every corner and temperature. The held count is taken where SAFF 0 reads the ring at the level-0
-SAFF clock edge, within 0.8 of a TDC step of the retimer's decision that the tdc bench measures. From
+on its own ring node, the fine step and the duty cycle). At the same temperatures it fits the TDC
+from the tap delays of the tdc bench's line deck, and the SAFF clock dither from the dither
+bench's deck, as the delay of each level of each stage after that stage's level 0 with the other
+stages at level 4. The dither deck runs the shortest sequence that reads every level of every
+stage (a settling cycle and 22 codes, level 4 of every stage once). It leaves out the dither
+bench's cycles with every stage at 0, at 7 and at 4 again, which check that the stages add and
+that a code repeats. The loop takes the decision delays, the lock setpoint (the middle of bin 4)
+and the level delays at each cycle's temperature, linear between the fitted temperatures, so a
+ramp moves the TDC step and the dither's size in seconds. A temperature outside the fitted ones
+is refused rather than extrapolated. The held count is taken where SAFF 0 reads the ring at the
+level-0 SAFF clock edge, within 0.8 of a TDC step of the retimer's decision that the tdc bench
+measures, so it follows the taps too. The bench prints the mean TDC step and each stage's size in
+steps at every fitted temperature, and writes its fits to ``model_fit.json``. From
 these fits the model gives the normalised loop (bandwidth, peaking, phase
 margin) at the estimates the loop runs with, the ramp of 0 to 100 C in 1 ms and back at FCW 16
 and 20 with each term's share of the peak, and the cold start with band search. It holds every
