@@ -88,8 +88,12 @@ output. The cases of the slow and fast corners close the loop around a plant
 (``tests/logic/plant.py``) that is the loop model's DCO, TDC, SAFF clock dither, retimer and
 counter, built from the model bench's fits of those corners (``tests/cases/model_fits.json``) and
 the tdc bench's retimer decisions (``tests/cases/retimer_decisions.json``), stepped one reference
-edge at a time. A case that needs another ring takes a named perturbation of the plant (a rate
-offset or ceiling, a duty ratio, a scale on a node's medium unit, one misread count).
+edge at a time. The plant holds the corner's own temperature and takes the TDC's decision delays
+and the dither's level delays there, from the same interpolation as the loop model. A fit
+recorded before the TDC was fitted over temperature holds one line at every temperature and even
+dither levels over the stage sizes of 0.956, 0.975 and 1.056 steps. A case that needs another
+ring takes a named perturbation of the plant (a rate offset or ceiling, a duty ratio, a scale on a
+node's medium unit, one misread count).
 
 Power (power)
 -------------

@@ -212,3 +212,25 @@ def test_retimer_decision_is_the_tdc_benchs_own(tmp_path):
     path.write_text(json.dumps({"corners": {"slow": {"temp_c": 100.0}}}))
     with pytest.raises(PlantError, match="no retimer decision of the slow corner"):
         retimer_decision("slow", path)
+
+
+def test_plant_takes_the_tdc_and_dither_at_its_own_temperature(tmp_path):
+    record = json.loads(FITS.read_text())
+    fit = record["fits"]["slow"]
+    hot = load_model("slow").tdc.at(100.0)
+    levels = np.array([np.arange(8) * 1.1e-12] * 3)
+    # a cold line 20 % shorter and a dither half as large, which the slow corner's 100 C must not see
+    fit.update(tdc_temps=[0.0, 100.0], tdc_rise=[list(0.8 * hot.rise), list(hot.rise)],
+               tdc_fall=[list(0.8 * hot.fall), list(hot.fall)],
+               clock_levels=[(levels / 2).tolist(), levels.tolist()])
+    path = tmp_path / "fits.json"
+    path.write_text(json.dumps(record))
+    plant = Plant("slow", fits=path)
+    assert plant.step == pytest.approx(hot.mean_step, rel=1e-12)
+    assert plant.setpoint == pytest.approx(hot.setpoint(), rel=1e-12)
+    assert plant.clock_levels == pytest.approx(levels, abs=1e-20)
+    assert plant.clock_delay(0o777) == pytest.approx(3 * 7 * 1.1e-12)
+    fit["tdc_temps"] = [0.0, 50.0, 100.0]
+    path.write_text(json.dumps(record))
+    with pytest.raises(PlantError, match="slow fit cannot be read"):
+        Plant("slow", fits=path)
