@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from ostrel.model import loop
-from ostrel.model.figures import CLOCK_SIZES, Model, ModelError, clock_sizes
+from ostrel.model.figures import Model, ModelError, clock_sizes
 from ostrel.model.fits import read_fit
 
 CASES = Path(__file__).resolve().parent / "cases" / "model_fits.json"
@@ -23,6 +23,7 @@ PERIOD_LIMIT = 0.03
 GAIN_LIMIT = 0.07
 RATIO_LIMIT = 0.02
 SIZE_LIMIT = 0.05
+TYPICAL_SIZES = (0.957, 0.962, 1.019)
 # cases that miss a budget stay listed here with their cause; they run, and fail as expected
 MISSES = {}
 
@@ -47,10 +48,10 @@ def profile(home):
                            np.full(TAIL, home)])
 
 
-def levels(model):
+def levels(model, temp):
     spread = np.random.default_rng(SPREAD_SEED).uniform(-0.2, 0.2, (loop.CLOCK_STAGES, loop.CLOCK_LEVELS))
     spread[:, 0] = 0.0
-    return model.clock_levels(SIZES, spread)
+    return model.clock_levels(SIZES, spread, temp)
 
 
 def normaliser_run(corner, fcw, sign):
@@ -58,7 +59,7 @@ def normaliser_run(corner, fcw, sign):
     home = HOME[corner]
     period, gain, ratio = model.true_seeds(fcw, home)
     factor = 1 + sign * OFFSET
-    clock = levels(model)
+    clock = levels(model, home)
     out = model.run(profile(home), fcw, cold=True, seeds=(period * factor, gain * factor, ratio * factor),
                     options=OPTIONS, clock_levels=clock, upset_cycle=HOLD - 1000, upset=(factor, factor))
     codes = out["codes"][-1].astype(int)
@@ -68,7 +69,8 @@ def normaliser_run(corner, fcw, sign):
                 period=tail[loop.PERIOD_COLUMN] / true_period - 1,
                 gain=tail[loop.GAIN_COLUMN] / true_gain - 1,
                 ratio=out["ratios"][-1] / model.node_ratios(codes, home) - 1,
-                size=tail[loop.CLOCK_SIZE_COLUMN:loop.CLOCK_SIZE_COLUMN + loop.CLOCK_STAGES] / clock_sizes(model, clock) - 1)
+                size=tail[loop.CLOCK_SIZE_COLUMN:loop.CLOCK_SIZE_COLUMN + loop.CLOCK_STAGES]
+                / clock_sizes(model, clock, home) - 1)
 
 
 CASE_IDS = [(corner, fcw, sign) for corner in HOME for fcw in (16, 20) for sign in (1, -1)]
@@ -109,7 +111,8 @@ def test_one_stage_off_size_biases_the_gain():
     codes = model.nearest_codes(20, 25.0)
     seeds = model.truth(codes, 25.0)
     out = model.run(np.full(200000, 25.0), 20, cold=False, preset=codes, seeds=seeds,
-                    clock_levels=model.clock_levels((0.8, 0.8, 0.8)), clock_stages=1, controller="equations")
+                    clock_levels=model.clock_levels((0.8, 0.8, 0.8), temp=25.0), clock_stages=1,
+                    controller="equations")
     gain = out["estimates"][-TAIL:, loop.GAIN_COLUMN].mean() / seeds[1]
     assert gain > 1 + GAIN_LIMIT
 
@@ -118,7 +121,8 @@ def test_design_as_built_has_the_ratio_correction_and_the_clock_dither():
     assert loop.ALL_TERMS & loop.CLOCK_DITHER != 0
     assert loop.ALL_TERMS & loop.RATIO_CORRECTION != 0
     model = MODELS["typical"]
-    assert clock_sizes(model, model.clock_levels()) == pytest.approx(CLOCK_SIZES)
+    # the dither bench's stage sizes at typical and 25 C
+    assert clock_sizes(model, model.clock_levels(temp=25.0), 25.0) == pytest.approx(TYPICAL_SIZES, abs=0.002)
     codes = model.nearest_codes(20, 25.0)
     seeds = model.truth(codes, 25.0)
     out = model.run(np.full(2000, 25.0), 20, cold=False, preset=codes, seeds=seeds)
@@ -133,11 +137,17 @@ def test_design_as_built_has_the_ratio_correction_and_the_clock_dither():
 
 def test_clock_sizes_of_known_levels():
     model = MODELS["typical"]
-    assert clock_sizes(model, model.clock_levels((0.8, 1.2, 2.0))) == pytest.approx([0.8, 1.2, 2.0])
-    assert clock_sizes(model, model.clock_levels((2.0, 1.2, 0.8))) == pytest.approx([2.0, 1.2, 0.8])
+    for temp in (0.0, 25.0, 100.0):
+        for sizes in ((0.8, 1.2, 2.0), (2.0, 1.2, 0.8)):
+            assert clock_sizes(model, model.clock_levels(sizes, temp=temp), temp) == pytest.approx(sizes)
+    # the step grows when hot, so the same delays read fewer steps
+    hot = clock_sizes(model, model.clock_levels((1.0, 1.0, 1.0), temp=0.0), 100.0)
+    assert np.all(hot < 0.95)
     # a reversed line reads negative
-    reversed_levels = model.clock_levels((1.0, 1.0, 1.0))[:, ::-1]
-    assert clock_sizes(model, reversed_levels) == pytest.approx([-1.0, -1.0, -1.0])
+    reversed_levels = model.clock_levels((1.0, 1.0, 1.0), temp=25.0)[:, ::-1]
+    assert clock_sizes(model, reversed_levels, 25.0) == pytest.approx([-1.0, -1.0, -1.0])
+    with pytest.raises(ModelError, match="need one"):
+        clock_sizes(model, reversed_levels)
 
 
 def test_node_ratios_follow_each_node():
@@ -163,9 +173,9 @@ def test_garbled_dither_and_upset_are_refused():
     with pytest.raises(ModelError):
         model.run(temps, 20, upset=(0.0, 1.0))
     with pytest.raises(ModelError):
-        model.clock_levels((1.0, -1.0, 1.0))
+        model.clock_levels((1.0, -1.0, 1.0), temp=25.0)
     with pytest.raises(ModelError):
-        clock_sizes(model, np.zeros((1, loop.CLOCK_LEVELS)))
+        clock_sizes(model, np.zeros((1, loop.CLOCK_LEVELS)), 25.0)
 
 
 def test_missing_fits_fail_clearly(tmp_path, monkeypatch):

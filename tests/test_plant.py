@@ -82,13 +82,15 @@ def test_dither_moves_the_word_and_not_the_count():
     plant.phase = 12.2
     levels = (7 << 6) | (0 << 3) | 5
     delay = plant.clock_levels[0][5] + plant.clock_levels[2][7]
-    assert delay == pytest.approx((5 * 0.956 + 7 * 1.056) / 8 * plant.step)
+    # the dither bench's stages of 0.971 and 1.031 steps at fast and 0 C, whose levels spread by 7 %
+    assert delay == pytest.approx((5 * 0.971 + 7 * 1.031) / 8 * plant.step, rel=0.03)
     word, count = plant.sample(levels)
     assert word == plant.tdc.word((12.2 + delay / period) % 1.0, period, plant.duty)
     assert word != plant.sample(0)[0]
     assert count == plant.sample(0)[1] == 12
     # each stage takes its own bits
-    assert plant.clock_delay((5 << 6) | 7) == pytest.approx((7 * 0.956 + 5 * 1.056) / 8 * plant.step)
+    assert plant.clock_delay((5 << 6) | 7) == pytest.approx(plant.clock_levels[0][7] + plant.clock_levels[2][5])
+    assert plant.clock_delay((5 << 6) | 7) == pytest.approx((7 * 0.971 + 5 * 1.031) / 8 * plant.step, rel=0.03)
 
 
 def test_retimer_counts_the_next_edge_past_the_fall():

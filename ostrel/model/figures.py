@@ -56,9 +56,10 @@ class Model:
         duty as the learned duty ratio, by default the one that the TDC sees at the preset codes.
         clock_levels holds the true delays in s of the levels of each stage of the SAFF clock
         dither, held at every temperature, or one such table for each of the TDC fit's
-        temperatures; by default those of clock_table. clock_stages says how many stages are used. At upset_cycle the gain and ratio estimates are multiplied by
-        the two factors of upset. replay holds SAFF levels (cycles x 32) and held counts that the
-        controller takes in place of the modelled ones on its first cycles.
+        temperatures, by default those of clock_table. clock_stages says how many stages are used.
+        At upset_cycle the gain and ratio estimates are multiplied by the two factors of upset.
+        replay holds SAFF levels (cycles x 32) and held counts that the controller takes in place
+        of the modelled ones on its first cycles.
 
         reference_s moves each reference edge later by that many s (a phase modulation), tdc_s
         is the TDC's input-referred noise at each edge, and dco_ui is the ring's own phase noise,
@@ -174,6 +175,15 @@ class Model:
             ports["rho"], dither_on, float(start_phase), int(jump_cycle), float(jump_ui), clock_levels,
             int(clock_stages), int(upset_cycle), upset_gain, upset_ratio, levels, counts, reference_s, tdc_s, dco_ui)
 
+    def tdc_at(self, temp):
+        """The TDC fit at temp, which a fit over temperature needs."""
+        if temp is None and self.tdc.temps is not None:
+            raise ModelError("the TDC fit spans temperatures, so the clock dither's levels and sizes need one")
+        try:
+            return self.tdc.at(temp)
+        except TdcError as exc:
+            raise ModelError(str(exc)) from exc
+
     def clock_table(self):
         """Delays of the clock dither's levels at each of the TDC fit's temperatures: those measured
         with the fit, or even levels over CLOCK_SIZES in the mean step at each temperature."""
@@ -186,9 +196,7 @@ class Model:
         """Delays of the clock dither's levels at temp: those measured with the TDC fit where it has
         them and no sizes are given, else each stage spanning its size in mean TDC steps (CLOCK_SIZES
         by default), each level moved by the matching entry of spread in eighths of that size."""
-        if temp is None and self.tdc.temps is not None:
-            raise ModelError("the TDC fit spans temperatures, so the clock dither's levels need one")
-        tdc = self.tdc.at(temp)
+        tdc = self.tdc_at(temp)
         if sizes is None and spread is None and tdc.clock is not None:
             return tdc.clock.copy()
         sizes = np.asarray(CLOCK_SIZES if sizes is None else sizes, dtype=float)
@@ -305,7 +313,7 @@ def clock_sizes(model, levels, temp=None):
         raise ModelError(f"need {loop.CLOCK_LEVELS} finite delays for each of {loop.CLOCK_STAGES} stages")
     index = np.arange(loop.CLOCK_LEVELS)
     slopes = np.array([np.polyfit(index, stage, 1)[0] for stage in levels])
-    return slopes * loop.CLOCK_LEVELS / model.tdc.at(temp).mean_step
+    return slopes * loop.CLOCK_LEVELS / model.tdc_at(temp).mean_step
 
 
 def gain_ratio(true_gain, gain_est, true_period, period_est):

@@ -5,7 +5,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from harness import ST_BAND_SEARCH, ST_TRACK, codes, cold_start, preset_start
 from ostrel.model import loop
 from ostrel.model.figures import clock_sizes
-from plant import Plant, load_model
+from plant import Plant, corner_temperature, load_model
 
 # SAFF clock dither stages in mean TDC steps, each level up to a fifth of a level off its line
 STAGE_SIZES = (0.8, 1.2, 0.8)
@@ -57,18 +57,19 @@ async def step(dut, dco):
     return drive(dut, dco)
 
 
-def uneven_levels(model):
-    """Clock dither delays in s over STAGE_SIZES, every level but the first off its line."""
+def uneven_levels(model, temp):
+    """Clock dither delays in s over STAGE_SIZES at temp, every level but the first off its line."""
     spread = np.random.default_rng(LEVEL_SEED).uniform(-LEVEL_SPREAD, LEVEL_SPREAD,
                                                        (loop.CLOCK_STAGES, loop.CLOCK_LEVELS))
     spread[:, 0] = 0.0
-    return model.clock_levels(STAGE_SIZES, spread)
+    return model.clock_levels(STAGE_SIZES, spread, temp)
 
 
 async def dithered_gain(dut, corner, fcw, sign):
     model = load_model(corner)
-    levels = uneven_levels(model)
-    true_sizes = list(clock_sizes(model, levels))
+    temp = corner_temperature(corner)
+    levels = uneven_levels(model, temp)
+    true_sizes = list(clock_sizes(model, levels, temp))
     dco = Plant(corner, fcw, clock_levels=levels)
     await cold_start(dut, dco, fcw)
     dut.saff_dither_en.value = 1
