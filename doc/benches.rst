@@ -67,7 +67,10 @@ ramp moves the TDC step and the dither's size in seconds. A temperature outside 
 is refused rather than extrapolated. The held count is taken where SAFF 0 reads the ring at the
 level-0 SAFF clock edge, within 0.8 of a TDC step of the retimer's decision that the tdc bench
 measures, so it follows the taps too. The bench prints the mean TDC step and each stage's size in
-steps at every fitted temperature, and writes its fits to ``model_fit.json``. From
+steps at every fitted temperature, and writes its fits to ``model_fit.json``. The TDC and dither
+decks took 73 to 78 s on one core at slow and fast (two temperatures) and 111 to 124 s at typical
+(three), against about 21 s for the one line deck before, and a dither deck takes 17.6 s on the
+short sequence against 18.6 s on the bench's own (slow, 0 C). From
 these fits the model gives the normalised loop (bandwidth, peaking, phase
 margin) at the estimates the loop runs with, the ramp of 0 to 100 C in 1 ms and back at FCW 16
 and 20 with each term's share of the peak, and the cold start with band search. It holds every
