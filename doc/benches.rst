@@ -55,14 +55,24 @@ Loop model (model)
 
 The model bench fits the DCO from runs at 0 C, 100 C and the corner's temperature (every other
 band at the corner's temperature and a few at the others, the rest interpolated, each medium unit
-on its own ring node, the fine step and the duty cycle) and the TDC from the tap delays of the
-line. The SAFF clock dither's stages span 0.956, 0.975 and 1.056 mean TDC steps of the fitted line
-in even levels, the least, a middle and the greatest stage sizes that the dither bench fitted over
-every corner and temperature. The held count is taken where SAFF 0 reads the ring at the level-0
-SAFF clock edge, within 0.8 of a TDC step of the retimer's decision that the tdc bench measures. From
-these fits the model gives the measured closed-loop transfer (below), the ramp of 0 to 100 C in
-1 ms and back at FCW 16 and 20 with each term's share of the peak, and the cold start with band
-search. It holds every
+on its own ring node, the fine step and the duty cycle). At the same temperatures it fits the TDC
+from the tap delays of the tdc bench's line deck, and the SAFF clock dither from the dither
+bench's deck, as the delay of each level of each stage after that stage's level 0 with the other
+stages at level 4. The dither deck runs the shortest sequence that reads every level of every
+stage (a settling cycle and 22 codes, level 4 of every stage once). It leaves out the dither
+bench's cycles with every stage at 0, at 7 and at 4 again, which check that the stages add and
+that a code repeats. The loop takes the decision delays, the lock setpoint (the middle of bin 4)
+and the level delays at each cycle's temperature, linear between the fitted temperatures, so a
+ramp moves the TDC step and the dither's size in seconds. A temperature outside the fitted ones
+is refused rather than extrapolated. The held count is taken where SAFF 0 reads the ring at the
+level-0 SAFF clock edge, within 0.8 of a TDC step of the retimer's decision that the tdc bench
+measures, so it follows the taps too. The bench prints the mean TDC step and each stage's size in
+steps at every fitted temperature, and writes its fits to ``model_fit.json``. The TDC and dither
+decks took 73 to 78 s on one core at slow and fast (two temperatures) and 111 to 124 s at typical
+(three), against about 21 s for the one line deck before, and a dither deck takes 17.6 s on the
+short sequence against 18.6 s on the bench's own (slow, 0 C). From
+these fits the model gives the measured closed-loop transfer (below), the ramp of 0 to 100 C in 1 ms and back at FCW 16
+and 20 with each term's share of the peak, and the cold start with band search. It holds every
 normaliser estimate to the truth of its own fits at the codes and temperature where the
 estimate is read: from a cold start and from presets with every seed 40 % high and 40 % low, at
 FCW 16 and 20, each run a hold, a swing of 60 C and back and a hold of 20,000 cycles. It prints
@@ -105,8 +115,12 @@ output. The cases of the slow and fast corners close the loop around a plant
 (``tests/logic/plant.py``) that is the loop model's DCO, TDC, SAFF clock dither, retimer and
 counter, built from the model bench's fits of those corners (``tests/cases/model_fits.json``) and
 the tdc bench's retimer decisions (``tests/cases/retimer_decisions.json``), stepped one reference
-edge at a time. A case that needs another ring takes a named perturbation of the plant (a rate
-offset or ceiling, a duty ratio, a scale on a node's medium unit, one misread count).
+edge at a time. The plant holds the corner's own temperature and takes the TDC's decision delays
+and the dither's level delays there, from the same interpolation as the loop model. A fit
+recorded before the TDC was fitted over temperature holds one line at every temperature and even
+dither levels over the stage sizes of 0.956, 0.975 and 1.056 steps. A case that needs another
+ring takes a named perturbation of the plant (a rate offset or ceiling, a duty ratio, a scale on a
+node's medium unit, one misread count).
 
 Power (power)
 -------------

@@ -82,13 +82,15 @@ def test_dither_moves_the_word_and_not_the_count():
     plant.phase = 12.2
     levels = (7 << 6) | (0 << 3) | 5
     delay = plant.clock_levels[0][5] + plant.clock_levels[2][7]
-    assert delay == pytest.approx((5 * 0.956 + 7 * 1.056) / 8 * plant.step)
+    # the dither bench's stages of 0.971 and 1.031 steps at fast and 0 C, whose levels spread by 7 %
+    assert delay == pytest.approx((5 * 0.971 + 7 * 1.031) / 8 * plant.step, rel=0.03)
     word, count = plant.sample(levels)
     assert word == plant.tdc.word((12.2 + delay / period) % 1.0, period, plant.duty)
     assert word != plant.sample(0)[0]
     assert count == plant.sample(0)[1] == 12
     # each stage takes its own bits
-    assert plant.clock_delay((5 << 6) | 7) == pytest.approx((7 * 0.956 + 5 * 1.056) / 8 * plant.step)
+    assert plant.clock_delay((5 << 6) | 7) == pytest.approx(plant.clock_levels[0][7] + plant.clock_levels[2][5])
+    assert plant.clock_delay((5 << 6) | 7) == pytest.approx((7 * 0.971 + 5 * 1.031) / 8 * plant.step, rel=0.03)
 
 
 def test_retimer_counts_the_next_edge_past_the_fall():
@@ -212,3 +214,25 @@ def test_retimer_decision_is_the_tdc_benchs_own(tmp_path):
     path.write_text(json.dumps({"corners": {"slow": {"temp_c": 100.0}}}))
     with pytest.raises(PlantError, match="no retimer decision of the slow corner"):
         retimer_decision("slow", path)
+
+
+def test_plant_takes_the_tdc_and_dither_at_its_own_temperature(tmp_path):
+    record = json.loads(FITS.read_text())
+    fit = record["fits"]["slow"]
+    hot = load_model("slow").tdc.at(100.0)
+    levels = np.array([np.arange(8) * 1.1e-12] * 3)
+    # a cold line 20 % shorter and a dither half as large, which the slow corner's 100 C must not see
+    fit.update(tdc_temps=[0.0, 100.0], tdc_rise=[list(0.8 * hot.rise), list(hot.rise)],
+               tdc_fall=[list(0.8 * hot.fall), list(hot.fall)],
+               clock_levels=[(levels / 2).tolist(), levels.tolist()])
+    path = tmp_path / "fits.json"
+    path.write_text(json.dumps(record))
+    plant = Plant("slow", fits=path)
+    assert plant.step == pytest.approx(hot.mean_step, rel=1e-12)
+    assert plant.setpoint == pytest.approx(hot.setpoint(), rel=1e-12)
+    assert plant.clock_levels == pytest.approx(levels, abs=1e-20)
+    assert plant.clock_delay(0o777) == pytest.approx(3 * 7 * 1.1e-12)
+    fit["tdc_temps"] = [0.0, 50.0, 100.0]
+    path.write_text(json.dumps(record))
+    with pytest.raises(PlantError, match="slow fit cannot be read"):
+        Plant("slow", fits=path)

@@ -277,7 +277,7 @@ def measure_transfer(model, fcw, temperature, offset=SEED_OFFSET, amplitude_step
                          "below 1")
     if not amplitude_steps > 0:
         raise ModelError(f"tone amplitude {amplitude_steps} steps is not positive")
-    amplitude_s = amplitude_steps * model.tdc.mean_step
+    amplitude_s = amplitude_steps * model.tdc_at(temperature).mean_step
     frequencies = base_grid()
     response, spread, ratio, losses, cycles = transfer_run(model, fcw, temperature, offset, frequencies,
                                                            amplitude_s, blocks, controller, options)
