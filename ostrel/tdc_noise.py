@@ -33,19 +33,15 @@ MAX_STEP = 0.5 * PS
 SAFF_CLOCK_AT = 80 * PS
 SAFF_SPAN = 160 * PS
 SAFF_MAX_STEP = 0.2 * PS
-# The saff has a systematic offset of a few mV from its output latch's load, so a first pair of
-# runs finds the balanced input, a second pair closer in refines it, and the kicks and steps of
-# about 2 mV are taken around it.
-SAFF_PROBES = (4e-3, 1e-3)
-SAFF_OFFSET = 2e-3
-SAFF_CHARGE = 6e-19
-SAFF_KICK_WIDTH = 0.2 * PS
-SAFF_KICKS = 24
-# read while the latch's differential is still small enough to stay linear
-SAFF_READ_SHARE = 0.02
+SAFF_POINTS = 16
+SAFF_STEP = 2e-3
+# The input pair integrates until the latch's own pmos turn on, taken as the moment the mean of
+# sb and rb has fallen by this share of the supply.
+SAFF_LATCH_SHARE = 0.3
 SAFF_NODE, SAFF_PAIR = "xp", "xn"
+SAFF_INPUTS = ("d", "db")
 # The output latch must hold a decision from the start: left to the operating point it sits
-# balanced and settles during the evaluation, which moves the offset from run to run.
+# balanced and settles during the evaluation.
 SAFF_HELD = ".nodeset v(qi)=0 v(qib)={vdd}"
 
 SUPPLIES = ("vdd", "vss", "0")
@@ -205,23 +201,27 @@ def frozen_deck(corner, devices, hold, pair=None):
     return lines, sources
 
 
-def frozen_control(points, sources, hold, conductance=True):
+def frozen_control(points, sources, shifts, pair=False):
+    """Each bias point: the drive current into the held node (less that into the pair), the same
+    with the sources of shifts moved by their steps, and the noise density."""
+    drive = "let drive = i(vhold) - i(vpair)" if pair else "let drive = i(vhold)"
     body = ["run"]
     for index, values in enumerate(points):
         for net, value in values.items():
             body.append(f"alter {sources[net]} dc={value:.6g}")
-        body += ["op", "let drive = i(vhold)", f"echo \"bias {index} current $&drive\""]
-        if conductance:
-            body += [f"alter vhold dc={values[hold] + CONDUCTANCE_STEP:.6g}", "op", "let drive = i(vhold)",
-                     f"echo \"bias {index} shifted $&drive\"", f"alter vhold dc={values[hold]:.6g}"]
+        body += ["op", drive, f"echo \"bias {index} current $&drive\""]
+        body += [f"alter {sources[net]} dc={values[net] + step:.6g}" for net, step in shifts]
+        body += ["op", drive, f"echo \"bias {index} shifted $&drive\""]
+        body += [f"alter {sources[net]} dc={values[net]:.6g}" for net, _ in shifts]
         body += [f"noise v(sense) vac dec 1 {NOISE_HZ:.6g} {NOISE_HZ:.6g}",
                  f"echo \"bias {index} noise $&onoise_spectrum\"", "destroy all"]
     return spice.control(*body)
 
 
-def read_bias(text, count, conductance=True):
-    """Drive current into the held node (A), its conductance (S) and noise current density (A^2/Hz)."""
-    kinds = ("current", "shifted", "noise") if conductance else ("current", "noise")
+def read_bias(text, count):
+    """Drive current into the held node (A), its change between the shifted and the plain bias
+    (A) and the noise current density (A^2/Hz) at each bias point."""
+    kinds = ("current", "shifted", "noise")
     found = {kind: np.full(count, np.nan) for kind in kinds}
     for index, kind, value in re.findall(r"(?m)^bias (\d+) (\w+) (\S+)\s*$", text):
         index = int(index)
@@ -237,16 +237,13 @@ def read_bias(text, count, conductance=True):
             raise MeasurementError(f"bias points {missing[:5].tolist()} have no {kind} reading")
     if np.any(found["noise"] <= 0):
         raise MeasurementError("a bias point reads no noise")
-    drive = found["current"]
-    slope = -(found["shifted"] - drive) / CONDUCTANCE_STEP if conductance else np.zeros(count)
-    return drive, slope, found["noise"] ** 2
+    return found["current"], found["shifted"] - found["current"], found["noise"] ** 2
 
 
-def frozen_run(corner, folder, tag, devices, hold, points, pair=None):
+def frozen_run(corner, folder, tag, devices, hold, points, shifts, pair=None):
     lines, sources = frozen_deck(corner, devices, hold, pair)
-    deck = "\n".join(lines) + "\n" + frozen_control(points, sources, hold, pair is None) + ".end\n"
-    text = spice.run(deck, folder, tag)
-    return read_bias(text, len(points), pair is None)
+    deck = "\n".join(lines) + "\n" + frozen_control(points, sources, shifts, pair is not None) + ".end\n"
+    return read_bias(spice.run(deck, folder, tag), len(points))
 
 
 # jitter of one switching node
@@ -373,7 +370,9 @@ def chain_jitter(corner, folder, circuit, chain, time, waves, starts, tag, log):
             spans[sense] = (len(points), at, cross)
             values = {local: circuit.value(top, time, waves, at) for local, top in names.items()}
             points += [{local: float(v[k]) for local, v in values.items()} for k in range(at.size)]
-        drive, conductance, density = frozen_run(corner, folder, f"{tag}_{index:02d}", devices, net, points)
+        drive, change, density = frozen_run(corner, folder, f"{tag}_{index:02d}", devices, net, points,
+                                            [(net, CONDUCTANCE_STEP)])
+        conductance = -change / CONDUCTANCE_STEP
         for sense, (first, at, cross) in spans.items():
             part = slice(first, first + at.size)
             own[sense][index] = stage_jitter(at, drive[part], conductance[part], density[part],
@@ -400,7 +399,7 @@ def tap_crossing(time, first, second, after, before):
 
 
 def open_cell(cell):
-    """The cell again, every internal net a port, so that a deck can kick and save them."""
+    """The cell again, every internal net a port, so that a deck can save and hold them."""
     nets = []
     for line in cell.body:
         words = line.split()
@@ -410,95 +409,50 @@ def open_cell(cell):
     return text, nets
 
 
-def saff_deck(corner, cell, level, clock_pwl, runs, saved, balance=0.0):
-    """One saff with both inputs at the crossing level and the measured saff clock edge. runs
-    lists (tag, input offset, kick time or None, kick sign)."""
+def saff_deck(corner, cell, level, clock_pwl, saved):
+    """One saff with both inputs at the crossing level and the measured saff clock edge."""
     subckt, nets = open_cell(cell)
-    ports = [p for p in cell.ports]
-    connect = {"vdd": "vdd", "vss": "vss", "clk": "clk", "d": "d", "db": "db"}
     lines = ["* saff at a tap crossing"] + corner.header_lines() + subckt + [
         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
         f"Vclk clk 0 pwl({clock_pwl})",
-        f"Vd d 0 dc {level + balance / 2:.9g}", f"Vdb db 0 dc {level - balance / 2:.9g}",
-        f"Ikick 0 {SAFF_NODE} pulse(0 0 1p 0.1p 0.1p {SAFF_KICK_WIDTH / PS:.3g}p 1)",
-        f"Xs {' '.join(connect.get(p, p) for p in ports)} {' '.join(nets)} {cell.name}_open",
+        f"Vd d 0 dc {level:.6g}", f"Vdb db 0 dc {level:.6g}",
+        f"Xs {' '.join(cell.ports + nets)} {cell.name}_open",
         "Cq q vss {cwire}",
         SAFF_HELD,
-        ".options method=trap reltol=1e-5 rshunt=1e12",
+        ".options method=trap rshunt=1e12",
         f".tran 0.05p {(SAFF_CLOCK_AT + SAFF_SPAN) / PS:.1f}p 0 {SAFF_MAX_STEP / PS:.3g}p",
     ]
-    amplitude = SAFF_CHARGE / (SAFF_KICK_WIDTH + 0.1 * PS)
-    body = []
-    for tag, offset, kick, sign in runs:
-        body += [f"alter vd dc={level + (balance + offset) / 2:.9g}", f"alter vdb dc={level - (balance + offset) / 2:.9g}"]
-        if kick is None:
-            body.append("alter @ikick[pulse] = [ 0 0 1p 0.1p 0.1p 0.2p 1 ]")
-        else:
-            body.append(f"alter @ikick[pulse] = [ 0 {sign * amplitude:.6g} {kick / PS - 0.05:.4f}p 0.1p 0.1p "
-                        f"{SAFF_KICK_WIDTH / PS:.3g}p 1 ]")
-        body += ["run", f"wrdata {tag}.dat " + " ".join(f"v({n})" for n in saved)]
+    body = ["run", "wrdata saff.dat " + " ".join(f"v({n})" for n in saved)]
     return "\n".join(lines) + "\n" + spice.control(*body) + ".end\n"
 
 
-def latch(folder, tag, saved=("sb", "rb")):
-    time, waves = saff_run(folder, tag, list(saved))
-    return time, waves["sb"] - waves["rb"]
+def integration_window(time, clock, low, high, vdd):
+    """From the clock's rise through a tenth of the supply to the fall of the latch's mean."""
+    start = crossings(time, clock, 0.1 * vdd, "rise")
+    if start.size == 0:
+        raise MeasurementError("the saff clock does not rise")
+    mean = (low + high) / 2
+    end = crossings(time, mean, (1 - SAFF_LATCH_SHARE) * vdd, "fall")
+    end = end[end > start[0]]
+    if end.size == 0:
+        raise MeasurementError("the latch does not fall after the clock rises")
+    return start[0], end[0]
 
 
-def saff_run(folder, tag, saved):
-    time, waves = spice.read_wrdata(Path(folder) / f"{tag}.dat", saved)
-    spice.check_span(time, SAFF_CLOCK_AT + SAFF_SPAN)
-    return time, waves
-
-
-def read_time(plus, minus, level):
-    """First time at which half the latch differential between the two runs reaches level."""
-    time, difference = plus
-    apart = np.abs(difference - np.interp(time, *minus)) / 2
-    found = np.nonzero(apart >= level)[0]
-    if found.size == 0:
-        raise MeasurementError(f"the latch differential never moves by {level * 1e3:.1f} mV")
-    return time[found[0]]
-
-
-def response(pair, read):
-    """Half the difference of the latch differential between a run and its mirror at read."""
-    plus, minus = pair
-    return (np.interp(read, *plus) - np.interp(read, *minus)) / 2
-
-
-def saff_weights(offsets, kicks, read, step, charge):
-    """Equivalent differential input voltage per unit charge put on the node at each kick (V/C).
-
-    Every entry is a pair of (time, latch differential) runs with opposite perturbations: the
-    inputs step apart either way in offsets, one charge of either sign on the node in each kick.
-    Taking half their difference leaves out the saff's own offset and the even-order terms."""
-    gain = response(offsets, read) / step
-    if gain == 0 or not np.isfinite(gain):
-        raise MeasurementError("the input step does not move the latch")
-    return np.array([response(kick, read) / charge / gain for kick in kicks])
-
-
-def balanced_input(base, offsets, read, step):
-    """Input differential at which the latch stays balanced, from a run at zero and a pair of
-    runs step either side."""
-    gain = response(offsets, read) / step
-    if gain == 0 or not np.isfinite(gain):
-        raise MeasurementError("the input step does not move the latch")
-    return -float(np.interp(read, *base)) / gain
-
-
-def saff_voltage(times, weights, density):
-    """rms input-referred voltage of noise currents of one-sided density on a node whose charge
-    reaches the input at the weights."""
-    times, weights, density = (np.asarray(v, dtype=float) for v in (times, weights, density))
-    if times.ndim != 1 or times.size < 2 or weights.shape != times.shape or density.shape != times.shape:
-        raise MeasurementError("need a weight and a density at each of at least two times")
-    if not (np.all(np.isfinite(weights)) and np.all(np.isfinite(density))) or np.any(density < 0):
-        raise MeasurementError("weights and densities must be finite and densities not negative")
+def integrated_voltage(times, transconductance, density):
+    """rms input-referred differential voltage of a pair that integrates its noise current of
+    one-sided density and its signal current, transconductance times the input, over times."""
+    times, transconductance, density = (np.asarray(v, dtype=float) for v in (times, transconductance, density))
+    if times.ndim != 1 or times.size < 2 or transconductance.shape != times.shape or density.shape != times.shape:
+        raise MeasurementError("need a transconductance and a density at each of at least two times")
+    if not (np.all(np.isfinite(transconductance)) and np.all(np.isfinite(density))) or np.any(density < 0):
+        raise MeasurementError("transconductances and densities must be finite and densities not negative")
     if np.any(np.diff(times) <= 0):
         raise MeasurementError("times must rise")
-    return math.sqrt(np.trapezoid(density / 2 * weights ** 2, times))
+    charge = abs(np.trapezoid(transconductance, times))
+    if charge == 0:
+        raise MeasurementError("the input does not steer the pair")
+    return math.sqrt(np.trapezoid(density / 2, times)) / charge
 
 
 def clock_pwl(time, wave, cross):
@@ -509,56 +463,34 @@ def clock_pwl(time, wave, cross):
 
 
 def saff_noise(corner, folder, circuit, level, pwl, tag, log):
-    """Differential input-referred rms voltage of a saff at one crossing level."""
+    """Differential input-referred rms voltage of a saff with both inputs at one crossing level."""
     cell = circuit.cells["saff"]
     _, nets = open_cell(cell)
-    saved = ["sb", "rb"]
-    state = saved + [n for n in nets if n not in saved] + ["clk"]
-    balance = 0.0
-    for round, probe_step in enumerate(SAFF_PROBES):
-        probes = [(f"{tag}_probe{round}_{name}", offset, None, 0) for name, offset in
-                  (("zero", 0.0), ("plus", probe_step), ("minus", -probe_step))]
-        spice.run(saff_deck(corner, cell, level, pwl, probes, ["sb", "rb"], balance), folder, f"{tag}_probe{round}")
-        probe, plus, minus = (latch(folder, name) for name, _, _, _ in probes)
-        read = read_time(plus, minus, SAFF_READ_SHARE * corner.vdd)
-        balance += balanced_input(probe, (plus, minus), read, probe_step)
-
-    steps = [(f"{tag}_base", 0.0, None, 0), (f"{tag}_plus", SAFF_OFFSET, None, 0),
-             (f"{tag}_minus", -SAFF_OFFSET, None, 0)]
-    spice.run(saff_deck(corner, cell, level, pwl, steps, state, balance), folder, f"{tag}_step")
-    base_time, base = saff_run(folder, f"{tag}_base", state)
-    offsets = [latch(folder, name, state) for name in (f"{tag}_plus", f"{tag}_minus")]
-    read = read_time(*offsets, SAFF_READ_SHARE * corner.vdd)
-    start = crossings(base_time, base["clk"], 0.1 * corner.vdd, "rise")
-    if start.size == 0 or start[0] >= read:
-        raise MeasurementError("the saff clock does not rise before the latch decides")
-    kicks = np.linspace(start[0], read, SAFF_KICKS + 1)[:-1]
-    runs = [(f"{tag}_kick{k:02d}_{name}", 0.0, at, sign) for k, at in enumerate(kicks)
-            for name, sign in (("plus", 1), ("minus", -1))]
-    spice.run(saff_deck(corner, cell, level, pwl, runs, ["sb", "rb"], balance), folder, f"{tag}_kicks")
-    pairs = [(latch(folder, f"{tag}_kick{k:02d}_plus"), latch(folder, f"{tag}_kick{k:02d}_minus"))
-             for k in range(kicks.size)]
-    weights = saff_weights(offsets, pairs, read, SAFF_OFFSET, SAFF_CHARGE)
+    saved = nets + ["clk"]
+    spice.run(saff_deck(corner, cell, level, pwl, saved), Path(folder) / tag, tag)
+    time, waves = spice.read_wrdata(Path(folder) / tag / "saff.dat", saved)
+    spice.check_span(time, SAFF_CLOCK_AT + SAFF_SPAN)
+    start, end = integration_window(time, waves["clk"], waves["sb"], waves["rb"], corner.vdd)
+    times = np.linspace(start, end, SAFF_POINTS)
 
     devices = attached(cell, SAFF_NODE, SAFF_PAIR)
     points = []
-    for at in kicks:
+    for at in times:
         values = {}
         for net in terminals(devices):
             if net == "vdd":
                 values[net] = corner.vdd
             elif net in ("vss", "0"):
                 values[net] = 0.0
-            elif net == "d":
-                values[net] = level + balance / 2
-            elif net == "db":
-                values[net] = level - balance / 2
+            elif net in SAFF_INPUTS:
+                values[net] = level
             else:
-                values[net] = float(np.interp(at, base_time, base[net]))
+                values[net] = float(np.interp(at, time, waves[net]))
         points.append(values)
-    _, _, density = frozen_run(corner, folder, f"{tag}_noise", devices, SAFF_NODE, points, SAFF_PAIR)
-    voltage = saff_voltage(kicks, weights, density)
-    log(f"{tag}: {voltage * 1e3:.3f} mV rms at {level:.3f} V, balanced {balance * 1e3:.2f} mV apart, read {(read - start[0]) / PS:.1f} ps after the clock")
+    shifts = [(SAFF_INPUTS[0], SAFF_STEP / 2), (SAFF_INPUTS[1], -SAFF_STEP / 2)]
+    _, change, density = frozen_run(corner, folder, f"{tag}_noise", devices, SAFF_NODE, points, shifts, SAFF_PAIR)
+    voltage = integrated_voltage(times, change / SAFF_STEP, density)
+    log(f"{tag}: {voltage * 1e3:.3f} mV rms at {level:.3f} V over {(end - start) / PS:.1f} ps")
     return voltage
 
 
@@ -582,8 +514,9 @@ def tdc_noise(corner, folder, log=print):
     One transient of the tdc, refbuf and SAFF clock dither gives a rising and a falling ckv_b edge
     down the line and one SAFF clock edge. Every switching node of the line and of the reference
     path is then held at bias points along its transition, and .noise gives the noise current
-    into it. One SAFF at the low and at the high tap crossing gives its input-referred noise
-    from charge kicks and .noise at bias points of its evaluation. Returns a TdcNoise."""
+    into it. One SAFF with both inputs at the low and at the high tap crossing gives the noise
+    and signal currents of its input pair at bias points of its evaluation, integrated until its
+    latch takes over, and so its input-referred noise. Returns a TdcNoise."""
     started = clock.monotonic()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -11,10 +11,9 @@ from ostrel.tdc_noise import (
     chain_crossings,
     parse_cells,
     read_bias,
-    read_time,
+    integrated_voltage,
+    integration_window,
     resolve,
-    saff_voltage,
-    saff_weights,
     setpoint_rms,
     stage_jitter,
     tap_crossing,
@@ -95,41 +94,37 @@ def test_tap_crossing_needs_a_crossing():
         tap_crossing(time, ramp(time, 100 * PS, False), np.zeros(time.size), 100 * PS, 104 * PS)
 
 
-def test_saff_weights_refer_charge_to_input_voltage():
-    time = np.linspace(0, 40 * PS, 401)
-    grow = np.exp(time / (5 * PS)) * 1e-6
-    # 1 mV either way gives +-3 units, a charge of 1e-19 C either way gives +-1.5 or +-0.6 units
-    offsets = ((time, 0.2 * grow + 3 * grow), (time, 0.2 * grow - 3 * grow))
-    kicks = [((time, 0.2 * grow + 1.5 * grow), (time, 0.2 * grow - 1.5 * grow)),
-             ((time, 0.2 * grow - 0.6 * grow), (time, 0.2 * grow + 0.6 * grow))]
-    weights = saff_weights(offsets, kicks, 30 * PS, 1e-3, 1e-19)
-    assert weights == pytest.approx([0.5e-3 / 1e-19, -0.2e-3 / 1e-19])
+def test_integrated_voltage_of_a_steady_pair():
+    # 8 ps of 50 uS and 4e-24 A^2/Hz: sqrt(S T / 2) / (gm T)
+    times = np.linspace(0, 8 * PS, 17)
+    result = integrated_voltage(times, np.full(17, -50e-6), np.full(17, DENSITY))
+    assert result == pytest.approx(math.sqrt(DENSITY * 8 * PS / 2) / (50e-6 * 8 * PS))
+    assert result == pytest.approx(1.0e-2, rel=1e-9)
 
 
-def test_saff_weights_need_a_moving_latch():
-    time = np.linspace(0, 40 * PS, 401)
-    flat = (time, np.zeros(time.size))
+def test_integrated_voltage_rejects_bad_input():
+    times = np.linspace(0, 8 * PS, 17)
     with pytest.raises(MeasurementError):
-        saff_weights((flat, flat), [(flat, flat)], 30 * PS, 1e-3, 1e-19)
-
-
-def test_saff_voltage_of_a_constant_weight():
-    times = np.linspace(0, 10 * PS, 11)
-    result = saff_voltage(times, np.full(11, 2e15), np.full(11, DENSITY))
-    assert result == pytest.approx(math.sqrt(DENSITY / 2 * 4e30 * 10 * PS))
+        integrated_voltage(times, np.zeros(17), np.full(17, DENSITY))
     with pytest.raises(MeasurementError):
-        saff_voltage(times, np.full(10, 2e15), np.full(11, DENSITY))
+        integrated_voltage(times, np.full(16, 50e-6), np.full(17, DENSITY))
     with pytest.raises(MeasurementError):
-        saff_voltage(times, np.full(11, np.nan), np.full(11, DENSITY))
+        integrated_voltage(times, np.full(17, 50e-6), np.full(17, np.nan))
 
 
-def test_read_time_is_where_the_pair_moves_apart():
-    time = np.linspace(0, 40 * PS, 4001)
-    plus = (time, 1e-3 * np.exp(time / (5 * PS)))
-    minus = (time, -1e-3 * np.exp(time / (5 * PS)))
-    assert read_time(plus, minus, 14e-3) == pytest.approx(5 * PS * math.log(14), abs=0.02 * PS)
+def test_integration_window_runs_from_the_clock_to_the_latch():
+    time = np.linspace(0, 200 * PS, 2001)
+    clock = ramp(time, 80 * PS, True)
+    # sb falls from 90 ps and rb from 94 ps, each over 10 ps; the mean reaches 0.7 vdd at 95 ps
+    low = ramp(time, 95 * PS, False)
+    high = ramp(time, 99 * PS, False)
+    start, end = integration_window(time, clock, low, high, VDD)
+    assert start == pytest.approx(76 * PS, abs=1e-15)
+    assert end == pytest.approx(95 * PS, abs=1e-15)
     with pytest.raises(MeasurementError):
-        read_time(plus, minus, 10.0)
+        integration_window(time, np.zeros(time.size), low, high, VDD)
+    with pytest.raises(MeasurementError):
+        integration_window(time, clock, np.full(time.size, VDD), high * 0 + VDD, VDD)
 
 
 def test_setpoint_takes_tap_4_and_the_larger_saff_figure_either_way():
@@ -152,10 +147,10 @@ bias 1 noise 1.0E-12
 """
 
 
-def test_read_bias_gives_drive_conductance_and_density():
-    drive, conductance, density = read_bias(BIAS_TEXT, 2)
+def test_read_bias_gives_drive_change_and_density():
+    drive, change, density = read_bias(BIAS_TEXT, 2)
     assert drive == pytest.approx([3.0e-5, -1.0e-5])
-    assert conductance == pytest.approx([2e-4, 1e-4])
+    assert change == pytest.approx([-1e-6, -0.05e-5])
     assert density == pytest.approx([4e-24, 1e-24])
 
 
