@@ -48,10 +48,9 @@ SUPPLIES = ("vdd", "vss", "0")
 LINE_PATH = ("xtdc", "xline")
 LINE_CHAIN = [(LINE_PATH, "in")] + [(LINE_PATH, f"tap{k}") for k in range(tdc_fit.TAPS)]
 REFERENCE_CHAIN = ([(("xref",), "frefn"), (("xref",), "frefi")]
-                   + [((("xdither", f"xs{k}")), net) for k in range(3) for net in ("mid", "out")]
+                   + [(("xdither", f"xs{k}"), net) for k in range(3) for net in ("mid", "out")]
                    + [(("xdither",), "ob"), (("xdither",), "fref_dly"), (("xref",), "gaten"),
                       (("xref",), "fref_tdc")])
-CROSSINGS = ("low", "high")
 
 
 @dataclass
