@@ -149,10 +149,18 @@ def resolve(cells, top, path, net):
 def cell_at(cells, top, path):
     instances, cell = top, None
     for name in path:
-        nets, cell_name = instances[name]
-        cell = cells[cell_name]
+        if name not in instances:
+            raise MeasurementError(f"no instance {name} on the path {'.'.join(path)}")
+        _, cell_name = instances[name]
+        cell = named_cell(cells, cell_name)
         instances = {i[0]: (i[1], i[2]) for i in cell.instances}
     return cell
+
+
+def named_cell(cells, name):
+    if name not in cells:
+        raise MeasurementError(f"the netlist holds no subcircuit {name}")
+    return cells[name]
 
 
 def attached(cell, *nets):
@@ -347,7 +355,7 @@ class Circuit:
         return devices, names
 
     def value(self, name, time, waves, at):
-        if name in ("vdd",):
+        if name == "vdd":
             return np.full(np.shape(at), self.vdd)
         if name in ("vss", "0"):
             return np.zeros(np.shape(at))
@@ -463,7 +471,7 @@ def clock_pwl(time, wave, cross):
 
 def saff_noise(corner, folder, circuit, level, pwl, tag, log):
     """Differential input-referred rms voltage of a saff with both inputs at one crossing level."""
-    cell = circuit.cells["saff"]
+    cell = named_cell(circuit.cells, "saff")
     _, nets = open_cell(cell)
     saved = nets + ["clk"]
     spice.run(saff_deck(corner, cell, level, pwl, saved), Path(folder) / tag, tag)

@@ -7,6 +7,7 @@ from ostrel.measure import MeasurementError
 from ostrel.tdc_noise import (
     accumulate,
     attached,
+    cell_at,
     bias_times,
     chain_crossings,
     parse_cells,
@@ -214,3 +215,14 @@ def test_bias_times_start_before_the_node_leaves_its_rail():
     assert at[0] == pytest.approx(110 * PS - 2 * 4.5 * PS, abs=0.2 * PS)
     with pytest.raises(MeasurementError):
         bias_times(time, wave, 110 * PS, "fall", VDD)
+
+
+def test_a_missing_subcircuit_fails_clearly():
+    cells = parse_cells(NETLIST)
+    top = top_instances(["Xtop vdd vss src dst outer", "Xother a b missing"])
+    with pytest.raises(MeasurementError, match="no subcircuit missing"):
+        cell_at(cells, top, ("xother",))
+    with pytest.raises(MeasurementError, match="no instance"):
+        cell_at(cells, top, ("xnone",))
+    assert cell_at(cells, top, ("xtop", "xtwo")).name == "inner"
+    assert parse_cells("* no subcircuit here\n") == {}
