@@ -78,7 +78,8 @@ In lock the loop holds the rising ckv_b edge four taps before the reference edge
 input-referred figure is the root sum of the jitter at tap 4 of a rising edge, the larger SAFF
 time of SAFF 3 and SAFF 4, and the reference path. Flicker noise, with its corner near 2.5 MHz
 in this kit, is left out, and so is the reference source's own noise, which the model takes
-separately.
+separately. At typical, 24 bias points a node in place of 12 move the figures by under 0.5 %,
+and densities read at 100 MHz in place of 1 GHz raise them by 2 to 3 %.
 
 Results
 ~~~~~~~
