@@ -30,15 +30,17 @@ CHECK_FACTOR = 2.0
 CYCLES_PER_KICK = 2.5
 # edges this long after a kick are left out of the fit while the ring's amplitude settles
 SETTLE_CYCLES = 1.0
-LEAD_CYCLES = 2
+LEAD_CYCLES = 3
+# the first edges after a restart from a written state are off by up to a picosecond
+SKIP_CYCLES = 1.5
 PRE_CYCLES = 5
 STEPS_PER_CYCLE = 200
 KICK_WIDTH = 2e-12
-# kick charge as a share of an assumed 100 fF node at vdd; the share of the measured node is
-# checked afterwards against KICK_LIMIT
+# kick charge as a share of the smallest node's charge swing, from an ac run at the settled
+# cycle's bias; the share at the kick run's own bias points is checked against KICK_LIMIT
 KICK_SHARE = 0.003
-NODE_GUESS = 100e-15
 KICK_LIMIT = 0.01
+CAP_POINTS = 4
 BIAS_POINTS = 24
 FLICKER_HZ = 1e6
 CAP_HZ = 1e9
@@ -154,12 +156,13 @@ def edge_trains(time_s, waves, level):
     return {(node, sense): crossings(time_s, waves[node], level, sense) for node in NODES for sense in SENSES}
 
 
-def kick_shifts(trains, kick_times, period_estimate, settle=SETTLE_CYCLES):
+def kick_shifts(trains, kick_times, period_estimate, settle=SETTLE_CYCLES, after=None):
     """Period, delay added by each kick and the phase of each kick in the cycle.
 
     Every train of edges is fitted at once as offset + n * period + the sum of the delays of the
     kicks before the edge, leaving out edges from a quarter cycle before a kick to settle cycles
-    after it. The phase is the kick's time after the fitted rising edge of node a, in cycles.
+    after it, and edges before after. The phase is the kick's time after the fitted rising edge
+    of node a, in cycles.
     A positive delay is a later edge. Returns period, delays, phases and the residual RMS."""
     kick_times = np.asarray(kick_times, dtype=float)
     if kick_times.ndim != 1 or kick_times.size == 0 or np.any(np.diff(kick_times) <= 0):
@@ -180,6 +183,8 @@ def kick_shifts(trains, kick_times, period_estimate, settle=SETTLE_CYCLES):
         if edges[0] > kick_times[0] - period_estimate or edges[-1] < kick_times[-1] + (settle + 1) * period_estimate:
             raise MeasurementError(f"edges of {key} do not span the kicks")
         for n, edge in enumerate(edges):
+            if after is not None and edge < after:
+                continue
             since = edge - kick_times
             if np.any((since > -0.25 * period_estimate) & (since < settle * period_estimate)):
                 continue
@@ -358,14 +363,16 @@ def settle_at_codes(corner, units, state, bits, folder, period_estimate):
     step = period_estimate / STEPS_PER_CYCLE
     stop = float(f"{PRE_CYCLES * period_estimate:.4e}")
     body = [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
-            "wrdata settle.txt v(ring_a) v(ring_b) v(ring_c) i(vdco)", "wrnodev settled.ic"]
+            f"wrdata settle.txt {' '.join(_vectors())}", "wrnodev settled.ic"]
     run(_deck(corner, units, state, bits, [], body, "settle"), folder, "dco_noise_settle")
-    time_s, waves = read_wrdata(folder / "settle.txt", ["a", "b", "c", "current"])
+    time_s, waves = read_wrdata(folder / "settle.txt", list(WAVES))
     check_span(time_s, stop)
     edges = crossings(time_s, waves["a"], corner.vdd / 2, "rise")
     if edges.size < 4:
         raise SimulationError("the ring did not run at the codes")
-    return _state_from(folder / "settled.ic"), float(np.mean(np.diff(edges[-3:])))
+    period = float(np.mean(np.diff(edges[-3:])))
+    _, points = bias_points(time_s, waves, edges[-2], period, CAP_POINTS)
+    return _state_from(folder / "settled.ic"), period, points
 
 
 def kick_run(corner, units, state, bits, folder, period, charge):
@@ -384,7 +391,8 @@ def kick_run(corner, units, state, bits, folder, period, charge):
 
 def noise_deck(corner, connected, points, frequency_hz, devices):
     """.noise of every device into each held ring node at each bias point, and each node's
-    capacitance from an ac run. KLU is left out, since it breaks .noise."""
+    capacitance from an ac run; with devices None, the capacitances only. KLU is left out, since
+    it breaks .noise."""
     bits = dco_fit.code_bits(*connected)
     held = NODES + INNER
     lines = ["* dco noise, bias points"] + corner.header_lines() + probe_subckt(_netlist(corner), held) + [
@@ -397,7 +405,7 @@ def noise_deck(corner, connected, points, frequency_hz, devices):
     for node in NODES:
         lines += [f"Vh{node} ring_{node} 0 dc 0 ac {1 if node == 'a' else 0}", f"Hn{node} out_{node} 0 Vh{node} 1"]
     lines.append(".option method=trap")
-    vectors = " ".join(f"onoise_{name} onoise_{name}_1overf" for name in devices)
+    vectors = " ".join(f"onoise_{name} onoise_{name}_1overf" for name in devices or ())
     body = []
     for k, _ in enumerate(points["a"]):
         body += [f"alter vh{node} dc={points[node][k]:.6f}" for node in held + OUTPUTS]
@@ -409,7 +417,7 @@ def noise_deck(corner, connected, points, frequency_hz, devices):
                      f"let cap_{node}_{k:02d} = abs(imag(i(vh{node})))/(2*pi*{CAP_HZ:.4e})",
                      f"print cap_{node}_{k:02d}", "destroy all"]
         body += ["alter vhc acmag=0", "alter vha acmag=1"]
-        for node in NODES:
+        for node in NODES if devices else ():
             body += [f"noise v(out_{node}) vha lin 3 {FLICKER_HZ:.4e} {frequency_hz:.4e} 1", "setplot noise1",
                      f"wrdata noise_{k:02d}_{node}.txt {vectors}", "destroy all"]
     return "\n".join(lines + [control(*body), ".end"])
@@ -435,6 +443,15 @@ def read_noise(folder, count, devices, frequency_hz):
     return white, pink
 
 
+def node_capacitances(text, count):
+    """Mean capacitance of each ring node over the bias points, from the noise deck's log."""
+    caps = measures(text, [f"cap_{node}_{k:02d}" for node in NODES for k in range(count)])
+    values = {node: float(np.mean([caps[f"cap_{node}_{k:02d}"] for k in range(count)])) for node in NODES}
+    if not all(1e-15 < value < 1e-12 for value in values.values()):
+        raise SimulationError(f"node capacitances out of range: {values}")
+    return values
+
+
 def supply_power(time_s, current, vdd, start, stop):
     keep = (time_s >= start) & (time_s <= stop)
     if np.count_nonzero(keep) < 10:
@@ -456,21 +473,23 @@ def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9):
     # running state at the codes
     stopped, _ = dco_runs.stopped_state(corner, units, folder)
     running, _, _ = dco_runs.running_state(corner, units, stopped, folder)
-    state, period = settle_at_codes(corner, units, running, bits, folder, 1 / target_hz)
+    state, period, points = settle_at_codes(corner, units, running, bits, folder, 1 / target_hz)
     log(f"{corner.name}: codes {tuple(codes)} run at {1e-9 / period:.4f} GHz")
+    run(noise_deck(corner, connected, points, 1 / period, None), folder, "dco_noise_caps")
+    settled_caps = node_capacitances((folder / "dco_noise_caps.log").read_text(), CAP_POINTS)
 
     # kicks
-    charge = KICK_SHARE * NODE_GUESS * corner.vdd
+    charge = KICK_SHARE * min(settled_caps.values()) * corner.vdd
     time_s, waves, kicks = kick_run(corner, units, state, bits, folder, period, charge)
     level = corner.vdd / 2
     trains = edge_trains(time_s, waves, level)
     kick_times = np.array([k[0] for k in kicks])
-    period, delays, phases, residual = kick_shifts(trains, kick_times, period)
+    period, delays, phases, residual = kick_shifts(trains, kick_times, period, after=SKIP_CYCLES * period)
     log(f"{corner.name}: {len(kicks)} kicks, edge fit residual {residual * 1e15:.2f} fs rms")
 
     # cycle before the first kick
     rises = trains[("a", "rise")]
-    first = rises[0]
+    first = rises[np.searchsorted(rises, SKIP_CYCLES * period)]
     last = rises[np.searchsorted(rises, kick_times[0] - period / 4) - 1]
     if last - first < period / 2:
         raise MeasurementError("no whole cycle before the first kick")
@@ -479,8 +498,7 @@ def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9):
 
     # device noise at the bias points
     run(noise_deck(corner, connected, points, 1 / period, devices), folder, "dco_noise_bias")
-    text_log = (folder / "dco_noise_bias.log").read_text()
-    caps = measures(text_log, [f"cap_{n}_{k:02d}" for n in NODES for k in range(BIAS_POINTS)])
+    caps = node_capacitances((folder / "dco_noise_bias.log").read_text(), BIAS_POINTS)
     white, pink = read_noise(folder, BIAS_POINTS, devices, 1 / period)
 
     # ISF by node
@@ -489,8 +507,7 @@ def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9):
     targets = np.array([k[1] for k in kicks])
     single = charges == charge
     for index, node in enumerate(NODES):
-        capacitance = float(np.mean([caps[f"cap_{node}_{k:02d}"] for k in range(BIAS_POINTS)]))
-        q_max = capacitance * corner.vdd
+        q_max = caps[node] * corner.vdd
         if charge * CHECK_FACTOR > KICK_LIMIT * q_max:
             raise MeasurementError(f"kicks reach {charge * CHECK_FACTOR / q_max:.2%} of node {node}'s charge")
         gamma = isf_values(delays, period, charges, q_max)

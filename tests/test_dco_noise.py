@@ -41,6 +41,14 @@ def test_kick_shifts_recovers_delays_and_sign():
     expected = np.mod((kick_times() - 3e-12 - np.concatenate([[0], np.cumsum(delays)[:-1]])) / PERIOD, 1)
     assert phases == pytest.approx(expected, abs=1e-9)
 
+    # a disturbed first edge is left out by after
+    disturbed = {key: value.copy() for key, value in trains.items()}
+    disturbed[("b", "rise")][0] += 1.3e-12
+    _, spoiled, _, residual = kick_shifts(disturbed, kick_times(), PERIOD)
+    assert residual > 1e-14
+    _, found, _, residual = kick_shifts(disturbed, kick_times(), PERIOD, after=1.5 * PERIOD)
+    assert found == pytest.approx(delays, abs=1e-18) and residual < 1e-18
+
 
 def test_kick_shifts_rejects_bad_trains():
     trains = synthetic(kick_times(), np.zeros(5))
@@ -169,6 +177,11 @@ def test_probe_and_devices_from_the_netlist():
     lines = dco_noise.probe_subckt(text)
     assert lines[0].startswith(".subckt dco_probe vdd vss en coarse0")
     assert lines[0].endswith("ckv_a ckv_b ckv_c a b c")
+    assert dco_noise.probe_subckt(text, ("a", "b", "c", "ob", "d1"))[0].endswith("ckv_c a b c ob d1")
+    with pytest.raises(MeasurementError, match="no nodes"):
+        dco_noise.probe_subckt(text, ("a", "zz"))
+    with pytest.raises(MeasurementError, match="already"):
+        dco_noise.probe_subckt(text, ("en",))
     devices = dco_noise.device_names(text)
     assert devices["n.xdco.npa"] == "ring_a" and devices["n.xdco.nne"] == "stop"
     assert sum(source == "banks" for source in devices.values()) == 5 * 3 + 63 + 32
