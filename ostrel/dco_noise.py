@@ -30,7 +30,7 @@ CHECK_FACTOR = 2.0
 CYCLES_PER_KICK = 2.5
 # edges this long after a kick are left out of the fit while the ring's amplitude settles
 SETTLE_CYCLES = 1.0
-LEAD_CYCLES = 3
+LEAD_CYCLES = 4
 # the first edges after a restart from a written state are off by up to a picosecond
 SKIP_CYCLES = 1.5
 PRE_CYCLES = 5
@@ -491,7 +491,7 @@ def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9):
     rises = trains[("a", "rise")]
     first = rises[np.searchsorted(rises, SKIP_CYCLES * period)]
     last = rises[np.searchsorted(rises, kick_times[0] - period / 4) - 1]
-    if last - first < period / 2:
+    if last - first < 0.9 * period:
         raise MeasurementError("no whole cycle before the first kick")
     power = supply_power(time_s, waves["current"], corner.vdd, first, last)
     bias_phases, points = bias_points(time_s, waves, last - period, period)
