@@ -4,7 +4,6 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 impulse sensitivity function (ISF) is measured with small charge kicks in one transient, and each
 device's noise current into the ring nodes is read by .noise with the nodes held at the cycle's
 bias points. The two combine by the ISF formulas of Hajimiri and Lee into an estimate of L(f)."""
-import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -1,0 +1,154 @@
+DCO phase noise estimate
+========================
+
+The loop model takes the ring DCO's own phase noise at the codes of 5 GHz. ngspice has no periodic
+noise analysis and its devices are silent in a transient, so the phase noise is estimated from the
+ring's impulse sensitivity function (ISF), measured with small charge kicks, and from each
+device's noise current into the ring nodes, read by .noise at bias points taken from the running
+cycle. The two combine by the ISF formulas of Hajimiri and Lee ("A General Theory of Phase Noise
+in Electrical Oscillators", IEEE Journal of Solid-State Circuits, 1998, sections III and IV).
+``ostrel/dco_noise.py`` makes the estimate at one corner and one set of logic codes. Every figure
+below is a schematic estimate with the estimated wire loads.
+
+Method
+------
+
+Every transient uses the dco bench's fixture: the DCO with every bank unit, the clock buffer, the
+TDC line, the counter and the retimer as its loads, started from a captured running state. Since
+ngspice cannot reach a subcircuit's inner node from the top level, the runs instantiate
+``dco_probe``, a copy of the ``dco`` subcircuit with its ring nodes brought out as ports, which is
+made at run time from the netlist in use.
+
+A first run of 5 cycles at the codes gives the period, the state to start from and the node
+capacitances at four bias points. The kick run then takes one transient with trap at 200 steps a
+cycle: 3 lead cycles, 20 kicks into each ring node at instants stepping by a twentieth of the
+cycle, and 4 kicks of twice the charge at other instants for the linearity check. Kicks are 2.5
+cycles apart. Each is a triangular current pulse with a 2 ps base and a charge of 0.3 % of the
+smallest node's charge swing (0.6 % for the second size). All six edge trains (each node, rising
+and falling, at vdd/2) are fitted at once as an offset, a period and the delay added by each kick,
+leaving out edges from a quarter cycle before a kick to one cycle after it and the first 1.5
+cycles after the restart. The ISF of the kicked node at the kick's phase is
+
+    Gamma(x) = 2 pi (delta_t / T) q_max / delta_q
+
+with delta_t the advance of the edges, T the period and q_max = C_node Vdd. C_node is the node's
+capacitance from an ac run at 1 GHz, averaged over the bias points, with every other held node at
+ac ground. The phase x is measured from the rising edge of node a.
+
+For the device noise, 24 bias points are taken evenly over the last cycle before the first kick.
+The .noise deck (without KLU, which breaks .noise) holds the ring nodes, the buffer, split and dummy
+outputs and ckv_a, ckv_b and ckv_c at their voltages in that cycle, and reads each ring node's
+holding current through a CCVS. ngspice's per-generator output (``onoise_<device>`` with its
+``_1overf`` part) gives every device's share. The white density is the total less the flicker
+part at the carrier, and the flicker coefficient K is the flicker density times frequency at
+1 MHz. Each source's coefficients are then
+
+    thermal = sum over nodes of mean_x(Gamma(x)^2 S_white(x)) / (8 pi^2 q_max^2)
+
+    flicker = sum over nodes of mean_x(Gamma(x) sqrt(K(x)))^2 / (8 pi^2 q_max^2)
+
+so that L(f) = thermal / f^2 + flicker / f^3. The bias-dependent density enters as the
+effective ISF (the ISF times the noise modulation), and the flicker term takes the effective
+ISF's mean (c0 / 2). Devices are independent, and a device's noise into different nodes is taken
+as uncorrelated.
+
+========  ==========================================================
+Source    Devices
+========  ==========================================================
+ring_a    Npa, Nna (stage a)
+ring_b    Npb, Nnb
+ring_c    Npc, Nnc
+stop      Nne (in series with Nna), Npe
+banks     the switch of every coarse, medium and fine unit
+buffers   the node buffers Nbp*, Nbn*
+split     the split Nsp*, Nsn* and the dummies Ndp*, Ndn*
+========  ==========================================================
+
+The buffer, split and dummy outputs are held because, held only at the ring's voltages, they
+settle at their own switching points, where .noise finds gains that the running ring never has
+(a dummy's noise came out 1e7 times a ring device's). Held at their transient voltages, their
+drain noise lands on their own outputs and reaches the ring only through gate capacitance. It
+adds edge jitter to ckv_a, ckv_b and ckv_c that does not accumulate, which the estimate leaves out.
+A bank switch reaches its node through its unit capacitor, so its share is read at the carrier
+and has almost no flicker part.
+
+API
+---
+
+``dco_noise(corner, folder, codes, log=print)`` takes a corner from ``ostrel.spice``, a run
+folder and logic codes (coarse, medium, fine) as ``Model.nearest_codes`` returns them. It runs
+six ngspice decks one after another and returns a ``DcoNoiseEstimate``.
+
+=============================  ===============================================================
+Field or method                Meaning
+=============================  ===============================================================
+carrier_hz                     frequency of the kick run, Hz
+power_w                        mean power of the dco supply (ring, banks, buffers, split), W
+isf[node]                      ``NodeIsf``: phases (cycles), values, q_max (C), kick charge
+                               (C), and the second size's phases, values and the first size's
+                               ISF at those phases
+linearity                      largest difference of the second size's ISF from the first's,
+                               over the largest ISF
+residual_s                     RMS residual of the edge fit, s
+thermal[source]                L(f) f^2 in the 1/f^2 region, linear, Hz^2 per Hz
+flicker[source]                L(f) f^3, linear, Hz^3 per Hz
+estimated_l(f)                 L(f), linear, per Hz
+estimated_l_dbc(f=1 MHz)       L(f) in dBc/Hz
+estimated_corner_hz()          offset where the 1/f^3 and 1/f^2 parts are equal, Hz
+estimated_fom_db(f=1 MHz)      -L(f) + 20 log10(f0 / f) - 10 log10(P / 1 mW), dB
+source_dbc(f=1 MHz)            each source's thermal and flicker parts in dBc/Hz
+=============================  ===============================================================
+
+Results
+-------
+
+The table comes from ``.venv/bin/python scripts/dco_noise_corners.py`` on commit 09ce07d, one
+corner after another on one core. The codes are the committed start codes around 5 GHz
+(``ostrel/start_codes.json``) in logic codes, with fine at mid-scale as ``Model.nearest_codes``
+returns them. Power is the dco supply's, at those codes.
+
+=======  ============  =======  ========  ==============  ============  ======  ======
+Corner   Codes         f0, GHz  Power,    L(1 MHz),       1/f^3         FoM,    Wall
+                                uW        dBc/Hz          corner, MHz   dB      time, s
+=======  ============  =======  ========  ==============  ============  ======  ======
+typical  28, 30, 16    5.010    598.9     -87.9           0.60          164.1   307
+slow     31, 57, 16    4.964    365.2     -85.9           0.40          164.2   302
+fast     9, 31, 16     5.000    945.6     -89.9           0.69          164.1   305
+=======  ============  =======  ========  ==============  ============  ======  ======
+
+The ring's own stages set the phase noise at every corner. At typical the sources read, at 1 MHz:
+
+=======  ======================  ======================
+Source   1/f^2 part, dBc/Hz      1/f^3 part, dBc/Hz
+=======  ======================  ======================
+ring_a   -96.0                   -98.4
+ring_b   -94.6                   -96.2
+ring_c   -94.8                   -96.6
+stop     -102.0                  -110.7
+banks    -105.7                  below -300
+buffers  -170.2                  below -300
+split    none                    none
+=======  ======================  ======================
+
+Stage a reads lower than b and c because its pull-down is the stacked pair, whose lower device
+(the stop device) is listed apart. The ISF has an RMS of 1.05 to 1.10 on every node at every
+corner and a mean of 0.00 to 0.13, the mean setting the flicker part. The node capacitances are
+79, 77 and 79 fF at typical, 52, 51 and 52 fF at slow and 116, 113 and 114 fF at fast (the coarse
+band differs). The second kick size gives the ISF of the first within 1.2 % of the largest ISF
+at typical, 0.2 % at slow and 0.3 % at fast, and the edge fit leaves a residual of 0.21 to
+0.27 fs RMS against kick delays of up to about 300 fs.
+
+The FoM of about 164 dB lies near the limit usually quoted for ring oscillators with long-channel
+thermal noise. The cross-check below tests the ISF arithmetic, not the kit's noise model, which
+sets the device densities.
+
+CROSS_CHECK
+
+Limitations
+-----------
+
+The estimate is linear time-varying. It leaves out the non-accumulating jitter that the buffers
+and the split add at their outputs, correlation between a device's noise into two nodes, and the
+noise of the supply. The ring's devices follow BSIM-CMG's default flicker parameters, since the
+kit's model cards leave their noise section empty, so the 1/f^3 corner is only as good as those
+defaults.
