@@ -1,22 +1,26 @@
 import json
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
+from ostrel.dco_noise import dco_noise  # noqa: E402
 from ostrel.measure import MeasurementError  # noqa: E402
 from ostrel.model import loop  # noqa: E402
 from ostrel.model.dco import FitError  # noqa: E402
 from ostrel.model.figures import (ESTIMATE_STARTS, NODE_NAMES, Model, ModelError, clock_sizes,  # noqa: E402
                                   cold_start, estimate_run, loop_figures, ramp, settle_normaliser, worst)
 from ostrel.model.fits import fit_record  # noqa: E402
+from ostrel.model.jitter import JITTER_FCW, jitter_figures, model_noise  # noqa: E402
 from ostrel.model.runs import fit_dco, fit_tdc  # noqa: E402
 from ostrel.model.tdc import TdcError  # noqa: E402
-from ostrel.model.transfer import transfer_cases  # noqa: E402
+from ostrel.model.transfer import measure_transfer, transfer_cases  # noqa: E402
 from ostrel.spice import SimulationError, corner_from_env  # noqa: E402
+from ostrel.tdc_noise import tdc_noise  # noqa: E402
 
 FCWS = (16, 20)
 NORMALISER_FCW = 20
@@ -25,7 +29,7 @@ TERMS = {
     "quantisation": loop.ALL_TERMS & ~(loop.QUANTISED_FINE | loop.QUANTISED_TDC),
     "dither": loop.ALL_TERMS & ~(loop.DITHER | loop.GAIN_LMS | loop.CLOCK_DITHER),
 }
-# the slope term is the ramp with every other term switched off
+# the slope term is the ramp with every other term and the noise switched off
 SLOPE_ONLY = 0
 CSV_STRIDE = 50
 
@@ -52,6 +56,31 @@ def transfer_csv(path, corner, transfers):
     np.savetxt(path, np.array(rows), delimiter=",", header=header, comments="", fmt="%.6g")
 
 
+def phase_noise_csv(path, f, curves):
+    names = list(curves)
+    rows = np.column_stack([f] + [curves[name] for name in names])
+    np.savetxt(path, rows, delimiter=",", header=",".join(["f_hz"] + names), comments="", fmt="%.6g")
+
+
+def noise_figures(ring, tdc_own):
+    """The ring's estimated phase noise at 1 MHz by source, its 1/f^3 corner and FoM, and the
+    TDC's estimated noise referred to its input."""
+    figures = dict(ring_carrier_ghz=ring.carrier_hz / 1e9, ring_power_mw=ring.power_w * 1e3,
+                   ring_l_1mhz_dbc=ring.estimated_l_dbc(), ring_flicker_corner_hz=ring.estimated_corner_hz(),
+                   ring_fom_db=ring.estimated_fom_db())
+    for source, (thermal, flicker) in ring.source_dbc().items():
+        figures[f"ring_{source}_thermal_1mhz_dbc"] = thermal
+        figures[f"ring_{source}_flicker_1mhz_dbc"] = flicker
+    figures["tdc_input_noise_ps"] = tdc_own.input_rms_s * 1e12
+    figures["tdc_reference_noise_ps"] = tdc_own.reference_rms_s * 1e12
+    figures["tdc_saff_noise_ps"] = max(tdc_own.saff_rms_s.values()) * 1e12
+    return figures
+
+
+def log(text):
+    print(f"model bench: {text}", file=sys.stderr)
+
+
 def write_fit(path, corner, dco, tdc):
     path.write_text(json.dumps(fit_record(corner.name, dco, tdc), indent=1))
 
@@ -73,17 +102,25 @@ def main():
     figures = {}
 
     started = time.monotonic()
-    dco, chosen = fit_dco(corner, folder / "dco", log=lambda text: print(f"model bench: {text}", file=sys.stderr))
+    dco, chosen = fit_dco(corner, folder / "dco", log=log)
     tdc_started = time.monotonic()
     tdc = fit_tdc(corner, folder / "tdc")
     figures["model_tdc_fit_s"] = time.monotonic() - tdc_started
     figures["model_fit_s"] = time.monotonic() - started
-    model = Model(dco, tdc)
-    figures.update(tdc_figures(model))
+    quiet = Model(dco, tdc)
+    figures.update(tdc_figures(quiet))
     write_fit(folder / "model_fit.json", corner, dco, tdc)
 
+    # the ring's and the tdc's own noise, estimated from the ISF and .noise, seeded in every run
     started = time.monotonic()
     home = float(corner.temp)
+    ring = dco_noise(corner, folder / "ring_noise", quiet.nearest_codes(JITTER_FCW, home), log=log)
+    tdc_own = tdc_noise(corner, folder / "tdc_noise", log=log)
+    figures.update(noise_figures(ring, tdc_own))
+    model = Model(dco, tdc, model_noise(ring, tdc_own))
+    figures["model_noise_s"] = time.monotonic() - started
+
+    started = time.monotonic()
     computed, failures, worst_ramp = model_figures(model, home)
     figures.update(computed)
     if worst_ramp is not None:
@@ -97,6 +134,15 @@ def main():
     if transfers:
         transfer_csv(folder / "transfer.csv", corner, transfers)
     figures["model_transfer_s"] = time.monotonic() - started
+
+    started = time.monotonic()
+    try:
+        computed, f, curves = jitter_figures(model, home, measure_transfer(model, JITTER_FCW, home))
+        figures.update(computed)
+        phase_noise_csv(folder / "phase_noise.csv", f, curves)
+    except ModelError as exc:
+        failures.append(f"jitter: {exc}")
+    figures["model_jitter_s"] = time.monotonic() - started
 
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -189,7 +235,9 @@ def model_figures(model, home):
             for term, options in TERMS.items():
                 figures[f"ramp_{term}_ps"] = (peak - ramp(model, fcw, options=options,
                                                           controller="equations")["peak_s"]) * 1e12
-            figures["ramp_slope_ps"] = ramp(model, fcw, options=SLOPE_ONLY, controller="equations")["peak_s"] * 1e12
+            quiet = replace(model, noise=None)
+            figures["ramp_noise_ps"] = (peak - ramp(quiet, fcw, controller="equations")["peak_s"]) * 1e12
+            figures["ramp_slope_ps"] = ramp(quiet, fcw, options=SLOPE_ONLY, controller="equations")["peak_s"] * 1e12
         except ModelError as exc:
             failures.append(f"ramp terms: {exc}")
         worst_ramp = (fcw, runs[fcw])
