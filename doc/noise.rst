@@ -142,7 +142,43 @@ The FoM of about 164 dB lies near the limit usually quoted for ring oscillators 
 thermal noise. The cross-check below tests the ISF arithmetic, not the kit's noise model, which
 sets the device densities.
 
-CROSS_CHECK
+Cross-check
+-----------
+
+``scripts/ring_noise_check.py`` runs the ring on its own (the dco subcircuit at the typical codes,
+its outputs loaded by the wire load only) from the settled state of an estimate at typical, with
+each ring device's thermal noise as a seeded white current into its node. Each source's density is
+the device's white density into that node averaged over the 24 bias points, and is drawn as a PWL
+with a sample every 4 time steps. Three seeds run 210 cycles each with trap at 200 steps a cycle.
+The variance of the time over k periods of node a's rising edges, less k mean periods, grows
+linearly with the delay kT, and its slope c gives L(f) f^2 = f0^2 c. The ISF estimate for the same
+stationary sources is mean(Gamma^2) S / (8 pi^2 q_max^2) summed over them.
+
+``scripts/ring_noise_bias.py`` applies the same estimator to a synthetic random walk of three runs
+of 206 edges. Because each run's mean period is taken from its own edges and the variance from
+overlapping windows, the estimate comes out at 0.758 of the true growth on average, with a
+standard deviation of 0.295 over 300 trials.
+
+The figures below come from ``.venv/bin/python scripts/ring_noise_check.py`` and
+``.venv/bin/python scripts/ring_noise_bias.py`` on commit c73ea22, at typical. They are schematic
+estimates.
+
+=================================================  ==============  ================
+Quantity                                           L f^2, Hz^2     L(1 MHz), dBc/Hz
+=================================================  ==============  ================
+Transient, 3 seeds x 210 cycles, lags 4 to 40      493.5           -93.1
+Transient, over the estimator's mean bias 0.758    651             -91.9
+ISF estimate, the same stationary sources          1164            -89.3
+ISF estimate, ring devices with their modulation   987             -90.1
+=================================================  ==============  ================
+
+The transient reads 0.42 of the ISF estimate, a factor of 2.4. The estimator's bias accounts for
+a factor of 1.3, which leaves 0.56. That lies 1.1 standard deviations of the estimator's scatter
+(0.39 of the value) below agreement, so three runs of 210 cycles cannot tell the rest from
+chance. The injected densities were 4.7 to 7.0 pA/sqrt(Hz) for the ring devices and 0.009
+pA/sqrt(Hz) for Npe. The linear fit of the variance also leaves an intercept of 221 fs RMS, which
+the synthetic walk does not show to that size and which is not explained. Longer or more runs
+would narrow the comparison, at about 2 minutes for each seed of 210 cycles.
 
 Limitations
 -----------
