@@ -176,8 +176,10 @@ The transient reads 0.42 of the ISF estimate, a factor of 2.4. The estimator's b
 a factor of 1.3, which leaves 0.56. That lies 1.1 standard deviations of the estimator's scatter
 (0.39 of the value) below agreement, so three runs of 210 cycles cannot tell the rest from
 chance. The injected densities were 4.7 to 7.0 pA/sqrt(Hz) for the ring devices and 0.009
-pA/sqrt(Hz) for Npe. The linear fit of the variance also leaves an intercept of 221 fs RMS, which
-the synthetic walk does not show to that size and which is not explained. Longer or more runs
+pA/sqrt(Hz) for Npe. The linear fit of the variance also leaves an intercept of 221 fs RMS. On a
+pure random walk of the same growth the estimator leaves about 80 fs (standard deviation about
+50 fs), so the transient holds some jitter that does not accumulate, or grows faster at short
+lags, which is not explained. Longer or more runs
 would narrow the comparison, at about 2 minutes for each seed of 210 cycles.
 
 Limitations
