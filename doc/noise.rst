@@ -21,7 +21,7 @@ made at run time from the netlist in use.
 
 A first run of 5 cycles at the codes gives the period, the state to start from and the node
 capacitances at four bias points. The kick run then takes one transient with trap at 200 steps a
-cycle: 3 lead cycles, 20 kicks into each ring node at instants stepping by a twentieth of the
+cycle: 4 lead cycles, 20 kicks into each ring node at instants stepping by a twentieth of the
 cycle, and 4 kicks of twice the charge at other instants for the linearity check. Kicks are 2.5
 cycles apart. Each is a triangular current pulse with a 2 ps base and a charge of 0.3 % of the
 smallest node's charge swing (0.6 % for the second size). All six edge trains (each node, rising
@@ -131,7 +131,7 @@ split    none                    none
 =======  ======================  ======================
 
 Stage a reads lower than b and c because its pull-down is the stacked pair, whose lower device
-(the stop device) is listed apart. The ISF has an RMS of 1.05 to 1.10 on every node at every
+(the stop device) is listed apart. The ISF has an RMS of 1.01 to 1.11 on every node at every
 corner and a mean of 0.00 to 0.13, the mean setting the flicker part. The node capacitances are
 79, 77 and 79 fF at typical, 52, 51 and 52 fF at slow and 116, 113 and 114 fF at fast (the coarse
 band differs). The second kick size gives the ISF of the first within 1.2 % of the largest ISF
