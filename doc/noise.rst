@@ -21,7 +21,7 @@ made at run time from the netlist in use.
 
 A first run of 5 cycles at the codes gives the period, the state to start from and the node
 capacitances at four bias points. The kick run then takes one transient with trap at 200 steps a
-cycle: 3 lead cycles, 20 kicks into each ring node at instants stepping by a twentieth of the
+cycle: 4 lead cycles, 20 kicks into each ring node at instants stepping by a twentieth of the
 cycle, and 4 kicks of twice the charge at other instants for the linearity check. Kicks are 2.5
 cycles apart. Each is a triangular current pulse with a 2 ps base and a charge of 0.3 % of the
 smallest node's charge swing (0.6 % for the second size). All six edge trains (each node, rising
@@ -131,7 +131,7 @@ split    none                    none
 =======  ======================  ======================
 
 Stage a reads lower than b and c because its pull-down is the stacked pair, whose lower device
-(the stop device) is listed apart. The ISF has an RMS of 1.05 to 1.10 on every node at every
+(the stop device) is listed apart. The ISF has an RMS of 1.01 to 1.11 on every node at every
 corner and a mean of 0.00 to 0.13, the mean setting the flicker part. The node capacitances are
 79, 77 and 79 fF at typical, 52, 51 and 52 fF at slow and 116, 113 and 114 fF at fast (the coarse
 band differs). The second kick size gives the ISF of the first within 1.2 % of the largest ISF
@@ -142,7 +142,45 @@ The FoM of about 164 dB lies near the limit usually quoted for ring oscillators 
 thermal noise. The cross-check below tests the ISF arithmetic, not the kit's noise model, which
 sets the device densities.
 
-CROSS_CHECK
+Cross-check
+-----------
+
+``scripts/ring_noise_check.py`` runs the ring on its own (the dco subcircuit at the typical codes,
+its outputs loaded by the wire load only) from the settled state of an estimate at typical, with
+each ring device's thermal noise as a seeded white current into its node. Each source's density is
+the device's white density into that node averaged over the 24 bias points, and is drawn as a PWL
+with a sample every 4 time steps. Three seeds run 210 cycles each with trap at 200 steps a cycle.
+The variance of the time over k periods of node a's rising edges, less k mean periods, grows
+linearly with the delay kT, and its slope c gives L(f) f^2 = f0^2 c. The ISF estimate for the same
+stationary sources is mean(Gamma^2) S / (8 pi^2 q_max^2) summed over them.
+
+``scripts/ring_noise_bias.py`` applies the same estimator to a synthetic random walk of three runs
+of 206 edges. Because each run's mean period is taken from its own edges and the variance from
+overlapping windows, the estimate comes out at 0.758 of the true growth on average, with a
+standard deviation of 0.295 over 300 trials.
+
+The figures below come from ``.venv/bin/python scripts/ring_noise_check.py`` and
+``.venv/bin/python scripts/ring_noise_bias.py`` on commit c73ea22, at typical. They are schematic
+estimates.
+
+=================================================  ==============  ================
+Quantity                                           L f^2, Hz^2     L(1 MHz), dBc/Hz
+=================================================  ==============  ================
+Transient, 3 seeds x 210 cycles, lags 4 to 40      493.5           -93.1
+Transient, over the estimator's mean bias 0.758    651             -91.9
+ISF estimate, the same stationary sources          1164            -89.3
+ISF estimate, ring devices with their modulation   987             -90.1
+=================================================  ==============  ================
+
+The transient reads 0.42 of the ISF estimate, a factor of 2.4. The estimator's bias accounts for
+a factor of 1.3, which leaves 0.56. That lies 1.1 standard deviations of the estimator's scatter
+(0.39 of the value) below agreement, so three runs of 210 cycles cannot tell the rest from
+chance. The injected densities were 4.7 to 7.0 pA/sqrt(Hz) for the ring devices and 0.009
+pA/sqrt(Hz) for Npe. The linear fit of the variance also leaves an intercept of 221 fs RMS. On a
+pure random walk of the same growth the estimator leaves about 80 fs (standard deviation about
+50 fs), so the transient holds some jitter that does not accumulate, or grows faster at short
+lags, which is not explained. Longer or more runs
+would narrow the comparison, at about 2 minutes for each seed of 210 cycles.
 
 Limitations
 -----------
