@@ -106,6 +106,22 @@ peaking moved by at most 0.035 dB and the bandwidth by at most 0.04 MHz. The sam
 gain ratio of the FCW 20 settle run is kept as ``settle_bandwidth_mhz``, ``settle_peaking_db``
 and ``settle_phase_margin_deg``.
 
+Before the loop runs, the bench estimates the ring's phase noise at the codes of 5 GHz from its
+impulse sensitivity function and .noise (``ostrel/dco_noise.py``, about 6 minutes a run) and the
+TDC's noise referred to its input from .noise (``ostrel/tdc_noise.py``, under a minute), as
+``doc/noise.rst`` describes. Both are estimates, because ngspice has no periodic noise analysis
+and its devices are silent in a transient. Every run of the model then draws the ring's thermal
+and flicker phase noise and the TDC's noise from one fixed seed, so the estimates, the ramp, the
+cold start and the transfer all run with noise. The ramp's ``ramp_noise_ps`` is the peak less the
+peak of the same run without noise. The jitter row (``jitter_ps``) is the root sum of the terms
+``jitter_dco_thermal_ps``, ``jitter_dco_flicker_ps``, ``jitter_fine_quantisation_ps``,
+``jitter_gain_dither_ps``, ``jitter_tdc_quantisation_ps`` and ``jitter_tdc_noise_ps``, each
+source's spectrum taken through the transfer measured at FCW 20 and the corner's temperature and
+integrated from 10 kHz to 125 MHz. Beside it, ``jitter_edge_ps`` comes from the spectrum of the
+phase error at the reference edges over 65,536 cycles of an edge run with every noise seeded.
+The curves go to ``phase_noise.csv`` in the run folder, and ``scripts/plot_phase_noise.py`` draws
+them (``doc/plots/phase_noise_typical.png``). The reference is taken as noiseless.
+
 Logic (logic)
 -------------
 

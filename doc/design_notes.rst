@@ -981,6 +981,59 @@ Enable latch opened ahead of the dithered clock
   it. The same deck then shows no short pulse at any corner or level, and the skew between fref_b
   and fref_tdc stays at 2.6 to 2.8 ps.
 
+Noise and jitter
+----------------
+
+Ring nodes out of reach of a kick
+  A current kick into ``xdco.a`` from the top level of the ISF deck moved no edge, because ngspice
+  does not connect a top-level element to a subcircuit's inner node. The noise decks instantiate
+  ``dco_probe``, a copy of the dco subcircuit made at run time from the netlist in use with the
+  ring nodes and the buffer and split outputs brought out as ports. ``circuits/dco.sp`` is
+  unchanged.
+
+Dummy outputs at their switching point in .noise
+  Holding only the ring nodes in the .noise deck left the node buffers', split's and dummies'
+  outputs to settle at their own switching points, where .noise found gains that the running ring
+  never has: a dummy read 1.65e-5 A/sqrt(Hz), about 1e7 times a ring device. Every buffer, split
+  and dummy output is now held at its transient voltage, so its drain noise lands on its own
+  output and reaches the ring only through gate capacitance. The jitter that these stages add to
+  ckv_a, ckv_b and ckv_c does not accumulate and is left out of the estimate (doc/noise.rst).
+
+SAFF noise from charge kicks
+  A first estimate of the SAFF's input-referred noise balanced the SAFF with a charge kick on one
+  input node. At typical it gave 6.5 to 16 mV depending on the kick's size and on where the SAFF's
+  offset of a few mV was balanced, and at fast it found an offset near 38 mV and a decision that
+  did not change sign between -80 and +80 mV. The noise is now read by .noise on the input pair's
+  nodes, integrated with their signal currents from the clock's rise until the latch takes over.
+  The latch devices are left out, so the SAFF figure is trusted to within a factor of 2. It is
+  under a tenth of a TDC step at every corner, and the TDC's noise gives 0.09 ps of the 2.06 ps
+  at typical.
+
+Cross-check of the ring's noise
+  The transient with seeded thermal noise read 0.42 of the ISF estimate for the same stationary
+  sources, a factor of 2.4. The jitter estimator reads 0.76 of a random walk's growth on runs of
+  this length, which leaves 0.56, within 1.1 standard deviations of the estimator's scatter. The
+  ISF estimate is the larger, so the model's ring noise errs high. An intercept of 221 fs rms
+  against about 80 fs on a pure random walk is not explained (doc/noise.rst).
+
+Period estimate after a swing with doubled wire loads
+  With the TDC fitted at 0 C and 100 C and interpolated, the period estimate at typical and
+  doubled wire load ends 2.6 to 2.7 % low after the 60 C swing and back, against 0.06 to 1.04 %
+  either way with one TDC fit (``signoff sim`` of the model bench at typical on commits d13bdab
+  and 9a6534f). The period at the home temperature is about 28.5 steps, so the word rarely
+  shows the three edges that teach the duty ratio, and the ratio learned while hot (0.487) stays.
+  The half-period estimate then settles at 28.5 (1 - 0.5015) / (1 - 0.487) = 27.7 steps. The
+  moving step exposed this behaviour of the logic; it stays within the 3 % budget and is not
+  changed.
+
+Measured transfer joined to the fitted loop
+  The jitter sum takes the measured transfer between its points (0.3 to 60 MHz) and the sampled
+  loop at the fitted gain and delay outside them. Near 0.3 MHz, 1 - H is about 0.06, and the
+  points' own error of about 0.002 in H shows as a step of up to 3 dB in the in-loop curves of
+  the ring's flicker and the gain dither in doc/plots/phase_noise_typical.png. Below 0.3 MHz
+  those terms are far under the total, and the sum by source matches the edge run's jitter
+  within 1 % at typical (2.06 and 2.07 ps).
+
 Benches
 -------
 

@@ -89,7 +89,8 @@ part will.
      - The jitter budget understated the dither and the fine quantisation
      - minor
      - Dither as the first difference of a pseudo-random sequence, correlated against the sequence
-     - The logic's dither is so built. The jitter rows are not built yet (model).
+     - The logic's dither is so built. The model bench prints the gain dither's share of the jitter
+       (``jitter_gain_dither_ps``): 1.43 ps of 2.06 ps at typical (``signoff sim`` of the model bench at typical on commit 9a6534f)
 
 Cases from a second review of the plan
 --------------------------------------
@@ -180,12 +181,16 @@ transistor run. Each finding changed the plan.
        is joined in the transistor loop, and the typical lock run fits its stages at 0.942 to
        1.030 steps. The model bench includes the dither and gives the normalised loop at every
        corner (bandwidth and peaking met); from a preset start the fast corner's period keeps its
-       seed, so its gain estimate reads 29 % low while the loop gain holds (period_fast)
+       seed, so its gain estimate reads 29 % low while the loop gain holds (period_fast). With the
+       ring's and the TDC's noise seeded in the model, the period, gain and ratio estimates lay
+       within 0.55 %, 4.2 % and 1.3 % at typical (``signoff sim`` of the model bench at typical on commit 9a6534f)
    * - L4
      - The jitter budget was set for steps the DCO does not have
      - minor
      - Budget recomputed with the built steps; the dither may run on a fraction of the cycles
-     - Not built yet (the jitter rows in signoff/pending)
+     - The model bench sums the jitter by source with the built steps (fine step and TDC step at
+       the codes of 5 GHz) through the measured transfer: 2.06 ps at typical, the dither on every
+       cycle, against the limit of 5 ps and the stretch of 4 ps (``signoff sim`` of the model bench at typical on commit 9a6534f)
    * - L5
      - Spills and in-loop terms break the ramp budget
      - serious
@@ -323,3 +328,63 @@ deck. Each finding changed the plan.
        bit (``ostrel/model/logic``): every module and the whole controller run in cocotb lockstep
        with the RTL, and ``tests/logic/test_twin.py`` finds every state, code and estimate equal on
        the words of the sign-off lock runs of commit 21705ea
+
+Review of the lock at every corner and the logic against the model
+------------------------------------------------------------------
+
+The lock at every corner and the logic against the model were read as built on main d13bdab, with
+a clean-clone run of ``.ci/run`` and a trial synthesis of the logic with Yosys's generic
+``synth``. Each finding changed the plan.
+
+.. list-table:: Findings on the lock at every corner and the logic against the model
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The path from the TDC word to the fine code has half a reference cycle, 60 to 80 levels of
+       logic at the slow corner
+     - serious
+     - Time the path in the flow at slow with ckr's real low time; keep two cycles of delay
+     - Not built yet (the flow in ``signoff/pending``). The model's measured transfer fits the
+       sampled loop with a delay of two cycles in every case, which shows the model's delay, not
+       the synthesised logic's
+   * - N2
+     - Bandwidth and peaking were computed from L(z) at one settle run's gain, not measured
+     - serious
+     - The rows read the transfer measured in the edge model by tones on the reference at FCW 16
+       and 20, 0 and 100 C, every corner, after normalisation from seeds 40 % off, with L(z) beside
+     - ``ostrel/model/transfer.py`` and ``tests/test_model_transfer.py``; the model bench at every
+       corner. At typical the measured bandwidth lay at 5.04 to 5.08 MHz and the peaking at most
+       0.98 dB, within 0.033 MHz and 0.036 dB of L(z) at the fitted gain, every fit at a delay of
+       two cycles (``signoff sim`` of the model bench at typical on commit 9a6534f)
+   * - N3
+     - The ramp ran without noise and with the TDC at one temperature
+     - serious
+     - TDC taps, setpoint and SAFF clock dither levels fitted at 0 C, 100 C and the corner and
+       interpolated each cycle; the ring's and the TDC's noise seeded in every run of the model
+     - ``tests/test_model_disturbances.py``, ``tests/test_model_noise.py`` and the fit tests of
+       ``ostrel/model/tdc.py``; the ramp rows at every corner. At typical the ramp peaked at
+       14.17 ps with noise, 1.35 ps of it from the noise, with no loss of lock and no band search
+       (``signoff sim`` of the model bench at typical on commit 9a6534f)
+   * - N4
+     - Standby power leaves out the logic
+     - minor
+     - The row says that it covers the analog blocks, and the logic's share comes from the flow
+     - The README's standby row says analog blocks only; the flow is not built yet
+   * - N5
+     - Figures that did not name the run that made them
+     - minor
+     - Each figure names its run
+     - The README's results name the sign-off run that made them, and the counter's capture margin
+       and the start-up check (R4, R7) say that they come from ``signoff sim`` runs outside the
+       sign-off run, which starts only benches with rows. R4 was run at typical only
+   * - N6
+     - The logic is too heavy to synthesise within CI
+     - serious
+     - Count cells before the first flow run; make the off-path arithmetic sequential
+     - Not built yet (the flow in ``signoff/pending``)
