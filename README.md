@@ -33,12 +33,15 @@ loop bandwidth holds as delay moves with corner, temperature and supply.
 ## Results
 
 Figures come from the whole sign-off run of `.ci/run` (`signoff run -j 8 signoff/ostrel.toml`) on
-a clean clone of commit 21705ea, except where a row names another run. Transistor figures come
-from the schematic with estimated wire loads, since no analog block is drawn. Model figures come
-from the loop model (`ostrel/model`), fitted in the same run from block simulations at the row's
-corner. Each row gives the worst value over the corners and temperatures that it asks for.
-`doc/benches.rst` says how each bench makes its figures, and `doc/design_notes.rst` records each
-failure met on the way, with its cause and fix.
+a clean clone of commit 6b564ed. Transistor figures come from the schematic with estimated wire
+loads, since no analog block is drawn. Model figures come from the loop model (`ostrel/model`),
+fitted in the same run from block simulations at the row's corner, with the ring's and the TDC's
+own noise seeded in every run. That noise, and so the jitter, is an estimate from the ring's
+impulse sensitivity function and .noise at bias points of the cycle, because ngspice has no
+periodic noise analysis and its devices are silent in a transient. The reference is taken as
+noiseless. Each row gives the worst value over the corners and temperatures that it asks for.
+`doc/benches.rst` says how each bench makes its figures, `doc/noise.rst` how the noise is
+estimated, and `doc/design_notes.rst` records each failure met on the way, with its cause and fix.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -52,27 +55,40 @@ failure met on the way, with its cause and fix.
 | Retimer margin in lock, FCW 20, dither levels 0 and 7 (reported) | at least 40 ps (review R6) | 63.54 ps (54.44 ps with doubled wire load) | slow, 100 C | transistors |
 | Retimer margin in lock, FCW 16, dither levels 0 and 7 (reported) | at least 40 ps (review R6) | 88.59 ps (79.54 ps with doubled wire load) | slow, 100 C | transistors |
 | Active power at 5 GHz (active_power) | at most 32 mW | 1.064 mW, analog blocks only | typical | transistors |
-| Standby power (reported) | | 4.615 uW | typical | transistors |
+| Standby power (reported) | | 4.615 uW, analog blocks only; the logic stays clocked in standby and its share will come from the flow, which is not built yet | typical | transistors |
 | Start error of the closed-loop run (lock_start_typical, lock_start_corners) | at least 50 ps | 60.02, 58.05, 69.82 ps | typical, slow, fast | transistors |
 | Peak error, last 25 of 35 cycles (lock_typical, lock_corners) | at most 2 steps | 0.752, 0.657, 0.753 steps | typical, slow, fast | transistors |
 | Count errors once locked (lock_count) | 0 | 0, 0, 0 | typical, slow, fast | transistors |
-| Model against transistors (agreement) | at most 20 % | 10.95 %, 14.33 %, 6.696 % | typical, slow, fast | model and transistors |
-| Bandwidth (bandwidth) | 4 to 6 MHz | 5.05 to 5.14 MHz | every corner | model |
-| Peaking (peaking) | at most 1.5 dB | 0.931 to 0.944 dB | every corner | model |
-| Bandwidth, peaking, doubled wire load (stretch) | 4 to 6 MHz, 1.5 dB | 5.05 to 5.16 MHz, at most 0.944 dB | every corner | model |
-| Phase margin (reported) | | 73.06 degrees | every corner | model |
-| Normaliser estimates against the model's own fits (reported) | period 3 %, gain 7 %, ratio 2 % | period within 0.79 %, gain within 4.6 %, ratio within 2.01 % (fast, FCW 16, after a 60 C swing; listed in `signoff/pending`) | every corner, both wire loads | model |
+| Model against transistors (agreement) | at most 20 % | 10.48, 14.45, 6.834 % | typical, slow, fast | model and transistors |
+| Bandwidth, measured at FCW 16 and 20, 0 and 100 C (bandwidth) | 4 to 6 MHz | 5.02 to 5.08 MHz | every corner | model |
+| Peaking, measured as above (peaking) | at most 1.5 dB | 0.977 to 0.987 dB | every corner | model |
+| Bandwidth, peaking, doubled wire load (stretch) | 4 to 6 MHz, 1.5 dB | 5.05 to 5.13 MHz, at most 0.965 dB | every corner | model |
+| Measured transfer against L(z) at the fitted gain (reported) | | within 0.057 MHz and 0.044 dB, every fit at two cycles of delay | every corner | model |
+| Phase margin of the fitted L(z) (reported) | | 73.06 degrees | every corner | model |
+| Integrated jitter, 10 kHz to 125 MHz at 5 GHz (jitter, jitter_stretch) | at most 5 ps (stretch 4 ps) | 2.06 ps (edge run of the model 2.07 ps) | typical | model, estimated noise |
+| Jitter at the other corners (reported) | | 3.24 ps slow, 1.37 ps fast | slow, fast | model, estimated noise |
+| Ring phase noise at 1 MHz, 1/f^3 corner, FoM (reported) | | -87.9 dBc/Hz, 0.60 MHz, 164.1 dB at 0.60 mW | typical | schematic estimate |
+| TDC noise referred to its input (reported) | | 0.34 ps rms (0.54 slow, 0.25 fast) | typical | schematic estimate |
+| Normaliser estimates against the model's own fits (reported) | period 3 %, gain 7 %, ratio 2 % | period within 2.71 %, gain within 5.41 %, ratio within 2.14 % (fast, FCW 16, after a 60 C swing; listed in `signoff/pending`) | every corner, both wire loads | model |
 | Ramp, losses of lock and band searches | 0 | 0 and 0 | typical, slow, fast | model |
-| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 13.09, 10.26, 8.93 ps | typical, slow, fast | model |
-| Cold start with band search (cold_start, stretch) | at most 5 us | 2.072, 2.052, 2.092 us | typical, slow, fast | model |
+| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 14.17, 14.15, 9.40 ps | typical, slow, fast | model |
+| Cold start with band search (cold_start, stretch) | at most 5 us | 2.176, 2.156, 2.216 us | typical, slow, fast | model |
 | Logic cases, around the loop model at slow and fast (logic_cases) | at least 7 | 68 | Icarus and Verilator | RTL |
 | Failed logic checks (logic_failures) | 0 | 0 | | RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL |
 
-Wake, jitter, mismatch and the logic's flow are not built yet. Rows that are not met and parts of
-the specification that are not built are listed in `signoff/pending` with their reasons, and CI
+![Phase noise by source at typical](doc/plots/phase_noise_typical.png)
+
+The phase noise plot comes from `signoff sim` of the model bench at typical on commit 9a6534f,
+whose figures are those of the sign-off run above. The counter's capture margin (review R7) and
+the start-up check (review R4) come from `signoff sim` runs of the counter and startup benches
+outside the sign-off run, which does not start them because no row names them.
+`doc/design_review.rst` gives their figures, and R4 was run at typical only.
+
+Wake, mismatch and the logic's flow are not built yet. Rows that are not met and parts of the
+specification that are not built are listed in `signoff/pending` with their reasons, and CI
 prints that list. Only the sign-off tool's verdict signs a figure off. In this run `.ci/run` took
-4,198 s on 8 cores, the tests 132 s, and the longest run, the fast lock run, 4,064 s of its
+4,418 s on 8 cores, the tests 345 s, and the longest run, the fast lock run, 4,072 s of its
 6,000-second half limit.
 
 ## Running
