@@ -790,6 +790,9 @@ Ratio after a temperature swing
   three spills, so over the bench's swing of 60 C and back the estimate trails its unit. At fast
   and FCW 16 the units' ratio falls by about 4 % from 0 to 58 C, and the estimates came back
   1.5 to 1.9 % low, against 0.7 % at lock. This is inside the 2 % budget and is left as it is.
+  With the ring's and the TDC's noise seeded and the TDC fitted over temperature, the same case
+  came back 2.13 and 2.14 % low from the two presets and 1.97 % low from a cold start (sign-off
+  run on commit 6b564ed), over the budget, so the row stands in ``signoff/pending`` again.
 
 Gain estimate with doubled wire loads
   At an LMS rate of 2^-11 the gain estimate averages the quantised phase steps over about 4000
