@@ -57,6 +57,8 @@ NORMALISER_CASES = [
     "ratio_seed_low_by_40_percent_spilling_up_slow",
     "ratio_seed_low_by_40_percent_spilling_down_fast",
     "gain_step_held_after_16384_tracking_cycles_slow",
+    "ratio_through_a_temperature_ramp_at_16_fast",
+    "ratio_through_a_temperature_ramp_at_20_slow",
 ]
 
 PRESET_CASES = [

@@ -48,7 +48,8 @@ at level 0 and at level 7. At level 7 the SAFF clock comes later by a delay that
 measures against the reference source's edges, and the lock phase of that run moves with it,
 because the logic subtracts the levels and holds the ring on the level-0 edge. The bench also
 prints the decision's time after the level-0 SAFF clock edge (``retimer_decision_20_ps``), which
-the logic bench's plant takes.
+the logic bench's plant takes at 0 and 100 C. The loop model itself still takes the decision at
+the level-0 SAFF clock edge.
 
 Loop model (model)
 ------------------
@@ -131,8 +132,15 @@ output. The cases of the slow and fast corners close the loop around a plant
 (``tests/logic/plant.py``) that is the loop model's DCO, TDC, SAFF clock dither, retimer and
 counter, built from the model bench's fits of those corners (``tests/cases/model_fits.json``) and
 the tdc bench's retimer decisions (``tests/cases/retimer_decisions.json``), stepped one reference
-edge at a time. The plant holds the corner's own temperature and takes the TDC's decision delays
-and the dither's level delays there, from the same interpolation as the loop model. A fit
+edge at a time. It samples through the loop model's own function (``ostrel.model.loop.sample``),
+so the word and the held count are those of the model, and it carries the ring's and the TDC's
+noise that the model bench estimated at the corner (``tests/cases/model_noise.json``), seeded per
+case. The plant starts at the corner's own temperature and can be moved to another, which moves
+the ring's fit, the TDC's decision delays, the setpoint, the dither's level delays and the
+retimer's decision, measured at 0 and 100 C, by the same interpolation as the loop model. Two
+cases ramp it by 60 C at four times the specification's rate and hold each node's ratio within
+2 % at the end. Each of the three files is written by its generator in ``tests/cases`` and names
+the runs that it was made from. A fit
 recorded before the TDC was fitted over temperature holds one line at every temperature and even
 dither levels over the stage sizes of 0.956, 0.975 and 1.056 steps. A case that needs another
 ring takes a named perturbation of the plant (a rate offset or ceiling, a duty ratio, a scale on a

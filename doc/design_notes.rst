@@ -793,6 +793,29 @@ Ratio after a temperature swing
   With the ring's and the TDC's noise seeded and the TDC fitted over temperature, the same case
   came back 2.13 and 2.14 % low from the two presets and 1.97 % low from a cold start (sign-off
   run on commit 6b564ed), over the budget, so the row stands in ``signoff/pending`` again.
+  Temperature moves the three nodes' units alike, so a learned node now takes half of each
+  measurement and the other two nodes a quarter of it, in the logic, its twin and the equation
+  loop. A common error then falls by two thirds a measurement against a twelfth before, while an
+  error of one node alone still falls by a quarter each time that node is measured. The same
+  case at fast, FCW 16, over the noise seeds 1 to 3 (``scripts/estimate_seeds.py fast 16``, on
+  the recorded fits and noise) came back within 1.46 % from every start,
+  against 1.97 to 2.36 % with the old rule, and within 1.2 % at typical and slow. Two other rules
+  were tried on the same seeds: half of each measurement on the measured node alone (worst
+  1.87 %) and a quarter on it with an eighth on the others (worst 2.02 %). The ratio read at lock
+  after a cold start, which the band search seeds, reached 2.18 % at typical, FCW 16, with noise
+  seed 3 (0.53 % with seed 1, which the bench runs); the first spills correct it.
+
+Count near the falling edge in acquisition
+  With the ring's and the TDC's noise in the logic bench's plant, seven slow-corner cases of the
+  band search failed to lock. Alignment had placed the ring 0.45 UI off the setpoint, and
+  acquisition then read the phase error 1 UI off on every edge whose falling edge lay within four
+  taps of the first: the retimer decides 16 ps before the SAFF clock edge at slow and the SAFF
+  clock dither delays the word by up to 2.6 steps more, so the count and the word could place the
+  fall on opposite sides. Acquisition took its integer part from the count on every edge, and the
+  wide gear pulled the phase to and fro by a whole cycle. Without noise the loop left that region
+  before it mattered; with the ring's noise alone or the TDC's alone the same cases passed, which
+  shows how narrow the margin was. Acquisition now takes the integer part nearest the prediction
+  on an edge that the guard flags, as tracking does, in the logic, its twin and the equation loop.
 
 Gain estimate with doubled wire loads
   At an LMS rate of 2^-11 the gain estimate averages the quantised phase steps over about 4000

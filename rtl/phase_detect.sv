@@ -117,7 +117,9 @@ module phase_detect
 
   // In acquisition the integer part comes from the count, so that a ring a fraction of a cycle
   // a reference off the word shows as a growing error instead of the nearest whole word. The
-  // count spans 32 UI, so it is placed within 16 UI of the prediction.
+  // count spans 32 UI, so it is placed within 16 UI of the prediction. With a falling edge
+  // within the guard of the first tap the retimer and the SAFFs may see it on either side, so
+  // the integer part nearest the prediction stands in for the count.
   logic [20:0]        count_offset;
   logic [PHASE_W-1:0] phase_acquired;
 
@@ -126,7 +128,7 @@ module phase_detect
 
   assign ref_next = track ? ref_phase + fcw_phase + slip_shift : ref_aligned;
   assign dco_next = !track ? phase_start : !valid[0] ? prediction :
-                    acquire ? phase_acquired : phase_tracked + slip_shift;
+                    acquire ? (near_edge ? phase_tracked : phase_acquired) : phase_tracked + slip_shift;
   assign error_full = signed'(ref_next - dco_next + setpoint);
   assign error = !(align || track) ? '0 :
                  (error_full > ERROR_HIGH) ? ERROR_W'(ERROR_HIGH) :

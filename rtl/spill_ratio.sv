@@ -76,9 +76,10 @@ module spill_ratio
 
   // Ratio from the integral one and two windows after the spill, less the
   // integral's own slope over the second window. A first measurement within
-  // a factor of 2 replaces the seed. A learned ratio takes a quarter of
+  // a factor of 2 replaces the seed. A learned ratio takes half of
   // measurements within a sixteenth of it, because a window upset by a loss
-  // of lock or a turn of the drift can be far off.
+  // of lock or a turn of the drift can be far off, and the other two nodes
+  // take a quarter of it, because temperature moves every unit alike.
   logic [10:0]        age_next;
   logic [23:0]        settled;
   logic signed [27:0] measured;
@@ -87,6 +88,7 @@ module spill_ratio
   logic               learned_fits;
   logic [23:0]        measured_ratio;
   logic [23:0]        moved;
+  logic [25:0]        shared;
 
   assign age_next = spill_age + 11'd1;
   assign settled = ratio[spill_node];
@@ -96,7 +98,8 @@ module spill_ratio
   assign first_fits = measured > signed'({5'b0, settled[23:1]}) && measured < signed'({3'b0, settled, 1'b0});
   assign learned_fits = difference < signed'({8'b0, settled[23:4]}) && difference > -signed'({8'b0, settled[23:4]});
   assign measured_ratio = (measured > 28'sh0FF_FFFF) ? '1 : measured[23:0];
-  assign moved = 24'(signed'({4'b0, settled}) + (difference >>> 2));
+  assign moved = 24'(signed'({4'b0, settled}) + (difference >>> 1));
+  assign shared = 26'(difference >>> 2);
 
   // next ratios before the floor
   logic [2:0][23:0] ratio_next;
@@ -112,8 +115,10 @@ module spill_ratio
       end else if (spill_age < WINDOWS_TWO && age_next == WINDOWS_TWO && measuring) begin
         if (!learned[spill_node] && first_fits)
           ratio_next[spill_node] = measured_ratio;
-        else if (learned[spill_node] && learned_fits)
-          ratio_next[spill_node] = moved;
+        else if (learned[spill_node] && learned_fits) begin
+          for (int n = 0; n < RING_NODES; n++)
+            ratio_next[n] = (2'(n) == spill_node) ? moved : 24'(signed'({2'b0, ratio[n]}) + signed'(shared));
+        end
       end
     end else if (learn && load_ratio)
       ratio_next = ratio_value;

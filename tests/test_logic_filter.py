@@ -278,15 +278,17 @@ def test_first_measurement_beyond_a_factor_of_2_is_refused(measured):
     assert list(ratio.ratio) == [12 * CODE] * 3 and ratio.learned == 0
 
 
-@pytest.mark.parametrize("measured, moved", [(13 * CODE + CODE // 2, 13 * CODE + CODE // 8),
-                                             (13 * CODE - CODE // 2, 13 * CODE - CODE // 8),
-                                             (15 * CODE, 13 * CODE), (11 * CODE, 13 * CODE)])
-def test_learned_ratio_takes_a_quarter_of_a_near_measurement(measured, moved):
+@pytest.mark.parametrize("measured, moved, shared", [(13 * CODE + CODE // 2, 13 * CODE + CODE // 4, CODE // 8),
+                                                     (13 * CODE - CODE // 2, 13 * CODE - CODE // 4, -CODE // 8),
+                                                     (15 * CODE, 13 * CODE, 0), (11 * CODE, 13 * CODE, 0)])
+def test_learned_ratio_takes_half_of_a_near_measurement_and_the_others_a_quarter(measured, moved, shared):
     ratio = seeded(12)
     measure(ratio, 20 * CODE, 7 * CODE, 7 * CODE)
     # the same node spills up again three units on
+    others = list(ratio.ratio[1:])
     measure(ratio, 20 * CODE, 20 * CODE - measured, 20 * CODE - measured, medium=35)
     assert ratio.ratio[0] == moved and ratio.learned == 1
+    assert list(ratio.ratio[1:]) == [other + shared for other in others]
 
 
 def spill_and_back(ratio, travel):

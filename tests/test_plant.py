@@ -9,13 +9,31 @@ LOGIC = Path(__file__).resolve().parent / "logic"
 if str(LOGIC) not in sys.path:
     sys.path.insert(0, str(LOGIC))
 
-from plant import DECISIONS, FITS, REFERENCE_PERIOD, Plant, PlantError, load_model, retimer_decision  # noqa: E402
+from plant import (DECISIONS, FITS, NOISE, NOISE_BLOCK, REFERENCE_PERIOD, Plant, PlantError,  # noqa: E402
+                   corner_noise, load_model, retimer_decision)
 
 from ostrel.model import loop  # noqa: E402
-from ostrel.model.tdc import held_count  # noqa: E402
 
-SLOW = Plant("slow")
-FAST = Plant("fast")
+SLOW = Plant("slow", noise_seed=None)
+FAST = Plant("fast", noise_seed=None)
+
+
+def quiet(corner, **changes):
+    return Plant(corner, noise_seed=None, **changes)
+
+
+def count_step(plant, low, high):
+    """Phase between low and high where the held count steps, by bisection."""
+    plant.phase = low
+    before = plant.sample()[1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        plant.phase = middle
+        if plant.sample()[1] == before:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def test_rate_is_the_fits_own_at_the_corner_temperature():
@@ -34,7 +52,7 @@ def test_codes_and_setpoint_as_the_loop_model_takes_them():
     for codes in [(31, 57, 16), (0, 0, 0), (12, 33, 31)]:
         period = loop.applied_period(*SLOW.fit, np.array(codes, dtype=float))
         assert SLOW.period(*codes) == pytest.approx(period, rel=1e-12)
-    plant = Plant("fast")
+    plant = quiet("fast")
     plant.advance(20.0)
     period = REFERENCE_PERIOD / 20.0
     for phase in (3.05, 3.2, 3.6, 3.95):
@@ -65,7 +83,7 @@ def test_truths_match_the_model():
 
 
 def test_word_at_a_known_phase():
-    plant = Plant("slow")
+    plant = quiet("slow")
     plant.advance(20.0)
     plant.phase = 7.3
     period = REFERENCE_PERIOD / 20.0
@@ -76,7 +94,7 @@ def test_word_at_a_known_phase():
 
 
 def test_dither_moves_the_word_and_not_the_count():
-    plant = Plant("fast")
+    plant = quiet("fast")
     plant.advance(20.0)
     period = REFERENCE_PERIOD / 20.0
     plant.phase = 12.2
@@ -94,40 +112,45 @@ def test_dither_moves_the_word_and_not_the_count():
 
 
 def test_retimer_counts_the_next_edge_past_the_fall():
-    plant = Plant("slow", retimer_offset=0.0)
+    plant = quiet("slow", retimer_offset=0.0)
     plant.advance(20.0)
     period = REFERENCE_PERIOD / 20.0
-    fall = plant.duty
-    plant.phase = 3 + fall - 0.01
+    # the count steps where SAFF 0 sees the ring fall at the level-0 clock edge
+    step = count_step(plant, 3.0, 3.99)
+    first = plant.tdc.rise[0] / period
+    plant.phase = step - 0.01
     assert plant.sample()[1] == 3
     # the dither brings the SAFFs past the fall and the retimer stays before it
     assert plant.sample(0o777)[1] == 3
-    plant.phase = 3 + fall + 0.01
+    plant.phase = step + 0.01
     assert plant.sample()[1] == 4
-    late = Plant("slow", retimer_offset=0.02 * period)
+    delay = plant.delays[0] / period
+    assert 3 + plant.duty < step + delay < 3 + plant.duty + first + 0.1
+    late = quiet("slow", retimer_offset=0.02 * period)
     late.advance(20.0)
-    late.phase = 3 + fall - 0.01
+    assert count_step(late, 3.0, 3.99) == pytest.approx(step - 0.02, abs=1e-9)
+    late.phase = step - 0.01
     assert late.sample()[1] == 4
-    early = Plant("slow", retimer_offset=-0.02 * period)
+    early = quiet("slow", retimer_offset=-0.02 * period)
     early.advance(20.0)
-    early.phase = 3 + fall + 0.01
+    early.phase = step + 0.01
     assert early.sample()[1] == 3
 
 
 def test_count_advances_by_the_rate():
-    plant = Plant("slow")
+    plant = quiet("slow")
     plant.phase = 0.1
     counts = []
     for _ in range(6):
         counts.append(plant.sample()[1])
         plant.advance(20.25)
-    expected = [held_count(0.1 + 20.25 * n, plant.duty) for n in range(6)]
-    assert counts == expected
-    assert [(later - earlier) % 32 for earlier, later in zip(counts, counts[1:])] == [20, 21, 20, 20, 20]
+    steps = [(later - earlier) % 32 for earlier, later in zip(counts, counts[1:])]
+    # four periods of 20.25 cycles bring the phase back to the same fraction, 81 cycles on
+    assert sorted(steps[:4]) == [20, 20, 20, 21] and steps[4] == steps[0]
 
 
 def test_misread_moves_one_count():
-    plant = Plant("slow")
+    plant = quiet("slow")
     plant.phase = 5.2
     plant.misread = 1
     assert plant.sample()[1] == 6
@@ -135,7 +158,7 @@ def test_misread_moves_one_count():
 
 
 def test_deviation_is_zero_at_the_setpoint_and_positive_when_late():
-    plant = Plant("slow")
+    plant = quiet("slow")
     plant.advance(20.0)
     at = 4 + plant.setpoint * 20.0 / REFERENCE_PERIOD
     plant.phase = at
@@ -170,7 +193,7 @@ def test_bad_dither_levels_fail(levels):
 
 
 def test_missing_corner_or_fit_fails(tmp_path):
-    with pytest.raises(PlantError, match="defines no nominal corner"):
+    with pytest.raises(PlantError, match="no( fit of the)? nominal corner|defines no nominal corner"):
         Plant("nominal")
     record = json.loads(FITS.read_text())
     del record["fits"]["fast"]
@@ -197,23 +220,123 @@ def test_garbled_settings_fail():
 
 
 def test_retimer_decision_is_the_tdc_benchs_own(tmp_path):
-    record = json.loads(DECISIONS.read_text())
-    assert Plant("slow").retimer_offset == pytest.approx(record["corners"]["slow"]["decision_ps"] * 1e-12)
-    assert Plant("fast").retimer_offset == pytest.approx(record["corners"]["fast"]["decision_ps"] * 1e-12)
+    record = json.loads(DECISIONS.read_text())["corners"]
+    assert Plant("slow").retimer_offset == pytest.approx(record["slow"]["decision_ps"][-1] * 1e-12)
+    assert Plant("fast").retimer_offset == pytest.approx(record["fast"]["decision_ps"][0] * 1e-12)
     # the decision lies ahead of the SAFF clock edge by under the four steps that the logic's guard spans
-    for corner in ("slow", "fast"):
-        plant = Plant(corner)
-        assert -4 * plant.step < plant.retimer_offset < 0
+    for corner in ("slow", "fast", "typical"):
+        for temp in (0.0, 100.0):
+            plant = Plant(corner, temp=temp)
+            assert -4 * plant.step < plant.retimer_offset < 0
     path = tmp_path / "decisions.json"
-    path.write_text(json.dumps({"corners": {"slow": {"decision_ps": -12.5}}}))
-    assert retimer_decision("slow", path) == pytest.approx(-12.5e-12)
-    with pytest.raises(PlantError, match="no retimer decision of the fast corner"):
-        retimer_decision("fast", path)
-    with pytest.raises(PlantError, match="no retimer decisions"):
-        retimer_decision("slow", tmp_path / "absent.json")
+    path.write_text(json.dumps({"corners": {"slow": {"temps_c": [0.0, 100.0], "decision_ps": [-12.5, -10.5]}}}))
+    assert retimer_decision("slow", 0.0, path) == pytest.approx(-12.5e-12)
+    assert retimer_decision("slow", 75.0, path) == pytest.approx(-11.0e-12)
+    with pytest.raises(PlantError, match="outside the slow decisions"):
+        retimer_decision("slow", 101.0, path)
+    with pytest.raises(PlantError, match="no retimer decisions of the fast corner"):
+        retimer_decision("fast", 0.0, path)
+    with pytest.raises(PlantError, match="no retimer decisions at"):
+        retimer_decision("slow", 0.0, tmp_path / "absent.json")
+    for garbled in ({"temps_c": [100.0], "decision_ps": [-16.3]}, {"temps_c": [100.0, 0.0], "decision_ps": [1, 2]},
+                    {"temps_c": [0.0, 100.0], "decision_ps": [-16.3]}):
+        path.write_text(json.dumps({"corners": {"slow": garbled}}))
+        with pytest.raises(PlantError, match="two or more rising temperatures"):
+            retimer_decision("slow", 50.0, path)
     path.write_text(json.dumps({"corners": {"slow": {"temp_c": 100.0}}}))
-    with pytest.raises(PlantError, match="no retimer decision of the slow corner"):
-        retimer_decision("slow", path)
+    with pytest.raises(PlantError, match="no retimer decisions of the slow corner"):
+        retimer_decision("slow", 100.0, path)
+
+
+def test_temperature_moves_the_ring_the_taps_and_the_retimer():
+    model = load_model("slow")
+    decisions = json.loads(DECISIONS.read_text())["corners"]["slow"]
+    plant = Plant("slow", temp=0.0, noise_seed=None)
+    assert plant.step == pytest.approx(model.tdc.at(0.0).mean_step, rel=1e-12)
+    assert plant.step < SLOW.step
+    assert plant.cycles_per_reference(31, 57, 20) == pytest.approx(
+        REFERENCE_PERIOD / model.dco.period(0, 6, 12, 0.0), rel=1e-12)
+    assert plant.retimer_offset == pytest.approx(decisions["decision_ps"][0] * 1e-12)
+    plant.set_temperature(100.0)
+    assert plant.step == pytest.approx(SLOW.step, rel=1e-12)
+    assert plant.setpoint == pytest.approx(SLOW.setpoint, rel=1e-12)
+    assert plant.cycles_per_reference(31, 57, 20) == pytest.approx(SLOW.cycles_per_reference(31, 57, 20), rel=1e-12)
+    assert plant.clock_levels == pytest.approx(SLOW.clock_levels, abs=1e-20)
+    assert plant.retimer_offset == pytest.approx(decisions["decision_ps"][1] * 1e-12)
+    with pytest.raises(PlantError, match="leave the TDC fit"):
+        plant.set_temperature(120.0)
+    # a given duty ratio and retimer delay hold at every temperature
+    fixed = Plant("fast", duty=0.45, retimer_offset=-3e-12, temp=100.0)
+    fixed.set_temperature(0.0)
+    assert (fixed.duty, fixed.retimer_offset) == (0.45, -3e-12)
+
+
+def test_ring_noise_moves_the_phase_by_the_estimate():
+    noise = corner_noise("slow", 5)
+    plant = Plant("slow", noise_seed=5)
+    plant.phase = 0.0
+    for _ in range(NOISE_BLOCK + 3):
+        plant.advance(20.0)
+    drawn, _ = noise.draw(NOISE_BLOCK, seed=5 * 100003)
+    following, _ = noise.draw(NOISE_BLOCK, seed=5 * 100003 + 1)
+    assert plant.phase == pytest.approx(20.0 * (NOISE_BLOCK + 3) + drawn.sum() + following[:3].sum(), abs=1e-6)
+    # thermal noise alone gives each period sqrt(c T) UI rms; the flicker adds to it
+    spread = np.std(drawn)
+    assert np.sqrt(noise.thermal_hz * REFERENCE_PERIOD) < spread < 1.5 * np.sqrt(noise.thermal_hz * REFERENCE_PERIOD)
+    again = Plant("slow", noise_seed=5)
+    again.phase = 0.0
+    other = Plant("slow", noise_seed=6)
+    other.phase = 0.0
+    for _ in range(10):
+        again.advance(20.0)
+        other.advance(20.0)
+    assert again.phase == pytest.approx(20.0 * 10 + drawn[:10].sum(), abs=1e-12)
+    assert other.phase != pytest.approx(again.phase, abs=1e-6)
+
+
+def test_tdc_noise_flips_a_tap_one_sigma_from_its_decision():
+    plant = Plant("slow", noise_seed=3)
+    sigma = corner_noise("slow", 3).tdc_rms_s
+    plant.advance(20.0)
+    period = REFERENCE_PERIOD / 20.0
+    silent = quiet("slow")
+    silent.advance(20.0)
+
+    def word_at(phase):
+        silent.phase = phase
+        return silent.sample()[0]
+
+    # the phase where the word changes first after 3.1, by bisection
+    low, high = 3.1, 3.1 + 1.5 * plant.step / period
+    before = word_at(low)
+    assert word_at(high) != before
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if word_at(middle) == before else (low, middle)
+    flips = 0
+    for _ in range(4000):
+        plant.phase = low - sigma / period
+        flips += plant.sample()[0] != before
+        plant.advance(20.0)
+    # one sigma of noise carries the SAFFs past the decision on 15.9 % of the edges
+    assert 0.13 < flips / 4000 < 0.19
+
+
+def test_missing_or_garbled_noise_fails(tmp_path):
+    with pytest.raises(PlantError, match="no noise estimates"):
+        corner_noise("slow", 1, tmp_path / "absent.json")
+    record = json.loads(NOISE.read_text())
+    path = tmp_path / "noise.json"
+    del record["corners"]["fast"]
+    record["corners"]["slow"]["tdc_rms_s"] = -1.0
+    del record["corners"]["typical"]["flicker_hz2"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(PlantError, match="no noise of the fast corner"):
+        corner_noise("fast", 1, path)
+    with pytest.raises(PlantError, match="slow noise is garbled"):
+        corner_noise("slow", 1, path)
+    with pytest.raises(PlantError, match="typical noise has no flicker_hz2"):
+        corner_noise("typical", 1, path)
 
 
 def test_plant_takes_the_tdc_and_dither_at_its_own_temperature(tmp_path):

@@ -41,6 +41,8 @@ LOCK_STEPS = 4
 LOSS_UI = 0.25
 LOSS_CYCLES = 4
 SETPOINT_STEPS = 4
+# taps either side of the first within which a falling edge makes the count doubtful
+EDGE_GUARD_STEPS = 4
 PERIOD_SHIFT = 5
 DUTY_RATE = 2.0**-11
 DUTY_SAMPLES = 63
@@ -67,7 +69,9 @@ CLOCK_SIZE_RATE = 2.0**-12
 CLOCK_SIZE_LOW = 0.5
 CLOCK_SIZE_HIGH = 2.0
 RATIO_WINDOW = 512
-RATIO_RATE = 0.25
+RATIO_RATE = 0.5
+# share of a learned node's correction that the other nodes take
+RATIO_SHARE = 0.25
 RATIO_GATE = 1 / 16
 # least medium-to-fine ratio of a node, fine codes
 RATIO_MIN = 2.0
@@ -333,12 +337,21 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
             setpoint = SETPOINT_STEPS / period_est
             dco_low = 1 if (valid[0] == 1 and rising[0] == 0) else 0
             counted = ((count - dco_low) % 32) + fraction
+            # a falling edge within the guard of the first tap, which the retimer and the saffs
+            # may see on either side
+            if valid[0] == 0:
+                near_edge = False
+            elif rising[0] == 1:
+                near_edge = position[0] + EDGE_GUARD_STEPS >= high_steps
+            else:
+                near_edge = position[0] <= EDGE_GUARD_STEPS
         else:
             # an ideal tdc, which still carries its own noise
             measured = seen + per_cycle(tdc_s, k) / period
             fraction = measured - math.floor(measured)
             setpoint = setpoint_s / period
             counted = (math.floor(measured) % 32) + fraction
+            near_edge = False
         increment = (counted - counted_before) % 32.0
         counted_before = counted
         prediction = dco_phase + fcw
@@ -565,7 +578,7 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
         elif state == ACQUIRE or state == TRACK:
             ref_phase = (ref_phase + fcw) % 32.0
             if state == ACQUIRE:
-                dco_phase = counted
+                dco_phase = tracked if near_edge else counted
             else:
                 dco_phase = tracked if valid[0] == 1 else prediction
                 slip = valid[0] == 1 and (int(math.floor(tracked)) % 32) != (int(math.floor(counted)) % 32)
@@ -677,7 +690,8 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
                         ratio_learned[spill_node] = 1
                         results[RATIO_MEASURED] += 1
                     elif ratio_learned[spill_node] == 1 and abs(measured - present) < RATIO_GATE * present:
-                        ratio_est[spill_node] += RATIO_RATE * (measured - present)
+                        ratio_est += RATIO_SHARE * (measured - present)
+                        ratio_est[spill_node] += (RATIO_RATE - RATIO_SHARE) * (measured - present)
                         results[RATIO_MEASURED] += 1
                     measuring = False
 

@@ -1,55 +1,55 @@
 import argparse
 import json
 import re
-import subprocess
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-ROOT = HERE.parents[1]
 OUTPUT = HERE / "retimer_decisions.json"
-CORNERS = ("slow", "fast")
+CORNERS = ("typical", "slow", "fast")
 FIGURE = "retimer_decision_20_ps"
 LINE = re.compile(r"^([a-z0-9_]+) = (\S+)\s*$")
 RUN = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?[0-9.]+)$")
 
 
-def read_run(folder):
-    """The corner, temperature and FCW 20 decision of the one tdc run at the estimated wire load
-    that a signoff sim folder holds."""
-    logs = [log for log in sorted(Path(folder).glob("spec/tdc/*/command.log")) if RUN.match(log.parent.name)]
-    if len(logs) != 1:
-        raise SystemExit(f"{folder}: expected one tdc run at one temperature, found {len(logs)}")
-    match = RUN.match(logs[0].parent.name)
+def read_log(log):
     figures = {}
-    for line in logs[0].read_text().splitlines():
+    for line in log.read_text().splitlines():
         found = LINE.match(line)
         if found:
             figures[found.group(1)] = float(found.group(2))
     if FIGURE not in figures:
-        raise SystemExit(f"{logs[0]}: no {FIGURE}")
-    return match.group("corner"), float(match.group("temp")), figures[FIGURE]
+        raise SystemExit(f"{log}: no {FIGURE}")
+    return figures[FIGURE]
+
+
+def read_runs(folder):
+    """Each corner's FCW 20 decision at each temperature of the tdc runs at the estimated wire load
+    that a signoff run folder holds."""
+    corners = {}
+    for log in sorted(Path(folder).glob("spec/tdc/*/command.log")):
+        match = RUN.match(log.parent.name)
+        if match:
+            corners.setdefault(match.group("corner"), {})[float(match.group("temp"))] = read_log(log)
+    missing = [corner for corner in CORNERS if len(corners.get(corner, {})) < 2]
+    if missing:
+        raise SystemExit(f"{folder}: no tdc runs at two temperatures of the {', '.join(missing)} corner")
+    return corners
 
 
 def main():
     parser = argparse.ArgumentParser(description="Collect the retimer's decision after the level-0 SAFF clock "
-                                                 "edge from signoff sim runs of the tdc bench at the slow and "
-                                                 "fast corners, each at its own temperature.")
-    parser.add_argument("runs", nargs="+", type=Path, help="signoff sim --out folders")
+                                                 "edge at FCW 20 from a signoff run's tdc bench, at every "
+                                                 "corner and temperature at the estimated wire load.")
+    parser.add_argument("run", type=Path, help="the signoff run folder that holds spec/tdc")
+    parser.add_argument("--commit", required=True, help="commit of the run")
     args = parser.parse_args()
-    corners, commands = {}, []
-    for folder in args.runs:
-        corner, temp, decision = read_run(folder)
-        if corner in corners:
-            raise SystemExit(f"{folder}: a second run of the {corner} corner")
-        corners[corner] = {"temp_c": temp, "decision_ps": decision}
-        commands.append(f"signoff sim -j 1 signoff/ostrel.toml tdc --corner {corner} --at temp={temp:g}")
-    missing = [corner for corner in CORNERS if corner not in corners]
-    if missing:
-        raise SystemExit(f"no run of the {', '.join(missing)} corner")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                            check=True).stdout.strip()
-    document = {"generated": f"by tests/cases/make_retimer_decisions.py from the tdc bench at commit {commit}",
-                "runs": commands, "corners": corners}
+    corners = {}
+    for corner, decisions in sorted(read_runs(args.run).items()):
+        temps = sorted(decisions)
+        corners[corner] = {"temps_c": temps, "decision_ps": [decisions[temp] for temp in temps]}
+    document = {"generated": f"by tests/cases/make_retimer_decisions.py from the tdc bench of the sign-off run "
+                             f"on commit {args.commit}",
+                "corners": corners}
     OUTPUT.write_text(json.dumps(document, indent=2) + "\n")
 
 

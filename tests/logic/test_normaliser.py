@@ -228,6 +228,59 @@ async def ratio_seed_low_by_40_percent_spilling_down_fast(dut):
     await ratio_after_spills(dut, "fast", -0.4, -1)
 
 
+RAMP_RISE = 60.0
+RAMP_CYCLES = 36000
+RAMP_HOLD = 2000
+# the plant's temperature moves every RAMP_EVERY cycles
+RAMP_EVERY = 8
+
+
+async def ratio_through_a_ramp(dut, corner, fcw):
+    """Preset start at the corner's temperature with the true ratios, then a ramp of RAMP_RISE
+    over RAMP_CYCLES (0.42 C/us, four times the specification's ramp) and a hold, the plant
+    moving its ring, taps, dither and retimer with the temperature and carrying its noise."""
+    home = corner_temperature(corner)
+    dco = Plant(corner, fcw, centre=Plant(corner).nearest_codes(fcw))
+    await preset_start(dut, dco, fcw=fcw, gain=dco.fine_gain(dco.centre),
+                       ratio=sum(dco.node_ratios(dco.centre)) / 3)
+    sign = 1 if home + RAMP_RISE <= 100 else -1
+    mediums, temp, tracked = [], home, 0
+    for cycle in range(RAMP_CYCLES + RAMP_HOLD):
+        bank = await step(dut, dco)
+        if int(dut.state.value) != ST_TRACK:
+            continue
+        tracked += 1
+        if tracked % RAMP_EVERY == 0 and tracked <= RAMP_CYCLES:
+            temp = home + sign * RAMP_RISE * tracked / RAMP_CYCLES
+            dco.set_temperature(temp)
+        if not mediums or bank[1] != mediums[-1]:
+            mediums.append(bank[1])
+            dut._log.info("cycle %5d at %.1f C medium %d ratios %s", cycle, temp, bank[1],
+                          " ".join(f"{r:.3f}" for r in read_ratios(dut)))
+    ratios = read_ratios(dut)
+    truths = dco.node_ratios(bank)
+    errors = [ratios[node] / truths[node] - 1 for node in range(3)]
+    dut._log.info("%s at %d after %+.0f C: ratios %s", corner, fcw, sign * RAMP_RISE,
+                  " ".join(f"{100 * e:+.2f} %" for e in errors))
+    assert abs(temp - home) == RAMP_RISE, f"the ramp ended at {temp} C"
+    # 60 C moves the slow ring by four medium units at FCW 20 and the fast one by twelve at 16 (noise seed 1)
+    assert len(mediums) - 1 >= 4, f"medium codes {mediums}"
+    assert int(dut.loss_count.value) == 0 and int(dut.search_count.value) == 0
+    assert int(dut.locked.value) == 1
+    for node, error in enumerate(errors):
+        assert abs(error) < RATIO_LIMIT, f"node {node} ratio {error:+.2%} off"
+
+
+@cocotb.test()
+async def ratio_through_a_temperature_ramp_at_16_fast(dut):
+    await ratio_through_a_ramp(dut, "fast", 16)
+
+
+@cocotb.test()
+async def ratio_through_a_temperature_ramp_at_20_slow(dut):
+    await ratio_through_a_ramp(dut, "slow", 20)
+
+
 # The gain LMS takes its error times 2^-11 until it has tracked for GEAR_CYCLES from a search or
 # preset start, and times 2^-13 from then on.
 GEAR_CYCLES = 16384

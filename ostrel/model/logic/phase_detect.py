@@ -108,7 +108,9 @@ class PhaseDetect:
         elif valid_first == 0:
             dco_next = prediction
         elif acquire == 1:
-            dco_next = phase_acquired
+            # near the falling edge the retimer and the saffs may disagree, so the prediction's
+            # integer part stands in for the count
+            dco_next = phase_tracked if near_edge == 1 else phase_acquired
         else:
             dco_next = unsigned(phase_tracked + slip_shift, PHASE_W)
 

@@ -89,7 +89,8 @@ class SpillRatio:
         first_fits = measured > (settled >> 1) and measured < (settled << 1)
         learned_fits = difference < (settled >> 4) and difference > -(settled >> 4)
         measured_ratio = RATIO_TOP if measured > RATIO_TOP else unsigned(measured, 24)
-        moved = unsigned(settled + (difference >> 2), 24)
+        moved = unsigned(settled + (difference >> 1), 24)
+        shared = difference >> 2
         window_end = self.spill_age < WINDOWS_TWO and age_next == WINDOWS_TWO and self.measuring == 1
 
         next_ratio = self.ratio.copy()
@@ -103,6 +104,9 @@ class SpillRatio:
                 if settled_learned == 0 and first_fits:
                     next_ratio[self.spill_node] = measured_ratio
                 elif settled_learned == 1 and learned_fits:
+                    # temperature moves every unit alike, so the other nodes take a quarter
+                    for other in range(RING_NODES):
+                        next_ratio[other] = unsigned(self.ratio[other] + shared, 24)
                     next_ratio[self.spill_node] = moved
         elif learn == 1 and load_ratio == 1:
             next_ratio[:] = ratio_value
