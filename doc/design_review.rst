@@ -308,7 +308,8 @@ deck. Each finding changed the plan.
      - serious
      - The cocotb plant is the loop model's DCO, TDC, retimer and counter with the corner fits
      - ``tests/logic/plant.py`` with its tests in ``tests/test_plant.py``; every case of the slow and
-       fast corners runs around it (68 cases, no failure, in ``signoff sim`` of the logic bench);
+       fast corners runs around it, with the ring's and the TDC's noise and, in two cases, a 60 C
+       ramp (70 cases, no failure, in ``signoff sim`` of the logic bench on commit 89debe6);
        the differences from the linear ring are in the design notes (Logic bench around the loop
        model)
    * - M8
