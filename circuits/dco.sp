@@ -9,14 +9,14 @@
 + fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 ckv_a ckv_b ckv_c
 
 * ring, stage a is a nand so that en low parks it at a=1 b=0 c=1
-Npa a c vdd vdd pmos_lvt l=40n nfin=48 $ twice minimum length for flicker, width sets ring power
-Npe a en vdd vdd pmos_lvt l=20n nfin=2 $ holds a high while stopped
-Nna a c sa vss nmos_lvt l=40n nfin=96 $ stacked pair doubled to match one 48-fin pull-down
-Nne sa en vss vss nmos_lvt l=40n nfin=96 $ stop device, cuts the only path to vss
-Npb b a vdd vdd pmos_lvt l=40n nfin=48 $ as stage a
-Nnb b a vss vss nmos_lvt l=40n nfin=48 $ as stage a
-Npc c b vdd vdd pmos_lvt l=40n nfin=48 $ as stage a
-Nnc c b vss vss nmos_lvt l=40n nfin=48 $ as stage a
+Npa a c vdd vdd pmos_lvt l=40n nfin=48 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(48)} $ twice minimum length for flicker, width sets ring power
+Npe a en vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(2)} $ holds a high while stopped
+Nna a c sa vss nmos_lvt l=40n nfin=96 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(96)} $ stacked pair doubled to match one 48-fin pull-down
+Nne sa en vss vss nmos_lvt l=40n nfin=96 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(96)} $ stop device, cuts the only path to vss
+Npb b a vdd vdd pmos_lvt l=40n nfin=48 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(48)} $ as stage a
+Nnb b a vss vss nmos_lvt l=40n nfin=48 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(48)} $ as stage a
+Npc c b vdd vdd pmos_lvt l=40n nfin=48 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(48)} $ as stage a
+Nnc c b vss vss nmos_lvt l=40n nfin=48 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(48)} $ as stage a
 Csa sa vss {cwire}
 Cwa a vss {cwire}
 Cwb b vss {cwire}
@@ -144,26 +144,26 @@ Xf30 a fine30 vss dco_unit cunit=0.267f fins=1
 Xf31 b fine31 vss dco_unit cunit=0.267f fins=1
 
 * node buffers, one per node so the ring sees equal loads
-Nbpa ckv_a a vdd vdd pmos_lvt l=20n nfin=4 $ light next to the 48-fin ring stages
-Nbna ckv_a a vss vss nmos_lvt l=20n nfin=4
-Nbpb ob b vdd vdd pmos_lvt l=20n nfin=4
-Nbnb ob b vss vss nmos_lvt l=20n nfin=4
-Nbpc oc c vdd vdd pmos_lvt l=20n nfin=4
-Nbnc oc c vss vss nmos_lvt l=20n nfin=4
+Nbpa ckv_a a vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(4)} $ light next to the 48-fin ring stages
+Nbna ckv_a a vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(4)}
+Nbpb ob b vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(4)}
+Nbnb ob b vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(4)}
+Nbpc oc c vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(4)}
+Nbnc oc c vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(4)}
 Cwob ob vss {cwire}
 Cwoc oc vss {cwire}
 
 * split for the tdc, counter and retimer
-Nspb ckv_b ob vdd vdd pmos_lvt l=20n nfin=6 $ drives the tdc line input
-Nsnb ckv_b ob vss vss nmos_lvt l=20n nfin=6
-Nspc ckv_c ob vdd vdd pmos_lvt l=20n nfin=6 $ equal to ckv_b so the two edges line up
-Nsnc ckv_c ob vss vss nmos_lvt l=20n nfin=6
+Nspb ckv_b ob vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(6)} $ drives the tdc line input
+Nsnb ckv_b ob vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(6)}
+Nspc ckv_c ob vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(6)} $ equal to ckv_b so the two edges line up
+Nsnc ckv_c ob vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(6)}
 
 * dummy split on node c, matching the load on the other buffers
-Ndp1 d1 oc vdd vdd pmos_lvt l=20n nfin=6
-Ndn1 d1 oc vss vss nmos_lvt l=20n nfin=6
-Ndp2 d2 oc vdd vdd pmos_lvt l=20n nfin=6
-Ndn2 d2 oc vss vss nmos_lvt l=20n nfin=6
+Ndp1 d1 oc vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(6)}
+Ndn1 d1 oc vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(6)}
+Ndp2 d2 oc vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(6)}
+Ndn2 d2 oc vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(6)}
 Cwd1 d1 vss {cwire}
 Cwd2 d2 vss {cwire}
 .ends dco
@@ -172,5 +172,5 @@ Cwd2 d2 vss {cwire}
 .subckt dco_unit node bit vss cunit=1f fins=1
 Cunit node mid {cunit*cscale}
 Cmid mid vss {cwire}
-Nsw mid bit vss vss nmos_rvt l=20n nfin={fins} $ rvt for low leakage on the floating net
+Nsw mid bit vss vss nmos_rvt l=20n nfin={fins} delvtrand={mismatch_vt*agauss(0,1,1)/sqrt(fins)} $ rvt for low leakage on the floating net
 .ends dco_unit

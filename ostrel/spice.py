@@ -1,7 +1,7 @@
 import os
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -29,10 +29,14 @@ class Corner:
     header: Path | None = None
     netlist: Path | None = None
     folder: Path = field(default_factory=Path.cwd)
+    # threshold sigma of a one-fin device, V, drawn from seed; 0 leaves every device at its model
+    mismatch: float = 0.0
+    seed: int | None = None
 
     def header_lines(self):
-        # signoff writes the header and netlist; outside it, the same lines are made here
-        if self.header is not None:
+        # signoff writes the header and netlist; outside it, and for a seed of its own, the same
+        # lines are made here, because ngspice takes the first seed option it reads
+        if self.header is not None and self.seed is None:
             lines = [f".include {self.header}"]
         else:
             lines = [
@@ -43,6 +47,9 @@ class Corner:
                 f".param cwire={self.cwire}",
                 f".param sigvt={self.sigvt}",
             ]
+            if self.seed is not None:
+                lines.insert(1, f".option seed={int(self.seed)}")
+        lines.append(f".param mismatch_vt={self.mismatch}")
         if self.netlist is not None:
             lines.append(f".include {self.netlist}")
         else:
@@ -79,9 +86,7 @@ def corner_from_env(default="typical"):
 
 def with_temperature(corner, temp):
     # a bench that needs another temperature writes its own header
-    return Corner(name=corner.name, process=corner.process, vdd=corner.vdd, temp=temp,
-                  cscale=corner.cscale, cwire=corner.cwire, sigvt=corner.sigvt,
-                  header=None, netlist=corner.netlist, folder=corner.folder)
+    return replace(corner, temp=temp, header=None)
 
 
 def hierarchy(*names):

@@ -101,9 +101,9 @@ def code_runs(prefix, coarse, codes, period):
     return [(f"{prefix}_{m:02d}_{f:02d}", (coarse, m, f), f"{CODE_SLACK * period:.4e}") for m, f in codes]
 
 
-def fit_dco(corner, folder, log=print):
+def fit_dco(corner, folder, log=print, temps=FIT_TEMPS):
     bench = Bench(corner, folder)
-    temps = sorted(set(FIT_TEMPS) | {float(corner.temp)})
+    temps = sorted({float(t) for t in temps} | {float(corner.temp)})
 
     # bands at the corner's temperature
     home = float(corner.temp)
