@@ -1,5 +1,6 @@
 import argparse
 import csv
+import io
 import re
 import sys
 from pathlib import Path
@@ -10,6 +11,7 @@ import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 from ostrel.dco_fit import COARSE_BITS, step_per_code  # noqa: E402
 from ostrel.measure import MeasurementError  # noqa: E402
@@ -197,8 +199,13 @@ def plot(runs, names, out):
                     f"no layout).\n{sources}", fontsize=9)
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     plt.close(figure)
+
+    # a 64-colour palette keeps the committed plot near a quarter of its size
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(out, optimize=True)
 
 
 def main():
