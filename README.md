@@ -41,7 +41,8 @@ impulse sensitivity function and .noise at bias points of the cycle, because ngs
 periodic noise analysis and its devices are silent in a transient. The reference is taken as
 noiseless. Each row gives the worst value over the corners and temperatures that it asks for.
 `doc/benches.rst` says how each bench makes its figures, `doc/noise.rst` how the noise is
-estimated, and `doc/design_notes.rst` records each failure met on the way, with its cause and fix.
+estimated, `doc/wire_loads.rst` how the figures move with doubled wire load, and
+`doc/design_notes.rst` records each failure met on the way, with its cause and fix.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -121,4 +122,4 @@ and the lock runs' time a step, and fails on `SIGNOFF FAIL` or a failed test.
 | ostrel | the ngspice runner, measurements, block runs and fits, the start codes, the sampled-loop calculator and the loop model (ostrel/model) |
 | tests | pytest and cocotb tests; inputs the project writes are in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design notes, design review, plots and their generators |
+| doc | design notes, design review, the wire-load report, plots and their generators |
