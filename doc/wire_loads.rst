@@ -52,10 +52,12 @@ fast    100 C 3.2873 GHz      3.2853 GHz      10.9272 GHz      10.1146 GHz      
 ======= ===== =============== =============== ================ ================ ================ ================
 
 Every band top falls by 7.4 to 7.9 %, and the band bottoms move by under 0.2 %. Every row is met
-at doubled load. The narrowest is ``dco_high_end`` at slow and 100 C, 5.134 GHz against 5.1 GHz,
-and there 5 GHz lies in band 0 about one medium code below the top (run D set medium 0, fine 20
-for 5.0485 GHz). The lowest band top still sits 134 MHz above 5 GHz at the hottest junction and
-the lowest supply, but a wire load above 0.3 fF would fail the row.
+at doubled load. The narrowest is ``dco_high_end`` at slow and 100 C, 5.134 GHz against 5.1 GHz.
+There 5 GHz lies in band 0, the lowest band, about one medium code below its top, at the hottest
+junction and the lowest supply. The band top falls by about 430 MHz for 0.15 fF more on every
+net, so a drawn load of about 0.31 fF would fail the row. The bench's 5 GHz code there (medium
+0, fine 20) ran at 5.0485 GHz, because near the band top a medium code is worth about 70 MHz
+against the 61 MHz of its straight-line fit.
 
 Medium and fine steps at the codes that the bench chooses for 5 GHz (``medium_step_mhz`` and
 ``fine_step_mhz``). No row bounds them. The architecture sized the fine step at 3.5 MHz in the
@@ -195,7 +197,7 @@ Jitter
 Integrated jitter from 10 kHz to 125 MHz at 5 GHz from the model at each corner's own
 temperature (``jitter_ps``), an estimate from the ISF, .noise and quantisation, from run S. The
 row ``jitter`` (at most 5 ps, stretch 4 ps) is held at typical only, and no row asks for it at
-doubled load.
+doubled load. The last two columns give the fine quantisation and gain dither terms.
 
 ======= ====== ============= ============ ======================== ========================
 Corner  Temp   Total, 0.15   Total, 0.3   Fine and dither, 0.15    Fine and dither, 0.3
