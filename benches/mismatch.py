@@ -85,7 +85,7 @@ def main():
         print(f"{tag}_tdc_step_ps = {tdc.mean_step * 1e12:.4g}")
         print(f"{tag}_saff_offset_mv = {1e3 * np.max(np.abs(offsets)):.4g}")
         complete = True
-        for line, line_tdc in (("own", tdc), ("fast", replace(fast_tdc))):
+        for line, line_tdc in (("own", tdc), ("fast", fast_tdc)):
             model = Model(dco, line_tdc)
             for fcw in FCWS:
                 name = f"{tag}_{line}_{fcw}"

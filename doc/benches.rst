@@ -123,6 +123,31 @@ phase error at the reference edges over 65,536 cycles of an edge run with every 
 The curves go to ``phase_noise.csv`` in the run folder, and ``scripts/plot_phase_noise.py`` draws
 them (``doc/plots/phase_noise_typical.png``). The reference is taken as noiseless.
 
+Mismatch (mismatch)
+-------------------
+
+Every transistor in the circuits carries a threshold shift of ``mismatch_vt`` times a unit
+Gaussian over the square root of its fins, and every deck sets ``mismatch_vt`` to 0 unless a
+corner asks for mismatch. The mismatch bench runs at typical. It first fits the ring without
+mismatch at the corner's temperature, and measures the SAFF clock dither's levels and, at the fast
+corner, the line and the dither, all without mismatch. Then for each of ten fixed seeds (101 to
+110, named in the bench) it sets ``mismatch_vt`` to the corner's 20 mV single-fin sigma with the
+seed as ngspice's seed, and measures the ring's unit steps and duty cycle at the two reference
+bands (near 5 and 4 GHz) and the line's decisions for both edge senses. Each SAFF's offset is
+taken to first order as the threshold shift of its db input device less that of its d input
+device, which ngspice shows after the run, over the rate at which its two taps move apart. The
+other bands move as the nearer reference band moved.
+
+Each seed's ring then runs in the model, with its own line and with the fast corner's line, whose
+32 taps hold only half a period, so that the period comes from the half period and the duty ratio
+learned in band search. At FCW 16 and 20 the model runs a cold start and 40,000 tracked cycles
+at the corner's temperature, and the period, gain and ratio estimates over the last 20,000 are
+printed with their errors against the seed's own fit, with the learned duty ratio against the
+seed's. The transfer is measured as in the model bench, from seeds 40 % off. The rows take the
+least and greatest bandwidth and the greatest peaking over every seed, line and control word, and
+``samples`` counts the seeds whose every case ran. The model runs carry no noise. The bench takes
+about 19 minutes on one core.
+
 Logic (logic)
 -------------
 

@@ -805,6 +805,17 @@ Ratio after a temperature swing
   after a cold start, which the band search seeds, reached 2.18 % at typical, FCW 16, with noise
   seed 3 (0.53 % with seed 1, which the bench runs); the first spills correct it.
 
+Gain estimate under mismatch
+  The first run of the mismatch bench (``signoff sim`` on commit 4d1787e) held every row, with
+  the bandwidth at 5.00 to 5.08 MHz and the peaking at most 0.98 dB, but the gain estimate read
+  8.9 to 9.6 % low in five of the twenty cases with each seed's own line (seeds 106, 107 and
+  110), against 7 % in the budget and 0.8 to 3.3 % with the fast corner's line. The cause is not
+  isolated yet. A likely one is that mismatch spreads the line's steps, so that the SAFF clock
+  dither, which spans one mean step, no longer makes the mean reading linear in phase where the
+  loop parks. The bandwidth comes from a preset start, a run apart from the cold start whose
+  estimates are read, so the two do not contradict each other. The case is listed in
+  ``signoff/pending`` until it is mended.
+
 Count near the falling edge in acquisition
   With the ring's and the TDC's noise in the logic bench's plant, seven slow-corner cases of the
   band search failed to lock. Alignment had placed the ring 0.45 UI off the setpoint, and

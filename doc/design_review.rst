@@ -127,9 +127,13 @@ Cases from a second review of the plan
        ``saturated_bank_starts_a_search``). Standby and wake are not built yet and are listed.
    * - 4
      - The mismatch check never exercises the half-period measurement
-     - partly built
+     - built
      - The logic learns the duty ratio during band search (logic bench case ``cold_start_at_16``).
-       The mismatch bench is not built yet and is listed with the fast corner's TDC in its row.
+       The mismatch bench runs each seed's ring through the model with the fast corner's line as
+       well as its own, so the period comes from the half period and the learned duty ratio: the
+       seeds' duty cycles lay 1.4 % below to 0.9 % above the nominal 50.3 %, and with the fast
+       line the period estimates lay within 0.51 % and the gain within 3.3 % (``signoff sim`` of the
+       mismatch bench at typical on commit 4d1787e)
 
 Review of the first loop
 ------------------------
@@ -217,7 +221,10 @@ transistor run. Each finding changed the plan.
      - The logic learns the duty ratio during band search, and the model now does the same; from a
        cold start the model's period lies within 0.6 % at every corner
        (``tests/test_model_normaliser.py``). A preset start runs no search, so at fast its period
-       keeps its seed (period_fast)
+       keeps its seed (period_fast). The mismatch bench runs ten seeds at FCW 16 and 20 with each
+       seed's own line and with the fast corner's line: the logic's learned duty ratio lay within
+       1.7 % of each seed's ring and the period estimate within 1.5 % (``signoff sim`` of the
+       mismatch bench at typical on commit 4d1787e)
 
 Review of the logic, model and corners
 --------------------------------------

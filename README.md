@@ -41,7 +41,8 @@ impulse sensitivity function and .noise at bias points of the cycle, because ngs
 periodic noise analysis and its devices are silent in a transient. The reference is taken as
 noiseless. Each row gives the worst value over the corners and temperatures that it asks for.
 `doc/benches.rst` says how each bench makes its figures, `doc/noise.rst` how the noise is
-estimated, `doc/wire_loads.rst` how the figures move with doubled wire load, and
+estimated, `doc/wire_loads.rst` how the figures move with doubled wire load, `doc/crossings.rst`
+how the blocks fare at the crossings of the corners' settings, and
 `doc/design_notes.rst` records each failure met on the way, with its cause and fix.
 
 | Row | Limit | Figure | Where | Source |
@@ -86,7 +87,7 @@ the start-up check (review R4) come from `signoff sim` runs of the counter and s
 outside the sign-off run, which does not start them because no row names them.
 `doc/design_review.rst` gives their figures, and R4 was run at typical only.
 
-Wake, mismatch and the logic's flow are not built yet. Rows that are not met and parts of the
+Wake and the logic's flow are not built yet, nor the four planted faults. Rows that are not met and parts of the
 specification that are not built are listed in `signoff/pending` with their reasons, and CI
 prints that list. Only the sign-off tool's verdict signs a figure off. In this run `.ci/run` took
 4,418 s on 8 cores, the tests 345 s, and the longest run, the fast lock run, 4,072 s of its
