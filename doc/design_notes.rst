@@ -803,7 +803,9 @@ Ratio after a temperature swing
   were tried on the same seeds: half of each measurement on the measured node alone (worst
   1.87 %) and a quarter on it with an eighth on the others (worst 2.02 %). The ratio read at lock
   after a cold start, which the band search seeds, reached 2.18 % at typical, FCW 16, with noise
-  seed 3 (0.53 % with seed 1, which the bench runs); the first spills correct it.
+  seed 3 (0.53 % with seed 1, which the bench runs); the first spills correct it. In the sign-off
+  run on commit 85f780a the fast, FCW 16 case read +0.51, -0.59 and -0.60 % after the swing from the
+  two presets and the cold start, and no ratio lay beyond 1.28 % at any corner or wire load.
 
 Gain estimate under mismatch
   The first run of the mismatch bench (``signoff sim`` on commit 4d1787e) held every row, with

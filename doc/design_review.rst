@@ -187,7 +187,9 @@ transistor run. Each finding changed the plan.
        corner (bandwidth and peaking met); from a preset start the fast corner's period keeps its
        seed, so its gain estimate reads 29 % low while the loop gain holds (period_fast). With the
        ring's and the TDC's noise seeded in the model, the period, gain and ratio estimates lay
-       within 0.55 %, 4.2 % and 1.3 % at typical (``signoff sim`` of the model bench at typical on commit 9a6534f)
+       within 0.55 %, 4.2 % and 1.3 % at typical (``signoff sim`` of the model bench at typical on commit 9a6534f),
+       and within 2.79 %, 5.89 % and 1.28 % at every corner and both wire loads from the cold and
+       preset starts after a 60 C swing (sign-off run on commit 85f780a)
    * - L4
      - The jitter budget was set for steps the DCO does not have
      - minor

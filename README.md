@@ -33,7 +33,7 @@ loop bandwidth holds as delay moves with corner, temperature and supply.
 ## Results
 
 Figures come from the whole sign-off run of `.ci/run` (`signoff run -j 8 signoff/ostrel.toml`) on
-a clean clone of commit 6b564ed. Transistor figures come from the schematic with estimated wire
+a clean clone of commit 85f780a. Transistor figures come from the schematic with estimated wire
 loads, since no analog block is drawn. Model figures come from the loop model (`ostrel/model`),
 fitted in the same run from block simulations at the row's corner, with the ring's and the TDC's
 own noise seeded in every run. That noise, and so the jitter, is an estimate from the ring's
@@ -64,18 +64,22 @@ how the blocks fare at the crossings of the corners' settings, and
 | Model against transistors (agreement) | at most 20 % | 10.48, 14.45, 6.834 % | typical, slow, fast | model and transistors |
 | Bandwidth, measured at FCW 16 and 20, 0 and 100 C (bandwidth) | 4 to 6 MHz | 5.02 to 5.08 MHz | every corner | model |
 | Peaking, measured as above (peaking) | at most 1.5 dB | 0.977 to 0.987 dB | every corner | model |
-| Bandwidth, peaking, doubled wire load (stretch) | 4 to 6 MHz, 1.5 dB | 5.05 to 5.13 MHz, at most 0.965 dB | every corner | model |
+| Bandwidth, peaking, doubled wire load (stretch) | 4 to 6 MHz, 1.5 dB | 5.07 to 5.13 MHz, at most 0.968 dB | every corner | model |
 | Measured transfer against L(z) at the fitted gain (reported) | | within 0.057 MHz and 0.044 dB, every fit at two cycles of delay | every corner | model |
 | Phase margin of the fitted L(z) (reported) | | 73.06 degrees | every corner | model |
 | Integrated jitter, 10 kHz to 125 MHz at 5 GHz (jitter, jitter_stretch) | at most 5 ps (stretch 4 ps) | 2.06 ps (edge run of the model 2.07 ps) | typical | model, estimated noise |
 | Jitter at the other corners (reported) | | 3.24 ps slow, 1.37 ps fast | slow, fast | model, estimated noise |
 | Ring phase noise at 1 MHz, 1/f^3 corner, FoM (reported) | | -87.9 dBc/Hz, 0.60 MHz, 164.1 dB at 0.60 mW | typical | schematic estimate |
 | TDC noise referred to its input (reported) | | 0.34 ps rms (0.54 slow, 0.25 fast) | typical | schematic estimate |
-| Normaliser estimates against the model's own fits (reported) | period 3 %, gain 7 %, ratio 2 % | period within 2.71 %, gain within 5.41 %, ratio within 2.14 % (fast, FCW 16, after a 60 C swing; listed in `signoff/pending`) | every corner, both wire loads | model |
+| Normaliser estimates against the model's own fits (reported) | period 3 %, gain 7 %, ratio 2 % | period within 2.79 %, gain within 5.89 %, ratio within 1.28 %, from cold and preset starts after a 60 C swing | every corner, both wire loads | model |
 | Ramp, losses of lock and band searches | 0 | 0 and 0 | typical, slow, fast | model |
-| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 14.17, 14.15, 9.40 ps | typical, slow, fast | model |
+| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 12.67, 12.46, 8.37 ps | typical, slow, fast | model |
 | Cold start with band search (cold_start, stretch) | at most 5 us | 2.176, 2.156, 2.216 us | typical, slow, fast | model |
-| Logic cases, around the loop model at slow and fast (logic_cases) | at least 7 | 68 | Icarus and Verilator | RTL |
+| Mismatch seeds through transistors and the model (mismatch_samples) | at least 10 | 10 | typical | transistors, then model |
+| Bandwidth over the seeds, FCW 16 and 20, own and fast corner's line (mismatch_bandwidth_low, _high) | 4 to 6 MHz | 4.997 to 5.085 MHz | typical | model |
+| Peaking over the seeds (mismatch_peaking) | at most 1.5 dB | 0.980 dB | typical | model |
+| Gain estimate over the seeds (reported) | 7 % | within 9.56 % (five of twenty cases with the seeds' own line beyond 7 %, listed in `signoff/pending`) | typical | model |
+| Logic cases, around the loop model at slow and fast, with its noise (logic_cases) | at least 7 | 70 | Icarus and Verilator | RTL |
 | Failed logic checks (logic_failures) | 0 | 0 | | RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL |
 
@@ -90,8 +94,8 @@ outside the sign-off run, which does not start them because no row names them.
 Wake and the logic's flow are not built yet, nor the four planted faults. Rows that are not met and parts of the
 specification that are not built are listed in `signoff/pending` with their reasons, and CI
 prints that list. Only the sign-off tool's verdict signs a figure off. In this run `.ci/run` took
-4,418 s on 8 cores, the tests 345 s, and the longest run, the fast lock run, 4,072 s of its
-6,000-second half limit.
+3,426 s on 8 cores, the tests 277 s, and the longest run, the fast lock run, 3,147 s of its
+6,000-second half limit. The mismatch bench took 1,269 s of its 2,400.
 
 ## Running
 
