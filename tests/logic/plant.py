@@ -97,8 +97,10 @@ class Plant:
     the tdc bench measured the retimer's decision at this temperature. The ring gains its own
     phase noise over each reference period. The noise is the model bench's estimate at this
     corner, drawn from noise_seed, and None leaves it out. The plant starts at temp, by default
-    its corner's temperature, and set_temperature moves the ring's fit, the taps, the setpoint and
-    the clock dither's levels to another. Perturbations of the fitted ring: rate_offset adds cycles
+    its corner's temperature, and set_temperature moves the ring's fit, the taps, the setpoint,
+    the clock dither's levels and the retimer's decision to another. The noise is drawn in blocks
+    of NOISE_BLOCK cycles, each from its own seed, so the ring's flicker holds its correlation
+    within a block only. Perturbations of the fitted ring: rate_offset adds cycles
     a reference to every code, ceiling caps the rate, duty replaces the fitted duty ratio,
     node_scale multiplies the medium unit of each ring node and misread adds to the next held
     count alone."""
