@@ -14,8 +14,9 @@ DITHER_PINS = [f"dither{k}" for k in range(9)]
 
 CKV_PERIOD = 200 * PS
 LINE_RISE = 200 * PS
-LINE_HIGH = 600 * PS
-LINE_STOP = 1400 * PS
+# each edge has 1 ns to cross the line, room for twice the 15 ps step limit over its 33 taps
+LINE_HIGH = 1000 * PS
+LINE_STOP = 2200 * PS
 SWEEP_START = 500 * PS
 SWEEP_FRACTION = 0.8
 SWEEP_MAX_STEP = 2.5 * PS
@@ -87,7 +88,7 @@ def nodeset():
 
 
 def line_deck(corner):
-    # ckv_b rises, then falls once the line has settled; fref runs but ref_en holds the saff
+    # ckv_b falls, then rises once the line has settled; fref runs but ref_en holds the saff
     # clocks low, the state in which a sampled edge travels the line
     tap_nodes = " ".join(f"v(xtdc.{tap})" for tap in TAPS)
     source_fall = LINE_RISE

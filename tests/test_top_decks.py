@@ -138,3 +138,16 @@ def test_duty_seed_of_a_measured_duty(duty, seed):
 def test_duty_seed_outside_the_logic_range_fails(duty):
     with pytest.raises(MeasurementError):
         top.duty_seed(duty)
+
+
+def test_line_deck_gives_each_edge_room_for_twice_the_step_limit():
+    deck = tdc_runs.line_deck(CORNER)
+    source = re.search(r"pwl\(([^)]*)\)", deck).group(1).split()
+    times = [float(t.rstrip("p")) for t in source[0::2]]
+    levels = source[1::2]
+    # the two edges at the midpoints of their ramps, and the end of the run
+    edges = [(times[i] + times[i + 1]) / 2 for i in range(len(levels) - 1) if levels[i] != levels[i + 1]]
+    stop = float(re.search(r"^\.tran \S+ (\S+)p", deck, re.M).group(1))
+    assert len(edges) == 2 and edges[0] == pytest.approx(200) and stop == pytest.approx(2200)
+    room = min(edges[1] - edges[0], stop - edges[1])
+    assert room >= 2 * 15 * 33
