@@ -13,7 +13,7 @@ from ostrel.mismatch import seed_dco, seed_tdc, seeded  # noqa: E402
 from ostrel.model import loop  # noqa: E402
 from ostrel.model.dco import FitError  # noqa: E402
 from ostrel.model.figures import (COLD_START_LIMIT, ESTIMATE_TAIL, Model, ModelError, cold_start,  # noqa: E402
-                                  read_estimates)
+                                  read_estimates, worst)
 from ostrel.model.runs import fit_dco  # noqa: E402
 from ostrel.model.tdc import TdcError, TdcFit  # noqa: E402
 from ostrel.model.transfer import measure_transfer  # noqa: E402
@@ -39,7 +39,8 @@ def line_fit(corner, folder):
 
 def loop_figures(model, fcw, temp):
     """Estimates from a cold start at constant temperature against the model's own truth, and
-    the transfer measured after normalisation from seeds 40 % off."""
+    the transfer measured after normalisation from seeds 40 % off, with the gain ratio of L(z)
+    fitted to it: the loop gain that the estimates leave, through the line where the loop parks."""
     extra = np.full(TRACK_CYCLES, temp)
     out = cold_start(model, fcw, temp, extra=extra)
     results = out["results"]
@@ -51,7 +52,8 @@ def loop_figures(model, fcw, temp):
     return dict(period_error_pct=read["period_error_pct"], gain_error_pct=read["gain_error_pct"],
                 ratio_error_pct=float(np.max(np.abs(read["ratio_error_pct"]))),
                 duty_learned=float(results[loop.DUTY_EST]), losses=int(results[loop.LOSSES]),
-                bandwidth_mhz=transfer.bandwidth_mhz, peaking_db=transfer.peaking_db)
+                bandwidth_mhz=transfer.bandwidth_mhz, peaking_db=transfer.peaking_db,
+                loop_gain_error_pct=100 * (transfer.fit_gain - 1))
 
 
 def main():
@@ -69,7 +71,7 @@ def main():
     print(f"nominal_duty_pct = {100 * nominal_duty:.4g}")
     print(f"nominal_s = {time.monotonic() - started:.0f}")
 
-    bandwidths, peakings, failures, done = [], [], [], 0
+    bandwidths, peakings, loop_gains, failures, done = [], [], [], [], 0
     for seed in SEEDS:
         seed_started = time.monotonic()
         here = seeded(corner, seed)
@@ -100,6 +102,7 @@ def main():
                 print(f"{name}_duty_learned_error_pct = {100 * (figures['duty_learned'] - duty):.4g}")
                 bandwidths.append(figures["bandwidth_mhz"])
                 peakings.append(figures["peaking_db"])
+                loop_gains.append(figures["loop_gain_error_pct"])
         done += complete
         print(f"{tag}_s = {time.monotonic() - seed_started:.0f}")
 
@@ -108,6 +111,7 @@ def main():
         print(f"bandwidth_min_mhz = {min(bandwidths):.5g}")
         print(f"bandwidth_max_mhz = {max(bandwidths):.5g}")
         print(f"peaking_max_db = {max(peakings):.5g}")
+        print(f"loop_gain_error_pct = {worst(loop_gains, magnitude=True):.4g}")
     print(f"mismatch_s = {time.monotonic() - started:.0f}")
     if failures:
         for failure in failures:

@@ -145,8 +145,13 @@ at the corner's temperature, and the period, gain and ratio estimates over the l
 printed with their errors against the seed's own fit, with the learned duty ratio against the
 seed's. The transfer is measured as in the model bench, from seeds 40 % off. The rows take the
 least and greatest bandwidth and the greatest peaking over every seed, line and control word, and
-``samples`` counts the seeds whose every case ran. The model runs carry no noise. The bench takes
-about 19 minutes on one core.
+``samples`` counts the seeds whose every case ran. Each case also prints
+``loop_gain_error_pct``, the gain ratio of L(z) fitted to its measured transfer less one: the loop
+gain that the estimates leave through the line where the loop parks, which is what the budget of
+7 % on the gain protects. The gain estimate's own error is taken against the ring's gain alone,
+so with a mismatched line it also carries the local step over the mean one (``doc/design_notes.rst``,
+gain estimate under mismatch). The bench prints the largest loop gain error in size. The model
+runs carry no noise. The bench takes about 19 minutes on one core.
 
 Logic (logic)
 -------------
@@ -177,3 +182,16 @@ Power (power)
 The active power is that of the analog blocks on transistors at 5.004 GHz with the reference
 running and the 100 fF clock-tree load, averaged over 4 reference cycles. The logic is not
 included, because it is not simulated on transistors.
+
+Planted faults
+--------------
+
+Two ``[[fault]]`` entries in ``signoff/ostrel.toml`` plant a circuit slip in a copy of the
+project, each a patch in ``tests/cases/faults`` whose first lines say that it is a deliberate test
+bug, and name the row that must fail. ``dco_fine_units.patch`` draws the DCO's fine units at 1 fF
+instead of 0.267 fF; the normaliser learns the larger gain and the loop locks, but the jitter at
+typical rises past its 5 ps limit (jitter row, model bench at typical). ``tdc_line_loads.patch``
+draws the line's idle tap loads at four times their fins, so the step passes 15 ps at the slow
+corner (tdc_step row, tdc bench at every corner and temperature). The tdc bench's line deck gives
+each edge 1 ns to cross the line, room for twice the step limit, so that a slow line prints its
+step rather than stopping the bench.

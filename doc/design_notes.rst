@@ -811,12 +811,42 @@ Gain estimate under mismatch
   The first run of the mismatch bench (``signoff sim`` on commit 4d1787e) held every row, with
   the bandwidth at 5.00 to 5.08 MHz and the peaking at most 0.98 dB, but the gain estimate read
   8.9 to 9.6 % low in five of the twenty cases with each seed's own line (seeds 106, 107 and
-  110), against 7 % in the budget and 0.8 to 3.3 % with the fast corner's line. The cause is not
-  isolated yet. A likely one is that mismatch spreads the line's steps, so that the SAFF clock
-  dither, which spans one mean step, no longer makes the mean reading linear in phase where the
-  loop parks. The bandwidth comes from a preset start, a run apart from the cold start whose
-  estimates are read, so the two do not contradict each other. The case is listed in
-  ``signoff/pending`` until it is mended.
+  110), against 7 % in the budget and 0.8 to 3.3 % with the fast corner's line. The estimate's
+  truth is the ring's own gain, a fine code's frequency step over the reference, while the logic
+  reads the phase in the line's steps where the loop parks and turns it into a share of a period
+  with the period estimate, which spans the whole line. With mismatch the steps around the
+  parking tap differ from the line's mean, so the estimate carries the local step over the mean
+  one. That product is the loop gain which the normaliser must cancel, and the bandwidth shows it
+  did. ``scripts/line_gain_probe.py`` ran the recorded typical ring in the model with the lines of
+  seeds 101, 106, 107 and 110 as measured and with each made uniform between its end taps: the
+  estimate read 3.4 to 10.9 % below the ring's gain with the measured lines and 0.65 to 3.4 %
+  below with the uniform ones, while the gain ratio of L(z) fitted to the measured transfer stayed
+  1.15 to 1.82 % above one in every case, line made uniform or not (run on the working tree of
+  commit a472e57 with this script). The mismatch bench now prints that
+  fitted ratio for each case as ``loop_gain_error_pct``, the figure that the 7 % budget protects,
+  beside the estimate's error against the ring's own gain. Nothing in the logic changed.
+
+Bench line window
+  The tdc bench's line deck gave each edge 600 ps to cross the 33 taps, so a line slower than
+  about 18 ps a step, only a fifth above the 15 ps limit, stopped the bench with a tap that never
+  crossed instead of printing a failing step. The line fault planted for the tdc_step row (tap
+  loads drawn at four times their size, 20.8 ps a step at slow, 100 C) showed it. Each edge now
+  has 1 ns, room for twice the limit; the deck runs to 2.2 ns instead of 1.4 ns.
+
+Planted circuit faults
+  The plan's example of a circuit fault that moves a model row, a fine bank whose switches take
+  the inverted code, makes every fine code speed the ring up. The model's ring fit (``DcoFit``)
+  refuses a negative unit step, so by its code the model bench would stop with that error, which
+  is a crash and not a catch; that patch was not run. The planted fault is a sizing slip instead:
+  fine units of 1 fF in place of 0.267 fF. Scaling the fine units of the typical fit of the
+  sign-off run on 85f780a in the model alone, with the recorded noise, gave a jitter of 5.12 ps
+  at three times, 6.95 ps at four and 8.67 ps at five, with the cold starts at FCW 16 and 20 locking; at fourteen times, the
+  medium unit's size, the model stops because the gain seed leaves the logic's 16-bit port. In
+  ``signoff sim`` of the model bench at typical with the patch (commit a472e57) the loop locked
+  from every start, the jitter rose from 2.06 to 8.04 ps, the ramp's peak to 25.7 ps, and the
+  bandwidth moved to 4.37 MHz. The second fault draws the line's tap loads at four times their
+  size; the tdc bench at slow, 100 C read a step of 20.8 ps (22.4 ps at doubled wire load) and
+  13.5 ps at fast, 0 C.
 
 Count near the falling edge in acquisition
   With the ring's and the TDC's noise in the logic bench's plant, seven slow-corner cases of the
