@@ -821,8 +821,8 @@ Gain estimate under mismatch
   seeds 101, 106, 107 and 110 as measured and with each made uniform between its end taps: the
   estimate read 3.4 to 10.9 % below the ring's gain with the measured lines and 0.65 to 3.4 %
   below with the uniform ones, while the gain ratio of L(z) fitted to the measured transfer stayed
-  1.15 to 1.82 % above one in every case, line made uniform or not (run on the working tree of
-  commit a472e57 with this script). The mismatch bench now prints that
+  1.15 to 1.82 % above one in every case, line made uniform or not (run with this script as
+  committed in 0171498). The mismatch bench now prints that
   fitted ratio for each case as ``loop_gain_error_pct``, the figure that the 7 % budget protects,
   beside the estimate's error against the ring's own gain. Nothing in the logic changed.
 
@@ -845,8 +845,9 @@ Planted circuit faults
   ``signoff sim`` of the model bench at typical with the patch (commit a472e57) the loop locked
   from every start, the jitter rose from 2.06 to 8.04 ps, the ramp's peak to 25.7 ps, and the
   bandwidth moved to 4.37 MHz. The second fault draws the line's tap loads at four times their
-  size; the tdc bench at slow, 100 C read a step of 20.8 ps (22.4 ps at doubled wire load) and
-  13.5 ps at fast, 0 C.
+  size; with the patch, ``signoff sim`` of the tdc bench at slow, 100 C read a step of 20.8 ps
+  (22.4 ps at doubled wire load) with the line deck of commit 27c6622, and 13.5 ps at fast, 0 C
+  on commit a472e57.
 
 Count near the falling edge in acquisition
   With the ring's and the TDC's noise in the logic bench's plant, seven slow-corner cases of the

@@ -91,7 +91,7 @@ the start-up check (review R4) come from `signoff sim` runs of the counter and s
 outside the sign-off run, which does not start them because no row names them.
 `doc/design_review.rst` gives their figures, and R4 was run at typical only.
 
-Wake and the logic's flow are not built yet, nor the four planted faults. Rows that are not met and parts of the
+Wake and the logic's flow are not built yet, nor the planted faults of the logic and its flow. Rows that are not met and parts of the
 specification that are not built are listed in `signoff/pending` with their reasons, and CI
 prints that list. Only the sign-off tool's verdict signs a figure off. In this run `.ci/run` took
 3,426 s on 8 cores, the tests 277 s, and the longest run, the fast lock run, 3,147 s of its
