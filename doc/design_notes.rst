@@ -822,9 +822,22 @@ Gain estimate under mismatch
   estimate read 3.4 to 10.9 % below the ring's gain with the measured lines and 0.65 to 3.4 %
   below with the uniform ones, while the gain ratio of L(z) fitted to the measured transfer stayed
   1.15 to 1.82 % above one in every case, line made uniform or not (run with this script as
-  committed in 0171498). The mismatch bench now prints that
-  fitted ratio for each case as ``loop_gain_error_pct``, the figure that the 7 % budget protects,
-  beside the estimate's error against the ring's own gain. Nothing in the logic changed.
+  committed in 0171498). The mismatch bench now prints that fitted ratio for each case as
+  ``loop_gain_error_pct``, the figure that the 7 % budget protects, beside the estimate's error
+  against the ring's own gain. Nothing in the logic changed. In the sign-off run on commit 9cf5039
+  the loop gain lay 1.02 to 1.89 % above the design over the twenty own-line cases and 0.79 to
+  1.46 % with the fast corner's line, while the estimates against the ring's own gain read 0.90
+  to 9.56 % low with the own lines, as before.
+
+CI wall time with the planted faults
+  signoff starts the faults once every row has run, so they come after the lock runs. In the
+  sign-off run on commit 9cf5039 the rows took 3,635 s and the faults 883 s, set by the model
+  bench of the fine units' fault, and ``.ci/run`` took 4,795 s, 5 s under its 80 minutes. Every
+  run of that day was slower than the day before with the same work (the lock runs 39.6 to
+  43.8 ms a step against 34.4 to 37.9 ms, the model bench at typical 926 s against 750 s), and the
+  longer line deck added about 40 s to each model bench. Not mended yet: the faults' share can
+  only fall with a shorter model bench, whose longest part is the ring's kick transient (about
+  six minutes of 64 kicks), or the rows' with shorter lock runs.
 
 Bench line window
   The tdc bench's line deck gave each edge 600 ps to cross the 33 taps, so a line slower than

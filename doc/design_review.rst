@@ -84,7 +84,9 @@ part will.
      - serious
      - 45 reference cycles from presets; the whole loop at every corner side by side
      - The lock bench prints its own steps and processor time; a timed slice is recorded in the
-       design notes.
+       design notes. The planted circuit faults aim at the model bench at typical and the tdc
+       bench, never at a lock row; in the sign-off run on commit 9cf5039 both were caught, and the
+       faults took 883 s after the rows' 3,635 s (``.ci/run`` 4,795 s).
    * - R9
      - The jitter budget understated the dither and the fine quantisation
      - minor
@@ -133,7 +135,12 @@ Cases from a second review of the plan
        well as its own, so the period comes from the half period and the learned duty ratio: the
        seeds' duty cycles lay 1.4 % below to 0.9 % above the nominal 50.3 %, and with the fast
        line the period estimates lay within 0.51 % and the gain within 3.3 % (``signoff sim`` of the
-       mismatch bench at typical on commit 4d1787e)
+       mismatch bench at typical on commit 4d1787e). The loop gain that the estimates leave, the
+       gain ratio of L(z) fitted to each measured transfer, lay 0.79 to 1.89 % above one over the
+       ten seeds with either line, against 7 % in the gain budget; with the seeds' own lines the
+       gain estimate read up to 9.56 % below the ring's own gain, which is the line's local step
+       where the loop parks (sign-off run on commit 9cf5039; design notes, gain estimate under
+       mismatch)
 
 Review of the first loop
 ------------------------
@@ -226,7 +233,8 @@ transistor run. Each finding changed the plan.
        keeps its seed (period_fast). The mismatch bench runs ten seeds at FCW 16 and 20 with each
        seed's own line and with the fast corner's line: the logic's learned duty ratio lay within
        1.7 % of each seed's ring and the period estimate within 1.5 % (``signoff sim`` of the
-       mismatch bench at typical on commit 4d1787e)
+       mismatch bench at typical on commit 4d1787e, and the same in the sign-off run on commit
+       9cf5039)
 
 Review of the logic, model and corners
 --------------------------------------
