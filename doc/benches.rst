@@ -193,5 +193,5 @@ instead of 0.267 fF; the normaliser learns the larger gain and the loop locks, b
 typical rises past its 5 ps limit (jitter row, model bench at typical). ``tdc_line_loads.patch``
 draws the line's idle tap loads at four times their fins, so the step passes 15 ps at the slow
 corner (tdc_step row, tdc bench at every corner and temperature). The tdc bench's line deck gives
-each edge 1 ns to cross the line, room for twice the step limit, so that a slow line prints its
+each edge 1 ns to cross the line, room for about twice the step limit, so that a slow line prints its
 step rather than stopping the bench.

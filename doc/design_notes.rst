@@ -844,7 +844,7 @@ Bench line window
   about 18 ps a step, only a fifth above the 15 ps limit, stopped the bench with a tap that never
   crossed instead of printing a failing step. The line fault planted for the tdc_step row (tap
   loads drawn at four times their size, 20.8 ps a step at slow, 100 C) showed it. Each edge now
-  has 1 ns, room for twice the limit; the deck runs to 2.2 ns instead of 1.4 ns.
+  has 1 ns, room for about twice the limit; the deck runs to 2.2 ns instead of 1.4 ns.
 
 Planted circuit faults
   The plan's example of a circuit fault that moves a model row, a fine bank whose switches take

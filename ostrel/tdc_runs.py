@@ -14,7 +14,7 @@ DITHER_PINS = [f"dither{k}" for k in range(9)]
 
 CKV_PERIOD = 200 * PS
 LINE_RISE = 200 * PS
-# each edge has 1 ns to cross the line, room for twice the 15 ps step limit over its 33 taps
+# each edge has 1 ns to cross the line and its two input stages, room for about twice the 15 ps step limit
 LINE_HIGH = 1000 * PS
 LINE_STOP = 2200 * PS
 SWEEP_START = 500 * PS
