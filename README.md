@@ -92,8 +92,8 @@ outside the sign-off run, which does not start them because no row names them.
 `doc/design_review.rst` gives their figures, and R4 was run at typical only.
 
 Two planted circuit faults (`doc/benches.rst`, planted faults) were caught in this run: DCO fine
-units drawn at 1 fF raised the jitter at typical to 8.04 ps, and TDC tap loads at four times their
-fins raised the step at slow, 100 C to 20.8 ps. Wake and the logic's flow are not built yet, nor
+units drawn at 1 fF raised the jitter at typical to 8.04 ps (model, estimated noise), and TDC tap
+loads at four times their fins raised the step at slow, 100 C to 20.8 ps (transistors). Wake and the logic's flow are not built yet, nor
 the planted faults of the logic and its flow. Rows that are not met and parts of the
 specification that are not built are listed in `signoff/pending` with their reasons, and CI
 prints that list. Only the sign-off tool's verdict signs a figure off. In this run `.ci/run` took
