@@ -118,9 +118,11 @@ make signoff
 
 `make signoff` hands each run one core (`-j` with the machine's cores), and every ngspice run has
 one thread. `make bench BENCH=dco CORNER=slow` runs one bench at one corner while designing.
-`bash .ci/run` is what CI runs: it installs what it needs, builds from source, runs the tests and
-then the whole sign-off, prints `signoff/pending`, each run's wall time against half its minutes
-and the lock runs' time a step, and fails on `SIGNOFF FAIL` or a failed test.
+`bash .ci/run` is what CI runs: it installs what it needs, builds from source, runs the tests
+beside the whole sign-off, prints both logs, `signoff/pending`, each run's wall time against half
+its minutes, the rows' and the faults' wall times apart and the lock runs' time a step, and fails on
+`SIGNOFF FAIL` or a failed test. CI takes under 70 minutes where the lock runs take 45 ms a step or
+less.
 
 ## Layout of the project
 
