@@ -17,7 +17,7 @@ from cocotb_tools.runner import get_runner  # noqa: E402
 
 from ostrel.cocotb_results import ResultsError, case_results, unknown_outputs  # noqa: E402
 
-TOP = "ostrel_ctrl"
+TOP = "ostrel_core"
 TIMESCALE = ("1ps", "1ps")
 TOOLS = {"icarus": ("iverilog", "vvp"), "verilator": ("verilator",)}
 BUILD_ARGS = {"icarus": ["-g2012"], "verilator": []}

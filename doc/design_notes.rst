@@ -553,7 +553,7 @@ Settle band one lsb short
   lsb wider made the fast and slow runs engage a cycle early instead. The fix was in the model:
   its controller is now the logic to the bit (``ostrel/model/logic``), one class a module of
   ``rtl/``, each run in cocotb beside its RTL instance on that instance's own inputs
-  (``tests/logic/test_lockstep*.py``), and the whole controller beside ``ostrel_ctrl``. On the
+  (``tests/logic/test_lockstep*.py``), and the whole loop logic beside ``ostrel_core``. On the
   words of the sign-off lock runs of commit 21705ea the model and the logic agree in every state,
   code and estimate, and the logic retraces each run's states (``tests/logic/test_twin.py``). The
   runs of commit 24ec15b were recorded before a preset carried the duty ratio, so the logic no

@@ -2,7 +2,7 @@ from pathlib import Path
 
 from ostrel.spice import ROOT
 
-INPUT_WIDTH = 128
+INPUT_WIDTH = 160
 OUTPUT_WIDTH = 192
 LIBRARY = ROOT / "build" / "cosim" / "ostrel_cosim.so"
 
@@ -22,6 +22,7 @@ INPUTS = {
     "preset_fraction": (110, 8),
     "saff_dither_en": (118, 1),
     "duty_seed": (119, 9),
+    "preset_wait": (128, 2),
 }
 
 OUTPUTS = {

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from ostrel import cosim
 from ostrel.measure import MeasurementError
+from ostrel.model.logic.package import PRESET_WAIT_DEFAULT
 
 FREF = 250e6
 LOGIC_DRIVE_OHM = 1000
@@ -36,6 +37,8 @@ class Start:
     reference_delay: float = 1e-9
     reset_release: float = 0.5e-9
     saff_dither: bool = True
+    # last cycle of the preset start's wait, counted from 0
+    preset_wait: int = PRESET_WAIT_DEFAULT
 
 
 def preset_from_codes(codes):
@@ -119,6 +122,7 @@ def closed_loop(start, library=cosim.LIBRARY):
         "duty_seed": cosim.constant_bits("duty", start.duty_seed, DUTY_BITS),
         "enable": ["done"], "preset_start": ["done"],
         "saff_dither_en": ["done" if start.saff_dither else "dzero"],
+        "preset_wait": cosim.constant_bits("wait", start.preset_wait, 2),
     }
     outputs = {
         "coarse_sel": [f"d_coarse{i}" for i in range(5)],

@@ -10,4 +10,6 @@ band_search.sv
 lock_detect.sv
 sequencer.sv
 bank_encode.sv
+ostrel_core.sv
+regs.sv
 ostrel_ctrl.sv

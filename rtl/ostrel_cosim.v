@@ -3,9 +3,14 @@
 // The d_cosim shim of ngspice handles ports of up to 32 bits, and Verilator
 // lists ports of one size class in the order declared. Both vectors are
 // therefore split into 32-bit words, most significant first, so that an
-// instance bracket still runs from din[127] down to din[0] and from
+// instance bracket still runs from din[159] down to din[0] and from
 // dout[191] down to dout[0].
+//
+// The core is instantiated without the register block and its settings are
+// driven from the input vector, because each bus write would cost the deck one
+// reference cycle, about 1,600 transistor time steps.
 module ostrel_cosim (
+  input  wire [31:0] din_4,
   input  wire [31:0] din_3,
   input  wire [31:0] din_2,
   input  wire [31:0] din_1,
@@ -18,10 +23,10 @@ module ostrel_cosim (
   output wire [31:0] dout_0
 );
 
-  wire [127:0] din;
+  wire [159:0] din;
   wire [191:0] dout;
 
-  assign din = {din_3, din_2, din_1, din_0};
+  assign din = {din_4, din_3, din_2, din_1, din_0};
   assign {dout_5, dout_4, dout_3, dout_2, dout_1, dout_0} = dout;
 
   wire [4:0]  coarse_sel;
@@ -41,7 +46,7 @@ module ostrel_cosim (
   wire        locked;
   wire        cal_failed;
 
-  ostrel_ctrl u_ctrl (
+  ostrel_core u_core (
     .ckr(din[0]),
     .rst_n(din[1]),
     .tdc_q(din[33:2]),
@@ -53,6 +58,7 @@ module ostrel_cosim (
     .ratio_seed(din[107:92]),
     .enable(din[108]),
     .preset_start(din[109]),
+    .preset_wait(din[129:128]),
     .preset_fraction(din[117:110]),
     .gear_override(1'b0),
     .saff_dither_en(din[118]),
@@ -77,7 +83,8 @@ module ostrel_cosim (
     .locked(locked),
     .cal_failed(cal_failed),
     .loss_count(),
-    .search_count()
+    .search_count(),
+    .codes()
   );
 
   assign dout = {24'b0, saff_dither, cal_failed, locked, gain_est, period_est, saturated, slip, state,

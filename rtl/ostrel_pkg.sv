@@ -88,6 +88,9 @@ package ostrel_pkg;
   // least medium-to-fine ratio of a node, fine codes in Q8.16
   localparam logic [23:0] RATIO_MIN = 24'h02_0000;
 
+  // preset start's wait out of reset, its last cycle counted from 0
+  localparam logic [1:0] PRESET_WAIT_DEFAULT = 2'd3;
+
   // sequencer states
   localparam logic [3:0] ST_RESET = 4'd0;
   localparam logic [3:0] ST_PRESET_WAIT = 4'd1;

@@ -5,6 +5,7 @@ module sequencer
   input  logic       rst_n,
   input  logic       enable,
   input  logic       preset_start,
+  input  logic [1:0] preset_wait,
   input  logic [4:0] fcw,
   input  logic       settled,
   input  logic       search_medium,
@@ -33,6 +34,7 @@ module sequencer
   logic [3:0] state_next;
   logic [1:0] wait_count;
   logic [1:0] wait_next;
+  logic [1:0] wait_last;
   logic [1:0] stop_count;
   logic [1:0] stop_next;
   logic [3:0] settle_count;
@@ -43,6 +45,11 @@ module sequencer
   logic [4:0] fcw_searched;
   logic       pulled_short;
   logic       research;
+
+  // A preset start waits preset_wait + 1 cycles, and never less than two. The ring starts under
+  // bypass for the first two cycles of the wait, or for the first one of the shortest wait, so that
+  // alignment always follows a count taken on a retimed edge.
+  assign wait_last = (preset_wait == 2'd0) ? 2'd1 : preset_wait;
 
   assign load_preset = state == ST_RESET && stop_count == 0 && enable && preset_start;
   assign load_duty = load_preset || state == ST_PRESET_WAIT;
@@ -77,7 +84,7 @@ module sequencer
         end
       ST_PRESET_WAIT: begin
         wait_next = wait_count + 2'd1;
-        if (wait_count == 2'd3)
+        if (wait_count == wait_last)
           state_next = ST_ALIGN;
       end
       ST_ALIGN:
@@ -185,7 +192,8 @@ module sequencer
       end
 
       dco_en <= state_next != ST_RESET || stop_next != 0;
-      bypass <= state_next == ST_RESET || (state_next == ST_PRESET_WAIT && wait_next < 2'd2) ||
+      bypass <= state_next == ST_RESET ||
+                (state_next == ST_PRESET_WAIT && wait_next < 2'd2 && wait_next < wait_last) ||
                 (state_next == ST_BAND_SEARCH && cold_next && wait_next < 2'd2);
       ref_en <= state_next != ST_RESET;
     end

@@ -32,7 +32,7 @@ def icarus():
     runner = get_runner("icarus")
     runner.build(
         sources=sources(),
-        hdl_toplevel="ostrel_ctrl",
+        hdl_toplevel="ostrel_core",
         build_dir=BUILD,
         build_args=["-g2012"],
         timescale=("1ps", "1ps"),
@@ -66,7 +66,7 @@ def run_module(module):
     try:
         get_runner("icarus").test(
             test_module=module,
-            hdl_toplevel="ostrel_ctrl",
+            hdl_toplevel="ostrel_core",
             hdl_toplevel_lang="verilog",
             build_dir=BUILD,
             test_dir=BUILD / module,

@@ -4,7 +4,7 @@ import numpy as np
 from numba import njit
 
 from ostrel.model.dco import at_temperature, logic_period
-from ostrel.model.logic.ostrel_ctrl import OstrelCtrl
+from ostrel.model.logic.ostrel_core import OstrelCore
 from ostrel.model.loop import (CLOCK_STAGES, FINE_MAX, LOCK_CYCLE, LOSSES, MEDIUM_MAX, NODES, REFERENCE_PERIOD,
                                RESULTS, SEARCHES, FAILED, GAIN_EST, PERIOD_EST, RATIO_EST, DUTY_EST, INTEGRAL,
                                DUTY_LEARNED, CLOCK_SIZE_EST, RATIO_NODE, RATIO_MEASURED, PERIOD_COLUMN,
@@ -66,7 +66,7 @@ def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_u
     results = np.zeros(RESULTS)
     results[LOCK_CYCLE] = -1
 
-    ctrl = OstrelCtrl()
+    ctrl = OstrelCore()
     enable = 1
     preset_start = 0 if cold else 1
     fcw = int(control_words[0])

@@ -32,11 +32,13 @@ def main():
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
         sources = export_rtl(commit, scratch)
+        # the loop logic was ostrel_ctrl until the register block took that name
+        top = "ostrel_core" if any(path.name == "ostrel_core.sv" for path in sources) else "ostrel_ctrl"
         runner = get_runner("icarus")
-        runner.build(sources=sources, hdl_toplevel="ostrel_ctrl", build_dir=scratch / "build",
+        runner.build(sources=sources, hdl_toplevel=top, build_dir=scratch / "build",
                      build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
         os.environ["OSTREL_TRACE_SOURCE"] = commit
-        runner.test(test_module="test_preset_trace", hdl_toplevel="ostrel_ctrl",
+        runner.test(test_module="test_preset_trace", hdl_toplevel=top,
                     build_dir=scratch / "build", test_dir=scratch / "run", timescale=("1ps", "1ps"),
                     extra_env={"OSTREL_TRACE_SOURCE": commit})
     print(LOGIC.parent / "cases" / "preset_trace.txt")

@@ -7,6 +7,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from ostrel.model.logic.package import PRESET_WAIT_DEFAULT
+
 REFERENCE_PS = 4000
 REFERENCE_MHZ = 1e6 / REFERENCE_PS
 TAPS = 32
@@ -69,12 +71,16 @@ def phase_error_ui(dut):
     return signed16(dut.phase_error.value) / 2**12
 
 
-def drive_defaults(dut, fcw=20, preset=(16, 32, 16), gain=0.006, period=25.0, ratio=12.0, duty=0.5):
+def drive_defaults(dut, fcw=20, preset=(16, 32, 16), gain=0.006, period=25.0, ratio=12.0, duty=0.5,
+                   preset_wait=PRESET_WAIT_DEFAULT):
     dut.rst_n.value = 0
     dut.tdc_q.value = 0
     dut.count.value = 0
     dut.enable.value = 0
     dut.preset_start.value = 0
+    # logic from before the preset wait, which make_preset_trace.py can build, has no such input
+    if hasattr(dut, "preset_wait"):
+        dut.preset_wait.value = preset_wait
     dut.gear_override.value = 0
     dut.saff_dither_en.value = 0
     dut.fcw.value = fcw

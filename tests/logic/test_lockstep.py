@@ -4,6 +4,7 @@ from pathlib import Path
 import cocotb
 
 import test_preset
+from harness import Dco, edge_placer, preset_start, run_loop
 from lockstep import Lockstep
 from test_search import search_and_lock
 
@@ -12,7 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from ostrel.model.logic.lock_detect import LockDetect  # noqa: E402
-from ostrel.model.logic.ostrel_ctrl import WIRES, OstrelCtrl  # noqa: E402
+from ostrel.model.logic.ostrel_core import WIRES, OstrelCore  # noqa: E402
 from ostrel.model.logic.sequencer import Sequencer  # noqa: E402
 
 CYCLES = 700
@@ -30,8 +31,8 @@ def lock_detect(dut):
 
 def sequencer(dut):
     return Lockstep(dut.u_sequencer, Sequencer(),
-                    ["enable", "preset_start", "fcw", "settled", "search_medium", "search_done", "search_failed",
-                     "bank_limit", "saturated"],
+                    ["enable", "preset_start", "preset_wait", "fcw", "settled", "search_medium", "search_done",
+                     "search_failed", "bank_limit", "saturated"],
                     ["state", "load_seeds", "hold_mid", "load_preset", "load_duty", "search_start", "fcw_changed",
                      "align", "acquire", "engage", "track", "cal_failed", "use_corrected", "dco_en", "bypass",
                      "ref_en"],
@@ -55,19 +56,21 @@ async def lock_detect_in_a_search_slow(dut):
 
 class Controller:
     """The whole controller's twin, its wires read by name, taking the word and count that the
-    falling edge has taken."""
+    falling edge has taken, with the preset wait last."""
 
     def __init__(self):
-        self.twin = OstrelCtrl()
+        self.twin = OstrelCore()
 
     def reset(self):
         self.twin.reset()
 
     def outputs(self, *inputs):
-        return tuple(self.twin.outputs(*inputs))
+        self.twin.preset_wait = inputs[-1]
+        return tuple(self.twin.outputs(*inputs[:-1]))
 
     def clock(self, *inputs):
-        self.twin.clock(*inputs)
+        self.twin.preset_wait = inputs[-1]
+        self.twin.clock(*inputs[:-1])
 
     @property
     def phase_error(self):
@@ -82,8 +85,8 @@ def controller(dut):
     return Lockstep(dut, Controller(),
                     ["tdc_word", "count_word", "enable", "preset_start", "gear_override", "saff_dither_en", "fcw",
                      "preset_codes", "preset_fraction", "gain_seed", "period_seed", "ratio_seed", "duty_seed",
-                     "alpha", "rho"],
-                    list(WIRES), ["phase_error", "slip"], dut.ckr, "ostrel_ctrl")
+                     "alpha", "rho", "preset_wait"],
+                    list(WIRES), ["phase_error", "slip"], dut.ckr, "ostrel_core")
 
 
 @cocotb.test()
@@ -121,3 +124,24 @@ async def controller_from_a_preset_three_percent_off_slow(dut):
 @cocotb.test()
 async def controller_through_spills_slow(dut):
     await scenario_watched(dut, test_preset.ratio_seed_zero_spilling_up_slow.func(dut), 13000)
+
+
+async def preset_waited(dut, wait):
+    dco = Dco(fcw=20, step_ps=8.0, fine_gain=0.006, centre=(16, 32, 16), offset_codes=1.5)
+    twins = [controller(dut), sequencer(dut)]
+    for twin in twins:
+        cocotb.start_soon(twin.run(120))
+    await preset_start(dut, dco, preset_wait=wait)
+    await run_loop(dut, dco, 130, on_edge=edge_placer(0.3))
+    for twin in twins:
+        twin.check(least=100)
+
+
+@cocotb.test()
+async def controller_from_the_shortest_preset_wait(dut):
+    await preset_waited(dut, 1)
+
+
+@cocotb.test()
+async def controller_from_a_preset_wait_of_three_cycles(dut):
+    await preset_waited(dut, 2)

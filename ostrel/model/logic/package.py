@@ -59,6 +59,9 @@ RING_NODES = 3
 RATIO_WINDOW = 512
 RATIO_MIN = 0x02_0000
 
+# last cycle of a preset start's wait out of reset, counted from 0
+PRESET_WAIT_DEFAULT = 3
+
 ST_RESET = 0
 ST_PRESET_WAIT = 1
 ST_ALIGN = 2

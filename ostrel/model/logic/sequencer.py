@@ -1,9 +1,15 @@
-from numba import int64
+from numba import int64, njit
 from numba.experimental import jitclass
 
 from ostrel.model.logic.bits import unsigned
 from ostrel.model.logic.package import (ACQUIRE_LIMIT, ACQUIRE_SETTLE, ST_ACQUIRE, ST_ALIGN, ST_BAND_SEARCH,
                                         ST_FAILURE, ST_MEDIUM_SEARCH, ST_PRESET_WAIT, ST_RESET, ST_TRACK)
+
+
+@njit
+def wait_last(preset_wait):
+    # the shortest preset wait is two cycles
+    return 1 if preset_wait == 0 else preset_wait
 
 
 @jitclass([("state", int64), ("wait_count", int64), ("stop_count", int64), ("settle_count", int64),
@@ -43,7 +49,7 @@ class Sequencer:
         research = int(self.searched == 0 or fcw_changed == 1 or (track == 1 and bank_limit == 1) or pulled_short)
         return load_preset, acquire, track, engage, fcw_changed, research
 
-    def next_state(self, enable, search_medium, search_done, search_failed, load_preset, fcw_changed,
+    def next_state(self, enable, preset_wait, search_medium, search_done, search_failed, load_preset, fcw_changed,
                    research, engage):
         """state_next, wait_next, stop_next, cold_next and search_start."""
         state = self.state
@@ -66,7 +72,7 @@ class Sequencer:
                 cold_next = 1
         elif state == ST_PRESET_WAIT:
             wait_next = unsigned(self.wait_count + 1, 2)
-            if self.wait_count == 3:
+            if self.wait_count == wait_last(preset_wait):
                 state_next = ST_ALIGN
         elif state == ST_ALIGN:
             state_next = ST_ACQUIRE
@@ -105,12 +111,12 @@ class Sequencer:
             state_next = ST_RESET
         return state_next, wait_next, stop_next, cold_next, search_start
 
-    def outputs(self, enable, preset_start, fcw, settled, search_medium, search_done, search_failed,
+    def outputs(self, enable, preset_start, preset_wait, fcw, settled, search_medium, search_done, search_failed,
                 bank_limit, saturated):
         state = self.state
         load_preset, acquire, track, engage, fcw_changed, research = self.decode(
             enable, preset_start, fcw, settled, bank_limit, saturated)
-        search_start = self.next_state(enable, search_medium, search_done, search_failed, load_preset,
+        search_start = self.next_state(enable, preset_wait, search_medium, search_done, search_failed, load_preset,
                                        fcw_changed, research, engage)[4]
         load_duty = int(load_preset == 1 or state == ST_PRESET_WAIT)
         load_seeds = int(state == ST_RESET or state == ST_PRESET_WAIT)
@@ -119,12 +125,12 @@ class Sequencer:
         return (state, load_seeds, hold_mid, load_preset, load_duty, search_start, fcw_changed, align, acquire,
                 engage, track, self.cal_failed, self.use_corrected, self.dco_en, self.bypass, self.ref_en)
 
-    def clock(self, enable, preset_start, fcw, settled, search_medium, search_done, search_failed,
+    def clock(self, enable, preset_start, preset_wait, fcw, settled, search_medium, search_done, search_failed,
               bank_limit, saturated):
         load_preset, acquire, track, engage, fcw_changed, research = self.decode(
             enable, preset_start, fcw, settled, bank_limit, saturated)
         state_next, wait_next, stop_next, cold_next, search_start = self.next_state(
-            enable, search_medium, search_done, search_failed, load_preset, fcw_changed, research, engage)
+            enable, preset_wait, search_medium, search_done, search_failed, load_preset, fcw_changed, research, engage)
 
         if acquire == 0:
             self.settle_count = 0
@@ -152,7 +158,8 @@ class Sequencer:
             self.cal_failed = search_failed
 
         self.dco_en = int(state_next != ST_RESET or stop_next != 0)
-        self.bypass = int(state_next == ST_RESET or (state_next == ST_PRESET_WAIT and wait_next < 2)
+        starting = state_next == ST_PRESET_WAIT and wait_next < 2 and wait_next < wait_last(preset_wait)
+        self.bypass = int(state_next == ST_RESET or starting
                           or (state_next == ST_BAND_SEARCH and cold_next == 1 and wait_next < 2))
         self.ref_en = int(state_next != ST_RESET)
         self.state = state_next

@@ -8,6 +8,7 @@ from ostrel.model.logic.clock_dither import ClockDither
 from ostrel.model.logic.lock_detect import LockDetect
 from ostrel.model.logic.loop_filter import LoopFilter
 from ostrel.model.logic.normalise import Normalise
+from ostrel.model.logic.package import PRESET_WAIT_DEFAULT
 from ostrel.model.logic.phase_detect import PhaseDetect
 from ostrel.model.logic.sequencer import Sequencer
 from ostrel.model.logic.spill_ratio import SpillRatio
@@ -29,7 +30,7 @@ WIRES = ("state", "load_seeds", "hold_mid", "load_preset", "load_duty", "search_
          "ratio_down", "ratio_est", "locked", "loss_count", "search_count")
 WIRE = {name: index for index, name in enumerate(WIRES)}
 
-spec = [("reset_sync", int64), ("phase_error", int64), ("slip", int64), ("wires", int64[:]),
+spec = [("reset_sync", int64), ("preset_wait", int64), ("phase_error", int64), ("slip", int64), ("wires", int64[:]),
         ("search_ratio", int64[:]), ("position", int64[:]), ("valid", int64), ("rising", int64),
         ("unsettled", int64),
         ("sequencer", Sequencer.class_type.instance_type), ("tdc_decode", TdcDecode.class_type.instance_type),
@@ -41,11 +42,12 @@ spec = [("reset_sync", int64), ("phase_error", int64), ("slip", int64), ("wires"
 
 
 @jitclass(spec)
-class OstrelCtrl:
-    """The controller, wired as rtl/ostrel_ctrl.sv wires its modules.
+class OstrelCore:
+    """The controller, wired as rtl/ostrel_core.sv wires its modules.
 
     tdc_word and count_word are the SAFF word and the held count as the falling edge of ckr has
-    taken them. unsettled counts the cycles whose wires did not settle within PASSES."""
+    taken them. unsettled counts the cycles whose wires did not settle within PASSES. preset_wait
+    stands for the input of that name, which is held while the loop runs."""
 
     def __init__(self):
         self.sequencer = Sequencer()
@@ -63,6 +65,7 @@ class OstrelCtrl:
         self.valid = 0
         self.rising = 0
         self.unsettled = 0
+        self.preset_wait = PRESET_WAIT_DEFAULT
         self.reset()
 
     def reset(self):
@@ -102,7 +105,8 @@ class OstrelCtrl:
                  preset_fraction, gain_seed, period_seed, ratio_seed, duty_seed, alpha, rho):
         w = self.wires
         (w[0], w[1], w[2], w[3], w[4], w[5], w[6], w[7], w[8], w[9], w[10], w[11], w[12], w[13], w[14],
-         w[15]) = self.sequencer.outputs(enable, preset_start, fcw, w[20], w[25], w[27], w[28], w[49], w[48])
+         w[15]) = self.sequencer.outputs(enable, preset_start, self.preset_wait, fcw, w[20], w[25], w[27], w[28],
+                                         w[49], w[48])
         locked_loop = int(w[8] == 1 or w[10] == 1)
 
         (w[16], w[17], w[18], w[19], w[20], w[21], w[22]) = self.phase_detect.outputs(
@@ -148,7 +152,8 @@ class OstrelCtrl:
                     preset_fraction, gain_seed, period_seed, ratio_seed, duty_seed, alpha, rho)
         w = self.wires
         locked_loop = int(w[8] == 1 or w[10] == 1)
-        self.sequencer.clock(enable, preset_start, fcw, w[20], w[25], w[27], w[28], w[49], w[48])
+        self.sequencer.clock(enable, preset_start, self.preset_wait, fcw, w[20], w[25], w[27], w[28], w[49],
+                             w[48])
         self.phase_detect.clock(w[7], w[8], locked_loop, fcw, self.position, self.valid, self.rising, count_word,
                                 w[38], w[37], w[42], w[12], w[23])
         self.band_search.clock(w[5], fcw, w[21], w[22], w[40])

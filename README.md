@@ -19,7 +19,7 @@ loop bandwidth holds as delay moves with corner, temperature and supply.
            |         +------>| retimer |-----+---->| ostrel_ctrl (SystemVerilog)|
            |                 +---------+     |     | decode, phase detector,    |
            |                   ^ ckv_c       v     | normaliser, PI filter,     |
-           |                 +-----------------+   | sequencer                  |
+           |                 +-----------------+   | sequencer, registers       |
            |                 | counter + hold  |-->|                            |
            |                 +-----------------+   +----------------------------+
            |                   ^ ckv_c   count[4:0]   |  en, bypass   | coarse,
@@ -127,9 +127,9 @@ and the lock runs' time a step, and fails on `SIGNOFF FAIL` or a failed test.
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit a block, and the levels above (tdc, ostrel_analog) |
-| rtl | the loop logic and its d_cosim wrapper |
+| rtl | the loop logic, its register block and its d_cosim wrapper |
 | benches | the sign-off benches (dco, tdc, counter, startup, power, model, lock, logic, dither) and the behavioural loop |
 | ostrel | the ngspice runner, measurements, block runs and fits, the start codes, the sampled-loop calculator and the loop model (ostrel/model) |
 | tests | pytest and cocotb tests; inputs the project writes are in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design notes, design review, the wire-load report, plots and their generators |
+| doc | design notes, design review, the register map, the wire-load report, plots and their generators |
