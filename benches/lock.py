@@ -20,7 +20,10 @@ TRACK_CYCLES = 35
 HELD = 25
 SETPOINT_TAPS = 4
 START_TARGET = 66e-12
-FIRST_EDGE = 7
+# The preset start waits two cycles, the first under bypass while the ring starts, so the first
+# tracked edge follows the reset synchroniser's two edges, reset, the wait and alignment.
+PRESET_WAIT = 1
+FIRST_EDGE = 5
 STATE_ACQUIRE = 6
 STATE_TRACK = 3
 MAX_STEP = 2.5e-12
@@ -139,10 +142,9 @@ def main():
                       gain_seed=round(codes["fine_hz"] / top.FREF * 2**18),
                       period_seed=round(period / step_s * 256),
                       ratio_seed=round(codes["medium_hz"] / codes["fine_hz"] * 256),
-                      duty_seed=top.duty_seed(codes["duty"]))
+                      duty_seed=top.duty_seed(codes["duty"]), preset_wait=PRESET_WAIT)
 
-    # the logic aligns about six reference cycles after reset, and the run ends once the last
-    # judged edge's word has been read
+    # the run ends once the last judged edge's word has been read
     tstop = start.reference_delay + (FIRST_EDGE + TRACK_CYCLES - 1) / top.FREF + TAIL
     looped = clock.monotonic()
     spice.run(write_deck(corner, start, tstop), folder / "loop", "loop")

@@ -10,18 +10,20 @@ row's corner. Each ngspice run has one thread.
 Closed loop (lock)
 ------------------
 
-The lock bench simulates the whole loop on transistors (about 1,600 devices) with the logic
-acting through d_cosim. It starts from preset codes and a fractional fine code that it takes from
-its own measurement of the two fine codes around 5 GHz and one medium step at its corner, measured
-at the loop deck's 2.5 ps step over 32 periods (``ostrel/start_codes.json``, written by
-``scripts/start_codes.py``). A reference phase step puts the start about 60 ps from the setpoint.
-The logic pulls the phase in as type I at twice alpha and engages the integral once the error has
-stayed within two TDC steps for 8 cycles. The SAFF clock dither runs with the logic's levels once
-the integral is engaged. The logic subtracts it from each reading, so the bench takes the phase
-error at the SAFF clock edge with every level at zero. The run tracks 35 reference cycles and the
-held rows judge the last 25. The count row reads the hold register's five bits at each falling
-edge of ckr, where the logic reads them, and counts the judged cycles whose count does not advance
-by the control word modulo 32.
+The lock bench simulates the whole loop on transistors (about 1,600 devices) with the logic acting
+through d_cosim. It starts from preset codes and a fractional fine code that it takes from its own
+measurement of the two fine codes around 5 GHz and one medium step at its corner, measured at the
+loop deck's 2.5 ps step over 32 periods (``ostrel/start_codes.json``, written by
+``scripts/start_codes.py``). The preset start takes the shortest preset wait (``preset_wait`` at 1,
+see ``doc/registers.rst``), so tracking starts two reference cycles earlier than with the reset
+value and the run is 8 ns shorter. A reference phase step puts the start about 60 ps from the
+setpoint. The logic pulls the phase in as type I at twice alpha and engages the integral once the
+error has stayed within two TDC steps for 8 cycles. The SAFF clock dither runs with the logic's
+levels once the integral is engaged. The logic subtracts it from each reading, so the bench takes
+the phase error at the SAFF clock edge with every level at zero. The run tracks 35 reference cycles
+and the held rows judge the last 25. The count row reads the hold register's five bits at each
+falling edge of ckr, where the logic reads them, and counts the judged cycles whose count does not
+advance by the control word modulo 32.
 
 The bench then runs the loop model from the same start: a DCO fit that holds near the measured
 codes, the TDC's tap delays from the line deck, the duty cycle of the run, the same preset, seeds

@@ -5,6 +5,7 @@ import pytest
 from loader import ROOT, load
 from ostrel import cosim, dither_runs, spice, tdc_runs, top
 from ostrel.measure import MeasurementError
+from ostrel.model.logic.package import PRESET_WAIT_DEFAULT
 
 power = load("benches/power.py", "power_bench")
 startup = load("benches/startup.py", "startup_bench")
@@ -127,6 +128,21 @@ def test_lock_deck_ties_the_duty_seed_above_the_dither_enable():
     assert all(node in ("done", "dzero") for node in inputs[119:128])
     text = (ROOT / "rtl/ostrel_cosim.v").read_text()
     assert ".duty_seed({din[127:119], 7'b0})" in text
+
+
+@pytest.mark.parametrize("wait", [1, 2, 3])
+def test_lock_deck_ties_the_preset_wait_above_the_duty_seed(wait):
+    inputs, _ = logic_vectors(top.closed_loop(top.Start(**{**START.__dict__, "preset_wait": wait}),
+                                              library="/unused/ostrel_cosim.so"))
+    assert cosim.INPUTS["preset_wait"] == (128, 2)
+    assert [int(node == "done") for node in inputs[128:130]] == [wait & 1, wait >> 1]
+    assert all(node == "dzero" for node in inputs[130:])
+    assert ".preset_wait(din[129:128])" in (ROOT / "rtl/ostrel_cosim.v").read_text()
+
+
+def test_lock_bench_takes_the_shortest_preset_wait():
+    assert lock.PRESET_WAIT == 1 and lock.FIRST_EDGE == 5
+    assert START.preset_wait == PRESET_WAIT_DEFAULT == 3
 
 
 @pytest.mark.parametrize("duty, seed", [(0.5, 256), (0.45, 230), (0.55, 282), (0.25, 128), (0.75, 384)])
