@@ -28,7 +28,8 @@ def export_rtl(commit, folder):
 
 def main():
     commit = sys.argv[1] if len(sys.argv) > 1 else BASELINE
-    sys.path.insert(0, str(LOGIC))
+    # the runner hands sys.path to the simulator, and the harness imports the package
+    sys.path[:0] = [str(LOGIC), str(ROOT)]
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
         sources = export_rtl(commit, scratch)
