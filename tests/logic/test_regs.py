@@ -271,6 +271,32 @@ async def status_through_a_preset_lock_and_a_slip(dut):
 
 
 @cocotb.test()
+async def standby_request_leaves_a_locked_loop_running(dut):
+    # standby has no state yet, so the request is only stored and read back
+    dco = Dco(fcw=20, step_ps=8.0, fine_gain=0.006, centre=(16, 32, 16))
+
+    def place(state, model):
+        if state == ST_ALIGN:
+            model.phase += model.deviation() - 0.3
+
+    await preset_started(dut, dco, 1)
+    loop = Loop(dut, dco, on_edge=place)
+    running = cocotb.start_soon(loop.run(220))
+    for _ in range(160):
+        await RisingEdge(dut.ckr)
+    await write(dut, CTRL, ENABLE | PRESET_START | STANDBY | 1 << WAIT_SHIFT)
+    dut.addr.value = STATUS
+    await running
+    check_status(loop)
+    words = [entry[1] for entry in loop.history]
+    assert words[150] & 15 == ST_TRACK and words[150] >> 4 & 1, f"not locked before the request: {words[150]:#04x}"
+    after = words[165:]
+    assert all(word == words[150] for word in after), f"STATUS moved after the request: {sorted(set(after))}"
+    assert int(dut.u_regs.standby.value) == 1
+    assert await read(dut, CTRL) == ENABLE | PRESET_START | STANDBY | 1 << WAIT_SHIFT
+
+
+@cocotb.test()
 async def status_saturated_in_a_short_pull_in(dut):
     # the ring runs 25 fine codes slow of the preset, beyond the fine bank's top
     dco = Dco(fcw=20, step_ps=8.0, fine_gain=0.006, centre=(16, 32, 16), offset_codes=-25.0)
