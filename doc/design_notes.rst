@@ -193,6 +193,15 @@ Gain estimate without the SAFF clock dither
   the estimate stays within 0.0055 to 0.0069. A logic that tracks with the dither off still has
   no guard against this fall.
 
+Preset trace from older logic
+  ``tests/cases/make_preset_trace.py`` builds the logic of an older commit and drives it with the
+  present harness. Once the harness imported the package for the default preset wait, the
+  generator stopped because the project root was not on the simulator's path. The generator now
+  puts it there, and the harness drives ``preset_wait`` only where the logic has that input. Run
+  from commit 21bd7fc it writes the committed trace unchanged. Its
+  default commit 201359a still cannot be built this way, because the harness drives
+  ``saff_dither_en``, which that logic lacks.
+
 Logic bench around the loop model
 ---------------------------------
 
