@@ -1340,6 +1340,14 @@ Run time against the specification's split form
   of the whole run. Together that is about the whole run's cost, so the loop is signed off as one
   whole run a corner, and CI takes about 50 minutes, set by the lock runs.
 
+  The lock bench now starts with the shortest preset wait, so the logic aligns two cycles after
+  the preset load and the first tracked edge is the fifth after reset instead of the seventh. At
+  typical (``signoff sim`` with the logic and bench of commit 3a33078, one thread, other runs
+  sharing the machine) the run took 69,351 steps against 72,869 in the run of 21705ea, 2,427 s at
+  35.0 ms a step, and 46 minutes for the whole bench. It held 0.567 steps from a 70.82 ps start,
+  with no count error and the model within 9.139 %. The remaining five edges are the reset
+  synchroniser's two, the preset load and the two-cycle wait.
+
 Gear moves the ring's period
   Measured with gear at the loop's 2.5 ps step over 20 periods, 5 GHz lies 2 to 3 fine codes from
   where the trapezoidal rule puts it (fine code 16 against 18 at typical, 21 in medium code 5
