@@ -1341,7 +1341,7 @@ Run time against the specification's split form
   whole run a corner, and CI takes about 50 minutes, set by the lock runs.
 
   The lock bench now starts with the shortest preset wait, so the logic aligns two cycles after
-  the preset load and the first tracked edge is the fifth after reset instead of the seventh. At
+  the preset load and five reference edges precede the first tracked one instead of seven. At
   typical (``signoff sim`` with the logic and bench of commit 3a33078, one thread, other runs
   sharing the machine) the run took 69,351 steps against 72,869 in the run of 21705ea, 2,427 s at
   35.0 ms a step, and 46 minutes for the whole bench. It held 0.567 steps from a 70.82 ps start,
