@@ -193,6 +193,15 @@ Gain estimate without the SAFF clock dither
   the estimate stays within 0.0055 to 0.0069. A logic that tracks with the dither off still has
   no guard against this fall.
 
+Preset trace from older logic
+  ``tests/cases/make_preset_trace.py`` builds the logic of an older commit and drives it with the
+  present harness. Once the harness imported the package for the default preset wait, the
+  generator stopped because the project root was not on the simulator's path. The generator now
+  puts it there, and the harness drives ``preset_wait`` only where the logic has that input. Run
+  from commit 21bd7fc it writes the committed trace unchanged. Its
+  default commit 201359a still cannot be built this way, because the harness drives
+  ``saff_dither_en``, which that logic lacks.
+
 Logic bench around the loop model
 ---------------------------------
 
@@ -553,7 +562,7 @@ Settle band one lsb short
   lsb wider made the fast and slow runs engage a cycle early instead. The fix was in the model:
   its controller is now the logic to the bit (``ostrel/model/logic``), one class a module of
   ``rtl/``, each run in cocotb beside its RTL instance on that instance's own inputs
-  (``tests/logic/test_lockstep*.py``), and the whole controller beside ``ostrel_ctrl``. On the
+  (``tests/logic/test_lockstep*.py``), and the whole loop logic beside ``ostrel_core``. On the
   words of the sign-off lock runs of commit 21705ea the model and the logic agree in every state,
   code and estimate, and the logic retraces each run's states (``tests/logic/test_twin.py``). The
   runs of commit 24ec15b were recorded before a preset carried the duty ratio, so the logic no
@@ -1330,6 +1339,14 @@ Run time against the specification's split form
   no state between runs, so they need the start-up to alignment as well, about 17 cycles or 40 %
   of the whole run. Together that is about the whole run's cost, so the loop is signed off as one
   whole run a corner, and CI takes about 50 minutes, set by the lock runs.
+
+  The lock bench now starts with the shortest preset wait, so the logic aligns two cycles after
+  the preset load and five reference edges precede the first tracked one instead of seven. At
+  typical (``signoff sim`` with the logic and bench of commit 3a33078, one thread, other runs
+  sharing the machine) the run took 69,351 steps against 72,869 in the run of 21705ea, 2,427 s at
+  35.0 ms a step, and 46 minutes for the whole bench. It held 0.567 steps from a 70.82 ps start,
+  with no count error and the model within 9.139 %. The remaining five edges are the reset
+  synchroniser's two, the preset load and the two-cycle wait.
 
 Gear moves the ring's period
   Measured with gear at the loop's 2.5 ps step over 20 periods, 5 GHz lies 2 to 3 fine codes from
