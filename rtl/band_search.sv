@@ -44,6 +44,10 @@ module band_search
   // four adjacent medium codes around the chosen one, one unit step on each node
   localparam logic [5:0] RATIO_BASE_MAX = 6'(MEDIUM_MAX) - 6'd3;
 
+  // The settle step runs the node ratios and the fine target through the shared multiplier,
+  // which finishes on tick 116, so it lasts 120 cycles rather than SEARCH_SETTLE.
+  localparam logic [6:0] SETTLE_LAST = 7'd120;
+
   // count wrap and the noise an increment may show below a slower trial, UI
   localparam logic [21:0] WRAP_SPAN = 22'h20_0000;
   localparam logic signed [27:0] WRAP_MARGIN = 28'sh01_0000;
@@ -92,7 +96,7 @@ module band_search
   assign binary_step = search_phase == PH_COARSE || search_phase == PH_MEDIUM;
   assign binary = binary_step;
   assign last_tick = long_step ? SEED_CYCLES + 7'd1 :
-                     (search_phase == PH_SETTLE) ? SEARCH_SETTLE : SEARCH_CYCLES + 7'd1;
+                     (search_phase == PH_SETTLE) ? SETTLE_LAST : SEARCH_CYCLES + 7'd1;
   assign target = long_step ? {fcw_target, 22'b0} : {3'b0, fcw_target, 19'b0};
   assign increment = corrected_phase - phase_last;
 
@@ -165,11 +169,6 @@ module band_search
   logic signed [27:0] gain_span;
   logic signed [28:0] centre_sum;
   logic [23:0]        span_clamped;
-  logic [64:0]        span_square;
-  logic signed [27:0] centre_error;
-  logic signed [27:0] multiplicand;
-  logic signed [53:0] product;
-  logic signed [36:0] fine_offset;
   logic signed [26:0] fine_target;
   logic [5:0]         fine_floor;
   logic               out_of_range;
@@ -191,32 +190,12 @@ module band_search
   assign next_index = (3'(ratio_index) + 3'd1 == 3'(chosen_index)) ? 3'(ratio_index) + 3'd2
                                                                    : 3'(ratio_index) + 3'd1;
 
-  // one code step a cycle at the start of PH_SETTLE, the unit switched off on node (62 - code) mod 3
-  logic [1:0]         step_index;
-  logic [1:0]         step_node;
-  logic signed [27:0] step_low;
-  logic signed [27:0] step_high;
-  logic [27:0]        step_span;
+  // a code step that does not raise the rate, checked on the first three ticks of PH_SETTLE
+  logic [1:0] flat_index;
+  logic       flat_step;
 
-  assign step_index = tick[1:0];
-  assign step_node = 2'((7'd62 - 7'(ratio_base) - 7'(step_index)) % 7'd3);
-  assign step_low = signed'(ratio_error[step_index]);
-  assign step_high = signed'(ratio_error[2'(step_index + 2'd1)]);
-  assign step_span = (step_high < step_low) ? 28'(step_low - step_high) : '0;
-
-  // The loop spills in period, not in rate, so each step is scaled by the square of the rate at
-  // the chosen code over that at the step's middle. The first-order form takes the rate offset
-  // (twice the chosen code's error less the two codes' errors) over 64 cycles of the word, about
-  // 4 % at slow for the step 1.5 codes from the chosen one.
-  localparam logic signed [22:0] SHIFT_LIMIT = 23'sh00_8000;
-
-  logic [16:0]        word_inverse;
-  logic signed [29:0] rate_offset;
-  logic signed [47:0] offset_product;
-  logic signed [22:0] shift;
-  logic [23:0]        step_ratio;
-  logic signed [41:0] shift_product;
-  logic signed [25:0] scaled;
+  assign flat_index = tick[1:0];
+  assign flat_step = !(signed'(ratio_error[2'(flat_index + 2'd1)]) < signed'(ratio_error[flat_index]));
 
   function automatic logic [16:0] inverse(input logic [4:0] word);
     inverse = '0;
@@ -225,30 +204,169 @@ module band_search
         inverse = 17'((65536 + w / 2) / w);
   endfunction
 
+  logic [16:0] word_inverse;
+
   assign word_inverse = inverse(fcw_target);
 
-  // The fine bank adds period, so the rate at the middle fine code is the harmonic mean of the two
-  // fine steps' rates. To first order its error lies above their mean by span^2 / (256 FCW) UI.
-  assign span_clamped = (gain_span < 0) ? '0 : (gain_span > GAIN_HIGH) ? 24'(GAIN_HIGH) : 24'(gain_span);
-  assign span_square = 65'(span_clamped) * 65'(span_clamped) * 65'(word_inverse);
-  assign centre_error = 28'(centre_sum >>> 1) + 28'(span_square >> 40);
-  assign rate_offset = (30'(signed'(ratio_error[chosen_index])) <<< 1) - 30'(step_low) - 30'(step_high);
-  assign offset_product = rate_offset * signed'({1'b0, word_inverse});
-  assign shift = (offset_product >>> 22 > 48'(SHIFT_LIMIT)) ? SHIFT_LIMIT :
-                 (offset_product >>> 22 < -48'(SHIFT_LIMIT)) ? -SHIFT_LIMIT : 23'(offset_product >>> 22);
-  assign step_ratio = (product[53:42] != '0) ? '1 : 24'(product >>> 18);
-  assign shift_product = signed'({1'b0, step_ratio}) * shift;
-  assign scaled = signed'({2'b0, step_ratio}) - 26'(shift_product >>> 16);
+  // shared multiplier, two bits of the multiplier a cycle
+  localparam logic [2:0] JOB_IDLE = 3'd0;
+  localparam logic [2:0] JOB_SQUARE_FIRST = 3'd1;
+  localparam logic [2:0] JOB_SQUARE = 3'd2;
+  localparam logic [2:0] JOB_OFFSET = 3'd3;
+  localparam logic [2:0] JOB_STEP = 3'd4;
+  localparam logic [2:0] JOB_SCALE = 3'd5;
+  localparam logic [2:0] JOB_FINE = 3'd6;
 
-  assign multiplicand = (tick == last_tick) ? error_low : signed'(step_span);
-  assign product = multiplicand * signed'({1'b0, inv_gain});
-  assign fine_offset = 37'(product >>> 18);
-  assign fine_target = (fine_offset > 37'sh0FF_FFFF) ? 27'sh0FF_FFFF :
-                       (fine_offset < -37'sh0FF_FFFF) ? -27'sh0FF_FFFF :
-                       (27'(FINE_LOW_CODE) <<< 16) + 27'(fine_offset);
+  logic [2:0]         job;
+  logic [1:0]         job_step;
+  logic [4:0]         mul_count;
+  logic signed [29:0] multiplicand;
+  logic signed [31:0] mul_high;
+  logic [41:0]        mul_low;
+  logic signed [31:0] mul_sum;
+  logic signed [73:0] mul_full;
+  logic signed [49:0] product_9;
+  logic signed [57:0] product_13;
+  logic               job_end;
+
+  assign mul_sum = mul_high + (mul_low[0] ? 32'(multiplicand) : 32'sd0) +
+                   (mul_low[1] ? 32'(multiplicand) <<< 1 : 32'sd0);
+  assign mul_full = {mul_high, mul_low};
+  assign product_9 = 50'(mul_full >>> 24);
+  assign product_13 = 58'(mul_full >>> 16);
+  assign job_end = job != JOB_IDLE && mul_count == '0;
+
+  // The fine bank adds period, so the rate at the middle fine code is the harmonic mean of the two
+  // fine steps' rates. To first order its error lies above their mean by span^2 / (256 FCW) UI,
+  // which is added to the chosen code's error during the first ratio step.
+  assign span_clamped = (gain_span < 0) ? '0 : (gain_span > GAIN_HIGH) ? 24'(GAIN_HIGH) : 24'(gain_span);
+
+  // The loop spills in period, not in rate, so each step is scaled by the square of the rate at
+  // the chosen code over that at the step's middle. The first-order form takes the rate offset
+  // (twice the chosen code's error less the two codes' errors) over 64 cycles of the word, about
+  // 4 % at slow for the step 1.5 codes from the chosen one. The step ratio is multiplied by
+  // 2^16 - shift and rounded up, which equals the step ratio less its product with the shift
+  // rounded down.
+  localparam logic signed [22:0] SHIFT_LIMIT = 23'sh00_8000;
+
+  // the step that the next job reads: the following one once a step's scale ends
+  logic [1:0]         load_step;
+  logic signed [27:0] step_low;
+  logic signed [27:0] step_high;
+  logic [27:0]        step_span;
+  logic [1:0]         step_node;
+  logic signed [29:0] rate_offset;
+  logic signed [22:0] shift;
+  logic [16:0]        shift_factor;
+  logic [16:0]        factor_next;
+  logic [23:0]        step_ratio;
+  logic signed [25:0] scaled;
+  logic signed [36:0] fine_offset;
+  logic signed [26:0] fine_target_next;
+
+  assign load_step = (job == JOB_SCALE) ? job_step + 2'd1 : job_step;
+  assign step_low = signed'(ratio_error[load_step]);
+  assign step_high = signed'(ratio_error[2'(load_step + 2'd1)]);
+  assign step_span = (step_high < step_low) ? 28'(step_low - step_high) : '0;
+  assign step_node = 2'((7'd62 - 7'(ratio_base) - 7'(job_step)) % 7'd3);
+  assign rate_offset = (30'(signed'(ratio_error[chosen_index])) <<< 1) - 30'(step_low) - 30'(step_high);
+
+  assign shift = (product_9 >>> 22 > 50'(SHIFT_LIMIT)) ? SHIFT_LIMIT :
+                 (product_9 >>> 22 < -50'(SHIFT_LIMIT)) ? -SHIFT_LIMIT : 23'(product_9 >>> 22);
+  assign factor_next = 17'(24'sh01_0000 - 24'(shift));
+  assign step_ratio = (product_13[53:42] != '0) ? '1 : 24'(product_13 >>> 18);
+  assign scaled = 26'(product_9 >>> 16) + 26'(product_9[15:0] != '0);
+
+  assign fine_offset = 37'(product_13 >>> 18);
+  assign fine_target_next = (fine_offset > 37'sh0FF_FFFF) ? 27'sh0FF_FFFF :
+                            (fine_offset < -37'sh0FF_FFFF) ? -27'sh0FF_FFFF :
+                            (27'(FINE_LOW_CODE) <<< 16) + 27'(fine_offset);
   assign out_of_range = fine_target < 0 || fine_target > FINE_TOP;
   assign fine_floor = (fine_target < 0) ? 6'd0 :
                       (fine_target > FINE_TOP) ? 6'(FINE_MAX) : 6'(fine_target >>> 16);
+
+  // jobs: the square term in PH_RATIO, then offset, step and scale for each of the three steps
+  // and the fine target in PH_SETTLE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      job <= JOB_IDLE;
+      job_step <= '0;
+      mul_count <= '0;
+      multiplicand <= '0;
+      mul_high <= '0;
+      mul_low <= '0;
+      shift_factor <= '0;
+      fine_target <= '0;
+    end else if (start) begin
+      job <= JOB_IDLE;
+      job_step <= '0;
+      mul_count <= '0;
+    end else if (mul_count != '0) begin
+      mul_high <= mul_sum >>> 2;
+      mul_low <= {mul_sum[1:0], mul_low[41:2]};
+      mul_count <= mul_count - 5'd1;
+    end else begin
+      mul_high <= '0;
+      case (job)
+        JOB_IDLE:
+          if (last && search_phase == PH_FINE_HIGH) begin
+            job <= JOB_SQUARE_FIRST;
+            multiplicand <= 30'(span_clamped);
+            mul_low <= 42'(word_inverse);
+            mul_count <= 5'd9;
+          end else if (search_phase == PH_SETTLE && tick == '0) begin
+            job <= JOB_OFFSET;
+            multiplicand <= rate_offset;
+            mul_low <= 42'(word_inverse);
+            mul_count <= 5'd9;
+          end
+
+        JOB_SQUARE_FIRST: begin
+          job <= JOB_SQUARE;
+          mul_low <= 42'(product_9);
+          mul_count <= 5'd21;
+        end
+
+        JOB_OFFSET: begin
+          job <= JOB_STEP;
+          shift_factor <= factor_next;
+          multiplicand <= 30'(step_span);
+          mul_low <= 42'(inv_gain);
+          mul_count <= 5'd13;
+        end
+
+        JOB_STEP: begin
+          job <= JOB_SCALE;
+          multiplicand <= 30'(step_ratio);
+          mul_low <= 42'(shift_factor);
+          mul_count <= 5'd9;
+        end
+
+        JOB_SCALE:
+          if (job_step == 2'd2) begin
+            job <= JOB_FINE;
+            multiplicand <= 30'(error_low);
+            mul_low <= 42'(inv_gain);
+            mul_count <= 5'd13;
+          end else begin
+            job <= JOB_OFFSET;
+            job_step <= load_step;
+            multiplicand <= rate_offset;
+            mul_low <= 42'(word_inverse);
+            mul_count <= 5'd9;
+          end
+
+        JOB_FINE: begin
+          job <= JOB_IDLE;
+          job_step <= '0;
+          fine_target <= fine_target_next;
+        end
+
+        default:
+          job <= JOB_IDLE;
+      endcase
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -355,7 +473,7 @@ module band_search
             load_gain <= 1'b1;
             gain <= (gain_span < GAIN_LOW) ? GAIN_MIN :
                     (gain_span > GAIN_HIGH) ? 16'hFFFF : 16'(gain_span >>> 8);
-            ratio_error[chosen_index] <= centre_error;
+            ratio_error[chosen_index] <= 28'(centre_sum >>> 1);
             ratio_index <= first_index;
             medium_code <= ratio_base + 6'(first_index);
             fine_code <= FINE_MID;
@@ -386,15 +504,19 @@ module band_search
             search_phase <= PH_IDLE;
         endcase
       end else if (search_phase == PH_SETTLE && tick < 7'd3) begin
-        ratio[step_node] <= (scaled < 0) ? '0 : (scaled > 26'sh0FF_FFFF) ? '1 : 24'(scaled);
         // a step that does not raise the rate leaves that node no ratio to spill by
-        if (!(step_high < step_low))
+        if (flat_step)
           step_flat <= 1'b1;
       end else if (search_phase == PH_SETTLE && tick == last_tick - 7'd1) begin
         load_ratio <= 1'b1;
       end else if (search_phase == PH_DONE) begin
         search_phase <= PH_IDLE;
       end
+
+      if (!start && job_end && job == JOB_SQUARE)
+        ratio_error[chosen_index] <= ratio_error[chosen_index] + 28'(mul_full >>> 40);
+      if (!start && job_end && job == JOB_SCALE)
+        ratio[step_node] <= (scaled < 0) ? '0 : (scaled > 26'sh0FF_FFFF) ? '1 : 24'(scaled);
     end
   end
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ostrel.model.logic.band_search import BandSearch, span_square_top, word_inverse
+from ostrel.model.logic.band_search import SETTLE_LAST, BandSearch, span_square_top, word_inverse
 
 UI = 1 << 16
 PHASE_MASK = (1 << 21) - 1
@@ -233,9 +233,14 @@ def test_gain_is_the_span_over_256_within_its_floor_and_top(span, gain):
 
 
 def test_chosen_code_error_is_the_mean_with_the_square_term():
-    # span 2^19 at word 16: 2^38 * 4096 >> 40 = 1024
+    # span 2^19 at word 16: 2^38 * 4096 >> 40 = 1024, added by the multiplier 32 cycles on
     twin = fine_high(E // 2 + 300, 300 - E // 2)
-    assert twin.ratio_error[1] == 300 + 1024
+    assert twin.ratio_error[1] == 300
+    for _ in range(31):
+        twin.clock(0, 16, 0, 0, 1 << 19)
+    assert twin.ratio_error[1] == 300
+    twin.clock(0, 16, 0, 0, 1 << 19)
+    assert twin.ratio_error[1] == 300 + 1024 and twin.search_phase == 5
     assert (twin.ratio_index, twin.medium_code, twin.fine_code) == (0, 39, 16)
 
 
@@ -260,12 +265,20 @@ def test_ratio_codes_around_the_chosen_code_stay_in_the_bank(chosen, visited):
 
 # fine target at the end of the settle
 
-def settle_end(error_low, inv_gain=1 << 19, step_flat=0):
+def settle(errors, inv_gain=1 << 19, chosen=40, error_low=0, step_flat=0):
+    """The whole settle step from its first tick, with the ratio errors of the four codes."""
     twin = BandSearch()
-    twin.search_phase, twin.fcw_target, twin.tick, twin.step_flat = 6, 16, 16, step_flat
-    twin.error_low = error_low
-    twin.clock(0, 16, 0, 0, inv_gain)
+    twin.search_phase, twin.fcw_target, twin.tick, twin.medium_chosen = 6, 16, 0, chosen
+    twin.step_flat, twin.error_low = step_flat, error_low
+    twin.ratio_error[:] = [value & ((1 << 28) - 1) for value in errors]
+    for _ in range(SETTLE_LAST + 1):
+        twin.clock(0, 16, 0, 0, inv_gain)
+    assert twin.search_phase == 7
     return twin
+
+
+def settle_end(error_low, inv_gain=1 << 19, step_flat=0):
+    return settle([E, 0, -E, -2 * E], inv_gain, error_low=error_low, step_flat=step_flat)
 
 
 @pytest.mark.parametrize("error_low, fine, integral, failed", [
@@ -299,55 +312,47 @@ def test_done_returns_to_idle():
 
 # node ratios in the settle
 
-def settle_step(errors, tick, inv_gain=1 << 19, chosen=40):
-    twin = BandSearch()
-    twin.search_phase, twin.fcw_target, twin.tick, twin.medium_chosen = 6, 16, tick, chosen
-    twin.ratio_error[:] = [value & ((1 << 28) - 1) for value in errors]
-    twin.clock(0, 16, 0, 0, inv_gain)
-    return twin
-
-
 def test_step_below_the_chosen_code_is_raised_by_its_rate_offset():
     # 16 codes less a shift of -512 in 2^-16: 2^20 + 2^20 * 512 / 2^16, on node (62 - 39) mod 3
-    twin = settle_step([E, 0, -E, -2 * E], 0)
-    assert list(twin.ratio) == [0, 0, 1056768] and twin.step_flat == 0
+    twin = settle([E, 0, -E, -2 * E])
+    assert twin.ratio[2] == 1056768 and twin.step_flat == 0
 
 
 def test_step_above_the_chosen_code_is_lowered():
-    twin = settle_step([E, 0, -E, -2 * E], 1)
-    assert list(twin.ratio) == [0, 1040384, 0]
+    twin = settle([E, 0, -E, -2 * E])
+    assert twin.ratio[1] == 1040384
 
 
 def test_steps_map_to_nodes_from_the_ratio_base():
-    # chosen 31 starts at 30: ticks 0, 1, 2 go to nodes 2, 1, 0
-    twin = settle_step([0, 0, E, -E], 2, chosen=31)
+    # chosen 31 starts at 30: steps 0, 1, 2 go to nodes 2, 1, 0
+    twin = settle([0, 0, E, -E], chosen=31)
     assert list(twin.ratio) == [1 << 21, 0, 0]
 
 
 def test_shift_is_held_to_half():
     # a rate offset of -2^26 asks for twice the step, and the limit gives 1.5 times
-    twin = settle_step([0, 0, 1 << 25, -(1 << 25)], 2, inv_gain=1 << 10)
+    twin = settle([0, 0, 1 << 25, -(1 << 25)], inv_gain=1 << 10)
     assert twin.ratio[0] == (1 << 26) * (1 << 10) >> 18
-    twin = settle_step([1 << 26, 0, 0, 0], 0, inv_gain=1 << 10)
+    twin = settle([1 << 26, 0, 0, 0], inv_gain=1 << 10)
     assert twin.ratio[2] == 393216
 
 
 def test_shift_is_held_to_half_both_ways():
     # a rate offset of 3 * 2^24 asks for a quarter of the step, and the limit leaves half
-    twin = settle_step([0, 1 << 25, 1 << 24, 0], 2, inv_gain=1 << 10)
+    twin = settle([0, 1 << 25, 1 << 24, 0], inv_gain=1 << 10)
     assert twin.ratio[0] == 1 << 15
 
 
 def test_step_ratio_saturates_rather_than_wraps():
-    twin = settle_step([0, 0, 1 << 22, -(1 << 22)], 2)
+    twin = settle([0, 0, 1 << 22, -(1 << 22)])
     assert twin.ratio[0] == 0xFF_FFFF
-    twin = settle_step([0, 0, (1 << 22) - 1, -(1 << 22)], 2)
+    twin = settle([0, 0, (1 << 22) - 1, -(1 << 22)])
     assert twin.ratio[0] == 0xFF_FFFE
 
 
 def test_scaled_ratio_is_clamped_at_the_top():
     # 0xC00000 raised by half would wrap to 0x200000 in 24 bits
-    twin = settle_step([0, 0, (1 << 25) + 3 * (1 << 21), 1 << 25], 2)
+    twin = settle([0, 0, (1 << 25) + 3 * (1 << 21), 1 << 25])
     assert twin.ratio[0] == 0xFF_FFFF
 
 
@@ -355,19 +360,21 @@ def test_scaled_ratio_of_exactly_2_to_24_is_clamped():
     # 0xFFFF00 less a shift of -1 in 2^-16 gains 256
     span = 0x7F_FF80
     low = -(span - 2) // 2
-    twin = settle_step([0, 0, low + span, low], 2)
+    twin = settle([0, 0, low + span, low])
     assert twin.ratio[0] == 0xFF_FFFF
 
 
 def test_step_that_does_not_raise_the_rate_is_flat():
-    twin = settle_step([E, E, 0, 0], 0)
+    twin = settle([E, E, 0, 0])
     assert twin.step_flat == 1 and twin.ratio[2] == 0
-    twin = settle_step([E, E + 1, 0, 0], 0)
+    twin = settle([E, E + 1, 0, 0])
     assert twin.step_flat == 1
 
 
 def test_ratio_load_a_cycle_before_the_settle_ends():
-    twin = settle_step([0, 0, 0, 0], 15)
+    twin = BandSearch()
+    twin.search_phase, twin.fcw_target, twin.tick = 6, 16, SETTLE_LAST - 1
+    twin.clock(0, 16, 0, 0, 0)
     assert twin.load_ratio == 1 and twin.search_phase == 6
     twin.clock(0, 16, 0, 0, 0)
     assert twin.load_ratio == 0 and twin.search_phase == 7

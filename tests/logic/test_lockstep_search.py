@@ -24,13 +24,17 @@ OUTPUTS = ["corrected_phase", "active", "medium_phase", "binary", "done", "faile
 REGISTERS = ["search_phase", "fcw_target", "tick", "bit_index", "edge_trial", "phase_last", "near_last", "rate",
              "rate_valid", "sum", "medium_chosen", "ratio_index", "ratio_error:4", "step_flat", "seen_below",
              "seen_above", "error_below:s", "error_above:s", "error_low:s", "coarse_code", "medium_code", "fine_code",
-             "integral:s", "failed", "load_gain", "gain", "load_ratio", "ratio:3"]
+             "integral:s", "failed", "load_gain", "gain", "load_ratio", "ratio:3", "job", "job_step", "mul_count",
+             "multiplicand:s", "shift_factor", "fine_target:s"]
 
 PH_COARSE = 1
 PH_MEDIUM = 2
 PH_FINE_HIGH = 4
 PH_RATIO = 5
 PH_SETTLE = 6
+JOB_OFFSET = 3
+JOB_STEP = 4
+JOB_SCALE = 5
 GAIN_LOW = 64 << 8
 GAIN_HIGH = 0x0FF_FF00
 FINE_TOP = 32 << 16
@@ -95,12 +99,15 @@ class Paths:
             elif chosen > 61:
                 self.seen["ratio codes at the top"] += 1
         if phase == PH_SETTLE and not last and int(search.tick.value) < 3:
-            if int(search.step_flat.value) or not signed_value(search.step_high) < signed_value(search.step_low):
+            if int(search.step_flat.value) or int(search.flat_step.value):
                 self.seen["flat step"] += 1
-            if abs(signed_value(search.shift)) == 0x8000:
-                self.seen["shift clamped"] += 1
-            if int(search.product.value) >> 42:
-                self.seen["step ratio saturated"] += 1
+        job_end = int(search.job_end.value)
+        job = int(search.job.value)
+        if job_end and job == JOB_OFFSET and abs(signed_value(search.shift)) == 0x8000:
+            self.seen["shift clamped"] += 1
+        if job_end and job == JOB_STEP and (int(search.product_13.value) >> 42) & 0xFFF:
+            self.seen["step ratio saturated"] += 1
+        if job_end and job == JOB_SCALE:
             scaled = signed_value(search.scaled)
             if scaled < 0 or scaled > 0x0FF_FFFF:
                 self.seen["ratio clamped"] += 1
@@ -175,7 +182,7 @@ async def word_changed_in_the_medium_search(dut, corner):
     assert before[-1]["state"] == ST_MEDIUM_SEARCH, f"state {before[-1]['state']} when the word changed"
     dut.fcw.value = 16
     dco.fcw = 16
-    after = await run_watched(dut, dco, 620)
+    after = await run_watched(dut, dco, 730)
     log(dut, after, every=10)
     assert after[-1]["searches"] == 2 and after[-1]["losses"] == 0
     assert not any(e["cal_failed"] for e in after)
@@ -187,7 +194,7 @@ async def word_above_a_clipped_ring(dut, corner):
     # the ring tops out below the word, so the fine trials read the same rate and the gain floors
     dco = Plant(corner, 20, ceiling=19.0)
     await cold_start(dut, dco, 20)
-    history = await run_watched(dut, dco, 550)
+    history = await run_watched(dut, dco, 660)
     log(dut, history, every=10)
     assert not any(e["locked"] for e in history), "lock asserted for a word above the ring"
     assert history[-1]["state"] == ST_FAILURE and history[-1]["cal_failed"]
@@ -196,13 +203,13 @@ async def word_above_a_clipped_ring(dut, corner):
 
 @cocotb.test()
 async def word_beyond_every_band_slow(dut):
-    await watched(dut, 1130, beyond_every_band(dut, "slow"), "every trial fast", "every trial slow", "edge trial",
+    await watched(dut, 1350, beyond_every_band(dut, "slow"), "every trial fast", "every trial slow", "edge trial",
                   "failed")
 
 
 @cocotb.test()
 async def word_beyond_every_band_fast(dut):
-    await watched(dut, 580, beyond_every_band(dut, "fast"), "every trial fast", "edge trial", "failed")
+    await watched(dut, 690, beyond_every_band(dut, "fast"), "every trial fast", "edge trial", "failed")
 
 
 @cocotb.test()
@@ -212,7 +219,7 @@ async def word_changed_after_a_preset_start_fast(dut):
 
 @cocotb.test()
 async def word_changed_while_locked_slow(dut):
-    await watched(dut, 1270, scenario(test_search.word_changed_while_locked_slow, dut), "start from idle")
+    await watched(dut, 1380, scenario(test_search.word_changed_while_locked_slow, dut), "start from idle")
 
 
 @cocotb.test()
@@ -222,7 +229,7 @@ async def trials_above_8_ghz_fast(dut):
 
 @cocotb.test()
 async def falling_medium_step_slow(dut):
-    await watched(dut, 530, scenario(test_preset.falling_medium_step_fails_calibration_slow, dut), "flat step",
+    await watched(dut, 640, scenario(test_preset.falling_medium_step_fails_calibration_slow, dut), "flat step",
                   "failed")
 
 
@@ -233,10 +240,10 @@ async def ratio_trials_below_the_ceiling_slow(dut):
 
 @cocotb.test()
 async def word_changed_in_the_medium_search_slow(dut):
-    await watched(dut, 770, word_changed_in_the_medium_search(dut, "slow"), "start while active")
+    await watched(dut, 880, word_changed_in_the_medium_search(dut, "slow"), "start while active")
 
 
 @cocotb.test()
 async def word_above_a_clipped_ring_slow(dut):
-    await watched(dut, 580, word_above_a_clipped_ring(dut, "slow"), "every trial slow", "gain floored",
+    await watched(dut, 690, word_above_a_clipped_ring(dut, "slow"), "every trial slow", "gain floored",
                   "ratio codes at the top", "flat step", "fine target out of range", "failed")

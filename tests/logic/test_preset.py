@@ -228,7 +228,7 @@ def slow_ring_with_a_falling_unit():
 async def falling_medium_step_fails_calibration_slow(dut):
     dco = slow_ring_with_a_falling_unit()
     await cold_start(dut, dco, 20)
-    history = await watch(dut, dco, 500)
+    history = await watch(dut, dco, 610)
     log(dut, history, every=5)
     done = first(history, lambda e: e["state"] not in SEARCHING, start_at=4)
     assert done is not None, "the search never ended"

@@ -190,7 +190,7 @@ async def beyond_every_band(dut, corner):
         def to_word(cycle, entry, model, word=word):
             dut.fcw.value = word
 
-        history = await run_watched(dut, dco, 550, on_edge=to_word)
+        history = await run_watched(dut, dco, 660, on_edge=to_word)
         log(dut, history, every=5)
         assert not any(e["locked"] for e in history), f"lock asserted for the unreachable word {word}"
         end = history[-1]
@@ -212,7 +212,7 @@ async def word_beyond_every_band_fast(dut):
 
 @cocotb.test()
 async def word_changed_while_locked_slow(dut):
-    dco, history = await search_and_lock(dut, "slow", 20, cycles=570)
+    dco, history = await search_and_lock(dut, "slow", 20, cycles=680)
     dut.fcw.value = 17
     dco.fcw = 17
     after = await run_watched(dut, dco, 670)
@@ -225,7 +225,7 @@ async def word_changed_while_locked_slow(dut):
 
 
 async def phase_step_while_locked(dut, corner):
-    dco, history = await search_and_lock(dut, corner, 20, cycles=570)
+    dco, history = await search_and_lock(dut, corner, 20, cycles=680)
 
     def shift(cycle, entry, model):
         # the edge moves 0.2 UI (40 ps) late, inside a quarter UI
@@ -254,7 +254,7 @@ async def phase_step_while_locked_fast(dut):
 
 @cocotb.test()
 async def forced_slip_is_counted_and_recovered_slow(dut):
-    dco, history = await search_and_lock(dut, "slow", 20, cycles=570)
+    dco, history = await search_and_lock(dut, "slow", 20, cycles=680)
 
     def misread(cycle, entry, model):
         if cycle == 10:
@@ -275,7 +275,7 @@ async def forced_slip_is_counted_and_recovered_slow(dut):
 
 @cocotb.test()
 async def true_slip_is_realigned_slow(dut):
-    dco, history = await search_and_lock(dut, "slow", 20, cycles=570)
+    dco, history = await search_and_lock(dut, "slow", 20, cycles=680)
     step_ui = 1 / dco.period_steps(20.0)
 
     # the ring gains a whole cycle, then loses one, which the count shows and the TDC does not
@@ -390,7 +390,7 @@ async def saturated_bank_starts_a_search_slow(dut):
     # Every word from 14.2 cycles a reference up lies in band 31 at slow, so the ring speeds up
     # until the banks give out at the bottom, and the new search must find a slower band.
     fcw = 16
-    dco, history = await search_and_lock(dut, "slow", fcw, cycles=570)
+    dco, history = await search_and_lock(dut, "slow", fcw, cycles=680)
     # The 72,000 cycles of drift run with the SAFF clock dither, as the loop does on transistors.
     # Without it the gain LMS reads a parked edge and falls to its floor (Gain estimate in a
     # noiseless lock).

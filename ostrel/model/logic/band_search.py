@@ -4,7 +4,7 @@ from numba.experimental import jitclass
 
 from ostrel.model.logic.bits import signed, unsigned
 from ostrel.model.logic.package import (COARSE_MID, FINE_MAX, FINE_MID, GAIN_MIN, MEDIUM_MAX, MEDIUM_MID,
-                                        SEARCH_CYCLES, SEARCH_SETTLE, SEED_CYCLES)
+                                        SEARCH_CYCLES, SEED_CYCLES)
 
 PH_IDLE = 0
 PH_COARSE = 1
@@ -26,6 +26,17 @@ RATIO_TOP = 0x0FF_FFFF
 
 RATIO_BASE_MAX = MEDIUM_MAX - 3
 
+# the settle runs the ratios and the fine target through the shared multiplier
+SETTLE_LAST = 120
+
+JOB_IDLE = 0
+JOB_SQUARE_FIRST = 1
+JOB_SQUARE = 2
+JOB_OFFSET = 3
+JOB_STEP = 4
+JOB_SCALE = 5
+JOB_FINE = 6
+
 WRAP_SPAN = 0x20_0000
 WRAP_MARGIN = 0x01_0000
 
@@ -39,6 +50,14 @@ def word_inverse(word):
     if word == 0:
         return 0
     return (65536 + word // 2) // word
+
+
+@njit(cache=False)
+def product_top(span, multiplier):
+    """(span * multiplier) >> 40 for span < 2^24 and multiplier < 2^41, split at bit 20 of the multiplier."""
+    high = (multiplier >> 20) * span
+    low = ((multiplier & ((1 << 20) - 1)) * span) >> 20
+    return (high + low) >> 20
 
 
 @njit(cache=False)
@@ -58,7 +77,9 @@ def span_square_top(span, inverse):
            ("ratio_error", int64[:]), ("step_flat", int64), ("seen_below", int64), ("seen_above", int64),
            ("error_below", int64), ("error_above", int64), ("error_low", int64), ("coarse_code", int64),
            ("medium_code", int64), ("fine_code", int64), ("integral", int64), ("failed", int64),
-           ("load_gain", int64), ("gain", int64), ("load_ratio", int64), ("ratio", int64[:])])
+           ("load_gain", int64), ("gain", int64), ("load_ratio", int64), ("ratio", int64[:]),
+           ("job", int64), ("job_step", int64), ("mul_count", int64), ("multiplicand", int64),
+           ("multiplier", int64), ("shift_factor", int64), ("fine_target", int64)])
 class BandSearch:
     def __init__(self):
         self.ratio_error = np.zeros(4, dtype=np.int64)
@@ -94,6 +115,13 @@ class BandSearch:
         self.gain = 0
         self.load_ratio = 0
         self.ratio[:] = 0
+        self.job = JOB_IDLE
+        self.job_step = 0
+        self.mul_count = 0
+        self.multiplicand = 0
+        self.multiplier = 0
+        self.shift_factor = 0
+        self.fine_target = 0
 
     # step timing
 
@@ -108,7 +136,7 @@ class BandSearch:
         if self.long_step():
             return SEED_CYCLES + 1
         if self.search_phase == PH_SETTLE:
-            return SEARCH_SETTLE
+            return SETTLE_LAST
         return SEARCH_CYCLES + 1
 
     def target(self):
@@ -149,73 +177,108 @@ class BandSearch:
     def chosen_index(self):
         return unsigned(self.medium_chosen - self.ratio_base(), 2)
 
-    def step_ends(self):
-        step_index = unsigned(self.tick, 2)
-        return signed(self.ratio_error[step_index], 28), signed(self.ratio_error[unsigned(step_index + 1, 2)], 28)
+    def step_ends(self, index):
+        return signed(self.ratio_error[index], 28), signed(self.ratio_error[unsigned(index + 1, 2)], 28)
 
-    def step_span(self):
-        step_low, step_high = self.step_ends()
+    def step_span(self, index):
+        step_low, step_high = self.step_ends(index)
         if step_high < step_low:
             return unsigned(step_low - step_high, 28)
         return 0
 
     def step_node(self):
-        return unsigned(unsigned(62 - self.ratio_base() - unsigned(self.tick, 2), 7) % 3, 2)
+        return unsigned(unsigned(62 - self.ratio_base() - self.job_step, 7) % 3, 2)
 
-    def scaled_ratio(self, inv_gain):
-        step_low, step_high = self.step_ends()
-        inverse = word_inverse(self.fcw_target)
-
-        # first-order move of the rate step into a period step
+    def rate_offset(self, index):
+        step_low, step_high = self.step_ends(index)
         chosen = signed(self.ratio_error[self.chosen_index()], 28)
-        rate_offset = signed((chosen << 1) - step_low - step_high, 30)
-        offset = (rate_offset * inverse) >> 22
+        return signed((chosen << 1) - step_low - step_high, 30)
+
+    # results of the shared multiplier at the end of a job
+
+    def factor_next(self):
+        offset = (self.multiplicand * self.multiplier) >> 22
         if offset > SHIFT_LIMIT:
             shift = SHIFT_LIMIT
         elif offset < -SHIFT_LIMIT:
             shift = -SHIFT_LIMIT
         else:
             shift = offset
+        return unsigned((1 << 16) - shift, 17)
 
-        product = self.product(inv_gain)
-        if product >> 42 != 0:
-            step_ratio = (1 << 24) - 1
-        else:
-            step_ratio = unsigned(product >> 18, 24)
-        return signed(step_ratio - signed((step_ratio * shift) >> 16, 26), 26)
+    def step_ratio(self):
+        product = self.multiplicand * self.multiplier
+        if (product >> 42) & 0xFFF != 0:
+            return (1 << 24) - 1
+        return unsigned(product >> 18, 24)
 
-    # fine target from the gain reciprocal
+    def scaled(self):
+        # rounded up, as the step ratio less its product with the shift rounded down
+        return signed(-((-(self.multiplicand * self.multiplier)) >> 16), 26)
 
-    def product(self, inv_gain):
-        if self.tick == self.last_tick():
-            multiplicand = self.error_low
-        else:
-            multiplicand = signed(self.step_span(), 28)
-        return multiplicand * inv_gain
-
-    def fine_target(self, inv_gain):
-        fine_offset = self.product(inv_gain) >> 18
+    def fine_target_next(self):
+        fine_offset = (self.multiplicand * self.multiplier) >> 18
         if fine_offset > FINE_LIMIT:
             return FINE_LIMIT
         if fine_offset < -FINE_LIMIT:
             return -FINE_LIMIT
         return signed((FINE_LOW_CODE << 16) + fine_offset, 27)
 
+    def load(self, job, multiplicand, multiplier, count):
+        self.job = job
+        self.multiplicand = multiplicand
+        self.multiplier = multiplier
+        self.mul_count = count
+
+    def run_job(self, start, last, inv_gain, span):
+        """The multiplier's sequencer: count, or end a job and load the next one."""
+        if start == 1:
+            self.job = JOB_IDLE
+            self.job_step = 0
+            self.mul_count = 0
+            return
+        if self.mul_count != 0:
+            self.mul_count -= 1
+            return
+        job = self.job
+        inverse = word_inverse(self.fcw_target)
+        if job == JOB_IDLE:
+            if last and self.search_phase == PH_FINE_HIGH:
+                self.load(JOB_SQUARE_FIRST, span, inverse, 9)
+            elif self.search_phase == PH_SETTLE and self.tick == 0:
+                self.load(JOB_OFFSET, self.rate_offset(0), inverse, 9)
+        elif job == JOB_SQUARE_FIRST:
+            self.load(JOB_SQUARE, self.multiplicand, self.multiplicand * self.multiplier, 21)
+        elif job == JOB_OFFSET:
+            self.shift_factor = self.factor_next()
+            self.load(JOB_STEP, self.step_span(self.job_step), inv_gain, 13)
+        elif job == JOB_STEP:
+            self.load(JOB_SCALE, self.step_ratio(), self.shift_factor, 9)
+        elif job == JOB_SCALE:
+            if self.job_step == 2:
+                self.load(JOB_FINE, signed(self.error_low, 28), inv_gain, 13)
+            else:
+                self.job_step += 1
+                self.load(JOB_OFFSET, self.rate_offset(self.job_step), inverse, 9)
+        elif job == JOB_FINE:
+            self.job = JOB_IDLE
+            self.job_step = 0
+            self.fine_target = self.fine_target_next()
+        else:
+            self.job = JOB_IDLE
+
     # gain over the two fine steps
 
     def gain_span(self, step_error):
         return signed(self.error_low - step_error, 28)
 
-    def centre_error(self, step_error):
+    def span_clamped(self, step_error):
         span = self.gain_span(step_error)
         if span < 0:
-            clamped = 0
-        elif span > GAIN_HIGH:
-            clamped = GAIN_HIGH
-        else:
-            clamped = span
-        mean = signed((self.error_low + step_error) >> 1, 28)
-        return signed(mean + span_square_top(clamped, word_inverse(self.fcw_target)), 28)
+            return 0
+        if span > GAIN_HIGH:
+            return GAIN_HIGH
+        return span
 
     def outputs(self, start, fcw, phase, near_edge, inv_gain):
         active = 1 if self.search_phase != PH_IDLE else 0
@@ -266,9 +329,9 @@ class BandSearch:
         else:
             next_index = self.ratio_index + 1
 
-        step_low, step_high = self.step_ends()
+        flat_low, flat_high = self.step_ends(unsigned(self.tick, 2))
         gain_span = self.gain_span(step_error)
-        fine_target = self.fine_target(inv_gain)
+        fine_target = self.fine_target
         out_of_range = fine_target < 0 or fine_target > FINE_TOP
         if fine_target < 0:
             fine_floor = 0
@@ -276,9 +339,14 @@ class BandSearch:
             fine_floor = FINE_MAX
         else:
             fine_floor = unsigned(fine_target >> 16, 6)
-        centre_error = self.centre_error(step_error)
-        scaled = self.scaled_ratio(inv_gain)
+        mean_error = signed((self.error_low + step_error) >> 1, 28)
+        span = self.span_clamped(step_error)
+        square_end = start == 0 and self.job == JOB_SQUARE and self.mul_count == 0
+        scale_end = start == 0 and self.job == JOB_SCALE and self.mul_count == 0
+        square_term = product_top(self.multiplicand, self.multiplier) if square_end else 0
+        scaled = self.scaled() if scale_end else 0
         step_node = self.step_node()
+        self.run_job(start, last, inv_gain, span)
         clear_pair = near_edge == 0 and self.near_last == 0
         last_tick = self.last_tick()
         phase_last = self.phase_last
@@ -355,7 +423,7 @@ class BandSearch:
                     self.gain = 0xFFFF
                 else:
                     self.gain = unsigned(gain_span >> 8, 16)
-                self.ratio_error[chosen_index] = unsigned(centre_error, 28)
+                self.ratio_error[chosen_index] = unsigned(mean_error, 28)
                 self.ratio_index = first_index
                 self.medium_code = unsigned(ratio_base + first_index, 6)
                 self.fine_code = FINE_MID
@@ -380,16 +448,22 @@ class BandSearch:
             else:
                 self.search_phase = PH_IDLE
         elif self.search_phase == PH_SETTLE and tick < 3:
+            # a step that does not raise the rate leaves that node no ratio to spill by
+            if not flat_high < flat_low:
+                self.step_flat = 1
+        elif self.search_phase == PH_SETTLE and tick == unsigned(last_tick - 1, 7):
+            self.load_ratio = 1
+        elif self.search_phase == PH_DONE:
+            self.search_phase = PH_IDLE
+
+        # results of the shared multiplier
+        if square_end:
+            index = self.chosen_index()
+            self.ratio_error[index] = unsigned(self.ratio_error[index] + square_term, 28)
+        if scale_end:
             if scaled < 0:
                 self.ratio[step_node] = 0
             elif scaled > RATIO_TOP:
                 self.ratio[step_node] = RATIO_TOP
             else:
                 self.ratio[step_node] = scaled
-            # a step that does not raise the rate leaves that node no ratio to spill by
-            if not step_high < step_low:
-                self.step_flat = 1
-        elif self.search_phase == PH_SETTLE and tick == unsigned(last_tick - 1, 7):
-            self.load_ratio = 1
-        elif self.search_phase == PH_DONE:
-            self.search_phase = PH_IDLE
