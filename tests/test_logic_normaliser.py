@@ -295,41 +295,82 @@ def test_subtraction_is_each_level_times_its_size_over_eight(sizes, levels, step
     assert dither.outputs(0, 0, 0, 0, 0)[1] == steps
 
 
-def test_sizes_learn_from_the_levels_of_the_word():
-    # the word's levels are the ones set before its falling edge: stage 0 at 7, the others at 0
+def block(dither, levels, phase_step, period_est, words=32):
+    """words words on the given levels, each level set before the falling edge that takes it."""
+    for _ in range(words):
+        dither.levels = levels
+        dither.clock(1, 1, 1, phase_step, period_est)
+
+
+def idle(dither, cycles, period_est=0):
+    for _ in range(cycles):
+        dither.clock(1, 1, 0, 0, period_est)
+
+
+def test_sizes_learn_from_the_levels_of_the_words_of_a_block():
+    # stage 0 at level 7, the others at 0: 32 * 7 * 256 * 6400 / 2^12
     dither = ClockDither()
-    dither.levels = 0o007
-    dither.clock(1, 1, 1, 256, 6400)
-    # 7 * 256 * 6400 / 2^12
-    assert list(dither.size) == [SIZE_ONE + 2800, SIZE_ONE - 2800, SIZE_ONE - 2800]
-    assert dither.word_levels == 0o007
+    block(dither, 0o007, 256, 6400)
+    assert list(dither.held) == [32 * 7 * 256, (-32 * 7 * 256) & (2**24 - 1), (-32 * 7 * 256) & (2**24 - 1)]
+    assert list(dither.sum) == [0, 0, 0]
+    idle(dither, 27, period_est=6400)
+    assert list(dither.size) == [SIZE_ONE + 89600, SIZE_ONE - 89600, SIZE_ONE - 89600]
 
 
-def test_sizes_take_each_stage_its_own_level():
+def test_sizes_move_one_stage_a_job_after_the_block():
     dither = ClockDither()
-    dither.levels = 1 | 2 << 3 | 6 << 6
-    dither.clock(1, 1, 1, 1024, 1024)
-    # centred levels -5, -3 and 5 times 2^20 over 2^12
-    assert list(dither.size) == [SIZE_ONE - 1280, SIZE_ONE - 768, SIZE_ONE + 1280]
+    block(dither, 1 | 2 << 3 | 6 << 6, 1024, 1024)
+    # centred levels -5, -3 and 5 times 32 * 2^20 over 2^12
+    expected = [SIZE_ONE - 40960, SIZE_ONE - 24576, SIZE_ONE + 40960]
+    for stage in range(3):
+        idle(dither, 8, period_est=1024)
+        assert list(dither.size[stage:]) == [SIZE_ONE] * (3 - stage)
+        idle(dither, 1, period_est=1024)
+        assert list(dither.size[:stage + 1]) == expected[:stage + 1]
+    assert (dither.job, dither.mul_count) == (0, 0)
 
 
-def test_size_correlation_is_floored():
+def test_block_product_takes_the_period_at_the_start_of_each_job():
     dither = ClockDither()
-    dither.levels = 0o777
-    dither.clock(1, 1, 1, 1, 1000)
-    assert dither.size[0] == SIZE_ONE + 1
-    dither.clock(0, 0, 0, 0, 0)
-    dither.levels = 0o777
-    dither.clock(1, 1, 1, -1, 1000)
+    block(dither, 0o777, 1024, 1024)
+    idle(dither, 9, period_est=2048)
+    idle(dither, 9, period_est=4096)
+    idle(dither, 9, period_est=1024)
+    # 32 * 7 * 2^10 over 2^12 times the period at the block end, then at each job end
+    assert list(dither.size) == [SIZE_ONE + 57344, SIZE_ONE + 114688, SIZE_ONE + 229376]
+
+
+def test_size_correlation_is_floored_once_a_block():
+    # 32 * 7 * 1000 / 2^12 is 54.7
+    dither = ClockDither()
+    block(dither, 0o777, 1, 1000)
+    idle(dither, 27, period_est=1000)
+    assert dither.size[0] == SIZE_ONE + 54
+    block(dither, 0o777, -1, 1000)
+    idle(dither, 27, period_est=1000)
     assert dither.size[0] == SIZE_ONE - 1
+
+
+def test_a_block_restarts_when_tracking_stops():
+    dither = ClockDither()
+    block(dither, 0o777, 256, 6400, words=31)
+    dither.clock(1, 0, 1, 256, 6400)
+    assert (dither.words, list(dither.sum)) == (0, [0, 0, 0])
+    block(dither, 0o777, 256, 6400, words=31)
+    idle(dither, 40, period_est=6400)
+    assert list(dither.size) == [SIZE_ONE] * 3 and dither.words == 31
+    block(dither, 0o777, 256, 6400, words=1)
+    idle(dither, 27, period_est=6400)
+    assert list(dither.size) == [SIZE_ONE + 89600] * 3
 
 
 def test_sizes_hold_without_a_word_and_stop_at_their_limits():
     dither = ClockDither()
-    dither.levels = 0o777
-    dither.clock(1, 1, 0, 256, 6400)
-    assert list(dither.size) == [SIZE_ONE] * 3
+    for _ in range(64):
+        dither.levels = 0o777
+        dither.clock(1, 1, 0, 256, 6400)
+    assert list(dither.size) == [SIZE_ONE] * 3 and dither.words == 0
     dither.size[:] = (DITHER_SIZE_HIGH, DITHER_SIZE_LOW, DITHER_SIZE_LOW + 1)
-    dither.levels = 0o007
-    dither.clock(1, 1, 1, 256, 6400)
+    block(dither, 0o007, 256, 6400)
+    idle(dither, 27, period_est=6400)
     assert list(dither.size) == [DITHER_SIZE_HIGH, DITHER_SIZE_LOW, DITHER_SIZE_LOW]
