@@ -139,7 +139,8 @@ def watchers(dut):
                  *reciprocal_ports, dut.ckr, "u_inv_gain"),
         Lockstep(dut.u_clock_dither, Tallied(dither, dither_paths),
                  ["enable", "track", "word_valid", "phase_step:s", "period_est"], ["levels", "dither_steps"],
-                 ["prbs", "levels", "word_levels", "size:3", "words", "sum:3", "held:3", "job", "mul_count"], dut.ckr, "clock_dither"),
+                 ["prbs", "levels", "word_levels", "size:3", "words", "sum:3", "held:3", "job", "mul_count"],
+                 dut.ckr, "clock_dither"),
     ]
 
 
