@@ -189,15 +189,15 @@ module normalise
     end
   end
 
-  // reciprocals: 2^-24 UI per TDC step and 2^-12 fine codes per UI, each a division of 6 or 7 cycles
+  // reciprocals: 2^-24 UI per TDC step and 2^-12 fine codes per UI
   reciprocal #(
-    .IN_W(16), .OUT_W(24), .SHIFT(32), .MIN(PERIOD_MIN), .BITS(4)
+    .IN_W(16), .OUT_W(24), .SHIFT(32), .MIN(PERIOD_MIN)
   ) u_inv_period (
     .clk(clk), .rst_n(rst_n), .value(period_est), .result(inv_period)
   );
 
   reciprocal #(
-    .IN_W(16), .OUT_W(25), .SHIFT(30), .MIN(GAIN_MIN), .BITS(4)
+    .IN_W(16), .OUT_W(25), .SHIFT(30), .MIN(GAIN_MIN)
   ) u_inv_gain (
     .clk(clk), .rst_n(rst_n), .value(gain_est), .result(inv_gain)
   );

@@ -2,8 +2,7 @@ module reciprocal #(
   parameter int IN_W = 16,
   parameter int OUT_W = 24,
   parameter int SHIFT = 32,
-  parameter logic [IN_W-1:0] MIN = 1,
-  parameter int BITS = 4
+  parameter logic [IN_W-1:0] MIN = 1
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -11,60 +10,59 @@ module reciprocal #(
   output logic [OUT_W-1:0] result
 );
 
-  // 2^SHIFT / value by long division, BITS quotient bits a cycle. The operand is held for the
-  // STEPS cycles of a division and the result moves at its end, exact to the floor.
-  localparam int STEPS = (OUT_W + BITS - 1) / BITS;
-  localparam int Q_W = STEPS * BITS;
-  localparam logic [3:0] LAST = 4'(STEPS - 1);
+  localparam int ERR_FRAC = 18;
+  localparam int A_W = (IN_W > ERR_FRAC ? IN_W : ERR_FRAC) + 2;
+  localparam int PROD_W = A_W + OUT_W + 1;
 
-  // the dividend's one, as the remainder before the first quotient bit; below MIN, so the
-  // quotient fits in Q_W bits
-  localparam logic [IN_W-1:0] START = IN_W'(1) << (SHIFT - Q_W);
-
-  logic [IN_W-1:0] operand;
-  logic [IN_W-1:0] divisor;
-  logic [IN_W-1:0] remainder;
-  logic [Q_W-1:0]  quotient;
-  logic [3:0]      count;
-  logic [IN_W-1:0] remainder_next;
-  logic [Q_W-1:0]  quotient_next;
-  logic [IN_W:0]   doubled;
+  // One multiplier serves both halves of a Newton step, so the result
+  // moves every second cycle: operand * result first, then the correction.
+  logic                       correct_phase;
+  logic signed [ERR_FRAC:0]   residual;
+  logic [IN_W-1:0]            operand;
+  logic signed [A_W-1:0]      factor;
+  logic signed [PROD_W-1:0]   product;
+  logic                       in_range;
+  logic signed [PROD_W-1:0]   residual_full;
+  logic [OUT_W-1:0]           seed;
 
   assign operand = (value < MIN) ? MIN : value;
+  assign factor = correct_phase ? A_W'(residual) : signed'(A_W'(operand));
+  assign product = factor * signed'({1'b0, result});
+
+  // Newton steps need operand * result within 0.5 to 1.5, otherwise reseed
+  assign in_range = product >= (PROD_W'(1) <<< (SHIFT - 1)) && product < (PROD_W'(3) <<< (SHIFT - 1));
+  assign residual_full = (PROD_W'(1) <<< SHIFT) - product;
+
+  // seed from the leading one and the two bits below it, within 12 %
+  function automatic logic [7:0] seed_mantissa(input logic [1:0] bits);
+    case (bits)
+      2'd0: return 8'd228;
+      2'd1: return 8'd186;
+      2'd2: return 8'd158;
+      default: return 8'd137;
+    endcase
+  endfunction
 
   always_comb begin
-    remainder_next = remainder;
-    quotient_next = quotient;
-    doubled = '0;
-    for (int b = 0; b < BITS; b++) begin
-      doubled = {remainder_next, 1'b0};
-      if (doubled >= {1'b0, divisor}) begin
-        remainder_next = IN_W'(doubled - {1'b0, divisor});
-        quotient_next = {quotient_next[Q_W-2:0], 1'b1};
-      end else begin
-        remainder_next = doubled[IN_W-1:0];
-        quotient_next = {quotient_next[Q_W-2:0], 1'b0};
-      end
-    end
+    seed = '0;
+    for (int b = 2; b < IN_W; b++)
+      if (operand[b])
+        seed = OUT_W'(seed_mantissa(operand[b-1 -: 2])) << (SHIFT - 8 - b);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       result <= '0;
-      divisor <= MIN;
-      remainder <= START;
-      quotient <= '0;
-      count <= '0;
-    end else if (count == LAST) begin
-      result <= OUT_W'(quotient_next);
-      divisor <= operand;
-      remainder <= START;
-      quotient <= quotient_next;
-      count <= '0;
+      residual <= '0;
+      correct_phase <= 1'b0;
+    end else if (correct_phase) begin
+      result <= OUT_W'(signed'({1'b0, result}) + (product >>> ERR_FRAC));
+      correct_phase <= 1'b0;
+    end else if (in_range) begin
+      residual <= (ERR_FRAC + 1)'(residual_full >>> (SHIFT - ERR_FRAC));
+      correct_phase <= 1'b1;
     end else begin
-      remainder <= remainder_next;
-      quotient <= quotient_next;
-      count <= count + 4'd1;
+      result <= seed;
     end
   end
 

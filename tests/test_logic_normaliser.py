@@ -10,11 +10,17 @@ SIZE_ONE = 1 << 24
 
 
 def inverse_period():
-    return Reciprocal(16, 24, 32, PERIOD_MIN, 4)
+    return Reciprocal(16, 24, 32, PERIOD_MIN)
 
 
 def inverse_gain():
-    return Reciprocal(16, 25, 30, GAIN_MIN, 4)
+    return Reciprocal(16, 25, 30, GAIN_MIN)
+
+
+def settled(result, value, shift):
+    """Within two lsbs of the 2^-18 residual and two of the result, of the exact reciprocal."""
+    exact = 2**shift / value
+    return abs(result - exact) <= exact * 2**-17 + 2
 
 
 def stepped(reciprocal, value, cycles):
@@ -25,54 +31,56 @@ def stepped(reciprocal, value, cycles):
 
 # reciprocal
 
-def test_reciprocal_divides_its_floor_first_then_the_operand_taken_at_that_end():
+def test_reciprocal_seeds_then_takes_a_newton_step_on_a_power_of_two():
     reciprocal = inverse_period()
-    assert reciprocal.steps == 6
-    assert stepped(reciprocal, 4096, 5) == 0
-    # 2^32 / 1024, from the divisor held since reset
-    assert stepped(reciprocal, 4096, 1) == 1 << 22
-    assert stepped(reciprocal, 4096, 5) == 1 << 22
-    assert stepped(reciprocal, 4096, 1) == 1 << 20
+    # leading one at bit 12 and 00 below it: 228 << (32 - 8 - 12)
+    assert stepped(reciprocal, 4096, 1) == 228 << 12
+    # 2^32 - 4096 * 933888 over 2^14
+    reciprocal.clock(4096)
+    assert (reciprocal.residual, reciprocal.correct_phase) == (28672, 1)
+    # 933888 + 28672 * 933888 / 2^18
+    reciprocal.clock(4096)
+    assert (reciprocal.result, reciprocal.correct_phase) == (1036032, 0)
 
 
-@pytest.mark.parametrize("value", [1024, 1025, 3584, 5096, 40000, 65535])
-def test_reciprocal_is_2_to_the_32_over_its_input_floored(value):
-    assert stepped(inverse_period(), value, 12) == 2**32 // value
+@pytest.mark.parametrize("value", [4096, 3584, 5096, 40000, 65535])
+def test_reciprocal_settles_on_2_to_the_32_over_its_input(value):
+    assert settled(stepped(inverse_period(), value, 11), value, 32)
 
 
-def test_reciprocal_holds_its_operand_for_a_whole_division():
-    first = inverse_period()
-    second = inverse_period()
-    stepped(first, 5096, 7)
-    stepped(second, 4096, 7)
-    # each sees the other's value for the last five steps of its division
-    assert stepped(first, 4096, 5) == 2**32 // 5096 == 842811
-    assert stepped(second, 5096, 5) == 2**32 // 4096
-    assert stepped(first, 4096, 6) == 2**32 // 4096
-    assert stepped(second, 5096, 6) == 2**32 // 5096
-
-
-def test_reciprocal_of_a_gain_uses_its_own_shift_width_and_steps():
+def test_reciprocal_of_a_gain_uses_its_own_shift_and_width():
     reciprocal = inverse_gain()
-    assert reciprocal.steps == 7
-    assert stepped(reciprocal, 64, 6) == 0
+    assert stepped(reciprocal, 64, 1) == 228 << 16
     # 2^24 needs the 25th bit
-    assert stepped(reciprocal, 64, 1) == 1 << 24
-    assert stepped(reciprocal, 1573, 7) == 1 << 24
-    assert stepped(reciprocal, 1573, 7) == 2**30 // 1573
+    assert settled(stepped(reciprocal, 64, 10), 64, 30)
+    assert stepped(reciprocal, 64, 1) > 2**24 - 2**8
+
+
+def test_reciprocal_correction_is_floored_when_the_seed_is_high():
+    reciprocal = inverse_period()
+    reciprocal.clock(5096)
+    reciprocal.clock(5096)
+    # (2^32 - 5096 * 933888) / 2^14
+    assert reciprocal.residual == -28328
+    # 933888 - 28328 * 933888 / 2^18, which is 100918.5 below
+    reciprocal.clock(5096)
+    assert reciprocal.result == 832969
 
 
 def test_reciprocal_holds_its_floor():
-    assert stepped(inverse_period(), 0, 12) == stepped(inverse_period(), 1023, 12) == 1 << 22
-    assert stepped(inverse_gain(), 63, 14) == 1 << 24
+    low = inverse_period()
+    floor = inverse_period()
+    assert stepped(low, 0, 11) == stepped(floor, PERIOD_MIN, 11)
+    assert settled(low.result, PERIOD_MIN, 32)
 
 
-def test_reciprocal_resets():
-    reciprocal = inverse_gain()
-    stepped(reciprocal, 1573, 10)
+def test_reciprocal_reseeds_on_a_value_out_of_its_newton_range():
+    reciprocal = inverse_period()
+    stepped(reciprocal, 4096, 11)
+    assert reciprocal.correct_phase == 0
+    assert stepped(reciprocal, 8192, 1) == 228 << 11
     reciprocal.reset()
-    assert (reciprocal.result, reciprocal.divisor, reciprocal.remainder, reciprocal.quotient, reciprocal.count) == \
-        (0, GAIN_MIN, 4, 0, 0)
+    assert (reciprocal.result, reciprocal.residual, reciprocal.correct_phase) == (0, 0, 0)
 
 
 # normaliser
@@ -231,12 +239,16 @@ def test_search_loads_its_gain_with_the_floor():
 
 
 def test_reciprocals_follow_the_estimates():
-    normaliser = seeded(period_seed=4096, gain_seed=1573)
-    # the divisions under way on the seeding edge ended within 7 cycles, the next ones within 14
-    for _ in range(14):
+    normaliser = seeded(period_seed=4096, gain_seed=64)
+    period = inverse_period()
+    gain = inverse_gain()
+    for _ in range(11):
         normaliser.clock(*normaliser_inputs())
+        period.clock(4096)
+        gain.clock(64)
     outputs = normaliser.outputs(*normaliser_inputs())
-    assert (outputs[2], outputs[4]) == (2**32 // 4096, 2**30 // 1573)
+    assert (outputs[2], outputs[4]) == (period.result, gain.result)
+    assert settled(outputs[2], 4096, 32) and settled(outputs[4], 64, 30)
 
 
 # clock dither

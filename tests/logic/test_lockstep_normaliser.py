@@ -36,7 +36,7 @@ NORMALISE_REGISTERS = ["period_acc", "duty_acc", "gain_acc", "duty_samples", "ge
 REQUIRED = {"seeds", "seeds with duty", "whole period tracked", "half period tracked", "whole period searched",
             "half period searched", "period followed", "gain loaded", "gain up", "gain down", "gain held",
             "gear restart", "rising first", "falling first", "dither running", "dither sizes learned",
-            "inverse period divided", "inverse gain divided"}
+            "inverse period newton", "inverse period reseed", "inverse gain newton", "inverse gain reseed"}
 paths = Counter()
 
 
@@ -88,10 +88,7 @@ def limits_reached(twin):
 
 def reciprocal_paths(name):
     def taken(twin, values):
-        # a division ends on its last step, and the next one starts on the operand or on the floor
-        if twin.count != twin.steps - 1:
-            return []
-        return [f"{name} floored" if values[0] < twin.minimum else f"{name} divided"]
+        return [f"{name} newton" if twin.correct_phase else f"{name} reseed"]
     return taken
 
 
@@ -127,9 +124,9 @@ class Tallied:
 def watchers(dut):
     normalise = Normalise()
     dither = ClockDither()
-    inv_period = Reciprocal(16, 24, 32, PERIOD_MIN, 4)
-    inv_gain = Reciprocal(16, 25, 30, GAIN_MIN, 4)
-    reciprocal_ports = (["value"], ["result"], ["result", "divisor", "remainder", "quotient", "count"])
+    inv_period = Reciprocal(16, 24, 32, PERIOD_MIN)
+    inv_gain = Reciprocal(16, 25, 30, GAIN_MIN)
+    reciprocal_ports = (["value"], ["result"], ["result", "residual", "correct_phase"])
     return [
         Lockstep(dut.u_normalise, Tallied(normalise, normalise_paths), NORMALISE_INPUTS, NORMALISE_OUTPUTS,
                  NORMALISE_REGISTERS, dut.ckr, "normalise"),

@@ -38,8 +38,8 @@ def duty_update(duty_acc, error):
            ("u_inv_period", RECIPROCAL), ("u_inv_gain", RECIPROCAL)])
 class Normalise:
     def __init__(self):
-        self.u_inv_period = Reciprocal(16, 24, 32, PERIOD_MIN, 4)
-        self.u_inv_gain = Reciprocal(16, 25, 30, GAIN_MIN, 4)
+        self.u_inv_period = Reciprocal(16, 24, 32, PERIOD_MIN)
+        self.u_inv_gain = Reciprocal(16, 25, 30, GAIN_MIN)
         self.reset()
 
     def reset(self):
