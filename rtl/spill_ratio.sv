@@ -35,9 +35,38 @@ module spill_ratio
   assign ratio_up = ratio[up_node];
   assign ratio_down = ratio[down_node];
 
-  // mean of the three, Q8.8
-  assign ratio_est = 16'(((36'(ratio[0][23:8]) + 36'(ratio[1][23:8]) + 36'(ratio[2][23:8])) *
-                          36'd174763) >> 19);
+  // Mean of the three, Q8.8, as their sum times 2^19 / 3 rounded up. The sum is taken every ten
+  // cycles and multiplied two bits a cycle, so the mean lags the ratios by 10 to 20 cycles.
+  localparam logic [17:0] THIRD_Q19 = 18'd174763;
+  localparam logic [3:0]  MEAN_STEPS = 4'd9;
+
+  logic [17:0] ratio_total;
+  logic [3:0]  mean_count;
+  logic [19:0] mean_high;
+  logic [17:0] mean_low;
+  logic [19:0] mean_sum;
+
+  assign ratio_total = 18'(ratio[0][23:8]) + 18'(ratio[1][23:8]) + 18'(ratio[2][23:8]);
+  assign mean_sum = mean_high + (mean_low[0] ? 20'(THIRD_Q19) : 20'd0) +
+                    (mean_low[1] ? 20'(THIRD_Q19) << 1 : 20'd0);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ratio_est <= '0;
+      mean_count <= '0;
+      mean_high <= '0;
+      mean_low <= '0;
+    end else if (mean_count == '0) begin
+      ratio_est <= 16'({mean_high, mean_low} >> 19);
+      mean_count <= MEAN_STEPS;
+      mean_high <= '0;
+      mean_low <= ratio_total;
+    end else begin
+      mean_high <= mean_sum >> 2;
+      mean_low <= {mean_sum[1:0], mean_low[17:2]};
+      mean_count <= mean_count - 4'd1;
+    end
+  end
 
   // measurement around a spill
   logic [10:0]        spill_age;

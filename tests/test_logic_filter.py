@@ -205,18 +205,27 @@ def seeded(seed_codes=12):
     return ratio
 
 
+def mean_after(ratio, cycles):
+    for _ in range(cycles):
+        ratio.clock(*ratio_inputs())
+    return ratio.outputs(*ratio_inputs())[2]
+
+
 def test_reset_ratios_rise_to_the_least_ratio():
     ratio = SpillRatio()
     assert ratio.outputs(*ratio_inputs()) == (0, 0, 0)
     ratio.clock(*ratio_inputs())
     assert list(ratio.ratio) == [RATIO_MIN] * 3
-    assert ratio.outputs(*ratio_inputs())[2] == 2 << 8
+    # the sum taken on the first edge was zero, and the floors' sum is taken on the 11th and lands on the 21st
+    assert mean_after(ratio, 19) == 0
+    assert mean_after(ratio, 1) == 2 << 8
 
 
-def test_seed_sets_every_node_and_the_mean():
+def test_seed_sets_every_node_and_the_mean_within_twenty_cycles():
     ratio = seeded(12)
     assert list(ratio.ratio) == [12 * CODE] * 3
-    assert ratio.outputs(*ratio_inputs())[2] == 12 << 8
+    assert mean_after(ratio, 19) == 0
+    assert mean_after(ratio, 1) == 12 << 8
 
 
 @pytest.mark.parametrize("medium, up, down", [(32, 0, 1), (0, 2, 0), (63, 1, 0)])
@@ -224,9 +233,9 @@ def test_each_direction_reads_its_own_node(medium, up, down):
     # at 63 the unit below wraps in 7 bits, so the up node is 127 mod 3
     ratio = SpillRatio()
     ratio.ratio[:] = [10 * CODE, 11 * CODE, 13 * CODE]
-    ratio_up, ratio_down, mean = ratio.outputs(*ratio_inputs(medium_code=medium))
+    ratio_up, ratio_down, _ = ratio.outputs(*ratio_inputs(medium_code=medium))
     assert (ratio_up, ratio_down) == (ratio.ratio[up], ratio.ratio[down])
-    assert mean == 2901
+    assert mean_after(ratio, 20) == 2901
 
 
 def test_search_ratios_load_under_the_floor():

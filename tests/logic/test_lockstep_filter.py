@@ -33,7 +33,7 @@ FILTER_REGISTERS = ["coarse_code", "medium_code", "fine_code", "dither:s", "satu
 RATIO_INPUTS = ["load_seeds", "ratio_seed", "learn", "load_ratio", "ratio_value:3", "running", "medium_code",
                 "spill_up", "spill_down", "integral_before:s", "integral_after:s"]
 RATIO_OUTPUTS = ["ratio_up", "ratio_down", "ratio_est"]
-RATIO_REGISTERS = ["ratio:3", "learned", "spill_age", "measuring", "spill_node", "spill_rising",
+RATIO_REGISTERS = ["ratio:3", "learned", "spill_age", "measuring", "spill_node", "spill_rising", "mean_count",
                    "spill_before:s", "spill_middle:s"]
 
 # paths of both modules taken over the whole file, checked by the last case

@@ -49,7 +49,8 @@ async def search_and_lock(dut, corner, fcw, seed_error=1.0, seed_word=None, cycl
     measured = history[tracking]["gain"]
     true_gain = dco.fine_gain(chosen)
     assert abs(measured / true_gain - 1) < 0.1, f"gain seed {measured:.5f} against {true_gain:.5f}"
-    ratio = history[tracking]["ratio"]
+    # the mean of the node ratios lags them by up to 20 cycles
+    ratio = history[tracking + 20]["ratio"]
     true_ratio = dco.node_ratios(chosen).mean()
     assert abs(ratio / true_ratio - 1) < 0.1, f"ratio seed {ratio:.2f} against {true_ratio:.2f}"
     assert abs(history[-1]["rate"] - fcw) < 2 * dco.fine_gain(history[-1]["codes"])

@@ -9,6 +9,7 @@ WINDOWS_TWO = RATIO_WINDOW << 1
 RATIO_TOP = (1 << 24) - 1
 # 2^19 / 3, rounded up
 THIRD_Q19 = 174763
+MEAN_STEPS = 9
 
 
 @njit(cache=False)
@@ -27,8 +28,12 @@ def ring_node(unit_base, medium_code):
 
 
 @jitclass([("ratio", int64[:]), ("learned", int64), ("spill_age", int64), ("measuring", int64),
-           ("spill_node", int64), ("spill_rising", int64), ("spill_before", int64), ("spill_middle", int64)])
+           ("spill_node", int64), ("spill_rising", int64), ("spill_before", int64), ("spill_middle", int64),
+           ("mean_count", int64), ("mean_total", int64), ("mean", int64)])
 class SpillRatio:
+    """The mean of the three ratios is a register: the sum taken every MEAN_STEPS + 1 cycles, times
+    THIRD_Q19 on a two-bit-a-cycle multiplier, lands when the next sum is taken."""
+
     def __init__(self):
         self.ratio = np.zeros(RING_NODES, dtype=np.int64)
         self.reset()
@@ -42,10 +47,12 @@ class SpillRatio:
         self.spill_rising = 0
         self.spill_before = 0
         self.spill_middle = 0
+        self.mean_count = 0
+        self.mean_total = 0
+        self.mean = 0
 
     def ratio_est(self):
-        total = field(self.ratio[0], 8, 16) + field(self.ratio[1], 8, 16) + field(self.ratio[2], 8, 16)
-        return unsigned((total * THIRD_Q19) >> 19, 16)
+        return self.mean
 
     def outputs(self, load_seeds, ratio_seed, learn, load_ratio, ratio_value, running, medium_code,
                 spill_up, spill_down, integral_before, integral_after):
@@ -119,6 +126,14 @@ class SpillRatio:
             integral_before, integral_after)
         age_next = unsigned(self.spill_age + 1, 11)
         settled_learned = (self.learned >> self.spill_node) & 1
+
+        # mean of the ratios before this edge
+        if self.mean_count == 0:
+            self.mean = unsigned((self.mean_total * THIRD_Q19) >> 19, 16)
+            self.mean_total = field(self.ratio[0], 8, 16) + field(self.ratio[1], 8, 16) + field(self.ratio[2], 8, 16)
+            self.mean_count = MEAN_STEPS
+        else:
+            self.mean_count -= 1
 
         for n in range(RING_NODES):
             self.ratio[n] = floored(next_ratio[n], next_ratio[(n + 1) % RING_NODES],
