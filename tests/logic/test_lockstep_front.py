@@ -197,7 +197,7 @@ async def word_changed_while_locked_slow(dut):
 async def words_out_of_pattern(dut):
     """Locked at 20, then a word with a bubble, a count misread twice by different amounts, and
     three words with no edge, as from a stuck SAFF bank."""
-    dco, _ = await search_cases.search_and_lock(dut, "slow", 20, cycles=570)
+    dco, _ = await search_cases.search_and_lock(dut, "slow", 20, cycles=680)
     sample = dco.sample
     cycle = {"now": 0}
 
