@@ -193,6 +193,104 @@ Gain estimate without the SAFF clock dither
   the estimate stays within 0.0055 to 0.0069. A logic that tracks with the dither off still has
   no guard against this fall.
 
+Band search on one multiplier
+  Band search formed the span correction (a 24 by 24 by 17 bit product), the node ratios' offsets,
+  steps and scales and the fine target as combinational products, and a trial synthesis with
+  generic cells was still in ABC after 15 minutes on that module alone. They now run on one
+  shared multiplier, two bits of the multiplier a cycle, in jobs of 9 to 21 steps. The square term
+  runs during the first ratio step, and the three ratio steps and the fine target during the
+  settle step, which ends on tick 120. The settle step lasts 121 cycles where it lasted 17
+  (``SEARCH_SETTLE``), 104 cycles more a search. The cases that run a fixed
+  number of cycles through a search were lengthened by 110 cycles. ``words_out_of_pattern_slow``
+  had kept 570 cycles and never reached tracking until it was given 680 as well.
+
+Reciprocals left combinational
+  The reciprocals of the period and gain estimates take a Newton step every two cycles on one
+  product of about 20 by 25 bits each, 2,361 and 2,414 cells on the slow library. With that
+  product on a two-bit-a-cycle multiplier a step took 26 to 28 cycles. The period reciprocal then
+  lagged the coarse trials of a band search, which last 10 cycles, and at slow and FCW 16 the
+  search read coarse code 24 as too fast, kept band 18 and failed calibration
+  (``cold_start_at_16_slow``). A long division exact to the floor was tried in its place (679
+  and 697 cells at 4 quotient bits a cycle). At 4 bits a cycle, a division every 6 or 7 cycles, a
+  preset start had the seed's reciprocal only from its twelfth edge, and the two pull-in cases,
+  ``preset_within_a_third_of_a_code_settles``, ``phase_step_while_locked_slow`` and
+  ``trials_above_8_ghz_fast`` failed. With the first division started on the second edge after
+  reset and 8, 12 and 24 bits a cycle (a division every 3, 2 and 1 cycles),
+  ``engage_without_a_frequency_step`` (fine code moved by exactly 1.0 at engage, the limit being
+  under 1.0) and ``phase_step_while_locked_slow`` (peak error exactly 0.150 UI, the limit being
+  above 0.15) failed with each, and test_twin's replays of the transistor runs engaged a cycle
+  off the recorded states with 8 and 12 bits. The Newton form sits one or two lsbs below the
+  exact reciprocal and follows a moving estimate within two cycles, and these cases and the
+  recorded runs rest on its values. The reciprocals keep the Newton step, and a sequential form
+  needs those runs recorded again.
+
+SAFF clock dither sizes in blocks
+  The stage sizes were corrected on every word by the centred level times the phase step times
+  the period estimate, three 37-bit products a cycle beside the period product. Each stage now
+  sums the centred level times the phase step over a block of 32 words, and the three sums of a
+  block are multiplied by the period on one shared multiplier, two bits of the period a cycle.
+  The sizes move 9, 18 and 27 cycles after the block's last word, by the block's whole
+  correlation floored once, and a block restarts whenever the dither stops tracking. At 2^-12 a
+  word the sizes settle over thousands of words, so the lag of up to 59 cycles is small against
+  it. The module went from 5,345 to 3,831 cells. In the normaliser's dither cases the sizes at the
+  end stayed within 2.2 % of the plant's (the limit is 5 %):
+
+  ========================== ======================== ========================
+  Case                       Every word               Blocks of 32
+  ========================== ======================== ========================
+  slow at 20, seeds +40 %    -1.20, +0.75, +1.74 %    -1.33, +0.38, +2.17 %
+  fast at 16, seeds -40 %    -0.06, -0.47, +0.93 %    +2.09, -0.35, +1.02 %
+  ========================== ======================== ========================
+
+  The gain estimates of the same cases ended 2.75 % and 5.06 % low, against 2.02 % and 5.81 %.
+
+Mean of the node ratios
+  ``ratio_est`` multiplied the sum of the three node ratios by 2^19 / 3 every cycle. The sum is
+  now taken every 10 cycles and multiplied on a two-bit-a-cycle multiplier, so the mean lags the
+  ratios by 10 to 20 cycles and reads zero for the first 20 cycles after reset. Only the status
+  outputs read it. The search cases read it 20 cycles after tracking begins, and the preset trace
+  (``tests/cases/preset_trace.txt``) was written again, differing only in that column.
+
+Synthesis
+---------
+
+``scripts/synth.sh ostrel_ctrl hier`` reads ``rtl/files.f`` with read_slang, runs Yosys's
+``synth -booth`` without ABC, maps the flip-flops and then runs ABC once onto the slow RVT
+Liberty (SIMPLE, AO, OA, INVBUF and SEQ at SS). The ``flat`` argument flattens the design before
+mapping. The script prints the cells, the area and the ABC time of every module and the wall
+time, and leaves the log and the statistics in ``build/synth``. Booth encoding took the loop
+filter from 9,230 to 7,753 cells and the phase detector from 3,150 to 2,813, but it adds about
+320 cells to the clock dither's small products (3,531 without it, synthesised alone).
+
+The run on the logic as committed with this note took 77 s with the hierarchy kept and 122 s
+flattened (81 s of it in ABC), on one core:
+
+==================== ======= ========== ========
+Module               Cells   Area (um2) ABC (s)
+==================== ======= ========== ========
+loop_filter          7,753   782.9      15.1
+band_search          5,460   625.0      2.0
+spill_ratio          4,446   429.9      1.3
+clock_dither         3,831   441.6      0.7
+normalise            3,381   351.4      15.4
+phase_detect         2,813   285.1      1.7
+reciprocal (gain)    2,414   243.5      6.9
+reciprocal (period)  2,361   238.7      10.3
+tdc_decode           522     43.4       0.5
+lock_detect          316     38.3       0.2
+sequencer            172     22.4       0.2
+ostrel_ctrl (top)    150     25.4       0.1
+bank_encode          142     10.4       0.1
+whole, hierarchical  33,761  3,537.9
+whole, flattened     32,505  3,446.5    81.4
+==================== ======= ========== ========
+
+Of the 32,505 cells of the flattened run, 1,616 are flip-flops (DFFASRHQNx1) and 2,086
+inverters. The design does not meet 20,000 cells. The loop's own path (loop filter, phase
+detector and TDC decoder) holds 11,088 of them, the register block will add 256 flip-flops and
+their read multiplexer, and the two reciprocals, band search, the spill ratio, the normaliser and
+the clock dither hold 21,893.
+
 Logic bench around the loop model
 ---------------------------------
 

@@ -1,0 +1,88 @@
+#!/usr/bin/env bash
+# usage: scripts/synth.sh [top] [hier|flat]
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+top=${1:-ostrel_ctrl}
+mode=${2:-hier}
+out=$root/build/synth
+nldm=${FLOW_HOME:?FLOW_HOME is not set}/platforms/asap7/lib/NLDM
+case $mode in
+  hier|flat) ;;
+  *) echo "synth: mode $mode is neither hier nor flat" >&2; exit 1 ;;
+esac
+mkdir -p "$out"
+
+# slow RVT libraries, unzipped once
+libs=()
+for kind in SIMPLE AO OA INVBUF; do
+  zipped=$(ls "$nldm"/asap7sc7p5t_${kind}_RVT_SS_nldm_*.lib.gz)
+  plain=$out/$(basename "$zipped" .gz)
+  [ -f "$plain" ] || gunzip -c "$zipped" > "$plain"
+  libs+=("$plain")
+done
+seq_lib=$nldm/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib
+[ -f "$seq_lib" ] || { echo "synth: $seq_lib is missing" >&2; exit 1; }
+libs+=("$seq_lib")
+
+sources=()
+while read -r name; do
+  [ -n "$name" ] && sources+=("$root/rtl/$name")
+done < "$root/rtl/files.f"
+
+liberty_args=""
+for lib in "${libs[@]}"; do
+  liberty_args+=" -liberty $lib"
+done
+
+keep="--keep-hierarchy"
+flatten=""
+[ "$mode" = flat ] && { keep=""; flatten="flatten;"; }
+
+# synth without its own abc, so that abc runs once, onto the library. Booth encoding takes about
+# a sixth off the loop filter's multipliers.
+log=$out/${top}_${mode}.log
+stat=$out/${top}_${mode}.stat
+script="read_slang $keep --top $top ${sources[*]};
+hierarchy -top $top;
+synth -top $top -noabc -booth;
+$flatten
+dfflibmap$liberty_args;
+abc$liberty_args;
+opt_clean;
+tee -o $stat stat$liberty_args"
+
+rm -f "$stat"
+start=$(date +%s)
+yosys -q -t -l "$log" -p "$script" > /dev/null
+end=$(date +%s)
+
+# abc seconds by module, from the time stamps of the log
+awk '
+  function stamp(line) { match(line, /^\[[0-9.]+/); return substr(line, 2, RLENGTH - 1) + 0 }
+  /Extracting gate netlist of module/ {
+    if (module != "") seconds[module] += stamp($0) - begun
+    module = $0; sub(/.*module `\\/, "", module); sub(/'"'"'.*/, "", module); begun = stamp($0)
+  }
+  /Executing OPT_CLEAN/ && module != "" { seconds[module] += stamp($0) - begun; module = "" }
+  END { for (m in seconds) printf "%s %.1f\n", m, seconds[m] }
+' "$log" > "$out/${top}_${mode}.abc_seconds"
+
+# cells, area and abc seconds by module
+awk '
+  FNR == NR { abc[$1] = $2; next }
+  { sub(/^\[[0-9.]+\] /, "") }
+  /^=== / { module = $2 }
+  /^ +[0-9]+ +[0-9.E+-]+ +cells$/ { cells[module] = $1; area[module] = $2 }
+  /Chip area for (top )?module/ { value = $NF; gsub(/[^0-9.]/, "", value); area[module] = value }
+  END {
+    for (m in cells) {
+      seconds = (m in abc) ? sprintf("%7.1f s abc", abc[m]) : ""
+      printf "%-48s %8d cells %10.2f um2 %s\n", m, cells[m], area[m], seconds
+      found++
+    }
+    if (!found) exit 1
+  }
+' "$out/${top}_${mode}.abc_seconds" "$stat" | sort \
+  || { echo "synth: no cell counts in $stat" >&2; exit 1; }
+echo "wall time $((end - start)) s ($top, $mode)"
