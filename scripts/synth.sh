@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
 # usage: scripts/synth.sh [top] [hier|flat]
+# SYNTH_FILES names another file list (default rtl/files.f), and SYNTH_OUT another output folder.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 top=${1:-ostrel_ctrl}
 mode=${2:-hier}
-out=$root/build/synth
+list=${SYNTH_FILES:-$root/rtl/files.f}
+out=${SYNTH_OUT:-$root/build/synth}
 nldm=${FLOW_HOME:?FLOW_HOME is not set}/platforms/asap7/lib/NLDM
 case $mode in
   hier|flat) ;;
@@ -25,10 +27,13 @@ seq_lib=$nldm/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib
 [ -f "$seq_lib" ] || { echo "synth: $seq_lib is missing" >&2; exit 1; }
 libs+=("$seq_lib")
 
+[ -f "$list" ] || { echo "synth: file list $list is missing" >&2; exit 1; }
+folder=$(cd "$(dirname "$list")" && pwd)
 sources=()
 while read -r name; do
-  [ -n "$name" ] && sources+=("$root/rtl/$name")
-done < "$root/rtl/files.f"
+  [ -n "$name" ] && sources+=("$folder/$name")
+done < "$list"
+[ ${#sources[@]} -gt 0 ] || { echo "synth: $list names no source" >&2; exit 1; }
 
 liberty_args=""
 for lib in "${libs[@]}"; do

@@ -1,0 +1,2 @@
+held.sv
+pair.sv
