@@ -30,6 +30,7 @@ def main():
     commit = sys.argv[1] if len(sys.argv) > 1 else BASELINE
     # the runner hands sys.path to the simulator, and the harness imports the package
     sys.path[:0] = [str(LOGIC), str(ROOT)]
+    from ostrel.cocotb_results import ResultsError, failed, ran, read_testcases
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
         sources = export_rtl(commit, scratch)
@@ -39,9 +40,15 @@ def main():
         runner.build(sources=sources, hdl_toplevel=top, build_dir=scratch / "build",
                      build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
         os.environ["OSTREL_TRACE_SOURCE"] = commit
-        runner.test(test_module="test_preset_trace", hdl_toplevel=top,
+        results = runner.test(test_module="test_preset_trace", hdl_toplevel=top,
                     build_dir=scratch / "build", test_dir=scratch / "run", timescale=("1ps", "1ps"),
                     extra_env={"OSTREL_TRACE_SOURCE": commit})
+        try:
+            cases = [case for runs in read_testcases(results).values() for case in runs if ran(case)]
+        except ResultsError as exc:
+            sys.exit(f"make_preset_trace: {exc}")
+        if not cases or any(failed(case) for case in cases):
+            sys.exit(f"make_preset_trace: the trace case did not pass on {commit}, so preset_trace.txt was left as it was")
     print(LOGIC.parent / "cases" / "preset_trace.txt")
 
 
