@@ -41,8 +41,8 @@ def main():
                      build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
         os.environ["OSTREL_TRACE_SOURCE"] = commit
         results = runner.test(test_module="test_preset_trace", hdl_toplevel=top,
-                    build_dir=scratch / "build", test_dir=scratch / "run", timescale=("1ps", "1ps"),
-                    extra_env={"OSTREL_TRACE_SOURCE": commit})
+                              build_dir=scratch / "build", test_dir=scratch / "run",
+                              timescale=("1ps", "1ps"), extra_env={"OSTREL_TRACE_SOURCE": commit})
         try:
             cases = [case for runs in read_testcases(results).values() for case in runs if ran(case)]
         except ResultsError as exc:
