@@ -12,6 +12,7 @@ from ostrel.blocks import codes_near  # noqa: E402
 from ostrel.model.dco import FitError, local_fit  # noqa: E402
 from ostrel.model.figures import Model, ModelError, phase_step  # noqa: E402
 from ostrel.model.tdc import TdcError, TdcFit  # noqa: E402
+from ostrel.retimer_fit import SAFF_EDGE_DECISION  # noqa: E402
 
 FCW = 20
 # The type I pull-in closes about 0.24 of the error a cycle after two cycles of delay, so a start
@@ -172,13 +173,15 @@ def main():
     steps = spice.measures(text.replace("Transient timepoints", "tranpoints"), ["tranpoints"])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    # the model from the same start: codes, seeds, alignment edge and reference step
+    # the model from the same start: codes, seeds, alignment edge and reference step. The bench
+    # measures no retimer decision, so the model counts at the level-0 SAFF clock edge; on the
+    # recorded fits the phase step was the same at the tdc bench's decision.
     tracked = (time > ref[first]) & (time < ref[first + TRACK_CYCLES - 1])
     duty = dco_fit.duty_cycle(time[tracked], wave["xa.ckv_b"][tracked], corner.vdd / 2, skip=1,
                               count=FCW * (TRACK_CYCLES - 2))
     model = Model(local_fit(codes["coarse"], codes["medium"], codes["fine"], codes["above"], codes["below"],
                             codes["medium_hz"], duty, corner.temp),
-                  TdcFit.from_tap_times(edges, starts))
+                  TdcFit.from_tap_times(edges, starts), retimer=SAFF_EDGE_DECISION)
     modelled = phase_step(model, FCW, corner.temp, (start.coarse, start.medium, start.fine),
                           start.fine + start.fraction / 256,
                           (start.period_seed / 256, start.gain_seed / 2**18, start.ratio_seed / 256),

@@ -17,6 +17,7 @@ from ostrel.model.figures import (COLD_START_LIMIT, ESTIMATE_TAIL, Model, ModelE
 from ostrel.model.runs import fit_dco  # noqa: E402
 from ostrel.model.tdc import TdcError, TdcFit  # noqa: E402
 from ostrel.model.transfer import measure_transfer  # noqa: E402
+from ostrel.retimer_fit import SAFF_EDGE_DECISION  # noqa: E402
 from ostrel.spice import SimulationError, corner_from_env  # noqa: E402
 
 SEEDS = tuple(range(101, 111))
@@ -87,8 +88,9 @@ def main():
         print(f"{tag}_tdc_step_ps = {tdc.mean_step * 1e12:.4g}")
         print(f"{tag}_saff_offset_mv = {1e3 * np.max(np.abs(offsets)):.4g}")
         complete = True
+        # no retimer run: on the recorded fits the transfer was the same at the tdc bench's decision
         for line, line_tdc in (("own", tdc), ("fast", fast_tdc)):
-            model = Model(dco, line_tdc)
+            model = Model(dco, line_tdc, retimer=SAFF_EDGE_DECISION)
             for fcw in FCWS:
                 name = f"{tag}_{line}_{fcw}"
                 try:

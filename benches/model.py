@@ -16,7 +16,7 @@ from ostrel.model.figures import (ESTIMATE_STARTS, NODE_NAMES, Model, ModelError
                                   cold_start, estimate_run, loop_figures, ramp, settle_normaliser, worst)
 from ostrel.model.fits import fit_record  # noqa: E402
 from ostrel.model.jitter import JITTER_FCW, jitter_figures, model_noise  # noqa: E402
-from ostrel.model.runs import fit_dco, fit_tdc  # noqa: E402
+from ostrel.model.runs import fit_dco, fit_tdc, measure_retimer  # noqa: E402
 from ostrel.model.tdc import TdcError  # noqa: E402
 from ostrel.model.transfer import measure_transfer, transfer_cases  # noqa: E402
 from ostrel.spice import SimulationError, corner_from_env  # noqa: E402
@@ -107,7 +107,14 @@ def main():
     tdc = fit_tdc(corner, folder / "tdc")
     figures["model_tdc_fit_s"] = time.monotonic() - tdc_started
     figures["model_fit_s"] = time.monotonic() - started
-    quiet = Model(dco, tdc)
+
+    # the retimer's decision, where every run of the loop takes the held count
+    started = time.monotonic()
+    retimer = measure_retimer(corner, folder / "retimer")
+    for temp, decision in zip(retimer.temps_c, retimer.decisions_s):
+        figures[f"model_retimer_decision_ps_{temp:g}c"] = decision * 1e12
+    figures["model_retimer_s"] = time.monotonic() - started
+    quiet = Model(dco, tdc, retimer=retimer)
     figures.update(tdc_figures(quiet))
     write_fit(folder / "model_fit.json", corner, dco, tdc)
 
@@ -115,9 +122,10 @@ def main():
     started = time.monotonic()
     home = float(corner.temp)
     ring = dco_noise(corner, folder / "ring_noise", quiet.nearest_codes(JITTER_FCW, home), log=log)
+    figures["model_ring_noise_s"] = time.monotonic() - started
     tdc_own = tdc_noise(corner, folder / "tdc_noise", log=log)
     figures.update(noise_figures(ring, tdc_own))
-    model = Model(dco, tdc, model_noise(ring, tdc_own))
+    model = Model(dco, tdc, model_noise(ring, tdc_own), retimer)
     figures["model_noise_s"] = time.monotonic() - started
 
     started = time.monotonic()

@@ -69,11 +69,7 @@ def deck(corner, cycles=None):
         "Ngn2 gmid vdd vss vss nmos_lvt l=20n nfin=12",
         "Ntp fref_tdc gaten vdd vdd pmos_lvt l=20n nfin=32",
         "Ntn fref_tdc gaten vss vss nmos_lvt l=20n nfin=32",
-
-        # the 32 saff clock inputs as their gate fins: a 4-fin tail and four 1-fin precharge devices each
-        "Nckn vss fref_tdc vss vss nmos_lvt l=20n nfin=128",
-        "Nckp vdd fref_tdc vdd vdd pmos_lvt l=20n nfin=128",
-    ]
+    ] + tdc_runs.SAFF_CLOCK_LOAD
     for k, name in enumerate(BITS):
         values = [dither_fit.code_bits(levels)[k] for levels in cycles]
         lines += bit_source(name, values, corner.vdd)

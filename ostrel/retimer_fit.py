@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 from ostrel import tdc_fit
@@ -141,17 +143,16 @@ def source_delay(sources, references, period, spread):
     return float(np.median(delays))
 
 
-def lock_figures(time, waves, level, period, points, widest, setpoint_tap, sources, spread):
-    """Retimer decision and lock phase from one run: waves holds ckv_b, ckv_c, fref_tdc, ckr and
-    the taps, sources the reference source's edge times.
+def decision_figures(time, waves, level, period, points, widest, sources, spread):
+    """Retimer decision from one run: waves holds ckv_c, fref_tdc and ckr, sources the reference
+    source's edge times.
 
-    The reference edge is the rise of fref_tdc, the SAFF clock. In lock it coincides with the
-    ckv_b rising edge's arrival at the setpoint tap, and the retimer captures on the ckv_c fall.
-    The retimer's own reference may lead fref_tdc, so ckr is paired with the source edge.
-    """
+    The reference edge is the rise of fref_tdc, the level-0 SAFF clock, and the retimer captures
+    on the ckv_c fall. The retimer's own reference may lead fref_tdc, so ckr is paired with the
+    source edge. Returns the setup (the advance of the capturing fall over the SAFF clock edge at
+    the boundary), the bracket's width and the SAFF clock's delay from the source."""
     period = _positive(period, "period")
-    missing = [n for n in ["ckv_b", "ckv_c", "fref_tdc", "ckr"] + [f"tap{k}" for k in range(tdc_fit.TAPS)]
-               if n not in waves]
+    missing = [n for n in ("ckv_c", "fref_tdc", "ckr") if n not in waves]
     if missing:
         raise MeasurementError(f"the retimer run lacks {', '.join(missing)}")
     sources = _edges(sources, "source edges")
@@ -169,7 +170,21 @@ def lock_figures(time, waves, level, period, points, widest, setpoint_tap, sourc
     except OutsideWindow as outside:
         outside.delay = delay
         raise
-    setup = (low + high) / 2
+    return dict(setup=(low + high) / 2, bracket=high - low, delay=delay, period=period)
+
+
+def lock_figures(time, waves, level, period, points, widest, setpoint_tap, sources, spread):
+    """Retimer decision and lock phase from one run: waves holds ckv_b, ckv_c, fref_tdc, ckr and
+    the taps, sources the reference source's edge times.
+
+    The decision is that of decision_figures. In lock the SAFF clock edge coincides with the
+    ckv_b rising edge's arrival at the setpoint tap."""
+    missing = [n for n in ["ckv_b"] + [f"tap{k}" for k in range(tdc_fit.TAPS)] if n not in waves]
+    if missing:
+        raise MeasurementError(f"the retimer run lacks {', '.join(missing)}")
+    found = decision_figures(time, waves, level, period, points, widest, sources, spread)
+    references = crossings(time, waves["fref_tdc"], level, "rise")
+    falls = crossings(time, waves["ckv_c"], level, "fall")
 
     # ckv_b rising edges whose arrival at the setpoint tap lies inside the run
     rises = crossings(time, waves["ckv_b"], level, "rise")
@@ -183,8 +198,7 @@ def lock_figures(time, waves, level, period, points, widest, setpoint_tap, sourc
         raise MeasurementError(f"a ckv_b rising edge did not reach tap {setpoint_tap}")
     lock = float(np.median(arrivals - rises))
     high_time = float(np.median(paired_after(rises, falls, "ckv_c fall") - rises))
-    return dict(setup=setup, bracket=high - low, lock=lock, high_time=high_time, boundary=high_time - setup,
-                delay=delay, period=period)
+    return dict(found, lock=lock, high_time=high_time, boundary=high_time - found["setup"])
 
 
 def level_margin(run, level0):
@@ -206,3 +220,36 @@ def level_margin(run, level0):
     margin, late, early = retimer_margin(run["boundary"], run["lock"], period, shift)
     return dict(margin=margin, late=late, early=early, shift=shift,
                 decision=_finite(run["setup"], "setup") + shift)
+
+
+@dataclass(frozen=True)
+class RetimerDecision:
+    """The retimer's decision after the level-0 SAFF clock edge in s, measured at two or more
+    temperatures, linear between them."""
+    temps_c: tuple
+    decisions_s: tuple
+
+    def __post_init__(self):
+        try:
+            temps = np.asarray(self.temps_c, dtype=float)
+            decisions = np.asarray(self.decisions_s, dtype=float)
+        except (TypeError, ValueError):
+            raise MeasurementError("retimer decisions need numbers for temperatures and decisions") from None
+        if temps.ndim != 1 or temps.size < 2 or decisions.shape != temps.shape:
+            raise MeasurementError("retimer decisions need one decision at each of two or more temperatures")
+        if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(decisions)) and np.all(np.diff(temps) > 0)):
+            raise MeasurementError("retimer decisions need finite decisions at rising temperatures")
+        object.__setattr__(self, "temps_c", tuple(float(t) for t in temps))
+        object.__setattr__(self, "decisions_s", tuple(float(d) for d in decisions))
+
+    def at(self, temperature):
+        """Decision in s at each temperature, which must lie within the measured ones."""
+        temperature = np.asarray(temperature, dtype=float)
+        low, high = self.temps_c[0], self.temps_c[-1]
+        if not np.all((temperature >= low) & (temperature <= high)):
+            raise MeasurementError(f"a temperature lies outside the retimer decisions' {low:g} to {high:g} C")
+        return np.interp(temperature, self.temps_c, self.decisions_s)
+
+
+# a model that takes the count at the level-0 SAFF clock edge, for runs with no retimer deck
+SAFF_EDGE_DECISION = RetimerDecision((0.0, 100.0), (0.0, 0.0))

@@ -16,7 +16,7 @@ CKV_PERIOD = 200 * PS
 LINE_RISE = 200 * PS
 # each edge has 1 ns to cross the line and its two input stages, room for about twice the 15 ps step limit
 LINE_HIGH = 1000 * PS
-LINE_STOP = 2200 * PS
+LINE_STOP = LINE_RISE + 2 * LINE_HIGH
 SWEEP_START = 500 * PS
 SWEEP_FRACTION = 0.8
 SWEEP_MAX_STEP = 2.5 * PS
@@ -36,6 +36,13 @@ RETIMER_GUESS = (-12 * PS, 12 * PS)
 RETIMER_LEVELS = (0, 7)
 RETIMER_LEVEL_WIDTH = 8 * PS
 RETIMER_SPREAD = 1 * PS
+
+
+# the 32 saff clock inputs as their gate fins: a 4-fin tail and four 1-fin precharge devices each
+SAFF_CLOCK_LOAD = [
+    "Nckn vss fref_tdc vss vss nmos_lvt l=20n nfin=128",
+    "Nckp vdd fref_tdc vdd vdd pmos_lvt l=20n nfin=128",
+]
 
 
 def driver(name, node, source):
@@ -87,12 +94,12 @@ def nodeset():
     return ".nodeset v(ckv_b)=0 v(xtdc.xline.in)={vdd} " + " ".join(values)
 
 
-def line_deck(corner):
+def line_deck(corner, high=LINE_HIGH):
     # ckv_b falls, then rises once the line has settled; fref runs but ref_en holds the saff
     # clocks low, the state in which a sampled edge travels the line
     tap_nodes = " ".join(f"v(xtdc.{tap})" for tap in TAPS)
     source_fall = LINE_RISE
-    source_rise = LINE_RISE + LINE_HIGH
+    source_rise = LINE_RISE + high
     lines = header(corner, "* tdc line step and range")
     lines += driver("ckv", "ckv_b", f"pwl(0 {{vdd}} {source_fall / PS - 9:.0f}p {{vdd}} "
                                     f"{source_fall / PS + 9:.0f}p 0 {source_rise / PS - 9:.0f}p 0 "
@@ -103,7 +110,8 @@ def line_deck(corner):
     ]
     lines += level("ref_en", "ref_en", 0)
     lines += tdc_instance()
-    lines += [nodeset(), ".options method=trap klu rshunt=1e12", f".tran 0.5p {LINE_STOP / PS:.0f}p 0 1p"]
+    lines += [nodeset(), ".options method=trap klu rshunt=1e12",
+              f".tran 0.5p {(source_rise + high) / PS:.0f}p 0 1p"]
     lines.append(spice.control("run", f"wrdata line.dat v(ckv_b) v(fref_tdc) {tap_nodes}"))
     return "\n".join(lines) + ".end\n"
 
@@ -143,13 +151,13 @@ def sweep_deck(corner, delta, cycles, max_step=SWEEP_MAX_STEP):
     return "\n".join(lines) + ".end\n", stop
 
 
-def line_edges(corner, folder):
+def line_edges(corner, folder, high=LINE_HIGH):
     """Tap crossing times of one ckv_b edge of each sense, that edge's ckv_b crossing, and the
-    highest level fref_tdc reached while gated."""
-    spice.run(line_deck(corner), folder, "line")
+    highest level fref_tdc reached while gated. Each edge has high to cross."""
+    spice.run(line_deck(corner, high), folder, "line")
     names = ["ckv_b", "fref_tdc"] + TAPS
     time, waves = spice.read_wrdata(Path(folder) / "line.dat", names)
-    spice.check_span(time, LINE_STOP)
+    spice.check_span(time, LINE_RISE + 2 * high)
     middle = corner.vdd / 2
     edges, starts = {}, {}
     for sense in tdc_fit.SENSES:
@@ -229,13 +237,16 @@ def retimer_sources(period, first, delta, points):
     return first + (RETIMER_PERIODS * period + delta) * np.arange(points)
 
 
-def retimer_deck(corner, tag, period, first, delta, points, dither_level=0):
+def retimer_deck(corner, tag, period, first, delta, points, dither_level=0, line=True):
     """Retimer, tdc and refbuf with ckv_b and ckv_c at the lock period. The reference repeats
     every three periods plus delta and stays high for one and a half, so that each edge has a
-    clean ckr pulse and leads its ckv_c fall by delta less than the edge before."""
+    clean ckr pulse and leads its ckv_c fall by delta less than the edge before.
+
+    Without the line the tdc is left out and its SAFF clock inputs stand as gate fins on
+    fref_tdc, which is all that the retimer's decision against the SAFF clock edge needs."""
     repeat = RETIMER_PERIODS * period + delta
     stop = first + (points - 1) * repeat + 2.5 * period
-    taps = [f"v(xtdc.{tap})" for tap in TAPS]
+    taps = [f"v(xtdc.{tap})" for tap in TAPS] if line else []
     nodes = " ".join(["v(ckv_b)", "v(ckv_c)", "v(fref_tdc)", "v(ckr)"] + taps)
     lines = header(corner, f"* retimer decision at {1 / period / 1e9:.3g} GHz, dither level {dither_level}")
     for name, node in (("ckv", "ckv_b"), ("ckc", "ckv_c")):
@@ -249,7 +260,11 @@ def retimer_deck(corner, tag, period, first, delta, points, dither_level=0):
     lines += level("en", "en", "{vdd}")
     # bypass high until the ring runs, as in reset, so that the select latch starts retimed
     lines += level("bypass", "bypass", "pwl(0 {vdd} 200p {vdd} 220p 0)")
-    lines += tdc_instance(dither_level)
+    instance = tdc_instance(dither_level)
+    if not line:
+        unused = ("Xtdc ",) + tuple(f"C{bit} " for bit in BITS)
+        instance = [entry for entry in instance if not entry.startswith(unused)] + SAFF_CLOCK_LOAD
+    lines += instance
     lines += [
         "Xret vdd vss fref_b ckv_c en bypass ckr retimer",
         # the counter's clock input, its only load on ckv_c
@@ -260,10 +275,10 @@ def retimer_deck(corner, tag, period, first, delta, points, dither_level=0):
         "Cen en vss {cwire}",
         "Cbypass bypass vss {cwire}",
         "Cckr ckr vss {5f*cscale}",
-        nodeset(),
-        ".options method=trap klu rshunt=1e12",
-        f".tran 0.5p {stop / PS:.3f}p 0 {SWEEP_MAX_STEP / PS:.3g}p",
     ]
+    if line:
+        lines.append(nodeset())
+    lines += [".options method=trap klu rshunt=1e12", f".tran 0.5p {stop / PS:.3f}p 0 {SWEEP_MAX_STEP / PS:.3g}p"]
     lines.append(spice.control("run", f"wrdata {tag}.dat {nodes}"))
     return "\n".join(lines) + ".end\n", stop
 
@@ -277,23 +292,28 @@ def retimer_first_edge(period, placing, lead):
     return fall + turns * period - offset
 
 
-def measure_retimer(corner, folder, fcw, placing, centre, points, delta, dither_level=0):
+def measure_retimer(corner, folder, fcw, placing, centre, points, delta, dither_level=0, line=True):
     """Retimer decision and lock phase at fcw times the reference, every dither stage at one
     level, from a window of leads around centre. The window is placed from the level-0 delay of
-    fref_tdc, so at another level it sits where a decision that does not follow the dither lies."""
+    fref_tdc, so at another level it sits where a decision that does not follow the dither lies.
+    Without the line the run gives the decision alone."""
     period = 1 / (fcw * FREF)
     first = retimer_first_edge(period, placing, centre + (points - 1) * delta / 2)
     tag = f"retimer{fcw}_level{dither_level}"
-    deck, stop = retimer_deck(corner, tag, period, first, delta, points, dither_level)
+    deck, stop = retimer_deck(corner, tag, period, first, delta, points, dither_level, line)
     spice.run(deck, folder, tag)
-    names = ["ckv_b", "ckv_c", "fref_tdc", "ckr"] + TAPS
+    names = ["ckv_b", "ckv_c", "fref_tdc", "ckr"] + (TAPS if line else [])
     time, waves = spice.read_wrdata(Path(folder) / f"{tag}.dat", names)
     spice.check_span(time, stop)
+    sources = retimer_sources(period, first, delta, points)
+    if not line:
+        return retimer_fit.decision_figures(time, waves, corner.vdd / 2, period, points, 1.5 * delta, sources,
+                                            RETIMER_SPREAD)
     return retimer_fit.lock_figures(time, waves, corner.vdd / 2, period, points, 1.5 * delta, SETPOINT_TAP,
-                                    retimer_sources(period, first, delta, points), RETIMER_SPREAD)
+                                    sources, RETIMER_SPREAD)
 
 
-def find_decision(corner, folder, fcw, dither_level, placing, centre, width, level0=None):
+def find_decision(corner, folder, fcw, dither_level, placing, centre, width, level0=None, line=True):
     """One retimer run whose window crosses the decision. A window that misses moves towards it,
     at most RETIMER_MOVES times, by its span less one point. Away from level 0, once a step
     towards a decision that follows the dither has missed again, the window jumps to where that
@@ -305,7 +325,7 @@ def find_decision(corner, folder, fcw, dither_level, placing, centre, width, lev
     start, last = centre, 0.0
     for _ in range(RETIMER_MOVES + 1):
         try:
-            return measure_retimer(corner, folder, fcw, placing, centre, points, RETIMER_DELTA, dither_level)
+            return measure_retimer(corner, folder, fcw, placing, centre, points, RETIMER_DELTA, dither_level, line)
         except retimer_fit.OutsideWindow as outside:
             caught = np.median(outside.leads) < centre + 0.5 / (fcw * FREF)
             move = -span if caught else span

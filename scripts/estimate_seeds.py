@@ -1,5 +1,6 @@
 """Normaliser estimates after the model bench's temperature swing, over noise seeds, from the
-recorded fits and noise estimates (tests/cases/model_fits.json, tests/cases/model_noise.json)."""
+recorded fits, noise estimates and retimer decisions (tests/cases/model_fits.json,
+tests/cases/model_noise.json, tests/cases/retimer_decisions.json)."""
 import argparse
 import json
 import sys
@@ -13,6 +14,7 @@ import numpy as np  # noqa: E402
 from ostrel.model.figures import ESTIMATE_STARTS, Model, estimate_run  # noqa: E402
 from ostrel.model.fits import read_fit  # noqa: E402
 from ostrel.model.noise import ModelNoise  # noqa: E402
+from ostrel.retimer_fit import RetimerDecision  # noqa: E402
 from ostrel.spice import CORNERS  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -21,7 +23,9 @@ CASES = ROOT / "tests" / "cases"
 def model(corner, seed):
     dco, tdc = read_fit(json.loads((CASES / "model_fits.json").read_text())["fits"][corner])
     noise = json.loads((CASES / "model_noise.json").read_text())["corners"][corner]
-    return Model(dco, tdc, ModelNoise(noise["thermal_hz"], noise["flicker_hz2"], noise["tdc_rms_s"], seed))
+    decisions = json.loads((CASES / "retimer_decisions.json").read_text())["corners"][corner]
+    retimer = RetimerDecision(decisions["temps_c"], np.asarray(decisions["decision_ps"]) * 1e-12)
+    return Model(dco, tdc, ModelNoise(noise["thermal_hz"], noise["flicker_hz2"], noise["tdc_rms_s"], seed), retimer)
 
 
 def main():

@@ -22,6 +22,7 @@ from ostrel.mismatch import seed_tdc, seeded  # noqa: E402
 from ostrel.model.figures import Model  # noqa: E402
 from ostrel.model.fits import read_fit  # noqa: E402
 from ostrel.model.tdc import TdcError  # noqa: E402
+from ostrel.retimer_fit import SAFF_EDGE_DECISION  # noqa: E402
 from mismatch import loop_figures  # noqa: E402  (benches/mismatch.py)
 
 CASES = ROOT / "tests" / "cases"
@@ -51,7 +52,7 @@ def main():
         own, _, _ = seed_tdc(seeded(corner, seed), args.folder / f"seed{seed}", clock)
         for name, line in (("own", own), ("uniform", uniform_line(own))):
             for fcw in FCWS:
-                got = loop_figures(Model(dco, line), fcw, float(corner.temp))
+                got = loop_figures(Model(dco, line, retimer=SAFF_EDGE_DECISION), fcw, float(corner.temp))
                 print(f"{seed} {name} {fcw} {got['gain_error_pct']:.2f} {got['loop_gain_error_pct']:.2f} "
                       f"{got['bandwidth_mhz']:.3f}", flush=True)
 

@@ -7,6 +7,7 @@ from ostrel.model.dco import FitError
 from ostrel.model.figures import Model, ModelError
 from ostrel.model.fits import fit_record, read_fit
 from ostrel.model.tdc import TdcFit
+from ostrel.retimer_fit import SAFF_EDGE_DECISION
 from tests.test_model_loop import MODEL
 
 PS = 1e-12
@@ -20,7 +21,7 @@ def line(step):
 def model_over_temperature():
     clock = {0.0: np.array([np.arange(8) * PS] * 3), 100.0: np.array([np.arange(8) * 2 * PS] * 3)}
     tdc = TdcFit.over_temperature({0.0: line(8 * PS), 100.0: line(10 * PS)}, clock, retimer=-4 * PS)
-    return Model(MODEL.dco, tdc)
+    return Model(MODEL.dco, tdc, retimer=SAFF_EDGE_DECISION)
 
 
 def test_record_round_trip_keeps_every_temperature():
@@ -86,7 +87,8 @@ def test_the_model_takes_the_step_and_clock_levels_at_each_temperature():
     # even levels over given sizes take the step at that temperature
     assert model.clock_levels((1.0, 1.0, 2.0), temp=100.0)[2, 4] == pytest.approx(10 * PS)
     # without measured levels, the table is even levels in each temperature's own step
-    plain = Model(MODEL.dco, TdcFit.over_temperature({0.0: line(8 * PS), 100.0: line(10 * PS)}))
+    plain = Model(MODEL.dco, TdcFit.over_temperature({0.0: line(8 * PS), 100.0: line(10 * PS)}),
+                  retimer=SAFF_EDGE_DECISION)
     table = plain.clock_table()
     assert table[1, 0, 8 - 1] / table[0, 0, 8 - 1] == pytest.approx(10 / 8)
 
@@ -103,7 +105,8 @@ def test_a_run_outside_the_fitted_temperatures_fails():
 def test_both_loops_hold_the_setpoint_and_learn_the_period_of_each_temperature(controller):
     # clock stages of one step at both temperatures, so that the size estimates start right
     clock = {0.0: np.array([np.arange(8) * PS] * 3), 100.0: np.array([np.arange(8) * 1.25 * PS] * 3)}
-    model = Model(MODEL.dco, TdcFit.over_temperature({0.0: line(8 * PS), 100.0: line(10 * PS)}, clock))
+    model = Model(MODEL.dco, TdcFit.over_temperature({0.0: line(8 * PS), 100.0: line(10 * PS)}, clock),
+                  retimer=SAFF_EDGE_DECISION)
     for temp, step in ((0.0, 8 * PS), (100.0, 10 * PS)):
         codes = model.nearest_codes(20, temp)
         seeds = model.truth(codes, temp)

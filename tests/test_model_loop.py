@@ -10,6 +10,7 @@ from ostrel.model.dco import BANDS, DcoFit
 from ostrel.model.figures import (SETTLE_CHUNK, Model, ModelError, gain_ratio, loop_figures, phase_step,
                                   settled_chunks, worst)
 from ostrel.model.tdc import TdcFit, held_count
+from ostrel.retimer_fit import SAFF_EDGE_DECISION, RetimerDecision
 
 PS = 1e-12
 # no quantisation, dither or lms: the loop as the linear calculator sees it
@@ -24,7 +25,7 @@ def synthetic_model():
     medium = np.array([[[0.55, 0.6, 0.5]] * 2 for _ in temps]) * PS * scale[:, None, None]
     fine = np.full((3, 2), 0.04 * PS) * scale[:, None]
     tdc = TdcFit(np.arange(32) * 8 * PS + 12 * PS, np.arange(32) * 8 * PS + 12 * PS)
-    return Model(DcoFit(temps, bands, reference, medium, fine, [0.5, 0.5, 0.5]), tdc)
+    return Model(DcoFit(temps, bands, reference, medium, fine, [0.5, 0.5, 0.5]), tdc, retimer=SAFF_EDGE_DECISION)
 
 
 MODEL = synthetic_model()
@@ -103,7 +104,7 @@ def corner_model(corner):
     taps = (np.arange(32) + 0.5) * step
     dco = DcoFit([0.0, 100.0], [bands, bands], [[bands[8], bands[20]]] * 2, [[medium, medium]] * 2,
                  np.full((2, 2), fine), [0.5, 0.5])
-    return Model(dco, TdcFit(taps, taps))
+    return Model(dco, TdcFit(taps, taps), retimer=SAFF_EDGE_DECISION)
 
 
 @pytest.mark.parametrize("corner", ["slow", "fast"])
@@ -203,7 +204,7 @@ def replay_words(late_steps, cycles=12, step=8 * PS, period_steps=25.0, fcw=20):
 
 def replayed_fine(late_steps, options=loop.ALL_TERMS):
     levels, counts, tdc = replay_words(late_steps)
-    model = Model(MODEL.dco, tdc)
+    model = Model(MODEL.dco, tdc, retimer=SAFF_EDGE_DECISION)
     out = model.run(np.full(counts.size, 25.0), 20, cold=False, preset=(16, 32, 14), integral=14.34,
                     seeds=(25.0, 0.012, 14.0), options=options, replay=(levels, counts),
                     controller=controller(options))
@@ -229,7 +230,7 @@ def test_no_dither_in_acquisition():
 
 def test_replay_refuses_garbled_words():
     levels, counts, tdc = replay_words(0)
-    model = Model(MODEL.dco, tdc)
+    model = Model(MODEL.dco, tdc, retimer=SAFF_EDGE_DECISION)
     run = lambda replay: model.run(np.full(counts.size, 25.0), 20, cold=False, replay=replay)  # noqa: E731
     with pytest.raises(ModelError):
         run((levels[:, :31], counts))
@@ -279,3 +280,46 @@ def test_settled_chunks_refuse_garbled_input():
         settled_chunks(np.ones(8), np.zeros(8), 0.07)
     with pytest.raises(ModelError):
         settled_chunks(np.ones(8), np.ones(8), 0.0)
+
+
+# retimer decision
+
+def count_edge(decision, period=200 * PS):
+    """Ring phase at the reference edge, in s, from which the held count reaches 9."""
+    tdc = MODEL.tdc
+    phases = 7 + np.arange(4000) / 2000
+    counts = np.array([loop.sample(p, period, 0.5, tdc.rise, tdc.fall, 0.0, 0.0, decision, 0.0)[1]
+                       for p in phases])
+    return phases[np.argmax(counts >= 9)] * period
+
+
+def test_known_decision_moves_the_count_edge_by_that_delay():
+    # the count moves at a ring fall; a decision d after the level-0 edge sees it at phase + d
+    for decision in (-12 * PS, 7 * PS):
+        assert count_edge(decision) - count_edge(0.0) == pytest.approx(-decision, abs=0.2 * PS)
+
+
+def test_model_interpolates_the_decision_with_temperature():
+    model = Model(MODEL.dco, MODEL.tdc, retimer=RetimerDecision((0.0, 100.0), (-12 * PS, -11 * PS)))
+    assert model.retimer_at([0.0, 25.0, 100.0]) == pytest.approx(np.array([-12, -11.75, -11]) * PS)
+    with pytest.raises(ModelError, match="outside the retimer decisions"):
+        model.retimer_at([101.0])
+
+
+def test_decision_reaches_both_controllers():
+    late = Model(MODEL.dco, MODEL.tdc, retimer=RetimerDecision((0.0, 100.0), (100 * PS, 100 * PS)))
+    temps = np.full(3000, 25.0)
+    seeds = MODEL.true_seeds(20, 25.0)
+    for controller_name in ("logic", "equations"):
+        plain = MODEL.run(temps, 20, cold=True, seeds=seeds, controller=controller_name)
+        moved = late.run(temps, 20, cold=True, seeds=seeds, controller=controller_name)
+        # half a period later the count holds one more edge, which the band search sees
+        assert not np.array_equal(plain["codes"], moved["codes"])
+
+
+def test_missing_decision_fails_with_a_clear_error():
+    bare = Model(MODEL.dco, MODEL.tdc)
+    with pytest.raises(ModelError, match="no retimer decision"):
+        bare.run(np.full(100, 25.0), 20)
+    with pytest.raises(ModelError, match="no retimer decision"):
+        phase_step(bare, 20, 25.0, MODEL.nearest_codes(20, 25.0), None, MODEL.true_seeds(20, 25.0), 50 * PS, 60)

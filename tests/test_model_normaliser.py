@@ -7,8 +7,10 @@ import pytest
 from ostrel.model import loop
 from ostrel.model.figures import Model, ModelError, clock_sizes
 from ostrel.model.fits import read_fit
+from ostrel.retimer_fit import RetimerDecision
 
 CASES = Path(__file__).resolve().parent / "cases" / "model_fits.json"
+DECISIONS = CASES.parent / "retimer_decisions.json"
 HOME = {"typical": 25.0, "slow": 100.0, "fast": 0.0}
 OPTIONS = loop.ALL_TERMS
 OFFSET = 0.4
@@ -35,7 +37,9 @@ def load_model(corner):
     fits = record.get("fits", {})
     if corner not in fits:
         raise KeyError(f"{CASES.name} holds no fit of the {corner} corner")
-    return Model(*read_fit(fits[corner]))
+    decisions = json.loads(DECISIONS.read_text())["corners"][corner]
+    retimer = RetimerDecision(decisions["temps_c"], np.asarray(decisions["decision_ps"]) * 1e-12)
+    return Model(*read_fit(fits[corner]), retimer=retimer)
 
 
 MODELS = {corner: load_model(corner) for corner in HOME}

@@ -5,10 +5,12 @@ from ostrel.measure import MeasurementError
 from ostrel.retimer_fit import (
     capture_falls,
     decision_bracket,
+    decision_figures,
     latest_before,
     level_margin,
     lock_figures,
     OutsideWindow,
+    RetimerDecision,
     paired_after,
     retimer_margin,
     source_delay,
@@ -328,6 +330,32 @@ def test_lock_figures_reject_missing_source_edges():
         figures(run, 250 * PS, len(leads), sources=run[2][:-1])
 
 
+@pytest.mark.parametrize("setup", [-12 * PS, 7 * PS])
+def test_decision_figures_need_no_line(setup):
+    leads = setup + np.arange(8, -8, -1.5) * PS
+    time, waves, sources = synthetic_run(200 * PS, 0.5, setup, 8 * PS, leads, delay=88 * PS)
+    bare = {name: waves[name] for name in ("ckv_c", "fref_tdc", "ckr")}
+    result = decision_figures(time, bare, VDD / 2, 200 * PS, len(leads), 2.5 * PS, sources, 1 * PS)
+    assert result["setup"] == pytest.approx(setup, abs=1 * PS)
+    assert result["delay"] == pytest.approx(88 * PS, abs=0.2 * PS)
+
+
+def test_decision_figures_report_the_delay_of_a_window_that_misses():
+    leads = 20 * PS + np.arange(8, 0, -1.5) * PS
+    time, waves, sources = synthetic_run(200 * PS, 0.5, 6 * PS, 8 * PS, leads, delay=88 * PS)
+    with pytest.raises(OutsideWindow) as outside:
+        decision_figures(time, waves, VDD / 2, 200 * PS, len(leads), 2.5 * PS, sources, 1 * PS)
+    assert outside.value.delay == pytest.approx(88 * PS, abs=0.2 * PS)
+
+
+@pytest.mark.parametrize("name", ["ckv_c", "fref_tdc", "ckr"])
+def test_decision_figures_reject_a_missing_wave(name):
+    time, waves, sources = synthetic_run(200 * PS, 0.5, 6 * PS, 8 * PS, 6 * PS + np.arange(8, -8, -1.5) * PS)
+    del waves[name]
+    with pytest.raises(MeasurementError, match=name):
+        decision_figures(time, waves, VDD / 2, 200 * PS, 11, 2.5 * PS, sources, 1 * PS)
+
+
 # margin at a dither level against level 0
 
 PERIOD, DUTY, SETUP, STEP, DELAY, SHIFT = 200 * PS, 0.5, 8 * PS, 8 * PS, 60 * PS, 20 * PS
@@ -386,3 +414,26 @@ def test_level_margin_rejects_runs_of_different_periods():
     level0 = level_run(SETUP, DELAY)
     with pytest.raises(MeasurementError, match="period"):
         level_margin(dict(level0, period=250 * PS), level0)
+
+
+# decision over temperature
+
+def test_decision_is_linear_between_the_measured_temperatures():
+    decision = RetimerDecision([0.0, 100.0], [-12.02 * PS, -11.18 * PS])
+    assert decision.at(25.0) == pytest.approx(-11.81 * PS)
+    assert decision.at([0.0, 100.0]) == pytest.approx([-12.02 * PS, -11.18 * PS])
+    with pytest.raises(MeasurementError, match="outside"):
+        decision.at(-5.0)
+
+
+@pytest.mark.parametrize("temps, decisions", [
+    ([0.0], [1 * PS]),
+    ([0.0, 100.0], [1 * PS]),
+    ([100.0, 0.0], [1 * PS, 2 * PS]),
+    ([0.0, 100.0], [1 * PS, float("nan")]),
+    ([0.0, 100.0], ["early", 2 * PS]),
+    (None, None),
+])
+def test_garbled_decisions_fail(temps, decisions):
+    with pytest.raises(MeasurementError):
+        RetimerDecision(temps, decisions)

@@ -14,7 +14,7 @@ def fake_run(setup, calls, shift=0.0, follows=False, offset=0.0):
     dither level above 0 delays the saff clock by shift; a decision that follows the dither keeps
     its lead on the saff clock, one that does not keeps its place against the source, there
     moved by offset."""
-    def measure(corner, folder, fcw, placing, centre, points, delta, dither_level=0):
+    def measure(corner, folder, fcw, placing, centre, points, delta, dither_level=0, line=True):
         period = 1 / (fcw * tdc_runs.FREF)
         moved = shift if dither_level else 0.0
         leads = centre + (points - 1) * delta / 2 - delta * np.arange(points) - moved
@@ -81,7 +81,7 @@ def test_step_overlaps_a_window_that_missed_at_its_edge(monkeypatch):
     calls = []
     measure = fake_run(6 * PS, calls, shift=21 * PS, offset=-4.02 * PS)
 
-    def run(corner, folder, fcw, placing, centre, points, delta, dither_level=0):
+    def run(corner, folder, fcw, placing, centre, points, delta, dither_level=0, line=True):
         if calls:
             centre -= 0.05 * PS
         return measure(corner, folder, fcw, placing, centre, points, delta, dither_level)

@@ -151,3 +151,22 @@ def test_line_deck_gives_each_edge_room_for_twice_the_step_limit():
     assert len(edges) == 2 and edges[0] == pytest.approx(200) and stop == pytest.approx(2200)
     room = min(edges[1] - edges[0], stop - edges[1])
     assert room >= 2 * 15 * 33
+
+
+def test_model_line_deck_gives_each_edge_the_fit_window():
+    deck = tdc_runs.line_deck(CORNER, 600e-12)
+    assert "pwl(0 {vdd} 191p {vdd} 209p 0 791p 0 809p {vdd})" in deck
+    assert re.search(r"^\.tran 0\.5p 1400p 0 1p$", deck, re.M)
+
+
+def test_decision_deck_holds_the_saff_clock_inputs_in_place_of_the_tdc():
+    full, _ = tdc_runs.retimer_deck(CORNER, "full", 200e-12, 1e-9, 2e-12, 5)
+    bare, stop = tdc_runs.retimer_deck(CORNER, "bare", 200e-12, 1e-9, 2e-12, 5, line=False)
+    assert "Xtdc " in full and "Xtdc " not in bare
+    assert not re.search(r"^Cq\d+ ", bare, re.M) and not re.search(r"xtdc\.tap", bare)
+    for entry in tdc_runs.SAFF_CLOCK_LOAD + ["Xret vdd vss fref_b ckv_c en bypass ckr retimer"]:
+        assert entry in bare
+    assert re.search(r"^Xref .* refbuf$", bare, re.M) and re.search(r"^Xdither .* saff_dither$", bare, re.M)
+    # every dither stage at level 0
+    assert all(f"Vdither{k} dither{k}_src 0 0" in bare for k in range(9))
+    assert stop == pytest.approx(1e-9 + 4 * (3 * 200e-12 + 2e-12) + 2.5 * 200e-12)

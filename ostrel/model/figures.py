@@ -3,10 +3,12 @@ from dataclasses import dataclass
 import numpy as np
 
 from ostrel import loop as linear
+from ostrel.measure import MeasurementError
 from ostrel.model import logic_loop, loop
 from ostrel.model.dco import DcoFit
 from ostrel.model.noise import ModelNoise
 from ostrel.model.tdc import SAFFS, TdcError, TdcFit
+from ostrel.retimer_fit import RetimerDecision
 
 RAMP_SECONDS = 1e-3
 RAMP_COLD = 0.0
@@ -46,6 +48,7 @@ class Model:
     dco: DcoFit
     tdc: TdcFit
     noise: ModelNoise | None = None
+    retimer: RetimerDecision | None = None
 
     def run(self, temperature, fcw, cold=True, preset=(16, 32, 16), integral=None, seeds=None, duty=None,
             start_error_s=0.0, options=loop.ALL_TERMS, alpha=loop.ALPHA, rho=loop.RHO, start_phase=0.0,
@@ -67,7 +70,9 @@ class Model:
         is the TDC's input-referred noise at each edge, and dco_ui is the ring's own phase noise,
         the UI it gains over each reference period beyond its code's period. Each is one value a
         cycle, or None for none. Where the model has noise, the ring's and the TDC's noise are
-        drawn from it with noise_seed, or its own seed, unless they are given.
+        drawn from it with noise_seed, or its own seed, unless they are given. The retimer decides
+        at the model's retimer decision for each cycle's temperature, so a model without one
+        cannot run.
 
         The controller is the logic's own, to the bit (ostrel/model/logic), or with controller
         "equations" the loop's equations in floating point, whose terms options can switch off."""
@@ -78,6 +83,7 @@ class Model:
             self.tdc.check_temperatures(temperature)
         except TdcError as exc:
             raise ModelError(str(exc)) from exc
+        retimer_s = self.retimer_at(temperature)
         words = np.broadcast_to(np.asarray(fcw, dtype=float), temperature.shape) if np.ndim(fcw) == 0 \
             else np.asarray(fcw, dtype=float)
         if words.shape != temperature.shape:
@@ -135,11 +141,11 @@ class Model:
             disturbances.append(values)
         if controller == "logic":
             out = self.run_logic(temperature, words, cold, preset, integral, period_seed, gain_seed, ratio_seed,
-                                 duty, start_error_s, options, alpha, rho, start_phase, jump_cycle, jump_ui,
-                                 clock_levels, clock_stages, upset_cycle, upset_gain, upset_ratio, levels, counts,
-                                 *disturbances)
+                                 duty, retimer_s, start_error_s, options, alpha, rho, start_phase, jump_cycle,
+                                 jump_ui, clock_levels, clock_stages, upset_cycle, upset_gain, upset_ratio, levels,
+                                 counts, *disturbances)
         elif controller == "equations":
-            out = loop.simulate(*self.dco.arrays(), tdc_temps, tdc_rise, tdc_fall, float(self.tdc.retimer),
+            out = loop.simulate(*self.dco.arrays(), tdc_temps, tdc_rise, tdc_fall, retimer_s,
                                 temperature, words, bool(cold), preset, float(integral),
                                 float(period_seed), float(gain_seed), ratio_seed, float(duty),
                                 float(start_error_s), float(alpha), float(rho), int(options),
@@ -152,8 +158,8 @@ class Model:
         return dict(zip(names, out))
 
     def run_logic(self, temperature, words, cold, preset, integral, period_seed, gain_seed, ratio_seed, duty,
-                  start_error_s, options, alpha, rho, start_phase, jump_cycle, jump_ui, clock_levels, clock_stages,
-                  upset_cycle, upset_gain, upset_ratio, levels, counts, reference_s, tdc_s, dco_ui):
+                  retimer_s, start_error_s, options, alpha, rho, start_phase, jump_cycle, jump_ui, clock_levels,
+                  clock_stages, upset_cycle, upset_gain, upset_ratio, levels, counts, reference_s, tdc_s, dco_ui):
         """Model.run's inputs as the integers on the logic's ports, and the loop with its controller."""
         if options | loop.CLOCK_DITHER != loop.ALL_TERMS:
             raise ModelError("the logic's controller runs every term, the SAFF clock dither alone can be off; "
@@ -176,11 +182,20 @@ class Model:
         dither_on = int(options & loop.CLOCK_DITHER != 0)
         tdc_temps, tdc_rise, tdc_fall, _ = self.tdc.tables()
         return logic_loop.simulate_logic(
-            *self.dco.arrays(), tdc_temps, tdc_rise, tdc_fall, float(self.tdc.retimer),
+            *self.dco.arrays(), tdc_temps, tdc_rise, tdc_fall, retimer_s,
             temperature, words.astype(np.int64), bool(cold), preset_codes, fraction, ports["period_seed"],
             ports["gain_seed"], ports["ratio_seed"], nodes, duty_port, float(start_error_s), ports["alpha"],
             ports["rho"], dither_on, float(start_phase), int(jump_cycle), float(jump_ui), clock_levels,
             int(clock_stages), int(upset_cycle), upset_gain, upset_ratio, levels, counts, reference_s, tdc_s, dco_ui)
+
+    def retimer_at(self, temperature):
+        """The retimer's decision after the level-0 SAFF clock edge in s at each temperature."""
+        if self.retimer is None:
+            raise ModelError("the model has no retimer decision, which every run of its loop needs")
+        try:
+            return np.ascontiguousarray(self.retimer.at(temperature), dtype=float)
+        except MeasurementError as exc:
+            raise ModelError(f"retimer decision: {exc}") from exc
 
     def tdc_at(self, temp):
         """The TDC fit at temp, which a fit over temperature needs."""

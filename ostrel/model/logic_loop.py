@@ -126,7 +126,8 @@ def simulate_logic(dco_temps, band_period, reference_period, medium_unit, fine_u
             delay += clock_levels[stage, (dither_levels >> (3 * stage)) & 7]
             level_zero += clock_levels[stage, 0]
         seen = phase + per_cycle(reference_s, k) / period
-        levels, count = sample(seen, period, duty, rise, fall, delay, level_zero, retimer_s, per_cycle(tdc_s, k))
+        levels, count = sample(seen, period, duty, rise, fall, delay, level_zero, retimer_s[k],
+                               per_cycle(tdc_s, k))
         if k < replay_counts.size:
             levels = replay_levels[k]
             count = replay_counts[k]

@@ -307,7 +307,8 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
             for stage in range(clock_stages):
                 delay += clock_levels[stage, clock_index[stage]]
                 level_zero += clock_levels[stage, 0]
-        levels, count = sample(seen, period, duty, rise, fall, delay, level_zero, retimer_s, per_cycle(tdc_s, k))
+        levels, count = sample(seen, period, duty, rise, fall, delay, level_zero, retimer_s[k],
+                               per_cycle(tdc_s, k))
         # recorded words and counts replace the modelled ones, so the controller sees a real run
         if k < replay_counts.size:
             levels = replay_levels[k]

@@ -6,6 +6,7 @@ from ostrel import dco_fit, dco_runs, dither_runs, spice, tdc_runs
 from ostrel.measure import MeasurementError
 from ostrel.model.dco import BANDS, FINE_MID, MEDIUM_MID, DcoFit, fit_units, node_counts
 from ostrel.model.tdc import TdcFit
+from ostrel.retimer_fit import RetimerDecision
 
 REFERENCE_HZ = 250e6
 TARGETS = (5.0e9, 4.0e9)
@@ -25,6 +26,15 @@ HOT_SLACK = 1.12
 CODE_SLACK = 1.1
 REFERENCE_SPREAD = 8
 FIT_TEMPS = (0.0, 100.0)
+# Each edge of the line deck has 600 ps, room for about 18 ps a step. The tdc bench gives it 1 ns
+# so that a slower line fails its step row instead of stopping the bench, which the fit needs not.
+LINE_HIGH = 600e-12
+# The first retimer window is placed from the typical corner's delays at 0 C: fref_tdc 88 ps after
+# its source and ckv_c 13 ps after its own. Every corner's decision lay between -16.3 and -6.7 ps,
+# and a window that misses moves towards the decision.
+RETIMER_PLACING = dict(reference=88e-12, fall=13e-12)
+RETIMER_CENTRE = -12e-12
+RETIMER_WIDTH = 16e-12
 
 
 class Bench:
@@ -174,7 +184,24 @@ def fit_tdc(corner, folder, temps=FIT_TEMPS):
     for temp in sorted({float(t) for t in temps} | {float(corner.temp)}):
         here = corner if temp == float(corner.temp) else spice.with_temperature(corner, temp)
         tag = f"{temp:g}c"
-        edges, starts, _ = tdc_runs.line_edges(here, folder / f"line_{tag}")
+        edges, starts, _ = tdc_runs.line_edges(here, folder / f"line_{tag}", LINE_HIGH)
         lines[temp] = TdcFit.from_tap_times(edges, starts)
         clock[temp] = dither_runs.measure_level_delays(here, folder / f"dither_{tag}")
     return TdcFit.over_temperature(lines, clock)
+
+
+def measure_retimer(corner, folder, temps=FIT_TEMPS, fcw=tdc_runs.RETIMER_FCW[0]):
+    """The retimer's decision after the level-0 SAFF clock edge at fcw, every dither stage at level
+    0, at each of temps and the corner's own temperature, from the tdc bench's retimer deck with
+    the SAFF clock inputs in place of the tdc. Each window lies around the decision before it and
+    is placed from the SAFF clock delay that the run before measured."""
+    folder = Path(folder)
+    placing, centre = dict(RETIMER_PLACING), RETIMER_CENTRE
+    found = {}
+    for temp in sorted({float(t) for t in temps} | {float(corner.temp)}):
+        here = corner if temp == float(corner.temp) else spice.with_temperature(corner, temp)
+        run = tdc_runs.find_decision(here, folder / f"retimer_{temp:g}c", fcw, 0, placing, centre, RETIMER_WIDTH,
+                                     line=False)
+        found[temp] = run["setup"]
+        placing["reference"], centre = run["delay"], run["setup"]
+    return RetimerDecision(list(found), list(found.values()))

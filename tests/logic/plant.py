@@ -9,6 +9,7 @@ from ostrel.model.dco import FitError, at_temperature, logic_period
 from ostrel.model.figures import Model
 from ostrel.model.fits import read_fit
 from ostrel.model.noise import ModelNoise, NoiseError
+from ostrel.retimer_fit import RetimerDecision
 
 ROOT = Path(__file__).resolve().parents[2]
 FITS = ROOT / "tests" / "cases" / "model_fits.json"
@@ -40,6 +41,15 @@ def corner_temperature(corner, path=CORNERS):
 def retimer_decision(corner, temp, path=DECISIONS):
     """The retimer's decision after the level-0 SAFF clock edge that the tdc bench measured, in s,
     linear between the measured temperatures."""
+    decision = corner_retimer(corner, path)
+    temps = decision.temps_c
+    if not temps[0] <= temp <= temps[-1]:
+        raise PlantError(f"{temp:g} C lies outside the {corner} decisions' {temps[0]:g} to {temps[-1]:g} C")
+    return float(decision.at(temp))
+
+
+def corner_retimer(corner, path=DECISIONS):
+    """The retimer's decisions that the tdc bench measured at this corner, over temperature."""
     if not path.is_file():
         raise PlantError(f"no retimer decisions at {path}")
     corners = json.loads(path.read_text()).get("corners", {})
@@ -52,9 +62,7 @@ def retimer_decision(corner, temp, path=DECISIONS):
     if temps.ndim != 1 or temps.size < 2 or decisions.shape != temps.shape or np.any(np.diff(temps) <= 0) \
             or not np.all(np.isfinite(decisions)):
         raise PlantError(f"{path.name}: the {corner} decisions need two or more rising temperatures")
-    if not temps[0] <= temp <= temps[-1]:
-        raise PlantError(f"{temp:g} C lies outside the {corner} decisions' {temps[0]:g} to {temps[-1]:g} C")
-    return float(np.interp(temp, temps, decisions)) * 1e-12
+    return RetimerDecision(temps, decisions * 1e-12)
 
 
 def corner_noise(corner, seed, path=NOISE):
@@ -83,7 +91,7 @@ def load_model(corner, path=FITS):
         dco, tdc = read_fit(fits[corner])
     except FitError as exc:
         raise PlantError(f"the {corner} fit cannot be read: {exc}") from exc
-    return Model(dco, tdc)
+    return Model(dco, tdc, retimer=corner_retimer(corner))
 
 
 class Plant:

@@ -16,6 +16,7 @@ from ostrel.model import loop  # noqa: E402
 from ostrel.model.dco import local_fit  # noqa: E402
 from ostrel.model.figures import Model  # noqa: E402
 from ostrel.model.tdc import TdcFit  # noqa: E402
+from ostrel.retimer_fit import SAFF_EDGE_DECISION  # noqa: E402
 
 STIMULUS = ROOT / "tests" / "cases" / "twin_stimulus.json"
 TAPS = 32
@@ -59,7 +60,7 @@ def model_replay(run):
     coarse, medium, fine = preset(run)
     fine_hz = run["fine_step_mhz"] * 1e6
     dco = local_fit(16, 63 - medium, 31 - fine, 5e9 + fine_hz, 5e9, run["medium_step_mhz"] * 1e6, 0.5, 25.0)
-    model = Model(dco, TdcFit(taps, taps))
+    model = Model(dco, TdcFit(taps, taps), retimer=SAFF_EDGE_DECISION)
 
     # the preset wait takes the alignment word too; the controller ignores it there
     lead = loop.PRESET_WAIT_CYCLES
