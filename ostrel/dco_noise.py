@@ -22,7 +22,7 @@ INNER = ("ob", "oc", "d1", "d2")
 OUTPUTS = ("ckv_a", "ckv_b", "ckv_c")
 WAVES = NODES + INNER + OUTPUTS + ("current",)
 SENSES = ("rise", "fall")
-KICKS_PER_NODE = 20
+KICKS_PER_NODE = 12
 # second kick size at a few instants, as (node, share of the cycle)
 CHECK_KICKS = ((0, 0.15), (1, 0.4), (2, 0.65), (0, 0.9))
 CHECK_FACTOR = 2.0
@@ -123,13 +123,15 @@ def probed(lines):
     return out
 
 
-def kick_schedule(start, period, charge):
+def kick_schedule(start, period, charge, per_node=KICKS_PER_NODE):
     """(time, node, charge) of every kick, each node's single kicks stepping through the cycle."""
+    if isinstance(per_node, bool) or not isinstance(per_node, int) or per_node < 2:
+        raise MeasurementError(f"need two or more kicks a node, not {per_node!r}")
     kicks = []
     spacing = CYCLES_PER_KICK * period
     for node in range(len(NODES)):
-        for k in range(KICKS_PER_NODE):
-            kicks.append((node, k / KICKS_PER_NODE, charge))
+        for k in range(per_node):
+            kicks.append((node, k / per_node, charge))
     for node, share in CHECK_KICKS:
         kicks.append((node, share, CHECK_FACTOR * charge))
     return [(start + j * spacing + share * period, node, q) for j, (node, share, q) in enumerate(kicks)]
@@ -374,10 +376,10 @@ def settle_at_codes(corner, units, state, bits, folder, period_estimate):
     return _state_from(folder / "settled.ic"), period, points
 
 
-def kick_run(corner, units, state, bits, folder, period, charge):
+def kick_run(corner, units, state, bits, folder, period, charge, per_node=KICKS_PER_NODE):
     """The transient with every kick; waveforms, kicks and stop time."""
     start = (LEAD_CYCLES + 0.5) * period
-    kicks = kick_schedule(start, period, charge)
+    kicks = kick_schedule(start, period, charge, per_node)
     stop = float(f"{kicks[-1][0] + (CYCLES_PER_KICK + 0.5) * period:.4e}")
     step = period / STEPS_PER_CYCLE
     body = [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
@@ -458,7 +460,7 @@ def supply_power(time_s, current, vdd, start, stop):
     return float(-np.trapezoid(current[keep], time_s[keep]) / (time_s[keep][-1] - time_s[keep][0]) * vdd)
 
 
-def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9):
+def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9, kicks_per_node=KICKS_PER_NODE):
     """Estimated phase noise of the ring at logic codes (coarse, medium, fine), by source."""
     started = time.monotonic()
     folder = Path(folder)
@@ -479,7 +481,8 @@ def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9):
 
     # kicks
     charge = KICK_SHARE * min(settled_caps.values()) * corner.vdd
-    time_s, waves, kicks = kick_run(corner, units, state, bits, folder, period, charge)
+    time_s, waves, kicks = kick_run(corner, units, state, bits, folder, period, charge,
+                                     kicks_per_node)
     level = corner.vdd / 2
     trains = edge_trains(time_s, waves, level)
     kick_times = np.array([k[0] for k in kicks])

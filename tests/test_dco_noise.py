@@ -161,6 +161,23 @@ def test_estimate_arithmetic():
         estimate({"a": 0.1}, {"a": 0.0}, power=0.0)
 
 
+def test_kick_schedule_steps_each_node_through_the_cycle():
+    kicks = dco_noise.kick_schedule(1e-9, PERIOD, 2e-16, per_node=4)
+    assert len(kicks) == 3 * 4 + len(dco_noise.CHECK_KICKS)
+    assert [node for _, node, _ in kicks] == [0] * 4 + [1] * 4 + [2] * 4 + [n for n, _ in dco_noise.CHECK_KICKS]
+    shares = [0.0, 0.25, 0.5, 0.75] * 3 + [share for _, share in dco_noise.CHECK_KICKS]
+    spacing = dco_noise.CYCLES_PER_KICK * PERIOD
+    moments = np.array([moment for moment, _, _ in kicks])
+    assert moments - 1e-9 - spacing * np.arange(len(kicks)) == pytest.approx(np.array(shares) * PERIOD)
+    assert [charge for _, _, charge in kicks] == [2e-16] * 12 + [dco_noise.CHECK_FACTOR * 2e-16] * 4
+
+
+@pytest.mark.parametrize("per_node", [1, 0, 2.5, True, "20"])
+def test_kick_schedule_refuses_a_count_that_cannot_cover_the_cycle(per_node):
+    with pytest.raises(MeasurementError):
+        dco_noise.kick_schedule(1e-9, PERIOD, 2e-16, per_node=per_node)
+
+
 def test_connected_codes():
     assert connected_codes((28, 30, 16)) == (3, 33, 16)
     assert connected_codes((0, 63, 32)) == (31, 0, 0)
