@@ -65,10 +65,12 @@ bench's cycles with every stage at 0, at 7 and at 4 again, which check that the 
 that a code repeats. The loop takes the decision delays, the lock setpoint (the middle of bin 4)
 and the level delays at each cycle's temperature, linear between the fitted temperatures, so a
 ramp moves the TDC step and the dither's size in seconds. A temperature outside the fitted ones
-is refused rather than extrapolated. The held count is taken where SAFF 0 reads the ring at the
-level-0 SAFF clock edge, within 0.8 of a TDC step of the retimer's decision that the tdc bench
-measures, so it follows the taps too. The bench prints the mean TDC step and each stage's size in
-steps at every fitted temperature, and writes its fits to ``model_fit.json``. The TDC and dither
+is refused rather than extrapolated. The held count is taken at the retimer's decision after the
+level-0 SAFF clock edge, which the bench measures at FCW 20 at 0 C, the corner's temperature and
+100 C with the tdc bench's retimer deck, the tdc left out and its SAFF clock inputs standing as
+gate fins on fref_tdc (``model_retimer_decision_ps_0c`` and so on), linear between them. The
+bench prints the mean TDC step and each stage's size in steps at every fitted temperature, and
+writes its fits to ``model_fit.json``. The fit's line decks give each edge 600 ps. The TDC and dither
 decks took 73 to 78 s on one core at slow and fast (two temperatures) and 111 to 124 s at typical
 (three), against about 21 s for the one line deck before, and a dither deck takes 17.6 s on the
 short sequence against 18.6 s on the bench's own (slow, 0 C). From
@@ -108,7 +110,7 @@ gain ratio of the FCW 20 settle run is kept as ``settle_bandwidth_mhz``, ``settl
 and ``settle_phase_margin_deg``.
 
 Before the loop runs, the bench estimates the ring's phase noise at the codes of 5 GHz from its
-impulse sensitivity function and .noise (``ostrel/dco_noise.py``, about 6 minutes a run) and the
+impulse sensitivity function and .noise (``ostrel/dco_noise.py``, about 4 minutes a run) and the
 TDC's noise referred to its input from .noise (``ostrel/tdc_noise.py``, under a minute), as
 ``doc/noise.rst`` describes. Both are estimates, because ngspice has no periodic noise analysis
 and its devices are silent in a transient. Every run of the model then draws the ring's thermal

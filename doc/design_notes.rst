@@ -209,8 +209,8 @@ decision, which is the undithered SAFF clock edge plus the decision that the tdc
 move with the dither levels. A fall reaches the first SAFF's decision ``fall[0]`` after the
 ring's edge (1.7 TDC steps at slow and fast), so the retimer and the first SAFF see the same side
 of a ring edge unless it falls within a step or so of either, where the search's near-edge guard
-takes over. The loop model counts where SAFF 0 reads the ring (Model count at the retimer's
-decision).
+takes over. The loop model counts at the decision that the model bench measures (Retimer
+decision in the model bench).
 
 A case that needs a ring the fits do not give takes a named perturbation of the plant:
 ``rate_offset`` (cycles a reference added to every code, for a drifting ring), ``ceiling`` (a rate
@@ -368,9 +368,8 @@ Retimer decision close behind the lock phase at 5 GHz
   With doubled wire load at level 7 the old branch's capture moved to the next fall, and 6.0 ps
   is its margin on the early side. FCW 16 keeps 25 ps more. The startup bench at typical and slow
   still gave 2 ckr edges in reset, 1 retimed edge and no glitch from every power-up state. The
-  logic bench's plant takes the measured decision (``tests/cases/retimer_decisions.json``). The
-  loop model counts where SAFF 0 reads the ring at the level-0 SAFF clock edge, 1.75 steps back,
-  which lies within 0.8 of a TDC step of the measured decision (Model count at the retimer's decision).
+  logic bench's plant takes the measured decision (``tests/cases/retimer_decisions.json``), and
+  the loop model the decision that the model bench measures (Retimer decision in the model bench).
 
 Model count at the retimer's decision
   The model bench measured the retimer's decision with one retimer run at FCW 20 (-6.7 ps at fast
@@ -381,9 +380,10 @@ Model count at the retimer's decision
   logic's guard would have caught. A guard in the model like the logic's (the integer part
   nearest the last clear rate near an edge) still left node a 5 % off at slow and 12 % at fast in
   ``test_cold_start_seeds_the_ratio_of_each_node`` with decisions of 0 and -16 ps, because the
-  logic's rule for when a rate may predict was not copied exactly. The model therefore counts
-  where SAFF 0 reads the ring, which the built decision lies within 0.8 of a TDC step of, and the edge
-  guard is exercised by the logic bench around the plant, which takes the measured decision.
+  logic's rule for when a rate may predict was not copied exactly. The model then counted where
+  SAFF 0 reads the ring, within 0.8 of a TDC step of the built decision. Since the model's
+  controller became the logic's own, edge guard included, the model counts at the measured
+  decision again (Retimer decision in the model bench).
 
 Closed loop on transistors
 --------------------------
@@ -835,9 +835,8 @@ CI wall time with the planted faults
   bench of the fine units' fault, and ``.ci/run`` took 4,795 s, 5 s under its 80 minutes. Every
   run of that day was slower than the day before with the same work (the lock runs 39.6 to
   43.8 ms a step against 34.4 to 37.9 ms, the model bench at typical 926 s against 750 s), and the
-  longer line deck added about 40 s to each model bench. Not mended yet: the faults' share can
-  only fall with a shorter model bench, whose longest part is the ring's kick transient (about
-  six minutes of 64 kicks), or the rows' with shorter lock runs.
+  longer line deck added about 40 s to each model bench. The model bench was shortened since
+  (Model bench time), and the rows' share can only fall with shorter lock runs.
 
 Bench line window
   The tdc bench's line deck gave each edge 600 ps to cross the 33 taps, so a line slower than
@@ -1117,6 +1116,33 @@ Measured transfer joined to the fitted loop
   those terms are far under the total, and the sum by source matches the edge run's jitter
   within 1 % at typical (2.06 and 2.07 ps).
 
+Kicks a node for the ISF
+  The ring's kick transient took about six minutes of the model bench at 20 kicks a node (64
+  kicks with the four of twice the charge). ``scripts/kick_count.py`` estimated the ring's noise
+  at typical at the codes of 5 GHz in the recorded fits (27, 33, 16) for each count, and took
+  each estimate through one transfer measured on the recorded fits, noise and retimer decisions,
+  so that only the kicks differ (``.venv/bin/python scripts/kick_count.py --corner typical
+  --folder build/kick_count 20 12 8 10 14 6``, the computation of commit 2e1cf5b, one core with
+  other runs on the machine). Ring is the ring's thermal and flicker share of the jitter, and the
+  run time is that of the whole ring estimate.
+
+  ============ ===== ============ ============== ========== ========== =======
+  Kicks a node Kicks Thermal (Hz) Flicker (Hz^2) Ring (ps)  Jitter     Run (s)
+                                                            (ps)
+  ============ ===== ============ ============== ========== ========== =======
+  20           64    1010.5       6.103e8        1.099      2.063      357
+  14           46    913.2        5.455e8        1.044      2.034      237
+  12           40    979.5        5.938e8        1.082      2.054      251
+  10           34    800.0        4.863e8        0.979      2.001      179
+  8            28    929.1        5.635e8        1.054      2.040      165
+  6            22    582.7        2.876e8        0.820      1.929      133
+  ============ ===== ============ ============== ========== ========== =======
+
+  The estimate does not converge evenly, because the kicks sample the ISF's narrow peaks at
+  instants that move with the count. The ring's terms fell by up to 21 % at 10 kicks a node and
+  by 52 % at 6, and the jitter by 0.062 and 0.134 ps. At 12 and 14 the jitter stayed within
+  0.03 ps of the 64 kicks, so the bench takes 12 kicks a node (40 kicks), 0.009 ps from the 64.
+
 Benches
 -------
 
@@ -1338,3 +1364,65 @@ Gear moves the ring's period
   0804799). With gear the ring runs slower by 0.12 to 0.14 %, so start codes must be
   measured with the loop deck's own method as well as its step, and the start-code table records
   the method with the step and the number of periods.
+
+Retimer decision in the model bench
+  The model's loop counted at the level-0 SAFF clock edge, while the tdc bench measures the
+  retimer's decision 6.6 to 16.3 ps earlier. Measured in the model bench with the tdc bench's
+  sweep and retimer deck at 0 C and 100 C, the decision took 235 s at typical (sweep 102 s,
+  retimer runs 45 and 88 s), more than the cut of the kicks saved. The retimer deck without the
+  line gives the decision alone: the tdc is left out and its SAFF clock inputs stand on fref_tdc
+  as gate fins, as in the dither deck, since the retimer sees only fref_b and ckv_c and the
+  decision is taken against the fref_tdc edge. A run takes 5 to 8 s. The bench measures the
+  decision at 0 C, the corner's temperature and 100 C in windows of 16 ps, the first placed from
+  the typical corner's delays at 0 C and each later one from the delay that the run before
+  measured.
+
+  ======= ===== ============== ============ ===============
+  Corner  Temp  tdc bench      Full deck    Deck without
+          (C)   (6b564ed, ps)  (ps)         the line (ps)
+  ======= ===== ============== ============ ===============
+  typical 0     -12.02         -12.02       -12.16
+  typical 100   -11.18         -10.40       -10.50
+  slow    0     -16.33                      -17.52
+  slow    100   -16.30                      -16.48
+  fast    0     -7.58                       -6.64
+  fast    100   -6.65                       -6.49
+  ======= ===== ============== ============ ===============
+
+  A window of points 2 ps apart places the decision within 1 ps of its bracket, and two windows
+  placed differently can read up to 2 ps apart, as the full deck at typical and 100 C shows. The
+  deck without the line was compared with the full deck at typical only. In the model alone, with
+  the recorded fits, noise and decisions of every corner, the logic controller's cold start, ramp,
+  estimates and settled gain ratio, the transfer at FCW 20 and the lock bench's phase step from 66
+  and 90 ps either side came out the same at the measured decision as at the level-0 SAFF clock
+  edge. The lock and mismatch benches measure no decision and keep counting at that edge. The loop
+  equations' ramp at slow, which gives only the terms printed beside the ramp row, peaked at
+  35.7 ps at the measured decision against 12.8 ps at the edge. Its cause was not traced.
+
+Model bench time
+  The planted fault of the fine units reruns the model bench at typical, which took 926 s in the
+  sign-off run on commit 9cf5039. The kick transient now holds 40 kicks (Kicks a node for the
+  ISF), the fit's line decks give each edge 600 ps in place of 1 ns, and the retimer's decision
+  costs about 20 s (Retimer decision in the model bench). The bench prints the ring's noise
+  estimate's time apart (``model_ring_noise_s``). Both runs were ``signoff sim`` of the model
+  bench at typical on this machine beside other runs, before on commit 17b8cdd and after on
+  commit 2e1cf5b. The DCO fit did not change, so its 202 and 179 s show the spread from the load.
+
+  ===================== ========== =========
+  Part                  Before (s) After (s)
+  ===================== ========== =========
+  DCO fit               202        179
+  TDC fit               173        130
+  Retimer decision                 21
+  Ring and TDC noise    429        262
+  Loop                  55         53
+  Transfer              26         26
+  Jitter                7          7
+  Bench                 895        680
+  ===================== ========== =========
+
+  The jitter read 2.061 and 2.053 ps, the bandwidth 5.084 and 5.096 MHz, the peaking 0.977 and
+  0.981 dB and the ramp's peak 12.67 and 13.20 ps. At 680 s the bench is still over 10 minutes.
+  The rest is the fits (about 310 s), the kick transient (about 185 s), the TDC's noise transient
+  and the loop's compilation by numba (about 27 s for the logic's controller, on every run).
+

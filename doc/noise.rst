@@ -21,7 +21,7 @@ made at run time from the netlist in use.
 
 A first run of 5 cycles at the codes gives the period, the state to start from and the node
 capacitances at four bias points. The kick run then takes one transient with trap at 200 steps a
-cycle: 4 lead cycles, 20 kicks into each ring node at instants stepping by a twentieth of the
+cycle: 4 lead cycles, 12 kicks into each ring node at instants stepping by a twelfth of the
 cycle, and 4 kicks of twice the charge at other instants for the linearity check. Kicks are 2.5
 cycles apart. Each is a triangular current pulse with a 2 ps base and a charge of 0.3 % of the
 smallest node's charge swing (0.6 % for the second size). All six edge trains (each node, rising
