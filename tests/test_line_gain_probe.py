@@ -11,13 +11,13 @@ def test_uniform_line_keeps_the_ends_and_spreads_the_rest():
     rise = np.cumsum(np.r_[10.0, np.tile([6.0, 9.0], 15), 6.0]) * 1e-12
     fall = rise[::-1].max() - rise[::-1] + 3e-12
     fall = np.sort(fall)
-    line = TdcFit(rise, fall, offset=1e-12, retimer=2e-12)
+    line = TdcFit(rise, fall, offset=1e-12)
     even = probe.uniform_line(line)
     for before, after in ((line.rise, even.rise), (line.fall, even.fall)):
         assert after[0] == before[0] and after[-1] == before[-1]
         assert np.allclose(np.diff(after), (before[-1] - before[0]) / (before.size - 1))
     assert np.diff(line.rise).max() > 1.4 * np.diff(line.rise).min()
-    assert even.offset == line.offset and even.retimer == line.retimer
+    assert even.offset == line.offset
 
 
 def test_uniform_line_needs_one_temperature():

@@ -20,7 +20,7 @@ def line(step):
 
 def model_over_temperature():
     clock = {0.0: np.array([np.arange(8) * PS] * 3), 100.0: np.array([np.arange(8) * 2 * PS] * 3)}
-    tdc = TdcFit.over_temperature({0.0: line(8 * PS), 100.0: line(10 * PS)}, clock, retimer=-4 * PS)
+    tdc = TdcFit.over_temperature({0.0: line(8 * PS), 100.0: line(10 * PS)}, clock)
     return Model(MODEL.dco, tdc, retimer=SAFF_EDGE_DECISION)
 
 
@@ -34,7 +34,7 @@ def test_record_round_trip_keeps_every_temperature():
     assert tdc.at(50.0).mean_step == pytest.approx(9 * PS)
     assert tdc.at(50.0).fall[0] == pytest.approx(2 * PS)
     assert tdc.at(50.0).clock[1, 4] == pytest.approx(6 * PS)
-    assert tdc.retimer == -4 * PS
+    assert "tdc_retimer" not in record
 
 
 def test_a_record_of_one_line_reads_as_before():
@@ -43,8 +43,9 @@ def test_a_record_of_one_line_reads_as_before():
     _, tdc = read_fit(record)
     assert tdc.temps is None and tdc.clock is None
     assert tdc.mean_step == pytest.approx(7 * PS)
-    del record["tdc_retimer"]
-    assert read_fit(record)[1].retimer == 0.0
+    # a record written while the tdc fit held the retimer's decision
+    record["tdc_retimer"] = 0.0
+    assert read_fit(record)[1].mean_step == pytest.approx(7 * PS)
 
 
 @pytest.mark.parametrize("field", ["tdc_rise", "tdc_fall", "band_period", "duty"])
@@ -63,7 +64,6 @@ def test_a_missing_field_fails(field):
     dict(tdc_rise=[list(np.arange(32) * 1e-11), list(np.arange(31) * 1e-11)]),
     dict(clock_levels=[[[0.0] * 8] * 3]),
     dict(clock_levels=[[[1e-12] * 8] * 3] * 2),
-    dict(tdc_retimer="late"),
     dict(duty=[0.5]),
 ])
 def test_a_garbled_field_fails(change):

@@ -97,11 +97,6 @@ def test_dither_level_moves_the_word_but_not_the_count():
     assert retimed_count(7.45, tdc.rise, tdc.fall, period, 0.5) == held_count(7.45, 0.5)
 
 
-def test_retimer_delay_must_be_finite():
-    with pytest.raises(TdcError):
-        TdcFit(np.arange(32) * 8 * PS, np.arange(32) * 8 * PS, retimer=float("nan"))
-
-
 # fits over temperature
 
 def two_temperature_fit(clock=True):
@@ -109,7 +104,7 @@ def two_temperature_fit(clock=True):
     cold, hot = ideal(8 * PS), ideal(10 * PS)
     levels = np.arange(8) * PS
     tables = {0.0: np.array([levels] * 3), 100.0: np.array([2 * levels] * 3)} if clock else None
-    return TdcFit.over_temperature({100.0: hot, 0.0: cold}, tables, retimer=-3 * PS)
+    return TdcFit.over_temperature({100.0: hot, 0.0: cold}, tables)
 
 
 def test_taps_setpoint_and_clock_are_linear_in_temperature():
@@ -120,7 +115,6 @@ def test_taps_setpoint_and_clock_are_linear_in_temperature():
     assert quarter.mean_step == pytest.approx(8.5 * PS)
     assert quarter.setpoint() == pytest.approx(3.5 * 8.5 * PS)
     assert quarter.clock[2] == pytest.approx(np.arange(8) * 1.25 * PS)
-    assert quarter.retimer == -3 * PS
     assert tdc.at(0.0).mean_step == pytest.approx(8 * PS) and tdc.at(100.0).mean_step == pytest.approx(10 * PS)
     # the same answer from the jitted function that the loops call each cycle
     rise, fall, clock, setpoint = tdc_at_temperature(*tdc.tables(), 75.0)

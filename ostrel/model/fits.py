@@ -13,7 +13,7 @@ def fit_record(corner, dco, tdc):
     the SAFF clock dither's level delays in s at each of them. A record without tdc_temps holds
     one row, which serves every temperature."""
     record = dict(corner=corner, **{name: getattr(dco, name) for name in DCO_FIELDS},
-                  tdc_rise=tdc.rise, tdc_fall=tdc.fall, tdc_retimer=tdc.retimer)
+                  tdc_rise=tdc.rise, tdc_fall=tdc.fall)
     if tdc.temps is not None:
         record["tdc_temps"] = tdc.temps
     if tdc.clock is not None:
@@ -23,7 +23,8 @@ def fit_record(corner, dco, tdc):
 
 def read_fit(record):
     """DcoFit and TdcFit from a record of fit_record, or from one written before the TDC was fitted
-    over temperature (one row of delays and no clock levels)."""
+    over temperature (one row of delays and no clock levels). The tdc_retimer of older records,
+    always 0, is not read: the retimer's decision is the model's own."""
     if not isinstance(record, dict):
         raise FitError("a model fit must be a mapping of fields")
     missing = [name for name in DCO_FIELDS + ("tdc_rise", "tdc_fall") if name not in record]
@@ -32,8 +33,7 @@ def read_fit(record):
     try:
         dco = DcoFit(*(record[name] for name in DCO_FIELDS))
         tdc = TdcFit(np.asarray(record["tdc_rise"], dtype=float), np.asarray(record["tdc_fall"], dtype=float),
-                     retimer=float(record.get("tdc_retimer", 0.0)), temps=record.get("tdc_temps"),
-                     clock=record.get("clock_levels"))
+                     temps=record.get("tdc_temps"), clock=record.get("clock_levels"))
     except FitError:
         raise
     except TdcError as exc:

@@ -21,8 +21,8 @@ class TdcFit:
     """Delay from a ckv_b edge to the decision point of each SAFF, for each edge sense.
 
     SAFF k compares taps k and k+1, so it turns over when the edge lies midway between their
-    crossings. offset moves every decision point by the same time (the SAFF aperture). retimer
-    is the delay in s from the level-0 SAFF clock edge to the retimer's decision.
+    crossings. offset moves every decision point by the same time (the SAFF aperture). The
+    retimer's decision is the model's own (Model.retimer).
 
     With temps, rise and fall hold one row of delays for each fitted temperature, and a fit at
     any temperature between them comes from at(). Without, the one row holds at every
@@ -31,7 +31,6 @@ class TdcFit:
     rise: np.ndarray
     fall: np.ndarray
     offset: float = 0.0
-    retimer: float = 0.0
     temps: np.ndarray | None = None
     clock: np.ndarray | None = None
 
@@ -53,8 +52,6 @@ class TdcFit:
             if np.any(np.diff(value, axis=-1) <= 0):
                 raise TdcError(f"{name} delays must rise along the line")
             setattr(self, name, value + self.offset)
-        if not np.isfinite(self.retimer):
-            raise TdcError("the retimer delay must be finite")
         if self.clock is not None:
             clock = np.asarray(self.clock, dtype=float)
             shape = rows + (CLOCK_STAGES, CLOCK_LEVELS)
@@ -65,13 +62,13 @@ class TdcFit:
             self.clock = clock
 
     @classmethod
-    def from_tap_times(cls, edges, starts, offset=0.0, retimer=0.0):
+    def from_tap_times(cls, edges, starts, offset=0.0):
         """From the 33 tap crossing times of one edge of each sense and that edge's ckv_b crossing."""
         rise, fall = tap_delays(edges, starts)
-        return cls(rise, fall, offset, retimer)
+        return cls(rise, fall, offset)
 
     @classmethod
-    def over_temperature(cls, fits, clock=None, retimer=0.0):
+    def over_temperature(cls, fits, clock=None):
         """One fit from single-temperature fits keyed by temperature, each with its clock dither
         table where clock is given (keyed alike)."""
         temps = sorted(float(t) for t in fits)
@@ -83,8 +80,8 @@ class TdcFit:
             if sorted(float(t) for t in clock) != temps:
                 raise TdcError("need a clock dither table at every fitted temperature")
             table = [np.asarray(clock[t], dtype=float) for t in sorted(clock, key=float)]
-        return cls(np.array([f.rise for f in ordered]), np.array([f.fall for f in ordered]), retimer=retimer,
-                   temps=temps, clock=table)
+        return cls(np.array([f.rise for f in ordered]), np.array([f.fall for f in ordered]), temps=temps,
+                   clock=table)
 
     @property
     def span(self):
@@ -116,7 +113,7 @@ class TdcFit:
             return self
         self.check_temperatures([temp])
         rise, fall, clock, _ = tdc_at_temperature(*self.tables(), float(temp))
-        return TdcFit(rise, fall, retimer=self.retimer, clock=None if self.clock is None else clock)
+        return TdcFit(rise, fall, clock=None if self.clock is None else clock)
 
     def _single(self):
         if self.temps is not None:
