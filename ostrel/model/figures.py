@@ -70,8 +70,8 @@ class Model:
         is the TDC's input-referred noise at each edge, and dco_ui is the ring's own phase noise,
         the UI it gains over each reference period beyond its code's period. Each is one value a
         cycle, or None for none. Where the model has noise, the ring's and the TDC's noise are
-        drawn from it with noise_seed, or its own seed, unless they are given. The retimer decides
-        at the model's retimer decision for each cycle's temperature, so a model without one
+        drawn from it with noise_seed, or its own seed, unless they are given. The held count is
+        taken at the model's retimer decision at each cycle's temperature, and a model without one
         cannot run.
 
         The controller is the logic's own, to the bit (ostrel/model/logic), or with controller

@@ -27,7 +27,7 @@ CODE_SLACK = 1.1
 REFERENCE_SPREAD = 8
 FIT_TEMPS = (0.0, 100.0)
 # Each edge of the line deck has 600 ps, room for about 18 ps a step. The tdc bench gives it 1 ns
-# so that a slower line fails its step row instead of stopping the bench, which the fit needs not.
+# so that a slower line fails its step row rather than stopping the bench, which the fit does not need.
 LINE_HIGH = 600e-12
 # The first retimer window is placed from the typical corner's delays at 0 C: fref_tdc 88 ps after
 # its source and ckv_c 13 ps after its own. Every corner's decision lay between -16.3 and -6.7 ps,
