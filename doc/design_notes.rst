@@ -1422,7 +1422,9 @@ Model bench time
   ===================== ========== =========
 
   The jitter read 2.061 and 2.053 ps, the bandwidth 5.084 and 5.096 MHz, the peaking 0.977 and
-  0.981 dB and the ramp's peak 12.67 and 13.20 ps. At 680 s the bench is still over 10 minutes.
+  0.981 dB and the ramp's peak 12.67 and 13.20 ps. A second run on commit d591e4d, which changes
+  no figure, gave the same figures in 634 s (fits 271 s, ring noise 202 s). The bench is still
+  over 10 minutes.
   The rest is the fits (about 310 s), the kick transient (about 185 s), the TDC's noise transient
   and the loop's compilation by numba (about 27 s for the logic's controller, on every run).
 
