@@ -19,6 +19,7 @@ FINE = 0x6
 PERIOD = 0x7
 GAIN = 0x8
 RATIO = 0x9
+RATIO_MEAN_CYCLES = 20
 LOSSES = 0xA
 SEARCHES = 0xB
 PRESET = 0xC
@@ -109,6 +110,13 @@ async def powered_up(dut, tdc_q=0, count=0, clock=True):
         await RisingEdge(dut.ckr)
 
 
+async def ratio_mean_settled(dut):
+    # the ratio mean is taken every 10 cycles on a shared multiplier, so RATIO reads the
+    # learned ratios, or the seeds in reset, 20 cycles after they change
+    for _ in range(RATIO_MEAN_CYCLES):
+        await RisingEdge(dut.ckr)
+
+
 def status_word(dut):
     core = dut.u_core
     return (int(core.state.value) | int(core.locked.value) << 4 | int(core.cal_failed.value) << 5
@@ -159,6 +167,7 @@ def check_status(loop):
 @cocotb.test()
 async def reset_values(dut):
     await powered_up(dut)
+    await ratio_mean_settled(dut)
     found = await read_all(dut)
     wrong = [f"{address:#x} reads {found[address]:#06x}, not {value:#06x}"
              for address, value in RESET_VALUES.items() if found[address] != value]
@@ -173,6 +182,7 @@ async def writable_registers_read_back(dut):
     for pattern in patterns:
         for address, mask in WRITABLE.items():
             await write(dut, address, pattern)
+        await ratio_mean_settled(dut)
         for address, mask in WRITABLE.items():
             value = await read(dut, address)
             assert value == pattern & mask, f"{address:#x} reads {value:#06x} after {pattern:#06x}"
@@ -185,6 +195,7 @@ async def writable_registers_read_back(dut):
 @cocotb.test()
 async def read_only_registers_ignore_writes(dut):
     await powered_up(dut)
+    await ratio_mean_settled(dut)
     before = await read_all(dut)
     for address in READ_ONLY:
         for value in (0xFFFF, 0x0000, 0x5A5A):
@@ -202,6 +213,7 @@ async def seeds_reach_the_estimates(dut):
     seeds = {PERIOD: 7100, GAIN: 2900, RATIO: 3500}
     for address, value in seeds.items():
         await write(dut, address, value)
+    await ratio_mean_settled(dut)
     for address, value in seeds.items():
         assert await read(dut, address) == value
     names = {PERIOD: "period_est", GAIN: "gain_est", RATIO: "ratio_est"}
@@ -322,7 +334,7 @@ async def unreachable_word_reads_calibration_failed(dut):
     await write(dut, CTRL, ENABLE | PRESET_WAIT_DEFAULT << WAIT_SHIFT)
     dut.addr.value = STATUS
     loop = Loop(dut, dco)
-    await loop.run(550)
+    await loop.run(680)
     check_status(loop)
     status = await read(dut, STATUS)
     assert status & 15 == ST_FAILURE and status >> 5 & 1, f"STATUS {status:#04x} after a word beyond the bands"
