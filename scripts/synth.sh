@@ -40,19 +40,29 @@ for lib in "${libs[@]}"; do
   liberty_args+=" -liberty $lib"
 done
 
-keep="--keep-hierarchy"
+# The modules off the loop's path are mapped first, with a slower ABC script that works the AIG
+# harder and recovers area for longer. Their results are needed only every few cycles at most,
+# so their depth matters less than their cells. Booth encoding takes about a sixth off the
+# multipliers of the loop filter, the phase detector and the normaliser, but adds about 200
+# cells to the clock dither's small products, which keep the plain array.
+off_path="band_search* spill_ratio* clock_dither* normalise* reciprocal* lock_detect* sequencer* bank_encode*"
+aig="dc2;balance;resub,-K,6;rewrite;resub,-K,8;refactor;dc2"
+area_script="+strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;$aig;$aig;&get,-n;&synch2;&nf,-R,1000;&put"
 flatten=""
-[ "$mode" = flat ] && { keep=""; flatten="flatten;"; }
+[ "$mode" = flat ] && flatten="flatten;"
 
-# synth without its own abc, so that abc runs once, onto the library. Booth encoding takes about
-# a sixth off the loop filter's multipliers.
 log=$out/${top}_${mode}.log
 stat=$out/${top}_${mode}.stat
-script="read_slang $keep --top $top ${sources[*]};
+script="read_slang --keep-hierarchy --top $top ${sources[*]};
 hierarchy -top $top;
-synth -top $top -noabc -booth;
-$flatten
+synth -top $top -run begin:coarse;
+proc; check; opt_expr; opt_clean; check; opt -nodffe -nosdff; fsm; opt; wreduce; peepopt; opt_clean;
+booth * clock_dither* %d;
+alumacc; share; opt; memory -nomap; opt_clean;
+synth -top $top -noabc -run fine:;
 dfflibmap$liberty_args;
+abc$liberty_args -script $area_script $off_path;
+$flatten
 abc$liberty_args;
 opt_clean;
 tee -o $stat stat$liberty_args"
