@@ -90,29 +90,25 @@ module normalise
   // duty ratio from the high half of a whole period
   logic [4:0]         high_measured;
   logic signed [17:0] duty_error;
-  logic signed [25:0] duty_sum;
-  logic [23:0]        duty_next;
 
   assign high_measured = rising[0] ? span_second : span_first;
   assign duty_error = signed'({5'b0, high_measured, 8'b0}) - signed'({2'b0, high_steps});
-  assign duty_sum = signed'({2'b0, duty_acc}) + 26'((34'(duty_error) <<< 16) >>> (DUTY_SHIFT + 5));
-  assign duty_next = (duty_sum < signed'({2'b0, DUTY_LOW})) ? DUTY_LOW :
-                     (duty_sum > signed'({2'b0, DUTY_HIGH})) ? DUTY_HIGH : duty_sum[23:0];
 
   // During band search the phase rolls through every value, so half periods
   // show the high and the low time in turn. Both halves teach the duty ratio
   // and the period, and no whole period is needed at the slower words.
+  // Tracking updates the duty only on a whole period, which takes the same sum.
   logic signed [17:0] half_duty_error;
   logic signed [17:0] learn_duty_error;
-  logic signed [25:0] learn_duty_sum;
-  logic [23:0]        learn_duty_next;
+  logic signed [25:0] duty_sum;
+  logic [23:0]        duty_next;
 
   assign half_duty_error = rising[0] ? signed'({2'b0, low_steps}) - signed'({5'b0, span_first, 8'b0})
                                      : signed'({5'b0, span_first, 8'b0}) - signed'({2'b0, high_steps});
   assign learn_duty_error = valid[2] ? duty_error : half_duty_error;
-  assign learn_duty_sum = signed'({2'b0, duty_acc}) + 26'((34'(learn_duty_error) <<< 16) >>> (DUTY_SHIFT + 5));
-  assign learn_duty_next = (learn_duty_sum < signed'({2'b0, DUTY_LOW})) ? DUTY_LOW :
-                           (learn_duty_sum > signed'({2'b0, DUTY_HIGH})) ? DUTY_HIGH : learn_duty_sum[23:0];
+  assign duty_sum = signed'({2'b0, duty_acc}) + 26'((34'(learn_duty_error) <<< 16) >>> (DUTY_SHIFT + 5));
+  assign duty_next = (duty_sum < signed'({2'b0, DUTY_LOW})) ? DUTY_LOW :
+                     (duty_sum > signed'({2'b0, DUTY_HIGH})) ? DUTY_HIGH : duty_sum[23:0];
 
   // tracking cycles since the last search or preset start
   logic [14:0] gear_count;
@@ -180,7 +176,7 @@ module normalise
     end else if (learn) begin
       if (valid[1]) begin
         period_acc <= period_next;
-        duty_acc <= learn_duty_next;
+        duty_acc <= duty_next;
         if (!duty_learned)
           duty_samples <= duty_samples + 6'd1;
       end

@@ -88,6 +88,7 @@ module spill_ratio
   logic [1:0]         node;
   logic [23:0]        present;
   logic [24:0]        travel_limit;
+  logic signed [26:0] travel_down;
   logic signed [26:0] travel;
   logic [23:0]        raised;
 
@@ -97,8 +98,8 @@ module spill_ratio
                         (measuring || (!learned[node] && spill_age < WINDOWS_TWO));
   assign present = ratio[node];
   assign travel_limit = {1'b0, present} + 25'(present >> 2);
-  assign travel = spill_rising ? 27'(spill_before) - 27'(integral_before)
-                               : 27'(integral_before) - 27'(spill_before);
+  assign travel_down = 27'(integral_before) - 27'(spill_before);
+  assign travel = spill_rising ? -travel_down : travel_down;
   assign raised = (travel <= signed'({3'b0, present})) ? present :
                   (travel < signed'({2'b0, travel_limit})) ? travel[23:0] :
                   travel_limit[24] ? '1 : travel_limit[23:0];
@@ -111,6 +112,7 @@ module spill_ratio
   // take a quarter of it, because temperature moves every unit alike.
   logic [10:0]        age_next;
   logic [23:0]        settled;
+  logic signed [27:0] measured_down;
   logic signed [27:0] measured;
   logic signed [27:0] difference;
   logic               first_fits;
@@ -121,8 +123,8 @@ module spill_ratio
 
   assign age_next = spill_age + 11'd1;
   assign settled = ratio[spill_node];
-  assign measured = spill_rising ? 28'(spill_before) - (28'(spill_middle) <<< 1) + 28'(integral_after)
-                                 : (28'(spill_middle) <<< 1) - 28'(spill_before) - 28'(integral_after);
+  assign measured_down = (28'(spill_middle) <<< 1) - 28'(spill_before) - 28'(integral_after);
+  assign measured = spill_rising ? -measured_down : measured_down;
   assign difference = measured - signed'({4'b0, settled});
   assign first_fits = measured > signed'({5'b0, settled[23:1]}) && measured < signed'({3'b0, settled, 1'b0});
   assign learned_fits = difference < signed'({8'b0, settled[23:4]}) && difference > -signed'({8'b0, settled[23:4]});
