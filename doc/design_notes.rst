@@ -254,42 +254,87 @@ Mean of the node ratios
 Synthesis
 ---------
 
-``scripts/synth.sh ostrel_ctrl hier`` reads ``rtl/files.f`` with read_slang, runs Yosys's
-``synth -booth`` without ABC, maps the flip-flops and then runs ABC once onto the slow RVT
-Liberty (SIMPLE, AO, OA, INVBUF and SEQ at SS). The ``flat`` argument flattens the design before
-mapping. The script prints the cells, the area and the ABC time of every module and the wall
-time, and leaves the log and the statistics in ``build/synth``. Booth encoding took the loop
-filter from 9,230 to 7,753 cells and the phase detector from 3,150 to 2,813, but it adds about
-320 cells to the clock dither's small products (3,531 without it, synthesised alone).
+``scripts/synth.sh ostrel_ctrl hier`` reads ``rtl/files.f`` with read_slang and keeps the
+hierarchy through Yosys's coarse steps, with Booth encoding on every multiplier but the clock
+dither's. After the fine steps and the flip-flop mapping, ABC maps the modules off the loop's
+path (band search, spill ratio, clock dither, normaliser with its reciprocals, lock detector,
+sequencer and bank encoder) with an area script, and then the loop filter, the phase detector,
+the TDC decoder and the top with its default script, onto the slow RVT Liberty (SIMPLE, AO, OA,
+INVBUF and SEQ at SS). The area script runs two more rounds of AIG rewriting (dc2, balance,
+resub, rewrite, refactor), &synch2 in place of &dch and 1,000 area-recovery rounds in &nf. The
+``flat`` argument flattens the design after the off-path modules are mapped. The script prints
+the cells, the area and the ABC time of every module, the total ABC time and the wall time, and
+leaves the log and the statistics in ``build/synth``.
 
-The run on the logic as committed with this note took 77 s with the hierarchy kept and 122 s
-flattened (81 s of it in ABC), on one core:
+The run on the logic as committed with this note took 78 s with the hierarchy kept and 81 s
+flattened (62 s of it in ABC), on one core:
 
 ==================== ======= ========== ========
 Module               Cells   Area (um2) ABC (s)
 ==================== ======= ========== ========
-loop_filter          7,753   782.9      15.1
-band_search          5,460   625.0      2.0
-spill_ratio          4,446   429.9      1.3
-clock_dither         3,831   441.6      0.7
-normalise            3,381   351.4      15.4
-phase_detect         2,813   285.1      1.7
-reciprocal (gain)    2,414   243.5      6.9
-reciprocal (period)  2,361   238.7      10.3
-tdc_decode           522     43.4       0.5
-lock_detect          316     38.3       0.2
-sequencer            172     22.4       0.2
+loop_filter          7,753   782.9      14.3
+band_search          5,078   599.5      3.0
+spill_ratio          3,783   394.3      3.2
+clock_dither         3,270   399.9      2.5
+normalise            3,058   328.8      14.1
+phase_detect         2,813   285.1      1.4
+reciprocal (gain)    2,277   236.0      8.7
+reciprocal (period)  2,134   226.0      11.0
+tdc_decode           522     43.4       0.3
+lock_detect          264     34.4       0.3
+sequencer            168     21.7       0.2
 ostrel_ctrl (top)    150     25.4       0.1
-bank_encode          142     10.4       0.1
-whole, hierarchical  33,761  3,537.9
-whole, flattened     32,505  3,446.5    81.4
+bank_encode          144     11.0       0.2
+whole, hierarchical  31,414  3,388.4
+whole, flattened     31,144  3,377.4    62.1
 ==================== ======= ========== ========
 
-Of the 32,505 cells of the flattened run, 1,616 are flip-flops (DFFASRHQNx1) and 2,086
-inverters. The design does not meet 20,000 cells. The loop's own path (loop filter, phase
-detector and TDC decoder) holds 11,088 of them, the register block will add 256 flip-flops and
-their read multiplexer, and the two reciprocals, band search, the spill ratio, the normaliser and
-the clock dither hold 21,893.
+Of the 31,144 cells of the flattened run, 1,616 are flip-flops (DFFASRHQNx1) and 2,193
+inverters. The library has no flip-flop with an enable or a true output, so a held bit costs a
+flip-flop, an inverter and a multiplexer. The design does not meet 20,000 cells. The loop's own
+path (loop filter, phase detector and TDC decoder) holds 11,088 cells, the off-path modules
+20,176 against the 8,000 aimed at, and the register block will add about 1,000 to 1,500.
+
+Attempts at the off-path cells
+  The module figures below come from each module synthesised alone and flattened, with the same
+  libraries. Only those marked kept are in the script or the RTL.
+
+  ===================================================== ============ ======== ======
+  Attempt                                               Module       Before   After
+  ===================================================== ============ ======== ======
+  &nf -a (area-only mapping)                            band_search  5,540    5,540
+  &nf -R 1000                                           band_search  5,540    5,351
+  map -a in place of &nf                                band_search  5,540    6,858
+  amap in place of &nf                                  band_search  5,540    5,584
+  one more AIG round, &nf -R 1000                       band_search  5,540    5,225
+  two more AIG rounds, &nf -R 1000                      band_search  5,540    5,141
+  &deepsyn -T 5 before &dch                             band_search  5,540    5,265
+  two more AIG rounds, &synch2, &nf -R 1000 (kept)      band_search  5,540    5,027
+  the same (kept)                                       spill_ratio  4,495    3,756
+  no Booth encoding (kept)                              clock_dither 3,531    3,333
+  no Booth encoding                                     normalise    7,538    9,066
+  share -aggressive and opt -full before the fine steps band_search  5,027    5,262
+  word inverse as a constant table                      band_search  5,027    5,102
+  centred level as twice the level less a shared 7      clock_dither 3,333    3,354
+  one duty sum for tracking and learning (kept)         normalise    7,538    7,402
+  travel and measurement negated once (kept)            spill_ratio  3,756    3,636
+  ===================================================== ============ ======== ======
+
+  The normaliser's figures include its two reciprocals. mfs2 after the mapping returned LUTs
+  rather than library cells, so it cannot be used onto a Liberty. Flattening before the area
+  mapping and selecting the off-path cells by their instance prefix gave 32,582 cells, because
+  the cells that techmap creates lose the prefix and were mapped with the default script.
+
+  Each kept RTL change was checked against the commit before it with Yosys's equiv_make,
+  equiv_simple and equiv_induct: every register and output of the module was proven equal. The
+  twin is unchanged, because the logic's function is.
+
+  What remains is arithmetic that runs every cycle: the reciprocals' 20 by 25 bit products
+  (sequential forms are held back, see "Reciprocals left combinational"), the normaliser's duty
+  times period and gain times code offset products, the clock dither's three level delays and
+  correlations, the spill ratio's floors and window sums, and about 25 adders and comparators of
+  28 bits in the band search. Reaching 8,000 cells would need these on shared sequential
+  datapaths, which moves their results by cycles, and the twin and the recorded runs with them.
 
 Logic bench around the loop model
 ---------------------------------

@@ -100,4 +100,5 @@ awk '
   }
 ' "$out/${top}_${mode}.abc_seconds" "$stat" | sort \
   || { echo "synth: no cell counts in $stat" >&2; exit 1; }
+awk '{ total += $2 } END { printf "abc time %.1f s\n", total }' "$out/${top}_${mode}.abc_seconds"
 echo "wall time $((end - start)) s ($top, $mode)"
