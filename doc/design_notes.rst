@@ -325,9 +325,16 @@ Attempts at the off-path cells
   mapping and selecting the off-path cells by their instance prefix gave 32,582 cells, because
   the cells that techmap creates lose the prefix and were mapped with the default script.
 
+  Clock gating of the off-path modules (Yosys clockgate onto ICGx1, groups of 4 flip-flops or
+  more) replaces the enable multiplexers with 42 ICGs and took the off-path modules from 20,176
+  to 19,006 cells and the whole hierarchical design to 30,244. It is left out, because the ICGs
+  enter the clock tree and the enable timing, which belong to the flow script.
+
   Each kept RTL change was checked against the commit before it with Yosys's equiv_make,
   equiv_simple and equiv_induct: every register and output of the module was proven equal. The
-  twin is unchanged, because the logic's function is.
+  twin is unchanged, because the logic's function is. On the RTL of this note the 11 cocotb
+  modules of ``tests/test_logic.py`` passed, and the logic bench ran its 70 cases with no failure
+  and no unknown output through reset.
 
   What remains is arithmetic that runs every cycle: the reciprocals' 20 by 25 bit products
   (sequential forms are held back, see "Reciprocals left combinational"), the normaliser's duty
