@@ -318,9 +318,11 @@ Attempts at the off-path cells
   centred level as twice the level less a shared 7      clock_dither 3,333    3,354
   one duty sum for tracking and learning (kept)         normalise    7,538    7,402
   travel and measurement negated once (kept)            spill_ratio  3,756    3,636
+  Newton factor one bit narrower (19 bits)              reciprocal   2,249    2,290
   ===================================================== ============ ======== ======
 
-  The normaliser's figures include its two reciprocals. mfs2 after the mapping returned LUTs
+  The normaliser's figures include its two reciprocals, and the reciprocal's are for the period's
+  parameters. mfs2 after the mapping returned LUTs
   rather than library cells, so it cannot be used onto a Liberty. Flattening before the area
   mapping and selecting the off-path cells by their instance prefix gave 32,582 cells, because
   the cells that techmap creates lose the prefix and were mapped with the default script.
