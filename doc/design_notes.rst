@@ -322,10 +322,10 @@ Attempts at the off-path cells
   ===================================================== ============ ======== ======
 
   The normaliser's figures include its two reciprocals, and the reciprocal's are for the period's
-  parameters. mfs2 after the mapping returned LUTs
-  rather than library cells, so it cannot be used onto a Liberty. Flattening before the area
-  mapping and selecting the off-path cells by their instance prefix gave 32,582 cells, because
-  the cells that techmap creates lose the prefix and were mapped with the default script.
+  parameters. mfs2 after the mapping returned LUTs rather than library cells, so it cannot be used
+  onto a Liberty. Flattening before the area mapping and selecting the off-path cells by their
+  instance prefix gave 32,582 cells, because the cells that techmap creates lose the prefix and
+  were mapped with the default script.
 
   Clock gating of the off-path modules (Yosys clockgate onto ICGx1, groups of 4 flip-flops or
   more) replaces the enable multiplexers with 42 ICGs and took the off-path modules from 20,176
