@@ -1,7 +1,6 @@
 import json
 import sys
 import time
-from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -16,7 +15,7 @@ from ostrel.model.figures import (ESTIMATE_STARTS, NODE_NAMES, Model, ModelError
                                   cold_start, estimate_run, loop_figures, ramp, settle_normaliser, worst)
 from ostrel.model.fits import fit_record  # noqa: E402
 from ostrel.model.jitter import JITTER_FCW, jitter_figures, model_noise  # noqa: E402
-from ostrel.model.runs import fit_dco, fit_tdc, measure_retimer  # noqa: E402
+from ostrel.model.runs import Bench, fit_dco, fit_tdc, measure_retimer  # noqa: E402
 from ostrel.model.tdc import TdcError  # noqa: E402
 from ostrel.model.transfer import measure_transfer, transfer_cases  # noqa: E402
 from ostrel.spice import SimulationError, corner_from_env  # noqa: E402
@@ -24,13 +23,6 @@ from ostrel.tdc_noise import tdc_noise  # noqa: E402
 
 FCWS = (16, 20)
 NORMALISER_FCW = 20
-TERMS = {
-    "spill": loop.ALL_TERMS & ~loop.ESTIMATED_SPILL,
-    "quantisation": loop.ALL_TERMS & ~(loop.QUANTISED_FINE | loop.QUANTISED_TDC),
-    "dither": loop.ALL_TERMS & ~(loop.DITHER | loop.GAIN_LMS | loop.CLOCK_DITHER),
-}
-# the slope term is the ramp with every other term and the noise switched off
-SLOPE_ONLY = 0
 CSV_STRIDE = 50
 
 
@@ -102,7 +94,8 @@ def main():
     figures = {}
 
     started = time.monotonic()
-    dco, chosen = fit_dco(corner, folder / "dco", log=log)
+    bench = Bench(corner, folder / "dco")
+    dco, chosen = fit_dco(corner, folder / "dco", log=log, bench=bench)
     tdc_started = time.monotonic()
     tdc = fit_tdc(corner, folder / "tdc")
     figures["model_tdc_fit_s"] = time.monotonic() - tdc_started
@@ -121,7 +114,9 @@ def main():
     # the ring's and the tdc's own noise, estimated from the ISF and .noise, seeded in every run
     started = time.monotonic()
     home = float(corner.temp)
-    ring = dco_noise(corner, folder / "ring_noise", quiet.nearest_codes(JITTER_FCW, home), log=log)
+    # the ring starts from the fit's running state, and no check kicks, whose linearity no row reads
+    ring = dco_noise(corner, folder / "ring_noise", quiet.nearest_codes(JITTER_FCW, home), log=log,
+                     checks=False, running=bench.state)
     figures["model_ring_noise_s"] = time.monotonic() - started
     tdc_own = tdc_noise(corner, folder / "tdc_noise", log=log)
     figures.update(noise_figures(ring, tdc_own))
@@ -236,18 +231,6 @@ def model_figures(model, home):
         figures["ramp_headroom_mhz"] = min(runs[f]["headroom_hz"] for f in FCWS) / 1e6
         fcw = max(FCWS, key=lambda f: runs[f]["peak_s"])
         figures["ramp_worst_fcw"] = fcw
-        # the terms come from the loop's equations, whose terms can be switched off one at a time
-        try:
-            peak = ramp(model, fcw, controller="equations")["peak_s"]
-            figures["ramp_equations_peak_error_ps"] = peak * 1e12
-            for term, options in TERMS.items():
-                figures[f"ramp_{term}_ps"] = (peak - ramp(model, fcw, options=options,
-                                                          controller="equations")["peak_s"]) * 1e12
-            quiet = replace(model, noise=None)
-            figures["ramp_noise_ps"] = (peak - ramp(quiet, fcw, controller="equations")["peak_s"]) * 1e12
-            figures["ramp_slope_ps"] = ramp(quiet, fcw, options=SLOPE_ONLY, controller="equations")["peak_s"] * 1e12
-        except ModelError as exc:
-            failures.append(f"ramp terms: {exc}")
         worst_ramp = (fcw, runs[fcw])
     return figures, failures, worst_ramp
 

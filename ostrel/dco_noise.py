@@ -123,8 +123,9 @@ def probed(lines):
     return out
 
 
-def kick_schedule(start, period, charge, per_node=KICKS_PER_NODE):
-    """(time, node, charge) of every kick, each node's single kicks stepping through the cycle."""
+def kick_schedule(start, period, charge, per_node=KICKS_PER_NODE, checks=True):
+    """(time, node, charge) of every kick, each node's single kicks stepping through the cycle,
+    then the larger kicks of CHECK_KICKS unless checks is false."""
     if isinstance(per_node, bool) or not isinstance(per_node, int) or per_node < 2:
         raise MeasurementError(f"need two or more kicks a node, not {per_node!r}")
     kicks = []
@@ -132,7 +133,7 @@ def kick_schedule(start, period, charge, per_node=KICKS_PER_NODE):
     for node in range(len(NODES)):
         for k in range(per_node):
             kicks.append((node, k / per_node, charge))
-    for node, share in CHECK_KICKS:
+    for node, share in CHECK_KICKS if checks else ():
         kicks.append((node, share, CHECK_FACTOR * charge))
     return [(start + j * spacing + share * period, node, q) for j, (node, share, q) in enumerate(kicks)]
 
@@ -376,10 +377,10 @@ def settle_at_codes(corner, units, state, bits, folder, period_estimate):
     return _state_from(folder / "settled.ic"), period, points
 
 
-def kick_run(corner, units, state, bits, folder, period, charge, per_node=KICKS_PER_NODE):
+def kick_run(corner, units, state, bits, folder, period, charge, per_node=KICKS_PER_NODE, checks=True):
     """The transient with every kick; waveforms, kicks and stop time."""
     start = (LEAD_CYCLES + 0.5) * period
-    kicks = kick_schedule(start, period, charge, per_node)
+    kicks = kick_schedule(start, period, charge, per_node, checks)
     stop = float(f"{kicks[-1][0] + (CYCLES_PER_KICK + 0.5) * period:.4e}")
     step = period / STEPS_PER_CYCLE
     body = [f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
@@ -460,8 +461,12 @@ def supply_power(time_s, current, vdd, start, stop):
     return float(-np.trapezoid(current[keep], time_s[keep]) / (time_s[keep][-1] - time_s[keep][0]) * vdd)
 
 
-def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9, kicks_per_node=KICKS_PER_NODE):
-    """Estimated phase noise of the ring at logic codes (coarse, medium, fine), by source."""
+def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9, kicks_per_node=KICKS_PER_NODE, checks=True,
+              running=None):
+    """Estimated phase noise of the ring at logic codes (coarse, medium, fine), by source.
+
+    running is a running state of the same fixture and corner, as dco_runs.running_state gives
+    it, to start from in place of a new one. Without the check kicks the linearity is NaN."""
     started = time.monotonic()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -472,8 +477,9 @@ def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9, kicks_per_node=
     bits = dco_fit.code_bits(*connected)
 
     # running state at the codes
-    stopped, _ = dco_runs.stopped_state(corner, units, folder)
-    running, _, _ = dco_runs.running_state(corner, units, stopped, folder)
+    if running is None:
+        stopped, _ = dco_runs.stopped_state(corner, units, folder)
+        running, _, _ = dco_runs.running_state(corner, units, stopped, folder)
     state, period, points = settle_at_codes(corner, units, running, bits, folder, 1 / target_hz)
     log(f"{corner.name}: codes {tuple(codes)} run at {1e-9 / period:.4f} GHz")
     run(noise_deck(corner, connected, points, 1 / period, None), folder, "dco_noise_caps")
@@ -482,7 +488,7 @@ def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9, kicks_per_node=
     # kicks
     charge = KICK_SHARE * min(settled_caps.values()) * corner.vdd
     time_s, waves, kicks = kick_run(corner, units, state, bits, folder, period, charge,
-                                     kicks_per_node)
+                                     kicks_per_node, checks)
     level = corner.vdd / 2
     trains = edge_trains(time_s, waves, level)
     kick_times = np.array([k[0] for k in kicks])
@@ -513,12 +519,14 @@ def dco_noise(corner, folder, codes, log=print, target_hz=5.0e9, kicks_per_node=
         if charge * CHECK_FACTOR > KICK_LIMIT * q_max:
             raise MeasurementError(f"kicks reach {charge * CHECK_FACTOR / q_max:.2%} of node {node}'s charge")
         gamma = isf_values(delays, period, charges, q_max)
-        ones, checks = single & (targets == index), ~single & (targets == index)
-        isf[node] = NodeIsf(phases[ones], gamma[ones], q_max, charge, phases[checks], gamma[checks],
-                            periodic_interp(phases[ones], gamma[ones], phases[checks]))
+        ones, larger = single & (targets == index), ~single & (targets == index)
+        isf[node] = NodeIsf(phases[ones], gamma[ones], q_max, charge, phases[larger], gamma[larger],
+                            periodic_interp(phases[ones], gamma[ones], phases[larger]))
         sensitivity[node] = (phases[ones], gamma[ones] / q_max)
     scale = max(np.max(np.abs(n.values)) for n in isf.values())
-    linearity = max(float(np.max(np.abs(n.check_values - n.check_expected))) for n in isf.values()) / scale
+    linearity = np.nan
+    if checks:
+        linearity = max(float(np.max(np.abs(n.check_values - n.check_expected))) for n in isf.values()) / scale
 
     # phase noise by source
     thermal, flicker = {}, {}

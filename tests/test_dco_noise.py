@@ -172,6 +172,13 @@ def test_kick_schedule_steps_each_node_through_the_cycle():
     assert [charge for _, _, charge in kicks] == [2e-16] * 12 + [dco_noise.CHECK_FACTOR * 2e-16] * 4
 
 
+def test_kick_schedule_without_checks_ends_with_the_single_kicks():
+    kicks = dco_noise.kick_schedule(1e-9, PERIOD, 2e-16, per_node=3, checks=False)
+    assert [node for _, node, _ in kicks] == [0] * 3 + [1] * 3 + [2] * 3
+    assert {charge for _, _, charge in kicks} == {2e-16}
+    assert kicks[-1][0] == pytest.approx(1e-9 + 8 * dco_noise.CYCLES_PER_KICK * PERIOD + 2 / 3 * PERIOD)
+
+
 @pytest.mark.parametrize("per_node", [1, 0, 2.5, True, "20"])
 def test_kick_schedule_refuses_a_count_that_cannot_cover_the_cycle(per_node):
     with pytest.raises(MeasurementError):

@@ -111,8 +111,10 @@ def code_runs(prefix, coarse, codes, period):
     return [(f"{prefix}_{m:02d}_{f:02d}", (coarse, m, f), f"{CODE_SLACK * period:.4e}") for m, f in codes]
 
 
-def fit_dco(corner, folder, log=print, temps=FIT_TEMPS):
-    bench = Bench(corner, folder)
+def fit_dco(corner, folder, log=print, temps=FIT_TEMPS, bench=None):
+    """The ring's fit at temps and the corner's temperature, and the reference bands. bench, when
+    given, is a Bench of the same corner and folder, whose running state another run can share."""
+    bench = Bench(corner, folder) if bench is None else bench
     temps = sorted({float(t) for t in temps} | {float(corner.temp)})
 
     # bands at the corner's temperature
