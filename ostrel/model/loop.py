@@ -214,6 +214,9 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
     ref_phase = 0.0
     dco_phase = 0.0
     counted_before = 0.0
+    near_before = False
+    clear_rate = 0.0
+    rate_valid = False
     wait = 0
     acquire_count = 0
     settled_count = 0
@@ -353,6 +356,16 @@ def simulate(dco_temps, band_period, reference_period, medium_unit, fine_unit, d
             setpoint = setpoint_s / period
             counted = (math.floor(measured) % 32) + fraction
             near_edge = False
+        # in a search, a count near the falling edge follows the rate of the last clear pair, as
+        # in the logic, because the retimer decides ahead of the saffs and may count either side
+        searching = state == BAND_SEARCH or state == MEDIUM_SEARCH or state == GAIN_SEED
+        if searching and near_edge and rate_valid:
+            predicted = counted_before + clear_rate
+            counted = (predicted + wrap(counted - predicted, 1.0)) % 32.0
+        if not near_edge and not near_before:
+            clear_rate = (counted - counted_before) % 32.0
+            rate_valid = True
+        near_before = near_edge
         increment = (counted - counted_before) % 32.0
         counted_before = counted
         prediction = dco_phase + fcw
