@@ -75,7 +75,9 @@ decks took 73 to 78 s on one core at slow and fast (two temperatures) and 111 to
 (three), against about 21 s for the one line deck before, and a dither deck takes 17.6 s on the
 short sequence against 18.6 s on the bench's own (slow, 0 C). From
 these fits the model gives the measured closed-loop transfer (below), the ramp of 0 to 100 C in 1 ms and back at FCW 16
-and 20 with each term's share of the peak, and the cold start with band search. It holds every
+and 20, and the cold start with band search. Each term's share of the ramp's peak comes from the
+loop equations, whose terms can be switched off one at a time, and ``scripts/ramp_terms.py``
+prints it on the recorded fits. The bench does not print the terms. It holds every
 normaliser estimate to the truth of its own fits at the codes and temperature where the
 estimate is read: from a cold start and from presets with every seed 40 % high and 40 % low, at
 FCW 16 and 20, each run a hold, a swing of 60 C and back and a hold of 20,000 cycles. It prints
@@ -115,8 +117,7 @@ TDC's noise referred to its input from .noise (``ostrel/tdc_noise.py``, under a 
 ``doc/noise.rst`` describes. Both are estimates, because ngspice has no periodic noise analysis
 and its devices are silent in a transient. Every run of the model then draws the ring's thermal
 and flicker phase noise and the TDC's noise from one fixed seed, so the estimates, the ramp, the
-cold start and the transfer all run with noise. The ramp's ``ramp_noise_ps`` is the peak less the
-peak of the same run without noise. The jitter row (``jitter_ps``) is the root sum of the terms
+cold start and the transfer all run with noise. The jitter row (``jitter_ps``) is the root sum of the terms
 ``jitter_dco_thermal_ps``, ``jitter_dco_flicker_ps``, ``jitter_fine_quantisation_ps``,
 ``jitter_gain_dither_ps``, ``jitter_tdc_quantisation_ps`` and ``jitter_tdc_noise_ps``, each
 source's spectrum taken through the transfer measured at FCW 20 and the corner's temperature and

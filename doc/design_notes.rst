@@ -1396,8 +1396,24 @@ Retimer decision in the model bench
   estimates and settled gain ratio, the transfer at FCW 20 and the lock bench's phase step from 66
   and 90 ps either side came out the same at the measured decision as at the level-0 SAFF clock
   edge. The lock and mismatch benches measure no decision and keep counting at that edge. The loop
-  equations' ramp at slow, which gives only the terms printed beside the ramp row, peaked at
-  35.7 ps at the measured decision against 12.8 ps at the edge. Its cause was not traced.
+  equations' ramp at slow, which gives only the ramp's terms, peaked at 35.7 ps at the measured
+  decision against 12.8 ps at the edge (see Search count in the loop equations).
+
+Search count in the loop equations
+  With the retimer deciding 16 ps ahead of the SAFF clock edge at slow, about two TDC steps, the
+  held count and the word place a falling edge in that gap on opposite sides. The logic's band
+  search covers this with the rule of Count near the retimer's edge in a band search, but the
+  loop equations' search took the count on every sample, so a rate window that began or ended
+  in the gap read one cycle more or less. At slow and FCW 20 the search then seeded the node
+  ratios at 13.53, 13.88 and 12.64 fine codes against 13.78, 14.49 and 13.55 at the edge, and a
+  spill with node c's ratio 7 % low held the phase error near 30 ps for about 170 cycles. The
+  fault lies in the model code, not in the loop. The equations' search now takes, for a
+  sample within the guard of the falling edge, the integer part nearest the previous sample plus
+  the rate of the last pair of clear samples, as the logic does. On the recorded slow fits,
+  noise and decisions (``scripts/ramp_terms.py`` and a run of the same ramps without noise), the
+  equations' ramp then peaked at 12.29 ps at FCW 16 and 12.75 ps at FCW 20 at both the measured
+  decision and the edge. Without noise the peaks were 7.90 ps at FCW 16 at both, and 9.36 ps
+  against 9.64 ps at FCW 20. The logic controller's figures do not use this code.
 
 Model bench time
   The planted fault of the fine units reruns the model bench at typical, which took 926 s in the

@@ -9,6 +9,7 @@ from ostrel.model import loop
 from ostrel.model.dco import BANDS, DcoFit
 from ostrel.model.figures import (SETTLE_CHUNK, Model, ModelError, gain_ratio, loop_figures, phase_step,
                                   settled_chunks, worst)
+from ostrel.model.fits import read_fit
 from ostrel.model.tdc import TdcFit, held_count
 from ostrel.retimer_fit import SAFF_EDGE_DECISION, RetimerDecision
 
@@ -128,6 +129,24 @@ def test_cold_start_seeds_the_ratio_of_each_node(corner):
         assert np.all(np.abs(steps / truth - 1) < NODE_STEP_LIMIT), f"steps {steps} against {truth} at fcw {fcw}"
         # one ratio for every node would miss node c by 5 %
         assert abs(steps.mean() / truth[2] - 1) > NODE_STEP_LIMIT
+
+
+def test_equations_search_seeds_the_same_ratios_at_the_measured_decision():
+    # at slow the retimer decides two steps ahead of the saffs, so a falling edge in the gap is
+    # counted one cycle off, which the search must not read as a rate
+    cases = Path(__file__).parent / "cases"
+    dco, tdc = read_fit(json.loads((cases / "model_fits.json").read_text())["fits"]["slow"])
+    decision = json.loads((cases / "retimer_decisions.json").read_text())["corners"]["slow"]
+    measured = RetimerDecision(decision["temps_c"], [d * PS for d in decision["decision_ps"]])
+    seeds = []
+    for retimer in (SAFF_EDGE_DECISION, measured):
+        model = Model(dco, tdc, retimer=retimer)
+        out = model.run(np.full(1500, 0.0), 20, cold=True, seeds=model.true_seeds(20, 0.0),
+                        controller="equations")
+        tracking = int(np.argmax(out["states"] == loop.TRACK))
+        assert out["results"][loop.FAILED] == 0 and tracking > 0
+        seeds.append(out["ratios"][tracking])
+    assert seeds[1] == pytest.approx(seeds[0], rel=0.01)
 
 
 def test_unreachable_control_word_fails_calibration():
