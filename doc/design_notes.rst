@@ -1444,3 +1444,41 @@ Model bench time
   The rest is the fits (about 310 s), the kick transient (about 185 s), the TDC's noise transient
   and the loop's compilation by numba (about 27 s for the logic's controller, on every run).
 
+  Three more cuts leave every row's measurement as it was:
+
+  - The ring noise estimate starts from the DCO fit's running state instead of settling the
+    stopped and running ring again (two runs, about 10 s).
+  - The kick transient leaves out the four larger check kicks, whose linearity no row reads (10
+    of 115 cycles, about 16 s). Run outside the bench at typical, the ring's thermal and flicker
+    terms came out the same to five digits with and without them (979.47 Hz and 5.938e8 Hz^2).
+  - The loop equations' ramp terms, which no row reads, left the bench for
+    ``scripts/ramp_terms.py``. The loop part, which then no longer compiles the equations, took
+    40 s against 51 s.
+
+  The numba functions of the bench are compiled once each, apart from small helpers called with
+  constant codes. The logic's controller is a jitclass, which numba cannot cache.
+
+  ``signoff sim`` of the model bench at typical on commit aac3be6 took 671 s of wall time beside
+  other runs, among them this branch's loop tests, and the bench's parts add to 667 s. Every part that did not change ran slower than in the run on d591e4d (TDC fit 112
+  against 105 s, TDC noise 68 against 54 s, transfer 32 against 26 s), so the cuts do not show in
+  the total, which is still over 9 minutes.
+
+  ===================== =========
+  Part                  Time (s)
+  ===================== =========
+  DCO fit               177
+  TDC fit               112
+  Retimer decision      23
+  Ring noise            208
+  TDC noise             68
+  Loop                  40
+  Transfer              32
+  Jitter                8
+  ===================== =========
+
+  The jitter read 2.052 ps against 2.053 ps, the bandwidth 5.103 against 5.096 MHz, the peaking
+  0.970 against 0.981 dB and the ramp's peak 12.40 against 13.20 ps. The ring's terms moved by
+  less than 0.001 dB, and the seeded noise then takes the loop along another path. On the
+  recorded typical fits, the ring's noise scaled by 1.0001 and 0.9999 moved the ramp's peak at
+  FCW 20 from 13.40 to 12.48 and 12.36 ps, so its resolution is about 1 ps.
+
