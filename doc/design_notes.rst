@@ -1565,8 +1565,24 @@ Retimer decision in the model bench
   estimates and settled gain ratio, the transfer at FCW 20 and the lock bench's phase step from 66
   and 90 ps either side came out the same at the measured decision as at the level-0 SAFF clock
   edge. The lock and mismatch benches measure no decision and keep counting at that edge. The loop
-  equations' ramp at slow, which gives only the terms printed beside the ramp row, peaked at
-  35.7 ps at the measured decision against 12.8 ps at the edge. Its cause was not traced.
+  equations' ramp at slow, which gives only the ramp's terms, peaked at 35.7 ps at the measured
+  decision against 12.8 ps at the edge (see Search count in the loop equations).
+
+Search count in the loop equations
+  With the retimer deciding 16 ps ahead of the SAFF clock edge at slow, about two TDC steps, the
+  held count and the word place a falling edge in that gap on opposite sides. The logic's band
+  search covers this with the rule of Count near the retimer's edge in a band search, but the
+  loop equations' search took the count on every sample, so a rate window that began or ended
+  in the gap read one cycle more or less. At slow and FCW 20 the search then seeded the node
+  ratios at 13.53, 13.88 and 12.64 fine codes against 13.78, 14.49 and 13.55 at the edge, and a
+  spill with node c's ratio 7 % low held the phase error near 30 ps for about 170 cycles. The
+  fault lies in the model code, not in the loop. The equations' search now takes, for a
+  sample within the guard of the falling edge, the integer part nearest the previous sample plus
+  the rate of the last pair of clear samples, as the logic does. On the recorded slow fits,
+  noise and decisions (``scripts/ramp_terms.py`` and a run of the same ramps without noise), the
+  equations' ramp then peaked at 12.29 ps at FCW 16 and 12.75 ps at FCW 20 at both the measured
+  decision and the edge. Without noise the peaks were 7.90 ps at FCW 16 at both, and 9.36 ps
+  against 9.64 ps at FCW 20. The logic controller's figures do not use this code.
 
 Model bench time
   The planted fault of the fine units reruns the model bench at typical, which took 926 s in the
@@ -1596,4 +1612,42 @@ Model bench time
   over 10 minutes.
   The rest is the fits (about 310 s), the kick transient (about 185 s), the TDC's noise transient
   and the loop's compilation by numba (about 27 s for the logic's controller, on every run).
+
+  Three more cuts leave every row's measurement as it was:
+
+  - The ring noise estimate starts from the DCO fit's running state instead of settling the
+    stopped and running ring again (two runs, about 10 s).
+  - The kick transient leaves out the four larger check kicks, whose linearity no row reads (10
+    of 115 cycles, about 16 s). Run outside the bench at typical, the ring's thermal and flicker
+    terms came out the same to five digits with and without them (979.47 Hz and 5.938e8 Hz^2).
+  - The loop equations' ramp terms, which no row reads, left the bench for
+    ``scripts/ramp_terms.py``. The loop part, which then no longer compiles the equations, took
+    40 s against 51 s.
+
+  The numba functions of the bench are compiled once each, apart from small helpers called with
+  constant codes. The logic's controller is a jitclass, which numba cannot cache.
+
+  ``signoff sim`` of the model bench at typical on commit aac3be6 took 671 s of wall time beside
+  other runs, among them this branch's loop tests, and the bench's parts add to 667 s. Every part that did not change ran slower than in the run on d591e4d (TDC fit 112
+  against 105 s, TDC noise 68 against 54 s, transfer 32 against 26 s), so the cuts do not show in
+  the total, which is still over 9 minutes.
+
+  ===================== =========
+  Part                  Time (s)
+  ===================== =========
+  DCO fit               177
+  TDC fit               112
+  Retimer decision      23
+  Ring noise            208
+  TDC noise             68
+  Loop                  40
+  Transfer              32
+  Jitter                8
+  ===================== =========
+
+  The jitter read 2.052 ps against 2.053 ps, the bandwidth 5.103 against 5.096 MHz, the peaking
+  0.970 against 0.981 dB and the ramp's peak 12.40 against 13.20 ps. The ring's terms moved by
+  less than 0.001 dB, and the seeded noise then takes the loop along another path. On the
+  recorded typical fits, the ring's noise scaled by 1.0001 and 0.9999 moved the ramp's peak at
+  FCW 20 from 13.40 to 12.48 and 12.36 ps, so its resolution is about 1 ps.
 
