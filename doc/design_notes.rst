@@ -302,7 +302,12 @@ Of the 31,144 cells of the flattened run, 1,616 are flip-flops (DFFASRHQNx1) and
 inverters. The library has no flip-flop with an enable or a true output, so a held bit costs a
 flip-flop, an inverter and a multiplexer. The design does not meet 20,000 cells. The loop's own
 path (loop filter, phase detector and TDC decoder) holds 11,088 cells, the off-path modules
-20,176 against the 8,000 aimed at, and the register block will add about 1,000 to 1,500.
+20,176 against the 8,000 aimed at, before the register block was added.
+
+With the register block in front of the loop logic (``ostrel_ctrl`` of ``regs`` and
+``ostrel_core``) the same script took 122 s with the hierarchy kept and 117 s flattened (87 s in
+ABC), with another test run sharing the machine. The register block is 749 cells, the whole
+31,886 flattened and 32,084 with the hierarchy kept, against 20,000.
 
 Attempts at the off-path cells
   The module figures below come from each module synthesised alone and flattened, with the same
@@ -353,6 +358,57 @@ Attempts at the off-path cells
   correlations, the spill ratio's floors and window sums, and about 25 adders and comparators of
   28 bits in the band search. Reaching 8,000 cells would need these on shared sequential
   datapaths, which moves their results by cycles, and the twin and the recorded runs with them.
+
+Loop delay
+----------
+
+The word-to-code path has half a reference cycle, from ckr's fall, when the word and the held
+count are taken, to the next rise, when the codes change. That half cycle holds the decoder, the
+phase detector's multiply by the period's reciprocal, the filter's two multiplies, the integral,
+the spill and the sigma-delta, about 1.75 ns at FCW 16. Synthesised one at a time onto the slow
+library (RVT, SS, 0.63 V, 100 C, ``abc -D 1000``) and timed with OpenSTA against an ideal 4 ns
+clock, the phase detector took 4.1 ns and the filter 4.5 ns. The logic in the product still has
+this path and two cycles of delay, with alpha 6029 in 2^-16 and rho 1426 in 2^-20.
+
+First attempt, four cycles (not merged)
+  The path was split at the rise into three stages: the word stage (decode, dither delay and
+  setpoint off, registered with the count and the guard flag), the phase stage (one multiply by
+  the reciprocal and the phase arithmetic) and the filter (the error registered, one multiply per
+  term). The codes changed on the third rise after the word was taken, four cycles of delay in
+  L(z), with alpha 4981 and rho 1101 (0.076 and 1.05e-3). Three cycles would put the phase stage
+  and the filter in one cycle, and they took 3.6 ns and 4.0 ns. Folding the reciprocal into the
+  gains, which leaves one multiply, needs a phase detector that works in TDC steps rather than
+  UI, and that was not built in this attempt. The tap-by-tap decoder mapped to a chain of about
+  40 gates (4,220 ps from the word flop at slow), so a prefix-tree decoder with the same function
+  replaced it. Timed by a script that synthesised the word and count flops, ``tdc_decode``,
+  ``phase_detect`` and ``loop_filter`` onto the RVT SS libraries and ran OpenSTA with ckr falling
+  1.75 ns before it rises, with no cell sized, the stages gave:
+
+  ================================================ ================ ==========
+  Stage, worst endpoint                            Arrival          Slack
+  ================================================ ================ ==========
+  word stage, fall to rise                         2,020 ps         -288.5 ps
+  phase stage, rise to rise                        3,607 ps         +354.9 ps
+  filter, rise to rise                             3,970 ps         -15.6 ps
+  ================================================ ================ ==========
+
+  The model bench at typical measured 5.16 to 5.18 MHz and at most 1.20 dB (fit delay 4 in every
+  case), and the lock bench at typical held 0.90 steps with no count error, within 7.3 % of the
+  model (72,842 steps). The attempt was not merged. Its word stage and filter miss at slow before
+  sizing, it takes four cycles where three are the aim, and six cocotb cases failed with it: the
+  twin's three replays of the recorded transistor lock runs (recorded at two cycles), two search
+  cases in which a sample near the falling edge at the start of a trial reads its count one low,
+  a search at slow whose gain seed ended 12.6 % off (10 % allowed), and a drifting ring at the
+  bank's end that lost lock twice where once is expected. Merging it would also have needed the
+  band search's trial windows moved a cycle inside the sequential band search. The attempt is
+  kept on its own line of commits (84bf0dd to 3e08467).
+
+  What it leaves for the next attempt: the alignment reads the word of the cycle before once the
+  word stage is registered, so a preset start must place the ring's edge on the last cycle of the
+  wait, and the lock bench must step the reference edge of that cycle. The normaliser's and the
+  clock dither's inputs that pair with a phase step (the decoder's edges, the code offset, the
+  dither and the dither levels) each need holding one more cycle. The band search's trials start
+  a tick later.
 
 Logic bench around the loop model
 ---------------------------------

@@ -368,9 +368,10 @@ a clean-clone run of ``.ci/run`` and a trial synthesis of the logic with Yosys's
        logic at the slow corner
      - serious
      - Time the path in the flow at slow with ckr's real low time; keep two cycles of delay
-     - Not built yet (the flow in ``signoff/pending``). The model's measured transfer fits the
-       sampled loop with a delay of two cycles in every case, which shows the model's delay, not
-       the synthesised logic's
+     - Open (``loop_delay`` in ``signoff/pending``), and replaced by P1: synthesised alone onto the
+       slow library the path takes 4.1 ns in the phase detector and 4.5 ns in the filter against
+       about 1.75 ns. A first attempt at four cycles of delay was not merged (design notes, "Loop
+       delay")
    * - N2
      - Bandwidth and peaking were computed from L(z) at one settle run's gain, not measured
      - serious
@@ -405,4 +406,61 @@ a clean-clone run of ``.ci/run`` and a trial synthesis of the logic with Yosys's
      - The logic is too heavy to synthesise within CI
      - serious
      - Count cells before the first flow run; make the off-path arithmetic sequential
-     - Not built yet (the flow in ``signoff/pending``)
+     - Band search, the clock dither's correlations and the node ratios' mean run on shared
+       two-bit-a-cycle multipliers, and ``scripts/synth.sh`` maps the logic onto the slow library
+       in about 2 minutes (against 28 minutes in ABC before). The logic with the register block is still 31,886 cells
+       flattened against the 20,000 aimed at, open in the ``flow`` row of ``signoff/pending`` (design notes,
+       "Synthesis"). ``tests/test_synth.py``, the lockstep cases and the logic bench cover it
+
+Review of the jitter, mismatch and fault landings
+-------------------------------------------------
+
+The jitter by source, the mismatch bench, the doubled wire loads and the two circuit faults were
+read as built on main 17b8cdd, with a clean-clone run of ``.ci/run`` on another machine of the
+same kind. The loop filter and the phase detector were synthesised one at a time onto the kit's
+slow library and timed with OpenSTA.
+
+.. list-table:: Findings on the jitter, mismatch and fault landings
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The path from the TDC word to the fine code fits neither half a cycle nor a whole one
+     - serious
+     - Split the path into whole cycles with one multiply on it, three cycles of delay with alpha
+       0.082 and rho 1.2e-3, four with 0.076 and 1.05e-3 only if three cannot be timed
+     - Open (``loop_delay`` in ``signoff/pending``). The product keeps two cycles of delay. A first
+       attempt at four cycles held lock at typical and measured 5.16 to 5.18 MHz in the model, but
+       missed at slow before sizing (word stage -288.5 ps, filter -15.6 ps) and failed six cocotb
+       cases, so it was not merged (design notes, "Loop delay")
+   * - P2
+     - The flow's planted fault adds its whole run to CI
+     - serious
+     - Make the off-path arithmetic sequential before the first flow run; the flow under 15 minutes
+     - Synthesis onto the slow library takes about 2 minutes for the whole logic with the
+       register block (``scripts/synth.sh``, design notes "Synthesis"), but the logic is 31,886
+       cells, not under 20,000. The flow and its run time are not built yet (``flow`` in ``signoff/pending``)
+   * - P3
+     - The tracking phase step aliases a wake after a 20 C change
+     - minor
+     - Wake measures frequency from the count and the TDC over 8 cycles
+     - Not built yet (``standby`` and the wake row in ``signoff/pending``). The sequencer keeps its
+       states open for standby, and the register block holds the standby request
+   * - P4
+     - CI's time leaves no room for a slower machine of the same kind
+     - serious
+     - Tests beside the sign-off; a preset start that aligns sooner; no planted fault rerunning
+       more than 10 minutes of work; CI under 70 minutes where the lock runs take 45 ms a step or
+       less
+     - ``.ci/run`` runs the tests beside the sign-off and prints the rows' and the faults' wall
+       times apart and the lock runs' time a step. CTRL's preset wait of two cycles starts
+       tracking at reference edge 5 instead of 7 (typical lock run 69,351 steps against 72,869,
+       ``signoff sim`` on the register block's commit 3a33078). The model bench, which the fine
+       units' fault reruns, took 634 to 671 s at typical against 926 s (40 kicks of the ring
+       instead of 64, shorter line decks in the fit, no repeated settle runs), still above 10
+       minutes (``fault_time`` in ``signoff/pending``)
