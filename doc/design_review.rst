@@ -463,4 +463,6 @@ slow library and timed with OpenSTA.
        ``signoff sim`` on the register block's commit 3a33078). The model bench, which the fine
        units' fault reruns, took 634 to 671 s at typical against 926 s (40 kicks of the ring
        instead of 64, shorter line decks in the fit, no repeated settle runs), still above 10
-       minutes (``fault_time`` in ``signoff/pending``)
+       minutes (``fault_time`` in ``signoff/pending``). On a clean clone of commit 2c645a7
+       ``.ci/run`` took 4,691 s: the tests 454 s beside the sign-off, the rows 3,943 s and the
+       faults 713 s, with the lock runs at 43.6 to 47.4 ms a step, so the 100-minute bound applied

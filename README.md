@@ -33,7 +33,7 @@ loop bandwidth holds as delay moves with corner, temperature and supply.
 ## Results
 
 Figures come from the whole sign-off run of `.ci/run` (`signoff run -j 8 signoff/ostrel.toml`) on
-a clean clone of commit 9cf5039. Transistor figures come from the schematic with estimated wire
+a clean clone of commit 2c645a7. Transistor figures come from the schematic with estimated wire
 loads, since no analog block is drawn. Model figures come from the loop model (`ostrel/model`),
 fitted in the same run from block simulations at the row's corner, with the ring's and the TDC's
 own noise seeded in every run. That noise, and so the jitter, is an estimate from the ring's
@@ -58,27 +58,27 @@ how the blocks fare at the crossings of the corners' settings, and
 | Retimer margin in lock, FCW 16, dither levels 0 and 7 (reported) | at least 40 ps (review R6) | 88.59 ps (79.54 ps with doubled wire load) | slow, 100 C | transistors |
 | Active power at 5 GHz (active_power) | at most 32 mW | 1.064 mW, analog blocks only | typical | transistors |
 | Standby power (reported) | | 4.615 uW, analog blocks only; the logic stays clocked in standby and its share will come from the flow, which is not built yet | typical | transistors |
-| Start error of the closed-loop run (lock_start_typical, lock_start_corners) | at least 50 ps | 60.02, 58.05, 69.82 ps | typical, slow, fast | transistors |
-| Peak error, last 25 of 35 cycles (lock_typical, lock_corners) | at most 2 steps | 0.752, 0.657, 0.753 steps | typical, slow, fast | transistors |
+| Start error of the closed-loop run (lock_start_typical, lock_start_corners) | at least 50 ps | 70.82, 57.94, 69.76 ps | typical, slow, fast | transistors |
+| Peak error, last 25 of 35 cycles (lock_typical, lock_corners) | at most 2 steps | 0.567, 0.818, 0.789 steps | typical, slow, fast | transistors |
 | Count errors once locked (lock_count) | 0 | 0, 0, 0 | typical, slow, fast | transistors |
-| Model against transistors (agreement) | at most 20 % | 10.48, 14.45, 6.834 % | typical, slow, fast | model and transistors |
-| Bandwidth, measured at FCW 16 and 20, 0 and 100 C (bandwidth) | 4 to 6 MHz | 5.02 to 5.08 MHz | every corner | model |
-| Peaking, measured as above (peaking) | at most 1.5 dB | 0.977 to 0.987 dB | every corner | model |
-| Bandwidth, peaking, doubled wire load (stretch) | 4 to 6 MHz, 1.5 dB | 5.07 to 5.13 MHz, at most 0.968 dB | every corner | model |
-| Measured transfer against L(z) at the fitted gain (reported) | | within 0.057 MHz and 0.044 dB, every fit at two cycles of delay | every corner | model |
+| Model against transistors (agreement) | at most 20 % | 9.139, 16.62, 6.534 % | typical, slow, fast | model and transistors |
+| Bandwidth, measured at FCW 16 and 20, 0 and 100 C (bandwidth) | 4 to 6 MHz | 5.03 to 5.08 MHz | every corner | model |
+| Peaking, measured as above (peaking) | at most 1.5 dB | 0.974 to 0.985 dB | every corner | model |
+| Bandwidth, peaking, doubled wire load (stretch) | 4 to 6 MHz, 1.5 dB | 5.03 to 5.11 MHz, at most 0.974 dB | every corner | model |
+| Measured transfer against L(z) at the fitted gain (reported) | | within 0.055 MHz and 0.042 dB, every fit at two cycles of delay | every corner | model |
 | Phase margin of the fitted L(z) (reported) | | 73.06 degrees | every corner | model |
-| Integrated jitter, 10 kHz to 125 MHz at 5 GHz (jitter, jitter_stretch) | at most 5 ps (stretch 4 ps) | 2.06 ps (edge run of the model 2.07 ps) | typical | model, estimated noise |
-| Jitter at the other corners (reported) | | 3.24 ps slow, 1.37 ps fast | slow, fast | model, estimated noise |
-| Ring phase noise at 1 MHz, 1/f^3 corner, FoM (reported) | | -87.9 dBc/Hz, 0.60 MHz, 164.1 dB at 0.60 mW | typical | schematic estimate |
+| Integrated jitter, 10 kHz to 125 MHz at 5 GHz (jitter, jitter_stretch) | at most 5 ps (stretch 4 ps) | 2.05 ps (edge run of the model 2.04 ps) | typical | model, estimated noise |
+| Jitter at the other corners (reported) | | 3.23 ps slow, 1.37 ps fast | slow, fast | model, estimated noise |
+| Ring phase noise at 1 MHz, 1/f^3 corner, FoM (reported) | | -88.0 dBc/Hz, 0.61 MHz, 164.2 dB at 0.60 mW | typical | schematic estimate |
 | TDC noise referred to its input (reported) | | 0.34 ps rms (0.54 slow, 0.25 fast) | typical | schematic estimate |
-| Normaliser estimates against the model's own fits (reported) | period 3 %, gain 7 %, ratio 2 % | period within 2.79 %, gain within 5.89 %, ratio within 1.28 %, from cold and preset starts after a 60 C swing | every corner, both wire loads | model |
+| Normaliser estimates against the model's own fits (reported) | period 3 %, gain 7 %, ratio 2 % | period within 2.79 %, gain within 5.76 %, ratio within 1.11 %, from cold and preset starts after a 60 C swing | every corner, both wire loads | model |
 | Ramp, losses of lock and band searches | 0 | 0 and 0 | typical, slow, fast | model |
-| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 12.67, 12.46, 8.37 ps | typical, slow, fast | model |
-| Cold start with band search (cold_start, stretch) | at most 5 us | 2.176, 2.156, 2.216 us | typical, slow, fast | model |
+| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 13.65, 12.60, 8.12 ps | typical, slow, fast | model |
+| Cold start with band search (cold_start, stretch) | at most 5 us | 2.612, 2.572, 2.628 us (band search's settle step lasts 121 cycles on its shared multiplier) | typical, slow, fast | model |
 | Mismatch seeds through transistors and the model (mismatch_samples) | at least 10 | 10 | typical | transistors, then model |
-| Bandwidth over the seeds, FCW 16 and 20, own and fast corner's line (mismatch_bandwidth_low, _high) | 4 to 6 MHz | 4.997 to 5.085 MHz | typical | model |
-| Peaking over the seeds (mismatch_peaking) | at most 1.5 dB | 0.980 dB | typical | model |
-| Loop gain that the estimates leave over the seeds, from each measured transfer (reported) | 7 % (gain budget) | within 1.89 % (the gain estimate against the ring's own gain reads up to 9.56 % low with the seeds' own lines, because it carries the line's local step where the loop parks) | typical | model |
+| Bandwidth over the seeds, FCW 16 and 20, own and fast corner's line (mismatch_bandwidth_low, _high) | 4 to 6 MHz | 4.994 to 5.092 MHz | typical | model |
+| Peaking over the seeds (mismatch_peaking) | at most 1.5 dB | 0.983 dB | typical | model |
+| Loop gain that the estimates leave over the seeds, from each measured transfer (reported) | 7 % (gain budget) | within 1.85 % (in the run of 9cf5039 the gain estimate against the ring's own gain read up to 9.56 % low with the seeds' own lines, because it carries the line's local step where the loop parks; this run printed only the loop gain) | typical | model |
 | Logic cases, around the loop model at slow and fast, with its noise (logic_cases) | at least 7 | 70 | Icarus and Verilator | RTL |
 | Failed logic checks (logic_failures) | 0 | 0 | | RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL |
@@ -86,21 +86,25 @@ how the blocks fare at the crossings of the corners' settings, and
 ![Phase noise by source at typical](doc/plots/phase_noise_typical.png)
 
 The phase noise plot comes from `signoff sim` of the model bench at typical on commit 9a6534f,
-whose figures are those of the sign-off run above. The counter's capture margin (review R7) and
+which estimated the ring from 64 kicks (-87.9 dBc/Hz at 1 MHz, against -88.0 dBc/Hz from the 40
+kicks of the sign-off run above). The counter's capture margin (review R7) and
 the start-up check (review R4) come from `signoff sim` runs of the counter and startup benches
 outside the sign-off run, which does not start them because no row names them.
 `doc/design_review.rst` gives their figures, and R4 was run at typical only.
 
 Two planted circuit faults (`doc/benches.rst`, planted faults) were caught in this run: DCO fine
-units drawn at 1 fF raised the jitter at typical to 8.04 ps (model, estimated noise), and TDC tap
-loads at four times their fins raised the step at slow, 100 C to 20.8 ps (transistors). Wake and the logic's flow are not built yet, nor
-the planted faults of the logic and its flow. Rows that are not met and parts of the
-specification that are not built are listed in `signoff/pending` with their reasons, and CI
-prints that list. Only the sign-off tool's verdict signs a figure off. In this run `.ci/run` took
-4,795 s on 8 cores, 5 s under its 80 minutes: the tests 244 s, the rows 3,635 s, then the faults
-883 s, which signoff starts once every row has run. The longest run, the fast lock run, took
-3,634 s of its 6,000-second half limit (43.8 ms a step, against 37.9 ms in the run of 85f780a with
-the same steps), and the mismatch bench 1,609 s of its 2,400.
+units drawn at 1 fF raised the jitter at typical to 8.03 ps (model, estimated noise), and TDC tap
+loads at four times their fins raised the step at slow, 100 C to 20.8 ps (transistors). Wake,
+the logic's flow and the three-cycle loop delay are not built yet, nor the planted faults of the
+logic and its flow, and the logic with its register block synthesises to 31,886 cells on the slow
+library against the 20,000 aimed at. Rows that are not met and parts of the specification that
+are not built are listed in `signoff/pending` with their reasons, and CI prints that list. Only
+the sign-off tool's verdict signs a figure off. In this run `.ci/run` took 4,691 s on 8 cores:
+the tests 454 s beside the sign-off, the rows 3,943 s, then the faults 713 s, which signoff starts
+once every row has run. The lock runs took 43.6 to 47.4 ms a step, above the 45 ms at which CI's
+70 minutes hold, so this run is held to 100 minutes. The longest run, the fast lock run, took
+3,942 s of its 6,000-second half limit (72,733 steps), and the mismatch bench 1,783 s of its
+2,400.
 
 ## Running
 
