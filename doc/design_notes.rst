@@ -1055,6 +1055,13 @@ CI wall time with the planted faults
   longer line deck added about 40 s to each model bench. The model bench was shortened since
   (Model bench time), and the rows' share can only fall with shorter lock runs.
 
+  On a clean clone of commit 2c645a7, with the tests beside the sign-off, a preset wait of two
+  cycles in the lock runs and 40 kicks of the ring, ``.ci/run`` took 4,691 s. The tests took
+  454 s, the rows 3,943 s and the faults 713 s. The lock runs took 66,981 to 72,733 steps at 43.6
+  to 47.4 ms a step, against 35.0 ms for the typical run's 69,351 steps in ``signoff sim`` earlier
+  the same day, so the rows were set by the machine's speed. The model bench of the fine units'
+  fault is still above 10 minutes.
+
 Bench line window
   The tdc bench's line deck gave each edge 600 ps to cross the 33 taps, so a line slower than
   about 18 ps a step, only a fifth above the 15 ps limit, stopped the bench with a tap that never
