@@ -213,6 +213,21 @@ Band search on one multiplier
   number of cycles through a search were lengthened by 110 cycles. ``words_out_of_pattern_slow``
   had kept 570 cycles and never reached tracking until it was given 680 as well.
 
+Register reads behind the sequential ratio mean
+  Once the register block and the sequential ratio mean met, five of the nine register cases
+  failed. RATIO reads the ratio mean, which now lags the ratios or the seeds by up to 20 cycles,
+  so it read 0 straight after reset and the old value straight after a write, and a read-only
+  check saw RATIO change between two reads. The case with a word beyond the bands still stood in
+  band search after 550 cycles, because the settle step lasts 121 cycles. The cases now read
+  RATIO 20 cycles after the seeds change, and the word beyond the bands runs 680 cycles, as the
+  other cases through a search. The logic is unchanged.
+
+Preset trace generator passed on a failed case
+  ``tests/cases/make_preset_trace.py`` exited 0 when its cocotb case failed, so a logic that could
+  not produce the trace looked like one that had. The trace case writes the file only at its end,
+  so nothing was lost, but the failure went unseen. The generator now reads the results file and
+  stops with an error when the case failed or left no results.
+
 Reciprocals left combinational
   The reciprocals of the period and gain estimates take a Newton step every two cycles on one
   product of about 20 by 25 bits each, 2,361 and 2,414 cells on the slow library. With that
