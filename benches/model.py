@@ -96,10 +96,15 @@ def main():
     started = time.monotonic()
     bench = Bench(corner, folder / "dco")
     dco, chosen = fit_dco(corner, folder / "dco", log=log, bench=bench)
+
+    # the tdc's noise transient gives the line's edges at the corner's temperature as well
+    noise_started = time.monotonic()
+    tdc_own = tdc_noise(corner, folder / "tdc_noise", log=log)
+    tdc_noise_s = time.monotonic() - noise_started
     tdc_started = time.monotonic()
-    tdc = fit_tdc(corner, folder / "tdc")
+    tdc = fit_tdc(corner, folder / "tdc", home_line=(tdc_own.line_tap_times_s, tdc_own.line_starts_s))
     figures["model_tdc_fit_s"] = time.monotonic() - tdc_started
-    figures["model_fit_s"] = time.monotonic() - started
+    figures["model_fit_s"] = time.monotonic() - started - tdc_noise_s
 
     # the retimer's decision, where every run of the loop takes the held count
     started = time.monotonic()
@@ -118,10 +123,10 @@ def main():
     ring = dco_noise(corner, folder / "ring_noise", quiet.nearest_codes(JITTER_FCW, home), log=log,
                      checks=False, running=bench.state)
     figures["model_ring_noise_s"] = time.monotonic() - started
-    tdc_own = tdc_noise(corner, folder / "tdc_noise", log=log)
+    figures["model_tdc_noise_s"] = tdc_noise_s
     figures.update(noise_figures(ring, tdc_own))
     model = Model(dco, tdc, model_noise(ring, tdc_own), retimer)
-    figures["model_noise_s"] = time.monotonic() - started
+    figures["model_noise_s"] = time.monotonic() - started + tdc_noise_s
 
     started = time.monotonic()
     computed, failures, worst_ramp = model_figures(model, home)

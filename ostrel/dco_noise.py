@@ -22,7 +22,7 @@ INNER = ("ob", "oc", "d1", "d2")
 OUTPUTS = ("ckv_a", "ckv_b", "ckv_c")
 WAVES = NODES + INNER + OUTPUTS + ("current",)
 SENSES = ("rise", "fall")
-KICKS_PER_NODE = 12
+KICKS_PER_NODE = 8
 # second kick size at a few instants, as (node, share of the cycle)
 CHECK_KICKS = ((0, 0.15), (1, 0.4), (2, 0.65), (0, 0.9))
 CHECK_FACTOR = 2.0

@@ -75,8 +75,8 @@ def deck(corner, cycles=None):
         lines += bit_source(name, values, corner.vdd)
     lines += [f"C{net} {net} vss {{cwire}}" for net in
               ["fref", "frefn", "frefi", "bufn", "bmid", "fref_b", "fref_dly", "gaten", "gmid", "fref_tdc"]]
-    lines += [".options method=trap klu", f".tran 0.5p {stop / PS:.0f}p 0 {MAX_STEP / PS:g}p"]
     vectors = " ".join(f"v({n})" for n in NODES) + " i(Vdither)"
+    lines += [".options method=trap klu", f".save {vectors}", f".tran 0.5p {stop / PS:.0f}p 0 {MAX_STEP / PS:g}p"]
     lines.append(spice.control("run", f"wrdata dither.dat {vectors}"))
     return "\n".join(lines) + "\n.end\n", stop
 

@@ -74,7 +74,8 @@ class TdcNoise:
     of the SAFF clock edge from fref through the refbuf, the SAFF clock dither at level 0 and the
     clock gate, node by node in reference_stage_rms_s. input_rms_s is the root sum at the lock
     setpoint: tap 4 of a rising edge, the larger SAFF figure of the two that bound bin 4, and
-    the reference path. mean_step_s is the mean TDC step of the same transient."""
+    the reference path. mean_step_s is the mean TDC step of the same transient, whose tap
+    crossing times and ckv_b crossing by sense are line_tap_times_s and line_starts_s."""
     corner: str
     tap_rms_s: dict
     stage_rms_s: dict
@@ -86,6 +87,8 @@ class TdcNoise:
     input_rms_s: float
     mean_step_s: float
     seconds: float
+    line_tap_times_s: dict
+    line_starts_s: dict
 
 
 # netlist
@@ -334,9 +337,10 @@ def transient_deck(corner, saved):
               "Rfref fref_src fref 300"]
     lines += tdc_runs.level("ref_en", "ref_en", "{vdd}")
     lines += tdc_runs.tdc_instance()
-    lines += [tdc_runs.nodeset(), ".options method=trap klu rshunt=1e12",
+    vectors = " ".join(f"v({n})" for n in saved)
+    lines += [tdc_runs.nodeset(), ".options method=trap klu rshunt=1e12", f".save {vectors}",
               f".tran 0.25p {STOP / PS:.0f}p 0 {MAX_STEP / PS:.3g}p"]
-    lines.append(spice.control("run", "wrdata noise_line.dat " + " ".join(f"v({n})" for n in saved)))
+    lines.append(spice.control("run", f"wrdata noise_line.dat {vectors}"))
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -579,4 +583,5 @@ def tdc_noise(corner, folder, log=print):
     return TdcNoise(corner=corner.name, tap_rms_s=taps, stage_rms_s=line_own, saff_rms_v=voltage,
                     saff_rms_s=seconds, saff_slope=slope, reference_rms_s=reference,
                     reference_stage_rms_s=dict(zip(reference_nodes, reference_own["rise"])),
-                    input_rms_s=total, mean_step_s=mean_step, seconds=clock.monotonic() - started)
+                    input_rms_s=total, mean_step_s=mean_step, seconds=clock.monotonic() - started,
+                    line_tap_times_s=tap_times, line_starts_s=starts)

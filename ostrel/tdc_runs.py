@@ -110,7 +110,7 @@ def line_deck(corner, high=LINE_HIGH):
     ]
     lines += level("ref_en", "ref_en", 0)
     lines += tdc_instance()
-    lines += [nodeset(), ".options method=trap klu rshunt=1e12",
+    lines += [nodeset(), ".options method=trap klu rshunt=1e12", f".save v(ckv_b) v(fref_tdc) {tap_nodes}",
               f".tran 0.5p {(source_rise + high) / PS:.0f}p 0 1p"]
     lines.append(spice.control("run", f"wrdata line.dat v(ckv_b) v(fref_tdc) {tap_nodes}"))
     return "\n".join(lines) + ".end\n"
@@ -145,6 +145,7 @@ def sweep_deck(corner, delta, cycles, max_step=SWEEP_MAX_STEP):
         "Cckr ckr vss {cwire}",
         nodeset(),
         ".options method=trap klu rshunt=1e12",
+        f".save {nodes}",
         f".tran 0.5p {stop / PS:.3f}p 0 {max_step / PS:.3g}p",
     ]
     lines.append(spice.control("run", f"wrdata sweep.dat {nodes}"))
@@ -278,7 +279,8 @@ def retimer_deck(corner, tag, period, first, delta, points, dither_level=0, line
     ]
     if line:
         lines.append(nodeset())
-    lines += [".options method=trap klu rshunt=1e12", f".tran 0.5p {stop / PS:.3f}p 0 {SWEEP_MAX_STEP / PS:.3g}p"]
+    lines += [".options method=trap klu rshunt=1e12", f".save {nodes}",
+              f".tran 0.5p {stop / PS:.3f}p 0 {SWEEP_MAX_STEP / PS:.3g}p"]
     lines.append(spice.control("run", f"wrdata {tag}.dat {nodes}"))
     return "\n".join(lines) + ".end\n", stop
 

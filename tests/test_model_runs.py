@@ -87,3 +87,84 @@ def test_a_garbled_decision_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(tdc_runs, "find_decision", lambda *args, **kwargs: dict(setup=float("nan"), delay=NOMINAL))
     with pytest.raises(MeasurementError):
         runs.measure_retimer(CORNER, tmp_path)
+
+
+class FakeBench:
+    """Ring periods from a known model: each band slows with temperature by its own share, so
+    that the ratio between bands is not linear, and the units add their own periods."""
+    fastest = 151 * PS
+    node_unit = np.array([0.9, 1.0, 1.1]) * PS
+    fine_unit = 0.1 * PS
+
+    def __init__(self):
+        self.calls = []
+
+    def period(self, coarse, medium, fine, temp):
+        slowing = 1 + 8e-4 * (temp - 25) * (1 + (coarse / 31) ** 2)
+        units = np.dot(self.node_unit, runs.node_counts(medium) - runs.node_counts(runs.MEDIUM_MID))
+        return (151 + 4 * coarse) * PS * slowing + units + self.fine_unit * (fine - runs.FINE_MID)
+
+    def periods(self, temp, name, deck, counted):
+        self.calls.append((temp, deck, counted))
+        earlier = set()
+        for tag, _, estimate in deck:
+            named = {word[3:] for word in estimate.replace("*", " ").replace("-", " ").split() if word.startswith("$p_")}
+            assert named <= earlier, f"{tag} takes its estimate from a run not before it"
+            earlier.add(tag)
+        return {tag: self.period(*code, temp) for tag, code, _ in deck}
+
+    def duty(self, tag, counted):
+        return 0.5
+
+
+def test_the_dco_fit_runs_no_code_twice_and_keeps_every_band(tmp_path):
+    bench = FakeBench()
+    dco, chosen = runs.fit_dco(CORNER, tmp_path, log=lambda text: None, bench=bench)
+    assert chosen == [12, 25]
+
+    simulated = [(temp, code, counted) for temp, deck, counted in bench.calls for _, code, _ in deck]
+    assert len(simulated) == len(set(simulated))
+    mid_runs = {(temp, code[0]) for temp, code, counted in simulated
+                if code[1:] == (runs.MEDIUM_MID, runs.FINE_MID) and counted == runs.BAND_PERIODS}
+    assert {(temp, band) for temp in (0.0, 25.0, 100.0) for band in chosen} <= mid_runs
+
+    # away from the corner's temperature the bands scale by the ratio interpolated between the
+    # spot bands and both reference bands
+    home = np.array([bench.period(c, runs.MEDIUM_MID, runs.FINE_MID, 25.0) for c in range(runs.BANDS)])
+    places = sorted(set(runs.SPOT_BANDS) | set(chosen))
+    for row, temp in enumerate(dco.temps):
+        if temp == 25.0:
+            continue
+        ratio = [bench.period(c, runs.MEDIUM_MID, runs.FINE_MID, temp) / home[c] for c in places]
+        expected = home * np.interp(np.arange(runs.BANDS), places, ratio)
+        np.testing.assert_allclose(dco.band_period[row], expected, rtol=1e-9)
+        np.testing.assert_allclose(dco.reference_period[row], expected[chosen], rtol=1e-9)
+    row = list(dco.temps).index(25.0)
+    np.testing.assert_allclose(dco.medium_unit[row, 0], bench.node_unit, rtol=1e-6)
+    np.testing.assert_allclose(dco.fine_unit[row], [bench.fine_unit] * 2, rtol=1e-6)
+
+
+def tap_times(first, step):
+    return {sense: first + offset + step * np.arange(33) for sense, offset in (("rise", 0), ("fall", 3 * PS))}
+
+
+def test_the_tdc_fit_takes_the_given_line_at_the_corner_temperature(monkeypatch, tmp_path):
+    decks = []
+
+    def line_edges(corner, folder, high):
+        decks.append(float(corner.temp))
+        return tap_times(110 * PS, 8 * PS), {"rise": 100 * PS, "fall": 100 * PS}, 0.0
+
+    monkeypatch.setattr(tdc_runs, "line_edges", line_edges)
+    monkeypatch.setattr(runs.dither_runs, "measure_level_delays",
+                        lambda corner, folder: np.tile(np.arange(8) * PS, (3, 1)))
+    given = (tap_times(106 * PS, 7 * PS), {"rise": 99 * PS, "fall": 98 * PS})
+    tdc = runs.fit_tdc(CORNER, tmp_path, home_line=given)
+    assert decks == [0.0, 100.0]
+    assert tdc.at(25.0).mean_step == pytest.approx(7 * PS)
+    assert tdc.at(0.0).mean_step == pytest.approx(8 * PS)
+    assert float(tdc.at(25.0).rise[0]) == pytest.approx(106 * PS + 3.5 * PS - 99 * PS)
+
+    decks.clear()
+    runs.fit_tdc(CORNER, tmp_path)
+    assert decks == [0.0, 25.0, 100.0]

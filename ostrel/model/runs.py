@@ -111,6 +111,16 @@ def code_runs(prefix, coarse, codes, period):
     return [(f"{prefix}_{m:02d}_{f:02d}", (coarse, m, f), f"{CODE_SLACK * period:.4e}") for m, f in codes]
 
 
+def spot_code_runs(prefix, coarse, codes, home_period):
+    """Code runs of a reference band away from the corner's temperature. The mid-scale run comes
+    first and is the band's spot run as well, so the others take their estimate from it."""
+    middle = f"{prefix}_{MEDIUM_MID:02d}_{FINE_MID:02d}"
+    runs = [(middle, (coarse, MEDIUM_MID, FINE_MID), f"{HOT_SLACK * home_period:.4e}")]
+    runs += [(f"{prefix}_{m:02d}_{f:02d}", (coarse, m, f), f"{CODE_SLACK}*$p_{middle}")
+             for m, f in codes if (m, f) != (MEDIUM_MID, FINE_MID)]
+    return middle, runs
+
+
 def fit_dco(corner, folder, log=print, temps=FIT_TEMPS, bench=None):
     """The ring's fit at temps and the corner's temperature, and the reference bands. bench, when
     given, is a Bench of the same corner and folder, whose running state another run can share."""
@@ -125,36 +135,44 @@ def fit_dco(corner, folder, log=print, temps=FIT_TEMPS, bench=None):
     chosen = reference_bands(home_bands)
     log(f"reference bands {chosen} at {1e-9 / home_bands[chosen[0]]:.3f} and {1e-9 / home_bands[chosen[1]]:.3f} GHz")
 
+    # A band run and a short-set run at mid-scale are the same run (one period, the capped step),
+    # so a reference band's spot and short-set runs share theirs, and so do band b's at home.
+    first, second = chosen
     fits = {}
     for temp in temps:
         tag = f"{temp:.0f}c"
         if temp == home:
             bands = home_bands
-        else:
-            spot = sorted(set(SPOT_BANDS) | set(chosen))
-            spot_runs = band_runs(f"spot{tag}_", spot, bench.fastest, known=home_bands)
-            spot_periods = bench.periods(temp, f"model_spot_{tag}", spot_runs, BAND_PERIODS)
-            ratio = np.array([spot_periods[f"spot{tag}_{c:02d}"] / home_bands[c] for c in spot])
-            bands = home_bands * np.interp(np.arange(BANDS), spot, ratio)
-
-        # band a in full at home, both bands with the short set elsewhere
-        first, second = chosen
-        if temp == home:
             full = code_runs(f"a{tag}", first, FULL_CODES, bands[first])
             short = code_runs(f"b{tag}", second, SHORT_CODES, bands[second])
             periods = bench.periods(temp, f"model_units_{tag}", full, UNIT_PERIODS)
-            periods.update(bench.periods(temp, f"model_short_{tag}", short, SHORT_PERIODS))
+            shared = {}
+            if second in HOME_BANDS:
+                shared[f"b{tag}_{MEDIUM_MID:02d}_{FINE_MID:02d}"] = measured[f"band{second:02d}"]
+            periods.update(bench.periods(temp, f"model_short_{tag}", [r for r in short if r[0] not in shared],
+                                         SHORT_PERIODS))
+            periods.update(shared)
             mid_a, medium_a, fine_a = unit_fit(periods, [r[0] for r in full], FULL_CODES)
             if np.any(medium_a <= 0):
                 raise MeasurementError(f"a medium unit does not slow the ring: {medium_a}")
             proportions = medium_a / medium_a.mean()
             duty = bench.duty(full[-1][0], UNIT_PERIODS)
         else:
-            full = code_runs(f"a{tag}", first, SHORT_CODES, bands[first])
-            short = code_runs(f"b{tag}", second, SHORT_CODES, bands[second])
-            periods = bench.periods(temp, f"model_short_{tag}", full + short, SHORT_PERIODS)
+            spot = sorted(set(SPOT_BANDS) - set(chosen))
+            spot_runs = band_runs(f"spot{tag}_", spot, bench.fastest, known=home_bands)
+            middle_a, full = spot_code_runs(f"a{tag}", first, SHORT_CODES, home_bands[first])
+            middle_b, short = spot_code_runs(f"b{tag}", second, SHORT_CODES, home_bands[second])
+            periods = bench.periods(temp, f"model_short_{tag}", spot_runs + full + short, SHORT_PERIODS)
+            measured_at = {c: periods.pop(f"spot{tag}_{c:02d}") for c in spot}
+            measured_at.update({first: periods[middle_a], second: periods[middle_b]})
+            places = sorted(measured_at)
+            ratio = np.array([measured_at[c] / home_bands[c] for c in places])
+            bands = home_bands * np.interp(np.arange(BANDS), places, ratio)
+            order = {code: k for k, code in enumerate(SHORT_CODES)}
+            full.sort(key=lambda r: order[r[1][1:]])
+            short.sort(key=lambda r: order[r[1][1:]])
             mid_a, medium_a, fine_a = None, None, None
-            duty = bench.duty(full[-1][0], SHORT_PERIODS)
+            duty = bench.duty(middle_a, SHORT_PERIODS)
         fits[temp] = dict(bands=bands, periods=periods, full=full, short=short, duty=duty)
         if mid_a is not None:
             fits[temp]["a"] = (mid_a, medium_a, fine_a)
@@ -178,15 +196,20 @@ def fit_dco(corner, folder, log=print, temps=FIT_TEMPS, bench=None):
     return DcoFit(temps, band_period, reference, medium, fine, duty), chosen
 
 
-def fit_tdc(corner, folder, temps=FIT_TEMPS):
+def fit_tdc(corner, folder, temps=FIT_TEMPS, home_line=None):
     """The TDC's decision delays and the SAFF clock dither's level delays at each of temps and
-    the corner's own temperature, from the tdc bench's line deck and the dither bench's deck."""
+    the corner's own temperature, from the tdc bench's line deck and the dither bench's deck.
+    home_line, when given, is the tap crossing times and ckv_b crossings by sense of a line
+    transient at the corner's temperature, which then takes the place of its line deck."""
     folder = Path(folder)
     lines, clock = {}, {}
     for temp in sorted({float(t) for t in temps} | {float(corner.temp)}):
         here = corner if temp == float(corner.temp) else spice.with_temperature(corner, temp)
         tag = f"{temp:g}c"
-        edges, starts, _ = tdc_runs.line_edges(here, folder / f"line_{tag}", LINE_HIGH)
+        if home_line is not None and temp == float(corner.temp):
+            edges, starts = home_line
+        else:
+            edges, starts, _ = tdc_runs.line_edges(here, folder / f"line_{tag}", LINE_HIGH)
         lines[temp] = TdcFit.from_tap_times(edges, starts)
         clock[temp] = dither_runs.measure_level_delays(here, folder / f"dither_{tag}")
     return TdcFit.over_temperature(lines, clock)
