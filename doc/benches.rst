@@ -72,7 +72,9 @@ level-0 SAFF clock edge, which the bench measures at FCW 20 at 0 C, the corner's
 100 C with the tdc bench's retimer deck, the tdc left out and its SAFF clock inputs standing as
 gate fins on fref_tdc (``model_retimer_decision_ps_0c`` and so on), linear between them. The
 bench prints the mean TDC step and each stage's size in steps at every fitted temperature, and
-writes its fits to ``model_fit.json``. The fit's line decks give each edge 600 ps. The TDC and dither
+writes its fits to ``model_fit.json``. The fit's line decks at 0 C and 100 C give each edge 600 ps,
+and at the corner's temperature the line's edges come from the TDC noise transient, whose 0.5 ps
+step puts the typical mean step 0.007 ps (0.09 %) below the line deck's 7.658 ps. The TDC and dither
 decks took 73 to 78 s on one core at slow and fast (two temperatures) and 111 to 124 s at typical
 (three), against about 21 s for the one line deck before, and a dither deck takes 17.6 s on the
 short sequence against 18.6 s on the bench's own (slow, 0 C). From

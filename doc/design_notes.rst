@@ -1382,6 +1382,13 @@ Kicks a node for the ISF
   by 52 % at 6, and the jitter by 0.062 and 0.134 ps. At 12 and 14 the jitter stayed within
   0.03 ps of the 64 kicks, so the bench takes 12 kicks a node (40 kicks), 0.009 ps from the 64.
 
+  The bench now takes 8 kicks a node (24 kicks, the check kicks left out), 0.023 ps from the 64
+  in the table. ``scripts/kick_count.py 8`` at typical on branch code of commit b121907 gave the
+  same ring terms as the table's row (929.14 Hz and 5.635e8 Hz^2) and 2.039 ps through the
+  transfer that today's loop measures. Kicks 2.0 cycles apart instead of 2.5 were tried at 8 a
+  node and failed, because the tail after the last kick then ends before the edges that the fit
+  needs (edges of node a do not span the kicks), so the spacing stays.
+
 Benches
 -------
 
@@ -1729,3 +1736,56 @@ Model bench time
   recorded typical fits, the ring's noise scaled by 1.0001 and 0.9999 moved the ramp's peak at
   FCW 20 from 13.40 to 12.48 and 12.36 ps, so its resolution is about 1 ps.
 
+  The sign-off needs the fault's rerun well under 10 minutes, so the bench takes these cuts.
+  None of them changes what a row judges by more than its resolution:
+
+  - The kick transient holds 24 kicks in place of 36 (8 kicks a node, Kicks a node for the ISF),
+    67.5 cycles in place of 97.5 at 200 steps a cycle, 13,500 steps in place of 19,500. It took
+    173 s against 208 s in the runs below, under a heavier load, so about 60 s at equal load. The
+    jitter moved from 2.053 to 2.039 ps.
+  - Away from the corner's temperature the mid-scale code run of each reference band is also
+    that band's spot run, and at the corner's temperature band b's mid-scale short run is the
+    band run already made when band b lies on the even bands. Both are one-period runs at the
+    capped 3.5 ps step from the same state, so the fit is the same, and the bench makes 58 DCO
+    runs in place of 63, about 17 s. The recorded typical fits in ``tests/cases/model_fits.json``
+    and this bench's DCO fit agree to every printed digit.
+  - The TDC fit at the corner's temperature takes the line's edges from the TDC noise transient
+    in place of its own line deck (35 to 40 s). That transient's 0.5 ps step puts the mean step
+    at 7.650 ps against 7.658 ps from the line deck at 1 ps, and moves the decision delays by
+    0.02 to 0.26 ps along the line.
+  - The line, dither, retimer, sweep and TDC noise decks save only the vectors that they write.
+    A typical line deck then took 30.6 s against 35.2 s on two otherwise idle cores, with the same
+    output to the byte, and the dither deck's output was the same as well.
+
+  Three cuts were tried and not made. A dither deck with 750 ps cycles gave level delays equal to
+  0.1 fs but took 14.0 s against 15.4 s, since the idle steps cost little. A shunt of 1 Gohm on
+  every node of the DCO's fixture made a units deck slower (27.9 s against 25.1 s). Sparse in
+  place of KLU made no difference once the two runs swapped cores.
+
+  Both runs were ``signoff sim`` of the model bench at typical under ``taskset`` on two cores,
+  the two points side by side, with other runs on the machine (load average 8 to 9 before, 9 to
+  14 after). Before is commit 3122c45 and after commit b121907, and the parts are those of the
+  typical point.
+
+  ===================== ========== =========
+  Part                  Before (s) After (s)
+  ===================== ========== =========
+  DCO fit               270        275
+  TDC fit               171        132
+  Retimer decision      22         27
+  Ring noise            230        198
+  TDC noise             73         83
+  Loop                  46         58
+  Transfer              31         49
+  Jitter                7          12
+  Bench (wall)          854        838
+  ===================== ========== =========
+
+  The parts that did not change (retimer, loop, transfer and jitter) ran 27 to 67 % slower in
+  the second run, so the cuts hardly show in its total, and the bench is still over 10 minutes
+  on this machine under that load. The jitter read 2.053 and 2.039 ps, the bandwidth 5.079 and
+  5.081 MHz, the peaking 0.978 and 0.971 dB, the ramp's peak 13.65 and 12.80 ps with no loss of
+  lock or band search, and the cold start 2.612 and 2.600 us. What is left is ngspice work in the
+  DCO fit (58 runs at about 20 ms a step under load), the kick transient, the TDC noise
+  transient, the two line decks and the three dither decks, and the loop part in Python and
+  numba.

@@ -21,8 +21,9 @@ made at run time from the netlist in use.
 
 A first run of 5 cycles at the codes gives the period, the state to start from and the node
 capacitances at four bias points. The kick run then takes one transient with trap at 200 steps a
-cycle: 4 lead cycles, 12 kicks into each ring node at instants stepping by a twelfth of the
-cycle, and 4 kicks of twice the charge at other instants for the linearity check. Kicks are 2.5
+cycle: 4 lead cycles, 8 kicks into each ring node at instants stepping by an eighth of the
+cycle, and 4 kicks of twice the charge at other instants for the linearity check, which the
+model bench leaves out. Kicks are 2.5
 cycles apart. Each is a triangular current pulse with a 2 ps base and a charge of 0.3 % of the
 smallest node's charge swing (0.6 % for the second size). All six edge trains (each node, rising
 and falling, at vdd/2) are fitted at once as an offset, a period and the delay added by each kick,
@@ -210,7 +211,8 @@ One deck holds the tdc, the refbuf and the SAFF clock dither at level 0, as the 
 them, with ckv_b from the stand-in node buffer and the reference source (20 ps edges behind
 300 ohm) enabled. A rising ckv_b edge and, 600 ps later, a falling one run down the line, and a
 reference edge follows once the line has settled. The transient uses trap with a 0.5 ps maximum
-step and KLU. Its tap times also give the mean TDC step through the model's own TDC fit.
+step and KLU. Its tap times also give the mean TDC step through the model's own TDC fit, and the
+model bench fits the line at the corner's temperature from them in place of a line deck.
 
 Switching nodes
 ~~~~~~~~~~~~~~~
