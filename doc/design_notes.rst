@@ -1760,7 +1760,12 @@ Model bench time
   Three cuts were tried and not made. A dither deck with 750 ps cycles gave level delays equal to
   0.1 fs but took 14.0 s against 15.4 s, since the idle steps cost little. A shunt of 1 Gohm on
   every node of the DCO's fixture made a units deck slower (27.9 s against 25.1 s). Sparse in
-  place of KLU made no difference once the two runs swapped cores.
+  place of KLU made no difference once the two runs swapped cores. In the loop part, numba's
+compilation of ``simulate_logic`` and the logic's jitclasses took about 40 s of a first call of
+``model_figures`` on the recorded typical model (57 s against 13 s for a second call in the same
+process, one core under load), each function compiled once. NUMBA_OPT at 1 and 2 left the loop,
+transfer and jitter parts at 86 to 89 s against 87 s, since the time goes into typing rather
+than LLVM, so the default stays.
 
   Both runs were ``signoff sim`` of the model bench at typical under ``taskset`` on two cores,
   the two points side by side, with other runs on the machine (load average 8 to 9 before, 9 to
