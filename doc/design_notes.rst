@@ -1750,7 +1750,9 @@ Model bench time
     runs in place of 63, about 17 s. The recorded typical fits in ``tests/cases/model_fits.json``
     and this bench's DCO fit agree to every printed digit.
   - The TDC fit at the corner's temperature takes the line's edges from the TDC noise transient
-    in place of its own line deck (35 to 40 s). That transient's 0.5 ps step puts the mean step
+    in place of its own line deck (35 to 40 s). The TDC noise now runs ahead of the TDC fit, and
+    the bench prints its time apart (``model_tdc_noise_s``), still counted in ``model_noise_s``
+    and no longer in ``model_fit_s``. That transient's 0.5 ps step puts the mean step
     at 7.650 ps against 7.658 ps from the line deck at 1 ps, and moves the decision delays by
     0.02 to 0.26 ps along the line.
   - The line, dither, retimer, sweep and TDC noise decks save only the vectors that they write.
