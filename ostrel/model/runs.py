@@ -135,7 +135,7 @@ def fit_dco(corner, folder, log=print, temps=FIT_TEMPS, bench=None):
     chosen = reference_bands(home_bands)
     log(f"reference bands {chosen} at {1e-9 / home_bands[chosen[0]]:.3f} and {1e-9 / home_bands[chosen[1]]:.3f} GHz")
 
-    # A band run and a short-set run at mid-scale are the same run (one period, the capped step),
+    # a band run and a short-set run at mid-scale are the same run (one period, the capped step),
     # so a reference band's spot and short-set runs share theirs, and so do band b's at home.
     first, second = chosen
     fits = {}
