@@ -1800,5 +1800,5 @@ than LLVM, so the default stays.
   With the fine units' fault applied to a copy of commit e23499c, ``signoff sim`` of the model
   bench at typical took 680 s of wall time on the same two cores (DCO fit 219 s, TDC fit 114 s,
   retimer 23 s, ring noise 160 s, TDC noise 71 s, loop 45 s, transfer 38 s, jitter 8 s). The
-  jitter row missed at 8.03 ps and the ramp's row at 24.48 ps, as before the cuts (8.04 and
-  25.7 ps).
+  jitter row missed at 8.03 ps and the ramp's row at 24.48 ps, against 8.04 and 25.7 ps with the
+  patch on commit a472e57 (Planted circuit faults).
