@@ -73,6 +73,10 @@ module band_search
   logic signed [27:0] error_below;
   logic signed [27:0] error_above;
 
+  // The nearest trials are not needed once the medium code is chosen, so the low fine trial's
+  // error takes the register of the one below, and the one above shares the last ratio error.
+  assign error_above = signed'(ratio_error[3]);
+
   assign active = search_phase != PH_IDLE;
   assign medium_phase = search_phase >= PH_MEDIUM;
   assign done = search_phase == PH_DONE;
@@ -173,6 +177,7 @@ module band_search
   logic [5:0]         fine_floor;
   logic               out_of_range;
 
+  assign error_low = error_below;
   assign gain_span = error_low - step_error;
   assign centre_sum = 29'(error_low) + 29'(step_error);
 
@@ -281,6 +286,8 @@ module band_search
   assign fine_target_next = (fine_offset > 37'sh0FF_FFFF) ? 27'sh0FF_FFFF :
                             (fine_offset < -37'sh0FF_FFFF) ? -27'sh0FF_FFFF :
                             (27'(FINE_LOW_CODE) <<< 16) + 27'(fine_offset);
+  // the fine job's product stays in the multiplier until the next job starts
+  assign fine_target = fine_target_next;
   assign out_of_range = fine_target < 0 || fine_target > FINE_TOP;
   assign fine_floor = (fine_target < 0) ? 6'd0 :
                       (fine_target > FINE_TOP) ? 6'(FINE_MAX) : 6'(fine_target >>> 16);
@@ -296,7 +303,6 @@ module band_search
       mul_high <= '0;
       mul_low <= '0;
       shift_factor <= '0;
-      fine_target <= '0;
     end else if (start) begin
       job <= JOB_IDLE;
       job_step <= '0;
@@ -306,16 +312,19 @@ module band_search
       mul_low <= {mul_sum[1:0], mul_low[41:2]};
       mul_count <= mul_count - 5'd1;
     end else begin
-      mul_high <= '0;
+      if (job != JOB_IDLE && job != JOB_FINE)
+        mul_high <= '0;
       case (job)
         JOB_IDLE:
           if (last && search_phase == PH_FINE_HIGH) begin
             job <= JOB_SQUARE_FIRST;
+            mul_high <= '0;
             multiplicand <= 30'(span_clamped);
             mul_low <= 42'(word_inverse);
             mul_count <= 5'd9;
           end else if (search_phase == PH_SETTLE && tick == '0) begin
             job <= JOB_OFFSET;
+            mul_high <= '0;
             multiplicand <= rate_offset;
             mul_low <= 42'(word_inverse);
             mul_count <= 5'd9;
@@ -359,7 +368,6 @@ module band_search
         JOB_FINE: begin
           job <= JOB_IDLE;
           job_step <= '0;
-          fine_target <= fine_target_next;
         end
 
         default:
@@ -383,8 +391,6 @@ module band_search
       seen_below <= 1'b0;
       seen_above <= 1'b0;
       error_below <= '0;
-      error_above <= '0;
-      error_low <= '0;
       ratio_error <= '0;
       ratio_index <= '0;
       step_flat <= 1'b0;
@@ -435,7 +441,7 @@ module band_search
             seen_below <= below_next;
             seen_above <= above_next;
             error_below <= error_below_next;
-            error_above <= error_above_next;
+            ratio_error[3] <= error_above_next;
             if (bit_index != 0 && !edge_trial) begin
               bit_index <= bit_index - 3'd1;
               if (search_phase == PH_COARSE)
@@ -464,7 +470,7 @@ module band_search
 
           PH_FINE_LOW: begin
             search_phase <= PH_FINE_HIGH;
-            error_low <= step_error;
+            error_below <= step_error;
             fine_code <= FINE_HIGH_CODE;
           end
 

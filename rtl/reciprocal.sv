@@ -43,12 +43,23 @@ module reciprocal #(
     endcase
   endfunction
 
+  // leading one at bit 2 or above
+  logic [3:0] lead;
+  logic       lead_found;
+  logic [1:0] below_lead;
+
   always_comb begin
-    seed = '0;
+    lead = '0;
+    lead_found = 1'b0;
     for (int b = 2; b < IN_W; b++)
-      if (operand[b])
-        seed = OUT_W'(seed_mantissa(operand[b-1 -: 2])) << (SHIFT - 8 - b);
+      if (operand[b]) begin
+        lead = 4'(b);
+        lead_found = 1'b1;
+      end
   end
+
+  assign below_lead = 2'(operand >> (lead - 4'd2));
+  assign seed = lead_found ? OUT_W'(seed_mantissa(below_lead)) << (SHIFT - 8 - int'(lead)) : '0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -86,23 +86,11 @@ module spill_ratio
   logic               spilled;
   logic               spilled_back;
   logic [1:0]         node;
-  logic [23:0]        present;
-  logic [24:0]        travel_limit;
-  logic signed [26:0] travel_down;
-  logic signed [26:0] travel;
-  logic [23:0]        raised;
 
   assign spilled = spill_up || spill_down;
   assign node = spill_up ? up_node : down_node;
   assign spilled_back = spill_up != spill_rising && node == spill_node &&
                         (measuring || (!learned[node] && spill_age < WINDOWS_TWO));
-  assign present = ratio[node];
-  assign travel_limit = {1'b0, present} + 25'(present >> 2);
-  assign travel_down = 27'(integral_before) - 27'(spill_before);
-  assign travel = spill_rising ? -travel_down : travel_down;
-  assign raised = (travel <= signed'({3'b0, present})) ? present :
-                  (travel < signed'({2'b0, travel_limit})) ? travel[23:0] :
-                  travel_limit[24] ? '1 : travel_limit[23:0];
 
   // Ratio from the integral one and two windows after the spill, less the
   // integral's own slope over the second window. A first measurement within
@@ -110,63 +98,97 @@ module spill_ratio
   // measurements within a sixteenth of it, because a window upset by a loss
   // of lock or a turn of the drift can be far off, and the other two nodes
   // take a quarter of it, because temperature moves every unit alike.
-  logic [10:0]        age_next;
-  logic [23:0]        settled;
-  logic signed [27:0] measured_down;
-  logic signed [27:0] measured;
+  logic [10:0] age_next;
+
+  assign age_next = spill_age + 11'd1;
+
+  // A spill and a window's end never fall on the same cycle, so the travel of a spill back and
+  // the measurement at a window's end share one change and one difference from the node's ratio.
+  logic [1:0]         judged_node;
+  logic [23:0]        judged;
+  logic signed [27:0] reach_down;
+  logic signed [27:0] change_down;
+  logic signed [27:0] change;
   logic signed [27:0] difference;
+  logic [24:0]        travel_limit;
+  logic [23:0]        raised;
   logic               first_fits;
   logic               learned_fits;
   logic [23:0]        measured_ratio;
   logic [23:0]        moved;
   logic [25:0]        shared;
 
-  assign age_next = spill_age + 11'd1;
-  assign settled = ratio[spill_node];
-  assign measured_down = (28'(spill_middle) <<< 1) - 28'(spill_before) - 28'(integral_after);
-  assign measured = spill_rising ? -measured_down : measured_down;
-  assign difference = measured - signed'({4'b0, settled});
-  assign first_fits = measured > signed'({5'b0, settled[23:1]}) && measured < signed'({3'b0, settled, 1'b0});
-  assign learned_fits = difference < signed'({8'b0, settled[23:4]}) && difference > -signed'({8'b0, settled[23:4]});
-  assign measured_ratio = (measured > 28'sh0FF_FFFF) ? '1 : measured[23:0];
-  assign moved = 24'(signed'({4'b0, settled}) + (difference >>> 1));
+  assign judged_node = spilled ? node : spill_node;
+  assign judged = ratio[judged_node];
+  assign reach_down = spilled ? 28'(integral_before) : (28'(spill_middle) <<< 1) - 28'(integral_after);
+  assign change_down = reach_down - 28'(spill_before);
+  assign change = spill_rising ? -change_down : change_down;
+  assign difference = change - signed'({4'b0, judged});
+
+  assign travel_limit = {1'b0, judged} + 25'(judged >> 2);
+  assign raised = (difference <= 0) ? judged :
+                  (difference < signed'({6'b0, judged[23:2]})) ? change[23:0] :
+                  travel_limit[24] ? '1 : travel_limit[23:0];
+
+  assign first_fits = change > signed'({5'b0, judged[23:1]}) && change < signed'({3'b0, judged, 1'b0});
+  assign learned_fits = difference < signed'({8'b0, judged[23:4]}) && difference > -signed'({8'b0, judged[23:4]});
+  assign measured_ratio = (change > 28'sh0FF_FFFF) ? '1 : change[23:0];
+  assign moved = 24'(signed'({4'b0, judged}) + (difference >>> 1));
   assign shared = 26'(difference >>> 2);
 
-  // next ratios before the floor
+  // next ratios before the floor, node by node
+  logic             window_end;
+  logic             raise_node;
+  logic             first_taken;
+  logic             learned_taken;
+  logic             search_taken;
   logic [2:0][23:0] ratio_next;
 
-  always_comb begin
-    ratio_next = ratio;
-    if (load_seeds)
-      ratio_next = {RING_NODES{ratio_seed, 8'b0}};
-    else if (running) begin
-      if (spilled) begin
-        if (spilled_back)
-          ratio_next[node] = raised;
-      end else if (spill_age < WINDOWS_TWO && age_next == WINDOWS_TWO && measuring) begin
-        if (!learned[spill_node] && first_fits)
-          ratio_next[spill_node] = measured_ratio;
-        else if (learned[spill_node] && learned_fits) begin
-          for (int n = 0; n < RING_NODES; n++)
-            ratio_next[n] = (2'(n) == spill_node) ? moved : 24'(signed'({2'b0, ratio[n]}) + signed'(shared));
-        end
-      end
-    end else if (learn && load_ratio)
-      ratio_next = ratio_value;
+  assign window_end = spill_age < WINDOWS_TWO && age_next == WINDOWS_TWO && measuring;
+  assign raise_node = running && spilled && spilled_back;
+  assign first_taken = running && !spilled && window_end && !learned[spill_node] && first_fits;
+  assign learned_taken = running && !spilled && window_end && learned[spill_node] && learned_fits;
+  assign search_taken = !running && learn && load_ratio;
+
+  for (genvar n = 0; n < RING_NODES; n++) begin : next_node
+    always_comb begin
+      if (load_seeds)
+        ratio_next[n] = {ratio_seed, 8'b0};
+      else if (raise_node && node == 2'(n))
+        ratio_next[n] = raised;
+      else if (first_taken && spill_node == 2'(n))
+        ratio_next[n] = measured_ratio;
+      else if (learned_taken)
+        ratio_next[n] = (spill_node == 2'(n)) ? moved : 24'(signed'({2'b0, ratio[n]}) + signed'(shared));
+      else if (search_taken)
+        ratio_next[n] = ratio_value[n];
+      else
+        ratio_next[n] = ratio[n];
+    end
   end
 
   // A ratio of zero gives no preload and a spill margin alone, so no window ever fits it and
   // the spill-back rule cannot raise it. Each node is held at half the mean of the other two
-  // and at RATIO_MIN at least.
-  logic [2:0][23:0] ratio_floored;
+  // and at RATIO_MIN at least. One node is floored a cycle in turn, so a floor lands within
+  // three cycles of the change that sets it.
+  logic [1:0]  floor_node;
+  logic [1:0]  first_other;
+  logic [1:0]  second_other;
+  logic [24:0] others;
+  logic [23:0] floor_value;
+  logic        lifted;
 
-  for (genvar n = 0; n < RING_NODES; n++) begin : floor_node
-    logic [24:0] others;
-    logic [23:0] floor_value;
+  assign first_other = (floor_node == 2'd2) ? 2'd0 : floor_node + 2'd1;
+  assign second_other = (floor_node == 2'd0) ? 2'd2 : floor_node - 2'd1;
+  assign others = 25'(ratio_next[first_other]) + 25'(ratio_next[second_other]);
+  assign floor_value = (24'(others >> 2) > RATIO_MIN) ? 24'(others >> 2) : RATIO_MIN;
+  assign lifted = ratio_next[floor_node] < floor_value;
 
-    assign others = 25'(ratio_next[(n + 1) % RING_NODES]) + 25'(ratio_next[(n + 2) % RING_NODES]);
-    assign floor_value = (24'(others >> 2) > RATIO_MIN) ? 24'(others >> 2) : RATIO_MIN;
-    assign ratio_floored[n] = (ratio_next[n] < floor_value) ? floor_value : ratio_next[n];
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      floor_node <= '0;
+    else
+      floor_node <= (floor_node == 2'd2) ? 2'd0 : floor_node + 2'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -180,7 +202,9 @@ module spill_ratio
       spill_before <= '0;
       spill_middle <= '0;
     end else begin
-      ratio <= ratio_floored;
+      ratio <= ratio_next;
+      if (lifted)
+        ratio[floor_node] <= floor_value;
       if (load_seeds) begin
         learned <= '0;
         measuring <= 1'b0;

@@ -211,13 +211,16 @@ def mean_after(ratio, cycles):
     return ratio.outputs(*ratio_inputs())[2]
 
 
-def test_reset_ratios_rise_to_the_least_ratio():
+def test_reset_ratios_rise_to_the_least_ratio_one_node_a_cycle():
     ratio = SpillRatio()
     assert ratio.outputs(*ratio_inputs()) == (0, 0, 0)
     ratio.clock(*ratio_inputs())
+    assert list(ratio.ratio) == [RATIO_MIN, 0, 0]
+    ratio.clock(*ratio_inputs())
+    ratio.clock(*ratio_inputs())
     assert list(ratio.ratio) == [RATIO_MIN] * 3
     # the sum taken on the first edge was zero, and the floors' sum is taken on the 11th and lands on the 21st
-    assert mean_after(ratio, 19) == 0
+    assert mean_after(ratio, 17) == 0
     assert mean_after(ratio, 1) == 2 << 8
 
 
@@ -242,6 +245,11 @@ def test_search_ratios_load_under_the_floor():
     ratio = seeded(12)
     values = np.array([0, 10 * CODE, 14 * CODE], dtype=np.int64)
     ratio.clock(*ratio_inputs(learn=1, load_ratio=1, ratio_value=values))
+    assert list(ratio.ratio) == [0, 10 * CODE, 14 * CODE]
+    # nodes 1 and 2 had their turns first, and node 0 is lifted on its own
+    ratio.clock(*ratio_inputs())
+    assert list(ratio.ratio) == [0, 10 * CODE, 14 * CODE]
+    ratio.clock(*ratio_inputs())
     assert list(ratio.ratio) == [6 * CODE, 10 * CODE, 14 * CODE]
 
 

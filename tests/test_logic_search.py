@@ -65,11 +65,11 @@ def test_start_loads_the_word_and_mid_codes():
 
 def test_start_in_a_search_keeps_the_measured_errors():
     twin = BandSearch()
-    twin.search_phase, twin.medium_chosen, twin.error_low = 5, 40, -1234
+    twin.search_phase, twin.medium_chosen, twin.error_below = 5, 40, -1234
     twin.ratio_error[:] = [5, 6, 7, 8]
     twin.clock(1, 17, 0, 0, 0)
     assert (twin.search_phase, twin.fcw_target, twin.medium_code) == (1, 17, 32)
-    assert (twin.medium_chosen, twin.error_low, list(twin.ratio_error)) == (40, -1234, [5, 6, 7, 8])
+    assert (twin.medium_chosen, twin.error_low(), list(twin.ratio_error)) == (40, -1234, [5, 6, 7, 8])
 
 
 def test_outputs_change_no_register():
@@ -218,7 +218,7 @@ def test_every_band_slow_ends_at_the_top_of_the_banks():
 def fine_high(error_low, step_error, fcw=16):
     twin = BandSearch()
     twin.search_phase, twin.fcw_target, twin.tick, twin.medium_chosen = 4, fcw, 65, 40
-    twin.error_low = error_low
+    twin.error_below = error_low
     twin.phase_last = 0
     twin.sum = (fcw << 22) - step_error
     twin.clock(0, fcw, 0, 0, 1 << 19)
@@ -269,7 +269,7 @@ def settle(errors, inv_gain=1 << 19, chosen=40, error_low=0, step_flat=0):
     """The whole settle step from its first tick, with the ratio errors of the four codes."""
     twin = BandSearch()
     twin.search_phase, twin.fcw_target, twin.tick, twin.medium_chosen = 6, 16, 0, chosen
-    twin.step_flat, twin.error_low = step_flat, error_low
+    twin.step_flat, twin.error_below = step_flat, error_low
     twin.ratio_error[:] = [value & ((1 << 28) - 1) for value in errors]
     for _ in range(SETTLE_LAST + 1):
         twin.clock(0, 16, 0, 0, inv_gain)

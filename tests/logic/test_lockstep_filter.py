@@ -34,7 +34,7 @@ RATIO_INPUTS = ["load_seeds", "ratio_seed", "learn", "load_ratio", "ratio_value:
                 "spill_up", "spill_down", "integral_before:s", "integral_after:s"]
 RATIO_OUTPUTS = ["ratio_up", "ratio_down", "ratio_est"]
 RATIO_REGISTERS = ["ratio:3", "learned", "spill_age", "measuring", "spill_node", "spill_rising", "mean_count",
-                   "spill_before:s", "spill_middle:s"]
+                   "floor_node", "spill_before:s", "spill_middle:s"]
 
 # paths of both modules taken over the whole file, checked by the last case
 seen = Counter()
@@ -101,8 +101,8 @@ def filter_paths(twin, values):
 def ratio_paths(twin, values):
     load_seeds, _, learn, load_ratio, _, running, _, spill_up, spill_down, _, _ = values
     node, spilled_back, raised, window_end, first_fits, learned_fits, next_ratio = twin.terms(*values)
-    if any(floored(next_ratio[n], next_ratio[(n + 1) % 3], next_ratio[(n + 2) % 3]) != next_ratio[n]
-           for n in range(3)):
+    turn = twin.floor_node
+    if floored(next_ratio[turn], next_ratio[(turn + 1) % 3], next_ratio[(turn + 2) % 3]) != next_ratio[turn]:
         yield "floor"
     if load_seeds:
         yield "seeds"

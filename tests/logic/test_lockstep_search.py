@@ -23,9 +23,9 @@ OUTPUTS = ["corrected_phase", "active", "medium_phase", "binary", "done", "faile
            "fine_code", "integral:s", "load_gain", "gain", "load_ratio", "ratio:3"]
 REGISTERS = ["search_phase", "fcw_target", "tick", "bit_index", "edge_trial", "phase_last", "near_last", "rate",
              "rate_valid", "sum", "medium_chosen", "ratio_index", "ratio_error:4", "step_flat", "seen_below",
-             "seen_above", "error_below:s", "error_above:s", "error_low:s", "coarse_code", "medium_code", "fine_code",
-             "integral:s", "failed", "load_gain", "gain", "load_ratio", "ratio:3", "job", "job_step", "mul_count",
-             "multiplicand:s", "shift_factor", "fine_target:s"]
+             "seen_above", "error_below:s", "coarse_code", "medium_code", "fine_code", "integral:s", "failed",
+             "load_gain", "gain", "load_ratio", "ratio:3", "job", "job_step", "mul_count", "multiplicand:s",
+             "shift_factor"]
 
 PH_COARSE = 1
 PH_MEDIUM = 2

@@ -75,11 +75,11 @@ def span_square_top(span, inverse):
            ("edge_trial", int64), ("phase_last", int64), ("near_last", int64), ("rate", int64),
            ("rate_valid", int64), ("sum", int64), ("medium_chosen", int64), ("ratio_index", int64),
            ("ratio_error", int64[:]), ("step_flat", int64), ("seen_below", int64), ("seen_above", int64),
-           ("error_below", int64), ("error_above", int64), ("error_low", int64), ("coarse_code", int64),
+           ("error_below", int64), ("coarse_code", int64),
            ("medium_code", int64), ("fine_code", int64), ("integral", int64), ("failed", int64),
            ("load_gain", int64), ("gain", int64), ("load_ratio", int64), ("ratio", int64[:]),
            ("job", int64), ("job_step", int64), ("mul_count", int64), ("multiplicand", int64),
-           ("multiplier", int64), ("shift_factor", int64), ("fine_target", int64)])
+           ("multiplier", int64), ("shift_factor", int64)])
 class BandSearch:
     def __init__(self):
         self.ratio_error = np.zeros(4, dtype=np.int64)
@@ -100,8 +100,6 @@ class BandSearch:
         self.seen_below = 0
         self.seen_above = 0
         self.error_below = 0
-        self.error_above = 0
-        self.error_low = 0
         self.ratio_error[:] = 0
         self.ratio_index = 0
         self.step_flat = 0
@@ -121,7 +119,6 @@ class BandSearch:
         self.multiplicand = 0
         self.multiplier = 0
         self.shift_factor = 0
-        self.fine_target = 0
 
     # step timing
 
@@ -216,13 +213,23 @@ class BandSearch:
         # rounded up, as the step ratio less its product with the shift rounded down
         return signed(-((-(self.multiplicand * self.multiplier)) >> 16), 26)
 
-    def fine_target_next(self):
+    def fine_target(self):
+        # the fine job's product stays in the multiplier until the next job starts
         fine_offset = (self.multiplicand * self.multiplier) >> 18
         if fine_offset > FINE_LIMIT:
             return FINE_LIMIT
         if fine_offset < -FINE_LIMIT:
             return -FINE_LIMIT
         return signed((FINE_LOW_CODE << 16) + fine_offset, 27)
+
+    # The nearest trials are not needed once the medium code is chosen: the low fine trial's error
+    # takes the register of the one below, and the one above shares the last ratio error.
+
+    def error_low(self):
+        return self.error_below
+
+    def error_above(self):
+        return signed(self.ratio_error[3], 28)
 
     def load(self, job, multiplicand, multiplier, count):
         self.job = job
@@ -256,21 +263,20 @@ class BandSearch:
             self.load(JOB_SCALE, self.step_ratio(), self.shift_factor, 9)
         elif job == JOB_SCALE:
             if self.job_step == 2:
-                self.load(JOB_FINE, signed(self.error_low, 28), inv_gain, 13)
+                self.load(JOB_FINE, signed(self.error_low(), 28), inv_gain, 13)
             else:
                 self.job_step += 1
                 self.load(JOB_OFFSET, self.rate_offset(self.job_step), inverse, 9)
         elif job == JOB_FINE:
             self.job = JOB_IDLE
             self.job_step = 0
-            self.fine_target = self.fine_target_next()
         else:
             self.job = JOB_IDLE
 
     # gain over the two fine steps
 
     def gain_span(self, step_error):
-        return signed(self.error_low - step_error, 28)
+        return signed(self.error_low() - step_error, 28)
 
     def span_clamped(self, step_error):
         span = self.gain_span(step_error)
@@ -299,7 +305,7 @@ class BandSearch:
         below_next = self.seen_below == 1 or slow
         above_next = self.seen_above == 1 or not slow
         error_below_next = step_error if slow else self.error_below
-        error_above_next = self.error_above if slow else signed(-step_error, 28)
+        error_above_next = self.error_above() if slow else signed(-step_error, 28)
         lower_nearer = error_below_next <= error_above_next
 
         # successive approximation
@@ -331,7 +337,7 @@ class BandSearch:
 
         flat_low, flat_high = self.step_ends(unsigned(self.tick, 2))
         gain_span = self.gain_span(step_error)
-        fine_target = self.fine_target
+        fine_target = self.fine_target()
         out_of_range = fine_target < 0 or fine_target > FINE_TOP
         if fine_target < 0:
             fine_floor = 0
@@ -339,7 +345,7 @@ class BandSearch:
             fine_floor = FINE_MAX
         else:
             fine_floor = unsigned(fine_target >> 16, 6)
-        mean_error = signed((self.error_low + step_error) >> 1, 28)
+        mean_error = signed((self.error_low() + step_error) >> 1, 28)
         span = self.span_clamped(step_error)
         square_end = start == 0 and self.job == JOB_SQUARE and self.mul_count == 0
         scale_end = start == 0 and self.job == JOB_SCALE and self.mul_count == 0
@@ -386,7 +392,7 @@ class BandSearch:
                 self.seen_below = 1 if below_next else 0
                 self.seen_above = 1 if above_next else 0
                 self.error_below = error_below_next
-                self.error_above = error_above_next
+                self.ratio_error[3] = unsigned(error_above_next, 28)
                 if self.bit_index != 0 and self.edge_trial == 0:
                     self.bit_index -= 1
                     if search_phase == PH_COARSE:
@@ -412,7 +418,7 @@ class BandSearch:
                     self.fine_code = FINE_LOW_CODE
             elif search_phase == PH_FINE_LOW:
                 self.search_phase = PH_FINE_HIGH
-                self.error_low = step_error
+                self.error_below = step_error
                 self.fine_code = FINE_HIGH_CODE
             elif search_phase == PH_FINE_HIGH:
                 self.search_phase = PH_RATIO

@@ -29,10 +29,11 @@ def ring_node(unit_base, medium_code):
 
 @jitclass([("ratio", int64[:]), ("learned", int64), ("spill_age", int64), ("measuring", int64),
            ("spill_node", int64), ("spill_rising", int64), ("spill_before", int64), ("spill_middle", int64),
-           ("mean_count", int64), ("mean_total", int64), ("mean", int64)])
+           ("mean_count", int64), ("mean_total", int64), ("mean", int64), ("floor_node", int64)])
 class SpillRatio:
     """The mean of the three ratios is a register: the sum taken every MEAN_STEPS + 1 cycles, times
-    THIRD_Q19 on a two-bit-a-cycle multiplier, lands when the next sum is taken."""
+    THIRD_Q19 on a two-bit-a-cycle multiplier, lands when the next sum is taken. The floor is applied
+    to one node a cycle, floor_node, in turn."""
 
     def __init__(self):
         self.ratio = np.zeros(RING_NODES, dtype=np.int64)
@@ -50,6 +51,7 @@ class SpillRatio:
         self.mean_count = 0
         self.mean_total = 0
         self.mean = 0
+        self.floor_node = 0
 
     def ratio_est(self):
         return self.mean
@@ -135,9 +137,11 @@ class SpillRatio:
         else:
             self.mean_count -= 1
 
-        for n in range(RING_NODES):
-            self.ratio[n] = floored(next_ratio[n], next_ratio[(n + 1) % RING_NODES],
-                                    next_ratio[(n + 2) % RING_NODES])
+        turn = self.floor_node
+        self.ratio[:] = next_ratio
+        self.ratio[turn] = floored(next_ratio[turn], next_ratio[(turn + 1) % RING_NODES],
+                                   next_ratio[(turn + 2) % RING_NODES])
+        self.floor_node = 0 if turn == RING_NODES - 1 else turn + 1
 
         if load_seeds == 1:
             self.learned = 0
