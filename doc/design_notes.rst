@@ -248,6 +248,15 @@ Reciprocals left combinational
   recorded runs rest on its values. The reciprocals keep the Newton step, and a sequential form
   needs those runs recorded again.
 
+  One multiplier for both reciprocals, taken on alternate cycles so that each takes a Newton step
+  every four cycles, took the normaliser from 7,375 to 5,973 cells. For a steady estimate each
+  reciprocal runs through the same values as before at half the rate, but after a preset start
+  both settle later and the loop engaged at other edges. ``test_twin``'s typical and fast replays
+  left acquisition 3 cycles early and 2 cycles late against the transistor runs,
+  ``engage_without_a_frequency_step`` (in two modules) and ``engage_from_a_late_edge`` moved the
+  fine code by exactly 1.0 at engage, ``phase_step_while_locked_slow`` peaked at 0.1497 UI, and
+  the preset trace differed from its line 119. It is not kept.
+
 SAFF clock dither sizes in blocks
   The stage sizes were corrected on every word by the centred level times the phase step times
   the period estimate, three 37-bit products a cycle beside the period product. Each stage now
@@ -324,6 +333,33 @@ With the register block in front of the loop logic (``ostrel_ctrl`` of ``regs`` 
 ABC), with another test run sharing the machine. The register block is 749 cells, the whole
 31,886 flattened and 32,084 with the hierarchy kept, against 20,000.
 
+With the kept changes of the attempts below, ``scripts/synth.sh ostrel_ctrl hier`` and
+``scripts/synth.sh ostrel_ctrl flat`` ran side by side, one core each:
+
+==================== ======= ========== ========
+Module               Cells   Area (um2) ABC (s)
+==================== ======= ========== ========
+loop_filter          7,608   777.6      36.4
+band_search          4,825   558.3      5.6
+spill_ratio          3,330   343.2      4.3
+clock_dither         3,270   399.9      3.2
+normalise            3,058   328.8      21.9
+phase_detect         2,840   287.4      1.1
+reciprocal (gain)    2,213   233.5      20.4
+reciprocal (period)  2,117   223.9      17.6
+regs                 749     95.6       0.2
+tdc_decode           522     43.4       0.4
+lock_detect          259     34.2       0.4
+sequencer            171     22.0       0.3
+ostrel_core (top)    150     25.4       0.1
+bank_encode          141     10.6       0.3
+whole, hierarchical  31,253  3,383.7    112.2
+whole, flattened     31,055  3,374.4    115.3
+==================== ======= ========== ========
+
+The hierarchical run took 154 s and the flattened one 156 s. The flattened design is 831 cells
+below the 31,886 of the commit before and still 11,055 above 20,000.
+
 Attempts at the off-path cells
   The module figures below come from each module synthesised alone and flattened, with the same
   libraries. Only those marked kept are in the script or the RTL.
@@ -348,6 +384,14 @@ Attempts at the off-path cells
   one duty sum for tracking and learning (kept)         normalise    7,538    7,402
   travel and measurement negated once (kept)            spill_ratio  3,756    3,636
   Newton factor one bit narrower (19 bits)              reciprocal   2,249    2,290
+  next ratios node by node, floors left out of both     spill_ratio  2,778    2,862
+  seed from the leading one's index (kept)              reciprocal   2,249    2,164
+  the same (kept)                                       normalise    7,456    7,375
+  gain LMS sum in 26 bits with a carry in               normalise    7,375    7,371
+  one node floored a cycle in turn (kept)               spill_ratio  3,636    3,435
+  one change for spill back and window end (kept)       spill_ratio  3,435    3,282
+  error registers shared, fine target held (kept)       band_search  5,027    4,961
+  one multiplier for both reciprocals                   normalise    7,375    5,973
   ===================================================== ============ ======== ======
 
   The normaliser's figures include its two reciprocals, and the reciprocal's are for the period's
@@ -366,6 +410,21 @@ Attempts at the off-path cells
   twin is unchanged, because the logic's function is. On the RTL of this note the 11 cocotb
   modules of ``tests/test_logic.py`` passed, and the logic bench ran its 70 cases with no failure
   and no unknown output through reset.
+
+  The last eight rows were measured on the logic of commit 3122c45 and after. The seed takes the
+  leading one's index from a priority chain of 4 bits and shifts one mantissa by it, where each
+  bit had a 24-bit multiplexer. The spill ratio floors one node a cycle in turn (``floor_node``),
+  so a floor lands within three cycles of the change that sets it rather than on the same edge;
+  the twin follows, and the unit cases of the ratios after reset and of search ratios under the
+  floor wait for the node's turn. A spill and a window's end never fall on the same cycle, so the
+  spill-back travel and the window's measurement share one change and one difference from the
+  node's ratio. In the band search the low fine trial's error takes the register of the nearest
+  trial below, the nearest trial above shares the last ratio error, and the fine target is read
+  from the fine job's product, which the multiplier now holds until the next job starts. These
+  were not checked with Yosys's equivalence commands. The seed and the spill measurement leave
+  every register as it was and were checked by the lockstep cases alone; the floor and the band
+  search change registers, and the twins follow them. On the kept RTL the lockstep and behaviour
+  cases passed (228 in 394 s, two cores).
 
   What remains is arithmetic that runs every cycle: the reciprocals' 20 by 25 bit products
   (sequential forms are held back, see "Reciprocals left combinational"), the normaliser's duty
