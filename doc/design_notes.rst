@@ -255,7 +255,12 @@ Reciprocals left combinational
   left acquisition 3 cycles early and 2 cycles late against the transistor runs,
   ``engage_without_a_frequency_step`` (in two modules) and ``engage_from_a_late_edge`` moved the
   fine code by exactly 1.0 at engage, ``phase_step_while_locked_slow`` peaked at 0.1497 UI, and
-  the preset trace differed from its line 119. It is not kept.
+  the preset trace differed from its line 119. It is not kept. With the period's reciprocal at
+  every cycle and only the gain's on alternate cycles (each on its own multiplier, as a probe of
+  the function alone), the replays passed, but the three engage cases failed as before,
+  ``saff_dither_seeds_low_at_16_fast`` ended with its gain estimate 7.53 % low against 7 %, and
+  the preset trace differed from its line 121. A slower gain reciprocal alone fails the same
+  marginal cases.
 
 SAFF clock dither sizes in blocks
   The stage sizes were corrected on every word by the centred level times the phase step times
