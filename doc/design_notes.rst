@@ -437,6 +437,11 @@ Attempts at the off-path cells
   correlations, the spill ratio's floors and window sums, and about 25 adders and comparators of
   28 bits in the band search. Reaching 8,000 cells would need these on shared sequential
   datapaths, which moves their results by cycles, and the twin and the recorded runs with them.
+  The band search holds its three scaled ratios (72 flip-flops) until the end of the settle step.
+  With two of the three words tied off the module measured 4,714 cells against 4,961, so handing
+  each ratio to the spill ratio as its scale job ends would save about 250 cells. The spill ratio
+  would then have to hold its floors until the search ends, because a node loaded early would
+  otherwise be floored against the other nodes' old ratios.
 
 Loop delay
 ----------
