@@ -21,7 +21,9 @@ module band_search
   output logic               load_gain,
   output logic [15:0]        gain,
   output logic               load_ratio,
-  output logic [2:0][23:0]   ratio
+  output logic               ratio_load,
+  output logic [1:0]         ratio_node,
+  output logic [23:0]        ratio_value
 );
 
   localparam logic [3:0] PH_IDLE = 4'd0;
@@ -282,6 +284,11 @@ module band_search
   assign step_ratio = (product_13[53:42] != '0) ? '1 : 24'(product_13 >>> 18);
   assign scaled = 26'(product_9 >>> 16) + 26'(product_9[15:0] != '0);
 
+  // each node's ratio is handed to the spill ratio as its scale job ends
+  assign ratio_load = !start && job_end && job == JOB_SCALE;
+  assign ratio_node = ratio_load ? step_node : '0;
+  assign ratio_value = !ratio_load ? '0 : (scaled < 0) ? '0 : (scaled > 26'sh0FF_FFFF) ? '1 : 24'(scaled);
+
   assign fine_offset = 37'(product_13 >>> 18);
   assign fine_target_next = (fine_offset > 37'sh0FF_FFFF) ? 27'sh0FF_FFFF :
                             (fine_offset < -37'sh0FF_FFFF) ? -27'sh0FF_FFFF :
@@ -403,7 +410,6 @@ module band_search
       load_gain <= 1'b0;
       gain <= '0;
       load_ratio <= 1'b0;
-      ratio <= '0;
     end else begin
       phase_last <= corrected_phase;
       near_last <= near_edge;
@@ -521,8 +527,6 @@ module band_search
 
       if (!start && job_end && job == JOB_SQUARE)
         ratio_error[chosen_index] <= ratio_error[chosen_index] + 28'(mul_full >>> 40);
-      if (!start && job_end && job == JOB_SCALE)
-        ratio[step_node] <= (scaled < 0) ? '0 : (scaled > 26'sh0FF_FFFF) ? '1 : 24'(scaled);
     end
   end
 

@@ -97,7 +97,9 @@ module ostrel_core
   logic               load_gain;
   logic [15:0]        search_gain;
   logic               load_ratio;
-  logic [2:0][23:0]   search_ratio;
+  logic               ratio_load;
+  logic [1:0]         ratio_node;
+  logic [23:0]        ratio_value;
 
   sequencer u_sequencer (
     .clk(ckr), .rst_n(rst_sync_n),
@@ -157,7 +159,8 @@ module ostrel_core
     .failed(search_failed),
     .coarse_code(search_coarse), .medium_code(search_medium_code), .fine_code(search_fine),
     .integral(search_integral),
-    .load_gain(load_gain), .gain(search_gain), .load_ratio(load_ratio), .ratio(search_ratio)
+    .load_gain(load_gain), .gain(search_gain), .load_ratio(load_ratio), .ratio_load(ratio_load),
+    .ratio_node(ratio_node), .ratio_value(ratio_value)
   );
 
   normalise u_normalise (
@@ -211,7 +214,8 @@ module ostrel_core
   spill_ratio u_spill_ratio (
     .clk(ckr), .rst_n(rst_sync_n),
     .load_seeds(load_seeds), .ratio_seed(ratio_seed),
-    .learn(search_active), .load_ratio(load_ratio), .ratio_value(search_ratio),
+    .learn(search_active), .load_ratio(load_ratio), .ratio_load(ratio_load), .ratio_node(ratio_node),
+    .ratio_value(ratio_value),
     .running(locked_loop), .medium_code(medium_code),
     .spill_up(spilled_up), .spill_down(spilled_down),
     .integral_before(integral_before), .integral_after(integral_after),

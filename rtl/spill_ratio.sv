@@ -7,7 +7,9 @@ module spill_ratio
   input  logic [15:0]        ratio_seed,
   input  logic               learn,
   input  logic               load_ratio,
-  input  logic [2:0][23:0]   ratio_value,
+  input  logic               ratio_load,
+  input  logic [1:0]         ratio_node,
+  input  logic [23:0]        ratio_value,
   input  logic               running,
   input  logic [5:0]         medium_code,
   input  logic               spill_up,
@@ -148,7 +150,7 @@ module spill_ratio
   assign raise_node = running && spilled && spilled_back;
   assign first_taken = running && !spilled && window_end && !learned[spill_node] && first_fits;
   assign learned_taken = running && !spilled && window_end && learned[spill_node] && learned_fits;
-  assign search_taken = !running && learn && load_ratio;
+  assign search_taken = !running && learn && ratio_load;
 
   for (genvar n = 0; n < RING_NODES; n++) begin : next_node
     always_comb begin
@@ -160,8 +162,8 @@ module spill_ratio
         ratio_next[n] = measured_ratio;
       else if (learned_taken)
         ratio_next[n] = (spill_node == 2'(n)) ? moved : 24'(signed'({2'b0, ratio[n]}) + signed'(shared));
-      else if (search_taken)
-        ratio_next[n] = ratio_value[n];
+      else if (search_taken && ratio_node == 2'(n))
+        ratio_next[n] = ratio_value;
       else
         ratio_next[n] = ratio[n];
     end
@@ -170,7 +172,8 @@ module spill_ratio
   // A ratio of zero gives no preload and a spill margin alone, so no window ever fits it and
   // the spill-back rule cannot raise it. Each node is held at half the mean of the other two
   // and at RATIO_MIN at least. One node is floored a cycle in turn, so a floor lands within
-  // three cycles of the change that sets it.
+  // three cycles of the change that sets it. A search hands its nodes on one at a time, so the
+  // floors wait for it to end rather than lift a node against the others' old ratios.
   logic [1:0]  floor_node;
   logic [1:0]  first_other;
   logic [1:0]  second_other;
@@ -182,7 +185,7 @@ module spill_ratio
   assign second_other = (floor_node == 2'd0) ? 2'd2 : floor_node - 2'd1;
   assign others = 25'(ratio_next[first_other]) + 25'(ratio_next[second_other]);
   assign floor_value = (24'(others >> 2) > RATIO_MIN) ? 24'(others >> 2) : RATIO_MIN;
-  assign lifted = ratio_next[floor_node] < floor_value;
+  assign lifted = !learn && ratio_next[floor_node] < floor_value;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)

@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 from numba.core.errors import TypingError
 
@@ -10,7 +9,6 @@ CODE = 1 << 16
 UI = 1 << 16
 ALPHA = 6029
 RHO = 1426
-NO_RATIOS = np.zeros(3, dtype=np.int64)
 
 
 def filter_inputs(hold_mid=0, load_preset=0, search=0, search_coarse=0, search_medium=0, search_fine=0,
@@ -193,10 +191,10 @@ def test_filter_refuses_a_missing_input():
 
 # spill ratio
 
-def ratio_inputs(load_seeds=0, ratio_seed=0, learn=0, load_ratio=0, ratio_value=NO_RATIOS, running=0,
-                 medium_code=32, spill_up=0, spill_down=0, integral_before=0, integral_after=0):
-    return (load_seeds, ratio_seed, learn, load_ratio, ratio_value, running, medium_code, spill_up, spill_down,
-            integral_before, integral_after)
+def ratio_inputs(load_seeds=0, ratio_seed=0, learn=0, load_ratio=0, ratio_load=0, ratio_node=0, ratio_value=0,
+                 running=0, medium_code=32, spill_up=0, spill_down=0, integral_before=0, integral_after=0):
+    return (load_seeds, ratio_seed, learn, load_ratio, ratio_load, ratio_node, ratio_value, running, medium_code,
+            spill_up, spill_down, integral_before, integral_after)
 
 
 def seeded(seed_codes=12):
@@ -241,21 +239,31 @@ def test_each_direction_reads_its_own_node(medium, up, down):
     assert mean_after(ratio, 20) == 2901
 
 
-def test_search_ratios_load_under_the_floor():
+def test_search_hands_on_one_node_at_a_time():
     ratio = seeded(12)
-    values = np.array([0, 10 * CODE, 14 * CODE], dtype=np.int64)
-    ratio.clock(*ratio_inputs(learn=1, load_ratio=1, ratio_value=values))
+    ratio.clock(*ratio_inputs(learn=1, ratio_load=1, ratio_node=2, ratio_value=14 * CODE))
+    assert list(ratio.ratio) == [12 * CODE, 12 * CODE, 14 * CODE]
+    ratio.clock(*ratio_inputs(learn=1, ratio_load=1, ratio_node=0, ratio_value=5 * CODE))
+    assert list(ratio.ratio) == [5 * CODE, 12 * CODE, 14 * CODE]
+
+
+def test_search_ratios_are_floored_once_the_search_ends():
+    ratio = seeded(12)
+    for node, value in [(0, 0), (1, 10 * CODE), (2, 14 * CODE)]:
+        ratio.clock(*ratio_inputs(learn=1, ratio_load=1, ratio_node=node, ratio_value=value))
+    for _ in range(6):
+        ratio.clock(*ratio_inputs(learn=1))
     assert list(ratio.ratio) == [0, 10 * CODE, 14 * CODE]
-    # nodes 1 and 2 had their turns first, and node 0 is lifted on its own
-    ratio.clock(*ratio_inputs())
-    assert list(ratio.ratio) == [0, 10 * CODE, 14 * CODE]
-    ratio.clock(*ratio_inputs())
+    for _ in range(3):
+        ratio.clock(*ratio_inputs())
     assert list(ratio.ratio) == [6 * CODE, 10 * CODE, 14 * CODE]
 
 
-def test_search_ratios_of_the_wrong_length_fail():
-    with pytest.raises(ValueError):
-        seeded(12).clock(*ratio_inputs(learn=1, load_ratio=1, ratio_value=np.zeros(2, dtype=np.int64)))
+def test_search_clears_what_was_learned_at_its_end():
+    ratio = seeded(12)
+    ratio.learned = 7
+    ratio.clock(*ratio_inputs(learn=1, load_ratio=1))
+    assert ratio.learned == 0 and list(ratio.ratio) == [12 * CODE] * 3
 
 
 def measure(ratio, before, middle, after, rising=True, medium=32):

@@ -15,10 +15,30 @@ def ring(base, coarse_step=0.5, medium_step=0.125, fine_step=1 / 128):
     return rate
 
 
+class Handed:
+    """A band search and the ratios that its scale jobs handed on, by node."""
+
+    def __init__(self, twin):
+        self.twin = twin
+        self.ratio = np.zeros(3, dtype=np.int64)
+
+    def __getattr__(self, name):
+        return getattr(self.twin, name)
+
+    def outputs(self, *inputs):
+        return self.twin.outputs(*inputs)
+
+    def clock(self, *inputs):
+        load, node, value = self.twin.outputs(*inputs)[13:]
+        if load:
+            self.ratio[node] = value
+        self.twin.clock(*inputs)
+
+
 def search(rate, fcw=16, inv_gain=1 << 19, cycles=600):
     """A whole search on a ring that runs each code from the second edge after the search sets it,
     as the loop filter's register delays it. One record a cycle: phase, codes and the pulses."""
-    twin = BandSearch()
+    twin = Handed(BandSearch())
     phase = 0.0
     held = [(16, 32, 16), (16, 32, 16)]
     records = []
@@ -50,7 +70,7 @@ def test_reset_state():
     twin = BandSearch()
     assert (twin.search_phase, twin.coarse_code, twin.medium_code, twin.fine_code) == (0, 16, 32, 16)
     assert twin.integral == 16 << 16 and twin.medium_chosen == 32 and twin.near_last == 1
-    assert list(twin.ratio) == [0, 0, 0] and list(twin.ratio_error) == [0, 0, 0, 0]
+    assert list(twin.ratio_error) == [0, 0, 0, 0] and twin.outputs(0, 16, 0, 0, 0)[13:] == (0, 0, 0)
 
 
 def test_start_loads_the_word_and_mid_codes():
@@ -271,6 +291,7 @@ def settle(errors, inv_gain=1 << 19, chosen=40, error_low=0, step_flat=0):
     twin.search_phase, twin.fcw_target, twin.tick, twin.medium_chosen = 6, 16, 0, chosen
     twin.step_flat, twin.error_below = step_flat, error_low
     twin.ratio_error[:] = [value & ((1 << 28) - 1) for value in errors]
+    twin = Handed(twin)
     for _ in range(SETTLE_LAST + 1):
         twin.clock(0, 16, 0, 0, inv_gain)
     assert twin.search_phase == 7

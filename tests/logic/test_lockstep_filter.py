@@ -30,8 +30,8 @@ FILTER_OUTPUTS = ["coarse_code", "medium_code", "fine_code", "dither:s", "code_o
 FILTER_REGISTERS = ["coarse_code", "medium_code", "fine_code", "dither:s", "saturated", "bank_limit",
                     "gain_select", "gain_p", "gain_i", "integral:s", "residual", "prbs", "prbs_last"]
 
-RATIO_INPUTS = ["load_seeds", "ratio_seed", "learn", "load_ratio", "ratio_value:3", "running", "medium_code",
-                "spill_up", "spill_down", "integral_before:s", "integral_after:s"]
+RATIO_INPUTS = ["load_seeds", "ratio_seed", "learn", "load_ratio", "ratio_load", "ratio_node", "ratio_value",
+                "running", "medium_code", "spill_up", "spill_down", "integral_before:s", "integral_after:s"]
 RATIO_OUTPUTS = ["ratio_up", "ratio_down", "ratio_est"]
 RATIO_REGISTERS = ["ratio:3", "learned", "spill_age", "measuring", "spill_node", "spill_rising", "mean_count",
                    "floor_node", "spill_before:s", "spill_middle:s"]
@@ -99,10 +99,11 @@ def filter_paths(twin, values):
 
 
 def ratio_paths(twin, values):
-    load_seeds, _, learn, load_ratio, _, running, _, spill_up, spill_down, _, _ = values
+    load_seeds, _, learn, _, ratio_load, _, _, running, _, spill_up, spill_down, _, _ = values
     node, spilled_back, raised, window_end, first_fits, learned_fits, next_ratio = twin.terms(*values)
     turn = twin.floor_node
-    if floored(next_ratio[turn], next_ratio[(turn + 1) % 3], next_ratio[(turn + 2) % 3]) != next_ratio[turn]:
+    if not learn and floored(next_ratio[turn], next_ratio[(turn + 1) % 3],
+                             next_ratio[(turn + 2) % 3]) != next_ratio[turn]:
         yield "floor"
     if load_seeds:
         yield "seeds"
@@ -122,7 +123,7 @@ def ratio_paths(twin, values):
             else:
                 yield "first measurement" if first_fits else "first measurement refused"
     elif learn:
-        yield "search ratios" if load_ratio else "learning"
+        yield "search ratios" if ratio_load else "learning"
 
 
 class Watched:

@@ -20,11 +20,11 @@ from ostrel.model.logic.band_search import BandSearch  # noqa: E402
 
 INPUTS = ["start", "fcw", "phase", "near_edge", "inv_gain"]
 OUTPUTS = ["corrected_phase", "active", "medium_phase", "binary", "done", "failed", "coarse_code", "medium_code",
-           "fine_code", "integral:s", "load_gain", "gain", "load_ratio", "ratio:3"]
+           "fine_code", "integral:s", "load_gain", "gain", "load_ratio", "ratio_load", "ratio_node", "ratio_value"]
 REGISTERS = ["search_phase", "fcw_target", "tick", "bit_index", "edge_trial", "phase_last", "near_last", "rate",
              "rate_valid", "sum", "medium_chosen", "ratio_index", "ratio_error:4", "step_flat", "seen_below",
              "seen_above", "error_below:s", "coarse_code", "medium_code", "fine_code", "integral:s", "failed",
-             "load_gain", "gain", "load_ratio", "ratio:3", "job", "job_step", "mul_count", "multiplicand:s",
+             "load_gain", "gain", "load_ratio", "job", "job_step", "mul_count", "multiplicand:s",
              "shift_factor"]
 
 PH_COARSE = 1

@@ -77,13 +77,12 @@ def span_square_top(span, inverse):
            ("ratio_error", int64[:]), ("step_flat", int64), ("seen_below", int64), ("seen_above", int64),
            ("error_below", int64), ("coarse_code", int64),
            ("medium_code", int64), ("fine_code", int64), ("integral", int64), ("failed", int64),
-           ("load_gain", int64), ("gain", int64), ("load_ratio", int64), ("ratio", int64[:]),
+           ("load_gain", int64), ("gain", int64), ("load_ratio", int64),
            ("job", int64), ("job_step", int64), ("mul_count", int64), ("multiplicand", int64),
            ("multiplier", int64), ("shift_factor", int64)])
 class BandSearch:
     def __init__(self):
         self.ratio_error = np.zeros(4, dtype=np.int64)
-        self.ratio = np.zeros(3, dtype=np.int64)
         self.reset()
 
     def reset(self):
@@ -112,7 +111,6 @@ class BandSearch:
         self.load_gain = 0
         self.gain = 0
         self.load_ratio = 0
-        self.ratio[:] = 0
         self.job = JOB_IDLE
         self.job_step = 0
         self.mul_count = 0
@@ -213,6 +211,17 @@ class BandSearch:
         # rounded up, as the step ratio less its product with the shift rounded down
         return signed(-((-(self.multiplicand * self.multiplier)) >> 16), 26)
 
+    def handed_ratio(self, start):
+        """The load, node and ratio that a scale job hands to the spill ratio as it ends."""
+        if start == 1 or self.job != JOB_SCALE or self.mul_count != 0:
+            return 0, 0, 0
+        scaled = self.scaled()
+        if scaled < 0:
+            return 1, self.step_node(), 0
+        if scaled > RATIO_TOP:
+            return 1, self.step_node(), RATIO_TOP
+        return 1, self.step_node(), scaled
+
     def fine_target(self):
         # the fine job's product stays in the multiplier until the next job starts
         fine_offset = (self.multiplicand * self.multiplier) >> 18
@@ -293,7 +302,7 @@ class BandSearch:
         done = 1 if self.search_phase == PH_DONE else 0
         return (self.corrected_phase(phase, near_edge), active, medium_phase, binary, done, self.failed,
                 self.coarse_code, self.medium_code, self.fine_code, self.integral, self.load_gain, self.gain,
-                self.load_ratio, self.ratio.copy())
+                self.load_ratio) + self.handed_ratio(start)
 
     def clock(self, start, fcw, phase, near_edge, inv_gain):
         corrected = self.corrected_phase(phase, near_edge)
@@ -348,10 +357,7 @@ class BandSearch:
         mean_error = signed((self.error_low() + step_error) >> 1, 28)
         span = self.span_clamped(step_error)
         square_end = start == 0 and self.job == JOB_SQUARE and self.mul_count == 0
-        scale_end = start == 0 and self.job == JOB_SCALE and self.mul_count == 0
         square_term = product_top(self.multiplicand, self.multiplier) if square_end else 0
-        scaled = self.scaled() if scale_end else 0
-        step_node = self.step_node()
         self.run_job(start, last, inv_gain, span)
         clear_pair = near_edge == 0 and self.near_last == 0
         last_tick = self.last_tick()
@@ -466,10 +472,3 @@ class BandSearch:
         if square_end:
             index = self.chosen_index()
             self.ratio_error[index] = unsigned(self.ratio_error[index] + square_term, 28)
-        if scale_end:
-            if scaled < 0:
-                self.ratio[step_node] = 0
-            elif scaled > RATIO_TOP:
-                self.ratio[step_node] = RATIO_TOP
-            else:
-                self.ratio[step_node] = scaled

@@ -27,11 +27,12 @@ WIRES = ("state", "load_seeds", "hold_mid", "load_preset", "load_duty", "search_
          "load_ratio", "period_est", "high_steps", "inv_period", "gain_est", "inv_gain", "saff_dither",
          "dither_steps", "coarse_code", "medium_code", "fine_code", "dither", "code_offset", "saturated",
          "bank_limit", "spilled_up", "spilled_down", "integral_before", "integral_after", "ratio_up",
-         "ratio_down", "ratio_est", "locked", "loss_count", "search_count")
+         "ratio_down", "ratio_est", "locked", "loss_count", "search_count", "ratio_load", "ratio_node",
+         "ratio_value")
 WIRE = {name: index for index, name in enumerate(WIRES)}
 
 spec = [("reset_sync", int64), ("preset_wait", int64), ("phase_error", int64), ("slip", int64), ("wires", int64[:]),
-        ("search_ratio", int64[:]), ("position", int64[:]), ("valid", int64), ("rising", int64),
+        ("position", int64[:]), ("valid", int64), ("rising", int64),
         ("unsettled", int64),
         ("sequencer", Sequencer.class_type.instance_type), ("tdc_decode", TdcDecode.class_type.instance_type),
         ("phase_detect", PhaseDetect.class_type.instance_type),
@@ -60,7 +61,6 @@ class OstrelCore:
         self.spill_ratio = SpillRatio()
         self.lock_detect = LockDetect()
         self.wires = np.zeros(len(WIRES), dtype=np.int64)
-        self.search_ratio = np.zeros(3, dtype=np.int64)
         self.position = np.zeros(3, dtype=np.int64)
         self.valid = 0
         self.rising = 0
@@ -94,10 +94,9 @@ class OstrelCore:
         w = self.wires
         for _ in range(PASSES):
             before = w.copy()
-            ratio_before = self.search_ratio.copy()
             self.evaluate(count_word, enable, preset_start, gear_override, saff_dither_en, fcw, preset_codes,
                           preset_fraction, gain_seed, period_seed, ratio_seed, duty_seed, alpha, rho)
-            if np.array_equal(before, w) and np.array_equal(ratio_before, self.search_ratio):
+            if np.array_equal(before, w):
                 return
         self.unsettled += 1
 
@@ -116,7 +115,7 @@ class OstrelCore:
         searched = self.band_search.outputs(w[5], fcw, w[21], w[22], w[40])
         (w[23], w[24], w[25], w[26], w[27], w[28], w[29], w[30], w[31], w[32], w[33], w[34],
          w[35]) = searched[:13]
-        self.search_ratio[:] = searched[13]
+        (w[60], w[61], w[62]) = searched[13:]
 
         (w[36], w[37], w[38], w[39], w[40]) = self.normalise.outputs(
             w[1], w[4], locked_loop, w[10], w[5], w[24], w[26], w[33], w[34], period_seed, gain_seed, duty_seed,
@@ -129,7 +128,8 @@ class OstrelCore:
             preset_codes, preset_fraction, w[16], w[40], w[54], w[55])
 
         (w[54], w[55], w[56]) = self.spill_ratio.outputs(
-            w[1], ratio_seed, w[24], w[35], self.search_ratio, locked_loop, w[44], w[50], w[51], w[52], w[53])
+            w[1], ratio_seed, w[24], w[35], w[60], w[61], w[62], locked_loop, w[44], w[50], w[51], w[52],
+            w[53])
 
         (w[57], w[58], w[59]) = self.lock_detect.outputs(w[10], w[5], w[6], w[16], w[38], w[19], w[49])
 
@@ -164,8 +164,8 @@ class OstrelCore:
         self.loop_filter.clock(w[2], w[3], w[24], w[29], w[30], w[31], w[32], w[7], w[8], w[9], w[10],
                                gear_override, alpha, rho, preset_codes, preset_fraction, w[16], w[40], w[54],
                                w[55])
-        self.spill_ratio.clock(w[1], ratio_seed, w[24], w[35], self.search_ratio, locked_loop, w[44], w[50], w[51],
-                               w[52], w[53])
+        self.spill_ratio.clock(w[1], ratio_seed, w[24], w[35], w[60], w[61], w[62], locked_loop, w[44], w[50],
+                               w[51], w[52], w[53])
         self.lock_detect.clock(w[10], w[5], w[6], w[16], w[38], w[19], w[49])
         self.phase_error = unsigned(signed(w[16], 20) >> 4, 16)
         self.slip = w[19]

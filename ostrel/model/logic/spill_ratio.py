@@ -33,7 +33,7 @@ def ring_node(unit_base, medium_code):
 class SpillRatio:
     """The mean of the three ratios is a register: the sum taken every MEAN_STEPS + 1 cycles, times
     THIRD_Q19 on a two-bit-a-cycle multiplier, lands when the next sum is taken. The floor is applied
-    to one node a cycle, floor_node, in turn."""
+    to one node a cycle, floor_node, in turn, outside a search."""
 
     def __init__(self):
         self.ratio = np.zeros(RING_NODES, dtype=np.int64)
@@ -56,13 +56,13 @@ class SpillRatio:
     def ratio_est(self):
         return self.mean
 
-    def outputs(self, load_seeds, ratio_seed, learn, load_ratio, ratio_value, running, medium_code,
-                spill_up, spill_down, integral_before, integral_after):
+    def outputs(self, load_seeds, ratio_seed, learn, load_ratio, ratio_load, ratio_node, ratio_value, running,
+                medium_code, spill_up, spill_down, integral_before, integral_after):
         return (self.ratio[ring_node(62, medium_code)], self.ratio[ring_node(63, medium_code)],
                 self.ratio_est())
 
-    def terms(self, load_seeds, ratio_seed, learn, load_ratio, ratio_value, running, medium_code,
-              spill_up, spill_down, integral_before, integral_after):
+    def terms(self, load_seeds, ratio_seed, learn, load_ratio, ratio_load, ratio_node, ratio_value, running,
+              medium_code, spill_up, spill_down, integral_before, integral_after):
         """The combinational values, next_ratio being the ratios before the floor."""
         spilled = spill_up | spill_down
         node = ring_node(62, medium_code) if spill_up == 1 else ring_node(63, medium_code)
@@ -117,15 +117,16 @@ class SpillRatio:
                     for other in range(RING_NODES):
                         next_ratio[other] = unsigned(self.ratio[other] + shared, 24)
                     next_ratio[self.spill_node] = moved
-        elif learn == 1 and load_ratio == 1:
-            next_ratio[:] = ratio_value
+        elif learn == 1 and ratio_load == 1:
+            # a search hands its nodes on one at a time
+            next_ratio[ratio_node] = ratio_value
         return node, spilled_back, raised, window_end, first_fits, learned_fits, next_ratio
 
-    def clock(self, load_seeds, ratio_seed, learn, load_ratio, ratio_value, running, medium_code,
-              spill_up, spill_down, integral_before, integral_after):
+    def clock(self, load_seeds, ratio_seed, learn, load_ratio, ratio_load, ratio_node, ratio_value, running,
+              medium_code, spill_up, spill_down, integral_before, integral_after):
         node, spilled_back, _, _, first_fits, _, next_ratio = self.terms(
-            load_seeds, ratio_seed, learn, load_ratio, ratio_value, running, medium_code, spill_up, spill_down,
-            integral_before, integral_after)
+            load_seeds, ratio_seed, learn, load_ratio, ratio_load, ratio_node, ratio_value, running, medium_code,
+            spill_up, spill_down, integral_before, integral_after)
         age_next = unsigned(self.spill_age + 1, 11)
         settled_learned = (self.learned >> self.spill_node) & 1
 
@@ -137,10 +138,12 @@ class SpillRatio:
         else:
             self.mean_count -= 1
 
+        # the floors wait for a search to end, as it hands its nodes on one at a time
         turn = self.floor_node
         self.ratio[:] = next_ratio
-        self.ratio[turn] = floored(next_ratio[turn], next_ratio[(turn + 1) % RING_NODES],
-                                   next_ratio[(turn + 2) % RING_NODES])
+        if learn == 0:
+            self.ratio[turn] = floored(next_ratio[turn], next_ratio[(turn + 1) % RING_NODES],
+                                       next_ratio[(turn + 2) % RING_NODES])
         self.floor_node = 0 if turn == RING_NODES - 1 else turn + 1
 
         if load_seeds == 1:
