@@ -344,26 +344,30 @@ With the kept changes of the attempts below, ``scripts/synth.sh ostrel_ctrl hier
 ==================== ======= ========== ========
 Module               Cells   Area (um2) ABC (s)
 ==================== ======= ========== ========
-loop_filter          7,608   777.6      36.4
-band_search          4,825   558.3      5.6
-spill_ratio          3,330   343.2      4.3
-clock_dither         3,270   399.9      3.2
-normalise            3,058   328.8      21.9
-phase_detect         2,840   287.4      1.1
-reciprocal (gain)    2,213   233.5      20.4
-reciprocal (period)  2,117   223.9      17.6
+loop_filter          7,608   777.6      26.7
+band_search          4,722   528.6      3.5
+spill_ratio          3,377   347.6      2.6
+clock_dither         3,270   399.9      2.8
+normalise            3,058   328.8      17.2
+phase_detect         2,840   287.4      1.0
+reciprocal (gain)    2,213   233.5      18.1
+reciprocal (period)  2,117   223.9      13.2
 regs                 749     95.6       0.2
-tdc_decode           522     43.4       0.4
-lock_detect          259     34.2       0.4
-sequencer            171     22.0       0.3
+tdc_decode           522     43.4       0.3
+lock_detect          259     34.2       0.3
+sequencer            171     22.0       0.2
 ostrel_core (top)    150     25.4       0.1
-bank_encode          141     10.6       0.3
-whole, hierarchical  31,253  3,383.7    112.2
-whole, flattened     31,055  3,374.4    115.3
+bank_encode          141     10.6       0.2
+whole, hierarchical  31,197  3,358.4    86.4
+whole, flattened     30,999  3,349.1    95.4
 ==================== ======= ========== ========
 
-The hierarchical run took 154 s and the flattened one 156 s. The flattened design is 831 cells
-below the 31,886 of the commit before and still 11,055 above 20,000.
+The hierarchical run took 115 s and the flattened one 122 s. The flattened design is 887 cells
+below the 31,886 of commit 3122c45 and still 10,999 above 20,000. Of its cells 1,613 are
+flip-flops and 2,172 inverters. Within the whole design the
+hand-off of the band search's ratios saved 103 cells in that module and cost 47 in the spill
+ratio, against 273 and 3 with each module alone, so the per-module figures of the attempts
+below are a guide only. Before the hand-off the same runs gave 31,253 and 31,055 cells.
 
 Attempts at the off-path cells
   The module figures below come from each module synthesised alone and flattened, with the same
@@ -397,6 +401,8 @@ Attempts at the off-path cells
   one change for spill back and window end (kept)       spill_ratio  3,435    3,282
   error registers shared, fine target held (kept)       band_search  5,027    4,961
   one multiplier for both reciprocals                   normalise    7,375    5,973
+  ratios handed on as each scale job ends (kept)        band_search  4,961    4,688
+  the same, floors held through a search (kept)         spill_ratio  3,282    3,279
   ===================================================== ============ ======== ======
 
   The normaliser's figures include its two reciprocals, and the reciprocal's are for the period's
@@ -416,7 +422,7 @@ Attempts at the off-path cells
   modules of ``tests/test_logic.py`` passed, and the logic bench ran its 70 cases with no failure
   and no unknown output through reset.
 
-  The last eight rows were measured on the logic of commit 3122c45 and after. The seed takes the
+  The last ten rows were measured on the logic of commit 3122c45 and after. The seed takes the
   leading one's index from a priority chain of 4 bits and shifts one mantissa by it, where each
   bit had a 24-bit multiplexer. The spill ratio floors one node a cycle in turn (``floor_node``),
   so a floor lands within three cycles of the change that sets it rather than on the same edge;
@@ -425,11 +431,16 @@ Attempts at the off-path cells
   spill-back travel and the window's measurement share one change and one difference from the
   node's ratio. In the band search the low fine trial's error takes the register of the nearest
   trial below, the nearest trial above shares the last ratio error, and the fine target is read
-  from the fine job's product, which the multiplier now holds until the next job starts. These
+  from the fine job's product, which the multiplier now holds until the next job starts. The band
+  search no longer holds its three scaled ratios (72 flip-flops) until the end of the settle step:
+  each node's ratio goes to the spill ratio (``ratio_load``, ``ratio_node``, ``ratio_value``) on
+  the edge where its scale job ends, and ``load_ratio`` still clears what was learned. The spill
+  ratio holds its floors while a search runs, because a node handed on early would otherwise be
+  floored against the other nodes' old ratios and keep that floor. These
   were not checked with Yosys's equivalence commands. The seed and the spill measurement leave
   every register as it was and were checked by the lockstep cases alone; the floor and the band
   search change registers, and the twins follow them. On the kept RTL the lockstep and behaviour
-  cases passed (228 in 394 s, two cores).
+  cases passed (229 in 395 s, two cores).
 
   What remains is arithmetic that runs every cycle: the reciprocals' 20 by 25 bit products
   (sequential forms are held back, see "Reciprocals left combinational"), the normaliser's duty
@@ -437,11 +448,6 @@ Attempts at the off-path cells
   correlations, the spill ratio's floors and window sums, and about 25 adders and comparators of
   28 bits in the band search. Reaching 8,000 cells would need these on shared sequential
   datapaths, which moves their results by cycles, and the twin and the recorded runs with them.
-  The band search holds its three scaled ratios (72 flip-flops) until the end of the settle step.
-  With two of the three words tied off the module measured 4,714 cells against 4,961, so handing
-  each ratio to the spill ratio as its scale job ends would save about 250 cells. The spill ratio
-  would then have to hold its floors until the search ends, because a node loaded early would
-  otherwise be floored against the other nodes' old ratios.
 
 Loop delay
 ----------
