@@ -458,7 +458,8 @@ phase detector's multiply by the period's reciprocal, the filter's two multiplie
 the spill and the sigma-delta, about 1.75 ns at FCW 16. Synthesised one at a time onto the slow
 library (RVT, SS, 0.63 V, 100 C, ``abc -D 1000``) and timed with OpenSTA against an ideal 4 ns
 clock, the phase detector took 4.1 ns and the filter 4.5 ns. The logic in the product still has
-this path and two cycles of delay, with alpha 6029 in 2^-16 and rho 1426 in 2^-20.
+this path and two cycles of delay, with alpha 6029 in 2^-16 and rho 1426 in 2^-20. Two attempts
+at four cycles and a timing study of three are recorded below, none merged.
 
 First attempt, four cycles (not merged)
   The path was split at the rise into three stages: the word stage (decode, dither delay and
@@ -499,6 +500,213 @@ First attempt, four cycles (not merged)
   clock dither's inputs that pair with a phase step (the decoder's edges, the code offset, the
   dither and the dither levels) each need holding one more cycle. The band search's trials start
   a tick later.
+
+Second attempt, four cycles (not merged)
+  The second attempt, on the present logic, takes the first attempt's structure: the word stage registered at the
+  rise, the phase stage with one multiply by the reciprocal, the filter with its registered
+  error, the prefix-tree decoder, alpha 4981 and rho 1101 (as the package's defaults, which the
+  register block's gain registers reset to), the twin and both model loops at the same delay,
+  and its lessons. The alignment edge is placed on the last wait cycle, the lock bench steps
+  the reference edge whose word the first acquisition cycle reads, the normaliser takes the
+  decoder's edges a cycle later, the loop filter holds the code offset and the dither a cycle
+  more, the clock dither correlates each phase step with the levels of its own word, and the
+  band search's trials start a tick later (``FIRST_TICK``, 11 cycles a binary trial and 66 a
+  long step).
+
+  The word stage holds only the decoder, the choice of edge and of bias and the guard flag.
+  The add of the bias and the count's correction moved into the phase stage, and the clock
+  dither's delay is formed from the levels before the fall and registered on it, because as a
+  product of the levels it would have started at the fall. ``scripts/loop_timing.sh``
+  synthesises the word and count flops, ``tdc_decode``, ``phase_detect`` and ``loop_filter``
+  with Yosys (``read_slang``, ``synth -flatten -booth``, ``abc -D 1000``) onto the RVT SS
+  libraries, as ``scripts/synth.sh`` maps the loop's modules with Booth encoding, and times
+  them with OpenSTA against a 4 ns clock with ckr falling 1.75 ns before it rises. No cell is
+  sized.
+
+  ========================================= ================================ ==========
+  Stage, worst endpoint                     Arrival                          Slack
+  ========================================= ================================ ==========
+  word stage, fall to rise (bias register)  1,523.1 ps after the fall        +191.9 ps
+  phase stage, rise to rise (error)         3,950.1 ps                       +26.2 ps
+  filter, rise to rise (integral)           3,764.2 ps                       +180.3 ps
+  ========================================= ================================ ==========
+
+  With the reciprocal as the multiply's second operand the phase stage missed by 4.2 ps, so
+  the reciprocal is written first. The phase stage's 26 ps are thin, and the flow's sizing is
+  still to come.
+
+  A preset start waits at least three cycles (``preset_wait`` below 2 acts as 2), with
+  all but the last two cycles of the wait under bypass. Alignment reads the word of the wait's
+  last cycle, so its count is still taken on a retimed edge. The lock bench sets ``preset_wait``
+  to 2, and tracking still reads reference edge 5 first.
+
+  Two of the first attempt's search failures were traced in the logic. A ring whose falling
+  edge lands near the reference on every other cycle gives no clear pair in a whole trial, so
+  the next trial's first samples, still at the old codes, had no rate to predict a count read
+  one low near the edge, and the sum that starts on them was a cycle off. The band search now
+  took a trial's mean rate as the rate at the trial's end when that cycle gave no clear pair.
+  In a long step a ring near 32 cycles a reference lost a whole wrap when a count misread by
+  one pushed an increment past 32, so each increment of a long step was taken nearest the
+  word. ``count_of_a_low_dco_in_search_fast`` and ``trials_above_8_ghz_fast`` pass with both.
+
+  Eleven cocotb cases and one model test failed at four cycles, for these causes:
+
+  * The twin's three replays of the recorded transistor lock runs
+    (``tests/cases/twin_stimulus.json``) were recorded at two cycles of delay and must be
+    recorded again from lock runs at four.
+  * ``cold_start_at_16_fast`` (front and search), ``controller_in_a_search_fast``,
+    ``saff_dither_seeds_high_at_20_fast`` and ``saff_dither_seeds_low_at_16_fast``. A search
+    takes a cycle more a trial and a long step, about 15 cycles in all, so lock or tracking
+    comes after the case's window of 670 (or 600) cycles. With windows of 700 and 640 cycles,
+    run from a copy of the cases, every one of them passed. The cases keep their windows.
+  * ``retimer_early_in_search_at_20_slow``. With the retimer three steps early a sample outside
+    the near-edge guard reads its count one low, and a clear pair across it sets a rate one
+    cycle low, after which the near samples are predicted further off (a corrected phase three
+    cycles low at the end of the low fine step). The fine target is then about 1.3 codes off,
+    acquisition holds -0.2 UI for its 64 cycles and lock comes late. The two-cycle logic shows
+    the same misread of a clear sample, on a pair that did not set the rate.
+  * ``saturated_bank_starts_a_search_slow``. Lock drops 32 cycles before the search starts,
+    against at most 30. The lock detector reads the phase stage's error, a cycle ahead of the
+    filter's error register, and the loop acts two cycles later than the two-cycle logic did.
+    The cause was not traced further.
+  * ``bank_end_starts_a_search_fast``. The drifting ring loses lock twice before the search,
+    against once.
+  * The model test of a stepped start (``tests/test_model_loop.py``) expected the stepped and
+    the plain start to run alike. The filter now acts in the first acquisition cycle on the
+    alignment word's error, which saw the start less the step, so the stepped start is
+    corrected less from its fourth edge.
+
+  The model bench at typical (``signoff sim signoff/ostrel.toml model --corner typical``, about
+  15 minutes a run on one core) measured a bandwidth of 5.15 to 5.18 MHz and a peaking of at
+  most 1.20 dB over FCW 16 and 20 at 0 and 100 C, with a fit delay of 4 in every case and a
+  phase margin of 64.3 degrees. With doubled wire loads the rows read 5.21 MHz and 1.18 dB. The
+  ramp's phase error was 17.4 ps, the jitter 2.17 ps and the cold start 2.66 us. The wake row
+  gave no value, as standby and wake are not built.
+
+  The lock bench at typical (``signoff sim signoff/ostrel.toml lock --corner typical``, one
+  ngspice thread) held lock with a held error of 0.91 steps (0.67 in the model from the same
+  start) and no count error, from a start of 71.5 ps after a reference step of 63.4 ps. The
+  model agreed within 7.2 %. The run took 69,354 steps and 3,452 s of ngspice, 49.8 ms a step,
+  and 3,838 s in all. The slow and fast lock runs were not made.
+
+  The attempt was not merged, because the logic bench (``signoff sim signoff/ostrel.toml logic``
+  on the attempt merged with the model bench's cuts and the off-path cells, one core) failed 16
+  of its 70 cases, against none on the two-cycle logic, so the logic_failures row would have
+  failed. On Icarus and Verilator: ``cold_start_at_16_fast``, ``retimer_skew_in_search_slow``,
+  ``node_seeds_fast``, ``ratio_seeds_of_a_cold_start_at_16_fast`` and
+  ``saturated_bank_starts_a_search_slow``; on Verilator alone the six SAFF clock dither seed
+  cases ``saff_dither_seeds_high_at_16_slow``, ``low_at_16_slow``, ``high_at_16_fast``,
+  ``low_at_16_fast``, ``high_at_20_fast`` and ``low_at_20_fast``. Before that run the bench's
+  Verilator build stopped on UNOPTFLAT, because the prefix tree's counts were one array whose
+  depths feed each other. Each depth is now a signal of its own in a generate block, with the
+  same function. The attempt is kept on its own line of commits (0e071f4 to ab52e7b), and the
+  cocotb cases above, the logic bench's 16 and the recorded replays are what it leaves to fix.
+  Merged with the off-path cells the logic was 31,882 cells flattened (32,147 with the hierarchy
+  kept), 883 more than without it: the decoder's prefix tree (522 to 1,358 cells) and the held
+  registers of the path.
+
+Three cycles, timing study (not merged)
+  The four-cycle stages leave two multiplies in series between the registered word and the codes.
+  The study was built on the first attempt's line of commits and is kept on its own (560fd63 to
+  c053ff2). Its RTL gives the filter the error in TDC steps, so one multiply per term remains and the
+  codes change on the second rise after the word is taken. With the reference phase a whole
+  number of UI, the error in steps is the integer part m times the period P less the offset (the
+  steps since the DCO's rising edge less the dither delay and the setpoint). The integer part is
+  the one that the UI phase detector resolved for the word before, moved by one where the offset
+  changed by half a period or more since the last word with an edge (up at a change of P/2 or
+  more, down below -P/2). In alignment m comes from the offset alone. The gains per step are the
+  gains per UI times the period's reciprocal, formed on a second multiplier that alternates between
+  the two terms a cycle after the first. The gains are still the four-cycle values, alpha 4981 and
+  rho 1101.
+
+  The path to the codes, as built last, takes these steps in the cycle after the word stage:
+
+  * the offset is formed from the edge's tap and its registered sum, and compared with the
+    thresholds held from the last word;
+  * the products of m - 1, m and m + 1 with the gain per period are formed from the registered m
+    while the offset's product is taken;
+  * the fine code is summed for each of the three integers (held integral and residual, integer
+    part's product, less the offset's product) and clamped, and the comparison picks one at the
+    end;
+  * the integral takes its step from registered products a cycle later, and the fine code takes
+    the registered integral, so a word's integral term reaches the codes two cycles after its
+    proportional term.
+
+  The UI phase detector is unchanged and still feeds the phase step, the settled and slip flags,
+  the count phase and the lock detector in the cycle after the word stage. The following are
+  simplified, because they lie off the timed path:
+
+  * a count that disagrees with the tracked integer part in acquisition, and the search's
+    corrected phase, reach the filter's integer part one word later, through the UI phase
+    detector;
+  * the filter's sum is not used in alignment, so its integer part there is not aligned;
+  * a word without an edge repeats the filter's products of the word before;
+  * the gear's doubling of the proportional term takes effect a cycle later, and the engage
+    cycle adds the normal proportional term of the word before;
+  * m is clamped to 8 UI either way, and the offset must move by less than 1.5 periods between
+    words.
+
+  On that line, ``tests/test_logic_step_path.py`` runs the phase detector and the filter on Icarus through 22
+  tracking words at 25 steps a period, wrapping the offset both ways and with one word without an
+  edge. The error in steps times the reciprocal is within 2^-15 UI of the UI error on every word,
+  and the filter's proportional term equals the error in steps times its gain exactly. Reversing
+  the step that moves m, or the sign of the period in the product one below m, made it fail (tried
+  by hand and not kept).
+
+  The cocotb cases of the whole controller, the twin and the preset trace there still describe
+  four cycles of delay and were not changed. On the three-cycle RTL 44 of their cases in six
+  modules fail, three of them listed before, and that line lists them as misses.
+  ``test_closed_loop``, ``test_reset`` and ``test_lockstep_normaliser`` pass, and ``test_twin``
+  and ``test_lockstep_search`` fail only in their cases listed before.
+
+  Its ``scripts/loop_timing.sh`` reports the word stage from the fall, the path from the rise to
+  the code and integral flops, and every path from the rise. Each variant below was timed with it
+  on one core (``taskset -c 7 scripts/loop_timing.sh build/FOLDER``), in 29 to 52 s a run. The
+  word stage's arrival is counted from the fall, the others from the rise, and every slack is at
+  the slow corner before sizing. The word stage and fine code cells give the arrival above the
+  slack, and the last column gives the worst slack of any path from the rise above its endpoint.
+
+  ======== ================================================== ============ ============= ==============
+  Commit   Change                                             Word stage   Fine code     Worst from rise
+  ======== ================================================== ============ ============= ==============
+  560fd63  error in steps from m x P held a cycle ahead,      2,162 ps     4,611 ps      -1,634.2 ps
+           then a multiply; integral updated from it          -455.2 ps    -651.6 ps     (integral)
+  2284142  integral step and engage term from registered      2,161 ps     4,637 ps      -687.4 ps
+           products                                           -453.1 ps    -687.4 ps     (fine code)
+  cac75cc  products of m's three values a cycle ahead, less   2,014 ps     5,150 ps      -2,791.8 ps
+           the offset's product                               -305.8 ps    -1,201.8 ps   (m's products)
+  46417b8  fine code summed for each integer, picked at the   2,037 ps     5,564 ps      -1,618.9 ps
+           end                                                -302.9 ps    -1,618.9 ps   (fine code)
+  78ebe54  gear doubling registered, alignment select         2,094 ps     5,062 ps      -1,099.9 ps
+           dropped                                            -387.9 ps    -1,099.9 ps   (fine code)
+  06e775d  integral's integer part picked a cycle later       2,110 ps     4,714 ps      -2,218.2 ps
+                                                              -402.6 ps    -748.7 ps     (m's products)
+  fc75454  m registered, its products formed in the cycle     2,124 ps     3,294 ps      +269.6 ps
+                                                              -417.1 ps    +679.1 ps     (UI phase)
+  09c1999  word stage holds the tap and its sum apart         1,600 ps     3,170 ps      +101.2 ps
+                                                              +102.9 ps    +775.8 ps     (integral's m)
+  ======== ================================================== ============ ============= ==============
+
+  Without sizing, the unbuffered fanout set most of the results. In cac75cc to 06e775d the word's
+  valid flag, the wrap flags, the gear and m each drove wide selects or multipliers on their own,
+  and single minimum cells drove 100 to 200 loads for 0.6 to 1.9 ns each. Those variants were slower than the
+  plain error in steps although they had fewer adders in series. The variants that won moved
+  every wide select onto registers or after the adders. The word stage itself did not change from
+  560fd63 to fc75454, yet its slack ranged from -302.9 to -455.2 ps (and -288.5 ps in the
+  four-cycle run), because ABC maps the whole path at once. Differences of about 150 ps between
+  variants are therefore within the flow's scatter. Narrower error and gain words were not tried
+  as variants of their own. The gains per step are 21 and 24 bits and the offset 19 bits.
+
+  On commit 09c1999, and again on 100af75 (comments only), every path meets at the slow corner
+  before sizing. The codes and the integral are reached at 3,191 ps from the rise, +772.1 ps of slack, and the fine code at 3,170 ps
+  (+775.8 ps). The word stage takes 1,600 ps from the fall (+102.9 ps), and the worst path from
+  the rise is the integral's held product of m (+101.2 ps). The path can therefore be timed in
+  three cycles on this library without sizing. The word stage's margin is smaller than the scatter
+  seen between syntheses, and the figures assume an ideal clock, no wire load and every slow input
+  taken at the rise. The flow's setup slack at slow decides, and the closed loop at the
+  three-cycle gains has not been run.
+  Four cycles are therefore not the fallback that the plan allows, and three cycles with alpha
+  0.082 and rho 1.2e-3 are to be built, with the twin, the cases and the model at that delay.
 
 Logic bench around the loop model
 ---------------------------------

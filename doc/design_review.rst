@@ -370,8 +370,9 @@ a clean-clone run of ``.ci/run`` and a trial synthesis of the logic with Yosys's
      - Time the path in the flow at slow with ckr's real low time; keep two cycles of delay
      - Open (``loop_delay`` in ``signoff/pending``), and replaced by P1: synthesised alone onto the
        slow library the path takes 4.1 ns in the phase detector and 4.5 ns in the filter against
-       about 1.75 ns. A first attempt at four cycles of delay was not merged (design notes, "Loop
-       delay")
+       about 1.75 ns. Two attempts at four cycles of delay were not merged. The second held only
+       the decoder and its flags in the half cycle after the fall (+191.9 ps at slow before
+       sizing), but failed 16 of the logic bench's cases (design notes, "Loop delay")
    * - N2
      - Bandwidth and peaking were computed from L(z) at one settle run's gain, not measured
      - serious
@@ -407,10 +408,14 @@ a clean-clone run of ``.ci/run`` and a trial synthesis of the logic with Yosys's
      - serious
      - Count cells before the first flow run; make the off-path arithmetic sequential
      - Band search, the clock dither's correlations and the node ratios' mean run on shared
-       two-bit-a-cycle multipliers, and ``scripts/synth.sh`` maps the logic onto the slow library
-       in about 2 minutes (against 28 minutes in ABC before). The logic with the register block is still 31,886 cells
-       flattened against the 20,000 aimed at, open in the ``flow`` row of ``signoff/pending`` (design notes,
-       "Synthesis"). ``tests/test_synth.py``, the lockstep cases and the logic bench cover it
+       two-bit-a-cycle multipliers, the reciprocals' seeds come from the leading one, the spill
+       ratio floors one node a cycle and the band search hands each node's ratio on, and
+       ``scripts/synth.sh`` maps the logic onto the slow library in about 2 minutes (against 28
+       minutes in ABC before). The logic with the register block is 30,999 cells flattened
+       against the 20,000 aimed at, open in the ``flow`` row of ``signoff/pending`` (design notes,
+       "Synthesis"). One multiplier shared by the two reciprocals would save about 1,400 cells but
+       moves the recorded replays and marginal cases (design notes, "Reciprocals left
+       combinational"). ``tests/test_synth.py``, the lockstep cases and the logic bench cover it
 
 Review of the jitter, mismatch and fault landings
 -------------------------------------------------
@@ -435,16 +440,22 @@ slow library and timed with OpenSTA.
      - Split the path into whole cycles with one multiply on it, three cycles of delay with alpha
        0.082 and rho 1.2e-3, four with 0.076 and 1.05e-3 only if three cannot be timed
      - Open (``loop_delay`` in ``signoff/pending``). The product keeps two cycles of delay. A first
-       attempt at four cycles held lock at typical and measured 5.16 to 5.18 MHz in the model, but
-       missed at slow before sizing (word stage -288.5 ps, filter -15.6 ps) and failed six cocotb
-       cases, so it was not merged (design notes, "Loop delay")
+       attempt at four cycles missed at slow before sizing and failed six cocotb cases. A second,
+       on the present logic, timed every stage at slow before sizing (word stage +191.9 ps, phase
+       stage +26.2 ps, filter +180.3 ps, ``scripts/loop_timing.sh``), measured 5.15 to 5.18 MHz and
+       at most 1.20 dB in the model and held lock at typical with 0.91 steps, but failed 16 of the
+       logic bench's 70 cases and 11 cocotb cases, so it was not merged. A timing study of three
+       cycles with the filter's error in TDC steps met at slow before sizing (worst path
+       +101.2 ps), so three cycles with alpha 0.082 and rho 1.2e-3 are the design to build, not
+       four (design notes, "Loop delay" and "Three cycles, timing study")
    * - P2
      - The flow's planted fault adds its whole run to CI
      - serious
      - Make the off-path arithmetic sequential before the first flow run; the flow under 15 minutes
-     - Synthesis onto the slow library takes about 2 minutes for the whole logic with the
-       register block (``scripts/synth.sh``, design notes "Synthesis"), but the logic is 31,886
-       cells, not under 20,000. The flow and its run time are not built yet (``flow`` in ``signoff/pending``)
+     - Synthesis onto the slow library takes 122 s for the whole logic with the register block
+       (``scripts/synth.sh ostrel_ctrl flat``, one core, design notes "Synthesis"), but the logic
+       is 30,999 cells, not under 20,000. The flow and its run time are not built yet (``flow`` in
+       ``signoff/pending``)
    * - P3
      - The tracking phase step aliases a wake after a 20 C change
      - minor
