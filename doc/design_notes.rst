@@ -459,7 +459,7 @@ the spill and the sigma-delta, about 1.75 ns at FCW 16. Synthesised one at a tim
 library (RVT, SS, 0.63 V, 100 C, ``abc -D 1000``) and timed with OpenSTA against an ideal 4 ns
 clock, the phase detector took 4.1 ns and the filter 4.5 ns. The logic in the product still has
 this path and two cycles of delay, with alpha 6029 in 2^-16 and rho 1426 in 2^-20. Two attempts
-at four cycles and a timing study of three are recorded below, none merged.
+at four cycles, a timing study of three and an attempt at three are recorded below, none merged.
 
 First attempt, four cycles (not merged)
   The path was split at the rise into three stages: the word stage (decode, dither delay and
@@ -587,7 +587,19 @@ Second attempt, four cycles (not merged)
   ngspice thread) held lock with a held error of 0.91 steps (0.67 in the model from the same
   start) and no count error, from a start of 71.5 ps after a reference step of 63.4 ps. The
   model agreed within 7.2 %. The run took 69,354 steps and 3,452 s of ngspice, 49.8 ms a step,
-  and 3,838 s in all. The slow and fast lock runs were not made.
+  and 3,838 s in all. The slow and fast lock runs (``signoff sim -j 2 signoff/ostrel.toml lock
+  --corner slow,fast`` on the attempt's commit 328a667, one ngspice thread each, beside other
+  runs) held lock as well:
+
+  ======= ============ ============ =========== ========= ======= ==========
+  Corner  Start (ps)   Held (steps) Model       Agreement Steps   Loop deck
+                                    (steps)     (%)               (s)
+  ======= ============ ============ =========== ========= ======= ==========
+  slow    60.69        0.720        0.656       12.2      66,968  2,560
+  fast    70.02        1.113        0.825       5.0       72,683  3,341
+  ======= ============ ============ =========== ========= ======= ==========
+
+  Neither run had a count error.
 
   The attempt was not merged, because the logic bench (``signoff sim signoff/ostrel.toml logic``
   on the attempt merged with the model bench's cuts and the off-path cells, one core) failed 16
@@ -707,6 +719,21 @@ Three cycles, timing study (not merged)
   three-cycle gains has not been run.
   Four cycles are therefore not the fallback that the plan allows, and three cycles with alpha
   0.082 and rho 1.2e-3 are to be built, with the twin, the cases and the model at that delay.
+
+Third attempt, three cycles on the four-cycle port (not merged)
+  The study's path was brought onto the second attempt's logic (5eaef6a to ef1cdab), with alpha
+  5374 and rho 1258 (0.082 and 1.2e-3), and the twin, the sampled loop equations and the model
+  loop follow it. The integral's term reaches the codes two cycles after the proportional term,
+  and the loop equations carry that lag. In acquisition the integer part of the error in steps
+  follows the count, as the UI error does, and the gear's doubling follows the state of the next
+  word. The gains per step were widened to 24 and 28 bits, because at 21 bits the proportional
+  gain saturated below about 0.0017 UI a code at 25 steps a period. The cocotb modules pass apart
+  from listed misses, among them the twin's replays and five search cases at fast whose search
+  ends after the case's window, as on the four-cycle logic. The model bench at typical measured
+  4.83 MHz and 1.18 dB (4.80 MHz and 1.18 dB with doubled wire loads), a fit delay of 3 in every
+  case. At slow before sizing the word stage has +83.7 ps, the fine code +232.2 ps and the
+  integral +800.8 ps, but the register of the picked integer part's product with the integral's
+  gain misses by 542.2 ps. The lock bench and the logic bench were not run on it.
 
 Logic bench around the loop model
 ---------------------------------
@@ -1359,6 +1386,13 @@ CI wall time with the planted faults
   to 47.4 ms a step, against 35.0 ms for the typical run's 69,351 steps in ``signoff sim`` earlier
   the same day, so the rows were set by the machine's speed. The model bench of the fine units'
   fault is still above 10 minutes.
+
+  On a clean clone of commit d81ec97, with 24 kicks of the ring and the model bench's other cuts,
+  ``.ci/run`` took 4,642 s: the tests 507 s, the rows 3,791 s and the faults 809 s. The model
+  bench took 509 to 635 s a point among the rows, against 651 to 827 s on 2c645a7. The fine
+  units' fault reran it at typical in about 690 s (DCO and TDC fits 320 s, ring noise 154 s, TDC
+  noise 82 s, loop and transfer 82 s), and the line fault's six tdc runs set the end of the
+  faults. The lock runs took 40.4 to 45.3 ms a step.
 
 Bench line window
   The tdc bench's line deck gave each edge 600 ps to cross the 33 taps, so a line slower than

@@ -443,11 +443,13 @@ slow library and timed with OpenSTA.
        attempt at four cycles missed at slow before sizing and failed six cocotb cases. A second,
        on the present logic, timed every stage at slow before sizing (word stage +191.9 ps, phase
        stage +26.2 ps, filter +180.3 ps, ``scripts/loop_timing.sh``), measured 5.15 to 5.18 MHz and
-       at most 1.20 dB in the model and held lock at typical with 0.91 steps, but failed 16 of the
-       logic bench's 70 cases and 11 cocotb cases, so it was not merged. A timing study of three
-       cycles with the filter's error in TDC steps met at slow before sizing (worst path
-       +101.2 ps), so three cycles with alpha 0.082 and rho 1.2e-3 are the design to build, not
-       four (design notes, "Loop delay" and "Three cycles, timing study")
+       at most 1.20 dB in the model at typical and held lock at every corner (0.72 to 1.11 steps in
+       the lock bench), but failed 16 of the logic bench's 70 cases and 11 cocotb cases, so it
+       was not merged. A timing study of three cycles with the filter's error in TDC steps met
+       at slow before sizing (worst path +101.2 ps), so three cycles with alpha 0.082 and rho 1.2e-3 are the design to build, not
+       four. A third attempt built them with the twin and measured 4.83 MHz and 1.18 dB in the
+       model at typical, but one register of the integral's path misses by 542.2 ps at slow, and
+       the lock and logic benches were not run on it (design notes, "Loop delay")
    * - P2
      - The flow's planted fault adds its whole run to CI
      - serious
@@ -476,4 +478,9 @@ slow library and timed with OpenSTA.
        instead of 64, shorter line decks in the fit, no repeated settle runs), still above 10
        minutes (``fault_time`` in ``signoff/pending``). On a clean clone of commit 2c645a7
        ``.ci/run`` took 4,691 s: the tests 454 s beside the sign-off, the rows 3,943 s and the
-       faults 713 s, with the lock runs at 43.6 to 47.4 ms a step, so the 100-minute bound applied
+       faults 713 s, with the lock runs at 43.6 to 47.4 ms a step, so the 100-minute bound applied.
+       The model bench now takes 24 kicks of the ring, shares mid-scale DCO runs, takes the
+       corner's line from the TDC noise transient and saves only the vectors it reads. On a clean
+       clone of commit d81ec97 ``.ci/run`` took 4,642 s (tests 507 s, rows 3,791 s, faults
+       809 s, lock runs at 40.4 to 45.3 ms a step), and the fine units' fault reran the model
+       bench in about 690 s, still above 10 minutes (``fault_time`` in ``signoff/pending``)

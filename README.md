@@ -33,7 +33,7 @@ loop bandwidth holds as delay moves with corner, temperature and supply.
 ## Results
 
 Figures come from the whole sign-off run of `.ci/run` (`signoff run -j 8 signoff/ostrel.toml`) on
-a clean clone of commit 2c645a7. Transistor figures come from the schematic with estimated wire
+a clean clone of commit d81ec97. Transistor figures come from the schematic with estimated wire
 loads, since no analog block is drawn. Model figures come from the loop model (`ostrel/model`),
 fitted in the same run from block simulations at the row's corner, with the ring's and the TDC's
 own noise seeded in every run. That noise, and so the jitter, is an estimate from the ring's
@@ -63,18 +63,18 @@ how the blocks fare at the crossings of the corners' settings, and
 | Count errors once locked (lock_count) | 0 | 0, 0, 0 | typical, slow, fast | transistors |
 | Model against transistors (agreement) | at most 20 % | 9.139, 16.62, 6.534 % | typical, slow, fast | model and transistors |
 | Bandwidth, measured at FCW 16 and 20, 0 and 100 C (bandwidth) | 4 to 6 MHz | 5.03 to 5.08 MHz | every corner | model |
-| Peaking, measured as above (peaking) | at most 1.5 dB | 0.974 to 0.985 dB | every corner | model |
-| Bandwidth, peaking, doubled wire load (stretch) | 4 to 6 MHz, 1.5 dB | 5.03 to 5.11 MHz, at most 0.974 dB | every corner | model |
-| Measured transfer against L(z) at the fitted gain (reported) | | within 0.055 MHz and 0.042 dB, every fit at two cycles of delay | every corner | model |
+| Peaking, measured as above (peaking) | at most 1.5 dB | 0.971 to 0.980 dB | every corner | model |
+| Bandwidth, peaking, doubled wire load (stretch) | 4 to 6 MHz, 1.5 dB | 5.02 to 5.12 MHz, at most 0.971 dB | every corner | model |
+| Measured transfer against L(z) at the fitted gain (reported) | | within 0.041 MHz and 0.041 dB, every fit at two cycles of delay | every corner | model |
 | Phase margin of the fitted L(z) (reported) | | 73.06 degrees | every corner | model |
-| Integrated jitter, 10 kHz to 125 MHz at 5 GHz (jitter, jitter_stretch) | at most 5 ps (stretch 4 ps) | 2.05 ps (edge run of the model 2.04 ps) | typical | model, estimated noise |
-| Jitter at the other corners (reported) | | 3.23 ps slow, 1.37 ps fast | slow, fast | model, estimated noise |
-| Ring phase noise at 1 MHz, 1/f^3 corner, FoM (reported) | | -88.0 dBc/Hz, 0.61 MHz, 164.2 dB at 0.60 mW | typical | schematic estimate |
+| Integrated jitter, 10 kHz to 125 MHz at 5 GHz (jitter, jitter_stretch) | at most 5 ps (stretch 4 ps) | 2.04 ps (edge run of the model 2.05 ps), the ring from 24 kicks | typical | model, estimated noise |
+| Jitter at the other corners (reported) | | 3.22 ps slow, 1.35 ps fast | slow, fast | model, estimated noise |
+| Ring phase noise at 1 MHz, 1/f^3 corner, FoM (reported) | | -88.3 dBc/Hz, 0.61 MHz, 164.5 dB at 0.60 mW | typical | schematic estimate |
 | TDC noise referred to its input (reported) | | 0.34 ps rms (0.54 slow, 0.25 fast) | typical | schematic estimate |
-| Normaliser estimates against the model's own fits (reported) | period 3 %, gain 7 %, ratio 2 % | period within 2.79 %, gain within 5.76 %, ratio within 1.11 %, from cold and preset starts after a 60 C swing | every corner, both wire loads | model |
+| Normaliser estimates against the model's own fits (reported) | period 3 %, gain 7 %, ratio 2 % | period within 2.82 %, gain within 5.26 %, ratio within 1.16 %, from cold and preset starts after a 60 C swing | every corner, both wire loads | model |
 | Ramp, losses of lock and band searches | 0 | 0 and 0 | typical, slow, fast | model |
-| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 13.65, 12.60, 8.12 ps | typical, slow, fast | model |
-| Cold start with band search (cold_start, stretch) | at most 5 us | 2.612, 2.572, 2.628 us (band search's settle step lasts 121 cycles on its shared multiplier) | typical, slow, fast | model |
+| Ramp, peak phase error (ramp_phase_error) | at most 20 ps | 12.80, 13.64, 8.09 ps | typical, slow, fast | model |
+| Cold start with band search (cold_start, stretch) | at most 5 us | 2.600, 2.568, 2.632 us (band search's settle step lasts 121 cycles on its shared multiplier) | typical, slow, fast | model |
 | Mismatch seeds through transistors and the model (mismatch_samples) | at least 10 | 10 | typical | transistors, then model |
 | Bandwidth over the seeds, FCW 16 and 20, own and fast corner's line (mismatch_bandwidth_low, _high) | 4 to 6 MHz | 4.994 to 5.092 MHz | typical | model |
 | Peaking over the seeds (mismatch_peaking) | at most 1.5 dB | 0.983 dB | typical | model |
@@ -86,7 +86,7 @@ how the blocks fare at the crossings of the corners' settings, and
 ![Phase noise by source at typical](doc/plots/phase_noise_typical.png)
 
 The phase noise plot comes from `signoff sim` of the model bench at typical on commit 9a6534f,
-which estimated the ring from 64 kicks (-87.9 dBc/Hz at 1 MHz, against -88.0 dBc/Hz from the 40
+which estimated the ring from 64 kicks (-87.9 dBc/Hz at 1 MHz, against -88.3 dBc/Hz from the 24
 kicks of the sign-off run above). The counter's capture margin (review R7) and
 the start-up check (review R4) come from `signoff sim` runs of the counter and startup benches
 outside the sign-off run, which does not start them because no row names them.
@@ -96,15 +96,17 @@ Two planted circuit faults (`doc/benches.rst`, planted faults) were caught in th
 units drawn at 1 fF raised the jitter at typical to 8.03 ps (model, estimated noise), and TDC tap
 loads at four times their fins raised the step at slow, 100 C to 20.8 ps (transistors). Wake,
 the logic's flow and the three-cycle loop delay are not built yet, nor the planted faults of the
-logic and its flow, and the logic with its register block synthesises to 31,886 cells on the slow
-library against the 20,000 aimed at. Rows that are not met and parts of the specification that
-are not built are listed in `signoff/pending` with their reasons, and CI prints that list. Only
-the sign-off tool's verdict signs a figure off. In this run `.ci/run` took 4,691 s on 8 cores:
-the tests 454 s beside the sign-off, the rows 3,943 s, then the faults 713 s, which signoff starts
-once every row has run. The lock runs took 43.6 to 47.4 ms a step, above the 45 ms at which CI's
-70 minutes hold, so this run is held to 100 minutes. The longest run, the fast lock run, took
-3,942 s of its 6,000-second half limit (72,733 steps), and the mismatch bench 1,783 s of its
-2,400.
+logic and its flow, and the logic with its register block synthesises to 30,999 cells on the slow
+library against the 20,000 aimed at. The loop still has two cycles of delay: two attempts at four
+cycles and one at three are recorded in `doc/design_notes.rst` (Loop delay) and were not merged.
+Rows that are not met and parts of the specification that are not built are listed in `signoff/pending` with their reasons, and CI prints that list. Only
+the sign-off tool's verdict signs a figure off. In this run `.ci/run` took 4,642 s on 8 cores:
+the tests 507 s beside the sign-off, the rows 3,791 s, then the faults 809 s, which signoff starts
+once every row has run. The fine units' fault reran the model bench at typical in about 690 s,
+still above the 10 minutes that a planted fault may rerun (`fault_time` in `signoff/pending`).
+The lock runs took 40.4 to 45.3 ms a step, above the 45 ms at which CI's 70 minutes hold, so
+this run is held to 100 minutes. The longest run, the fast lock run, took 3,790 s of its
+6,000-second half limit (72,733 steps), and the mismatch bench 1,464 s of its 2,400.
 
 ## Running
 
