@@ -35,7 +35,8 @@ def pack(levels):
 
 @njit(cache=False)
 def seed_nodes(ctrl, ratio_nodes):
-    """A ratio seed for each node, floored as the logic floors its ratios."""
+    """A ratio seed for each node, each floored at once against the other two raw seeds. The logic
+    floors one node a cycle against the ratios that it holds at the time."""
     raw = np.empty(NODES, dtype=np.int64)
     for node in range(NODES):
         raw[node] = int(round(ratio_nodes[node] / RATIO_LSB))
