@@ -56,7 +56,10 @@ Bit Field          Function
 === ============== ============================================================================
 0   enable         runs the loop; clearing it stops the ring after two cycles under bypass
 1   standby        standby request, stored and read back only
-2   saff_dither    enables the SAFF clock dither
+2   saff_dither    enables the SAFF clock dither; must be set whenever ``enable`` is set, because
+                   the fine-gain estimate needs the dither. With it clear the gain estimate falls
+                   low and the bandwidth is not held (design notes, "Gain estimate in a noiseless
+                   lock")
 3   gear_override  holds the loop filter in its wide gear
 4   preset_start   with enable, starts from the preset codes and seeds instead of a band search
 6:5 preset_wait    last cycle of the preset start's wait, counted from 0 (reset 3)

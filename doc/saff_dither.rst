@@ -3,11 +3,12 @@ SAFF clock dither
 
 The SAFF clock dither (``circuits/saff_dither.sp``) delays the rising edge of the SAFF clock by a
 code from the loop logic, so that the mean TDC reading is linear in phase while the fine-gain LMS
-runs. It has three stages in series, each of eight levels spanning about one TDC step. The logic
-sets a new code while the reference is low, measures the size of each stage by correlation with
-that stage's own bits, and subtracts it, as the loop model does. The block sits in
-``ostrel_analog`` between the reference buffer's input stage (frefi) and the TDC clock gate,
-which takes its output (fref_dly). The retimer branch takes frefi, ahead of the block.
+runs. It is part of normal operation and is enabled by CTRL bit 2 (``saff_dither``,
+``doc/registers.rst``). It has three stages in series, each of eight levels spanning about one
+TDC step. The logic sets a new code while the reference is low, measures the size of each stage
+by correlation with that stage's own bits, and subtracts it, as the loop model does. The block
+sits in ``ostrel_analog`` between the reference buffer's input stage (frefi) and the TDC clock
+gate, which takes its output (fref_dly). The retimer branch takes frefi, ahead of the block.
 
 Circuit
 -------

@@ -36,14 +36,15 @@ Figures come from the whole sign-off run of `.ci/run` (`signoff run -j 8 signoff
 a clean clone of commit d81ec97. Transistor figures come from the schematic with estimated wire
 loads, since no analog block is drawn. Model figures come from the loop model (`ostrel/model`),
 fitted in the same run from block simulations at the row's corner, with the ring's and the TDC's
-own noise seeded in every run. That noise, and so the jitter, is an estimate from the ring's
-impulse sensitivity function and .noise at bias points of the cycle, because ngspice has no
-periodic noise analysis and its devices are silent in a transient. The reference is taken as
-noiseless. Each row gives the worst value over the corners and temperatures that it asks for.
-`doc/benches.rst` says how each bench makes its figures, `doc/noise.rst` how the noise is
-estimated, `doc/wire_loads.rst` how the figures move with doubled wire load, `doc/crossings.rst`
-how the blocks fare at the crossings of the corners' settings, and
-`doc/design_notes.rst` records each failure met on the way, with its cause and fix.
+own noise seeded in every run and the SAFF clock dither enabled (CTRL bit 2), as in normal
+operation. That noise, and so the jitter, is an estimate from the ring's impulse sensitivity
+function and .noise at bias points of the cycle, because ngspice has no periodic noise analysis
+and its devices are silent in a transient. The reference is taken as noiseless. Each row gives the
+worst value over the corners and temperatures that it asks for. `doc/benches.rst` says how each
+bench makes its figures, `doc/noise.rst` how the noise is estimated, `doc/wire_loads.rst` how the
+figures move with doubled wire load, `doc/crossings.rst` how the blocks fare at the crossings of
+the corners' settings, and `doc/design_notes.rst` records each failure met on the way, with its
+cause and fix.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
